@@ -1,0 +1,36 @@
+# quadclock: loop bench, unit tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: lock test check corners reference plots clean
+
+# Main job: the whole transistor loop at the typical corner
+lock:
+	$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Unit tests, then every sign-off configuration whole, then the open items
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# The loop at every corner, one after another (recorded in the README)
+corners:
+	$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt,ss,ff
+
+# Behavioural ring and dividers around the transistor loop core, at tt
+reference:
+	$(PYTHON) benches/reference.py
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build spec

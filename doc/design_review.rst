@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification and the kit notes. The first review
+found R1 to R12 and the plan was changed for each. A second reading of the
+changed plan found C1 to C3. Each row names the test or run that covers it.
+Where that test comes with a later part it says so, and the row stands in
+signoff/pending until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Relock from 0.5 ns to 5 ps took 202 ns at nominal gain and 226 ns at
+       gain 0.7 at ss, where R·C1 is 1.32 times nominal and the zero's tail
+       slows.
+     - high
+     - Zero at f_c/4.5 and pole at 8·f_c (R 9.5 kΩ, C1 4.7 pF, C2 0.13 pF),
+       loop gain held within 0.8 to 1.25.
+     - Model rows relock, bandwidth and phase_margin at three corners (later
+       part, pending). The filter values are in spice/loop_filter.sp now.
+   * - R2
+     - K_v moving from 0.8 to 2 GHz/V along vctrl, times R ±20 %, gives a
+       3.75:1 gain spread and 51.7° of margin at ss.
+     - high
+     - Linearised tuning (K_v ±15 % over the window), a beta multiplier whose
+       resistor is of the filter's kind, and a CP code set from measured K_v.
+     - Row kv_flatness from the tuning bench at every corner. The bias
+       resistor follows res_factor in spice/bias.sp. The loop bench sets the
+       CP code from the K_v it measures in the lock band. Model rows later.
+   * - R3
+     - A one-sided band search with a 64-cycle fb count (1.6 %) ends on the
+       band just faster than the target at N = 16 at ss, and vctrl runs to
+       the rail with no flag.
+     - high
+     - Ripple counter on the prescaler output (0.4 % in 32 cycles), a
+       neighbour check and one retry before the failure flag.
+     - Row counter_count from the divider bench. The search and retry cases
+       come with the logic bench (later part, pending).
+   * - R4
+     - A 4-bit bank spanning 2.08:1 has a 7.2 % first step against an 8 %
+       span, so the first bands overlap by only 10 to 14 %.
+     - high
+     - 5-bit bank, largest step ≤ 6 %, unit chosen from the measured ff to ss
+       ratio, coverage also checked with doubled wire loads.
+     - Rows coverage_low, coverage_high, band_overlap, band_step and band_span
+       from the tuning bench at every corner. The doubled-wire run is in the
+       datasheet.
+   * - R5
+     - Separate single-ended chains for out0 and out180 leave the fall of out0
+       to its own chain, about 1.9 % worst duty error at 5 GHz.
+     - high
+     - Delay cells and buffers of each complementary pair are
+       pseudo-differential and cross-coupled at every output.
+     - spice/delay_pair.sp and spice/output_pair.sp. Rows duty_cycle and
+       duty_cycle_mismatch come with the trim bench (later part, pending).
+   * - R6
+     - Swapping the detector's inputs on alternate decisions leaves a dead band
+       as wide as its offset (2.7° for 1.5 ps).
+     - high
+     - Each search runs straight and swapped and the mean code is kept.
+     - Row detector_decisions checks both swap states now. Row
+       phase_spacing_mismatch and the logic case with a detector offset come
+       later (pending).
+   * - R7
+     - One trim pass leaves interval errors up to 1.0 ps, since each interval
+       depends on two cells.
+     - high
+     - The pass over the four cells repeats until no code changes, at most
+       four times.
+     - Logic bench case with all four cells off (later part, pending).
+   * - R8
+     - The eight main inverters of the twisted ring form an even ring with a
+       static state, and a symmetric noiseless start lands in it.
+     - high
+     - The ring is parked differentially when disabled and starts from there.
+     - Rows ring_start_parked and ring_start_ramp from the ring_start bench at
+       every corner.
+   * - R9
+     - vctrl droops without bound in standby, and 10 mV of droop turns a
+       0.5 ns relock into 214 ns at ss.
+     - high
+     - Refresh every 20 µs for 64 reference cycles with the outputs parked.
+     - Standby bench (power now). Droop measurement, refresh and the relock
+       row with droop come with the logic and the model (later, pending).
+   * - R10
+     - At N = 12 the first fb edge after release lands 0.2 ns plus up to one
+       ring period late, past what the relock condition allows.
+     - medium
+     - The program divider is preloaded per N.
+     - Row divider_first_edge from the divider bench, every N, every corner.
+   * - R11
+     - A 0.5 ns error puts 50 fC on C2, a 0.3 V kick past the CP's
+       compliance, so relock is slower than the linear estimate.
+     - medium
+     - The model uses the CP currents as functions of vctrl.
+     - The charge_pump bench sweeps the currents over the window (row
+       cp_mismatch). The model's relock row comes later (pending).
+   * - R12
+     - With 1 ps steps the lock run may take 100 minutes a corner, about 400
+       core-minutes in all.
+     - medium
+     - The first loop measures its CPU time, and the two-run form is used
+       where a corner takes over 30 minutes.
+     - The loop bench prints run_cpu_min at every corner. The README records
+       it.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A slow chip locked at N = 16 near code 0 has about 1 % of span left for
+       drift. If the supply then falls from 0.735 to 0.665 V the ring slows by
+       several percent, vctrl reaches the end of the window and lock is lost.
+       The logic changes band only before first lock, so it never recovers.
+     - high
+     - See the status in the closing rows below.
+     - A held-band bench over supply and temperature (see below).
+   * - C2
+     - If the loop is closed before the divider is released, the PFD has
+       already been set by earlier reference edges and sees fb a whole period
+       late, so relock far exceeds 200 ns.
+     - high
+     - The PFD is held in reset until the falling reference edge after the
+       divider's release, then enabled. Refresh and standby exit use the same
+       order.
+     - The loop bench runs this order on the transistor PFD and divider. The
+       logic's sequence comes with the logic bench (later, pending).
+   * - C3
+     - A two-input detector cannot compare the two intervals around one edge,
+       so the trim search ends at an extreme and the swap measures the wrong
+       angle.
+     - high
+     - The detector takes all four outputs and an interval-select code, the
+       swap exchanges the whole interval paths, and the decision's polarity is
+       defined.
+     - spice/phase_detector.sp, row detector_decisions over every select code
+       and both swap states. The mismatch bench with the selector comes with
+       the trim (later, pending).

@@ -1,0 +1,6 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and
+the fix. Figures name the run that showed them.
+
