@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lock test check corners reference plots clean
+.PHONY: lock test check corners single reference plots clean
 
 # Main job: the whole transistor loop at the typical corner
 lock:
@@ -21,13 +21,17 @@ check: test
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# The loop at every corner, one after another (recorded in the README)
+# The loop at every corner (recorded in the README)
 corners:
 	$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt,ss,ff
 
+# The whole lock on transistors in one run, about 80 CPU minutes at tt
+single:
+	$(SIGNOFF) sim signoff/quadclock.toml loop_single --corner tt
+
 # Behavioural ring and dividers around the transistor loop core, at tt
 reference:
-	$(PYTHON) benches/reference.py
+	$(SIGNOFF) sim signoff/quadclock.toml reference --corner tt
 
 plots:
 	$(PYTHON) doc/plots.py

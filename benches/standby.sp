@@ -1,0 +1,106 @@
+quadclock standby power
+* Band, CP and trim codes held, ring and outputs parked, CP and divider off,
+* filter floating, bias on, reference running.
+.include ../spice/bias.sp
+.include ../spice/pfd.sp
+.include ../spice/charge_pump.sp
+.include ../spice/loop_filter.sp
+.include ../spice/ring_stage.sp
+.include ../spice/ring.sp
+.include ../spice/delay_pair.sp
+.include ../spice/output_pair.sp
+.include ../spice/prescaler.sp
+.include ../spice/program_divider.sp
+.include ../spice/ripple_counter.sp
+.include ../spice/phase_detector.sp
+.include ../spice/quadclock.sp
+
+* Supplies: the IP alone on vdd
+Vdd vdd 0 {vdd}
+Vbench vddb 0 {vdd}
+
+* Reference, 312.5 MHz through a kit buffer
+Vref ref_source 0 pulse(0 {vdd} 1.59n 20p 20p 1.58n 3.2n)
+Rref ref_source ref_in 200
+xref_buffer 0 vddb ref_in ref BUFx4_ASAP7_75t_R
+
+* Enables
+Ven_bias en_bias 0 {vdd}
+Ven_ring en_ring 0 0
+Ven_cp en_cp 0 0
+Ven_pfd en_pfd 0 0
+Ven_out en_out 0 0
+Ven_det en_det 0 0
+Vrstb rstb 0 0
+
+* Held codes: band 4, CP code 9, mid trim, N = 16
+Vband4 band4 0 0
+Vband3 band3 0 0
+Vband2 band2 0 {vdd}
+Vband1 band1 0 0
+Vband0 band0 0 0
+Vicode3 icode3 0 {vdd}
+Vicode2 icode2 0 0
+Vicode1 icode1 0 0
+Vicode0 icode0 0 {vdd}
+Vpreset1 preset1 0 0
+Vpreset0 preset0 0 0
+Vpreload preload 0 {vdd}
+Vdiv_p1 div_p1 0 {vdd}
+Vdiv_p0 div_p0 0 0
+Vdiv_s div_s 0 0
+Vcount_gate count_gate 0 0
+Vcount_clear count_clear 0 {vdd}
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Vswap swap 0 0
+Vtrim0_5 trim0_5 0 {vdd}
+Vtrim0_4 trim0_4 0 0
+Vtrim0_3 trim0_3 0 0
+Vtrim0_2 trim0_2 0 0
+Vtrim0_1 trim0_1 0 0
+Vtrim0_0 trim0_0 0 0
+Vtrim180_5 trim180_5 0 {vdd}
+Vtrim180_4 trim180_4 0 0
+Vtrim180_3 trim180_3 0 0
+Vtrim180_2 trim180_2 0 0
+Vtrim180_1 trim180_1 0 0
+Vtrim180_0 trim180_0 0 0
+Vtrim90_5 trim90_5 0 {vdd}
+Vtrim90_4 trim90_4 0 0
+Vtrim90_3 trim90_3 0 0
+Vtrim90_2 trim90_2 0 0
+Vtrim90_1 trim90_1 0 0
+Vtrim90_0 trim90_0 0 0
+Vtrim270_5 trim270_5 0 {vdd}
+Vtrim270_4 trim270_4 0 0
+Vtrim270_3 trim270_3 0 0
+Vtrim270_2 trim270_2 0 0
+Vtrim270_1 trim270_1 0 0
+Vtrim270_0 trim270_0 0 0
+
+* Chip top and its loads
+xtop vdd 0 ref en_bias en_ring en_cp en_pfd en_out en_det band4
++ band3 band2 band1 band0 icode3 icode2 icode1 icode0 preset1 preset0
++ rstb preload div_p1 div_p0 div_s count_gate count_clear trim0_5 trim0_4 trim0_3
++ trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 trim90_5
++ trim90_4 trim90_3 trim90_2 trim90_1 trim90_0 trim270_5 trim270_4 trim270_3 trim270_2 trim270_1
++ trim270_0 sel1 sel0 swap out0 out90 out180 out270 vctrl fb
++ decision count9 count8 count7 count6 count5 count4 count3 count2 count1
++ count0
++ quadclock
+Cload0 out0 0 20f
+Cload90 out90 0 20f
+Cload180 out180 0 20f
+Cload270 out270 0 20f
+Cw_ref ref 0 {wire_cap}
+Cw_ref_in ref_in 0 {wire_cap}
+Cw_vctrl vctrl 0 {wire_cap}
+Cw_fb fb 0 {wire_cap}
+Cw_decision decision 0 {wire_cap}
+.ic v(vctrl)=0.35
+
+.tran 10p 40n
+.meas tran supply_current avg i(Vdd) from=9.6n to=38.4n
+.meas tran power_mw param='-supply_current*vdd*1000'
+.end
