@@ -41,9 +41,13 @@ TAIL_CYCLES = 10
 # Settling run: release one reference period in, 250 ps late, then 80 cycles
 SETTLING = {"release_edge": 1, "error": 250e-12, "cycles": 80}
 
-# Transistor run: release on the second edge, after the bias has started, 20 ps
-# late, then the ten cycles
+# Transistor run: release on the second edge, after the bias has started, then
+# the ten cycles. The ring's phase at release sets where the first fb edge
+# lands, anywhere within half a ring period of the reference edge, so a short
+# run first finds that edge and the reference is then moved to put it
+# IN_LOCK_ERROR late.
 IN_LOCK = {"release_edge": 1, "error": 20e-12, "cycles": TAIL_CYCLES + 1}
+IN_LOCK_ERROR = 20e-12
 
 TRIM_MID = 32
 
@@ -66,22 +70,29 @@ def step(at, rise=20e-12):
     return f"pwl(0 0 {at:.6g} 0 {at + rise:.6g} {{vdd}})"
 
 
-def timing(plan):
-    """Divider release, PFD enable (the falling reference edge after release) and stop time."""
+def timing(plan, shift=0.0):
+    """Divider release, PFD enable (the falling reference edge after release) and stop time.
+
+    shift moves the reference alone, and leaves the release where the plan puts it.
+    """
     edge = REF_DELAY + plan["release_edge"] * T_REF
-    return edge + plan["error"], edge + T_REF / 2, edge + plan["cycles"] * T_REF + 0.5e-9
+    return edge + plan["error"], edge + shift + T_REF / 2, edge + shift + plan["cycles"] * T_REF + 0.5e-9
 
 
-def reference_source():
-    """312.5 MHz with 20 ps edges through a source resistance and a kit buffer on the bench supply."""
+def reference_source(shift=0.0):
+    """312.5 MHz with 20 ps edges through a source resistance and two kit inverters on the bench supply.
+
+    Kit inverters in place of a kit buffer: the buffers' extracted nets hold
+    1e-5 ohm resistors, which multiply ngspice's Newton iterations.
+    """
     high = T_REF / 2 - 20e-12
     return "\n".join([
         f"Vbench vddb 0 {RAMP}",
-        f"Vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY - 10e-12:.6g} 20p 20p {high:.6g} {T_REF:.6g})",
+        f"Vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY + shift - 10e-12:.6g} 20p 20p {high:.6g} {T_REF:.6g})",
         "Rref ref_source ref_in 200",
-        "xref_buffer 0 vddb ref_in ref BUFx4_ASAP7_75t_R",
-        "Cw_ref ref 0 {wire_cap}",
-        "Cw_ref_in ref_in 0 {wire_cap}",
+        "xref_first 0 vddb ref_in ref_mid INVx2_ASAP7_75t_R",
+        "xref_second 0 vddb ref_mid ref INVx2_ASAP7_75t_R",
+        *(f"Cw_{name} {name} 0 {{wire_cap}}" for name in ("ref", "ref_mid", "ref_in")),
     ])
 
 
@@ -126,9 +137,10 @@ def static_codes(band, icode, n, enables):
 
 # Lock band
 
-def tune_band(band, levels, period, folder):
-    body, windows = tuning.band_deck(band, levels, period)
-    waves = spicerun.run(f"tune_b{band:02d}", body, ["v(p0)"], folder=folder)
+def tune_band(band, levels, period):
+    """The ring bench's staircase for one band."""
+    body, windows, largest_step = tuning.band_deck(band, levels, period)
+    waves = tuning.run_band({"name": f"tune_b{band:02d}", "body": body, "step": largest_step})
     return tuning.frequencies(waves, windows, float(os.environ["SIGNOFF_VDD"]))
 
 
@@ -137,7 +149,7 @@ def choose_band(corner, target, folder):
     levels = tuning.control_levels(corner["vdd"])
     band, seen = BAND_GUESS[corner["name"]], {}
     for _ in range(8):
-        seen[band] = tune_band(band, levels, 1.15 / target, folder)
+        seen[band] = tune_band(band, levels, 1.15 / target)
         frequencies = seen[band]
         if frequencies[0] <= target <= frequencies[-1]:
             return band, levels, frequencies
@@ -150,10 +162,15 @@ def choose_band(corner, target, folder):
 
 def lock_point(levels, frequencies, target):
     """vctrl that gives the target, K_v there, and the cubic fit about mid-window as (vmid, coefficients)."""
+    if not np.all(np.isfinite(frequencies)):
+        raise measure.MeasureError(f"the lock band's tuning holds a non-number: {frequencies}")
     vmid = float(np.mean(levels))
     fit = np.polyfit(levels - vmid, frequencies, 3)
     fine = np.linspace(levels[0], levels[-1], 2001)
-    at = int(np.argmin(abs(np.polyval(fit, fine - vmid) - target)))
+    curve = np.polyval(fit, fine - vmid)
+    if not curve.min() <= target <= curve.max():
+        raise measure.MeasureError(f"{target / 1e9:.4g} GHz lies outside the band's {curve.min() / 1e9:.4g} to {curve.max() / 1e9:.4g} GHz")
+    at = int(np.argmin(abs(curve - target)))
     slope = np.polyval(np.polyder(fit), fine[at] - vmid)
     return fine[at], slope, (vmid, fit)
 
@@ -178,18 +195,21 @@ def top_tune(band, n, levels, folder):
 
 
 def cp_code(kv, n):
+    if not kv > 0:
+        raise ValueError(f"K_v must be positive to set the pump code, got {kv}")
     current = NOMINAL_GAIN * n / kv
     return int(np.clip(round(current / 10e-6 - 1), 0, 15))
 
 
 # Runs
 
-def transistor_run(name, plan, band, icode, n, vctrl_lock, folder):
-    release, pfd_enable, stop = timing(plan)
+def transistor_run(name, plan, band, icode, n, vctrl_lock, folder, shift=0.0, stop=None):
+    release, pfd_enable, end = timing(plan, shift)
+    stop = stop or end
     enables = {"en_bias": 1, "en_ring": step(RING_ENABLE), "en_cp": 1, "en_pfd": step(pfd_enable),
                "en_out": 1, "rstb": step(release)}
     body = "\n".join([
-        top_includes(), f"Vdd vdd 0 {RAMP}", reference_source(), top_instance(static_codes(band, icode, n, enables)),
+        top_includes(), f"Vdd vdd 0 {RAMP}", reference_source(shift), top_instance(static_codes(band, icode, n, enables)),
         f".ic v(vctrl)={vctrl_lock:.6g} v(xtop.xfilter.zero)={vctrl_lock:.6g}",
         f".tran 4p {stop:.6g}",
     ])
@@ -258,8 +278,11 @@ def settling_figures(waves, probe, corner):
 
 def first_correction(waves, ref_times, errors, kv):
     """1 where vctrl moved over the first compared cycle against the error's sign (K_v > 0 wants fb late to raise vctrl)."""
+    end = ref_times[0] + T_REF - 0.1e-9
+    if end > waves.time[-1]:
+        raise measure.MeasureError("the record ends inside the first compared cycle")
     before = np.interp(ref_times[0] - 0.1e-9, waves.time, waves["v(vctrl)"])
-    after = np.interp(ref_times[0] + T_REF - 0.1e-9, waves.time, waves["v(vctrl)"])
+    after = np.interp(end, waves.time, waves["v(vctrl)"])
     if after == before:
         raise measure.MeasureError("vctrl did not move over the first compared cycle")
     return int(np.sign(after - before) != np.sign(errors[0]) * np.sign(kv)), (after - before) * 1e3
@@ -317,8 +340,14 @@ def main():
     if "--reference" in sys.argv:
         return
 
-    (waves, probe), minutes = timed(transistor_run, "in_lock", IN_LOCK, band, icode, n, vctrl_lock, folder)
-    say({"transistor_run_cpu_min": minutes})
+    release, _, _ = timing(IN_LOCK)
+    compared = REF_DELAY + (IN_LOCK["release_edge"] + 1) * T_REF
+    (waves, _), align_minutes = timed(transistor_run, "align", IN_LOCK, band, icode, n, vctrl_lock, folder,
+                                      0.0, compared + 0.5e-9)
+    first = measure.crossings(waves.time, waves["v(fb)"], corner["vdd"] / 2)
+    shift = float(first[first > release][0]) - compared - IN_LOCK_ERROR
+    (waves, probe), minutes = timed(transistor_run, "in_lock", IN_LOCK, band, icode, n, vctrl_lock, folder, shift)
+    say({"reference_shift_ps": shift * 1e12, "transistor_run_cpu_min": minutes + align_minutes})
     say(in_lock_figures(waves, probe, corner, n, kv))
 
 

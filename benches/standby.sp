@@ -19,10 +19,12 @@ quadclock standby power
 Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
-* Reference, 312.5 MHz through a kit buffer
+* Reference, 312.5 MHz through two kit inverters
 Vref ref_source 0 pulse(0 {vdd} 1.59n 20p 20p 1.58n 3.2n)
 Rref ref_source ref_in 200
-xref_buffer 0 vddb ref_in ref BUFx4_ASAP7_75t_R
+xref_first 0 vddb ref_in ref_mid INVx2_ASAP7_75t_R
+xref_second 0 vddb ref_mid ref INVx2_ASAP7_75t_R
+Cw_ref_mid ref_mid 0 {wire_cap}
 
 * Enables
 Ven_bias en_bias 0 {vdd}

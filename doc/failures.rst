@@ -4,3 +4,126 @@ Design failures
 Each entry is a failure met while the design was built, with its cause and
 the fix. Figures name the run that showed them.
 
+Prescaler lost its state
+------------------------
+
+The first TSPC prescaler alternated output periods of 261 and 339 ps at 5 GHz
+in the divider bench at tt. Charge sharing from the inner node of a pull-down
+stack lifted the floating first-stage node to 0.28 V while clk was high. The
+mostly-off mcx device was moved to the top of that stack.
+
+Prescaler undershoot
+--------------------
+
+The clock device at the top of the output stages pulled an internal node to
+−0.23 V on each falling clk edge (divider bench, tt). The clock devices now sit
+at the bottom of those stacks.
+
+Even N could not be realigned
+-----------------------------
+
+Found by analysis of the release path. With the release taken by the
+prescaler's first flip-flop, even N needed an odd number of ring cycles from
+release to the first fb edge, which no preload can give. mc is now held high in
+the first period after release, and one preload state (state 4) serves every
+N. The divider bench shows a first-edge error of at most 0.003 ring periods at
+tt, ss and ff.
+
+Divider bench too slow
+----------------------
+
+A first divider bench took 80 s of CPU per simulated ns. The kit buffers'
+extracted nets hold 1e-5 Ω resistors, which took about five times as many
+Newton iterations. Benches drive clocks through kit inverters instead, and the
+loop bench's reference does the same.
+
+Operating point failed at ss
+----------------------------
+
+The divider's operating point gave NaN from the kit models at ss. Its runs now
+start with uic, and the resets set every state before the release. The whole
+top had the same trouble (a transient operating point that failed with
+"timestep too small" at tt), so the loop bench ramps the supply and every high
+code from 0 V in 100 ps, which makes the all-zero state the operating point.
+
+Slow fb edges in the behavioural reference moved the locked phase
+----------------------------------------------------------------
+
+The first behavioural divider made fb from tanh(12 sin(2π count/N)), whose edge
+takes about 80 ps at 312.5 MHz. The PFD's input gates switch away from vdd/2,
+so the locked phase measured at vdd/2 moved by several picoseconds (settling
+run at tt: −18.8 ps with that edge, −11.8 ps with a 10 ps edge on the same
+blocks). fb is now made with tanh(100 sin(…)), about as sharp as the transistor
+divider's.
+
+Charge pump mismatch from shared steering switches
+--------------------------------------------------
+
+With one pair of steering switches for all current cells, the switches' drop
+changed with the code and gave 13 % up-down mismatch at code 15 at ss
+(charge_pump bench). Each current cell now has its own switches, so every code
+sees the replica's drop.
+
+Replica amplifier left saturation
+---------------------------------
+
+The first replica amplifier's input pair had its drains on the 0.3 V node it
+drives, and fell out of saturation at the window's ends (−6 % mismatch at
+0.52 V, charge_pump bench at tt). It now has diode loads and mirrored outputs
+with a gain of 3.
+
+Transmission-gate steering injected charge
+------------------------------------------
+
+Transmission-gate steering switches added about 0.5 fC a cycle for each
+picosecond of skew between up and upb (pfd bench, tt). The up cells now use
+p-type switch pairs and the down cells n-type pairs.
+
+Floating dump node
+------------------
+
+Switch injection on a floating dump node came back to vctrl, about ±0.5 fC
+across the window. The dump node now carries 200 fF.
+
+Pump and filter leakage in standby
+----------------------------------
+
+At ss and 125 °C the pump's floating cell outputs leaked about 100 nA onto
+vctrl and the filter's taps about 46 nA. Clamp and keeper resistors to vdd/2
+bring it to at most 2.7 nA. Note that the PFD's en must fall with the pump's,
+because with up held high and the pump disabled about 170 nA still leaks onto
+vctrl at ss.
+
+Preset switches too resistive
+-----------------------------
+
+The filter's first preset switches were about 1 kΩ for 8 fins, and the preset
+levels came out at 0.335, 0.459 and 0.582 of vdd. Wider switches and trimmed
+end resistors give 0.31, 0.50 and 0.69.
+
+PFD lost edges after a reset
+----------------------------
+
+An input edge that came within t_rst + 15 ps of the other input's edge was lost
+(pfd bench, tt). The reset now releases as soon as either flip-flop clears, and
+a flip-flop re-arms once both inputs have fired while its clock is low. The
+first try at the re-arm held the reset at 115 ps, and taking the disarm from
+the third delay stage fixed it. The blind gap is now 25 to 42 ps.
+
+PFD output skew
+---------------
+
+Unequal loads gave 1.3 ps between up and dn. Larger drivers bring it to about
+0.5 ps. Dummy gate loads made the offset worse and were taken out.
+
+Bias start-up drew current while disabled
+-----------------------------------------
+
+The bias start-up pull-up drew 12 to 23 µA with en low. It is now gated by the
+enable.
+
+Bias bench failed at ss and −40 °C
+----------------------------------
+
+The operating point at 0 V supply failed. The bench now starts from 0 V with
+uic.

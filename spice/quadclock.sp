@@ -11,7 +11,7 @@
 + sel1 sel0 swap
 + out0 out90 out180 out270 vctrl fb decision
 + count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ clk_pre_cap=0.4f
++ clk_pre_cap=0.9f
 
 * Loop core
 xbias vdd vss en_bias nbias pbias icp_ref bias
