@@ -34,7 +34,7 @@ reference:
 	$(SIGNOFF) sim signoff/quadclock.toml reference --corner tt
 
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py build/signoff/quadclock/spec
 
 clean:
 	rm -rf build spec

@@ -1,8 +1,10 @@
 ring start-up from the parked state and from a supply ramp
-* Two copies of the ring with their loads: copy a is parked while its supply
-* comes up and is enabled at 1.5 ns, copy b sees its supply ramp with en tied high.
-* Nothing sets an initial condition and the simulator adds no noise, so each
-* copy has to leave its start state by itself. Band 16 and mid-window vctrl.
+* Copy a is parked while its supply comes up and is enabled at 1.5 ns. Copy b
+* has en tied to its own supply, which ramps up over 2 ns. Neither copy gets an
+* initial condition or noise, so each has to leave its start state by itself.
+* Both run band 16 at mid-window vctrl, which comes up with the supply, and
+* carry the ring's full load. Every source starts at zero, so the operating
+* point is the trivial one.
 
 .include "spice/ring.sp"
 
@@ -12,7 +14,7 @@ ring start-up from the parked state and from a supply ramp
 * Copy a: parked, then enabled
 vsup_a vdd_a 0 pwl(0 0 {ramp_a} {vdd})
 ven_a en_a 0 pwl(0 0 {enable_a} 0 {enable_a+20p} {vdd})
-vctrl_a vctrl_a 0 {vctrl_mid}
+vctrl_a vctrl_a 0 pwl(0 0 {ramp_a} {vctrl_mid})
 xring_a vdd_a 0 en_a vctrl_a vdd_a 0 0 0 0 p0_a p45_a p90_a p135_a p180_a p225_a p270_a p315_a ring
 xdelay0_a vdd_a 0 p0_a p180_a d0_a d180_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 delay_pair
 xdelay90_a vdd_a 0 p90_a p270_a d90_a d270_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 delay_pair
@@ -34,7 +36,7 @@ Cpre_out_a pre_out_a 0 1f
 
 * Copy b: supply ramp with en high
 vsup_b vdd_b 0 pwl(0 0 {ramp_b} {vdd})
-vctrl_b vctrl_b 0 {vctrl_mid}
+vctrl_b vctrl_b 0 pwl(0 0 {ramp_b} {vctrl_mid})
 xring_b vdd_b 0 vdd_b vctrl_b vdd_b 0 0 0 0 p0_b p45_b p90_b p135_b p180_b p225_b p270_b p315_b ring
 xdelay0_b vdd_b 0 p0_b p180_b d0_b d180_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 delay_pair
 xdelay90_b vdd_b 0 p90_b p270_b d90_b d270_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 delay_pair
@@ -96,8 +98,8 @@ Cw_pre_out_b pre_out_b 0 {wire_cap}
 .csparam enabled={enable_a+20p}
 .csparam ramp_end={ramp_b}
 
-* Steady oscillation is the tenth rise of p0 through 90 % of the supply after
-* the event, with p0 also falling through 10 % by then, so a ring that stalls
+* Steady oscillation is reached once p0 has risen through 90 % of the supply
+* and fallen through 10 % ten times each after the event, so a ring that stalls
 * or swings short fails its measurement.
 .control
 tran 1p 14n 0 3p
@@ -105,8 +107,16 @@ meas tran a_high when v(p0_a)=$&high_level rise=10 td=$&enabled
 meas tran a_low when v(p0_a)=$&low_level fall=10 td=$&enabled
 meas tran b_high when v(p0_b)=$&high_level rise=10 td=$&ramp_end
 meas tran b_low when v(p0_b)=$&low_level fall=10 td=$&ramp_end
-let parked_ns = (a_high - enabled) / 1e-9
-let ramp_ns = (b_high - ramp_end) / 1e-9
+let a_done = a_high
+if a_low > a_high
+  let a_done = a_low
+end
+let b_done = b_high
+if b_low > b_high
+  let b_done = b_low
+end
+let parked_ns = (a_done - enabled) / 1e-9
+let ramp_ns = (b_done - ramp_end) / 1e-9
 print parked_ns
 print ramp_ns
 .endc

@@ -16,9 +16,10 @@ POINTS = 5
 WINDOW_MARGIN = 0.18
 WORKERS = 2
 
-# Every run ramps the supply with the ring parked, so the operating point is
-# the trivial all-zero one, then releases the ring and steps vctrl through the
-# window. Times below are in periods of the band's slowest point.
+# Every run ramps the supply, the code inputs and vctrl from zero with the ring
+# parked, so the operating point is the trivial all-zero one, then releases the
+# ring and steps vctrl through the window. Times below are in periods of the
+# band's slowest point.
 RAMP = 100e-12
 RELEASE = 300e-12
 EDGE = 50e-12
@@ -43,7 +44,7 @@ PROBE_START_UP = 0.6e-9
 PROBE_WINDOW = 2.0e-9
 PROBE_STEP = 2.2e-12
 
-LOADS = """
+LOADS = f"""
 * Phase path
 xdelay0 vdd 0 p0 p180 d0 d180 mid mid0 mid0 mid0 mid0 mid0 mid mid0 mid0 mid0 mid0 mid0 delay_pair
 xdelay90 vdd 0 p90 p270 d90 d270 mid mid0 mid0 mid0 mid0 mid0 mid mid0 mid0 mid0 mid0 mid0 delay_pair
@@ -53,7 +54,7 @@ Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f
 Cout270 out270 0 20f
-vmid mid 0 {vdd}
+vmid mid 0 pwl(0 0 {RAMP:.6g} {{vdd}})
 vmid0 mid0 0 0
 
 * Prescaler tap on p0 and equal dummy taps on the other quadrature phases
@@ -68,23 +69,23 @@ xprescaler vdd 0 vdd clk_pre 0 pre_out prescaler
 Cpre_out pre_out 0 1f
 
 * Wire loads
-Cw_p0 p0 0 {wire_cap}
-Cw_p45 p45 0 {wire_cap}
-Cw_p90 p90 0 {wire_cap}
-Cw_p135 p135 0 {wire_cap}
-Cw_p180 p180 0 {wire_cap}
-Cw_p225 p225 0 {wire_cap}
-Cw_p270 p270 0 {wire_cap}
-Cw_p315 p315 0 {wire_cap}
-Cw_d0 d0 0 {wire_cap}
-Cw_d90 d90 0 {wire_cap}
-Cw_d180 d180 0 {wire_cap}
-Cw_d270 d270 0 {wire_cap}
-Cw_clk_pre clk_pre 0 {wire_cap}
-Cw_tap90 tap90 0 {wire_cap}
-Cw_tap180 tap180 0 {wire_cap}
-Cw_tap270 tap270 0 {wire_cap}
-Cw_pre_out pre_out 0 {wire_cap}
+Cw_p0 p0 0 {{wire_cap}}
+Cw_p45 p45 0 {{wire_cap}}
+Cw_p90 p90 0 {{wire_cap}}
+Cw_p135 p135 0 {{wire_cap}}
+Cw_p180 p180 0 {{wire_cap}}
+Cw_p225 p225 0 {{wire_cap}}
+Cw_p270 p270 0 {{wire_cap}}
+Cw_p315 p315 0 {{wire_cap}}
+Cw_d0 d0 0 {{wire_cap}}
+Cw_d90 d90 0 {{wire_cap}}
+Cw_d180 d180 0 {{wire_cap}}
+Cw_d270 d270 0 {{wire_cap}}
+Cw_clk_pre clk_pre 0 {{wire_cap}}
+Cw_tap90 tap90 0 {{wire_cap}}
+Cw_tap180 tap180 0 {{wire_cap}}
+Cw_tap270 tap270 0 {{wire_cap}}
+Cw_pre_out pre_out 0 {{wire_cap}}
 """
 
 
@@ -95,7 +96,7 @@ def control_levels(vdd):
 def deck(band, staircase, stop):
     bits = [(band >> bit) & 1 for bit in range(5)]
     band_sources = "\n".join(
-        f"vband{bit} band{bit} 0 {'{vdd}' if bits[bit] else '0'}" for bit in range(4, -1, -1)
+        f"vband{bit} band{bit} 0 {f'pwl(0 0 {RAMP:.6g} {{vdd}})' if bits[bit] else '0'}" for bit in range(4, -1, -1)
     )
     corners = " ".join(f"{t:.6g} {v:.6g}" for t, v in staircase)
     return f"""
@@ -114,7 +115,7 @@ xring vdd 0 en vctrl band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p27
 def band_deck(band, levels, period):
     """Deck body for one band, and the measurement windows along its vctrl staircase."""
     windows = []
-    staircase = [(0.0, levels[0])]
+    staircase = [(0.0, 0.0), (RAMP, levels[0])]
     time = RELEASE + (START_UP_PERIODS - SETTLE_PERIODS) * period
     for level in levels:
         staircase.append((time, level))
@@ -126,7 +127,7 @@ def band_deck(band, levels, period):
 
 def probe_deck(band, levels):
     start = RELEASE + PROBE_START_UP
-    body = deck(band, [(0.0, levels[0])], start + PROBE_WINDOW)
+    body = deck(band, [(0.0, 0.0), (RAMP, levels[0])], start + PROBE_WINDOW)
     return body, [(start, start + PROBE_WINDOW)], PROBE_STEP
 
 

@@ -205,8 +205,8 @@ Nck2_p tick_mux k1_n lead2 vdd pmos_lvt l=20n nfin=1 nf=1 $ clock only, timing n
 Nck3_n tick_mux k2 lead3 vss nmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
 Nck3_p tick_mux k2_n lead3 vdd pmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
 Nck_off tick_mux en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
-Ntick_n tick tick_mux vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives the three retiming clock gates
-Ntick_p tick tick_mux vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives the three retiming clock gates
+Ntick_n tick tick_mux vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives the four retiming clock gates
+Ntick_p tick tick_mux vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives the four retiming clock gates
 
 * start edges to true polarity
 Nps_n p_start p_start_mux vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate

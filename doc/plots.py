@@ -1,0 +1,78 @@
+"""Datasheet plots from the run folders that signoff leaves under build/signoff/.
+
+    python3 doc/plots.py RUN_FOLDER
+
+RUN_FOLDER is the spec folder of a run, such as build/signoff/quadclock/spec. The
+plots name that folder, so every figure says which run made it.
+"""
+
+import csv
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
+
+
+def stamp(figure, source):
+    figure.text(0.01, 0.005, f"made by doc/plots.py from {source} (schematic)", fontsize=6, color="grey")
+
+
+def tuning_curves(run, corner):
+    path = os.path.join(run, "tuning", corner, "tuning.csv")
+    rows = list(csv.DictReader(open(path)))
+    if not rows:
+        raise SystemExit(f"{path} holds no rows")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in sorted({int(row["band"]) for row in rows}):
+        points = [(float(row["vctrl_v"]), float(row["frequency_ghz"])) for row in rows if int(row["band"]) == band]
+        axes.plot(*zip(*points), color=plt.cm.viridis(band / 31), linewidth=0.8)
+    axes.axhspan(3.75, 5.0, color="grey", alpha=0.15)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring tuning, 32 bands, {corner}")
+    stamp(figure, path)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, f"tuning_{corner}.png"))
+
+
+def lock_transient(run, corner):
+    path = os.path.join(run, "loop", corner, "settling.dat")
+    waves = spicerun.read_wrdata(path)
+    half = VDD[corner] / 2
+    ref = measure.crossings(waves.time, waves["v(ref)"], half)
+    fb = measure.crossings(waves.time, waves["v(fb)"], half)
+    pairs = np.asarray(measure.paired_errors(ref, fb))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(pairs[:, 0] * 1e9, pairs[:, 1] * 1e12, ".-", markersize=3)
+    top.axhspan(-5, 5, color="green", alpha=0.15)
+    top.set_ylabel("fb − ref (ps)")
+    top.set_title(f"Lock from a 250 ps error, settling run, {corner}")
+    bottom.plot(waves.time * 1e9, waves["v(vctrl)"] * 1e3, linewidth=0.6)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    stamp(figure, path)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, f"lock_{corner}.png"))
+
+
+def main():
+    if len(sys.argv) != 2 or not os.path.isdir(sys.argv[1]):
+        raise SystemExit(__doc__)
+    run = sys.argv[1]
+    tuning_curves(run, "tt")
+    lock_transient(run, "tt")
+
+
+if __name__ == "__main__":
+    main()
