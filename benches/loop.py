@@ -50,15 +50,16 @@ IN_LOCK = {"release_edge": 1, "error": 20e-12, "cycles": TAIL_CYCLES + 1}
 IN_LOCK_ERROR = 20e-12
 
 TRIM_MID = 32
+STEP_MARK = "LARGEST_STEP"
 
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-# Transistor runs ramp the supply and every high code from 0, so the operating
-# point is the trivial all-zero one, which the whole top reaches where a
-# biased one fails to converge.
+# Every run ramps the supply and every high code from 0, so the operating point
+# is the trivial all-zero one. A biased one fails to converge for the whole top
+# at tt and for the loop core at ff.
 RAMP = "pwl(0 0 100p {vdd})"
 
 
@@ -211,10 +212,10 @@ def transistor_run(name, plan, band, icode, n, vctrl_lock, folder, shift=0.0, st
     body = "\n".join([
         top_includes(), f"Vdd vdd 0 {RAMP}", reference_source(shift), top_instance(static_codes(band, icode, n, enables)),
         f".ic v(vctrl)={vctrl_lock:.6g} v(xtop.xfilter.zero)={vctrl_lock:.6g}",
-        f".tran 4p {stop:.6g}",
+        f".tran {STEP_MARK} {stop:.6g}",
     ])
     probes = ["v(ref)", "v(fb)", "v(xtop.p0)", "v(vctrl)", "i(vdd)"]
-    return spicerun.run(name, body, probes, folder=folder), "v(xtop.p0)"
+    return run_with_retry(name, body, probes, folder), "v(xtop.p0)"
 
 
 def behavioural_run(plan, band_fit, icode, n, vctrl_lock, folder, delay_cycles=0.0):
@@ -222,12 +223,12 @@ def behavioural_run(plan, band_fit, icode, n, vctrl_lock, folder, delay_cycles=0
     release, pfd_enable, stop = timing(plan)
     vmid, (k3, k2, k1, f0) = band_fit
     codes = [f"icode{3 - at}" for at in range(4)]
-    sources = {"en_bias": "{vdd}", "en_ring": step(RING_ENABLE), "en_cp": "{vdd}", "en_pfd": step(pfd_enable),
+    sources = {"en_bias": RAMP, "en_ring": step(RING_ENABLE), "en_cp": RAMP, "en_pfd": step(pfd_enable),
                "rstb": step(release), "preset1": "0", "preset0": "0"}
     sources |= {name: level(bit) for name, bit in zip(codes, bits(icode, 4))}
     body = "\n".join([
         f'.include "{spicerun.project_file("benches/behavioural.sp")}"',
-        "Vdd vdd 0 {vdd}", reference_source(),
+        f"Vdd vdd 0 {RAMP}", reference_source(),
         *(f"V{name} {name} 0 {value}" for name, value in sources.items()),
         "xbias vdd 0 en_bias nbias pbias icp_ref bias",
         "xpfd vdd 0 en_pfd ref fb up upb dn dnb pfd",
@@ -237,10 +238,22 @@ def behavioural_run(plan, band_fit, icode, n, vctrl_lock, folder, delay_cycles=0
         f"k3={k3:.6g} vmid={vmid:.6g} n={n} delay_cycles={delay_cycles:.4g}",
         *(f"Cw_{name} {name} 0 {{wire_cap}}" for name in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb", "vctrl", "fb")),
         f".ic v(vctrl)={vctrl_lock:.6g} v(xfilter.zero)={vctrl_lock:.6g}",
-        f".tran 4p {stop:.6g}",
+        f".tran {STEP_MARK} {stop:.6g}",
     ])
     probes = ["v(ref)", "v(fb)", "v(p0)", "v(vctrl)", "i(vdd)"]
-    return spicerun.run("settling", body, probes, folder=folder), "v(p0)"
+    return run_with_retry("settling", body, probes, folder), "v(p0)"
+
+
+def run_with_retry(name, body, probes, folder):
+    """Run at a 4 ps step, and again at 2 ps and 1 ps where the kit cells' extracted nets stall ngspice."""
+    for largest in ("4p", "2p", "1p"):
+        label = name if largest == "4p" else f"{name}_{largest}"
+        try:
+            return spicerun.run(label, body.replace(STEP_MARK, largest), probes, folder=folder)
+        except spicerun.SimulationError as error:
+            if "imestep too small" not in str(error) or largest == "1p":
+                raise
+            print(f"loop: {label} stalled at a {largest} step, repeated with a finer one", file=sys.stderr)
 
 
 def timed(function, *arguments):

@@ -1,17 +1,14 @@
 ring start-up from the parked state and from a supply ramp
-* Copy a is parked while its supply comes up and is enabled at 1.5 ns. Copy b
-* has en tied to its own supply, which ramps up over 2 ns. Neither copy gets an
-* initial condition or noise, so each has to leave its start state by itself.
-* Both run band 16 at mid-window vctrl, which comes up with the supply, and
-* carry the ring's full load. Every source starts at zero, so the operating
-* point is the trivial one.
+* Nothing sets an initial condition or adds noise, so each copy has to leave
+* its start state by itself. Every source starts at zero, which keeps the
+* operating point trivial.
 
 .include "spice/ring.sp"
 
 .param ramp_a=100p enable_a=1.5n ramp_b=2n
 .param vctrl_mid={vdd/2}
 
-* Copy a: parked, then enabled
+* Copy a, parked while its supply comes up and enabled at 1.5 ns (band 16, mid-window vctrl)
 vsup_a vdd_a 0 pwl(0 0 {ramp_a} {vdd})
 ven_a en_a 0 pwl(0 0 {enable_a} 0 {enable_a+20p} {vdd})
 vctrl_a vctrl_a 0 pwl(0 0 {ramp_a} {vctrl_mid})
@@ -34,7 +31,7 @@ Ctap270_a tap270_a 0 0.4f
 xprescaler_a vdd_a 0 vdd_a clk_pre_a 0 pre_out_a prescaler
 Cpre_out_a pre_out_a 0 1f
 
-* Copy b: supply ramp with en high
+* Copy b, en tied to a supply that ramps up over 2 ns
 vsup_b vdd_b 0 pwl(0 0 {ramp_b} {vdd})
 vctrl_b vctrl_b 0 pwl(0 0 {ramp_b} {vctrl_mid})
 xring_b vdd_b 0 vdd_b vctrl_b vdd_b 0 0 0 0 p0_b p45_b p90_b p135_b p180_b p225_b p270_b p315_b ring

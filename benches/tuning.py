@@ -163,6 +163,8 @@ def frequencies(waves, windows, vdd):
 
 def figures(levels, table):
     """Coverage, overlap, steps, spans and K_v from table[band][point] in Hz."""
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError("the tuning table holds a non-number")
     slopes = np.diff(table, axis=1) / np.diff(levels)
     mean_slope = (table[:, -1] - table[:, 0]) / (levels[-1] - levels[0])
     if np.any(mean_slope <= 0):

@@ -86,9 +86,239 @@ Ports of the top
 Results
 -------
 
-RESULTS
+All figures below come from the whole sign-off run of commit bc8d4bd
+(`.ci/run` on a clean clone), one bench at each corner, on the schematic.
+
+.. list-table:: Ring and bands (tuning and ring_start benches)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lowest frequency in the window (GHz)
+     - 2.643
+     - 1.922
+     - 3.590
+     - ≤ 3.75
+   * - highest frequency in the window (GHz)
+     - 6.985
+     - 5.673
+     - 8.296
+     - ≥ 5.0
+   * - worst adjacent overlap (%)
+     - 71.8
+     - 62.5
+     - 80.4
+     - ≥ 25
+   * - largest step (%)
+     - 4.01
+     - 4.83
+     - 3.12
+     - ≤ 6
+   * - narrowest span (%)
+     - 13.1
+     - 11.95
+     - 14.5
+     - ≥ 8
+   * - K_v spread across the window (%)
+     - 9.1
+     - 12.9
+     - 12.6
+     - ≤ 15
+   * - K_v, slowest to fastest band (GHz/V)
+     - 1.13 to 2.53
+     - 0.84 to 2.10
+     - 1.55 to 2.99
+     -
+   * - start from parked, start after a supply ramp (ns)
+     - 2.49, 2.54
+     - 3.34, 3.39
+     - 1.90, 1.90
+     - ≤ 10
+
+The ff to ss frequency ratio at band 15 and mid-window is 1.75. With the wire
+loads doubled (`--at wire_cap=0.3e-15`, tuning bench at ss and ff, run while
+the ring was designed) coverage still holds: the highest frequency at ss falls
+from 5.673 to 5.211 GHz (margin 13.5 to 4.2 %), the lowest at ff moves from
+3.590 to 3.570 GHz, and the largest step at ss grows from 4.83 to 5.59 %. The
+doubled-wire run at tt was made only on an earlier sizing, and the doubled-wire
+margins of the other blocks are not measured yet.
+
+.. list-table:: Loop core (bias, charge_pump and pfd benches)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - reference current (µA)
+     - 10.00
+     - 8.18
+     - 12.87
+     -
+   * - pump current at code 9, mid-window (µA)
+     - 99.9
+     - 82.0
+     - 128.5
+     -
+   * - worst up-down mismatch over the window (%)
+     - 0.50
+     - 0.91
+     - 0.33
+     - ≤ 10
+   * - PFD reset pulse (ps)
+     - 42.1
+     - 55.7
+     - 33.0
+     - 30 to 60
+   * - Δ (rad)
+     - 0.083
+     - 0.109
+     - 0.065
+     - ≤ 0.12
+   * - valid range (rad)
+     - 6.21
+     - 6.20
+     - 6.23
+     - ≥ 6.163
+   * - dead zone (ps)
+     - 0
+     - 0
+     - 0
+     - ≤ 1
+
+I_cp·R stays within 2 % from −40 to 125 °C, because the pump current follows
+the bias resistor. The dead zone is judged on the charge that each phase error
+adds to the zero-error cycle's charge. The zero-error charge itself is a static
+offset, which the loop runs show as the locked phase error.
+
+.. list-table:: Divider chain and detector (divider and detector benches)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - count error, N = 12 to 16 at 5.0 GHz in
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first fb edge error after release (ring periods)
+     - 0.0013
+     - 0.0029
+     - 0.0006
+     - ≤ 0.5
+   * - clk to fb delay (ps)
+     - 57.2
+     - 74.8
+     - 45.3
+     -
+   * - ripple counter error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector wrong decisions (48 cases, 1 to 4 ps)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - detector offset (ps)
+     - 0.020
+     - 0.047
+     - 0.034
+     -
+
+.. list-table:: Loop (loop bench, N = 16 at tt and ss, 12 at ff)
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock band, pump code, vctrl at lock (V)
+     - tuning of the lock band
+     - 8, 7, 0.380
+     - 1, 7, 0.279
+     - 29, 6, 0.200
+     -
+   * - phase error at start (ps)
+     - settling
+     - 244.6
+     - 242.6
+     - 242.4
+     - ≥ 200
+   * - phase error after settling (ps)
+     - settling
+     - 1.67
+     - 1.51
+     - 3.42
+     - ≤ 5
+   * - settling time to 5 ps (ns)
+     - settling
+     - 134
+     - 134
+     - 112
+     -
+   * - count error over ten cycles
+     - transistor
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first correction the wrong way
+     - transistor
+     - 0
+     - 0
+     - 0
+     - 0
+   * - reference spur (dBc)
+     - transistor
+     - −41.7
+     - −42.5
+     - −51.2
+     - ≤ −30
+   * - supply power (mW)
+     - transistor
+     - 0.855
+     - 0.678
+     - 0.943
+     - ≤ 20 (tt)
+
+Standby power (standby bench, tt) is 0.028 mW against 2 mW, with the bias on,
+the ring and outputs parked and the pump, PFD and divider off. The refresh that
+the standby logic will add is not in that figure yet.
+
+The ff column of the loop comes from `signoff sim signoff/quadclock.toml loop
+--corner ff`, run after the whole run named above because the loop core's
+operating point had failed there. At ff both loop runs stalled at 4 ps steps
+in the kit inverters' nets and were repeated at 2 ps, so they took 9.1 and
+21.3 CPU minutes. The locked phase error is almost all static offset (−1.6 ps
+at tt, −1.4 ps at ss, −3.4 ps at ff), from the PFD and pump's residual charge
+at zero error.
+
+Plots
+-----
+
+doc/tuning_tt.png shows the 32 bands across the control window at tt, and
+doc/lock_tt.png the phase error and vctrl of the settling run at tt. Both are
+made by doc/plots.py (`make plots`) from the run folders of the whole run named
+above.
 
 Loop runs and CPU time
 ----------------------
 
-CPUTIME
+The lock run of the whole transistor top would take about 80 CPU minutes
+at tt (75 ms a time point, measured on the whole top, times 65,000 points of a
+260 ns run at 4 ps), so the loop bench uses two runs, as described in the
+README. The settling run takes about 5 CPU minutes and the transistor run
+(a short run that finds where the first fb edge lands, then the ten cycles)
+about 8 CPU minutes at tt and ss. `make single` runs the whole lock on
+transistors in one run, outside CI, and has not been run to the end yet.

@@ -35,9 +35,11 @@ First review
      - high
      - Linearised tuning (K_v ±15 % over the window), a beta multiplier whose
        resistor is of the filter's kind, and a CP code set from measured K_v.
-     - Row kv_flatness from the tuning bench at every corner. The bias
-       resistor follows res_factor in spice/bias.sp. The loop bench sets the
-       CP code from the K_v it measures in the lock band. Model rows later.
+     - Row kv_flatness from the tuning bench at every corner (9.1, 12.9 and
+       12.6 % at tt, ss and ff). The bias resistor follows res_factor in
+       spice/bias.sp, and I·R stays within 2 % from −40 to 125 °C. The loop
+       bench sets the CP code from the K_v it measures in the lock band.
+       Model rows later.
    * - R3
      - A one-sided band search with a 64-cycle fb count (1.6 %) ends on the
        band just faster than the target at N = 16 at ss, and vctrl runs to
@@ -54,8 +56,9 @@ First review
      - 5-bit bank, largest step ≤ 6 %, unit chosen from the measured ff to ss
        ratio, coverage also checked with doubled wire loads.
      - Rows coverage_low, coverage_high, band_overlap, band_step and band_span
-       from the tuning bench at every corner. The doubled-wire run is in the
-       datasheet.
+       from the tuning bench at every corner. The measured ff to ss ratio is
+       1.75, and a MOS gate load in place of a fixed capacitor keeps it there.
+       The doubled-wire runs at ss and ff are in the datasheet.
    * - R5
      - Separate single-ended chains for out0 and out180 leave the fall of out0
        to its own chain, about 1.9 % worst duty error at 5 GHz.
@@ -97,8 +100,11 @@ First review
      - At N = 12 the first fb edge after release lands 0.2 ns plus up to one
        ring period late, past what the relock condition allows.
      - medium
-     - The program divider is preloaded per N.
-     - Row divider_first_edge from the divider bench, every N, every corner.
+     - The program divider is preloaded. One preload state serves every N,
+       because mc is held high in the first period after release, so even N
+       land on time too.
+     - Row divider_first_edge from the divider bench, every N, every corner
+       (at most 0.003 ring periods).
    * - R11
      - A 0.5 ns error puts 50 fC on C2, a 0.3 V kick past the CP's
        compliance, so relock is slower than the linear estimate.
@@ -133,8 +139,16 @@ Second review
        several percent, vctrl reaches the end of the window and lock is lost.
        The logic changes band only before first lock, so it never recovers.
      - high
-     - See the status in the closing rows below.
-     - A held-band bench over supply and temperature (see below).
+     - Open. With band 1 held at the ss models and vctrl at mid-window, the
+       ring moves 8.6 % from 0.735 to 0.665 V at 125 °C, 10.5 % from −40 to
+       125 °C at 0.665 V, and 20.4 % for both together, against a band span
+       of 12.1 % and half a step of 2.4 % (private runs of the ring with its
+       loads). Covering both needs a 22.8 % span, about 3.8 GHz/V, which the
+       loop gain cannot take, so the fix must come from the logic (a band step
+       while locked as vctrl nears a window end) or from a regulated ring
+       supply.
+     - Listed in signoff/pending as band_hold, with a bench that holds one
+       band over both ranges still to come.
    * - C2
      - If the loop is closed before the divider is released, the PFD has
        already been set by earlier reference edges and sees fb a whole period
@@ -143,8 +157,9 @@ Second review
      - The PFD is held in reset until the falling reference edge after the
        divider's release, then enabled. Refresh and standby exit use the same
        order.
-     - The loop bench runs this order on the transistor PFD and divider. The
-       logic's sequence comes with the logic bench (later, pending).
+     - Both loop runs use this order on the transistor PFD and divider (PFD
+       enabled on the falling reference edge after release). The logic's
+       sequence comes with the logic bench (later, listed as logic_sequence).
    * - C3
      - A two-input detector cannot compare the two intervals around one edge,
        so the trim search ends at an extreme and the swap measures the wrong

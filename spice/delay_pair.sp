@@ -1,7 +1,7 @@
 * trimmed delay cells for one complementary pair of ring phases
 .subckt delay_pair vdd vss in inb out outb trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 
-* Code inputs; each kit inverter drives its bit's PMOS switches, active low
+* Code inputs, each kit inverter driving its bit's PMOS switches (active low)
 xtrim5 vss vdd trim5 ta5 INVx1_ASAP7_75t_R
 xtrim4 vss vdd trim4 ta4 INVx1_ASAP7_75t_R
 xtrim3 vss vdd trim3 ta3 INVx1_ASAP7_75t_R
@@ -33,7 +33,9 @@ Nlan out outb vss vss nmos_lvt l=20n nfin=2 nf=1       $ a third of the output i
 Nlbp outb out vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ a third of the output inverter
 Nlbn outb out vss vss nmos_lvt l=20n nfin=2 nf=1       $ a third of the output inverter
 
-* Trim load, out cell; each value is set so that its switched step is binary despite the plate's wire load
+* Trim load, out cell
+* Each value is set so that its switched step stays binary despite the wire
+* load on its plate.
 Ca5 ma ka5 {3.74f*cap_factor}
 Ca4 ma ka4 {1.91f*cap_factor}
 Ca3 ma ka3 {1.00f*cap_factor}

@@ -5,13 +5,14 @@
 xenb vss vdd en enb INVx1_ASAP7_75t_R
 xeni vss vdd enb eni INVx1_ASAP7_75t_R
 
-* First inverters; the out side parks high and the outb side low, and each side
-* carries the other's series device tied on so the two stay alike
+* First inverters
+* The out side parks high and the outb side low. Each side also carries the
+* other's series device, tied on, so the two stay alike.
 Nap1s xa1 vss vdd vdd pmos_lvt l=20n nfin=2 nf=8       $ series device tied on, twice the input device
 Nap1 ya in xa1 vdd pmos_lvt l=20n nfin=2 nf=4          $ fan-out of three into the output inverter
 Nan1 ya in xa2 vss nmos_lvt l=20n nfin=2 nf=4          $ matches the pull-up
 Nan1s xa2 eni vss vss nmos_lvt l=20n nfin=2 nf=8       $ series enable, twice the input device
-Napk ya eni vdd vdd pmos_lvt l=20n nfin=2 nf=2         $ park pull-up; the output inverter then beats the latch
+Napk ya eni vdd vdd pmos_lvt l=20n nfin=2 nf=2         $ park pull-up, after which the output inverter beats the latch
 Nbp1s xb1 enb vdd vdd pmos_lvt l=20n nfin=2 nf=8       $ series enable
 Nbp1 yb inb xb1 vdd pmos_lvt l=20n nfin=2 nf=4         $ as the other side
 Nbn1 yb inb xb2 vss nmos_lvt l=20n nfin=2 nf=4         $ as the other side

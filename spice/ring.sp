@@ -1,8 +1,9 @@
 * four-stage pseudo-differential ring with band bank and tuning stage
 .subckt ring vdd vss en vctrl band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315
 
-* Enable and band inputs; our own inverters behind the kit cells drive the
-* wide gates, so each kit cell sees a light load
+* Enable and band inputs
+* Our own inverters behind the kit cells drive the wide gates, so each kit
+* cell sees a light load.
 xenk vss vdd en enk INVx1_ASAP7_75t_R
 Neip eni enk vdd vdd pmos_lvt l=20n nfin=2 nf=2        $ drives the first stage's enables and the tuning stage
 Nein eni enk vss vss nmos_lvt l=20n nfin=2 nf=2        $ matches the pull-up
@@ -24,7 +25,8 @@ Nb1n b1 bandk1 vss vss nmos_lvt l=20n nfin=2 nf=1       $ static level
 Nb0p b0 bandk0 vdd vdd pmos_lvt l=20n nfin=2 nf=1       $ static level
 Nb0n b0 bandk0 vss vss nmos_lvt l=20n nfin=2 nf=1       $ static level
 
-* Tuning stage; the NMOS adds and the PMOS takes away current as vctrl rises.
+* Tuning stage
+* The NMOS adds and the PMOS takes away current as vctrl rises.
 * Neither device alone is linear across a window that reaches within 0.18 V of
 * either rail, but the hand-over between them keeps K_v within about 13 %.
 * vctrl sees only the two gates.
@@ -42,7 +44,8 @@ Nnd nbias nbias vss vss nmos_lvt l=40n nfin=2 nf=8     $ diode, same ratio as on
 Npoff pbias eni vdd vdd pmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branches when parked
 Nnoff nbias enb vss vss nmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branches when parked
 
-* Stages; the first one parks the ring and the others carry the same devices tied off
+* Stages
+* The first stage parks the ring, and the others carry the same devices tied off.
 xs0 vdd vss p315 p135 p0 p180 vss eni enb vdd eni enb pbias nbias b4 b3 b2 b1 b0 ring_stage
 xs1 vdd vss p0 p180 p45 p225 vss vdd vss vdd vdd vss pbias nbias b4 b3 b2 b1 b0 ring_stage
 xs2 vdd vss p45 p225 p90 p270 vss vdd vss vdd vdd vss pbias nbias b4 b3 b2 b1 b0 ring_stage

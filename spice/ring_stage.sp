@@ -11,8 +11,9 @@ Nmpb op in vpb vdd pmos_lvt l=20n nfin=2 nf=4         $ as the other side
 Nmnb op in vnb vss nmos_lvt l=20n nfin=2 nf=4         $ as the other side
 Nmneb vnb ennb vss vss nmos_lvt l=20n nfin=2 nf=8     $ series enable
 
-* Starved branch; the two halves share their control devices, so one switch
-* of each pair is always on and the shared nodes never float
+* Starved branch
+* The two halves share their control devices, so one switch of each pair is
+* always on and the shared nodes never float.
 Nspc sp pbias vdd vdd pmos_lvt l=40n nfin=2 nf=16     $ long control device, mirror of the tuning current
 Nspa on ip sp vdd pmos_lvt l=20n nfin=2 nf=4          $ switch, wide enough that the control device sets the current
 Nspb op in sp vdd pmos_lvt l=20n nfin=2 nf=4          $ switch
@@ -32,15 +33,17 @@ Npkp on parkp vdd vdd pmos_lvt l=20n nfin=2 nf=4      $ twice the latch
 Ndmp op vdd vdd vdd pmos_lvt l=20n nfin=2 nf=4        $ dummy, matches the park load on the other side
 Ndmn on vss vss vss nmos_lvt l=20n nfin=2 nf=4        $ dummy, matches the park load on the other side
 
-* Load; gate capacitance tracks the devices' speed over the corners better
-* than a fixed capacitor, which keeps the ff to ss frequency ratio down
+* Load
+* Gate capacitance tracks the devices' speed over the corners better than a
+* fixed capacitor, which keeps the ff to ss frequency ratio down.
 Nlpn vss op vss vss nmos_lvt l=40n nfin=2 nf=12        $ sets band 0 near 6.5 GHz at typical
 Nlpp vdd op vdd vdd pmos_lvt l=40n nfin=2 nf=12        $ pairs with the NMOS for a flatter C(V)
 Nlnn vss on vss vss nmos_lvt l=40n nfin=2 nf=12        $ as the other side
 Nlnp vdd on vdd vdd pmos_lvt l=40n nfin=2 nf=12        $ as the other side
 
-* Band bank, op side; the low bits sit a little above binary so that each
-* bit's switched step stays binary with the wire load on its plate
+* Band bank, op side
+* The low bits sit a little above binary so that each bit's switched step
+* stays binary with the wire load on its plate.
 Cpb4 op kp4 {6.08f*cap_factor}
 Cpb3 op kp3 {3.11f*cap_factor}
 Cpb2 op kp2 {1.61f*cap_factor}

@@ -120,7 +120,6 @@ def test_flat_band_fails():
         tuning.figures(LEVELS, flat)
 
 
-@pytest.mark.xfail(strict=True, reason="figures passes NaN through into every figure instead of failing")
 @pytest.mark.parametrize("point", [0, 2])
 def test_nan_in_the_table_fails(point):
     garbled = table()
