@@ -16,7 +16,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table is spec/table.md of the whole sign-off run (`make check`, by `.ci/run` on a clean clone of commit bc8d4bd). Every figure is from the schematic: hand-written SPICE with 0.15 fF on each local net, no extracted layout. Worst is over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Rows marked not measured are parts not built yet, and each stands in signoff/pending with its reason.
+The table is spec/table.md of the whole sign-off run (`make check`, by `.ci/run` on a clean clone of commit bc8d4bd). Every figure is from the schematic: hand-written SPICE with 0.15 fF on each local net, no extracted layout. Worst is over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Rows marked not measured are parts not built yet, each in signoff/pending with its reason, except the loop rows at ff explained below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,10 +82,10 @@ Two commands do everything, from a clone with the kit at `$PDK_ROOT/asap7`:
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the whole transistor loop at the typical corner, locking from preset codes and vctrl with a phase error, printing its figures |
+| `make lock` | the main job: the loop bench at the typical corner (the settling run from preset codes and vctrl with a 250 ps phase error, then the whole top on transistors in lock), printing its figures |
 | `make check` | the unit tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`bash .ci/run` installs what the project uses (make from Debian, numpy and pytest from PyPI in a venv) and runs `make check`.
+`bash .ci/run` installs what the project uses (make from Debian, numpy, pytest and matplotlib from PyPI in a venv) and runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the ASAP7 kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending, which CI prints.
 
