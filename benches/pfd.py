@@ -185,7 +185,7 @@ def range_search(reset):
     # a gap that works in both directions
     gap = 1.5 * reset
     while True:
-        jobs = [range_job(f"range_{'lag' if late else 'lead'}_{gap * 1e12:.1f}ps".replace(".", "p"), gap, late)
+        jobs = [range_job(f"range_{'lag' if late else 'early'}_{gap * 1e12:.1f}ps".replace(".", "p"), gap, late)
                 for late in (True, False) if found[late]["good"] is None]
         results = spicerun.run_many(jobs, workers=WORKERS)
         for job, waves in zip(jobs, results):
@@ -205,7 +205,7 @@ def range_search(reset):
         jobs = []
         for late in (True, False):
             middle = (found[late]["good"] + found[late]["bad"]) / 2
-            name = f"range_{'lag' if late else 'lead'}_{middle * 1e12:.2f}ps".replace(".", "p")
+            name = f"range_{'lag' if late else 'early'}_{middle * 1e12:.2f}ps".replace(".", "p")
             jobs.append(range_job(name, middle, late))
         results = spicerun.run_many(jobs, workers=WORKERS)
         for late, job, waves in zip((True, False), jobs, results):

@@ -192,10 +192,10 @@ def test_static_offset_sign_and_scale():
 
 # valid range
 
-@pytest.mark.parametrize("lag, lead", [(37.5e-12, 52.5e-12), (52.5e-12, 37.5e-12)])
-def test_valid_range_takes_the_larger_gap(lag, lead):
+@pytest.mark.parametrize("lag, early", [(37.5e-12, 52.5e-12), (52.5e-12, 37.5e-12)])
+def test_valid_range_takes_the_larger_gap(lag, early):
     expected = 2 * math.pi * (3200 - 52.5) / 3200
-    assert pfd.valid_range(lag, lead) == pytest.approx(expected, rel=1e-12)
+    assert pfd.valid_range(lag, early) == pytest.approx(expected, rel=1e-12)
     assert expected == pytest.approx(6.18010, abs=1e-5)
 
 
@@ -238,14 +238,14 @@ def fake_pfd(thresholds, tried):
     return run_many
 
 
-@pytest.mark.parametrize("lag, lead, expected", [
+@pytest.mark.parametrize("lag, early, expected", [
     (37e-12, 52e-12, (37.5e-12, 52.5e-12)),
     (52e-12, 37e-12, (52.5e-12, 37.5e-12)),
     (37e-12, 100e-12, (37.5e-12, 101.25e-12)),
 ])
-def test_range_search_halves_onto_each_boundary(monkeypatch, lag, lead, expected):
+def test_range_search_halves_onto_each_boundary(monkeypatch, lag, early, expected):
     tried = []
-    monkeypatch.setattr(spicerun, "run_many", fake_pfd({True: lag, False: lead}, tried))
+    monkeypatch.setattr(spicerun, "run_many", fake_pfd({True: lag, False: early}, tried))
     found = pfd.range_search(40e-12)
     assert found == pytest.approx(expected, abs=1e-15)
     assert min(gap for _, gap in tried) == pytest.approx(30e-12, abs=1e-15)
