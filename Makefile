@@ -1,15 +1,24 @@
 # quadclock: loop bench, unit tests and sign-off
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Bench commands call python3, so the project's environment goes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: lock test check corners single reference plots clean
 
 # Main job: the whole transistor loop at the typical corner
-lock:
+lock: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt
 
-test:
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Unit tests, then every sign-off configuration whole, then the open items
@@ -22,18 +31,18 @@ check: test
 	exit $$status
 
 # The loop at every corner (recorded in the README)
-corners:
+corners: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt,ss,ff
 
-# The whole lock on transistors in one run, about 80 CPU minutes at tt
-single:
+# The whole lock on transistors in one run, about 80 minutes at tt
+single: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml loop_single --corner tt
 
 # Behavioural ring and dividers around the transistor loop core, at tt
-reference:
+reference: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml reference --corner tt
 
-plots:
+plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py build/signoff/quadclock/spec
 
 clean:

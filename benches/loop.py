@@ -17,9 +17,9 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
-import tuning  # noqa: E402
 
 F_REF = 312.5e6
 T_REF = 1 / F_REF
@@ -49,26 +49,9 @@ SETTLING = {"release_edge": 1, "error": 250e-12, "cycles": 80}
 IN_LOCK = {"release_edge": 1, "error": 20e-12, "cycles": TAIL_CYCLES + 1}
 IN_LOCK_ERROR = 20e-12
 
-TRIM_MID = 32
-STEP_MARK = "LARGEST_STEP"
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
-
-
-# Every run ramps the supply and every high code from 0, so the operating point
-# is the trivial all-zero one. A biased one fails to converge for the whole top
-# at tt and for the loop core at ff.
-RAMP = "pwl(0 0 100p {vdd})"
-
-
-def level(bit):
-    return RAMP if bit else "0"
-
-
-def step(at, rise=20e-12):
-    return f"pwl(0 0 {at:.6g} 0 {at + rise:.6g} {{vdd}})"
+STEP_MARK = decks.STEP_MARK
+RAMP = decks.RAMP
+bits, level, step = decks.bits, decks.level, decks.step
 
 
 def timing(plan, shift=0.0):
@@ -81,73 +64,29 @@ def timing(plan, shift=0.0):
 
 
 def reference_source(shift=0.0):
-    """312.5 MHz with 20 ps edges through a source resistance and two kit inverters on the bench supply.
-
-    Kit inverters in place of a kit buffer: the buffers' extracted nets hold
-    1e-5 ohm resistors, which multiply ngspice's Newton iterations.
-    """
-    high = T_REF / 2 - 20e-12
-    return "\n".join([
-        f"Vbench vddb 0 {RAMP}",
-        f"Vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY + shift - 10e-12:.6g} 20p 20p {high:.6g} {T_REF:.6g})",
-        "Rref ref_source ref_in 200",
-        "xref_first 0 vddb ref_in ref_mid INVx2_ASAP7_75t_R",
-        "xref_second 0 vddb ref_mid ref INVx2_ASAP7_75t_R",
-        *(f"Cw_{name} {name} 0 {{wire_cap}}" for name in ("ref", "ref_mid", "ref_in")),
-    ])
+    return decks.reference_source(REF_DELAY, shift)
 
 
-# Chip top
-
-def top_includes():
-    return "\n".join(f'.include "{spicerun.project_file(name)}"' for name in ("spice/ring.sp", "spice/quadclock.sp"))
-
-
-def top_instance(codes):
-    """The chip top with every code and enable port driven by a static or PWL source."""
-    ports = ["vdd", "0", "ref", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det"]
-    ports += [f"band{bit}" for bit in range(4, -1, -1)] + [f"icode{bit}" for bit in range(3, -1, -1)]
-    ports += ["preset1", "preset0", "rstb", "preload", "div_p1", "div_p0", "div_s", "count_gate", "count_clear"]
-    ports += [f"trim{phase}_{bit}" for phase in (0, 180, 90, 270) for bit in range(5, -1, -1)]
-    ports += ["sel1", "sel0", "swap", "out0", "out90", "out180", "out270", "vctrl", "fb", "decision"]
-    ports += [f"count{bit}" for bit in range(9, -1, -1)]
-    outputs = {"vdd", "0", "ref", "out0", "out90", "out180", "out270", "vctrl", "fb", "decision"}
-    outputs |= {f"count{bit}" for bit in range(10)}
-    if missing := [port for port in ports if port not in outputs and port not in codes]:
-        raise spicerun.SimulationError(f"top ports left undriven: {missing}")
-
-    lines = ["xtop " + " ".join(ports) + " quadclock"]
-    for name, value in codes.items():
-        lines.append(f"V{name} {name} 0 {value if isinstance(value, str) else level(value)}")
-    for name in ("out0", "out90", "out180", "out270"):
-        lines.append(f"Cload_{name} {name} 0 20f")
-    for name in ["vctrl", "fb", "decision"] + [f"count{bit}" for bit in range(10)]:
-        lines.append(f"Cw_{name} {name} 0 {{wire_cap}}")
-    return "\n".join(lines)
+top_includes, top_instance = decks.top_includes, decks.top_instance
 
 
 def static_codes(band, icode, n, enables):
-    p1, p0, swallow = DIVIDER[n]
-    codes = {f"band{4 - at}": bit for at, bit in enumerate(bits(band, 5))}
-    codes |= {f"icode{3 - at}": bit for at, bit in enumerate(bits(icode, 4))}
-    codes |= {"preset1": 0, "preset0": 0, "preload": 1, "div_p1": p1, "div_p0": p0, "div_s": swallow}
-    codes |= {"count_gate": 0, "count_clear": 1, "sel1": 0, "sel0": 0, "swap": 0, "en_det": 0}
-    codes |= {f"trim{phase}_{5 - at}": bit for phase in (0, 180, 90, 270) for at, bit in enumerate(bits(TRIM_MID, 6))}
-    return codes | enables
+    return decks.static_codes(band, icode, n, enables)
 
 
 # Lock band
 
 def tune_band(band, levels, period):
     """The ring bench's staircase for one band."""
-    body, windows, largest_step = tuning.band_deck(band, levels, period)
-    waves = tuning.run_band({"name": f"tune_b{band:02d}", "body": body, "step": largest_step})
-    return tuning.frequencies(waves, windows, float(os.environ["SIGNOFF_VDD"]))
+    body, windows, largest_step = decks.band_deck(band, levels, period)
+    waves = decks.run_with_retry(f"tune_b{band:02d}", body, ["v(p0)"], os.environ["SIGNOFF_DIR"],
+                                 [largest_step, largest_step * 0.6], "loop")
+    return np.array(decks.frequencies(waves, "v(p0)", windows, float(os.environ["SIGNOFF_VDD"])))
 
 
 def choose_band(corner, target, folder):
     """Step from the guess toward the target until the target sits inside the window."""
-    levels = tuning.control_levels(corner["vdd"])
+    levels = decks.control_levels(corner["vdd"])
     band, seen = BAND_GUESS[corner["name"]], {}
     for _ in range(8):
         seen[band] = tune_band(band, levels, 1.15 / target)
@@ -245,15 +184,7 @@ def behavioural_run(plan, band_fit, icode, n, vctrl_lock, folder, delay_cycles=0
 
 
 def run_with_retry(name, body, probes, folder):
-    """Run at a 4 ps step, and again at 2 ps and 1 ps where the kit cells' extracted nets stall ngspice."""
-    for largest in ("4p", "2p", "1p"):
-        label = name if largest == "4p" else f"{name}_{largest}"
-        try:
-            return spicerun.run(label, body.replace(STEP_MARK, largest), probes, folder=folder)
-        except spicerun.SimulationError as error:
-            if "imestep too small" not in str(error) or largest == "1p":
-                raise
-            print(f"loop: {label} stalled at a {largest} step, repeated with a finer one", file=sys.stderr)
+    return decks.run_with_retry(name, body, probes, folder, ("4p", "2p", "1p"), "loop")
 
 
 def timed(function, *arguments):

@@ -12,7 +12,8 @@ ring start-up from the parked state and from a supply ramp
 vsup_a vdd_a 0 pwl(0 0 {ramp_a} {vdd})
 ven_a en_a 0 pwl(0 0 {enable_a} 0 {enable_a+20p} {vdd})
 vctrl_a vctrl_a 0 pwl(0 0 {ramp_a} {vctrl_mid})
-xring_a vdd_a 0 en_a vctrl_a vdd_a 0 0 0 0 p0_a p45_a p90_a p135_a p180_a p225_a p270_a p315_a ring
+vcentre_a vcentre_a 0 pwl(0 0 {ramp_a} {vctrl_mid})
+xring_a vdd_a 0 en_a vctrl_a vcentre_a vdd_a 0 0 0 0 p0_a p45_a p90_a p135_a p180_a p225_a p270_a p315_a ring
 xdelay0_a vdd_a 0 p0_a p180_a d0_a d180_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 delay_pair
 xdelay90_a vdd_a 0 p90_a p270_a d90_a d270_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 delay_pair
 xout0_a vdd_a 0 vdd_a d0_a d180_a out0_a out180_a output_pair
@@ -34,7 +35,8 @@ Cpre_out_a pre_out_a 0 1f
 * Copy b, en tied to a supply that ramps up over 2 ns
 vsup_b vdd_b 0 pwl(0 0 {ramp_b} {vdd})
 vctrl_b vctrl_b 0 pwl(0 0 {ramp_b} {vctrl_mid})
-xring_b vdd_b 0 vdd_b vctrl_b vdd_b 0 0 0 0 p0_b p45_b p90_b p135_b p180_b p225_b p270_b p315_b ring
+vcentre_b vcentre_b 0 pwl(0 0 {ramp_b} {vctrl_mid})
+xring_b vdd_b 0 vdd_b vctrl_b vcentre_b vdd_b 0 0 0 0 p0_b p45_b p90_b p135_b p180_b p225_b p270_b p315_b ring
 xdelay0_b vdd_b 0 p0_b p180_b d0_b d180_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 delay_pair
 xdelay90_b vdd_b 0 p90_b p270_b d90_b d270_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 delay_pair
 xout0_b vdd_b 0 vdd_b d0_b d180_b out0_b out180_b output_pair

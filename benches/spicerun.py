@@ -209,6 +209,7 @@ def write_deck(path, name, body, probes, control="", header=None, netlist=None):
         f'.include "{netlist}"',
         body.rstrip("\n"),
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         control.rstrip("\n") if control.strip() else "run",

@@ -5,6 +5,7 @@ quadclock standby power
 .include ../spice/pfd.sp
 .include ../spice/charge_pump.sp
 .include ../spice/loop_filter.sp
+.include ../spice/centring.sp
 .include ../spice/ring_stage.sp
 .include ../spice/ring.sp
 .include ../spice/delay_pair.sp
@@ -47,6 +48,9 @@ Vicode1 icode1 0 0
 Vicode0 icode0 0 {vdd}
 Vpreset1 preset1 0 0
 Vpreset0 preset0 0 0
+Ven_centre en_centre 0 0
+Vcentre_hold centre_hold 0 {vdd}
+Vcentre_preset centre_preset 0 0
 Vpreload preload 0 {vdd}
 Vdiv_p1 div_p1 0 {vdd}
 Vdiv_p0 div_p0 0 0
@@ -83,11 +87,11 @@ Vtrim270_0 trim270_0 0 0
 
 * Chip top and its loads
 xtop vdd 0 ref en_bias en_ring en_cp en_pfd en_out en_det band4
-+ band3 band2 band1 band0 icode3 icode2 icode1 icode0 preset1 preset0
++ band3 band2 band1 band0 icode3 icode2 icode1 icode0 preset1 preset0 en_centre centre_hold centre_preset
 + rstb preload div_p1 div_p0 div_s count_gate count_clear trim0_5 trim0_4 trim0_3
 + trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 trim90_5
 + trim90_4 trim90_3 trim90_2 trim90_1 trim90_0 trim270_5 trim270_4 trim270_3 trim270_2 trim270_1
-+ trim270_0 sel1 sel0 swap out0 out90 out180 out270 vctrl fb
++ trim270_0 sel1 sel0 swap out0 out90 out180 out270 vctrl vcentre fb
 + decision count9 count8 count7 count6 count5 count4 count3 count2 count1
 + count0
 + quadclock
@@ -98,9 +102,10 @@ Cload270 out270 0 20f
 Cw_ref ref 0 {wire_cap}
 Cw_ref_in ref_in 0 {wire_cap}
 Cw_vctrl vctrl 0 {wire_cap}
+Cw_vcentre vcentre 0 {wire_cap}
 Cw_fb fb 0 {wire_cap}
 Cw_decision decision 0 {wire_cap}
-.ic v(vctrl)=0.35
+.ic v(vctrl)=0.35 v(vcentre)=0.35
 
 .tran 10p 40n
 .meas tran supply_current avg i(Vdd) from=9.6n to=38.4n

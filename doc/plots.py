@@ -2,12 +2,13 @@
 
     python3 doc/plots.py RUN_FOLDER
 
-RUN_FOLDER is the spec folder of a run, such as build/signoff/quadclock/spec. The
-plots name that folder, so every figure says which run made it.
+RUN_FOLDER is the spec folder of a run, such as build/signoff/quadclock/spec. Each
+plot's footer names the bench, the corner and the commit that made it.
 """
 
 import csv
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -24,8 +25,17 @@ import spicerun  # noqa: E402
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 
 
-def stamp(figure, source):
-    figure.text(0.01, 0.005, f"made by doc/plots.py from {source} (schematic)", fontsize=6, color="grey")
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=HERE, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SystemExit(f"cannot name the commit: {error}")
+    return result.stdout.strip()
+
+
+def stamp(figure, bench, corner, kind="schematic"):
+    text = f"{bench} bench, {corner}, commit {commit()} ({kind}); drawn by doc/plots.py"
+    figure.text(0.01, 0.005, text, fontsize=6, color="grey")
 
 
 def tuning_curves(run, corner):
@@ -41,7 +51,7 @@ def tuning_curves(run, corner):
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Ring tuning, 32 bands, {corner}")
-    stamp(figure, path)
+    stamp(figure, "tuning", corner)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, f"tuning_{corner}.png"))
 
@@ -61,7 +71,7 @@ def lock_transient(run, corner):
     bottom.plot(waves.time * 1e9, waves["v(vctrl)"] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
-    stamp(figure, path)
+    stamp(figure, "loop", corner, "settling run on the schematic")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, f"lock_{corner}.png"))
 

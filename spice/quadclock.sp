@@ -2,14 +2,14 @@
 .subckt quadclock vdd vss ref en_bias en_ring en_cp en_pfd en_out en_det
 + band4 band3 band2 band1 band0
 + icode3 icode2 icode1 icode0
-+ preset1 preset0
++ preset1 preset0 en_centre centre_hold centre_preset
 + rstb preload div_p1 div_p0 div_s count_gate count_clear
 + trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0
 + trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0
 + trim90_5 trim90_4 trim90_3 trim90_2 trim90_1 trim90_0
 + trim270_5 trim270_4 trim270_3 trim270_2 trim270_1 trim270_0
 + sel1 sel0 swap
-+ out0 out90 out180 out270 vctrl fb decision
++ out0 out90 out180 out270 vctrl vcentre fb decision
 + count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + clk_pre_cap=0.9f
 
@@ -18,9 +18,10 @@ xbias vdd vss en_bias nbias pbias icp_ref bias
 xpfd vdd vss en_pfd ref fb up upb dn dnb pfd
 xcp vdd vss en_cp up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl charge_pump
 xfilter vdd vss preset1 preset0 vctrl loop_filter
+xcentring vdd vss en_centre centre_hold centre_preset vctrl vcentre centring
 
 * Ring
-xring vdd vss en_ring vctrl band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315 ring
+xring vdd vss en_ring vctrl vcentre band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315 ring
 
 * Phase path
 xdelay0 vdd vss p0 p180 d0 d180 trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 delay_pair

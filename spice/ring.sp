@@ -1,5 +1,5 @@
 * four-stage pseudo-differential ring with band bank and tuning stage
-.subckt ring vdd vss en vctrl band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315
+.subckt ring vdd vss en vctrl vcentre band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315
 
 * Enable and band inputs
 * Our own inverters behind the kit cells drive the wide gates, so each kit

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop
-import tuning
+import decks
 from measure import MeasureError
 from spicerun import SimulationError, Waves
 
@@ -85,7 +85,7 @@ def test_timing_without_an_error_fails():
 
 # lock point
 
-LEVELS = tuning.control_levels(VDD)
+LEVELS = decks.control_levels(VDD)
 F0, K1, K3 = 5e9, 1.5e9, -4e9
 
 

@@ -1,0 +1,59 @@
+"""Loop parameters measured at one corner, in SI units."""
+
+from dataclasses import dataclass, field
+
+F_REF = 312.5e6
+UNIT_CURRENT = 10e-6
+
+
+@dataclass
+class Parameters:
+    corner: str
+    vdd: float
+    temp: float
+
+    # Filter, corner factors and wire loads included. c2 holds the ring's
+    # vctrl input too.
+    r: float
+    c1: float
+    c2: float
+
+    # Oscillator: frequency of each measured band at vctrl_points, vcentre at vdd/2
+    vctrl_points: list
+    bands: dict
+
+    # Centring path: relative frequency change against vcentre, and the integrator
+    vcentre_points: list = field(default_factory=list)
+    centring_table: list = field(default_factory=list)
+    centring_gm: float = 0.0
+    centring_c: float = 20e-12
+    vcentre_low: float = 0.0
+    vcentre_high: float = 0.0
+
+    # Held-band drift, relative frequency change per volt of supply and per kelvin
+    drift_supply: float = 0.0
+    drift_temp: float = 0.0
+
+    # Charge pump: up and down currents (A, positive) against vctrl, by code
+    cp_vctrl: list = field(default_factory=list)
+    cp_up: dict = field(default_factory=dict)
+    cp_down: dict = field(default_factory=dict)
+
+    # PFD: reset pulse width, and the skew added to fb as the PFD sees it
+    t_rst: float = 40e-12
+    pfd_skew: float = 0.0
+
+    # Divider: fb edge after the N-th ring edge, and where the first edge after
+    # release lands, in ring cycles beyond N
+    divider_delay: float = 0.0
+    first_edge_cycles: dict = field(default_factory=dict)
+
+    # Standby: vctrl droop while the filter floats (V/s, signed)
+    droop_rate: float = 0.0
+
+    # Lock detector window and vcentre monitor thresholds
+    lock_window: float = 25e-12
+    monitor_low: float = 0.0
+    monitor_high: float = 0.0
+
+    f_ref: float = F_REF
