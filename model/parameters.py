@@ -22,11 +22,15 @@ class Parameters:
     vctrl_points: list
     bands: dict
 
+    # Ring start after en_ring rises, from its parked state
+    ring_start: float = 2e-9
+
     # Centring path: relative frequency change against vcentre, and the integrator
     vcentre_points: list = field(default_factory=list)
     centring_table: list = field(default_factory=list)
     centring_gm: float = 0.0
     centring_c: float = 20e-12
+    centring_current: float = 1e-6
     vcentre_low: float = 0.0
     vcentre_high: float = 0.0
 
@@ -47,6 +51,9 @@ class Parameters:
     # release lands, in ring cycles beyond N
     divider_delay: float = 0.0
     first_edge_cycles: dict = field(default_factory=dict)
+
+    # Divider release after the reference edge that clocks rstb
+    release_delay: float = 20e-12
 
     # Standby: vctrl droop while the filter floats (V/s, signed)
     droop_rate: float = 0.0
