@@ -1,0 +1,165 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import noise_runs
+import spicerun
+
+PERIOD = 200e-12
+
+
+def kicked_edges(steps, phases, start=1e-9, spacing=3, cycles_before=5, tail=4):
+    """Edges one a period, with each kick moving every later edge by its step."""
+    kicks = start + (cycles_before + spacing * np.arange(len(steps)) + np.asarray(phases)) * PERIOD
+    count = cycles_before + spacing * len(steps) + tail
+    edges = start + np.arange(count) * PERIOD
+    for kick, step in zip(kicks, steps):
+        edges[edges > kick] += step
+    return edges, kicks
+
+
+def area(time, value):
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)))
+
+
+# Impulse sensitivity
+
+def test_a_delaying_kick_is_a_negative_phase_step():
+    steps = [1e-12, -0.5e-12, 0.2e-12]
+    phases = [0.1, 0.45, 0.8]
+    edges, kicks = kicked_edges(steps, phases)
+    measured, shifts, period = noise_runs.phase_shifts(edges, kicks, settle=1.0)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert shifts == pytest.approx([-2 * math.pi * step / PERIOD for step in steps], rel=1e-6)
+    earlier = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
+    assert measured == pytest.approx(np.array(phases) - earlier / PERIOD, abs=1e-6)
+
+
+def test_phase_is_measured_from_the_shifted_edges():
+    # After a 10 ps delay the next kick, planned at 0.5 of the old cycle, lands at 0.45 of the new one.
+    edges, kicks = kicked_edges([10e-12, 1e-12], [0.2, 0.5])
+    measured, _, _ = noise_runs.phase_shifts(edges, kicks, settle=1.0)
+    assert measured == pytest.approx([0.2, 0.45], abs=1e-6)
+
+
+def test_kicks_too_close_for_a_settled_edge_fail():
+    edges, kicks = kicked_edges([1e-12, 1e-12], [0.1, 0.2], spacing=1)
+    with pytest.raises(measure.MeasureError):
+        noise_runs.phase_shifts(edges, kicks, settle=1.5)
+
+
+def test_missing_edges_fail():
+    edges, kicks = kicked_edges([1e-12], [0.3])
+    with pytest.raises(measure.MeasureError):
+        noise_runs.phase_shifts(np.delete(edges, 7), kicks, settle=1.0)
+
+
+def test_kick_source_carries_the_charge():
+    line = noise_runs.kick_source([1e-9, 2e-9], [0.2e-15, 0.4e-15], width=2e-12)
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert line.startswith(f"ikick 0 {noise_runs.KICKED_NODE} ")
+    assert area(times, currents) == pytest.approx(0.6e-15, rel=1e-6)
+    assert area(times[times < 1.5e-9], currents[times < 1.5e-9]) == pytest.approx(0.2e-15, rel=1e-6)
+
+
+def test_edge_slopes_in_both_directions():
+    time = np.arange(0, 100e-12, 1e-12)
+    rising = 0.02e12 * time
+    assert noise_runs.edge_slopes(time, rising, 0.35) == pytest.approx([0.02e12])
+    assert noise_runs.edge_slopes(time, 0.7 - rising, 0.35, edge="fall") == pytest.approx([0.02e12])
+    with pytest.raises(measure.MeasureError):
+        noise_runs.edge_slopes(time, rising, 0.35, edge="fall")
+
+
+# Noise records
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.x1.nm1", "onoise_n.x1.nm1_1overf", "onoise_n.x1.nm1_id",
+         "onoise_r.x1.r1", "onoise_r.x1.r1_thermal", "onoise_spectrum"]
+
+
+def record_data():
+    frequency = np.array([1e3, 1e6, 1e9])
+    flicker = np.sqrt(1e-18 / frequency)
+    channel = np.full(3, 3e-12)
+    resistor = np.full(3, 4e-12)
+    device = np.hypot(flicker, channel)
+    total = np.sqrt(device ** 2 + resistor ** 2)
+    return np.column_stack([frequency, total, device, flicker, channel, resistor, resistor, total])
+
+
+def write_raw(path, names, data):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(data):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_raw_file_round_trip(tmp_path):
+    path = tmp_path / "a.raw"
+    write_raw(path, NAMES, record_data())
+    names, data = noise_runs.read_raw(str(path))
+    assert names == NAMES
+    assert data == pytest.approx(record_data(), rel=1e-12)
+
+
+def test_record_splits_flicker_and_devices(tmp_path):
+    data = record_data()
+    record = noise_runs.noise_record(NAMES, data)
+    assert record.total == pytest.approx(data[:, -1] ** 2)
+    assert record.flicker == pytest.approx(1e-18 / data[:, 0])
+    assert record.white == pytest.approx(np.full(3, 9e-24 + 16e-24))
+    assert record.part("r.x1") == pytest.approx(np.full(3, 16e-24))
+    assert sorted(record.devices) == ["n.x1.nm1", "r.x1.r1"]
+
+
+def test_record_must_match_the_wrdata_record():
+    data = record_data()
+    waves = spicerun.Waves(data[:, 0], {"onoise_spectrum": data[:, -1]})
+    noise_runs.noise_record(NAMES, data, waves)
+    wrong = spicerun.Waves(data[:, 0], {"onoise_spectrum": 1.01 * data[:, -1]})
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.noise_record(NAMES, data, wrong)
+
+
+def test_devices_that_do_not_add_up_fail():
+    data = record_data()
+    data[:, 2] *= 0.5
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.noise_record(NAMES, data)
+
+
+def test_silent_output_fails():
+    data = record_data()
+    data[:, 1:] = 0.0
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.noise_record(NAMES, data)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.read_raw(str(tmp_path / "none.raw"))
+
+
+@pytest.mark.parametrize("damage", ["truncate", "letters", "count", "index"])
+def test_garbled_raw_file_fails(tmp_path, damage):
+    path = tmp_path / "a.raw"
+    write_raw(path, NAMES, record_data())
+    text = path.read_text()
+    if damage == "truncate":
+        text = text[: len(text) - 40]
+    elif damage == "letters":
+        text = text.replace("e-12", "e-1x", 1)
+    elif damage == "count":
+        text = text.replace("No. Points: 3", "No. Points: 4")
+    else:
+        text = text.replace("\n 1\t", "\n 2\t")
+    path.write_text(text)
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.read_raw(str(path))
