@@ -157,6 +157,16 @@ def read_wrdata(path):
         number = rows[row][0]
         raise SimulationError(f"{path}:{number}: not a finite number: {lines[number - 1]!r}")
 
+    # At a breakpoint ngspice can take steps finer than the ten digits that
+    # wrdata prints, so a time may repeat. Such rows are one instant and the
+    # first is kept. Time going backwards is a garbled record.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        row = int(np.flatnonzero(step < 0)[0]) + 1
+        number = rows[row][0]
+        raise SimulationError(f"{path}:{number}: time goes backwards: {lines[number - 1]!r}")
+    data = data[np.concatenate(([True], step > 0))]
+
     columns = {name: data[:, index] for index, name in enumerate(names[1:], start=1)}
     return Waves(data[:, 0], columns, path=path)
 

@@ -276,3 +276,18 @@ def test_run_rejects_bad_names_and_probes(bench_environment):
         spicerun.run("rc", RC_BODY, [])
     with pytest.raises(SimulationError, match="plain file name"):
         spicerun.run_many([{"body": RC_BODY, "probes": ["v(b)"]}])
+
+
+def test_repeated_times_keep_the_first_row(tmp_path):
+    path = tmp_path / "repeat.dat"
+    path.write_text("time v(a)\n0 0.1\n1e-9 0.2\n1e-9 0.3\n2e-9 0.4\n")
+    waves = spicerun.read_wrdata(str(path))
+    assert list(waves.time) == [0, 1e-9, 2e-9]
+    assert list(waves["v(a)"]) == [0.1, 0.2, 0.4]
+
+
+def test_time_going_backwards_fails(tmp_path):
+    path = tmp_path / "backwards.dat"
+    path.write_text("time v(a)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(spicerun.SimulationError, match=":4: time goes backwards"):
+        spicerun.read_wrdata(str(path))
