@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the specification and the kit notes. The first review
 found R1 to R12 and the plan was changed for each. A second reading of the
-changed plan found C1 to C3. Each row names the test or run that covers it.
+changed plan found C1 to C3. After the first loop landed, the plan gained the
+centring path, the model's definition of agreement and the logic's lock and
+failure rules, and a review of that plan found R13 to R17. Each row names the test or run that covers it.
 Where that test comes with a later part it says so, and the row stands in
 signoff/pending until it exists.
 
@@ -27,8 +29,9 @@ First review
      - high
      - Zero at f_c/4.5 and pole at 8·f_c (R 9.5 kΩ, C1 4.7 pF, C2 0.13 pF),
        loop gain held within 0.8 to 1.25.
-     - Model rows relock, bandwidth and phase_margin at three corners (later
-       part, pending). The filter values are in spice/loop_filter.sp now.
+     - Model rows relock, bandwidth and phase_margin at three corners, with
+       the filter fitted from an AC run of spice/loop_filter.sp at each
+       corner (model bench).
    * - R2
      - K_v moving from 0.8 to 2 GHz/V along vctrl, times R ±20 %, gives a
        3.75:1 gain spread and 51.7° of margin at ss.
@@ -39,7 +42,8 @@ First review
        12.6 % at tt, ss and ff). The bias resistor follows res_factor in
        spice/bias.sp, and I·R stays within 2 % from −40 to 125 °C. The loop
        bench sets the CP code from the K_v it measures in the lock band.
-       Model rows later.
+       Model rows bandwidth and phase_margin for every N at every corner,
+       each N at the code its K_v calibration picks (model bench).
    * - R3
      - A one-sided band search with a 64-cycle fb count (1.6 %) ends on the
        band just faster than the target at N = 16 at ss, and vctrl runs to
@@ -94,8 +98,10 @@ First review
        0.5 ns relock into 214 ns at ss.
      - high
      - Refresh every 20 µs for 64 reference cycles with the outputs parked.
-     - Standby bench (power now). Droop measurement, refresh and the relock
-       row with droop come with the logic and the model (later, pending).
+     - The model bench measures the droop at each corner and sets the
+       refresh period from it (R16 replaced the 20 µs). Row relock includes
+       one period of that droop. The refresh sequence comes with the logic
+       (pending, standby_refresh).
    * - R10
      - At N = 12 the first fb edge after release lands 0.2 ns plus up to one
        ring period late, past what the relock condition allows.
@@ -111,7 +117,8 @@ First review
      - medium
      - The model uses the CP currents as functions of vctrl.
      - The charge_pump bench sweeps the currents over the window (row
-       cp_mismatch). The model's relock row comes later (pending).
+       cp_mismatch). The model takes the measured currents against vctrl,
+       and row relock is judged with them (model bench).
    * - R12
      - With 1 ps steps the lock run may take 100 minutes a corner, about 400
        core-minutes in all.
@@ -139,16 +146,13 @@ Second review
        several percent, vctrl reaches the end of the window and lock is lost.
        The logic changes band only before first lock, so it never recovers.
      - high
-     - Open. With band 1 held at the ss models and vctrl at mid-window, the
+     - Fixed by the centring path (R13). With band 1 held at the ss models and vctrl at mid-window, the
        ring moves 8.6 % from 0.735 to 0.665 V at 125 °C, 10.5 % from −40 to
        125 °C at 0.665 V, and 20.4 % for both together, against a band span
        of 12.1 % and half a step of 2.4 % (private runs of the ring with its
        loads). Covering both needs a 22.8 % span, about 3.8 GHz/V, which the
-       loop gain cannot take, so the fix must come from the logic (a band step
-       while locked as vctrl nears a window end) or from a regulated ring
-       supply.
-     - Listed in signoff/pending as band_hold, with a bench that holds one
-       band over both ranges still to come.
+       loop gain cannot take, so a slow second tuning input takes it.
+     - Rows centring_range, drift_error and drift_band_steps, as for R13.
    * - C2
      - If the loop is closed before the divider is released, the PFD has
        already been set by earlier reference edges and sees fb a whole period
@@ -171,3 +175,75 @@ Second review
      - spice/phase_detector.sp, row detector_decisions over every select code
        and both swap states. The mismatch bench with the selector comes with
        the trim (later, pending).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Tracking the band while locked: at ss, N = 16, a supply rise drives
+       vctrl below the window and a 4.8 % band step throws the divided clock
+       0.46 ns off, back under 5 ps only after 235 ns.
+     - high
+     - A slow centring path (spice/centring.sp) moves a second ring input,
+       vcentre, until vctrl sits at vdd/2. Its range covers the drift over
+       either range with no band step. A band step is left for drift beyond
+       that range.
+     - Row centring_range (centring bench, every corner). Rows drift_error,
+       drift_band_steps and centring_crossover, and band_step_slips with the
+       step's excursion and settling printed (model bench, every corner).
+       The monitor comparators come with the logic (pending, vcentre_monitor).
+   * - R14
+     - A lock flag on fb counts alone rises late after standby exit, or early
+       on a loop still tens of picoseconds off.
+     - medium
+     - A lock detector beside the PFD flags every reference cycle whose up-dn
+       difference pulse is wider than about 25 ps. Phase-valid needs 16 clean
+       cycles and falls on one wide cycle. The fb count stays as the
+       loss-of-lock check.
+     - The model's Loop gives the detector's flag per reference period
+       (model/loop.py). The transistor block, its bench and the logic bench
+       cases with half the pump current and a timed standby exit come with
+       the logic (pending, lock_detector and tb).
+   * - R15
+     - At ff and N = 12 the search ends on band 31, 3.5 % fast at mid-window,
+       and the end-code rule flags a failure although the band reaches
+       3.75 GHz at 0.28 V.
+     - high
+     - At an end code the band fails only when the target count lies outside
+       the counts at the two K_v presets. The retry never steps past an end
+       code.
+     - The rule is part of the logic's description (pending, rtl). The logic
+       bench cases with a target inside an end band and beyond it, and
+       cold_lock at ff, come with the logic (pending, tb and cold_lock).
+   * - R16
+     - Drift during standby is not followed: after a supply recovery at ss the
+       exit needs a band step and 525 ns. A 20 µs refresh also droops
+       10.2 mV.
+     - high
+     - Every refresh wakes the centring path. The refresh period is set from
+       the droop measured at the corner so that one period droops at most
+       2 mV.
+     - Row relock (model bench, every corner) starts from 0.5 ns plus one
+       refresh period of the droop measured by the bench's own standby run.
+       The refresh sequence, its standby power and the supply change during
+       standby come with the logic (pending, standby_refresh).
+   * - R17
+     - A model without the ss factor on R·C1 relocks in 220 ns against 179 ns
+       yet differs by only 3 % on the error sequence. The ten-cycle run
+       started 20 ps off fails a sound model through 1.3 mV of start vctrl.
+     - high
+     - Agreement also compares the time to 5 ps of the settling run. The
+       ten-cycle transistor run starts fb 100 ps early, its count is taken per
+       fb period, and spur and power come from a separate run started in
+       lock.
+     - Row model_agreement (loop bench, every corner), with each of its three
+       comparisons printed.

@@ -76,12 +76,39 @@ def lock_transient(run, corner):
     figure.savefig(os.path.join(HERE, f"lock_{corner}.png"))
 
 
+def phase_noise(run, corner):
+    path = os.path.join(run, "model", corner, "jitter", "phase_noise.csv")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} holds no rows")
+    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for column in rows[0]:
+        if column == "frequency_hz":
+            continue
+        name = column.replace("_estimate_dbc_hz", "")
+        values = np.array([float(row[column]) for row in rows])
+        axes.semilogx(frequency, values, linewidth=1.6 if name == "total" else 0.9,
+                      color="black" if name == "total" else None, label=name)
+    axes.axvspan(1e6, 100e6, color="grey", alpha=0.1)
+    axes.set_ylim(-180, -60)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at the worst N, {corner} (estimate)")
+    axes.legend(fontsize=7, ncol=2)
+    stamp(figure, "model", corner, "estimate from the model, .noise and the ISF")
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, f"phase_noise_{corner}.png"))
+
+
 def main():
     if len(sys.argv) != 2 or not os.path.isdir(sys.argv[1]):
         raise SystemExit(__doc__)
     run = sys.argv[1]
     tuning_curves(run, "tt")
     lock_transient(run, "tt")
+    phase_noise(run, "tt")
 
 
 if __name__ == "__main__":

@@ -44,6 +44,19 @@ Nnd nbias nbias vss vss nmos_lvt l=40n nfin=2 nf=8     $ diode, same ratio as on
 Npoff pbias eni vdd vdd pmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branches when parked
 Nnoff nbias enb vss vss nmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branches when parked
 
+* Centring stage
+* vcentre gets a second V-to-I stage into pbias rather than load devices tied
+* to it, so vcentre sees two gates on a quiet node and the ring's edges never
+* reach the integrator's capacitor. The two halves carry about 3 uA each at
+* vdd/2 and cancel to within 1 uA over the corners, so the bands move by under
+* 1 % from where the tuning stage alone puts them.
+Ncn pbias vcentre vcsn vss nmos_rvt l=40n nfin=2 nf=2     $ adds current as vcentre rises, about 20 uA at the top
+Rcn vcsn vcrn {6k*res_factor}                             $ degeneration, sets the rising slope
+Ncne vcrn eni vss vss nmos_lvt l=20n nfin=2 nf=4          $ enable
+Ncp pbias vcentre vcsp vdd pmos_rvt l=40n nfin=2 nf=2     $ takes current away as vcentre falls, about 20 uA at the bottom
+Rcp vcsp vcrp {3k*res_factor}                             $ degeneration, half of Rcn for the weaker PMOS
+Ncpe vcrp enb vdd vdd pmos_lvt l=20n nfin=2 nf=4          $ enable
+
 * Stages
 * The first stage parks the ring, and the others carry the same devices tied off.
 xs0 vdd vss p315 p135 p0 p180 vss eni enb vdd eni enb pbias nbias b4 b3 b2 b1 b0 ring_stage
@@ -72,4 +85,8 @@ Cw_vrn vrn vss {wire_cap}
 Cw_vsp vsp vss {wire_cap}
 Cw_vrp vrp vss {wire_cap}
 Cw_vr0 vr0 vss {wire_cap}
+Cw_vcsn vcsn vss {wire_cap}
+Cw_vcrn vcrn vss {wire_cap}
+Cw_vcsp vcsp vss {wire_cap}
+Cw_vcrp vcrp vss {wire_cap}
 .ends ring
