@@ -6,14 +6,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 RING_PERIOD = 200e-12
-EDGE = 20e-12
-SOURCE_OHMS = 100
-MAX_STEP = 4e-12
-DIVIDER = {12: (0, 0, 0), 13: (0, 0, 1), 14: (0, 1, 0), 15: (0, 1, 1), 16: (1, 0, 0)}
+DIVIDER = characterise.DIVIDER
 COUNTER_N = 12
 
 # Run timing in ring periods. The prescaler needs a few clocks in reset first.
@@ -22,129 +20,25 @@ RELEASE_PERIOD = 6
 FB_PERIODS = 8
 TAIL = 0.3e-9
 
-# Counter window: cleared, then gated for 100 prescaler edges at N = 12
-CLEAR_END = 0.6e-9
+# Counter window: gated for 100 prescaler edges at N = 12, after the clear
 GATE_START_PERIOD = 4.5
 GATE_PERIODS = 200
 READ_DELAY = 1.5e-9
 GATE_CLEARANCE = 50e-12
 
-# Gate load of the charge pump's switches on each PFD output
-CHARGE_PUMP_SWITCH = 8e-15
-
-# Clock input capacitance of the ripple counter, which loads pre_out in the
-# runs without it (charge drawn on its rising edges at tt, over vdd)
-COUNTER_INPUT = 0.36e-15
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def step_source(name, node, time):
-    """Falls at time, so that the driving inverter's output rises."""
-    return f"V{name} {node} 0 pwl(0 {{vdd}} {time - EDGE / 2:.6g} {{vdd}} {time + EDGE / 2:.6g} 0)"
-
-
-def pulse_source(name, node, start, stop):
-    """Low from start to stop, so that the driving inverter's output is high."""
-    return (f"V{name} {node} 0 pwl(0 {{vdd}} {start - EDGE / 2:.6g} {{vdd}} {start + EDGE / 2:.6g} 0 "
-            f"{stop - EDGE / 2:.6g} 0 {stop + EDGE / 2:.6g} {{vdd}})")
-
-
-def buffered(name, node, source_line):
-    """A source with real edges and source resistance, through a kit inverter."""
-    return "\n".join([
-        source_line,
-        f"R{name} {node}_source {node}_r {SOURCE_OHMS}",
-        f"x{name}driver 0 vdd {node}_r {node} INVx2_ASAP7_75t_R",
-    ])
+fb_delays = characterise.fb_delays
 
 
 def deck(n, release, stop, gate=None):
-    """Clock source, buffered as in the top, into the divider chain, and the counter when gated."""
-    p1, p0, swallow = DIVIDER[n]
-    count_ports = " ".join(f"count{bit}" for bit in range(9, -1, -1))
-    half = RING_PERIOD / 2 - EDGE
-    lines = [
-        "vsup vdd 0 {vdd}",
-
-        # ring p0 and the top's tap inverter
-        f"Vring p0_source 0 pulse({{vdd}} 0 0 {EDGE:.6g} {EDGE:.6g} {half:.6g} {RING_PERIOD:.6g})",
-        f"Rring p0_source p0_r {SOURCE_OHMS}",
-        "xringdriver 0 vdd p0_r p0 INVx2_ASAP7_75t_R",
-        "xtap 0 vdd p0 clk INVx2_ASAP7_75t_R",
-
-        # release, launched by the reference edge through one gate
-        buffered("release", "rstb", step_source("release", "rstb_source", release)),
-
-        # codes
-        f"Vp1 p1 0 {level(p1)}",
-        f"Vp0 p0code 0 {level(p0)}",
-        f"Vs s 0 {level(swallow)}",
-        "Vpreload preload 0 {vdd}",
-
-        # divider chain
-        "xprescaler vdd 0 rstb clk mc pre_out prescaler",
-        "xdivider vdd 0 rstb pre_out p1 p0code s preload mc fb program_divider",
-
-        # PFD as the fb load. Its reference input is held low, so its fb gate
-        # switches on every edge but it never resets: ngspice stops with
-        # "timestep too small" in that reset at ff with steps above 2 ps.
-        "Vreference ref 0 0",
-        "Vpfd_enable pfd_enable 0 {vdd}",
-        "xpfd vdd 0 pfd_enable ref fb up upb dn dnb pfd",
-    ]
-    lines += [f"Cswitch_{net} {net} 0 {CHARGE_PUMP_SWITCH:.6g}" for net in ("up", "upb", "dn", "dnb")]
-    nets = ["p0", "clk", "rstb", "mc", "pre_out", "fb", "up", "upb", "dn", "dnb"]
-
-    # counter, outputs into logic inputs
-    if gate:
-        lines += [
-            f"xcounter vdd 0 pre_out gate clear {count_ports} ripple_counter",
-            buffered("clear", "clear", pulse_source("clear", "clear_source", 0.2e-9, CLEAR_END)),
-            buffered("gate", "gate", pulse_source("gate", "gate_source", *gate)),
-        ]
-        lines += [f"xcountload{bit} 0 vdd count{bit} count_load{bit} INVx1_ASAP7_75t_R" for bit in range(10)]
-        nets += ["gate", "clear"] + [f"count{bit}" for bit in range(10)]
-    else:
-        # The counter's clock input in its place, to keep runs short
-        lines.append(f"Ccounter pre_out 0 {COUNTER_INPUT:.6g}")
-
-    # wire load on the bench's nets
-    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
-
-    # The kit models' operating point can fail at ss, so every run starts from
-    # zero and the resets set each state before the release.
-    lines.append(f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g} uic")
-    return "\n".join(lines)
+    return characterise.divider_deck(n, release, stop, RING_PERIOD, gate)
 
 
-PROBES = ["v(clk)", "v(pre_out)", "v(fb)"]
+PROBES = characterise.DIVIDER_PROBES
 COUNTER_PROBES = PROBES + ["v(gate)"] + [f"v(count{bit})" for bit in range(10)]
 
 
 def edges(waves, probe, vdd, edge="rise"):
     return measure.crossings(waves.time, waves[probe], vdd / 2, edge)
-
-
-def fb_delays(clk, pre_out, fb):
-    """Delay from the clk edge that launches each fb edge: clk to prescaler output, then to fb."""
-    for name, times in (("clk", clk), ("prescaler output", pre_out), ("fb", fb)):
-        if not np.all(np.isfinite(times)):
-            raise measure.MeasureError(f"{name} edge times hold a non-number")
-    delays = []
-    for time in fb:
-        before = pre_out[pre_out < time]
-        if before.size == 0:
-            continue
-        launch = clk[clk < before[-1]]
-        if launch.size == 0:
-            continue
-        delays.append(time - launch[-1])
-    if not delays:
-        raise measure.MeasureError("no fb edge with a launching prescaler and clk edge")
-    return np.array(delays)
 
 
 def read_count(waves, time, vdd):

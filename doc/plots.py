@@ -19,10 +19,9 @@ import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-import measure  # noqa: E402
 import spicerun  # noqa: E402
 
-VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
+T_REF_NS = 3.2
 
 
 def commit():
@@ -57,21 +56,28 @@ def tuning_curves(run, corner):
 
 
 def lock_transient(run, corner):
-    path = os.path.join(run, "loop", corner, "settling.dat")
-    waves = spicerun.read_wrdata(path)
-    half = VDD[corner] / 2
-    ref = measure.crossings(waves.time, waves["v(ref)"], half)
-    fb = measure.crossings(waves.time, waves["v(fb)"], half)
-    pairs = np.asarray(measure.paired_errors(ref, fb))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(pairs[:, 0] * 1e9, pairs[:, 1] * 1e12, ".-", markersize=3)
+    folder = os.path.join(run, "loop", corner)
+    waves = spicerun.read_wrdata(os.path.join(folder, "settling", "settling.dat"))
+    with open(os.path.join(folder, "agreement.csv")) as handle:
+        rows = [row for row in csv.DictReader(handle) if row["run"] == "settling"]
+    if not rows:
+        raise SystemExit(f"{folder}/agreement.csv holds no settling rows")
+    edge = np.array([int(row["edge"]) for row in rows])
+    transistors = np.array([float(row["transistors_ps"]) for row in rows])
+    model = np.array([float(row["model_ps"]) if row["model_ps"] else np.nan for row in rows])
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
+    top.plot(edge * T_REF_NS, transistors, ".-", markersize=3, label="settling run (schematic)")
+    top.plot(edge * T_REF_NS, model, "--", linewidth=1.2, label="model")
     top.axhspan(-5, 5, color="green", alpha=0.15)
+    top.set_xlabel("reference edge × 3.2 ns (ns)")
     top.set_ylabel("fb − ref (ps)")
-    top.set_title(f"Lock from a 250 ps error, settling run, {corner}")
+    top.set_title(f"Lock from a 250 ps error, {corner}")
+    top.legend(fontsize=8)
     bottom.plot(waves.time * 1e9, waves["v(vctrl)"] * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
-    stamp(figure, "loop", corner, "settling run on the schematic")
+    stamp(figure, "loop", corner, "settling run on the schematic, and the model")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, f"lock_{corner}.png"))
 

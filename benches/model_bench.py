@@ -1,0 +1,385 @@
+"""Loop figures from the edge-by-edge model, with its parameters measured on the blocks at this corner."""
+
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import characterise  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from model import ParameterError  # noqa: E402
+from model.loop import Inputs, Loop  # noqa: E402
+from model.oscillator import Oscillator  # noqa: E402
+from model.runs import NeverSettled, relock, settle_time  # noqa: E402
+from model.small_signal import crossover  # noqa: E402
+
+BANDWIDTH_LIMITS = (8e6, 24e6)
+TOLERANCE = 5e-12
+
+# Relock: 0.5 ns either way plus one refresh period of droop
+RELOCK_ERROR = 0.5e-9
+RELOCK_CYCLES = 300
+DROOP_LIMIT = 2e-3
+LONGEST_REFRESH = 64e-6
+
+# Drift cases
+SUPPLY_RAMP, SUPPLY_HOLD = 10e-6, 20e-6
+TEMPERATURE_RAMP, TEMPERATURE_HOLD = 100e-6, 20e-6
+LOCK_CYCLES = 3000
+LOCKED_RUN = 10
+
+MODEL_WORKERS = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Picks
+
+def bandwidth_pick(bandwidths, limits=BANDWIDTH_LIMITS):
+    """The N whose f_c has the least margin to either limit, in ratio, negative outside."""
+    if not bandwidths:
+        raise BenchError("no bandwidth to pick from")
+    low, high = limits
+
+    def margin(n):
+        value = bandwidths[n]
+        if not value > 0:
+            return -math.inf
+        return min(math.log(value / low), math.log(high / value))
+
+    return min(bandwidths, key=lambda n: (margin(n), n))
+
+
+def worst(values):
+    """Key of the largest value."""
+    if not values:
+        raise BenchError("nothing to pick from")
+    return max(values, key=lambda key: (values[key], key))
+
+
+def least(values):
+    """Key of the smallest value."""
+    if not values:
+        raise BenchError("nothing to pick from")
+    return min(values, key=lambda key: (values[key], key))
+
+
+def refresh_cycles(droop_rate, period, limit=DROOP_LIMIT, longest=LONGEST_REFRESH):
+    """Whole reference cycles of standby that droop at most `limit`, no more than `longest`."""
+    cap = int(longest / period + 1e-9)
+    if droop_rate == 0:
+        return cap
+    cycles = math.floor(limit / abs(droop_rate) / period)
+    if cycles < 1:
+        raise BenchError(f"vctrl droops {abs(droop_rate) * 1e-3:.3g} mV/us, over {limit * 1e3:g} mV in one cycle")
+    return min(cycles, cap)
+
+
+def first_settled(errors, tolerance=TOLERANCE, run=LOCKED_RUN):
+    """Index of the first error from which `run` in a row lie under tolerance, or None."""
+    inside = np.abs(np.asarray(errors, dtype=float)) < tolerance
+    for index in range(len(inside) - run + 1):
+        if inside[index:index + run].all():
+            return index
+    return None
+
+
+def count_rises(flags):
+    """Times a flag went from clear to set."""
+    flags = [bool(flag) for flag in flags]
+    return sum(1 for before, after in zip([False] + flags, flags) if after and not before)
+
+
+# Loop at the lock points
+
+def loop_figures(params, lock_points, oscillator):
+    """{n: dict(kv=, icp=, f_c=, pm=)} at each lock point, vcentre at vdd/2."""
+    figures = {}
+    for n, point in lock_points.items():
+        kv = oscillator.kv(point["band"], point["vctrl"])
+        up, down = characterise.pump_at(params, point["icode"], point["vctrl"])
+        icp = (up + down) / 2
+        f_c, margin = crossover(icp=icp, kv=kv, n=n, r=params.r, c1=params.c1, c2=params.c2, f_ref=params.f_ref,
+                                divider_delay=params.divider_delay)
+        figures[n] = {"kv": kv, "icp": icp, "f_c": f_c, "pm": margin}
+    return figures
+
+
+def relock_times(params, lock_points, droop_volts):
+    """{n: worst time to 5 ps over both signs of the initial error}."""
+    times = {}
+    for n, point in lock_points.items():
+        found = []
+        for sign in (1, -1):
+            _, _, settle = relock(params, n, point["band"], point["icode"], point["vctrl"], sign * RELOCK_ERROR,
+                                  droop_volts, cycles=RELOCK_CYCLES)
+            if settle < 0:
+                raise BenchError(f"N = {n}: no relock from {sign * RELOCK_ERROR * 1e9:+g} ns within {RELOCK_CYCLES} cycles")
+            found.append(settle)
+        times[n] = max(found)
+    return times
+
+
+# Calibration and lock at one supply and temperature
+
+def search_band(oscillator, n, vdd, temp, f_ref):
+    """The band whose mid-window frequency lies nearest N f_ref, as the search and its neighbour check end."""
+    target = n * f_ref
+    return min(range(characterise.BANDS),
+               key=lambda band: (abs(oscillator.frequency(band, vdd / 2, vdd / 2, vdd, temp) - target), band))
+
+
+def calibrated_loop(params, n, vdd, temp, oscillator):
+    """A loop at the band and pump code that the calibration picks at (vdd, temp), still open.
+
+    Returns (loop, band, codes) with codes[band] for the band and its neighbours.
+    """
+    band = search_band(oscillator, n, vdd, temp, params.f_ref)
+    codes = {}
+    for neighbour in (band - 1, band, band + 1):
+        if 0 <= neighbour < characterise.BANDS:
+            codes[neighbour] = characterise.calibrated_code(params, n, neighbour, vdd, temp, oscillator)[1]
+    loop = Loop(params, n, oscillator, band, codes[band], vctrl=0.5 * vdd, vcentre=vdd / 2, ring_running=True)
+    return loop, band, codes
+
+
+class Track:
+    """What a drift run shows after the first lock."""
+
+    def __init__(self, centre):
+        self.centre = centre
+        self.errors = []
+        self.monitor_high, self.monitor_low = [], []
+        self.slips = 0
+        self.vcentre_swing = 0.0
+
+    def take(self, outputs):
+        self.errors += outputs.fb_errors
+        self.monitor_high.append(outputs.monitor_high)
+        self.monitor_low.append(outputs.monitor_low)
+        self.slips += outputs.fb_count != 1
+        self.vcentre_swing = max(self.vcentre_swing, abs(outputs.vcentre - self.centre))
+
+
+def close_and_lock(loop, vdd, temp, limit=LOCK_CYCLES):
+    """Close the loop in order and step until the error stays under 5 ps; the centring runs from the closing."""
+    errors = []
+    for index in range(limit):
+        outputs = loop.step(Inputs(divider_release=True, pfd_enable=True, vdd=vdd, temp=temp))
+        errors += outputs.fb_errors
+        if first_settled(errors) is not None:
+            return index
+    raise BenchError(f"no lock within {limit} cycles at {vdd:g} V and {temp:g} C")
+
+
+def drift_case(params, n, start, end, ramp, hold):
+    """Calibrate and lock at start = (vdd, temp), ramp linearly to end over ramp, then hold.
+
+    Returns dict(error=, trips=, swing=, slips=) over the run after the first lock.
+    """
+    oscillator = Oscillator.from_params(params)
+    loop, _, _ = calibrated_loop(params, n, *start, oscillator)
+    close_and_lock(loop, *start)
+    track = Track(start[0] / 2)
+    period = loop.period
+    ramp_cycles, total = int(round(ramp / period)), int(round((ramp + hold) / period))
+    for index in range(total):
+        share = min((index + 1) / ramp_cycles, 1.0)
+        vdd, temp = (a + share * (b - a) for a, b in zip(start, end))
+        track.take(loop.step(Inputs(divider_release=True, pfd_enable=True, vdd=vdd, temp=temp)))
+    return {"error": float(np.max(np.abs(track.errors))),
+            "trips": count_rises(track.monitor_high) + count_rises(track.monitor_low),
+            "swing": track.vcentre_swing, "slips": track.slips}
+
+
+def step_direction(high, low, centring_gain):
+    """Band code step that lets vcentre unwind: band 0 is the fastest, so a higher code slows the ring."""
+    if high == low:
+        return 0
+    # vcentre at its top end asks for more frequency when the gain is positive
+    faster_wanted = high if centring_gain > 0 else low
+    return -1 if faster_wanted else 1
+
+
+def band_step_case(params, n, start, end, ramp, hold, centring_gain):
+    """Drift toward and beyond the centring range, with the band stepped on a monitor trip.
+
+    Returns dict(excursion=, settle=, slips=, steps=). Excursion and settle
+    count from the first band step, or from the first lock where the
+    monitor never tripped and the run is a plain drift case.
+    """
+    oscillator = Oscillator.from_params(params)
+    loop, band, codes = calibrated_loop(params, n, *start, oscillator)
+    close_and_lock(loop, *start)
+    period = loop.period
+    ramp_cycles, total = int(round(ramp / period)), int(round((ramp + hold) / period))
+    high = low = tripped_high = tripped_low = False
+    steps, slips, first_step = 0, 0, None
+    times, errors = [], []
+    for index in range(total):
+        share = min((index + 1) / ramp_cycles, 1.0)
+        vdd, temp = (a + share * (b - a) for a, b in zip(start, end))
+        inputs = Inputs(divider_release=True, pfd_enable=True, vdd=vdd, temp=temp)
+
+        # A trip strobed on the last falling edge steps the band at this rising edge
+        direction = step_direction(tripped_high, tripped_low, centring_gain)
+        if direction and 0 <= band + direction < characterise.BANDS:
+            band += direction
+            if band not in codes:
+                codes[band] = characterise.calibrated_code(params, n, band, *start, oscillator)[1]
+            inputs.band, inputs.icode = band, codes[band]
+            steps += 1
+            if first_step is None:
+                first_step = len(errors)
+
+        outputs = loop.step(inputs)
+        tripped_high, tripped_low = outputs.monitor_high and not high, outputs.monitor_low and not low
+        high, low = outputs.monitor_high, outputs.monitor_low
+        slips += outputs.fb_count != 1
+        times += [t - e for t, e in zip(outputs.fb_times, outputs.fb_errors)]
+        errors += outputs.fb_errors
+
+    times, errors = np.array(times[first_step or 0:]), np.array(errors[first_step or 0:])
+    try:
+        settle = settle_time(times, errors)
+    except NeverSettled:
+        raise BenchError(f"N = {n}: the error never settled under 5 ps after the band step") from None
+    return {"excursion": float(np.max(np.abs(errors))), "settle": settle, "slips": slips, "steps": steps}
+
+
+def _drift_job(job):
+    kind, params, n, arguments = job
+    if kind == "drift":
+        return drift_case(params, n, *arguments)
+    return band_step_case(params, n, *arguments)
+
+
+# Output
+
+def say(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def centring_figures(params, lock_points, figures):
+    """Centring crossover, drift within the centring range and the band step beyond it."""
+    tuning = characterise.centring_slope(params.vcentre_points, params.centring_table, params.vdd)
+    ratios = {n: params.centring_gm * tuning * n * params.f_ref / (2 * math.pi * params.centring_c * figures[n]["kv"])
+              / figures[n]["f_c"] for n in lock_points}
+    say("centring_ratio", ratios[worst(ratios)])
+
+    low, high = characterise.SUPPLY_RANGE
+    cold, hot = characterise.TEMPERATURE_RANGE
+    cases = [((low, params.temp), (high, params.temp), SUPPLY_RAMP, SUPPLY_HOLD),
+             ((high, params.temp), (low, params.temp), SUPPLY_RAMP, SUPPLY_HOLD),
+             ((params.vdd, cold), (params.vdd, hot), TEMPERATURE_RAMP, TEMPERATURE_HOLD),
+             ((params.vdd, hot), (params.vdd, cold), TEMPERATURE_RAMP, TEMPERATURE_HOLD)]
+    jobs = [("drift", params, n, case) for n in lock_points for case in cases]
+    jobs += [("step", params, n, ((low, hot), (high, cold), TEMPERATURE_RAMP, TEMPERATURE_HOLD, tuning))
+             for n in lock_points]
+    with ProcessPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        results = list(pool.map(_drift_job, jobs))
+    drifts = [result for job, result in zip(jobs, results) if job[0] == "drift"]
+    steps = {job[2]: result for job, result in zip(jobs, results) if job[0] == "step"}
+
+    say("drift_error_ps", max(result["error"] for result in drifts) * 1e12)
+    say("drift_monitor_trips", sum(result["trips"] for result in drifts))
+    say("drift_vcentre_v", max(result["swing"] for result in drifts))
+    say("drift_slips", sum(result["slips"] for result in drifts))
+    say("band_steps", sum(result["steps"] for result in steps.values()))
+    say("step_excursion_ps", max(result["excursion"] for result in steps.values()) * 1e12)
+    say("step_settle_ns", max(result["settle"] for result in steps.values()) * 1e9)
+    say("step_slips", sum(result["slips"] for result in steps.values()))
+
+
+def main():
+    started = time.time()
+    corner = spicerun.corner()
+    folder = os.environ["SIGNOFF_DIR"]
+    failures = []
+
+    notes = {}
+    try:
+        params, lock_points = characterise.parameters(corner, folder, notes=notes)
+        centred = True
+    except characterise.CentringUnmeasured as error:
+        params, lock_points, centred = error.partial, error.lock_points, False
+        failures.append(str(error))
+    say("characterise_cpu_min", children_seconds() / 60, 4)
+    oscillator = Oscillator.from_params(params)
+
+    # Lock points, bandwidth and phase margin
+    figures = loop_figures(params, lock_points, oscillator)
+    for n, point in lock_points.items():
+        say(f"band_n{n}", point["band"])
+        say(f"icode_n{n}", point["icode"])
+        say(f"vctrl_n{n}_v", point["vctrl"])
+        say(f"kv_n{n}_ghz_per_v", figures[n]["kv"] / 1e9)
+        say(f"icp_n{n}_ua", figures[n]["icp"] * 1e6)
+        say(f"bandwidth_n{n}_mhz", figures[n]["f_c"] / 1e6)
+        say(f"phase_margin_n{n}_deg", figures[n]["pm"])
+    say("bandwidth_mhz", figures[bandwidth_pick({n: value["f_c"] for n, value in figures.items()})]["f_c"] / 1e6)
+    say("phase_margin_deg", figures[least({n: value["pm"] for n, value in figures.items()})]["pm"])
+
+    # Parameters that the figures rest on
+    say("filter_r_kohm", params.r / 1e3)
+    say("filter_c1_pf", params.c1 * 1e12)
+    say("filter_c2_ff", params.c2 * 1e15)
+    say("reset_ps", params.t_rst * 1e12)
+    say("pfd_skew_ps", params.pfd_skew * 1e12)
+    say("divider_delay_ps", params.divider_delay * 1e12)
+    say("drift_supply_pct_per_v", params.drift_supply * 100)
+    say("drift_temp_ppm_per_k", params.drift_temp * 1e6)
+
+    # Standby droop, refresh and relock
+    cycles = refresh_cycles(params.droop_rate, 1 / params.f_ref)
+    refresh = cycles / params.f_ref
+    say("droop_mv_per_us", params.droop_rate * 1e-3)
+    say("standby_temp_c", notes["standby_temp_c"])
+    say("refresh_us", refresh * 1e6)
+    relocks = relock_times(params, lock_points, params.droop_rate * refresh)
+    for n, value in relocks.items():
+        say(f"relock_n{n}_ns", value * 1e9)
+    say("relock_ns", relocks[worst(relocks)] * 1e9)
+
+    # Jitter, the last of the simulations
+    try:
+        import noise_runs
+        for name, value in noise_runs.jitter(params, lock_points, folder).items():
+            say(name, value)
+    except (ImportError, spicerun.SimulationError, measure.MeasureError, ParameterError) as error:
+        failures.append(f"jitter: {error}")
+    spice_seconds = children_seconds()
+    say("cpu_min", spice_seconds / 60, 4)
+    if centred:
+        centring_figures(params, lock_points, figures)
+    say("model_cpu_min", (own_seconds() + children_seconds() - spice_seconds) / 60, 4)
+    say("wall_min", (time.time() - started) / 60, 4)
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError, ParameterError, BenchError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

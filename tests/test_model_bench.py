@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+import characterise
+import model_bench
+from model.oscillator import Oscillator
+from model.parameters import Parameters
+from model.runs import cp_code, lock_point, phase_step
+
+T = 3.2e-9
+
+
+# Picks
+
+@pytest.mark.parametrize("bandwidths, expected", [
+    ({12: 13e6, 16: 21e6}, 16),
+    ({12: 21e6, 16: 13e6}, 12),
+    ({12: 9e6, 16: 21e6}, 12),
+    ({12: 21e6, 16: 9e6}, 16),
+])
+def test_bandwidth_pick_is_nearest_a_limit(bandwidths, expected):
+    assert model_bench.bandwidth_pick(bandwidths) == expected
+
+
+@pytest.mark.parametrize("bandwidths, expected", [({12: 7.5e6, 16: 8.2e6}, 12), ({12: 8.2e6, 16: 7.5e6}, 16),
+                                                  ({12: 23e6, 16: 25e6}, 16), ({12: 25e6, 16: 23e6}, 12)])
+def test_bandwidth_outside_the_limits_is_picked_over_a_close_one_inside(bandwidths, expected):
+    assert model_bench.bandwidth_pick(bandwidths) == expected
+
+
+def test_bandwidth_pick_of_nothing_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.bandwidth_pick({})
+
+
+@pytest.mark.parametrize("values, largest, smallest", [({12: 140e-9, 16: 180e-9}, 16, 12),
+                                                      ({12: 180e-9, 16: 140e-9}, 12, 16)])
+def test_worst_and_least(values, largest, smallest):
+    assert model_bench.worst(values) == largest
+    assert model_bench.least(values) == smallest
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst({})
+
+
+# Refresh period
+
+def test_refresh_holds_two_millivolts():
+    # 0.5 mV/us droops 2 mV in 4 us, 1250 cycles
+    assert model_bench.refresh_cycles(-500.0, T) == 1250
+    assert model_bench.refresh_cycles(500.0, T) == 1250
+
+    # a part of a cycle more would pass 2 mV
+    assert model_bench.refresh_cycles(-2e-3 / (100.5 * T), T) == 100
+
+
+def test_refresh_is_capped_at_64_us():
+    assert model_bench.refresh_cycles(-1.0, T) == 20000
+    assert model_bench.refresh_cycles(0.0, T) == 20000
+
+
+def test_refresh_shorter_than_a_cycle_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.refresh_cycles(-1e7, T)
+
+
+# Sequences
+
+def test_first_settled_needs_a_run_under_tolerance():
+    errors = [40e-12, 6e-12] + [4e-12] * 9 + [6e-12] + [1e-12] * 10
+    assert model_bench.first_settled(errors) == 12
+    assert model_bench.first_settled(errors[:-1]) is None
+    assert model_bench.first_settled([-4e-12] * 10) == 0
+
+
+def test_count_rises():
+    assert model_bench.count_rises([False, True, True, False, True]) == 2
+    assert model_bench.count_rises([True, False]) == 1
+    assert model_bench.count_rises([]) == 0
+
+
+@pytest.mark.parametrize("high, low, gain, expected", [
+    (True, False, 0.5, -1),
+    (False, True, 0.5, 1),
+    (True, False, -0.5, 1),
+    (False, True, -0.5, -1),
+    (False, False, 0.5, 0),
+])
+def test_band_step_direction(high, low, gain, expected):
+    assert model_bench.step_direction(high, low, gain) == expected
+
+
+# Model cases on made-up parameters
+
+LEVELS = list(np.linspace(0.18, 0.52, 5))
+VCTRL_POINTS = list(np.linspace(0.1, 0.6, 26))
+
+
+def made_up(drift_supply=0.0, drift_temp=0.0):
+    bands = {band: [5.6e9 / (1 + 0.025 * band) * (1 + 0.3 * (v - 0.35)) for v in LEVELS] for band in range(0, 32, 2)}
+    currents = {code: [10e-6 * (code + 1)] * len(VCTRL_POINTS) for code in range(16)}
+    return Parameters(corner="tt", vdd=0.7, temp=25, r=9500, c1=4.7e-12, c2=0.116e-12, vctrl_points=LEVELS,
+                      bands=bands, cp_vctrl=VCTRL_POINTS, cp_up=currents, cp_down=currents, t_rst=42e-12,
+                      divider_delay=57e-12, first_edge_cycles={n: -0.25 for n in range(12, 17)},
+                      vcentre_points=[0.1, 0.35, 0.6], centring_table=[-0.12, 0.0, 0.12], centring_gm=3e-6,
+                      centring_c=20e-12, centring_current=3e-7, vcentre_low=0.1, vcentre_high=0.6,
+                      monitor_low=0.15, monitor_high=0.55, drift_supply=drift_supply, drift_temp=drift_temp)
+
+
+def test_search_band_takes_the_nearest_mid_window_frequency():
+    params = made_up()
+    oscillator = Oscillator.from_params(params)
+    band = model_bench.search_band(oscillator, 16, 0.7, 25, params.f_ref)
+    target = 16 * params.f_ref
+    here = abs(oscillator.frequency(band, 0.35) - target)
+    assert here <= abs(oscillator.frequency(band - 1, 0.35) - target)
+    assert here <= abs(oscillator.frequency(band + 1, 0.35) - target)
+
+
+def test_loop_figures_follow_the_pump_and_kv():
+    params = made_up()
+    oscillator = Oscillator.from_params(params)
+    band = 4
+    point = {"band": band, "vctrl": lock_point(params, band, 16), "icode": 9}
+    low = model_bench.loop_figures(params, {16: point}, oscillator)[16]
+    high = model_bench.loop_figures(params, {16: dict(point, icode=15)}, oscillator)[16]
+    assert low["icp"] == pytest.approx(100e-6)
+    assert low["kv"] == pytest.approx(0.3 * 5.6e9 / 1.1, rel=1e-3)
+    assert high["f_c"] > low["f_c"] * 1.3
+
+
+def test_drift_within_the_centring_range_holds_lock():
+    # 2.1 % over 2 us
+    params = made_up(drift_supply=0.3)
+    result = model_bench.drift_case(params, 14, (0.665, 25.0), (0.735, 25.0), 2e-6, 0.2e-6)
+    assert result["error"] < 5e-12
+    assert result["slips"] == 0
+    assert result["trips"] == 0
+    assert result["swing"] > 0.0
+
+
+def test_calibrated_code_follows_kv():
+    params = made_up()
+    kv, code = characterise.calibrated_code(params, 14, 4)
+    assert kv == pytest.approx(0.3 * 5.6e9 / 1.1, rel=0.05)
+    assert code == cp_code(kv, 14)
+
+
+@pytest.mark.parametrize("down_share", [1.1, 0.9, 1.0])
+def test_pfd_skew_puts_the_model_lock_on_the_measured_offset(down_share):
+    # The centring path off, because its slow pull on the frequency leaves a phase error of its own
+    params = made_up()
+    params.centring_gm = 0.0
+    params.cp_down = {code: [value * down_share for value in values] for code, values in params.cp_up.items()}
+    offset = -1.5e-12
+    params.pfd_skew = characterise.pfd_skew(params.t_rst, offset, 100e-6, 100e-6 * down_share)
+    vctrl = lock_point(params, 4, 16)
+    _, errors = phase_step(params, 16, 4, 9, vctrl, 20e-12, 400)
+    assert np.mean(errors[-20:]) == pytest.approx(offset, abs=0.05e-12)
