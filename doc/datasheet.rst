@@ -4,10 +4,12 @@ quadclock datasheet
 quadclock makes four clock phases 90° apart from 3.75 to 5.0 GHz out of a
 312.5 MHz reference, for the quarter-rate transmitter of a serial link on the
 ASAP7 predictive kit. It is an integer-N charge-pump PLL with N from 12 to 16.
-This sheet describes the first cut, in which every analog block is a
-transistor schematic and the codes are static levels. Every figure below is
-from the schematic (SPICE netlists with 0.15 fF on each local net), not from an
-extracted layout, and names the bench or run that made it.
+Every analog block is a transistor schematic, and the loop's dynamics, relock,
+drift and jitter come from an edge-by-edge model whose parameters are measured
+on those blocks at each corner. The control logic is not built yet, so the
+codes are static levels in every bench. Every figure below says whether it is
+from the schematic (SPICE netlists with 0.15 fF on each local net) or from the
+model, and names the bench or run that made it. No layout is extracted.
 
 Operation
 ---------
@@ -40,6 +42,20 @@ chosen by a select code, with a swap that exchanges the whole interval paths.
 A 10-bit ripple counter on the prescaler output counts frequency for the band
 search.
 
+A band chosen at one supply and temperature does not cover the drift to the
+other ends of their ranges (20 % at ss against a band span of 12 %), so the
+ring has a second, slow tuning input. vcentre drives a second degenerated
+V-to-I stage into the same starved branch as vctrl. An OTA-C integrator
+(spice/centring.sp, 5 pF, about 0.35 µA) compares vctrl with vdd/2 from its
+own string and moves vcentre until vctrl sits at mid-window again. Its
+crossover is 30 to 50 kHz, under a hundredth of the main loop's bandwidth, so
+the main loop does not see it. During calibration vcentre is preset to vdd/2
+and held, and it is released once the loop has locked. In standby the OTA is
+off and vcentre holds on its capacitor. The centring input moves the ring by
+more than ±16 % at every corner, but K_v falls as vcentre leaves vdd/2 (by 8
+to 18 % half-way to either end, centring bench), so the band step that the
+logic makes near the ends of the range is still needed for extreme drift.
+
 Ports of the top
 ----------------
 
@@ -64,6 +80,9 @@ Ports of the top
    * - preset1, preset0
      - in
      - vctrl preset: 00 off, 01 0.31·vdd, 10 0.50·vdd, 11 0.69·vdd
+   * - en_centre, centre_hold, centre_preset
+     - in
+     - centring integrator on, output held, vcentre preset to vdd/2
    * - rstb, preload, div_p1, div_p0, div_s
      - in
      - divider reset, preload, P = 6, 7, 8 (00, 01, 10) and swallow S
@@ -79,9 +98,9 @@ Ports of the top
    * - out0, out90, out180, out270
      - out
      - quadrature clocks, 20 fF load each
-   * - vctrl, fb, decision, count9..count0
+   * - vctrl, vcentre, fb, decision, count9..count0
      - out
-     - control voltage, divided clock, detector decision, counter value
+     - control voltages, divided clock, detector decision, counter value
 
 Results
 -------

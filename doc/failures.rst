@@ -225,3 +225,48 @@ so the first fb edge landed where the ring's phase put it, 45 ps early at tt,
 and the ten cycles were spent pulling in (count error 1, spur −27.9 dBc). The
 bench now makes a short run to find that edge and moves the reference to put it
 20 ps late, which gives count error 0 and −41.7 dBc.
+
+Repeated time rows in a tuning record
+-------------------------------------
+
+The tuning bench stopped at ff with "time: not strictly increasing" after all
+32 band runs had finished. At a PWL corner of band 23's vctrl staircase ngspice
+took steps finer than the ten digits that wrdata prints, so four rows carried
+the same time. The reader now keeps the first row of a repeated time and still
+fails a record whose time goes backwards.
+
+Operating points at ff and −40 °C
+---------------------------------
+
+An AC run of the loop filter with the disabled ring attached, and operating
+points of the pump with its bias and of the centring integrator, did not
+converge at ff (ngspice fell back to a transient operating point and stopped
+with "timestep too small"). The model bench now fits the filter from a current
+step in a transient that ramps its supply from 0 V, and the integrator's deck
+carries `.options rshunt=1e12`. The standby leakage onto vctrl is solved block
+by block (pump with bias and PFD, filter, centring, ring). Solved together, the
+fall-back operating point left nanoamperes of charging current against about
+22 pA of real leakage at tt. Where a block still does not converge at ff it is
+solved 20 °C warmer, up to 25 °C, and the bench prints the temperature it used
+(0 °C at ff in the whole run), which overstates the droop there.
+
+K_v falls as vcentre leaves mid-range
+-------------------------------------
+
+Cutting the ring's frequency by 13 % through the centring input takes most of
+the starved branch's current, and the PMOS half of the tuning stage then runs
+into triode and shunts pbias. Half-way to either end of the centring range K_v
+is 8 to 18 % lower than at vdd/2, and near the bottom end it halves (centring
+bench, all corners). The model scales each band's tuning curve by the centring
+table and does not carry this fall, so the drift cases stay within 0.16 V of
+vdd/2, where the loop gain is within its 0.8 to 1.25 spread. The monitor
+thresholds that the logic will use must sit inside that part of the range.
+
+Loop bench stalls at ff
+-----------------------
+
+Both transistor runs of the loop bench stalled at a 4 ps step at ff in the kit
+cells' extracted nets, and each was run again at 2 ps, which made the loop
+bench at ff the longest bench of the whole run (55 minutes). Each corner now
+starts at the step it converges at (2 ps at ff), and the settling run and the
+transistor runs go in parallel.
