@@ -105,8 +105,11 @@ Ports of the top
 Results
 -------
 
-All figures below come from the whole sign-off run of commit bc8d4bd
-(`.ci/run` on a clean clone), one bench at each corner, on the schematic.
+The figures below come from the whole run of `.ci/run` on a clean clone of
+commit 8ae0be7 (the whole run), one bench at each corner, unless a table names
+another run. The blocks other than the ring and the centring path are the same
+as in the earlier whole run of commit bc8d4bd, and their figures came out the
+same.
 
 .. list-table:: Ring and bands (tuning and ring_start benches)
    :header-rows: 1
@@ -117,53 +120,55 @@ All figures below come from the whole sign-off run of commit bc8d4bd
      - ff
      - Limit
    * - lowest frequency in the window (GHz)
-     - 2.643
-     - 1.922
-     - 3.590
+     - 2.640
+     - 1.902
+     - 3.612
      - ≤ 3.75
    * - highest frequency in the window (GHz)
-     - 6.985
-     - 5.673
-     - 8.296
+     - 6.976
+     - 5.620
+     - 8.335
      - ≥ 5.0
    * - worst adjacent overlap (%)
-     - 71.8
-     - 62.5
-     - 80.4
+     - 72.0
+     - 62.8
+     - 80.1
      - ≥ 25
    * - largest step (%)
-     - 4.01
-     - 4.83
-     - 3.12
+     - 3.99
+     - 4.85
+     - 3.13
      - ≤ 6
    * - narrowest span (%)
      - 13.1
-     - 11.95
-     - 14.5
+     - 12.06
+     - 14.4
      - ≥ 8
    * - K_v spread across the window (%)
-     - 9.1
-     - 12.9
+     - 9.0
+     - 13.95
      - 12.6
      - ≤ 15
    * - K_v, slowest to fastest band (GHz/V)
      - 1.13 to 2.53
-     - 0.84 to 2.10
-     - 1.55 to 2.99
+     - 0.83 to 2.10
+     - 1.54 to 2.98
      -
    * - start from parked, start after a supply ramp (ns)
-     - 2.49, 2.54
-     - 3.34, 3.39
-     - 1.90, 1.90
+     - 2.50, 2.43
+     - 3.38, 3.44
+     - 1.89, 1.89
      - ≤ 10
 
-The ff to ss frequency ratio at band 15 and mid-window is 1.75. With the wire
-loads doubled (`--at wire_cap=0.3e-15`, tuning bench at ss and ff, run while
+Every tuning figure is taken with vcentre at vdd/2. The centring stage's two
+halves cancel to within 1 µA there, and it moved the K_v spread at ss from
+12.9 to 13.95 % (a 0.9 µA imbalance at 125 °C). The ff to ss frequency ratio
+at band 15 and mid-window is 1.78. With the wire loads doubled (`--at wire_cap=0.3e-15`, tuning bench at ss and ff, run while
 the ring was designed) coverage still holds: the highest frequency at ss falls
 from 5.673 to 5.211 GHz (margin 13.5 to 4.2 %), the lowest at ff moves from
 3.590 to 3.570 GHz, and the largest step at ss grows from 4.83 to 5.59 %. The
 doubled-wire run at tt was made only on an earlier sizing, and the doubled-wire
-margins of the other blocks are not measured yet.
+margins of the other blocks and of the centring stage are not measured yet.
 
 .. list-table:: Loop core (bias, charge_pump and pfd benches)
    :header-rows: 1
@@ -253,7 +258,60 @@ offset, which the loop runs show as the locked phase error.
      - 0.034
      -
 
-.. list-table:: Loop (loop bench, N = 16 at tt and ss, 12 at ff)
+.. list-table:: Centring path (centring bench, `signoff sim` at each corner on the final circuit; ss repeated in the whole run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - range up, down from vdd/2, worst of bands 0, 15, 31 (%)
+     - 22.6, 18.3
+     - 21.7, 16.6
+     - 23.1, 17.5
+     - each ≥ 13 (own)
+   * - K_c, K_v at vdd/2, band 15 (GHz/V)
+     - 3.57, 1.74
+     - 2.79, 1.36
+     - 4.57, 2.22
+     -
+   * - vcentre range (V)
+     - 0.022 to 0.679
+     - 0.031 to 0.635
+     - 0.018 to 0.717
+     -
+   * - OTA gm (µS), current (µA)
+     - 0.564, 0.31
+     - 0.495, 0.36
+     - 0.729, 0.35
+     -
+   * - crossover at band 15 (kHz)
+     - 36.4
+     - 29.1
+     - 52.1
+     - ≤ f_c/100
+   * - frequency shift and K_v change half-way down (%)
+     - −13.4, −11.7
+     - −11.7, −11.4
+     - −14.7, −17.8
+     -
+   * - frequency shift and K_v change half-way up (%)
+     - +12.9, −9.8
+     - +13.1, −13.2
+     - +12.8, −8.3
+     -
+   * - preset from a rail to 5 mV (ns), leakage while held (nA)
+     - 251, 0.006
+     - 349, 0.81
+     - 164, 0.007
+     -
+
+The vcentre range is where the OTA's output current, with vctrl at a window
+edge, has fallen to half. The preset divider draws about 35 µA, only while
+preset is asserted.
+
+.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff; tt and ss from the loop rerun of commit fb5ce0a, ff from the ff loop run, see the README)
    :header-rows: 1
 
    * - Figure
@@ -264,80 +322,325 @@ offset, which the loop runs show as the locked phase error.
      - Limit
    * - lock band, pump code, vctrl at lock (V)
      - tuning of the lock band
-     - 8, 7, 0.380
-     - 1, 7, 0.279
-     - 29, 6, 0.200
+     - @band_tt
+     - @band_ss
+     - 29, 6, 0.194
      -
    * - phase error at start (ps)
      - settling
-     - 244.6
-     - 242.6
+     - @init_tt
+     - @init_ss
      - 242.4
      - ≥ 200
    * - phase error after settling (ps)
      - settling
-     - 1.67
-     - 1.51
-     - 3.42
+     - @final_tt
+     - @final_ss
+     - 3.53
      - ≤ 5
    * - settling time to 5 ps (ns)
      - settling
-     - 134
-     - 134
+     - @settle_tt
+     - @settle_ss
      - 112
      -
-   * - count error over ten cycles
-     - transistor
-     - 0
-     - 0
-     - 0
-     - 0
-   * - first correction the wrong way
-     - transistor
-     - 0
-     - 0
-     - 0
-     - 0
+   * - first error (ps)
+     - started early
+     - @early_tt
+     - @early_ss
+     - −120.0
+     -
+   * - count error per fb period, first correction the wrong way
+     - started early
+     - @count_tt
+     - @count_ss
+     - 0, 0
+     - 0, 0
    * - reference spur (dBc)
-     - transistor
-     - −41.7
-     - −42.5
-     - −51.2
+     - started in lock
+     - @spur_tt
+     - @spur_ss
+     - −68.0
      - ≤ −30
    * - supply power (mW)
-     - transistor
-     - 0.855
-     - 0.678
-     - 0.943
+     - started in lock
+     - @power_tt
+     - @power_ss
+     - 0.977
      - ≤ 20 (tt)
+   * - agreement: settling sequence, time to 5 ps, early run (%)
+     - model against each run
+     - @agree_tt
+     - @agree_ss
+     - 6.1, 5.7, 4.8
+     - each ≤ 20
+   * - CPU, wall (min)
+     - whole bench
+     - @cpu_tt
+     - @cpu_ss
+     - 91.0, 58.6
+     -
+
+The run started early releases the divider so that the first fb edge comes
+about 120 ps before the reference edge, so the first correction must pull
+vctrl down against its recovery from the ring start. The run started in lock
+puts the first edge at the PFD's measured static offset, and its last ten
+reference cycles give the spur and the power. The locked error of the
+settling run is almost all static offset, from the PFD and pump's residual
+charge at zero error.
 
 Standby power (standby bench, tt) is 0.028 mW against 2 mW, with the bias on,
-the ring and outputs parked and the pump, PFD and divider off. The refresh that
-the standby logic will add is not in that figure yet.
+the ring and outputs parked and the pump, PFD, divider and centring path off.
+The refresh that the standby logic will add is not in that figure yet. With
+the droop that the model bench measures, one 64-cycle refresh every 64 µs
+adds about 0.3 % of the active power.
 
-The ff column of the loop comes from `signoff sim signoff/quadclock.toml loop
---corner ff`, run after the whole run named above because the loop core's
-operating point had failed there. At ff both loop runs stalled at 4 ps steps
-in the kit inverters' nets and were repeated at 2 ps, so they took 9.1 and
-21.3 CPU minutes. The locked phase error is almost all static offset (−1.6 ps
-at tt, −1.4 ps at ss, −3.4 ps at ff), from the PFD and pump's residual charge
-at zero error.
+Loop model
+----------
+
+The model (model/) is an edge-by-edge time-domain loop in Python. Between
+events the ring phase integrates f(band, vctrl, vcentre) along the filter's
+exact trajectory, and the pump's up and down currents are the measured
+functions of vctrl and code, so a large error that drives vctrl out of the
+pump's compliance slows relock as it does on the schematic. Events are
+reference edges, fb edges and PFD resets after the measured t_rst, and an edge
+that arrives during the reset is lost, so the PFD keeps its finite range. The
+loop advances one reference period a call, with the codes, enables, presets
+and divider release as inputs and the counts and monitor bits as outputs,
+which is how the logic's bench will drive it. Supply and temperature are slow
+inputs that move f by the held-band drift measured at the corner.
+
+The model bench (`model`) measures everything the model needs at its corner,
+on the schematic: the lock band's tuning for every N (12 to 16), the pump's
+currents against vctrl at the codes used, t_rst and the PFD's static offset,
+the filter (fitted to a current step), the divider's delay and first edge, the
+centring gain and integrator, the drift of the lock band over the supply and
+temperature ranges, and vctrl's leakage in standby. The pump code for each N
+is the one the K_v calibration picks from the counts at the 0.31 and 0.69
+presets. Bandwidth and phase margin come from the loop gain with the sampling
+delay e^(−sT/2) and the divider delay. The refresh period is the one in which
+the measured droop reaches 2 mV, capped at 64 µs. The model carries each
+band's tuning scaled by the centring table, and not the fall of K_v away from
+vcentre = vdd/2 (see the design failures). The ring start time, the logic's
+release delay and the lock detector's window are the model's defaults until
+their blocks exist.
+
+The drift cases calibrate at one end of the supply range (or the temperature
+range) with vcentre preset to vdd/2, lock, release the centring path, ramp to
+the other end (supply over 10 µs, temperature over 100 µs) and hold 20 µs,
+in all four directions and for every N. The case beyond the centring range
+calibrates at low supply and hot, ramps both to high supply and cold, and
+steps the band one code toward the centre when vcentre crosses a monitor
+threshold (10 % of the vcentre range inside its ends, until the monitor
+block exists). At ss the centring range held that drift, so no band step was
+made and its figures cover the whole run after lock.
+
+The model against the transistors (loop bench) is taken on the settling run
+from a 250 ps error, with the model's oscillator exactly the behavioural
+ring's fit: the largest difference of the two error sequences as a percentage
+of the initial error, and the difference in time to 5 ps as a percentage of
+the schematic's time. It is also taken on the whole top on transistors
+started with fb 100 ps early, over its ten cycles, with the model's oscillator
+from the top's own tuning about the lock point. The row's figure is the worst
+of the three.
+
+Jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The ring's impulse sensitivity comes from 24 small charge kicks in
+one transient at N = 16's lock point (200 steps a cycle), with its dc part for
+flicker up-conversion, and the ring's device noise from .noise at points along
+the cycle with the stage's nodes frozen, plus the tuning stage's noise
+referred to vctrl. The pump (scaled by t_rst/T, flicker included), the filter
+resistor, the bias and the centring path come from .noise at the lock point,
+the reference is a stated −150 dBc/Hz floor, and the delay cells and buffers
+from their own .noise and edge slope. Each source is shaped by its transfer
+from the same loop model and integrated from 1 to 100 MHz. The divider and
+the PFD (0.5 ps in the budget) are not estimated.
+
+.. list-table:: Loop gain for every N (model bench, model on measured blocks)
+   :header-rows: 1
+
+   * - N
+     - tt: band, code, f_c, PM
+     - ss: band, code, f_c, PM
+     - ff: band, code, f_c, PM
+   * - 12
+     - 18, 8, 17.4 MHz, 61.4°
+     - 8, 7, 16.3 MHz, 62.5°
+     - 31, 7, 17.8 MHz, 59.0°
+   * - 13
+     - 15, 8, 17.3 MHz, 61.4°
+     - 6, 7, 16.3 MHz, 62.5°
+     - 29, 8, 17.4 MHz, 59.0°
+   * - 14
+     - 12, 8, 17.5 MHz, 61.4°
+     - 4, 7, 16.2 MHz, 62.6°
+     - 25, 8, 17.1 MHz, 59.0°
+   * - 15
+     - 9, 7, 16.1 MHz, 61.7°
+     - 3, 7, 15.8 MHz, 62.8°
+     - 21, 8, 17.4 MHz, 59.0°
+   * - 16
+     - 7, 7, 16.1 MHz, 61.7°
+     - 1, 7, 15.9 MHz, 62.7°
+     - 18, 8, 17.1 MHz, 59.0°
+
+.. list-table:: Loop dynamics and drift (model bench, model on measured blocks)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - bandwidth, N nearest a limit (MHz)
+     - 17.45
+     - 16.32
+     - 17.83
+     - 8 to 24
+   * - phase margin, least (deg)
+     - 61.4
+     - 62.5
+     - 59.0
+     - ≥ 55
+   * - centring crossover over f_c, largest
+     - 0.0022
+     - 0.0018
+     - 0.0032
+     - ≤ 0.01 (own)
+   * - vctrl droop in standby (mV/µs)
+     - -0.0107
+     - 0.0211
+     - -0.0209
+     - 
+   * - temperature the droop was solved at (°C)
+     - 25
+     - 125
+     - 0
+     - 
+   * - refresh period (µs)
+     - 64
+     - 64
+     - 64
+     - 
+   * - relock, 0.5 ns plus one period of droop, worst N (ns)
+     - 147.2
+     - 192.0
+     - 115.2
+     - ≤ 200 (100 stretch)
+   * - drift cases, largest error (ps)
+     - 3.22
+     - 3.87
+     - 3.90
+     - ≤ 5 (own)
+   * - drift cases, furthest vcentre from vdd/2 (V)
+     - 0.144
+     - 0.164
+     - 0.141
+     - 
+   * - drift cases, monitor trips
+     - 0
+     - 0
+     - 0
+     - 0 (own)
+   * - beyond the centring range, band steps made
+     - 1
+     - 0
+     - 5
+     - 
+   * - beyond the centring range, excursion (ps)
+     - 303.9
+     - 2.5
+     - 174.2
+     - 
+   * - beyond the centring range, back under 5 ps (ns)
+     - 147.2
+     - 0.0
+     - 92.8
+     - 
+   * - beyond the centring range, cycle slips
+     - 0
+     - 0
+     - 0
+     - 0 (own)
+   * - ngspice CPU (min)
+     - 13.0
+     - 12.8
+     - 15.2
+     - 
+   * - model CPU (min)
+     - 4.0
+     - 3.8
+     - 3.5
+     - 
+
+.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ring (ps rms)
+     - 1.80
+     - 2.60
+     - 1.42
+     - 
+   * - charge pump (ps rms)
+     - 0.82
+     - 0.79
+     - 0.51
+     - 
+   * - filter resistor (ps rms)
+     - 0.27
+     - 0.38
+     - 0.23
+     - 
+   * - bias (ps rms)
+     - 0.0011
+     - 0.0029
+     - 0.0002
+     - 
+   * - centring path (ps rms)
+     - 0.028
+     - 0.035
+     - 0.026
+     - 
+   * - reference, −150 dBc/Hz floor (ps rms)
+     - 0.14
+     - 0.14
+     - 0.15
+     - 
+   * - delay cells and buffers (ps rms)
+     - 0.049
+     - 0.073
+     - 0.033
+     - 
+   * - total (ps rms)
+     - 2.01
+     - 2.75
+     - 1.53
+     - ≤ 5 (4 stretch at tt)
+
 
 Plots
 -----
 
-doc/tuning_tt.png shows the 32 bands across the control window at tt, and
-doc/lock_tt.png the phase error and vctrl of the settling run at tt. Both are
-made by doc/plots.py (`make plots`) from the run folders of the whole run named
-above.
+doc/tuning_tt.png shows the 32 bands across the control window at tt (tuning
+bench, schematic). doc/lock_tt.png shows the phase error of the settling run
+at tt with the model's response to the same step drawn over it, and vctrl
+below (loop bench). doc/phase_noise_tt.png shows the phase noise by source at
+the worst N at tt (model bench, estimate). Each is drawn by doc/plots.py
+(`make plots`) from a run folder, and its footer names the bench, the corner
+and the commit.
 
 Loop runs and CPU time
 ----------------------
 
-The lock run of the whole transistor top would take about 80 CPU minutes
-at tt (75 ms a time point, measured on the whole top, times 65,000 points of a
-260 ns run at 4 ps), so the loop bench uses two runs, as described in the
-README. The settling run takes about 5 CPU minutes and the transistor run
-(a short run that finds where the first fb edge lands, then the ten cycles)
-about 8 CPU minutes at tt and ss. `make single` runs the whole lock on
-transistors in one run, outside CI, and has not been run to the end yet.
+The lock run of the whole transistor top takes over an hour at tt, so the loop
+bench uses the two forms that the specification allows, as described above.
+Its runs go in parallel, and each corner starts at the step it converges at
+(4 ps at tt and ss, 2 ps at ff). `make single` runs the whole lock on
+transistors in one run at tt, outside CI, and the README records what it gave.
+The README also gives the CPU and wall time of every bench.

@@ -47,7 +47,7 @@ top had the same trouble (a transient operating point that failed with
 code from 0 V in 100 ps, which makes the all-zero state the operating point.
 
 Slow fb edges in the behavioural reference moved the locked phase
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 The first behavioural divider made fb from tanh(12 sin(2π count/N)), whose edge
 takes about 80 ps at 312.5 MHz. The PFD's input gates switch away from vdd/2,
