@@ -1,9 +1,10 @@
 """Datasheet plots from the run folders that signoff leaves under build/signoff/.
 
-    python3 doc/plots.py RUN_FOLDER
+    python3 doc/plots.py RUN_FOLDER [COMMIT]
 
 RUN_FOLDER is the spec folder of a run, such as build/signoff/quadclock/spec. Each
-plot's footer names the bench, the corner and the commit that made it.
+plot's footer names the bench, the corner and the commit that made it, which is
+COMMIT if given, else the checkout that holds RUN_FOLDER.
 """
 
 import csv
@@ -24,11 +25,19 @@ import spicerun  # noqa: E402
 T_REF_NS = 3.2
 
 
+COMMIT = None
+
+
 def commit():
+    return COMMIT
+
+
+def checkout_commit(folder):
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=HERE, capture_output=True, text=True, check=True)
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True,
+                                check=True)
     except (OSError, subprocess.CalledProcessError) as error:
-        raise SystemExit(f"cannot name the commit: {error}")
+        raise SystemExit(f"cannot name the commit of {folder}: {error}")
     return result.stdout.strip()
 
 
@@ -83,7 +92,7 @@ def lock_transient(run, corner):
 
 
 def phase_noise(run, corner):
-    path = os.path.join(run, "model", corner, "jitter", "phase_noise.csv")
+    path = os.path.join(run, "model", corner, "phase_noise.csv")
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
@@ -109,9 +118,11 @@ def phase_noise(run, corner):
 
 
 def main():
-    if len(sys.argv) != 2 or not os.path.isdir(sys.argv[1]):
+    global COMMIT
+    if len(sys.argv) not in (2, 3) or not os.path.isdir(sys.argv[1]):
         raise SystemExit(__doc__)
     run = sys.argv[1]
+    COMMIT = sys.argv[2] if len(sys.argv) == 3 else checkout_commit(run)
     tuning_curves(run, "tt")
     lock_transient(run, "tt")
     phase_noise(run, "tt")
