@@ -122,8 +122,11 @@ def relock_times(params, lock_points, droop_volts):
         for sign in (1, -1):
             _, _, settle = relock(params, n, point["band"], point["icode"], point["vctrl"], sign * RELOCK_ERROR,
                                   droop_volts, cycles=RELOCK_CYCLES)
+            # A loop that never settles gets the whole run as its figure, which fails the row
             if settle < 0:
-                raise BenchError(f"N = {n}: no relock from {sign * RELOCK_ERROR * 1e9:+g} ns within {RELOCK_CYCLES} cycles")
+                print(f"model: N = {n}: no relock from {sign * RELOCK_ERROR * 1e9:+g} ns within {RELOCK_CYCLES} cycles",
+                      file=sys.stderr)
+                settle = RELOCK_CYCLES / params.f_ref
             found.append(settle)
         times[n] = max(found)
     return times
@@ -170,6 +173,12 @@ class Track:
         self.vcentre_swing = max(self.vcentre_swing, abs(outputs.vcentre - self.centre))
 
 
+class NoLock(RuntimeError):
+    def __init__(self, errors):
+        super().__init__("no lock")
+        self.errors = errors
+
+
 def close_and_lock(loop, vdd, temp, limit=LOCK_CYCLES):
     """Close the loop in order and step until the error stays under 5 ps; the centring runs from the closing."""
     errors = []
@@ -178,7 +187,13 @@ def close_and_lock(loop, vdd, temp, limit=LOCK_CYCLES):
         errors += outputs.fb_errors
         if first_settled(errors) is not None:
             return index
-    raise BenchError(f"no lock within {limit} cycles at {vdd:g} V and {temp:g} C")
+    print(f"model: no lock within {limit} cycles at {vdd:g} V and {temp:g} C", file=sys.stderr)
+    raise NoLock(errors)
+
+
+def unlocked(errors):
+    """Figures of a case whose first lock never came: its largest error, which fails the drift row."""
+    return {"error": float(np.max(np.abs(errors))) if errors else 1.0, "trips": 0, "swing": 0.0, "slips": 0}
 
 
 def drift_case(params, n, start, end, ramp, hold):
@@ -188,7 +203,10 @@ def drift_case(params, n, start, end, ramp, hold):
     """
     oscillator = Oscillator.from_params(params)
     loop, _, _ = calibrated_loop(params, n, *start, oscillator)
-    close_and_lock(loop, *start)
+    try:
+        close_and_lock(loop, *start)
+    except NoLock as failure:
+        return unlocked(failure.errors)
     track = Track(start[0] / 2)
     period = loop.period
     ramp_cycles, total = int(round(ramp / period)), int(round((ramp + hold) / period))
@@ -219,7 +237,13 @@ def band_step_case(params, n, start, end, ramp, hold, centring_gain):
     """
     oscillator = Oscillator.from_params(params)
     loop, band, codes = calibrated_loop(params, n, *start, oscillator)
-    close_and_lock(loop, *start)
+    try:
+        close_and_lock(loop, *start)
+    except NoLock as failure:
+        # -1 slips marks a case that never locked: a figure under a lone max
+        # that is met only by being negative fails the row
+        figures = unlocked(failure.errors)
+        return {"excursion": figures["error"], "settle": LOCK_CYCLES / params.f_ref, "slips": -1, "steps": 0}
     period = loop.period
     ramp_cycles, total = int(round(ramp / period)), int(round((ramp + hold) / period))
     high = low = tripped_high = tripped_low = False
@@ -252,7 +276,8 @@ def band_step_case(params, n, start, end, ramp, hold, centring_gain):
     try:
         settle = settle_time(times, errors)
     except NeverSettled:
-        raise BenchError(f"N = {n}: the error never settled under 5 ps after the band step") from None
+        print(f"model: N = {n}: the error never settled under 5 ps after the band step", file=sys.stderr)
+        settle = total * period
     return {"excursion": float(np.max(np.abs(errors))), "settle": settle, "slips": slips, "steps": steps}
 
 
@@ -307,7 +332,8 @@ def centring_figures(params, lock_points, figures):
     say("band_steps", sum(result["steps"] for result in steps.values()))
     say("step_excursion_ps", max(result["excursion"] for result in steps.values()) * 1e12)
     say("step_settle_ns", max(result["settle"] for result in steps.values()) * 1e9)
-    say("step_slips", sum(result["slips"] for result in steps.values()))
+    slips = [result["slips"] for result in steps.values()]
+    say("step_slips", -1 if min(slips) < 0 else sum(slips))
 
 
 def main():
