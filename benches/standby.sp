@@ -105,6 +105,9 @@ Cw_vctrl vctrl 0 {wire_cap}
 Cw_vcentre vcentre 0 {wire_cap}
 Cw_fb fb 0 {wire_cap}
 Cw_decision decision 0 {wire_cap}
+* vcentre floats in standby (integrator off, its switch open), so the operating
+* point needs a path to ground at every node
+.options rshunt=1e12
 .ic v(vctrl)=0.35 v(vcentre)=0.35
 
 .tran 10p 40n

@@ -20,21 +20,21 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Figures marked schematic are from hand-written SPICE with 0.15 fF on each local net; no layout is extracted. Figures marked model are from the loop model with its parameters measured on the schematic at the same corner, and jitter is an estimate from .noise and the impulse sensitivity. They come from the whole run of `.ci/run` on a clean clone of commit 8ae0be7 (labelled "whole run" below), except where another run is named. In that run the loop bench failed at every corner because its cell list lacked the kit buffer that its PFD timing runs use (commit fb5ce0a adds it), so its rows come from `signoff sim signoff/quadclock.toml loop` on the fixed list (tt and ss, "loop rerun"), and at ff from the same bench code run with that buffer listed in a private copy of the configuration ("ff loop run"). The whole configuration was not run again after that fix.
+The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Figures marked schematic are from hand-written SPICE with 0.15 fF on each local net; no layout is extracted. Figures marked model are from the loop model with its parameters measured on the schematic at the same corner, and jitter is an estimate from .noise and the impulse sensitivity. They come from the whole run of `.ci/run` on a clean clone of commit 8ae0be7 (labelled "whole run" below), except where another run is named. In that run the loop bench failed at every corner because its cell list lacked the kit buffer that its PFD timing runs use (commit fb5ce0a adds it), so its rows come from single-bench runs of the same bench code with that buffer listed: at tt and ff in a private copy of the configuration ("tt loop run", "ff loop run"), and at ss from `signoff sim signoff/quadclock.toml loop --corner ss` on commit fb5ce0a ("loop rerun"). The whole configuration was not run again after that fix.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | coverage_low (GHz) | ≤ 3.75 | 3.612 | ff | schematic, whole run |
 | coverage_high (GHz) | ≥ 5.0 | 5.620 | ss | schematic, whole run |
 | band_overlap (%) | ≥ 25 | 62.8 | ss | schematic, whole run |
-| lock_typical, lock_corners (ps) | ≤ 5 | LOOPFINAL | LOOPFINALAT | schematic, settling run, loop rerun and ff loop run |
-| lock_start (ps) | ≥ 200 | LOOPSTART | LOOPSTARTAT | schematic, settling run |
+| lock_typical, lock_corners (ps) | ≤ 5 | 3.53 | ff | schematic, settling run, loop rerun and ff loop run |
+| lock_start (ps) | ≥ 200 | 242.4 | ff | schematic, settling run |
 | lock_count | 0 | 0 | all | schematic, transistor run started 100 ps early |
 | lock_sign | 0 | 0 | all | schematic, transistor run started 100 ps early |
-| model_agreement (%) | ≤ 20 | LOOPAGREE | LOOPAGREEAT | model against the schematic |
-| reference_spur (dBc) | ≤ −30 | LOOPSPUR | LOOPSPURAT | schematic, transistor run started in lock |
-| power_active (mW) | ≤ 20 (tt) | LOOPPOWER | tt | schematic, transistor run started in lock |
-| power_standby (mW) | ≤ 2 (tt) | 0.028 | tt | schematic, whole run (no logic and no refresh yet) |
+| model_agreement (%) | ≤ 20 | 16.0 | tt | model against the schematic |
+| reference_spur (dBc) | ≤ −30 | SSSPUR | SSSPURAT | schematic, transistor run started in lock |
+| power_active (mW) | ≤ 20 (tt) | 0.886 | tt | schematic, transistor run started in lock |
+| power_standby (mW) | ≤ 2 (tt) | 0.028 | tt | schematic; the standby deck's operating point failed in the whole run, because vcentre floats in standby, and `.options rshunt=1e12` mends it (`signoff sim signoff/quadclock.toml standby --corner tt` with that option: 0.02815 mW) |
 | bandwidth (MHz) | 8 to 24 | 15.79 to 17.83 | ss, ff | model, whole run, every N |
 | phase_margin (deg) | ≥ 55 | 58.99 | ff | model, whole run, every N |
 | relock (ns) | ≤ 200 (stretch 100) | 192.0 | ss (N = 15) | model, whole run; the stretch row is missed |
@@ -58,18 +58,28 @@ The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C
 | pfd_range (rad) | ≥ 6.163 (own) | 6.201 | ss | schematic, whole run |
 | divider_count, counter_count | 0 (own) | 0 | all | schematic, whole run |
 | divider_first_edge (UI) | ≤ 0.5 (own) | 0.0029 | ss | schematic, whole run |
-| detector_decisions | 0 (own) | 0 | all | schematic, whole run |
+| detector_decisions | 0 (own) | 0 | all | schematic, earlier whole run of bc8d4bd; in the whole run of 8ae0be7 the bench ran past its 30-minute limit on the loaded machine, and its limit is now 60 minutes (the block has not changed) |
 | bias_start (ns) | ≤ 100 (own) | 0 | all | schematic, whole run |
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, relock, the drift cases and the jitter by source.
 
 ## Benches and CPU time
 
-CI aims at 30 minutes on eight cores. The whole run above took WHOLEWALL minutes wall on a machine that was also running the helpers' work and `make single`, so its times are high. The table gives each bench's own CPU minutes a corner (printed by the bench, or the ngspice time of a deck bench) and its wall time in the whole run.
+CI aims at 30 minutes on eight cores. The whole run above took 64 minutes for its benches, and its faults ran after that, on a machine that was also running other simulations (up to 19 runnable processes on 8 cores) and `make single`, so its times are high. The CPU minutes of tuning and centring come from single-bench runs of the same circuits (`signoff sim`). The table gives each bench's own CPU minutes a corner (printed by the bench, or the ngspice time of a deck bench) and its wall time in the whole run.
 
 | Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the whole run, min (tt, ss, ff) |
 |---|---|---|---|
-BENCHROWS
+| tuning | command, 32 band runs | 17.1, 20.4, 13.6 | 23.3, 27.2, 21.0 |
+| centring | command | 8.5, 7.1, 9.0 | 15.4, 14.3, about 2 |
+| ring_start | deck | about the wall time | 6.9, 5.7, 7.0 |
+| charge_pump | deck | about the wall time | 0.1, 0.1, 0.2 |
+| bias | deck | about the wall time | 2.1, 1.8, 1.8 |
+| pfd | command | not printed | 12.6, 12.3, 13.6 |
+| divider | command | not printed | 27.6, 27.7, 26.7 |
+| detector | command | not printed | over 30 at each corner (timed out) |
+| standby | deck, tt only | about the wall time | 7.0 (failed, see below) |
+| model | command | 17.0, 16.6, 18.6 (ngspice plus Python) | 22.7, 22.8, 25.2 |
+| loop | command, three runs in parallel | LOOPCPU | LOOPWALL |
 
 The loop bench is the longest at ff. Its three runs (the settling run, the whole top started 100 ps early, and the whole top started in lock) go in parallel after a short run that finds where the first fb edge lands, and at ff every transistor run starts at a 2 ps step because 4 ps stalls in the kit cells' extracted nets. At ff the bench took 91 CPU minutes and 58.6 minutes wall with two workers on a loaded machine (ff loop run); with its default four workers its wall time is the align run plus its longest run, about 35 minutes. The model bench takes 17 to 19 CPU minutes a corner (about 13 of ngspice for the characterisation and the jitter runs, 4 of Python for the drift and band-step cases), and the planted fault reruns it at every corner. So the whole of `.ci/run` is estimated at about 45 to 60 minutes on eight cores, over the 30-minute aim and within CI's limit.
 
