@@ -311,7 +311,7 @@ The vcentre range is where the OTA's output current, with vctrl at a window
 edge, has fallen to half. The preset divider draws about 35 µA, only while
 preset is asserted.
 
-.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff; tt and ss from the loop rerun of commit fb5ce0a, ff from the ff loop run, see the README)
+.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff; tt and ff from single-bench runs of the final bench code with the kit buffer listed, ss from a single-bench run of an earlier version of the same bench, see the README)
    :header-rows: 1
 
    * - Figure
@@ -322,62 +322,62 @@ preset is asserted.
      - Limit
    * - lock band, pump code, vctrl at lock (V)
      - tuning of the lock band
-     - @band_tt
-     - @band_ss
+     - 8, 8, 0.395
+     - 1, 7, 0.321
      - 29, 6, 0.194
      -
    * - phase error at start (ps)
      - settling
-     - @init_tt
-     - @init_ss
+     - 245.4
+     - 242.8
      - 242.4
      - ≥ 200
    * - phase error after settling (ps)
      - settling
-     - @final_tt
-     - @final_ss
+     - 1.28
+     - 1.01
      - 3.53
      - ≤ 5
    * - settling time to 5 ps (ns)
      - settling
-     - @settle_tt
-     - @settle_ss
+     - 128
+     - 131.2
      - 112
      -
    * - first error (ps)
      - started early
-     - @early_tt
-     - @early_ss
+     - −120.0
+     - −119.9
      - −120.0
      -
    * - count error per fb period, first correction the wrong way
      - started early
-     - @count_tt
-     - @count_ss
+     - 0, 0
+     - 0, 0
      - 0, 0
      - 0, 0
    * - reference spur (dBc)
      - started in lock
-     - @spur_tt
-     - @spur_ss
+     - −75.0
+     - −60.4
      - −68.0
      - ≤ −30
    * - supply power (mW)
      - started in lock
-     - @power_tt
-     - @power_ss
+     - 0.886
+     - 0.697
      - 0.977
      - ≤ 20 (tt)
    * - agreement: settling sequence, time to 5 ps, early run (%)
      - model against each run
-     - @agree_tt
-     - @agree_ss
+     - 5.0, 10.0, 16.0
+     - 9.1, 0.0, 7.2
      - 6.1, 5.7, 4.8
      - each ≤ 20
    * - CPU, wall (min)
      - whole bench
-     - @cpu_tt
-     - @cpu_ss
+     - 41.3, 24.9 (an earlier run)
+     - not recorded
      - 91.0, 58.6
      -
 
