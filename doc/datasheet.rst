@@ -628,10 +628,13 @@ Plots
 -----
 
 doc/tuning_tt.png shows the 32 bands across the control window at tt (tuning
-bench, schematic). doc/lock_tt.png shows the phase error of the settling run
-at tt with the model's response to the same step drawn over it, and vctrl
-below (loop bench). doc/phase_noise_tt.png shows the phase noise by source at
-the worst N at tt (model bench, estimate). Each is drawn by doc/plots.py
+bench, schematic), and doc/phase_noise_tt.png the phase noise by source at the
+worst N at tt (model bench, estimate). `make plots` also draws doc/lock_tt.png,
+the phase error of the settling run at tt with the model's response to the
+same step drawn over it and vctrl below (loop bench), from a run folder that
+holds the loop bench's agreement.csv. The earlier lock plot was removed because
+its footer named a machine path, and it has not been drawn again from a loop
+run of this design yet. Each is drawn by doc/plots.py
 (`make plots`) from a run folder, and its footer names the bench, the corner
 and the commit.
 
