@@ -311,7 +311,7 @@ The vcentre range is where the OTA's output current, with vctrl at a window
 edge, has fallen to half. The preset divider draws about 35 µA, only while
 preset is asserted.
 
-.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff; tt and ff from single-bench runs of the final bench code with the kit buffer listed, ss from a single-bench run of an earlier version of the same bench, see the README)
+.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff; tt and ff from single-bench runs of the final bench code with the kit buffer listed, ss likewise, see the README)
    :header-rows: 1
 
    * - Figure
@@ -359,7 +359,7 @@ preset is asserted.
    * - reference spur (dBc)
      - started in lock
      - −75.0
-     - −60.4
+     - −62.7
      - −68.0
      - ≤ −30
    * - supply power (mW)
@@ -371,13 +371,13 @@ preset is asserted.
    * - agreement: settling sequence, time to 5 ps, early run (%)
      - model against each run
      - 5.0, 10.0, 16.0
-     - 9.1, 0.0, 7.2
+     - 9.1, 0.0, 7.1
      - 6.1, 5.7, 4.8
      - each ≤ 20
    * - CPU, wall (min)
      - whole bench
-     - 41.3, 24.9 (an earlier run)
-     - not recorded
+     - 51.4, 33.5
+     - 50.0, 33.0
      - 91.0, 58.6
      -
 

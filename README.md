@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Figures marked schematic are from hand-written SPICE with 0.15 fF on each local net; no layout is extracted. Figures marked model are from the loop model with its parameters measured on the schematic at the same corner, and jitter is an estimate from .noise and the impulse sensitivity. They come from the whole run of `.ci/run` on a clean clone of commit 8ae0be7 (labelled "whole run" below), except where another run is named. In that run the loop bench failed at every corner because its cell list lacked the kit buffer that its PFD timing runs use (commit fb5ce0a adds it), so its rows come from single-bench runs of the same bench code with that buffer listed: at tt and ff in a private copy of the configuration ("tt loop run", "ff loop run"), and at ss from a single-bench run of an earlier version of the same bench, made while it was built (`signoff sim` at 17:08 on the same circuits; a rerun on fb5ce0a had not finished when this was written). The whole configuration was not run again after that fix.
+The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Figures marked schematic are from hand-written SPICE with 0.15 fF on each local net; no layout is extracted. Figures marked model are from the loop model with its parameters measured on the schematic at the same corner, and jitter is an estimate from .noise and the impulse sensitivity. They come from the whole run of `.ci/run` on a clean clone of commit 8ae0be7 (labelled "whole run" below), except where another run is named. In that run the loop bench failed at every corner because its cell list lacked the kit buffer that its PFD timing runs use (commit fb5ce0a adds it), so its rows come from single-bench runs of the same bench code with that buffer listed: at tt and ff in a private copy of the configuration ("tt loop run", "ff loop run"), and at ss from a single-bench run of the final bench code in the same private copy ("ss loop run"). The whole configuration was not run again after that fix.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C
 | lock_count | 0 | 0 | all | schematic, transistor run started 100 ps early |
 | lock_sign | 0 | 0 | all | schematic, transistor run started 100 ps early |
 | model_agreement (%) | ≤ 20 | 16.0 | tt | model against the schematic |
-| reference_spur (dBc) | ≤ −30 | −60.4 | ss | schematic, transistor run started in lock |
+| reference_spur (dBc) | ≤ −30 | −62.7 | ss | schematic, transistor run started in lock |
 | power_active (mW) | ≤ 20 (tt) | 0.886 | tt | schematic, transistor run started in lock |
 | power_standby (mW) | ≤ 2 (tt) | 0.028 | tt | schematic; the standby deck's operating point failed in the whole run, because vcentre floats in standby, and `.options rshunt=1e12` mends it (`signoff sim signoff/quadclock.toml standby --corner tt` with that option: 0.02815 mW) |
 | bandwidth (MHz) | 8 to 24 | 15.79 to 17.83 | ss, ff | model, whole run, every N |
@@ -79,7 +79,7 @@ CI aims at 30 minutes on eight cores. The whole run above took 64 minutes for it
 | detector | command | not printed | over 30 at each corner (timed out) |
 | standby | deck, tt only | about the wall time | 7.0 (failed, see below) |
 | model | command | 17.0, 16.6, 18.6 (ngspice plus Python) | 22.7, 22.8, 25.2 |
-| loop | command, three runs in parallel | 41.3 (tt), 91.0 (ff, 2 ps steps) | 24.9 (tt), 58.6 (ff, two workers), single-bench runs |
+| loop | command, three runs in parallel | 51.4, 50.0, 91.0 (ff at 2 ps steps) | 33.5, 33.0, 58.6 (single-bench runs, two workers) |
 
 The loop bench is the longest at ff. Its three runs (the settling run, the whole top started 100 ps early, and the whole top started in lock) go in parallel after a short run that finds where the first fb edge lands, and at ff every transistor run starts at a 2 ps step because 4 ps stalls in the kit cells' extracted nets. At ff the bench took 91 CPU minutes and 58.6 minutes wall with two workers on a loaded machine (ff loop run); with its default four workers its wall time is the align run plus its longest run, about 35 minutes. The model bench takes 17 to 19 CPU minutes a corner (about 13 of ngspice for the characterisation and the jitter runs, 4 of Python for the drift and band-step cases), and the planted fault reruns it at every corner. The whole run above used 402 CPU minutes and took 90 minutes wall (64 for the benches, 25 for the fault's reruns of the model bench) with the loop bench failing early. With the loop bench run whole, `.ci/run` is estimated at 80 to 90 minutes on eight cores, far over the 30-minute aim and within CI's two-hour limit. The cuts still to make are the model bench (17 to 19 CPU minutes a corner against 10) and the loop bench's two ten-cycle runs of the whole top at ff.
 
