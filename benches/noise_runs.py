@@ -172,10 +172,10 @@ def read_raw(path):
     data = np.empty((points, count))
     try:
         for point in range(points):
-            lead = tokens[point * count]
-            if len(lead) != 2 or int(lead[0]) != point:
+            opening = tokens[point * count]
+            if len(opening) != 2 or int(opening[0]) != point:
                 raise ValueError
-            data[point, 0] = float(lead[1])
+            data[point, 0] = float(opening[1])
             for column in range(1, count):
                 entry = tokens[point * count + column]
                 if len(entry) != 1:

@@ -298,13 +298,13 @@ def test_first_correction_of_an_early_start():
 
 # count per fb period
 
-def pulled_waves(n=16, lead=0.0, pull=0.0, pull_edge=FIRST, count=11, slips=None, vctrl=None):
-    """p0 at n f_ref, lead cycles ahead at reference edge FIRST and gaining pull cycles over the
+def pulled_waves(n=16, ahead=0.0, pull=0.0, pull_edge=FIRST, count=11, slips=None, vctrl=None):
+    """p0 at n f_ref, ahead cycles ahead at reference edge FIRST and gaining pull cycles over the
     period after reference edge pull_edge, with fb rising every n cycles of p0 (slips: extra
     cycles in the fb period that starts at that fb edge)."""
     ref = loop.REF_DELAY + T * np.arange(FIRST + count + 2)
     time = np.arange(0.0, ref[-1] + T / 4, STEP)
-    cycles = n * decks.F_REF * (time - ref[FIRST]) + lead + pull * np.clip((time - ref[pull_edge]) / T, 0.0, 1.0)
+    cycles = n * decks.F_REF * (time - ref[FIRST]) + ahead + pull * np.clip((time - ref[pull_edge]) / T, 0.0, 1.0)
     targets = n * np.arange(count, dtype=float)
     for edge, extra in (slips or {}).items():
         targets[edge + 1:] += extra
@@ -374,7 +374,7 @@ def test_fb_period_count_garbled_input_fails():
 def test_early_figures_known_answers():
     # fb 120 ps early (0.6 of a ring cycle), pulled back over the first compared cycle
     start = loop.REF_DELAY + FIRST * T
-    waves, _, _ = pulled_waves(lead=0.6, pull=-0.6, vctrl=vctrl_move(start - 0.2e-9, -5e-3))
+    waves, _, _ = pulled_waves(ahead=0.6, pull=-0.6, vctrl=vctrl_move(start - 0.2e-9, -5e-3))
     figures = loop.early_figures(waves, PROBE, CORNER, 16, 1.5e9)
     assert figures["early_error_ps"] == pytest.approx(-120.0, abs=0.05)
     assert figures["count_error"] == 0
@@ -384,7 +384,7 @@ def test_early_figures_known_answers():
 
 def test_early_figures_catch_a_wrong_sign_and_a_slip():
     start = loop.REF_DELAY + FIRST * T
-    waves, _, _ = pulled_waves(lead=0.6, pull=-0.6, slips={6: 1}, vctrl=vctrl_move(start - 0.2e-9, 5e-3))
+    waves, _, _ = pulled_waves(ahead=0.6, pull=-0.6, slips={6: 1}, vctrl=vctrl_move(start - 0.2e-9, 5e-3))
     figures = loop.early_figures(waves, PROBE, CORNER, 16, 1.5e9)
     assert figures["wrong_sign"] == 1
     assert figures["count_error"] == 1
@@ -393,7 +393,7 @@ def test_early_figures_catch_a_wrong_sign_and_a_slip():
 def test_early_figures_ignore_fb_edges_before_the_release():
     # A stray fb edge before the release would otherwise be the first compared one
     start = loop.REF_DELAY + FIRST * T
-    waves, _, fb = pulled_waves(lead=0.6, pull=-0.6, vctrl=vctrl_move(start - 0.2e-9, -5e-3))
+    waves, _, fb = pulled_waves(ahead=0.6, pull=-0.6, vctrl=vctrl_move(start - 0.2e-9, -5e-3))
     stray = (waves.time > 0.5e-9) & (waves.time < 0.7e-9)
     waves["v(fb)"][stray] = VDD
     figures = loop.early_figures(waves, PROBE, CORNER, 16, 1.5e9, after=1.0e-9)
