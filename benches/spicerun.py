@@ -14,6 +14,7 @@ REPO_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Matched with their case as ngspice prints them.
 LOG_FAILURES = (
     "Error",
+    "ERROR:",
     "error:",
     "Fatal",
     "Timestep too small",

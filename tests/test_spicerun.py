@@ -291,3 +291,8 @@ def test_time_going_backwards_fails(tmp_path):
     path.write_text("time v(a)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
     with pytest.raises(spicerun.SimulationError, match=":4: time goes backwards"):
         spicerun.read_wrdata(str(path))
+
+
+def test_upper_case_fatal_error_fails():
+    with pytest.raises(spicerun.SimulationError, match="ERROR: fatal error"):
+        spicerun.check_log("Circuit: deck\nERROR: fatal error in ngspice, exit(1)\n")
