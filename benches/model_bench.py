@@ -17,6 +17,7 @@ import spicerun  # noqa: E402
 from model import ParameterError  # noqa: E402
 from model.loop import Inputs, Loop  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
+from model.parameters import save  # noqa: E402
 from model.runs import NeverSettled, relock, settle_time  # noqa: E402
 from model.small_signal import crossover  # noqa: E402
 
@@ -350,6 +351,7 @@ def main():
         params, lock_points, centred = error.partial, error.lock_points, False
         failures.append(str(error))
     say("characterise_cpu_min", children_seconds() / 60, 4)
+    save(params, os.path.join(folder, "parameters.json"))
     oscillator = Oscillator.from_params(params)
 
     # Lock points, bandwidth and phase margin

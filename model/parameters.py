@@ -64,3 +64,49 @@ class Parameters:
     monitor_high: float = 0.0
 
     f_ref: float = F_REF
+
+
+# Tables keyed by an integer code or ratio, whose keys JSON turns into strings
+_KEYED = ("bands", "cp_up", "cp_down", "first_edge_cycles")
+
+
+def save(params, path):
+    """Write the parameters as JSON, for runs that do not measure them again."""
+    import json
+    from dataclasses import asdict
+
+    with open(path, "w") as handle:
+        json.dump(asdict(params), handle, indent=1, sort_keys=True)
+        handle.write("\n")
+
+
+def load(path):
+    """Parameters from a file written by save; unknown or missing fields fail."""
+    import json
+    from dataclasses import fields
+
+    from model import ParameterError
+
+    with open(path) as handle:
+        try:
+            data = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise ParameterError(f"{path}: expected an object of parameters")
+    names = {item.name for item in fields(Parameters)}
+    unknown = sorted(set(data) - names)
+    if unknown:
+        raise ParameterError(f"{path}: unknown parameters {unknown}")
+    for name in _KEYED:
+        if name in data:
+            if not isinstance(data[name], dict):
+                raise ParameterError(f"{path}: {name} must be a table by code")
+            try:
+                data[name] = {int(key): value for key, value in data[name].items()}
+            except ValueError:
+                raise ParameterError(f"{path}: {name} has a key that is not an integer") from None
+    try:
+        return Parameters(**data)
+    except TypeError as error:
+        raise ParameterError(f"{path}: {error}") from None
