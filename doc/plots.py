@@ -1,10 +1,11 @@
 """Datasheet plots from the run folders that signoff leaves under build/signoff/.
 
-    python3 doc/plots.py RUN_FOLDER [COMMIT]
+    python3 doc/plots.py RUN_FOLDER [COMMIT [PLOT ...]]
 
 RUN_FOLDER is the spec folder of a run, such as build/signoff/quadclock/spec. Each
 plot's footer names the bench, the corner and the commit that made it, which is
-COMMIT if given, else the checkout that holds RUN_FOLDER.
+COMMIT if given, else the checkout that holds RUN_FOLDER. PLOT names some of
+tuning, lock and noise; all three are drawn by default.
 """
 
 import csv
@@ -119,13 +120,16 @@ def phase_noise(run, corner):
 
 def main():
     global COMMIT
-    if len(sys.argv) not in (2, 3) or not os.path.isdir(sys.argv[1]):
+    plots = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise}
+    if len(sys.argv) < 2 or not os.path.isdir(sys.argv[1]):
         raise SystemExit(__doc__)
     run = sys.argv[1]
-    COMMIT = sys.argv[2] if len(sys.argv) == 3 else checkout_commit(run)
-    tuning_curves(run, "tt")
-    lock_transient(run, "tt")
-    phase_noise(run, "tt")
+    COMMIT = sys.argv[2] if len(sys.argv) >= 3 else checkout_commit(run)
+    chosen = sys.argv[3:] or list(plots)
+    if unknown := [name for name in chosen if name not in plots]:
+        raise SystemExit(f"unknown plots {unknown}; choose from {list(plots)}")
+    for name in chosen:
+        plots[name](run, "tt")
 
 
 if __name__ == "__main__":
