@@ -629,14 +629,12 @@ Plots
 
 doc/tuning_tt.png shows the 32 bands across the control window at tt (tuning
 bench, schematic), and doc/phase_noise_tt.png the phase noise by source at the
-worst N at tt (model bench, estimate). `make plots` also draws doc/lock_tt.png,
-the phase error of the settling run at tt with the model's response to the
-same step drawn over it and vctrl below (loop bench), from a run folder that
-holds the loop bench's agreement.csv. The earlier lock plot was removed because
-its footer named a machine path, and it has not been drawn again from a loop
-run of this design yet. Each is drawn by doc/plots.py
-(`make plots`) from a run folder, and its footer names the bench, the corner
-and the commit.
+worst N at tt (model bench, estimate), both from the whole run of 8ae0be7.
+doc/lock_tt.png shows the phase error of the settling run at tt with the
+model's response to the same step drawn over it, and vctrl below (loop bench
+at tt, on 8ae0be7 with the loop's cell list of fb5ce0a, the run whose figures
+the loop table gives). Each is drawn by doc/plots.py (`make plots`) from a run
+folder, and its footer names the bench, the corner and the commit.
 
 Loop runs and CPU time
 ----------------------
