@@ -18,15 +18,14 @@ from model import ParameterError  # noqa: E402
 from model.loop import Inputs, Loop  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 from model.parameters import save  # noqa: E402
-from model.runs import NeverSettled, relock, settle_time  # noqa: E402
+from tb import coldlock  # noqa: E402
+from model.runs import NeverSettled, settle_time  # noqa: E402
 from model.small_signal import crossover  # noqa: E402
 
 BANDWIDTH_LIMITS = (8e6, 24e6)
 TOLERANCE = 5e-12
 
-# Relock: 0.5 ns either way plus one refresh period of droop
-RELOCK_ERROR = 0.5e-9
-RELOCK_CYCLES = 300
+# Refresh: one period droops at most this much
 DROOP_LIMIT = 2e-3
 LONGEST_REFRESH = 64e-6
 
@@ -114,26 +113,6 @@ def loop_figures(params, lock_points, oscillator):
         figures[n] = {"kv": kv, "icp": icp, "f_c": f_c, "pm": margin}
     return figures
 
-
-def relock_times(params, lock_points, droop_volts):
-    """{n: worst time to 5 ps over both signs of the initial error}."""
-    times = {}
-    for n, point in lock_points.items():
-        found = []
-        for sign in (1, -1):
-            _, _, settle = relock(params, n, point["band"], point["icode"], point["vctrl"], sign * RELOCK_ERROR,
-                                  droop_volts, cycles=RELOCK_CYCLES)
-            # A loop that never settles gets the whole run as its figure, which fails the row
-            if settle < 0:
-                print(f"model: N = {n}: no relock from {sign * RELOCK_ERROR * 1e9:+g} ns within {RELOCK_CYCLES} cycles",
-                      file=sys.stderr)
-                settle = RELOCK_CYCLES / params.f_ref
-            found.append(settle)
-        times[n] = max(found)
-    return times
-
-
-# Calibration and lock at one supply and temperature
 
 def search_band(oscillator, n, vdd, temp, f_ref):
     """The band whose mid-window frequency lies nearest N f_ref, as the search and its neighbour check end."""
@@ -291,6 +270,19 @@ def _drift_job(job):
 
 # Output
 
+def logic_times(coldlocks, relocks, failures):
+    """Print cold lock and relock by N and their worst; a run that never locked is a failure."""
+    for name, times, scale, unit in (("coldlock", coldlocks, 1e6, "us"), ("relock", relocks, 1e9, "ns")):
+        missing = sorted(n for n, value in times.items() if value is None)
+        for n, value in sorted(times.items()):
+            if value is not None:
+                say(f"{name}_n{n}_{unit}", value * scale)
+        if missing:
+            failures.append(f"{name}: the logic never reached lock at N = {missing}")
+        else:
+            say(f"{name}_{unit}", times[worst(times)] * scale)
+
+
 def say(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
 
@@ -383,10 +375,16 @@ def main():
     say("droop_mv_per_us", params.droop_rate * 1e-3)
     say("standby_temp_c", notes["standby_temp_c"])
     say("refresh_us", refresh * 1e6)
-    relocks = relock_times(params, lock_points, params.droop_rate * refresh)
-    for n, value in relocks.items():
-        say(f"relock_n{n}_ns", value * 1e9)
-    say("relock_ns", relocks[worst(relocks)] * 1e9)
+
+    # Cold lock and relock from standby, the logic's own sequences around the model
+    logic_folder = os.path.join(folder, "logic")
+    parameter_file = os.path.join(folder, "parameters.json")
+    try:
+        coldlocks = coldlock.run(parameter_file, sorted(lock_points), logic_folder)
+        relocks = coldlock.relock(parameter_file, sorted(lock_points), logic_folder, standby_cycles=cycles)
+        logic_times(coldlocks, relocks, failures)
+    except coldlock.LockError as error:
+        failures.append(f"logic around the model: {error}")
 
     # Jitter, the last of the simulations
     try:

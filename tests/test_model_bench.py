@@ -156,3 +156,29 @@ def test_pfd_skew_puts_the_model_lock_on_the_measured_offset(down_share):
     vctrl = lock_point(params, 4, 16)
     _, errors = phase_step(params, 16, 4, 9, vctrl, 20e-12, 400)
     assert np.mean(errors[-20:]) == pytest.approx(offset, abs=0.05e-12)
+
+
+def test_logic_times_prints_each_n_and_the_worst(capsys):
+    failures = []
+    model_bench.logic_times({12: 1.5e-6, 16: 1.6e-6}, {12: 160e-9, 16: 141e-9}, failures)
+    printed = capsys.readouterr().out
+    assert "coldlock_n12_us = 1.5\n" in printed and "coldlock_us = 1.6\n" in printed
+    assert "relock_n16_ns = 141\n" in printed and "relock_ns = 160\n" in printed
+    assert failures == []
+
+
+def test_logic_times_picks_the_worst_in_either_order(capsys):
+    model_bench.logic_times({12: 2.0e-6, 13: 1.0e-6}, {12: 100e-9, 13: 190e-9}, [])
+    first = capsys.readouterr().out
+    model_bench.logic_times({12: 1.0e-6, 13: 2.0e-6}, {12: 190e-9, 13: 100e-9}, [])
+    second = capsys.readouterr().out
+    for printed in (first, second):
+        assert "coldlock_us = 2\n" in printed and "relock_ns = 190\n" in printed
+
+
+def test_logic_times_fails_a_run_that_never_locked(capsys):
+    failures = []
+    model_bench.logic_times({12: None, 13: 1.0e-6}, {12: 100e-9, 13: 120e-9}, failures)
+    printed = capsys.readouterr().out
+    assert "coldlock_us" not in printed and "coldlock_n13_us = 1\n" in printed
+    assert len(failures) == 1 and "N = [12]" in failures[0]

@@ -1,0 +1,367 @@
+// Control logic of quadclock, clocked from the reference. Every control
+// leaves through a flop on the rising edge, and the PFD enable, the ripple
+// counter's gate and clear and the monitor strobe through one more on the
+// falling edge, so they act 1.6 ns away from the aligned edges.
+module quadclock_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        bus_valid,
+    input  logic        bus_write,
+    input  logic [3:0]  bus_addr,
+    input  logic [15:0] bus_wdata,
+    output logic [15:0] bus_rdata,
+
+    input  logic        fb,
+    input  logic [9:0]  count,
+    input  logic        wide,
+    input  logic        decision,
+    input  logic        vc_high,
+    input  logic        vc_low,
+
+    output logic        en_bias,
+    output logic        en_ring,
+    output logic        en_cp,
+    output logic        en_pfd,
+    output logic        en_out,
+    output logic        en_det,
+    output logic [4:0]  band,
+    output logic [3:0]  icode,
+    output logic [1:0]  preset,
+    output logic        en_centre,
+    output logic        centre_hold,
+    output logic        centre_preset,
+    output logic        rstb,
+    output logic        preload,
+    output logic [1:0]  div_p,
+    output logic        div_s,
+    output logic        count_gate,
+    output logic        count_clear,
+    output logic [5:0]  trim0,
+    output logic [5:0]  trim90,
+    output logic [5:0]  trim180,
+    output logic [5:0]  trim270,
+    output logic [1:0]  sel,
+    output logic        swap,
+    output logic        mon_strobe,
+    output logic        phase_valid,
+    output logic        fail
+);
+
+  logic        reset_n;
+
+  // Registers
+  logic        enable;
+  logic        standby;
+  logic [4:0]  n;
+  logic [15:0] refresh_period;
+  logic        error;
+  logic        slip_flag;
+
+  // Synchronised inputs
+  logic        wide_sync;
+  logic        decision_sync;
+  logic        high_sync;
+  logic        low_sync;
+
+  // Calibration
+  logic        cal_start;
+  logic        cal_busy;
+  logic        cal_done;
+  logic        cal_fail_band;
+  logic        cal_fail_kv;
+  logic [4:0]  cal_band;
+  logic [1:0]  cal_preset;
+  logic        cal_gate;
+  logic        cal_clear;
+  logic [9:0]  count_mid;
+  logic [9:0]  count_low;
+  logic [9:0]  count_high;
+  logic [10:0] kv;
+  logic [3:0]  cal_icode;
+
+  // Sequencer
+  logic        lock_valid;
+  logic        lock_armed;
+  logic        lock_clear;
+  logic        slip;
+  logic        slip_armed;
+  logic        slip_seen;
+  logic        trim_start;
+  logic        trim_busy;
+  logic        trim_done;
+  logic        trim_saturated;
+  logic        next_bias;
+  logic        next_ring;
+  logic        next_cp;
+  logic        next_out;
+  logic        divider_run;
+  logic        pfd_run;
+  logic [1:0]  next_preset;
+  logic        next_centre;
+  logic        next_hold;
+  logic        next_centre_preset;
+  logic        strobe_run;
+  logic [4:0]  next_band;
+  logic        next_valid;
+  logic [3:0]  state_code;
+  logic        in_standby;
+  logic        fail_band;
+  logic        fail_kv;
+  logic        fail_lock;
+  logic        fail_centring;
+  logic        fail_trim;
+  logic [11:0] lock_cycles;
+  logic [11:0] trim_cycles;
+  logic        trimmed;
+  logic [3:0]  table_code;
+
+  // Rising-edge copies that the falling-edge flops take
+  logic        pfd_run_q;
+  logic        gate_q;
+  logic        clear_q;
+  logic        strobe_q;
+
+  reset_synchroniser reset_sync (
+      .clk(clk),
+      .rst_n(rst_n),
+      .rst_sync_n(reset_n)
+  );
+
+  synchroniser #(.WIDTH(4)) input_sync (
+      .clk(clk),
+      .rst_n(reset_n),
+      .in({wide, decision, vc_high, vc_low}),
+      .out({wide_sync, decision_sync, high_sync, low_sync})
+  );
+
+  registers register_block (
+      .clk(clk),
+      .rst_n(reset_n),
+      .bus_valid(bus_valid),
+      .bus_write(bus_write),
+      .bus_addr(bus_addr),
+      .bus_wdata(bus_wdata),
+      .bus_rdata(bus_rdata),
+      .enable(enable),
+      .standby(standby),
+      .n(n),
+      .refresh_period(refresh_period),
+      .error(error),
+      .slip_flag(slip_flag),
+      .state_code(state_code),
+      .phase_valid(phase_valid),
+      .fail_band(fail_band),
+      .fail_kv(fail_kv),
+      .fail_lock(fail_lock),
+      .fail_centring(fail_centring),
+      .fail_trim(fail_trim),
+      .slip_seen(slip_seen),
+      .trim_done(trimmed),
+      .in_standby(in_standby),
+      .band(band),
+      .icode(icode),
+      .trim0(trim0),
+      .trim90(trim90),
+      .trim180(trim180),
+      .trim270(trim270),
+      .count_mid(count_mid),
+      .count_low(count_low),
+      .count_high(count_high),
+      .kv(kv),
+      .lock_cycles(lock_cycles),
+      .trim_cycles(trim_cycles)
+  );
+
+  calibration calibrate (
+      .clk(clk),
+      .rst_n(reset_n),
+      .start(cal_start),
+      .n(n),
+      .count(count),
+      .band(cal_band),
+      .preset(cal_preset),
+      .count_gate(cal_gate),
+      .count_clear(cal_clear),
+      .busy(cal_busy),
+      .done(cal_done),
+      .fail_band(cal_fail_band),
+      .fail_kv(cal_fail_kv),
+      .count_mid(count_mid),
+      .count_low(count_low),
+      .count_high(count_high),
+      .kv(kv),
+      .icode(cal_icode)
+  );
+
+  pump_table pump_codes (
+      .clk(clk),
+      .rst_n(reset_n),
+      .write(cal_done && !cal_fail_band && !cal_fail_kv),
+      .write_band(cal_band),
+      .write_code(cal_icode),
+      .read_band(next_band),
+      .read_code(table_code)
+  );
+
+  lock_monitor lock (
+      .clk(clk),
+      .rst_n(reset_n),
+      .wide(wide_sync),
+      .armed(lock_armed),
+      .clear(lock_clear),
+      .valid(lock_valid)
+  );
+
+  slip_monitor slips (
+      .clk(clk),
+      .rst_n(reset_n),
+      .fb(fb),
+      .armed(slip_armed),
+      .slip(slip)
+  );
+
+  sequencer sequencing (
+      .clk(clk),
+      .rst_n(reset_n),
+      .enable(enable),
+      .standby(standby),
+      .n(n),
+      .refresh_period(refresh_period),
+      .cal_start(cal_start),
+      .cal_done(cal_done),
+      .cal_fail_band(cal_fail_band),
+      .cal_fail_kv(cal_fail_kv),
+      .cal_band(cal_band),
+      .cal_preset(cal_preset),
+      .cal_count_mid(count_mid),
+      .lock_valid(lock_valid),
+      .lock_armed(lock_armed),
+      .lock_clear(lock_clear),
+      .slip(slip),
+      .slip_armed(slip_armed),
+      .slip_seen(slip_seen),
+      .monitor_high(high_sync),
+      .monitor_low(low_sync),
+      .trim_start(trim_start),
+      .trim_busy(trim_busy),
+      .trim_done(trim_done),
+      .trim_saturated(trim_saturated),
+      .en_bias(next_bias),
+      .en_ring(next_ring),
+      .en_cp(next_cp),
+      .en_out(next_out),
+      .divider_run(divider_run),
+      .pfd_run(pfd_run),
+      .preset(next_preset),
+      .en_centre(next_centre),
+      .centre_hold(next_hold),
+      .centre_preset(next_centre_preset),
+      .mon_strobe(strobe_run),
+      .band(next_band),
+      .phase_valid(next_valid),
+      .state_code(state_code),
+      .in_standby(in_standby),
+      .fail_band(fail_band),
+      .fail_kv(fail_kv),
+      .fail_lock(fail_lock),
+      .fail_centring(fail_centring),
+      .fail_trim(fail_trim),
+      .lock_cycles(lock_cycles)
+  );
+
+  phase_trim #(.SETTLE(4)) trim (
+      .clk(clk),
+      .rst_n(reset_n),
+      .start(trim_start),
+      .decision(decision_sync),
+      .sel(sel),
+      .swap(swap),
+      .code0(trim0),
+      .code90(trim90),
+      .code180(trim180),
+      .code270(trim270),
+      .busy(trim_busy),
+      .done(trim_done),
+      .saturated(trim_saturated)
+  );
+
+  // Trim length and completion
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      trim_cycles <= '0;
+      trimmed <= 1'b0;
+    end else if (trim_start) begin
+      trim_cycles <= '0;
+      trimmed <= 1'b0;
+    end else begin
+      if (trim_busy && trim_cycles != 12'hfff) trim_cycles <= trim_cycles + 12'd1;
+      if (trim_done) trimmed <= 1'b1;
+    end
+  end
+
+  // Rising-edge outputs
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      en_bias <= 1'b0;
+      en_ring <= 1'b0;
+      en_cp <= 1'b0;
+      en_out <= 1'b0;
+      en_det <= 1'b0;
+      band <= '0;
+      icode <= '0;
+      preset <= '0;
+      en_centre <= 1'b0;
+      centre_hold <= 1'b0;
+      centre_preset <= 1'b0;
+      rstb <= 1'b0;
+      div_p <= '0;
+      div_s <= 1'b0;
+      phase_valid <= 1'b0;
+      fail <= 1'b0;
+      pfd_run_q <= 1'b0;
+      gate_q <= 1'b0;
+      clear_q <= 1'b0;
+      strobe_q <= 1'b0;
+    end else begin
+      en_bias <= next_bias;
+      en_ring <= next_ring;
+      en_cp <= next_cp;
+      en_out <= next_out;
+      en_det <= trim_busy;
+      band <= next_band;
+      icode <= table_code;
+      preset <= next_preset;
+      en_centre <= next_centre;
+      centre_hold <= next_hold;
+      centre_preset <= next_centre_preset;
+      rstb <= divider_run;
+      div_p <= 2'(n[4:1] - 4'd6);
+      div_s <= n[0];
+      phase_valid <= next_valid;
+      fail <= fail_band || fail_kv || fail_lock || fail_centring || fail_trim;
+      pfd_run_q <= pfd_run;
+      gate_q <= cal_gate;
+      clear_q <= cal_clear;
+      strobe_q <= strobe_run;
+    end
+  end
+
+  assign preload = 1'b1;
+
+  // Falling-edge outputs
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      en_pfd <= 1'b0;
+      count_gate <= 1'b0;
+      count_clear <= 1'b0;
+      mon_strobe <= 1'b0;
+    end else begin
+      en_pfd <= pfd_run_q && rstb;
+      count_gate <= gate_q;
+      count_clear <= clear_q;
+      mon_strobe <= strobe_q;
+    end
+  end
+
+endmodule
