@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import decks  # noqa: E402
 import measure  # noqa: E402
+import monitors  # noqa: E402
 import spicerun  # noqa: E402
 from model import ParameterError  # noqa: E402
 from model.loop import Inputs, Loop  # noqa: E402
@@ -495,6 +496,8 @@ def pfd_deck(ref_delay, fb_delay, vctrl, icode):
         "xrefbuffer 0 vdd refin ref BUFx6f_ASAP7_75t_R",
         "xfbbuffer 0 vdd fbin fb BUFx6f_ASAP7_75t_R",
         "xpfd vdd 0 enable ref fb up upb dn dnb pfd",
+        "xlockdet vdd 0 enable up dn wide lock_detector",
+        "cwide wide 0 {wire_cap}",
         "xbias vdd 0 enable nbias pbias icp_ref bias",
         "xpump vdd 0 enable up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl charge_pump",
         _code_sources("icode", icode, 4),
@@ -956,6 +959,68 @@ def monitor_thresholds(low, high):
     return low + 0.1 * (high - low), high - 0.1 * (high - low)
 
 
+# Lock detector and vcentre monitor
+
+# Up leading only, because the detector's difference gate is symmetric and
+# the monitors bench shows both orders within a picosecond.
+WINDOW_WIDTHS_PS = tuple(range(8, 46))
+
+# Monitor sweeps in the direction that a drift takes, 2 mV a strobe with the
+# threshold half-way between two strobes
+MONITOR_SETTLE = 2
+MONITOR_SPAN = 0.013
+MONITOR_RAMP = 13
+
+# Each measured trip must lie within this share of the vcentre range of the
+# point 10 % inside the range's end.
+MONITOR_TOLERANCE = 0.05
+
+
+def lock_window(folder):
+    """The difference-pulse width (s) from which the lock detector toggles, from one run."""
+    vdd = spicerun.corner()["vdd"]
+    cycles = [monitors.Cycle(width * 1e-12) for width in WINDOW_WIDTHS_PS]
+    waves = _transient("lock_window", monitors.detector_deck(cycles), monitors.DETECTOR_PROBES, folder,
+                       monitors.detector_steps())
+    results = monitors.cycle_results(waves, cycles, vdd)
+    return monitors.window([width for width, _ in results], [toggles for _, toggles in results])
+
+
+def monitor_schedule(vdd):
+    """vcentre at each strobe, rising through the high threshold and then falling through the low one,
+    and the slices of the two sweeps."""
+    high, low = monitors.HIGH_FRACTION * vdd, monitors.LOW_FRACTION * vdd
+    rising = np.linspace(high - MONITOR_SPAN, high + MONITOR_SPAN, MONITOR_RAMP + 1)
+    falling = np.linspace(low + MONITOR_SPAN, low - MONITOR_SPAN, MONITOR_RAMP + 1)
+    levels = np.concatenate(([rising[0]] * MONITOR_SETTLE, rising, [falling[0]] * MONITOR_SETTLE, falling))
+    high_sweep = slice(MONITOR_SETTLE, MONITOR_SETTLE + rising.size)
+    low_sweep = slice(high_sweep.stop + MONITOR_SETTLE, levels.size)
+    return levels, high_sweep, low_sweep
+
+
+def monitor_trips(folder):
+    """(low, high) vcentre at which the monitor trips, from one run."""
+    vdd = spicerun.corner()["vdd"]
+    levels, high_sweep, low_sweep = monitor_schedule(vdd)
+    waves = _transient("monitor_trips", monitors.monitor_deck(levels), monitors.MONITOR_PROBES, folder,
+                       monitors.MONITOR_STEPS)
+    vcentre, high_outputs = monitors.decisions(waves, "v(high)", levels.size, vdd)
+    _, low_outputs = monitors.decisions(waves, "v(low)", levels.size, vdd)
+    high = monitors.trip(vcentre[high_sweep], high_outputs[high_sweep], False, True)
+    low = monitors.trip(vcentre[low_sweep], low_outputs[low_sweep], False, True)
+    return low, high
+
+
+def check_trips(trips, range_low, range_high):
+    """The trips, each within MONITOR_TOLERANCE of the centring range of the point 10 % inside its end."""
+    tolerance = MONITOR_TOLERANCE * (range_high - range_low)
+    for name, found, target in zip(("low", "high"), trips, monitor_thresholds(range_low, range_high)):
+        if not abs(found - target) <= tolerance:
+            raise measure.MeasureError(f"the monitor's {name} trip at {found:.4f} V is more than {tolerance * 1e3:.1f} "
+                                       f"mV from {target:.4f} V, 10 % inside the centring range")
+    return trips
+
+
 def centring_slope(points, table, vdd):
     """Relative frequency change per volt of vcentre at vdd/2, from the table's neighbours of that point."""
     points, table = np.asarray(points, dtype=float), np.asarray(table, dtype=float)
@@ -1104,6 +1169,8 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
         pumping = pool.submit(cp_currents, range(16), folder)
         dividing = pool.submit(divider_timing, ns, folder)
         integrating = pool.submit(centring_integrator, folder)
+        windowing = pool.submit(lock_window, folder)
+        monitoring = pool.submit(monitor_trips, folder)
 
         # The held-band figures are taken in the middle N's band
         chosen, curves, model = locking.result()
@@ -1149,16 +1216,17 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
         provisional.droop_rate = worst_droop(leakage_droop(current, capacitance) for current, _ in leaked)
         notes["standby_temp_c"] = max(temperature for _, temperature in leaked)
         provisional.drift_supply, provisional.drift_temp = drifting.result()
+        provisional.lock_window = windowing.result()
 
         try:
             integrator = integrating.result()
             points, table = tabulating.result()
+            trips = check_trips(monitoring.result(), integrator["vcentre_low"], integrator["vcentre_high"])
         except (spicerun.SimulationError, measure.MeasureError, ParameterError) as error:
             raise CentringUnmeasured(f"centring path: {error}", provisional, lock_points) from error
 
     for name, value in integrator.items():
         setattr(provisional, name, value)
     provisional.vcentre_points, provisional.centring_table = points, table
-    provisional.monitor_low, provisional.monitor_high = monitor_thresholds(integrator["vcentre_low"],
-                                                                           integrator["vcentre_high"])
+    provisional.monitor_low, provisional.monitor_high = trips
     return provisional, lock_points

@@ -191,8 +191,9 @@ TOP_INPUTS = (["ref", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det
               + ["preset1", "preset0", "en_centre", "centre_hold", "centre_preset",
                  "rstb", "preload", "div_p1", "div_p0", "div_s", "count_gate", "count_clear"]
               + [f"trim{phase}_{bit}" for phase in (0, 180, 90, 270) for bit in range(5, -1, -1)]
-              + ["sel1", "sel0", "swap"])
-TOP_OUTPUTS = (["out0", "out90", "out180", "out270", "vctrl", "vcentre", "fb", "decision"]
+              + ["sel1", "sel0", "swap", "mon_strobe"])
+TOP_OUTPUTS = (["out0", "out90", "out180", "out270", "vctrl", "vcentre", "fb", "decision",
+                "wide", "vc_high", "vc_low"]
                + [f"count{bit}" for bit in range(9, -1, -1)])
 DIVIDER = {12: (0, 0, 0), 13: (0, 0, 1), 14: (0, 1, 0), 15: (0, 1, 1), 16: (1, 0, 0)}
 TRIM_MID = 32
@@ -213,7 +214,8 @@ def top_instance(codes):
         lines.append(f"V{name} {name} 0 {value if isinstance(value, str) else level(value)}")
     for name in ("out0", "out90", "out180", "out270"):
         lines.append(f"Cload_{name} {name} 0 20f")
-    for name in ["vctrl", "vcentre", "fb", "decision"] + [f"count{bit}" for bit in range(10)]:
+    for name in (["vctrl", "vcentre", "fb", "decision", "wide", "vc_high", "vc_low"]
+                 + [f"count{bit}" for bit in range(10)]):
         lines.append(f"Cw_{name} {name} 0 {{wire_cap}}")
     return "\n".join(lines)
 
@@ -225,6 +227,6 @@ def static_codes(band, icode, n, enables):
     codes |= {f"icode{3 - at}": bit for at, bit in enumerate(bits(icode, 4))}
     codes |= {"preset1": 0, "preset0": 0, "preload": 1, "div_p1": p1, "div_p0": p0, "div_s": swallow}
     codes |= {"en_centre": 1, "centre_hold": 0, "centre_preset": 1}
-    codes |= {"count_gate": 0, "count_clear": 1, "sel1": 0, "sel0": 0, "swap": 0, "en_det": 0}
+    codes |= {"count_gate": 0, "count_clear": 1, "sel1": 0, "sel0": 0, "swap": 0, "en_det": 0, "mon_strobe": 0}
     codes |= {f"trim{phase}_{5 - at}": bit for phase in (0, 180, 90, 270) for at, bit in enumerate(bits(TRIM_MID, 6))}
     return codes | enables

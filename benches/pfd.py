@@ -39,6 +39,8 @@ def circuit(ref_delay, fb_delay):
         "xrefbuffer 0 vdd refin ref BUFx6f_ASAP7_75t_R",
         "xfbbuffer 0 vdd fbin fb BUFx6f_ASAP7_75t_R",
         "xpfd vdd 0 enable ref fb up upb dn dnb pfd",
+        "xlockdet vdd 0 enable up dn wide lock_detector",
+        "cwide wide 0 {wire_cap}",
         "xbias vdd 0 enable nbias pbias icp_ref bias",
         "xpump vdd 0 enable up upb dn dnb one 0 0 one icp_ref vctrl charge_pump",
         "vctrl vctrl 0 {vdd/2}",

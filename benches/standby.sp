@@ -14,6 +14,8 @@ quadclock standby power
 .include ../spice/program_divider.sp
 .include ../spice/ripple_counter.sp
 .include ../spice/phase_detector.sp
+.include ../spice/lock_detector.sp
+.include ../spice/vcentre_monitor.sp
 .include ../spice/quadclock.sp
 
 * Supplies: the IP alone on vdd
@@ -60,6 +62,7 @@ Vcount_clear count_clear 0 {vdd}
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0
 Vswap swap 0 0
+Vmon_strobe mon_strobe 0 0
 Vtrim0_5 trim0_5 0 {vdd}
 Vtrim0_4 trim0_4 0 0
 Vtrim0_3 trim0_3 0 0
@@ -91,8 +94,8 @@ xtop vdd 0 ref en_bias en_ring en_cp en_pfd en_out en_det band4
 + rstb preload div_p1 div_p0 div_s count_gate count_clear trim0_5 trim0_4 trim0_3
 + trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 trim90_5
 + trim90_4 trim90_3 trim90_2 trim90_1 trim90_0 trim270_5 trim270_4 trim270_3 trim270_2 trim270_1
-+ trim270_0 sel1 sel0 swap out0 out90 out180 out270 vctrl vcentre fb
-+ decision count9 count8 count7 count6 count5 count4 count3 count2 count1
++ trim270_0 sel1 sel0 swap mon_strobe out0 out90 out180 out270 vctrl vcentre fb
++ decision wide vc_high vc_low count9 count8 count7 count6 count5 count4 count3 count2 count1
 + count0
 + quadclock
 Cload0 out0 0 20f
@@ -105,6 +108,9 @@ Cw_vctrl vctrl 0 {wire_cap}
 Cw_vcentre vcentre 0 {wire_cap}
 Cw_fb fb 0 {wire_cap}
 Cw_decision decision 0 {wire_cap}
+Cw_wide wide 0 {wire_cap}
+Cw_vc_high vc_high 0 {wire_cap}
+Cw_vc_low vc_low 0 {wire_cap}
 * vcentre floats in standby (integrator off, its switch open), so the operating
 * point needs a path to ground at every node
 .options rshunt=1e12

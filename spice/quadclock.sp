@@ -1,4 +1,4 @@
-* quadclock top: loop core, ring, phase path, divider chain, counter and detector
+* quadclock top: loop core, ring, phase path, divider chain, counter, detector and monitors
 .subckt quadclock vdd vss ref en_bias en_ring en_cp en_pfd en_out en_det
 + band4 band3 band2 band1 band0
 + icode3 icode2 icode1 icode0
@@ -8,8 +8,8 @@
 + trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0
 + trim90_5 trim90_4 trim90_3 trim90_2 trim90_1 trim90_0
 + trim270_5 trim270_4 trim270_3 trim270_2 trim270_1 trim270_0
-+ sel1 sel0 swap
-+ out0 out90 out180 out270 vctrl vcentre fb decision
++ sel1 sel0 swap mon_strobe
++ out0 out90 out180 out270 vctrl vcentre fb decision wide vc_high vc_low
 + count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + clk_pre_cap=0.9f
 
@@ -45,6 +45,10 @@ xcounter vdd vss pre_out count_gate count_clear count9 count8 count7 count6 coun
 
 * Phase spacing detector
 xdetector vdd vss en_det ref out0 out90 out180 out270 sel1 sel0 swap decision phase_detector
+
+* Lock detector and vcentre monitor
+xlock vdd vss en_pfd up dn wide lock_detector
+xmonitor vdd vss en_centre mon_strobe vcentre vc_high vc_low vcentre_monitor
 
 * Wire loads
 Cw_nbias nbias vss {wire_cap}

@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+"""Lock detector window and toggles, vcentre monitor trips, and the current of each block."""
+
+import csv
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+CYCLE = decks.T_REF
+WORKERS = 2
+SOURCE_OHMS = 200
+EDGE = 20e-12
+MONITOR_STEPS = (5e-12, 2e-12)
+
+# A 4 ps step stalls the driving inverters' extracted nets at ff.
+DETECTOR_STEPS = {"ff": (2e-12, 1e-12)}
+DETECTOR_STEPS_DEFAULT = (4e-12, 2e-12, 1e-12)
+
+# Difference pulses. Each cycle has a leading and a lagging input that fall
+# together after the overlap, as the PFD's reset clears both. The detector
+# holds no state between pulses but its toggle, so its cycles are half a
+# reference period long, and its current is taken per pulse.
+PULSE_CYCLE = decks.T_REF / 2
+FIRST_CYCLE = 1e-9
+OVERLAP = 40e-12
+RESET_OVERLAP = 60e-12
+FALSE_WIDTHS_PS = tuple(range(0, 11))
+SWEEP_WIDTHS_PS = tuple(range(10, 41))
+MISSED_WIDTHS_PS = (40, 50, 70, 100, 200, 460, 700, 1000)
+
+# The charge pump's steering gates on each of up and dn
+PUMP_GATE = 1.8e-15
+
+# Monitor thresholds, the string's taps
+HIGH_FRACTION = 7 / 8
+LOW_FRACTION = 1 / 8
+
+# Monitor sweeps, vcentre stepping 1 mV a strobe with the threshold half-way
+# between two strobes
+QUIET_CYCLES = 4
+SETTLE_CYCLES = 2
+SPAN = 0.0125
+RAMP_CYCLES = 25
+STROBE_DELAY = FIRST_CYCLE + CYCLE / 2
+
+
+class Cycle:
+    """One pulse pair of the detector bench: width > 0 has up leading, < 0 dn leading."""
+
+    def __init__(self, width, overlap=OVERLAP, kind="sweep"):
+        self.width, self.overlap, self.kind = width, overlap, kind
+
+
+def detector_cycles(up_leads):
+    sign = 1 if up_leads else -1
+    cycles = [Cycle(0.0, OVERLAP, "false"), Cycle(0.0, RESET_OVERLAP, "false")]
+    cycles += [Cycle(sign * width * 1e-12, RESET_OVERLAP, "false") for width in FALSE_WIDTHS_PS]
+    cycles += [Cycle(sign * width * 1e-12, OVERLAP, "sweep") for width in SWEEP_WIDTHS_PS]
+    cycles += [Cycle(sign * width * 1e-12, OVERLAP, "missed") for width in MISSED_WIDTHS_PS]
+    return cycles
+
+
+def cycle_start(index):
+    return FIRST_CYCLE + index * PULSE_CYCLE
+
+
+def pulse_corners(cycles, up):
+    """PWL corners of up, or of dn where up is false, over the cycles."""
+    corners = [(0.0, "0")]
+    for index, cycle in enumerate(cycles):
+        start = cycle_start(index)
+        rise = start if (cycle.width >= 0) == up else start + abs(cycle.width)
+        fall = start + abs(cycle.width) + cycle.overlap
+        corners += [(rise - EDGE / 2, "0"), (rise + EDGE / 2, "{vdd}"),
+                    (fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, "0")]
+    return corners
+
+
+def pwl(corners):
+    """A PWL source value with one corner a continuation line."""
+    return "pwl(\n" + "\n".join(f"+ {time:.6e} {value}" for time, value in corners) + ")"
+
+
+def driven(name, corners):
+    """A net driven as the PFD drives it: source resistance and two kit inverters."""
+    return "\n".join([
+        f"V{name}_source {name}_source 0 {pwl(corners)}",
+        f"R{name} {name}_source {name}_in {SOURCE_OHMS}",
+        f"x{name}_first 0 vddb {name}_in {name}_mid INVx2_ASAP7_75t_R",
+        f"x{name}_second 0 vddb {name}_mid {name} INVx2_ASAP7_75t_R",
+        f"C{name}_pump {name} 0 {PUMP_GATE:.3g}",
+        *(f"Cw_{net} {net} 0 {{wire_cap}}" for net in (f"{name}_in", f"{name}_mid", name)),
+    ])
+
+
+def detector_deck(cycles):
+    stop = cycle_start(len(cycles))
+    return "\n".join([
+        f"Vdd vdd 0 {decks.RAMP}",
+        f"Vbench vddb 0 {decks.RAMP}",
+        f"Ven en 0 {decks.RAMP}",
+        driven("up", pulse_corners(cycles, True)),
+        driven("dn", pulse_corners(cycles, False)),
+        "xdetector vdd 0 en up dn wide lock_detector",
+        "xflop 0 vddb wide wide_load INVx1_ASAP7_75t_R",
+        "Cw_wide wide 0 {wire_cap}",
+        f".tran 1p {stop:.6e} 0 {decks.STEP_MARK}",
+    ])
+
+
+DETECTOR_PROBES = ["v(up)", "v(dn)", "v(wide)", "i(vdd)"]
+
+
+# Detector figures
+
+def level_changes(time, value, level, start, stop):
+    """Times at which value crosses level within start to stop, either way."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"fewer than two samples in {start:.4g} to {stop:.4g} s")
+    high = value[inside] >= level
+    return time[inside][1:][high[1:] != high[:-1]]
+
+
+def first_rise(time, value, level, start, stop):
+    inside = (time >= start) & (time < stop)
+    try:
+        return float(measure.crossings(time[inside], value[inside], level, "rise")[0])
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{start:.4g} to {stop:.4g} s: {error}") from None
+
+
+def cycle_results(waves, cycles, vdd):
+    """(measured width in s, toggles of wide) for every cycle; width > 0 has up leading."""
+    level = vdd / 2
+    results = []
+    for index, cycle in enumerate(cycles):
+        start = cycle_start(index)
+        window = (start - PULSE_CYCLE / 4, start + 3 * PULSE_CYCLE / 4)
+        up = first_rise(waves.time, waves["v(up)"], level, *window)
+        dn = first_rise(waves.time, waves["v(dn)"], level, *window)
+        toggles = level_changes(waves.time, waves["v(wide)"], level, *window).size
+        results.append((dn - up, toggles))
+    return results
+
+
+def window(widths, toggles):
+    """Width half-way between the widest pulse that did not toggle and the narrowest that did."""
+    widths, toggles = np.abs(np.asarray(widths, dtype=float)), np.asarray(toggles)
+    if widths.size == 0 or widths.size != toggles.size or not np.all(np.isfinite(widths)):
+        raise measure.MeasureError(f"{widths.size} widths against {toggles.size} toggle counts")
+    quiet, toggled = widths[toggles == 0], widths[toggles > 0]
+    if quiet.size == 0 or toggled.size == 0:
+        raise measure.MeasureError(
+            f"the sweep from {widths.min() * 1e12:.1f} to {widths.max() * 1e12:.1f} ps "
+            f"{'never toggled' if toggled.size == 0 else 'toggled throughout'}")
+    return float((quiet.max() + toggled.min()) / 2)
+
+
+def detector_figures(kinds, widths, toggles):
+    """window (s), false and missed toggles from cycles of one polarity."""
+    kinds, toggles = np.asarray(kinds), np.asarray(toggles)
+    sweep = kinds == "sweep"
+    return {
+        "window": window(np.asarray(widths)[sweep], toggles[sweep]),
+        "false": int(np.sum(toggles[kinds == "false"])),
+        "missed": int(np.count_nonzero(toggles[kinds == "missed"] != 1)),
+    }
+
+
+def detector_current(waves, cycles):
+    """Supply current at one pulse pair a reference period, from the cycles in lock (A, positive)."""
+    indices = [index for index, cycle in enumerate(cycles) if cycle.kind == "false"]
+    if not indices or indices != list(range(indices[0], indices[-1] + 1)):
+        raise measure.MeasureError("the cycles in lock must follow one another")
+    start, stop = cycle_start(indices[0]), cycle_start(indices[-1] + 1)
+    charge = -measure.time_average(waves.time, waves["i(vdd)"], start, stop) * (stop - start)
+    return charge / len(indices) / CYCLE
+
+
+# Monitor deck
+
+def strobe_source():
+    """The logic's strobe, rising on the reference's falling edge, through a source resistance and two kit inverters."""
+    high = CYCLE / 2 - EDGE
+    return "\n".join([
+        f"Vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_DELAY - EDGE / 2:.6e} {EDGE:.3g} {EDGE:.3g} "
+        f"{high:.6e} {CYCLE:.6e})",
+        f"Rstrobe strobe_source strobe_in {SOURCE_OHMS}",
+        "xstrobe_first 0 vddb strobe_in strobe_mid INVx2_ASAP7_75t_R",
+        "xstrobe_second 0 vddb strobe_mid strobe INVx2_ASAP7_75t_R",
+        *(f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("strobe_in", "strobe_mid", "strobe")),
+    ])
+
+
+def strobe_time(index):
+    return STROBE_DELAY + index * CYCLE
+
+
+def sweep_levels(threshold, vdd, upward_first):
+    """vcentre at each strobe: vdd/2 for the current, then out and back across the threshold."""
+    first, last = (threshold - SPAN, threshold + SPAN) if upward_first else (threshold + SPAN, threshold - SPAN)
+    out = np.linspace(first, last, RAMP_CYCLES + 1)
+    levels = [vdd / 2] * QUIET_CYCLES + [first] * SETTLE_CYCLES + list(out) + list(out[::-1])
+    return np.array(levels)
+
+
+def vcentre_source(levels):
+    """PWL through each strobe's level, held from half a cycle before to the strobe."""
+    corners = [(0.0, f"{levels[0]:.6g}")]
+    for index, level in enumerate(levels):
+        at = strobe_time(index)
+        corners += [(at - CYCLE / 2, f"{level:.6g}"), (at + 20e-12, f"{level:.6g}")]
+    return pwl(corners)
+
+
+def monitor_deck(levels):
+    stop = strobe_time(len(levels))
+    return "\n".join([
+        f"Vdd vdd 0 {decks.RAMP}",
+        f"Vbench vddb 0 {decks.RAMP}",
+        f"Ven en 0 {decks.RAMP}",
+        strobe_source(),
+        f"Vcentre vcentre 0 {vcentre_source(levels)}",
+        "xmonitor vdd 0 en strobe vcentre high low vcentre_monitor",
+        "xhigh_flop 0 vddb high high_load INVx1_ASAP7_75t_R",
+        "xlow_flop 0 vddb low low_load INVx1_ASAP7_75t_R",
+        *(f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("vcentre", "high", "low")),
+        # The string is always on in the chip, so its taps start settled.
+        f".ic v(xmonitor.ref_high)={{{HIGH_FRACTION:.6g}*vdd}} v(xmonitor.ref_low)={{{LOW_FRACTION:.6g}*vdd}}",
+        f".tran 1p {stop:.6e} 0 {decks.STEP_MARK}",
+    ])
+
+
+MONITOR_PROBES = ["v(strobe)", "v(vcentre)", "v(high)", "v(low)", "i(vdd)"]
+
+
+# Monitor figures
+
+def decisions(waves, probe, count, vdd):
+    """(vcentre at each strobe's rising edge, the output just before the next one)."""
+    level = vdd / 2
+    strobes = measure.crossings(waves.time, waves["v(strobe)"], level, "rise")
+    if strobes.size != count:
+        raise measure.MeasureError(f"{strobes.size} strobes in the run, expected {count}")
+    vcentre = np.interp(strobes, waves.time, waves["v(vcentre)"])
+    read = np.append(strobes[1:], waves.time[-1]) - 0.1 * CYCLE
+    outputs = np.interp(read, waves.time, waves[probe]) >= level
+    return vcentre, outputs
+
+
+def trip(levels, outputs, before, after):
+    """Level half-way between the last strobe that gave `before` and the first that gave `after` for good."""
+    levels, outputs = np.asarray(levels, dtype=float), np.asarray(outputs, dtype=bool)
+    if levels.size < 2 or levels.size != outputs.size or not np.all(np.isfinite(levels)):
+        raise measure.MeasureError(f"{levels.size} levels against {outputs.size} decisions")
+    if outputs[0] != before or outputs[-1] != after:
+        raise measure.MeasureError(
+            f"the output went from {int(outputs[0])} to {int(outputs[-1])} over {levels[0]:.4f} to {levels[-1]:.4f} V, "
+            f"not from {int(before)} to {int(after)}")
+    last = int(np.flatnonzero(outputs != after)[-1])
+    return float((levels[last] + levels[last + 1]) / 2)
+
+
+def threshold_error(levels, outputs, design, rising_trips_high):
+    """(signed error of the worse sweep in V, rising trip, falling trip) from an out-and-back sweep.
+
+    rising_trips_high says whether the output goes high as vcentre rises (the high comparator).
+    """
+    levels, outputs = np.asarray(levels, dtype=float), np.asarray(outputs, dtype=bool)
+    middle = levels.size // 2
+    if levels.size < 4 or levels.size % 2:
+        raise measure.MeasureError(f"an out-and-back sweep needs an even number of strobes, got {levels.size}")
+    out, back = slice(0, middle), slice(middle, None)
+    upward_first = levels[middle - 1] > levels[0]
+    rising, falling = (out, back) if upward_first else (back, out)
+    rising_trip = trip(levels[rising], outputs[rising], not rising_trips_high, rising_trips_high)
+    falling_trip = trip(levels[falling], outputs[falling], rising_trips_high, not rising_trips_high)
+    # Rounded to a microvolt, far below the sweep's step, so a trip on the
+    # design value prints as zero
+    errors = [round(rising_trip - design, 6) + 0.0, round(falling_trip - design, 6) + 0.0]
+    return max(errors, key=abs), rising_trip, falling_trip
+
+
+def monitor_current(waves):
+    """Mean supply current over the strobes at vdd/2 (A, positive)."""
+    start, stop = strobe_time(0) - CYCLE / 2, strobe_time(QUIET_CYCLES) - CYCLE / 2
+    return -measure.time_average(waves.time, waves["i(vdd)"], start, stop)
+
+
+# Runs
+
+def detector_steps():
+    return DETECTOR_STEPS.get(spicerun.corner()["name"], DETECTOR_STEPS_DEFAULT)
+
+
+def run_detector(folder, up_leads):
+    cycles = detector_cycles(up_leads)
+    name = "detector_up" if up_leads else "detector_dn"
+    waves = decks.run_with_retry(name, detector_deck(cycles), DETECTOR_PROBES, folder, detector_steps(), "monitors")
+    return cycles, waves
+
+
+def run_monitor(folder, high, vdd):
+    threshold = (HIGH_FRACTION if high else LOW_FRACTION) * vdd
+    levels = sweep_levels(threshold, vdd, upward_first=high)
+    name = "monitor_high" if high else "monitor_low"
+    waves = decks.run_with_retry(name, monitor_deck(levels), MONITOR_PROBES, folder, MONITOR_STEPS, "monitors")
+    return threshold, levels, waves
+
+
+def say(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main():
+    corner = spicerun.corner()
+    vdd = corner["vdd"]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise spicerun.SimulationError("SIGNOFF_DIR is not set")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        detector_runs = [pool.submit(run_detector, folder, up_leads) for up_leads in (True, False)]
+        monitor_runs = [pool.submit(run_monitor, folder, high, vdd) for high in (True, False)]
+        detectors = [run.result() for run in detector_runs]
+        monitor_results = [run.result() for run in monitor_runs]
+
+    # Lock detector
+    figures, currents = [], []
+    with open(os.path.join(folder, "detector.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["leading", "kind", "set_width_ps", "overlap_ps", "width_ps", "toggles"])
+        for (cycles, waves), leading in zip(detectors, ("up", "dn")):
+            results = cycle_results(waves, cycles, vdd)
+            for cycle, (width, toggles) in zip(cycles, results):
+                writer.writerow([leading, cycle.kind, f"{abs(cycle.width) * 1e12:.2f}", f"{cycle.overlap * 1e12:.0f}",
+                                 f"{abs(width) * 1e12:.3f}", toggles])
+            figures.append(detector_figures([cycle.kind for cycle in cycles], [width for width, _ in results],
+                                            [toggles for _, toggles in results]))
+            currents.append(detector_current(waves, cycles))
+
+    # vcentre monitor
+    high_threshold, high_levels, high_waves = monitor_results[0]
+    low_threshold, low_levels, low_waves = monitor_results[1]
+    high_vcentre, high_outputs = decisions(high_waves, "v(high)", high_levels.size, vdd)
+    low_vcentre, low_outputs = decisions(low_waves, "v(low)", low_levels.size, vdd)
+    sweep = slice(QUIET_CYCLES + SETTLE_CYCLES, None)
+    high_error, high_rising, high_falling = threshold_error(high_vcentre[sweep], high_outputs[sweep],
+                                                            high_threshold, True)
+    low_error, low_rising, low_falling = threshold_error(low_vcentre[sweep], low_outputs[sweep], low_threshold, False)
+    if np.any(high_outputs[:QUIET_CYCLES]) or np.any(low_outputs[:QUIET_CYCLES]):
+        raise measure.MeasureError("the monitor flagged vcentre at vdd/2")
+
+    say("window_ps", max(figure["window"] for figure in figures) * 1e12)
+    say("window_up_ps", figures[0]["window"] * 1e12)
+    say("window_dn_ps", figures[1]["window"] * 1e12)
+    say("false_toggles", sum(figure["false"] for figure in figures))
+    say("missed_toggles", sum(figure["missed"] for figure in figures))
+    say("high_threshold_v", high_threshold)
+    say("high_rising_v", high_rising)
+    say("high_falling_v", high_falling)
+    say("high_error_mv", high_error * 1e3)
+    say("low_threshold_v", low_threshold)
+    say("low_rising_v", low_rising)
+    say("low_falling_v", low_falling)
+    say("low_error_mv", low_error * 1e3)
+    say("current_ua", np.mean([monitor_current(high_waves), monitor_current(low_waves)]) * 1e6)
+    say("detector_current_ua", np.mean(currents) * 1e6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError) as error:
+        print(f"monitors: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        say("cpu_min", (usage.ru_utime + usage.ru_stime) / 60, 4)

@@ -1,0 +1,232 @@
+import numpy as np
+import pytest
+
+import characterise
+import monitors
+from measure import MeasureError
+from spicerun import SimulationError, Waves
+
+VDD = 0.7
+STEP = 0.5e-12
+EDGE = 4e-12
+
+
+def ramp(time, at):
+    return np.clip((time - at) / EDGE + 0.5, 0.0, 1.0)
+
+
+def level(time, rises, falls):
+    value = np.zeros_like(time)
+    for at in rises:
+        value += ramp(time, at)
+    for at in falls:
+        value -= ramp(time, at)
+    return VDD * value
+
+
+def detector_waves(cycles, toggles_at):
+    """up and dn as the deck drives them, and wide changing at the given times."""
+    stop = monitors.cycle_start(len(cycles))
+    time = np.arange(0.0, stop, STEP)
+    ups, dns, falls = [], [], []
+    for index, cycle in enumerate(cycles):
+        start = monitors.cycle_start(index)
+        lag = start + abs(cycle.width)
+        ups.append(start if cycle.width >= 0 else lag)
+        dns.append(lag if cycle.width >= 0 else start)
+        falls.append(lag + cycle.overlap)
+    wide = np.zeros_like(time)
+    for at in sorted(toggles_at):
+        wide = np.where(time >= at, 1 - wide, wide)
+    current = np.full_like(time, -2e-6)
+    return Waves(time, {"v(up)": level(time, ups, falls), "v(dn)": level(time, dns, falls),
+                        "v(wide)": VDD * wide, "i(vdd)": current})
+
+
+# Difference pulses
+
+def test_pulse_corners_lead_and_lag():
+    cycles = [monitors.Cycle(30e-12, 40e-12), monitors.Cycle(-30e-12, 40e-12)]
+    up = monitors.pulse_corners(cycles, up=True)
+    dn = monitors.pulse_corners(cycles, up=False)
+    start, second = monitors.cycle_start(0), monitors.cycle_start(1)
+    half = monitors.EDGE / 2
+    # first cycle: up rises at the start, dn 30 ps later, both fall 40 ps after dn
+    assert up[1][0] == pytest.approx(start - half) and dn[1][0] == pytest.approx(start + 30e-12 - half)
+    assert up[3][0] == pytest.approx(dn[3][0]) == pytest.approx(start + 70e-12 - half)
+    # second cycle: dn leads
+    assert dn[5][0] == pytest.approx(second - half) and up[5][0] == pytest.approx(second + 30e-12 - half)
+
+
+def test_cycle_results_read_width_sign_and_toggles():
+    cycles = [monitors.Cycle(5e-12), monitors.Cycle(30e-12), monitors.Cycle(-60e-12)]
+    second, third = monitors.cycle_start(1), monitors.cycle_start(2)
+    waves = detector_waves(cycles, [second + 80e-12, third + 100e-12, third + 120e-12])
+    results = monitors.cycle_results(waves, cycles, VDD)
+    assert [round(width * 1e12, 1) for width, _ in results] == [5.0, 30.0, -60.0]
+    assert [toggles for _, toggles in results] == [0, 1, 2]
+
+
+def test_cycle_results_without_a_pulse_fail():
+    cycles = [monitors.Cycle(10e-12), monitors.Cycle(10e-12)]
+    waves = detector_waves(cycles, [])
+    flat = Waves(waves.time, {"v(up)": np.zeros_like(waves.time), "v(dn)": waves["v(dn)"],
+                              "v(wide)": waves["v(wide)"]})
+    with pytest.raises(MeasureError):
+        monitors.cycle_results(flat, cycles, VDD)
+    with pytest.raises(SimulationError):
+        monitors.cycle_results(Waves(waves.time, {"v(up)": waves["v(up)"]}), cycles, VDD)
+
+
+def test_window_is_half_way_between_quiet_and_toggled():
+    widths = np.arange(10, 41) * 1e-12
+    toggles = (widths >= 24.5e-12).astype(int)
+    assert monitors.window(widths, toggles) == pytest.approx(24.5e-12)
+    # order of the sweep and the sign of the width do not matter
+    assert monitors.window(-widths[::-1], toggles[::-1]) == pytest.approx(24.5e-12)
+    # a late toggle below the last quiet pulse widens the uncertain band both ways
+    toggles[5] = 1
+    assert monitors.window(widths, toggles) == pytest.approx((24e-12 + 15e-12) / 2)
+
+
+@pytest.mark.parametrize("toggles", [np.zeros(31, int), np.ones(31, int)])
+def test_window_outside_the_sweep_fails(toggles):
+    with pytest.raises(MeasureError):
+        monitors.window(np.arange(10, 41) * 1e-12, toggles)
+
+
+def test_window_garbled_fails():
+    with pytest.raises(MeasureError):
+        monitors.window([10e-12, 20e-12], [0])
+    with pytest.raises(MeasureError):
+        monitors.window([10e-12, np.nan], [0, 1])
+
+
+def test_detector_figures_count_false_and_missed():
+    kinds = ["false", "false", "sweep", "sweep", "sweep", "missed", "missed", "missed"]
+    widths = [0, 5e-12, 20e-12, 25e-12, 30e-12, 40e-12, 100e-12, 1e-9]
+    figures = monitors.detector_figures(kinds, widths, [0, 2, 0, 1, 1, 1, 0, 2])
+    assert figures == {"window": pytest.approx(22.5e-12), "false": 2, "missed": 2}
+
+
+def test_detector_current_is_scaled_to_the_reference_period():
+    cycles = [monitors.Cycle(0.0, kind="false")] * 4 + [monitors.Cycle(30e-12)]
+    waves = detector_waves(cycles, [])
+    # 2 uA over half a reference period is 1 uA at one pulse pair a period
+    assert monitors.detector_current(waves, cycles) == pytest.approx(2e-6 * monitors.PULSE_CYCLE / monitors.CYCLE)
+    split = [monitors.Cycle(0.0, kind="false"), monitors.Cycle(30e-12), monitors.Cycle(0.0, kind="false")]
+    with pytest.raises(MeasureError):
+        monitors.detector_current(detector_waves(split, []), split)
+
+
+# Monitor
+
+def monitor_waves(levels, outputs, probe):
+    """Strobes at the bench's times, vcentre at each level, and the output settling 50 ps after each strobe."""
+    time = np.arange(0.0, monitors.strobe_time(len(levels)), 2e-12)
+    strobes = np.array([monitors.strobe_time(index) for index in range(len(levels))])
+    strobe = level(time, strobes, strobes + monitors.CYCLE / 2)
+    held = np.clip(np.floor((time - strobes[0] + monitors.CYCLE / 2) / monitors.CYCLE).astype(int), 0, len(levels) - 1)
+    settled = np.searchsorted(strobes + 50e-12, time, side="right") - 1
+    output = np.where(settled >= 0, np.asarray(outputs, dtype=float)[np.clip(settled, 0, None)], 0.0)
+    return Waves(time, {"v(strobe)": strobe, "v(vcentre)": np.asarray(levels)[held], probe: VDD * output})
+
+
+def test_decisions_pair_each_strobe_with_its_output():
+    levels = [0.60, 0.61, 0.62, 0.63]
+    outputs = [0, 0, 1, 1]
+    waves = monitor_waves(levels, outputs, "v(high)")
+    vcentre, decided = monitors.decisions(waves, "v(high)", len(levels), VDD)
+    assert vcentre == pytest.approx(levels)
+    assert list(decided) == [False, False, True, True]
+    with pytest.raises(MeasureError):
+        monitors.decisions(waves, "v(high)", len(levels) + 1, VDD)
+
+
+def test_trip_is_half_way_between_the_last_two_decisions():
+    levels = np.linspace(0.600, 0.624, 25)
+    outputs = levels > 0.6125
+    assert monitors.trip(levels, outputs, False, True) == pytest.approx(0.6125)
+    # a falling sweep of the low comparator
+    falling = np.linspace(0.099, 0.075, 25)
+    assert monitors.trip(falling, falling < 0.0862, False, True) == pytest.approx(0.0865)
+
+
+def test_trip_needs_both_states():
+    levels = np.linspace(0.600, 0.624, 25)
+    with pytest.raises(MeasureError):
+        monitors.trip(levels, np.ones(25, bool), False, True)
+    with pytest.raises(MeasureError):
+        monitors.trip(levels, levels > 0.6125, True, False)
+    with pytest.raises(MeasureError):
+        monitors.trip(levels[:3], [False, True], False, True)
+
+
+def out_and_back(design, rising_trip, falling_trip, upward_first, output_high_above):
+    out = np.linspace(design - 0.012, design + 0.012, 25)
+    if not upward_first:
+        out = out[::-1]
+    levels = np.concatenate((out, out[::-1]))
+    rising = np.diff(levels, prepend=levels[0] - (out[1] - out[0])) > 0
+    trips = np.where(rising, rising_trip, falling_trip)
+    above = levels > trips
+    return levels, above if output_high_above else ~above
+
+
+# The sweep's levels sit on odd half millivolts, so each trip lies between two of them.
+@pytest.mark.parametrize("rising_trip, falling_trip, worst", [(0.615, 0.611, 0.0025), (0.614, 0.609, -0.0035)])
+def test_threshold_error_picks_the_worse_sweep_with_its_sign(rising_trip, falling_trip, worst):
+    design = 0.6125
+    levels, outputs = out_and_back(design, rising_trip, falling_trip, True, True)
+    error, rising, falling = monitors.threshold_error(levels, outputs, design, True)
+    assert rising == pytest.approx(rising_trip)
+    assert falling == pytest.approx(falling_trip)
+    assert error == pytest.approx(worst)
+
+
+def test_threshold_error_of_the_low_comparator_sweeps_down_first():
+    design = 0.0875
+    levels, outputs = out_and_back(design, 0.089, 0.087, False, False)
+    error, rising, falling = monitors.threshold_error(levels, outputs, design, False)
+    assert (rising, falling) == (pytest.approx(0.089), pytest.approx(0.087))
+    assert error == pytest.approx(0.0015)
+
+
+def test_threshold_error_with_the_wrong_polarity_fails():
+    levels, outputs = out_and_back(0.6125, 0.6125, 0.6125, True, True)
+    with pytest.raises(MeasureError):
+        monitors.threshold_error(levels, outputs, 0.6125, False)
+    with pytest.raises(MeasureError):
+        monitors.threshold_error(levels[:-1], outputs[:-1], 0.6125, True)
+
+
+def test_sweep_levels_cross_the_threshold_out_and_back():
+    levels = monitors.sweep_levels(0.6125, VDD, upward_first=True)
+    quiet = monitors.QUIET_CYCLES + monitors.SETTLE_CYCLES
+    assert np.all(levels[:monitors.QUIET_CYCLES] == VDD / 2)
+    assert levels[quiet] == pytest.approx(0.6125 - monitors.SPAN)
+    assert levels[quiet + monitors.RAMP_CYCLES] == pytest.approx(0.6125 + monitors.SPAN)
+    assert levels[-1] == pytest.approx(0.6125 - monitors.SPAN)
+    assert monitors.sweep_levels(0.0875, VDD, upward_first=False)[quiet] == pytest.approx(0.0875 + monitors.SPAN)
+
+
+# Model parameters from the same blocks
+
+def test_monitor_schedule_rises_through_high_and_falls_through_low():
+    levels, high, low = characterise.monitor_schedule(VDD)
+    assert levels[high][0] < 0.6125 < levels[high][-1]
+    assert levels[low][0] > 0.0875 > levels[low][-1]
+    assert high.stop <= low.start and low.stop == levels.size
+
+
+def test_check_trips_against_the_centring_range():
+    # the range 0.02 to 0.68 V puts the 10 % points at 0.086 and 0.614 V, with 33 mV of tolerance
+    assert characterise.check_trips((0.0875, 0.6125), 0.02, 0.68) == (0.0875, 0.6125)
+    with pytest.raises(MeasureError, match="low"):
+        characterise.check_trips((0.125, 0.6125), 0.02, 0.68)
+    with pytest.raises(MeasureError, match="high"):
+        characterise.check_trips((0.0875, 0.57), 0.02, 0.68)
+    with pytest.raises(MeasureError):
+        characterise.check_trips((0.6125, 0.0875), 0.02, 0.68)
+    with pytest.raises(MeasureError):
+        characterise.check_trips((np.nan, 0.6125), 0.02, 0.68)
