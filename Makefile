@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Bench commands call python3, so the project's environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test check corners single reference plots clean
+.PHONY: lock test check corners single reference mismatch plots clean
 
 # Main job: the whole transistor loop at the typical corner
 lock: $(VENV)/ready
@@ -41,6 +41,10 @@ single: $(VENV)/ready
 # Behavioural ring and dividers around the transistor loop core, at tt
 reference: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml reference --corner tt
+
+# The trim bench over ten fixed mismatch seeds at tt, about five hours of CPU
+mismatch: $(VENV)/ready
+	$(SIGNOFF) sim signoff/extra/mismatch.toml trim_mismatch --corner tt
 
 plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py build/signoff/quadclock/spec

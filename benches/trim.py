@@ -1,0 +1,918 @@
+"""Phase-spacing trim on transistors: trim steps, detector offsets, the logic's search and a check at its codes."""
+
+import argparse
+import csv
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import decks  # noqa: E402
+import spicerun  # noqa: E402
+from measure import MeasureError, crossings  # noqa: E402
+from model.trim import BITS, CELLS, MID_CODE, TrimModel  # noqa: E402
+
+sys.path.insert(0, os.path.join(spicerun.REPO_ROOT, "tb"))
+import trim_search  # noqa: E402
+
+PERIOD = 200e-12
+T_REF = decks.T_REF
+PHASES = (0, 90, 180, 270)
+
+# Spacing error put in at the sources, on three phases
+SOURCE_ERRORS = (0.0, 3.0e-12, -2.0e-12, 1.5e-12)
+SOURCE_EDGE = 20e-12
+SOURCE_RESISTANCE = 200
+OUTPUT_LOAD = 20e-15
+DECISION_LOAD = 1e-15
+
+# Reference and detector frames. Frame f integrates in the low half of the
+# reference cycle that starts at FIRST_EDGE + f T_REF, and its decision is read
+# READ_DELAY after the strobe that follows. Codes for frame f are set
+# CODE_DELAY after the previous frame's window has closed.
+FIRST_EDGE = 0.3e-9
+PHASE_OFFSET = 0.37 * PERIOD
+CODE_DELAY = 0.5e-9
+STROBE_SEARCH = 0.5e-9
+READ_DELAY = 0.4e-9
+RAIL_MARGIN = 0.2
+CODE_EDGE = 20e-12
+QUIET_BEFORE = 10e-12
+QUIET_AFTER = 60e-12
+
+# Trim steps at the start of the first run: one bit changed in one cell of
+# each pair at a time, against the mid code of the offset frames below. The
+# top switch settles for some 400 ps at ss, so each slot settles STEP_SETTLE
+# before it is measured. Codes change 50 ps ahead of every reference edge,
+# so that no edge disturbed by one (see rising_edges) lands in a measurement.
+STEP_SLOTS = 1 + 2 * BITS
+STEP_SLOT = T_REF / 4
+STEP_FIRST_END = 1.05e-9
+STEP_SETTLE = 0.45e-9
+
+# Detector offsets come from frames 3 to 12 of the first run. Each select and
+# swap is taken once at mid code, and two more frames (select, swap, code
+# change) move the middle edge to fix the integrators' gain.
+OFFSET_FIRST_FRAME = 3
+SLOPE_FRAMES = ((0, 0, 16), (2, 1, -16))
+
+# The frames above bracket the comparator's own offset only coarsely, so it is
+# then halved by runs of one frame each, every frame placed by the fitted
+# detector at the middle of what is left, or OPEN_STEP beyond a one-sided bound.
+BISECTION_STEPS = 4
+OPEN_STEP = 10e-3
+
+SLOTS = 26
+LARGEST_STEP = "3p"
+FINE_STEP = "1.5p"
+STALL = "imestep too small"
+
+PROBES = ["v(out0)", "v(out90)", "v(out180)", "v(out270)", "v(xdet.vp)", "v(xdet.vq)", "v(xdet.strobe)",
+          "v(decision)"]
+
+# Mismatch
+SEEDS = tuple(range(1, 11))
+SIGMA_VT = 0.030
+SIGMA_LENGTH = 20e-9
+WORKERS = 4
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# sources
+
+def code_sources():
+    """Names of the PWL code sources: trim bits of every cell, then the detector's select and swap."""
+    names = [f"t{phase}_{bit}" for phase in PHASES for bit in range(BITS - 1, -1, -1)]
+    return names + ["sel1", "sel0", "swap"]
+
+
+def slot_text(name):
+    """PWL whose level in slot i is the parameter NAME_i and which changes at parameter slot_i."""
+    points = [f"0 0 {decks.RAMP_TIME:.6g} {{vdd*{name}_0}}"]
+    for index in range(1, SLOTS):
+        points.append(f"{{slot_{index}}} {{vdd*{name}_{index - 1}}} "
+                      f"{{slot_{index}+{CODE_EDGE:.3g}}} {{vdd*{name}_{index}}}")
+    return f"pwl({' '.join(points)})"
+
+
+def schedule_parameters(starts, states, stop):
+    """Parameter values for a schedule: slot start times and, per slot, every code source's level."""
+    if len(starts) != len(states) or not 1 <= len(states) <= SLOTS:
+        raise BenchError(f"a schedule holds 1 to {SLOTS} slots with a start each, got {len(states)}")
+    if starts[0] != 0 or np.any(np.diff(starts) <= CODE_EDGE):
+        raise BenchError("slot starts must begin at 0 and rise by more than a code edge")
+    values = {}
+    for index in range(1, SLOTS):
+        values[f"slot_{index}"] = starts[index] if index < len(starts) else stop + index * 1e-9
+    for index in range(SLOTS):
+        levels = states[min(index, len(states) - 1)]
+        for name, level in levels.items():
+            values[f"{name}_{index}"] = level
+    return values
+
+
+def state_levels(codes, select=0, swap=0):
+    levels = {}
+    for phase, code in zip(PHASES, codes):
+        if not 0 <= code < 1 << BITS:
+            raise BenchError(f"trim code {code} out of range")
+        for bit in range(BITS):
+            levels[f"t{phase}_{bit}"] = (code >> bit) & 1
+    levels["sel1"] = (select >> 1) & 1
+    levels["sel0"] = select & 1
+    levels["swap"] = int(swap)
+    return levels
+
+
+def phase_source(pin, vdd_node="vddb"):
+    """One phase at 5 GHz through a source resistance and two kit inverters."""
+    start = FIRST_EDGE + PHASE_OFFSET + pin * PERIOD / 4 + SOURCE_ERRORS[pin]
+    start -= np.ceil((start - 2 * SOURCE_EDGE) / PERIOD) * PERIOD
+    name = f"phase{PHASES[pin]}"
+    return "\n".join([
+        f"V{name} {name}_source 0 pulse(0 {{vdd}} {start - SOURCE_EDGE / 2:.6g} {SOURCE_EDGE:.3g} "
+        f"{SOURCE_EDGE:.3g} {PERIOD / 2 - SOURCE_EDGE:.6g} {PERIOD:.6g})",
+        f"R{name} {name}_source {name}_in {SOURCE_RESISTANCE}",
+        f"x{name}_first 0 {vdd_node} {name}_in {name}_mid INVx2_ASAP7_75t_R",
+        f"x{name}_second 0 {vdd_node} {name}_mid p{PHASES[pin]} INVx2_ASAP7_75t_R",
+    ])
+
+
+def deck_text(title, cells=None, names=None):
+    """The bench deck. cells holds extra subcircuit text and names maps each block to the subcircuit to use."""
+    names = names or {}
+    delay = names.get("delay_pair", {})
+    output = names.get("output_pair", {})
+    detector = names.get("phase_detector", "phase_detector")
+    header = spicerun._environment("SIGNOFF_HEADER")
+    netlist = spicerun._environment("SIGNOFF_NETLIST")
+
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    if cells:
+        lines += ["", "* blocks with their mismatch", cells.rstrip("\n")]
+
+    lines += ["", "* supply, enables and reference", f"Vsup vdd 0 {decks.RAMP}", f"Ven en 0 {decks.RAMP}",
+              decks.reference_source(FIRST_EDGE)]
+
+    lines += ["", "* phases"] + [phase_source(pin) for pin in range(CELLS)]
+
+    lines += ["", "* codes, one level a slot"]
+    lines += [f"V{name} {name} 0 {slot_text(name)}" for name in code_sources()]
+
+    trim = {phase: " ".join(f"t{phase}_{bit}" for bit in range(BITS - 1, -1, -1)) for phase in PHASES}
+    lines += [
+        "",
+        "* delay pairs, output pairs and detector",
+        f"xd0 vdd 0 p0 p180 d0 d180 {trim[0]} {trim[180]} {delay.get(0, 'delay_pair')}",
+        f"xd90 vdd 0 p90 p270 d90 d270 {trim[90]} {trim[270]} {delay.get(90, 'delay_pair')}",
+        f"xo0 vdd 0 en d0 d180 out0 out180 {output.get(0, 'output_pair')}",
+        f"xo90 vdd 0 en d90 d270 out90 out270 {output.get(90, 'output_pair')}",
+        f"xdet vdd 0 en ref out0 out90 out180 out270 sel1 sel0 swap decision {detector}",
+        f"Cdecision decision 0 {DECISION_LOAD:.3g}",
+    ]
+    lines += [f"Cload{phase} out{phase} 0 {OUTPUT_LOAD:.3g}" for phase in PHASES]
+    wired = [f"{prefix}{phase}" for prefix in ("p", "d", "out") for phase in PHASES]
+    wired += [f"phase{phase}{end}" for phase in PHASES for end in ("_in", "_mid")] + ["decision"]
+    wired += [name for name in code_sources()]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in wired]
+
+    parameters = schedule_parameters([0.0], [state_levels([MID_CODE] * CELLS)], 1e-9)
+    lines += ["", "* schedule"]
+    lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
+
+    # The kit cells' extracted nets need a tight current tolerance to converge
+    # in few iterations, and the run starts from zero with the integrators full.
+    lines += ["", ".options klu abstol=1e-9", ".ic v(xdet.vp)={vdd} v(xdet.vq)={vdd}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# mismatch
+
+DEVICE_LINE = re.compile(r"^\s*(n\S*)\s", re.IGNORECASE)
+SIZE = re.compile(r"\b(nfin|nf|l)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def subcircuit(text, name):
+    """Body lines of the first subcircuit called name."""
+    pattern = rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends\b"
+    match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"subcircuit {name} not found in the netlist")
+    return match.group(1).strip(), match.group(2).strip("\n").splitlines()
+
+
+def device_sigma(line):
+    sizes = {key.lower(): value for key, value in SIZE.findall(line)}
+    try:
+        fins = spicerun.parse_spice_number(sizes.get("nfin", "1"))
+        fingers = spicerun.parse_spice_number(sizes.get("nf", "1"))
+        length = spicerun.parse_spice_number(sizes["l"])
+    except (KeyError, spicerun.SimulationError):
+        raise BenchError(f"device without a readable size: {line.strip()}") from None
+    return SIGMA_VT / np.sqrt(fins * fingers * length / SIGMA_LENGTH)
+
+
+def with_mismatch(lines, rng, prefix, record):
+    """Device lines with a drawn DELVTRAND each; kit inverters become own copies with theirs."""
+    result = []
+    copies = []
+    for line in lines:
+        stripped = re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+        if DEVICE_LINE.match(stripped):
+            if re.search(r"delvtrand", stripped, re.IGNORECASE):
+                raise BenchError(f"device already carries a DELVTRAND: {line.strip()}")
+            sigma = device_sigma(stripped)
+            value = float(rng.normal(0.0, sigma))
+            device = DEVICE_LINE.match(stripped).group(1)
+            record.append((f"{prefix}.{device}", sigma, value))
+            result.append(f"{stripped} delvtrand={value:.6e}")
+        elif stripped.lower().startswith("x") and stripped.split()[-1].lower().startswith("invx"):
+            fields = stripped.split()
+            copy = f"{fields[-1]}_{prefix.replace('.', '_')}_{fields[0]}"
+            copies.append((fields[-1], copy, f"{prefix}.{fields[0]}"))
+            result.append(" ".join(fields[:-1] + [copy]))
+        else:
+            result.append(line)
+    return result, copies
+
+
+def mismatch_cells(netlist, seed, record):
+    """Own copies of the blocks for each instance, every device with its drawn threshold offset."""
+    rng = np.random.default_rng(seed)
+    instances = [("delay_pair", "xd0"), ("delay_pair", "xd90"), ("output_pair", "xo0"), ("output_pair", "xo90"),
+                 ("phase_detector", "xdet")]
+    text = []
+    names = {"delay_pair": {}, "output_pair": {}}
+    for cell, instance in instances:
+        ports, body = subcircuit(netlist, cell)
+        copy = f"{cell}_{instance}"
+        body, kit = with_mismatch(body, rng, instance, record)
+        text += [f".subckt {copy} {ports}"] + body + [f".ends {copy}", ""]
+        for kit_cell, kit_copy, kit_prefix in kit:
+            kit_ports, kit_body = subcircuit(netlist, kit_cell)
+            kit_body, nested = with_mismatch(kit_body, rng, kit_prefix, record)
+            if nested:
+                raise BenchError(f"{kit_cell} holds kit cells of its own")
+            text += [f".subckt {kit_copy} {kit_ports}"] + kit_body + [f".ends {kit_copy}", ""]
+        if cell == "phase_detector":
+            names[cell] = copy
+        else:
+            names[cell][int(instance[2:])] = copy
+    return "\n".join(text), names
+
+
+# ngspice session
+
+class Session:
+    """One interactive ngspice process fed through a pipe, so codes change without losing the mismatch."""
+
+    def __init__(self, folder, deck):
+        simulator = shutil.which("ngspice")
+        if simulator is None:
+            raise spicerun.SimulationError("ngspice is not on PATH")
+        self.folder = folder
+        self.log_path = os.path.join(folder, "session.log")
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen([simulator, "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+        self.marks = 0
+        self.send("set num_threads=1\nset wr_singlescale\nset wr_vecnames")
+
+    def send(self, commands):
+        """Send commands and wait until ngspice has done them; returns what it printed meanwhile."""
+        self.marks += 1
+        mark = f"trim_session_mark_{self.marks}"
+        start = os.path.getsize(self.log_path)
+        try:
+            self.process.stdin.write(commands.rstrip("\n") + f"\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spicerun.SimulationError(f"{self.log_path}: ngspice has exited") from None
+        while True:
+            with open(self.log_path, errors="replace") as handle:
+                handle.seek(start)
+                text = handle.read()
+            if re.search(rf"^{mark}\s*$", text, re.MULTILINE):
+                return text
+            if self.process.poll() is not None:
+                raise spicerun.SimulationError(f"{self.log_path}: ngspice exited with code {self.process.returncode}")
+            time.sleep(0.5)
+
+    def transient(self, name, parameters, stop, thresholds=()):
+        """Set the schedule, reset and run; a stalled run is repeated once at a finer step.
+
+        thresholds holds (device, DELVTRAND) pairs that must read back after the reset.
+        """
+        commands = [f"alterparam {key}={value:.6g}" for key, value in parameters.items()]
+        for step in (LARGEST_STEP, FINE_STEP):
+            data = os.path.join(self.folder, f"{name}.dat")
+            if os.path.exists(data):
+                os.remove(data)
+            text = self.send("\n".join(commands + ["reset"]))
+            spicerun.check_log(text, f"{self.log_path} ({name}, reset)")
+            check_thresholds(self.send("\n".join(f"print @{device}[delvtrand]" for device, _ in thresholds)),
+                             thresholds, f"{self.log_path} ({name})")
+            text = self.send("\n".join([f"tran 1p {stop:.6g} 0 {step} uic", f"wrdata {name}.dat {' '.join(PROBES)}"]))
+            if STALL in text and step != FINE_STEP:
+                print(f"trim: {name} stalled at a {step} step, repeated at {FINE_STEP}", file=sys.stderr)
+                continue
+            spicerun.check_log(text, f"{self.log_path} ({name})")
+            if not os.path.isfile(data):
+                raise spicerun.SimulationError(f"{self.log_path}: {name} wrote no data")
+            waves = spicerun.read_wrdata(data)
+            if waves.time[-1] < stop * (1 - spicerun.END_TOLERANCE):
+                raise spicerun.SimulationError(
+                    f"{self.log_path}: {name} ended at {waves.time[-1]:.6g} s, before {stop:.6g} s")
+            return waves
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def check_thresholds(text, thresholds, source):
+    """Every listed device must report the DELVTRAND that was written for it."""
+    for device, value in thresholds:
+        match = re.search(rf"^@{re.escape(device)}\[delvtrand\]\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise spicerun.SimulationError(f"{source}: no DELVTRAND read back from {device}")
+        found = float(match.group(1))
+        if abs(found - value) > 1e-6 * max(abs(value), 1e-3):
+            raise spicerun.SimulationError(f"{source}: {device} holds DELVTRAND {found:.6g}, {value:.6g} was written")
+
+
+# frames
+
+def frame_code_start(frame):
+    return 0.0 if frame == 0 else window_end(frame - 1) + CODE_DELAY
+
+
+def window_start(frame):
+    return FIRST_EDGE + frame * T_REF + T_REF / 2
+
+
+def window_end(frame):
+    return FIRST_EDGE + (frame + 1) * T_REF
+
+
+def frame_stop(frame):
+    return window_end(frame) + STROBE_SEARCH + READ_DELAY + 0.1e-9
+
+
+def rising_edges(waves, vdd):
+    """Rising edges of the four outputs, less those just after a reference edge.
+
+    An output edge that comes 20 to 40 ps after a reference edge at its source
+    reads about a quarter picosecond early, once every half reference cycle,
+    so it is left out of every average.
+    """
+    edges = []
+    for phase in PHASES:
+        times = crossings(waves.time, waves[f"v(out{phase})"], vdd / 2, edge="rise")
+        edges.append(times[~near_reference_edge(times)])
+    return edges
+
+
+def near_reference_edge(times):
+    offset = np.mod(np.asarray(times, dtype=float) - FIRST_EDGE + QUIET_BEFORE, T_REF / 2) - QUIET_BEFORE
+    return offset < QUIET_AFTER
+
+
+def edge_phases(edges, start, stop, origin=None, period=PERIOD):
+    """Mean time of each phase's rising edges in (start, stop), folded onto one cycle.
+
+    Phase 0 is folded onto origin (its first edge in the slot if none is
+    given) and phase j onto its nominal place a quarter period later, so an
+    edge error must stay well under an eighth of a period.
+    """
+    if len(edges) != CELLS:
+        raise MeasureError(f"need the edges of four phases, got {len(edges)}")
+    result = []
+    anchor = None
+    for pin, times in enumerate(edges):
+        times = np.asarray(times, dtype=float)
+        inside = times[(times > start) & (times < stop)]
+        if inside.size == 0:
+            raise MeasureError(f"no rising edge of phase {PHASES[pin]} in {start:.4g} to {stop:.4g} s")
+        if anchor is None:
+            nominal = inside[0] if origin is None else origin
+        else:
+            nominal = anchor + pin * period / 4
+        folded = inside - np.round((inside - nominal) / period) * period
+        if np.ptp(folded) > period / 8:
+            raise MeasureError(f"phase {PHASES[pin]} wanders by {np.ptp(folded) * 1e12:.2f} ps in one slot")
+        result.append(float(np.mean(folded)))
+        if anchor is None:
+            anchor = result[0]
+    return np.array(result)
+
+
+def spacing_intervals(phases, period=PERIOD):
+    """Interval from edge j-1 to edge j, j = 0 to 3, from the phases of one cycle."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (CELLS,):
+        raise MeasureError(f"need four edge phases, got shape {phases.shape}")
+    intervals = phases - np.roll(phases, 1)
+    intervals[0] += period
+    if np.any(intervals <= 0) or np.any(intervals >= period):
+        raise MeasureError(f"edges out of order: intervals {np.round(intervals * 1e12, 2)} ps")
+    return intervals
+
+
+def spacing_error_deg(phases, period=PERIOD):
+    """Worst interval from a quarter period, in degrees."""
+    return float(np.max(np.abs(spacing_intervals(phases, period) / period * 360 - 90)))
+
+
+def duty_errors_pct(time, value, level, start, stop, period=PERIOD):
+    """High time over the period from 50 %, for every whole high pulse in (start, stop)."""
+    rises = crossings(time, value, level, edge="rise")
+    falls = crossings(time, value, level, edge="fall")
+    rises = rises[(rises > start) & (rises < stop)]
+    errors = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size and later[0] < stop and later[0] - rise < period:
+            errors.append((later[0] - rise) / period * 100 - 50)
+    if not errors:
+        raise MeasureError(f"no whole high pulse in {start:.4g} to {stop:.4g} s")
+    return np.array(errors)
+
+
+def worst_magnitude(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def trim_steps(phases_by_slot):
+    """Per-bit steps (cell, bit, edge) from the step slots.
+
+    Slot 0 is the mid code. Slots 1 to 6 change bit 0 to 5 of cells 0 and 90,
+    slots 7 to 12 of cells 180 and 270. A lower bit is set on top of mid code,
+    and the top bit is taken from 31 to 32, less the lower bits' steps.
+    The bits do not add exactly (a top bit measured from 0 to 32 put code 21
+    a picosecond off), so the steps are taken where the search ends, near
+    mid code.
+    """
+    phases = np.asarray(phases_by_slot, dtype=float)
+    if phases.shape != (STEP_SLOTS, CELLS):
+        raise MeasureError(f"need {STEP_SLOTS} slots of four edges, got shape {phases.shape}")
+    steps = np.zeros((CELLS, BITS, CELLS))
+    for slot in range(1, STEP_SLOTS):
+        bit = (slot - 1) % BITS
+        moved = phases[slot] - phases[0]
+        cells = (0, 1) if slot <= BITS else (2, 3)
+        for cell in cells:
+            for edge in (cell % 2, cell % 2 + 2):
+                steps[cell, bit, edge] = moved[edge]
+    for cell in range(CELLS):
+        steps[cell, BITS - 1] = np.sum(steps[cell, : BITS - 1], axis=0) - steps[cell, BITS - 1]
+    return steps
+
+
+def step_codes(slot):
+    codes = [MID_CODE] * CELLS
+    if slot == 0:
+        return codes
+    bit = (slot - 1) % BITS
+    cells = (0, 1) if slot <= BITS else (2, 3)
+    for cell in cells:
+        codes[cell] = MID_CODE - 1 if bit == BITS - 1 else MID_CODE | 1 << bit
+    return codes
+
+
+def largest_lsb(steps):
+    """Largest edge move of a one-code change anywhere in the range, over the cells."""
+    largest = 0.0
+    for cell in range(CELLS):
+        own = steps[cell, :, cell]
+        times = np.array([sum(((code >> bit) & 1) * own[bit] for bit in range(BITS)) for code in range(1 << BITS)])
+        largest = max(largest, float(np.max(np.abs(np.diff(times)))))
+    return largest
+
+
+def smallest_range(steps):
+    """Smallest move of an edge from mid code to either end code, over the cells, from the steps."""
+    ranges = []
+    for cell in range(CELLS):
+        own = steps[cell, :, cell]
+        ranges += [float(np.sum(own[: BITS - 1])), float(own[BITS - 1])]
+    return min(ranges)
+
+
+def offset_fit(frames):
+    """Detector flip points from frames of (select, swap, P - Q, comparator input, decision high).
+
+    The comparator input vp - vq falls with the interval that the P path
+    integrates, straight P and swapped Q, with one gain for both paths and
+    an intercept of its own for every select and swap. The decision is high
+    below the comparator's own offset, which the frames bracket.
+    """
+    rows = []
+    for select, swap, difference, comparator, high in frames:
+        rows.append((int(select), int(swap), float(difference), float(comparator), bool(high)))
+    configurations = sorted({(select, swap) for select, swap, *_ in rows})
+    if configurations != [(select, swap) for select in range(CELLS) for swap in (0, 1)]:
+        raise MeasureError(f"offset frames must cover every select and swap, got {configurations}")
+    if len(rows) <= len(configurations):
+        raise MeasureError("offset frames need at least one repeat to fix the gain")
+
+    # gain and intercepts
+    matrix = np.zeros((len(rows), 1 + len(configurations)))
+    target = np.zeros(len(rows))
+    for index, (select, swap, difference, comparator, _) in enumerate(rows):
+        matrix[index, 0] = difference if swap else -difference
+        matrix[index, 1 + configurations.index((select, swap))] = 1.0
+        target[index] = comparator
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError("offset frames do not fix the gain: repeat a select with another interval difference")
+    gain = solution[0]
+    if not gain > 0:
+        raise MeasureError(f"comparator input does not fall with the integrated interval (gain {gain:.3g} V/s)")
+
+    # comparator offset
+    low_side = [comparator for *_, comparator, high in rows if high]
+    high_side = [comparator for *_, comparator, high in rows if not high]
+    lower = max(low_side) if low_side else None
+    upper = min(high_side) if high_side else None
+    if lower is not None and upper is not None and lower > upper:
+        raise MeasureError(f"decisions do not follow the comparator input: high at {lower * 1e3:.3f} mV, "
+                           f"low at {upper * 1e3:.3f} mV")
+    if lower is None and upper is None:
+        raise MeasureError("no decisions")
+    if lower is None:
+        comparator_offset = upper
+    elif upper is None:
+        comparator_offset = lower
+    else:
+        comparator_offset = (lower + upper) / 2
+    bracket = (lower, upper)
+
+    offsets = np.zeros((CELLS, 2))
+    intercepts = np.zeros((CELLS, 2))
+    for (select, swap), intercept in zip(configurations, solution[1:]):
+        offsets[select, swap] = (comparator_offset - intercept) / (gain if swap else -gain)
+        intercepts[select, swap] = intercept
+    return offsets, gain, comparator_offset, bracket, intercepts
+
+
+def bisection_target(bracket):
+    lower, upper = bracket
+    if lower is None:
+        return upper - OPEN_STEP
+    if upper is None:
+        return lower + OPEN_STEP
+    return (lower + upper) / 2
+
+
+def bisection_frame(model, gain, intercepts, target):
+    """Select, swap and codes whose comparator input the fitted detector puts nearest target."""
+    best = None
+    for select in range(CELLS):
+        for swap in (0, 1):
+            for code in range(1 << BITS):
+                codes = [MID_CODE] * CELLS
+                codes[select] = code
+                predicted = (gain if swap else -gain) * model.difference(codes, select) + intercepts[select, swap]
+                if best is None or abs(predicted - target) < best[0]:
+                    best = (abs(predicted - target), select, swap, codes, predicted)
+    return best[1:]
+
+
+def frame_readings(waves, frames, vdd):
+    """Comparator input before each frame's strobe and the decision it gave."""
+    time = waves.time
+    strobes = crossings(time, waves["v(xdet.strobe)"], vdd / 2, edge="rise")
+    difference = waves["v(xdet.vp)"] - waves["v(xdet.vq)"]
+    decision = waves["v(decision)"]
+    readings = []
+    for frame in frames:
+        edge = window_end(frame)
+        found = strobes[(strobes > edge - 0.1e-9) & (strobes < edge + STROBE_SEARCH)]
+        if found.size != 1:
+            raise MeasureError(f"frame {frame}: {found.size} strobes after the reference edge at {edge:.4g} s")
+        read = found[0] + READ_DELAY
+        if read > time[-1]:
+            raise MeasureError(f"frame {frame}: run ends before the decision is read")
+        level = float(np.interp(read, time, decision))
+        if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
+            raise MeasureError(f"frame {frame}: decision at {level:.3f} V is not a logic level")
+        readings.append((float(np.interp(found[0] - 5e-12, time, difference)), level > vdd / 2))
+    return readings
+
+
+def window_difference(edges, frame, select):
+    """P - Q at select k over the frame's integration window."""
+    phases = edge_phases(edges, window_start(frame), window_end(frame))
+    intervals = spacing_intervals(phases)
+    return float(intervals[select] - intervals[(select + 1) % CELLS]), phases
+
+
+# one seed or corner
+
+def step_starts():
+    """Starts of the step slots 1 to 12; every slot but the first begins 50 ps before a reference edge or
+    halfway between two."""
+    return [0.0] + [STEP_FIRST_END + index * STEP_SLOT for index in range(STEP_SLOTS - 2)]
+
+
+def step_windows():
+    starts = step_starts()
+    ends = starts[1:] + [starts[-1] + STEP_SLOT]
+    return [(max(start + STEP_SETTLE, STEP_FIRST_END - STEP_SLOT / 2), end) for start, end in zip(starts, ends)]
+
+
+def characterise_schedule():
+    starts = step_starts()
+    states = [state_levels(step_codes(slot)) for slot in range(1, STEP_SLOTS)]
+    if step_windows()[-1][1] > frame_code_start(OFFSET_FIRST_FRAME):
+        raise BenchError("trim steps do not fit before the first offset frame")
+    offset_frames = []
+    for select in range(CELLS):
+        for swap in (0, 1):
+            offset_frames.append((select, swap, 0))
+    offset_frames += list(SLOPE_FRAMES)
+    for index, (select, swap, move) in enumerate(offset_frames):
+        codes = [MID_CODE] * CELLS
+        codes[select] += move
+        starts.append(frame_code_start(OFFSET_FIRST_FRAME + index))
+        states.append(state_levels(codes, select, swap))
+    frames = [OFFSET_FIRST_FRAME + index for index in range(len(offset_frames))]
+    return starts, states, frames, offset_frames
+
+
+def check_schedule(codes, selects=range(CELLS)):
+    """Every selected cell at its code and one either side, straight and swapped, a frame each."""
+    starts = []
+    states = []
+    checks = []
+    for select in selects:
+        for move in (-1, 0, 1):
+            for swap in (0, 1):
+                trial = list(codes)
+                trial[select] = min(max(trial[select] + move, 0), (1 << BITS) - 1)
+                frame = len(starts)
+                starts.append(frame_code_start(frame))
+                states.append(state_levels(trial, select, swap))
+                checks.append((frame, trial, select, swap, move))
+    return starts, states, checks
+
+
+def run_check(session, name, codes, selects, thresholds):
+    starts, states, checks = check_schedule(codes, selects)
+    stop = frame_stop(checks[-1][0])
+    return session.transient(name, schedule_parameters(starts, states, stop), stop, thresholds), checks
+
+
+def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False):
+    """Every figure of one circuit in one ngspice process.
+
+    With split, a second process of the same circuit (no mismatch) takes half
+    of the final decisions, to halve the wall time.
+    """
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "trim.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text(f"{label}: delay pairs, output pairs and phase detector", cells, names))
+    if split and cells:
+        raise BenchError("a circuit with mismatch stays in one ngspice process")
+
+    session = Session(folder, deck)
+    helper = None
+    try:
+        # steps and detector offsets
+        starts, states, frames, offset_frames = characterise_schedule()
+        stop = frame_stop(frames[-1])
+        waves = session.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds)
+        edges = rising_edges(waves, vdd)
+        windows = step_windows()
+        first = edge_phases(edges, *windows[0])
+        middle = [edge_phases(edges, window_start(frame), window_end(frame), first[0])
+                  for frame, (_, _, move) in zip(frames, offset_frames) if move == 0]
+        baseline = np.mean(middle, axis=0)
+        slot_phases = [baseline] + [edge_phases(edges, start, end, first[0]) for start, end in windows]
+        steps = trim_steps(slot_phases)
+        offsets = baseline - baseline[0] - np.arange(CELLS) * PERIOD / 4
+        before = spacing_error_deg(baseline)
+
+        readings = frame_readings(waves, frames, vdd)
+        offset_rows = []
+        for frame, (select, swap, _), (comparator, high) in zip(frames, offset_frames, readings):
+            difference, _ = window_difference(edges, frame, select)
+            offset_rows.append((select, swap, difference, comparator, high))
+        detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
+        model = TrimModel(PERIOD, steps, offsets, detector_offsets)
+
+        # comparator offset, one frame a run
+        for step in range(BISECTION_STEPS):
+            target = bisection_target(bracket)
+            select, swap, codes, predicted = bisection_frame(model, gain, intercepts, target)
+            stop = frame_stop(0)
+            parameters = schedule_parameters([0.0], [state_levels(codes, select, swap)], stop)
+            waves = session.transient(f"offset{step}", parameters, stop, thresholds)
+            (comparator, high), = frame_readings(waves, [0], vdd)
+            difference, _ = window_difference(rising_edges(waves, vdd), 0, select)
+            print(f"{label}: offset frame {step}, select {select} swap {swap} code {codes[select]}: comparator "
+                  f"{comparator * 1e3:+.2f} mV (predicted {predicted * 1e3:+.2f}), decision {int(high)}",
+                  file=sys.stderr)
+            offset_rows.append((select, swap, difference, comparator, high))
+            detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
+            model = TrimModel(PERIOD, steps, offsets, detector_offsets)
+
+        with open(os.path.join(folder, "figures.json"), "w") as handle:
+            figures = model.figures()
+            figures["comparator_offset_mv"] = comparator_offset * 1e3
+            figures["comparator_bracket_mv"] = [None if value is None else value * 1e3 for value in bracket]
+            figures["gain_mv_per_ps"] = gain * 1e-9
+            json.dump(figures, handle, indent=1)
+        write_rows(os.path.join(folder, "offset_frames.csv"),
+                   ["select", "swap", "difference_ps", "comparator_mv", "high"],
+                   [(s, w, d * 1e12, c * 1e3, int(h)) for s, w, d, c, h in offset_rows])
+
+        # the logic's search on those figures
+        result = trim_search.run(os.path.join(folder, "figures.json"), os.path.join(folder, "search.json"),
+                                 os.path.join(folder, "search"))
+        codes = [int(code) for code in result["codes"]]
+
+        # decisions, spacing and duty at the codes found
+        if split:
+            helper_folder = os.path.join(folder, "second")
+            os.makedirs(helper_folder, exist_ok=True)
+            helper = Session(helper_folder, deck)
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                first = pool.submit(run_check, session, "check_a", codes, (0, 1), thresholds)
+                second = pool.submit(run_check, helper, "check_b", codes, (2, 3), thresholds)
+                runs = [first.result(), second.result()]
+        else:
+            runs = [run_check(session, "check", codes, range(CELLS), thresholds)]
+    finally:
+        session.close()
+        if helper is not None:
+            helper.close()
+
+    disagreements = 0
+    spacing = []
+    duty = []
+    rows = []
+    for waves, checks in runs:
+        disagreements += check_frames(waves, checks, vdd, model, label, rows, spacing, duty)
+    write_rows(os.path.join(folder, "check_frames.csv"),
+               ["frame", "code0", "code90", "code180", "code270", "select", "swap", "move", "difference_ps",
+                "comparator_mv", "high", "expected"], rows)
+
+    return {
+        "spacing_error_deg": max(spacing),
+        "duty_error_pct": abs(worst_magnitude(duty)),
+        "lsb_ps": largest_lsb(steps) * 1e12,
+        "range_ps": smallest_range(steps) * 1e12,
+        "passes": result["passes"],
+        "search_cycles": result["cycles"],
+        "decision_disagreements": disagreements,
+        "saturated": int(result["saturated"]),
+        "spacing_before_deg": before,
+        "comparator_offset_mv": comparator_offset * 1e3,
+        "codes": codes,
+    }
+
+
+def check_frames(waves, checks, vdd, model, label, rows, spacing, duty):
+    """Decisions against the search's model, and spacing and duty in the frames at the codes found."""
+    edges = rising_edges(waves, vdd)
+    readings = frame_readings(waves, [frame for frame, *_ in checks], vdd)
+    disagreements = 0
+    for (frame, trial, select, swap, move), (comparator, high) in zip(checks, readings):
+        expected = model.decision(trial, select, swap)
+        difference, phases = window_difference(edges, frame, select)
+        rows.append((frame, *trial, select, swap, move, difference * 1e12, comparator * 1e3, int(high), int(expected)))
+        if high != expected:
+            disagreements += 1
+            print(f"{label}: cell {PHASES[select]} at code {trial[select]}, swap {swap}: decision {int(high)}, "
+                  f"the search expects {int(expected)}", file=sys.stderr)
+        if move == 0:
+            spacing.append(spacing_error_deg(phases))
+            for phase in PHASES:
+                duty.extend(duty_errors_pct(waves.time, waves[f"v(out{phase})"], vdd / 2,
+                                            window_start(frame), window_end(frame)))
+    return disagreements
+
+
+def write_rows(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+FIGURES = ("spacing_error_deg", "duty_error_pct", "lsb_ps", "range_ps", "passes", "search_cycles",
+           "decision_disagreements", "saturated", "spacing_before_deg", "comparator_offset_mv")
+
+
+def corner_run():
+    corner = spicerun.corner()
+    folder = spicerun._environment("SIGNOFF_DIR")
+    figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=True)
+    print(f"trim: codes {figures['codes']}", file=sys.stderr)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.4g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+
+
+def seed_run(seed, vdd, folder, netlist):
+    record = []
+    cells, names = mismatch_cells(netlist, seed, record)
+    seed_folder = os.path.join(folder, f"seed{seed:02d}")
+    os.makedirs(seed_folder, exist_ok=True)
+    write_rows(os.path.join(seed_folder, "delvtrand.csv"), ["device", "sigma_v", "delvtrand_v"], record)
+
+    # Read back the first device of every block and of one kit inverter.
+    chosen = {}
+    for device, _, value in record:
+        block = device.split(".")[0] + ("_kit" if device.count(".") > 1 else "")
+        chosen.setdefault(block, (device_path(device), value))
+    return run_trim(seed_folder, vdd, cells, names, label=f"seed {seed}", thresholds=list(chosen.values()))
+
+
+def device_path(name):
+    """ngspice's name for a device inside subcircuit instances, from instance.device."""
+    return "n." + name.lower()
+
+
+def mismatch_run():
+    corner = spicerun.corner()
+    folder = spicerun._environment("SIGNOFF_DIR")
+    with open(spicerun._environment("SIGNOFF_NETLIST")) as handle:
+        netlist = handle.read()
+    workers = int(os.environ.get("TRIM_WORKERS", WORKERS))
+    if not 1 <= workers <= WORKERS:
+        raise BenchError(f"TRIM_WORKERS must be 1 to {WORKERS}, got {workers}")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {seed: pool.submit(seed_run, seed, corner["vdd"], folder, netlist) for seed in SEEDS}
+        results = {}
+        failures = []
+        for seed, future in futures.items():
+            try:
+                results[seed] = future.result()
+            except Exception as error:
+                failures.append(f"seed {seed}: {error}")
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed:\n" + "\n".join(failures))
+
+    for seed, figures in results.items():
+        print(f"trim_mismatch: seed {seed} codes {figures['codes']}", file=sys.stderr)
+        for name in FIGURES:
+            print(f"seed{seed:02d}_{name} = {figures[name]:.4g}")
+    print(f"spacing_error_deg = {max(figures['spacing_error_deg'] for figures in results.values()):.4g}")
+    print(f"duty_error_pct = {max(figures['duty_error_pct'] for figures in results.values()):.4g}")
+    print(f"lsb_ps = {max(figures['lsb_ps'] for figures in results.values()):.4g}")
+    print(f"range_ps = {min(figures['range_ps'] for figures in results.values()):.4g}")
+    disagreeing = [seed for seed, figures in results.items() if figures["decision_disagreements"]]
+    print(f"disagreeing_seeds = {len(disagreeing)}")
+    if disagreeing:
+        print("seeds whose decisions disagree with the search: " + ", ".join(str(seed) for seed in disagreeing))
+    print(f"cpu_min = {cpu_minutes():.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mismatch", action="store_true", help="ten fixed DELVTRAND seeds at this corner")
+    args = parser.parse_args()
+    if args.mismatch:
+        mismatch_run()
+    else:
+        corner_run()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, MeasureError, BenchError, RuntimeError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

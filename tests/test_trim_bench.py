@@ -1,0 +1,335 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import trim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model.trim import MID_CODE, TrimModel  # noqa: E402
+from spicerun import SimulationError, Waves  # noqa: E402
+
+PERIOD = trim.PERIOD
+ERRORS = np.array([0.0, 3.0, -2.0, 1.5]) * 1e-12
+
+
+def edge_lists(errors=ERRORS, start=1e-9, cycles=6, origin=37e-12):
+    return [start + origin + pin * PERIOD / 4 + errors[pin] + np.arange(cycles) * PERIOD for pin in range(4)]
+
+
+def square(duty, cycles=10, step=0.5e-12, edge=10e-12):
+    """Square wave of 0.7 V whose rising edges cross mid-level at n T and falling ones at n T + duty T."""
+    corners = []
+    for cycle in range(cycles):
+        start = cycle * PERIOD
+        high = start + duty * PERIOD
+        corners += [(start - edge / 2, 0), (start + edge / 2, 1), (high - edge / 2, 1), (high + edge / 2, 0)]
+    points = np.array(corners)
+    time = np.arange(0, cycles * PERIOD, step)
+    return time, 0.7 * np.interp(time, points[:, 0], points[:, 1])
+
+
+# edges and spacing
+
+def test_edge_phases_give_the_spacing_put_in():
+    phases = trim.edge_phases(edge_lists(), 1e-9, 2.2e-9)
+    assert np.allclose((phases - phases[0] - np.arange(4) * PERIOD / 4) * 1e12, [0, 3, -2, 1.5])
+
+
+def test_edge_phases_on_an_origin_keep_absolute_moves():
+    first = trim.edge_phases(edge_lists(start=1e-9), 1e-9, 2.2e-9)
+    later = trim.edge_phases(edge_lists(start=5e-9, origin=37.4e-12), 5e-9, 6.2e-9, first[0])
+    assert np.allclose((later - first) * 1e12, 0.4)
+
+
+def test_edge_phases_fail_without_edges_or_with_wandering_ones():
+    edges = edge_lists()
+    edges[2] = np.array([])
+    with pytest.raises(MeasureError):
+        trim.edge_phases(edges, 1e-9, 2.2e-9)
+    edges = edge_lists()
+    edges[1] = edges[1] + np.linspace(0, 40e-12, edges[1].size)
+    with pytest.raises(MeasureError):
+        trim.edge_phases(edges, 1e-9, 2.2e-9)
+    with pytest.raises(MeasureError):
+        trim.edge_phases(edge_lists()[:3], 1e-9, 2.2e-9)
+
+
+def test_spacing_error_is_the_worst_interval_either_order():
+    # intervals 48.5, 53, 45, 53.5 ps: the 45 ps one is 9 degrees off
+    phases = np.arange(4) * PERIOD / 4 + ERRORS
+    assert trim.spacing_error_deg(phases) == pytest.approx(9.0)
+    reverse = np.arange(4) * PERIOD / 4 + np.array([0.0, 2.0, -3.0, -1.5]) * 1e-12
+    assert trim.spacing_error_deg(reverse) == pytest.approx(9.0)
+    assert trim.spacing_intervals(phases)[2] * 1e12 == pytest.approx(45.0)
+
+
+def test_spacing_fails_on_swapped_edges():
+    phases = np.array([0.0, 100e-12, 50e-12, 150e-12])
+    with pytest.raises(MeasureError):
+        trim.spacing_error_deg(phases)
+    with pytest.raises(MeasureError):
+        trim.spacing_error_deg(phases[:3])
+
+
+# duty
+
+@pytest.mark.parametrize("duty, expected", [(0.52, 2.0), (0.485, -1.5)])
+def test_duty_error_of_a_known_square(duty, expected):
+    time, value = square(duty)
+    errors = trim.duty_errors_pct(time, value, 0.35, 0.1e-9, 1.9e-9)
+    assert np.allclose(errors, expected, atol=0.01)
+
+
+def test_duty_fails_without_a_whole_pulse():
+    time, value = square(0.5)
+    with pytest.raises(MeasureError):
+        trim.duty_errors_pct(time, value, 0.35, 0.01e-9, 0.09e-9)
+    with pytest.raises(MeasureError):
+        trim.duty_errors_pct(time, np.full(time.size, 0.7), 0.35, 0.1e-9, 1.9e-9)
+
+
+def test_worst_magnitude_either_order():
+    assert trim.worst_magnitude([0.4, -0.9, 0.7]) == -0.9
+    assert trim.worst_magnitude([0.7, -0.9, 0.4][::-1]) == -0.9
+    assert trim.worst_magnitude([-0.2, 1.1]) == 1.1
+    with pytest.raises(MeasureError):
+        trim.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        trim.worst_magnitude([0.1, float("nan")])
+
+
+# trim steps
+
+def known_steps():
+    steps = np.zeros((4, 6, 4))
+    for cell in range(4):
+        own = np.array([0.21, 0.43, 0.80, 1.66, 3.21, 6.7]) * (1 + 0.05 * cell) * 1e-12
+        steps[cell, :, cell] = own
+        steps[cell, :, (cell + 2) % 4] = -0.1 * own
+    return steps
+
+
+def test_trim_steps_recover_every_bit_and_the_pair_coupling():
+    steps = known_steps()
+    model = TrimModel(PERIOD, steps, ERRORS, np.zeros((4, 2)))
+    phases = [model.edges(trim.step_codes(slot)) for slot in range(trim.STEP_SLOTS)]
+    assert np.allclose(trim.trim_steps(phases), steps, atol=1e-18)
+
+
+def test_step_slots_toggle_one_bit_of_one_cell_a_pair():
+    assert trim.step_codes(0) == [32, 32, 32, 32]
+    assert trim.step_codes(1) == [33, 33, 32, 32]
+    assert trim.step_codes(6) == [31, 31, 32, 32]
+    assert trim.step_codes(8) == [32, 32, 34, 34]
+
+
+def test_edges_just_after_reference_edges_are_left_out():
+    edge = trim.FIRST_EDGE + 3 * trim.T_REF / 2
+    times = np.array([edge + 30e-12, edge - 5e-12, edge + 70e-12, edge - 20e-12, 2.0e-9])
+    assert list(trim.near_reference_edge(times)) == [True, True, False, False, False]
+
+
+def test_step_slots_keep_reference_edges_out_of_their_windows():
+    starts = trim.step_starts()
+    windows = trim.step_windows()
+    assert len(starts) == len(windows) == trim.STEP_SLOTS - 1
+    for start, (begin, end) in zip(starts, windows):
+        assert begin >= start + trim.STEP_SETTLE
+        assert end - begin >= 0.35e-9 - 1e-15
+        assert not trim.near_reference_edge(np.linspace(begin, end, 200)).any()
+    assert windows[-1][1] <= trim.frame_code_start(trim.OFFSET_FIRST_FRAME)
+
+
+def test_trim_steps_fail_on_a_short_table():
+    with pytest.raises(MeasureError):
+        trim.trim_steps(np.zeros((12, 4)))
+
+
+def test_largest_lsb_and_smallest_range():
+    steps = np.zeros((4, 6, 4))
+    for cell in range(4):
+        steps[cell, :, cell] = [0.2e-12 * 2**bit for bit in range(6)]
+    steps[2, 5, 2] = 6.6e-12
+    steps[1, :5, 1] *= 0.9
+
+    # from 31 to 32, cell 90 steps 0.82 ps and cell 180 0.4 ps; cell 90 reaches 5.58 ps
+    assert trim.largest_lsb(steps) * 1e12 == pytest.approx(0.82)
+    assert trim.smallest_range(steps) * 1e12 == pytest.approx(0.9 * 6.2)
+    steps[1, :5, 1] /= 0.9
+    assert trim.largest_lsb(steps) * 1e12 == pytest.approx(0.4)
+    steps[3, 5, 3] = 5.0e-12
+    assert trim.smallest_range(steps) * 1e12 == pytest.approx(5.0)
+
+
+# detector offsets
+
+def synthetic_frames(gain=3.4e9, comparator_offset=6e-3, intercepts=None):
+    """Frames from a detector with a known gain, path intercepts and comparator offset."""
+    intercepts = intercepts if intercepts is not None else np.linspace(-4e-3, 5e-3, 8)
+    rows = []
+    index = 0
+    for select in range(4):
+        for swap in (0, 1):
+            for difference in np.linspace(-3e-12, 3e-12, 13):
+                comparator = (gain if swap else -gain) * difference + intercepts[index]
+                rows.append((select, swap, difference, comparator, comparator < comparator_offset))
+            index += 1
+    return rows
+
+
+def test_offset_fit_recovers_flip_points():
+    gain = 3.4e9
+    intercepts = np.linspace(-4e-3, 5e-3, 8)
+    offsets, found_gain, comparator_offset, _, _ = trim.offset_fit(synthetic_frames(gain, 6e-3, intercepts))
+    assert found_gain == pytest.approx(gain)
+    assert comparator_offset == pytest.approx(6e-3, abs=1.1e-3)
+    index = 0
+    for select in range(4):
+        for swap in (0, 1):
+            truth = (6e-3 - intercepts[index]) / (gain if swap else -gain)
+            assert offsets[select, swap] == pytest.approx(truth, abs=0.35e-12)
+            index += 1
+
+    # straight flips below, swapped above, about the same point
+    assert offsets[0, 0] < 0 < offsets[0, 1] + 4e-12
+
+
+def test_bisection_frame_lands_on_the_target():
+    steps = known_steps()
+    model = TrimModel(PERIOD, steps, ERRORS, np.zeros((4, 2)))
+    intercepts = np.linspace(-4e-3, 5e-3, 8).reshape(4, 2)
+    select, swap, codes, predicted = trim.bisection_frame(model, 3.4e9, intercepts, 2e-3)
+    assert predicted == pytest.approx(2e-3, abs=1.5e-3)
+    found = (3.4e9 if swap else -3.4e9) * model.difference(codes, select) + intercepts[select, swap]
+    assert found == pytest.approx(predicted)
+    assert trim.bisection_target((-4e-3, 2e-3)) == pytest.approx(-1e-3)
+    assert trim.bisection_target((None, 2e-3)) == pytest.approx(2e-3 - trim.OPEN_STEP)
+    assert trim.bisection_target((-4e-3, None)) == pytest.approx(-4e-3 + trim.OPEN_STEP)
+
+
+def test_offset_fit_fails_on_missing_select_or_inconsistent_decisions():
+    rows = [row for row in synthetic_frames() if row[0] != 3]
+    with pytest.raises(MeasureError):
+        trim.offset_fit(rows)
+    rows = synthetic_frames()
+    lowest = int(np.argmin([row[3] for row in rows]))
+    rows[lowest] = rows[lowest][:4] + (False,)
+    with pytest.raises(MeasureError):
+        trim.offset_fit(rows)
+    rows = [row for row in synthetic_frames()][::13]
+    with pytest.raises(MeasureError):
+        trim.offset_fit(rows)
+
+
+def test_offset_fit_fails_on_a_rising_comparator_input():
+    rows = [(s, w, d, -c, h) for s, w, d, c, h in synthetic_frames()]
+    with pytest.raises(MeasureError):
+        trim.offset_fit(rows)
+
+
+# decisions
+
+def frame_waves(levels, comparators, vdd=0.7):
+    time = np.arange(0, trim.frame_stop(len(levels) - 1), 2e-12)
+    strobe = np.zeros(time.size)
+    decision = np.zeros(time.size)
+    vp = np.full(time.size, 0.5)
+    for frame, (level, comparator) in enumerate(zip(levels, comparators)):
+        fire = trim.window_end(frame) + 0.2e-9
+        strobe[(time > fire) & (time < fire + 0.2e-9)] = vdd
+        vp[(time > fire - 0.3e-9) & (time < fire)] = 0.5 + comparator
+        decision[time > fire + 0.05e-9] = level
+    columns = {"v(xdet.strobe)": strobe, "v(decision)": decision, "v(xdet.vp)": vp,
+               "v(xdet.vq)": np.full(time.size, 0.5)}
+    return Waves(time, columns)
+
+
+def test_frame_readings_give_decisions_and_comparator_inputs():
+    waves = frame_waves([0.7, 0.0, 0.7], [-2e-3, 3e-3, -1e-3])
+    readings = trim.frame_readings(waves, [0, 1, 2], 0.7)
+    assert [high for _, high in readings] == [True, False, True]
+    assert np.allclose([value for value, _ in readings], [-2e-3, 3e-3, -1e-3])
+
+
+def test_frame_readings_fail_on_a_mid_level_decision_or_a_missing_strobe():
+    with pytest.raises(MeasureError):
+        trim.frame_readings(frame_waves([0.7, 0.35], [0, 0]), [0, 1], 0.7)
+    waves = frame_waves([0.7, 0.0], [0, 0])
+    with pytest.raises(MeasureError):
+        trim.frame_readings(waves, [0, 1, 2], 0.7)
+
+
+# mismatch
+
+def test_mismatch_draws_each_device_with_its_sigma():
+    lines = [
+        "Nap1 ma in vdd vdd pmos_lvt l=20n nfin=2 nf=2          $ drive",
+        "Nka0 ka0 ta0 vdd vdd pmos_lvt l=20n nfin=1 nf=1",
+        "xtrim5 vss vdd trim5 ta5 INVx1_ASAP7_75t_R",
+        "Ca5 ma ka5 {3.74f*cap_factor}",
+    ]
+    record = []
+    result, copies = trim.with_mismatch(lines, np.random.default_rng(3), "xd0", record)
+    assert [sigma for _, sigma, _ in record] == pytest.approx([0.015, 0.030])
+    assert result[0].startswith("Nap1 ma in vdd vdd pmos_lvt l=20n nfin=2 nf=2 delvtrand=")
+    assert "$" not in result[0]
+    assert result[2].endswith("INVx1_ASAP7_75t_R_xd0_xtrim5")
+    assert copies == [("INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R_xd0_xtrim5", "xd0.xtrim5")]
+    assert result[3] == lines[3]
+
+    again = []
+    trim.with_mismatch(lines, np.random.default_rng(3), "xd0", again)
+    assert again == record
+
+
+def test_mismatch_fails_on_a_device_without_length_or_already_drawn():
+    with pytest.raises(trim.BenchError):
+        trim.with_mismatch(["N1 a b c c nmos_lvt nfin=2"], np.random.default_rng(1), "x", [])
+    with pytest.raises(trim.BenchError):
+        trim.with_mismatch(["N1 a b c c nmos_lvt l=20n delvtrand=0.01"], np.random.default_rng(1), "x", [])
+
+
+def test_thresholds_read_back():
+    text = "ngspice 3 -> print @n.xd0.nap1[delvtrand]\n@n.xd0.nap1[delvtrand] = 5.1837628810e-03\n"
+    trim.check_thresholds(text, [("n.xd0.nap1", 5.18376288e-3)], "log")
+    with pytest.raises(SimulationError):
+        trim.check_thresholds(text, [("n.xd0.nap1", 6e-3)], "log")
+    with pytest.raises(SimulationError):
+        trim.check_thresholds(text, [("n.xd0.nan1", 5e-3)], "log")
+
+
+# schedules
+
+def test_schedule_parameters_hold_every_slot():
+    values = trim.schedule_parameters([0.0, 1e-9], [trim.state_levels([MID_CODE] * 4),
+                                                    trim.state_levels([33, 32, 32, 0], 3, 1)], 2e-9)
+    assert values["t0_0_1"] == 1 and values["t0_5_1"] == 1
+    assert values["t270_5_1"] == 0 and values["sel1_1"] == 1 and values["swap_1"] == 1
+    assert values["t0_0_5"] == 1
+    assert values["slot_1"] == 1e-9 and values["slot_2"] > 2e-9
+
+
+def test_schedule_fails_on_unordered_slots_or_bad_codes():
+    state = trim.state_levels([MID_CODE] * 4)
+    with pytest.raises(trim.BenchError):
+        trim.schedule_parameters([0.0, 1e-9, 0.5e-9], [state] * 3, 2e-9)
+    with pytest.raises(trim.BenchError):
+        trim.state_levels([64, 32, 32, 32])
+
+
+def test_characterise_schedule_fits_before_the_first_offset_frame():
+    starts, states, frames, offset_frames = trim.characterise_schedule()
+    assert len(starts) == len(states) <= trim.SLOTS
+    assert frames[0] == trim.OFFSET_FIRST_FRAME
+    assert {(select, swap) for select, swap, _ in offset_frames} == {(s, w) for s in range(4) for w in (0, 1)}
+
+
+def test_check_schedule_covers_every_cell_either_side():
+    starts, states, checks = trim.check_schedule([10, 63, 32, 0])
+    assert len(checks) == 24
+    assert len(starts) <= trim.SLOTS
+    codes = {(select, move, swap): trial[select] for _, trial, select, swap, move in checks}
+    assert codes[(0, -1, 0)] == 9 and codes[(0, 1, 1)] == 11
+    assert codes[(1, 1, 0)] == 63 and codes[(3, -1, 1)] == 0
