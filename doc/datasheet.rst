@@ -56,6 +56,21 @@ more than ±16 % at every corner, but K_v falls as vcentre leaves vdd/2 (by 8
 to 18 % half-way to either end, centring bench), so the band step that the
 logic makes near the ends of the range is still needed for extreme drift.
 
+Lock is judged on phase by a lock detector beside the PFD
+(spice/lock_detector.sp). It forms up xor dn, so the reset overlap with both
+high gives nothing, and clocks a toggle flop when the difference outlasts a
+chain of four small inverters, about 25 ps at tt. The toggle lets the logic's
+two-flop synchroniser catch a single short event. Only one kit inverter on
+each of up and dn loads the PFD. While en is low the flop is cleared, so wide
+can toggle once as the PFD is disabled, when the logic has already opened the
+loop. The vcentre monitor (spice/vcentre_monitor.sp) holds two StrongARM
+comparators, an n-input one for the high threshold and a p-input one for the
+low, each followed by a latch that keeps its result until the next strobe.
+Its thresholds sit at 1/8 and 7/8 of vdd on a 400 kΩ string of its own (about
+1.75 µA), which is 9 to 11 % of the centring range inside its ends at every
+corner. The string stays on in standby because a higher-value or switched
+string made the standby operating point fail.
+
 Ports of the top
 ----------------
 
@@ -95,12 +110,21 @@ Ports of the top
    * - sel1, sel0, swap, en_det
      - in
      - detector interval select and swap
+   * - mon_strobe
+     - in
+     - vcentre monitor strobe, on the reference's falling edge
    * - out0, out90, out180, out270
      - out
      - quadrature clocks, 20 fF load each
    * - vctrl, vcentre, fb, decision, count9..count0
      - out
      - control voltages, divided clock, detector decision, counter value
+   * - wide
+     - out
+     - lock detector, toggles once for each reference cycle whose up-dn difference is wider than its window
+   * - vc_high, vc_low
+     - out
+     - vcentre above the monitor's high threshold, below its low threshold
 
 Results
 -------
@@ -421,9 +445,10 @@ presets. Bandwidth and phase margin come from the loop gain with the sampling
 delay e^(−sT/2) and the divider delay. The refresh period is the one in which
 the measured droop reaches 2 mV, capped at 64 µs. The model carries each
 band's tuning scaled by the centring table, and not the fall of K_v away from
-vcentre = vdd/2 (see the design failures). The ring start time, the logic's
-release delay and the lock detector's window are the model's defaults until
-their blocks exist.
+vcentre = vdd/2 (see the design failures). The lock detector's window and the
+monitor's two trips are measured on those blocks at the corner (one short run
+each). The ring start time and the logic's release delay are the model's
+defaults (2 ns and 20 ps).
 
 The drift cases calibrate at one end of the supply range (or the temperature
 range) with vcentre preset to vdd/2, lock, release the centring path, ramp to
@@ -431,8 +456,7 @@ the other end (supply over 10 µs, temperature over 100 µs) and hold 20 µs,
 in all four directions and for every N. The case beyond the centring range
 calibrates at low supply and hot, ramps both to high supply and cold, and
 steps the band one code toward the centre when vcentre crosses a monitor
-threshold (10 % of the vcentre range inside its ends, until the monitor
-block exists). At ss the centring range held that drift, so no band step was
+threshold, as measured on the monitor at the corner. At ss the centring range held that drift, so no band step was
 made and its figures cover the whole run after lock.
 
 The model against the transistors (loop bench) is taken on the settling run
@@ -623,6 +647,424 @@ the PFD (0.5 ps in the budget) are not estimated.
      - 1.53
      - ≤ 5 (4 stretch at tt)
 
+
+Control logic
+-------------
+
+The control logic is synthesisable SystemVerilog clocked from the 312.5 MHz
+reference (rtl/, top module quadclock_logic). It drives every code and enable
+port of the top, counts the ring in the ripple counter to pick the band and the
+pump code, closes the loop, watches lock, keeps vctrl centred through the
+centring path, trims the delay cells after lock and runs standby. Every control
+leaves through a flop on the rising edge. The PFD enable, the ripple counter's
+gate and clear and the vcentre monitor strobe pass through one more flop on the
+falling edge, so they act 1.6 ns away from the aligned edges. The lock
+detector's toggle, the detector decision and the two monitor bits enter through
+two-flop synchronisers, and fb is counted by a Gray-coded counter clocked by fb
+and sampled on the falling edge through two flops. The reset is asserted
+asynchronously and released through a two-flop synchroniser.
+
+The logic holds these modules, one a file: sequencer (states below),
+calibration (band search, neighbour check, K_v counts, end-code rule and pump
+code), pump_table (pump code by band), lock_monitor (phase-valid), slip_monitor
+and fb_counter (loss of lock), registers (bus), phase_trim (trim search),
+synchroniser and reset_synchroniser. Synthesis with yosys (read_slang, synth)
+leaves no latch and no net with several drivers.
+
+Start-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+After enable the bias starts at once and the ring 16 cycles later, with vctrl
+preset to 0.50 vdd and vcentre preset to vdd/2 and held. The band search then
+counts prescaler edges (the divider is held, so the prescaler divides by 2) in
+the ripple counter over 32 reference cycles after 8 settle cycles, and the
+target count is 16 N. The search is a successive approximation on the 5-bit band
+code with band 0 the fastest: a trial code whose count reaches the target keeps
+its bit. The search can end on the band just faster than the target, so the
+slower neighbour is counted too (unless the last trial already counted it) and
+the band whose count lies nearer the target is kept, the faster on a tie.
+
+Two counts over 64 cycles with vctrl preset to 0.31 and 0.69 vdd give K_v in
+counts (the difference of the two). A difference that is not positive fails.
+At an end code (0 or 31) the band fails only when the target 32 N lies outside
+the two preset counts, so band 31 at ff and N = 12, which is 3.5 % fast at
+mid-window, still locks. The pump code is
+
+   icode = round(G N / (16 K_v)) − 1, limited to 0 to 15, with G = 467,
+
+which is the model's rule (I_cp K_v / N held at 100 µA × 1.5 GHz/V / 14) with
+the counts' span taken at the nominal 0.7 V. At 0.665 V the logic's K_v reads
+5 % low and its pump current comes out up to 5 % high, inside the loop gain's
+0.8 to 1.25 window. The code is written into the pump table for the chosen band
+and both its neighbours, whose K_v differs by only a few percent, so a retry or
+a band step starts from a measured code. Every other entry resets to 8.
+
+Closing the loop and lock
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every lock, refresh and standby exit closes the loop in the same order. The
+divider is released on a rising edge with its preload while the PFD is held in
+reset, the pump is enabled and the vctrl preset released on that same edge, and
+the PFD enable follows on the falling edge after it. The loop is opened the
+other way round: the PFD is disabled on a falling edge and the pump and the
+divider stop on the next rising edge.
+
+Phase-valid rises after 16 reference cycles in a row without a toggle of the
+synchronised lock detector output, counted once the loop has run for a few
+cycles after the release, and falls on the first toggle. The first phase-valid after calibration releases the
+centring integrator, enables the outputs and starts the trim. If phase-valid has
+not come 200 cycles after the release, the loop is opened, the band moves one
+code toward the count error (slower when the mid-window count reached the
+target), never past an end code, and the loop closes once more before the lock
+failure is flagged.
+
+In lock, a fb count window (falling edge to falling edge) that does not hold
+exactly one fb edge is a loss of lock. The slip flag is set, phase-valid falls,
+and the loop is opened and closed again in order with every code kept.
+
+When vcentre crosses a monitor threshold while locked, the band steps one code
+toward the centre (a higher vcentre asks for a faster band), that band's pump
+code is loaded, the integrator is left to unwind and phase-valid is cleared until
+16 clean cycles have passed again. A step past an end code is the centring
+failure.
+
+Standby
+~~~~~~~
+
+Standby is entered from lock once the trim has finished. The outputs are parked
+and the PFD disabled on a falling edge, then the ring, pump, divider, bias and
+centring OTA stop with the filter floating and every code kept. After each
+refresh period of floating (the REFRESH register, in reference cycles) a refresh
+of 64 cycles wakes bias, ring and centring path and closes the loop after two of
+them, with the outputs still parked. A monitor trip inside a refresh
+steps the band there, and that refresh lasts until phase-valid returns (at most
+1024 cycles). On exit the same wake-up is followed by a normal lock, and the
+outputs return with phase-valid.
+
+Failures
+~~~~~~~~
+
+Each failure sets its own status flag and the fail output, and leaves the logic
+in a safe state until enable is cleared: loop open (PFD disabled, divider held,
+pump off), outputs parked, ring and bias off, vctrl preset to 0.50 vdd.
+
+.. list-table:: Sequencer states (STATUS[3:0])
+   :header-rows: 1
+
+   * - Code
+     - State
+     - What it does
+     - Leaves when
+   * - 0
+     - IDLE
+     - everything off
+     - enable is set
+   * - 1
+     - START
+     - bias on, ring on after 16 cycles, vctrl and vcentre preset
+     - 32 cycles
+   * - 2
+     - CALIBRATE
+     - band search, neighbour, K_v counts, pump code
+     - calibration done or failed
+   * - 3
+     - CLOSE
+     - band and pump code set, vctrl preset to mid-window (first lock and retry)
+     - 4 cycles
+   * - 4
+     - LOCK_WAIT
+     - divider released, PFD on the next falling edge
+     - phase-valid, or 200 cycles (retry or failure)
+   * - 5
+     - LOCKED
+     - outputs on, centring released, trim, slip and monitor watched
+     - slip, monitor trip, failure or standby
+   * - 6
+     - STEP
+     - band stepped, phase-valid cleared
+     - phase-valid, or 1024 cycles (failure)
+   * - 7
+     - OPEN
+     - PFD off, then pump and divider
+     - 2 cycles
+   * - 8
+     - ENTER
+     - outputs parked, PFD off
+     - 1 cycle
+   * - 9
+     - STANDBY
+     - ring, pump, divider, bias, centring off, filter floating
+     - refresh period, or standby cleared
+   * - 10
+     - REFRESH
+     - wake, close, 64 cycles with outputs parked
+     - 64 cycles (longer after a band step)
+   * - 11
+     - EXIT
+     - wake bias, ring and centring
+     - 2 cycles
+   * - 12
+     - FAILED
+     - safe state
+     - enable cleared
+
+Registers
+~~~~~~~~~
+
+The registers sit on a synchronous bus in the reference domain. A read returns
+its data registered, in the cycle after bus_valid. A write is refused, with
+nothing changed and the error flag set, when N lies outside 12 to 16, when it
+changes N while the logic stays enabled, when the refresh period is under 256,
+or when it targets a read-only or unused address.
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0
+     - CONTROL
+     - read, write
+     - [0] enable, [1] standby, [12:8] N (12 to 16)
+     - N = 14
+   * - 1
+     - STATUS
+     - read, write 1 to clear [11:10]
+     - [3:0] state, [4] phase-valid, [5] no band, [6] K_v not positive, [7] no lock, [8] centring at an end band, [9] trim saturated, [10] refused write, [11] slip, [12] trim done, [13] in standby
+     - 0
+   * - 2
+     - CODES
+     - read
+     - [4:0] band, [11:8] icode
+     - 0
+   * - 3
+     - TRIM_A
+     - read
+     - [5:0] trim0, [13:8] trim90
+     - 32, 32
+   * - 4
+     - TRIM_B
+     - read
+     - [5:0] trim180, [13:8] trim270
+     - 32, 32
+   * - 5, 6, 7
+     - COUNT_MID, COUNT_LOW, COUNT_HIGH
+     - read
+     - [9:0] ripple count of the chosen band at 0.50 (32 cycles), 0.31 and 0.69 vdd (64 cycles)
+     - 0
+   * - 8
+     - KV
+     - read
+     - [15:0] COUNT_HIGH − COUNT_LOW, two's complement
+     - 0
+   * - 9
+     - REFRESH
+     - read, write
+     - [15:0] reference cycles of floating between refreshes (256 to 65535)
+     - 1250 (4 µs)
+   * - 10
+     - LOCK_CYCLES
+     - read
+     - [11:0] cycles from enable to the first phase-valid
+     - 0
+   * - 11
+     - TRIM_CYCLES
+     - read
+     - [11:0] cycles of the last trim
+     - 0
+
+Calibration time
+~~~~~~~~~~~~~~~~
+
+The cycle counts below are measured in the logic bench at tt, from the write
+that sets enable to the first cycle with phase-valid. Each count takes 8 settle
+cycles, the gated cycles and 3 more to read the stopped counter and decide, so a
+search step costs 43 cycles against the 40 of the budget. At N = 13 the last
+trial had already counted the slower neighbour, so the search made only 5
+counts. The lock takes far less than its budget because the loop starts at
+mid-window in a band whose mid-window count is within half a band step of the
+target.
+
+.. list-table:: Calibration cycles at tt (logic bench, model at tt)
+   :header-rows: 1
+
+   * - Step
+     - Budget
+     - N = 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - bias and ring start
+     - 32
+     - 35
+     - 35
+     - 35
+     - 35
+     - 35
+   * - band search and neighbour
+     - 240
+     - 256
+     - 212
+     - 256
+     - 256
+     - 256
+   * - K_v, two counts
+     - 144
+     - 151
+     - 153
+     - 151
+     - 151
+     - 151
+   * - pump code and closing
+     -
+     - 16
+     - 16
+     - 17
+     - 17
+     - 16
+   * - lock to phase-valid
+     - ≤ 200
+     - 32
+     - 38
+     - 21
+     - 44
+     - 46
+   * - total (LOCK_CYCLES)
+     - 616
+     - 488
+     - 452
+     - 478
+     - 501
+     - 502
+   * - cold lock (µs)
+     - ≤ 2.0
+     - 1.568
+     - 1.453
+     - 1.536
+     - 1.610
+     - 1.613
+
+The trim took 800 cycles (four passes) in both trim cases, against a budget of
+2000.
+
+Testbench
+~~~~~~~~~
+
+The logic runs in Icarus under cocotb, and a plant in Python (tb/plant.py) steps
+the loop model one reference period for each reference cycle of the logic. The
+plant runs one period behind the logic: model period j takes the logic's
+outputs of cycle j, and its ripple count, lock detector toggle, decision and
+monitor bits reach the logic half a cycle after the period ends, while its fb
+edges reach the logic exactly two periods late. The falling-edge controls act at
+the model's falling edge and a rise of rstb at the rising edge plus the release
+delay, as in the model. The parameters are those the model bench measured at tt.
+Each case counts its checks, and in every case the plant also checks that the
+PFD never runs with the divider held and that every release comes with the
+preload and the divider code of the case's N.
+
+.. list-table:: Logic bench cases (tt parameters)
+   :header-rows: 1
+
+   * - Case
+     - What is checked
+     - Result
+   * - cold lock, N = 12 to 16
+     - phase-valid within 3 µs, exactly 16 clean cycles before it with the error inside the 25 ps window, the band of the model's search, the K_v counts and pump code of the model's calibration, one closing, error under 5 ps, outputs on and centring released
+     - 60 of 60 checks pass; 1.45 to 1.61 µs
+   * - target at a band edge
+     - target equal to band 12's mid-window count (N = 14): band 12, lock, vctrl inside the window
+     - pass
+   * - target between bands
+     - target 70 % of the way from band 12 to band 13: the neighbour check keeps band 13
+     - pass
+   * - target inside band 31
+     - band 31 3 % fast at mid-window (N = 12): locks on band 31
+     - pass
+   * - target beyond band 31
+     - band 31 3 % fast at its 0.31 vdd preset: no-band flag alone, safe state, no phase-valid, no closing
+     - pass
+   * - K_v not positive
+     - tuning reversed in every band: K_v flag alone, safe state
+     - pass
+   * - no lock
+     - no pump current: one retry one band toward the count error, then the lock flag and safe state
+     - pass
+   * - trim saturated
+     - one cell 20 ps late: trim flag alone, safe state
+     - pass
+   * - half pump current
+     - target 45 % of the way between bands so the loop starts 2 % off (31 wide periods): phase-valid after exactly 16 clean cycles with the error inside the window
+     - pass; phase-valid 170 ns after the release
+   * - cycle slip
+     - one fb edge removed in lock: slip flag, phase-valid cleared, relock in order
+     - pass; phase-valid back 240 ns after the slip
+   * - supply drift, both ways
+     - 0.665 to 0.735 V and back over 10 µs, held 20 µs (N = 14): phase-valid held, no band step, no slip, error under 5 ps
+     - pass; worst error 2.15 and 2.54 ps
+   * - temperature drift, both ways
+     - −40 to 125 °C and back over 100 µs, held 20 µs: as above
+     - pass; worst error 0.72 and 0.83 ps
+   * - band step
+     - twice the measured drift, from 0.665 V and 125 °C to 0.735 V and −40 °C: one band step, no slip, phase-valid cleared and back
+     - pass; band 5 to 6, excursion 261 ps, under 5 ps after 157 ns
+   * - centring at an end band
+     - band 31 at N = 12 with the same drift: centring flag alone, safe state, band held
+     - pass; flagged 55.5 µs into the ramp
+   * - standby with refresh
+     - 2.5 refresh periods of 20000 cycles (the model bench's period from the tt droop): outputs parked, everything off between refreshes, one 64-cycle refresh every period, codes kept, exit
+     - pass; relock 25.6 ns, phase-valid 80 ns after exit
+   * - supply change in standby
+     - locked at 0.665 V, supply to 0.700 V over 20 µs in standby with a 4 µs refresh: refreshes follow it, exit
+     - pass; relock 28.8 ns, phase-valid 80 ns after exit
+   * - trim, cells off
+     - edges +3, −2.5, +4, −1 ps at N = 16: codes equal to the search on the detector model, spacing within 2°, within budget
+     - pass; 11.7° to 0.45°, 800 cycles
+   * - trim, detector offset
+     - offsets ±1.5, ±1.0, ±1.2, ±0.8 ps, straight and swapped: as above
+     - pass; 4.5° to 0.0°, 800 cycles
+   * - registers
+     - reset values, N = 12 to 16 accepted, N = 11 and 17 refused with the error flag and nothing changed, refresh under 256 refused, read-only and unused addresses refused, the error flag cleared by a write, N refused while enabled, disable parks everything
+     - 21 of 21 checks pass
+
+In all, 254 checks in 25 cases pass (failures = 0). The reset test holds the
+reset for two cycles from time 0 and finds no output X or Z afterwards
+(reset_unknown = 0). The bench took 2.94 CPU minutes and 1.21 minutes wall
+with three simulations in parallel on a loaded machine (load about 4). The
+model's own steps take nine tenths of it, most of them in the three 100 µs
+ramps.
+
+Cold lock and relock at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs the logic's own sequences around the model with that
+corner's measured parameters, for every N (tb/coldlock.py). Cold lock runs from
+the write that sets enable to the first phase-valid, band search included.
+Relock locks and trims, holds standby for one refresh period with no refresh
+(the droop that the refresh period allows), and exits with the divider released
+0.5 ns early and 0.5 ns late. Its time runs from the exit write to the
+reference edge of the first of 10 fb errors in a row under 5 ps, so it includes
+the two wake-up cycles before the release, and the worse of the two releases
+is given.
+
+.. list-table:: Cold lock and relock through the logic (model bench, model on measured blocks)
+   :header-rows: 1
+
+   * - Corner
+     - Cold lock, worst N (µs)
+     - Relock, worst N (ns)
+   * - tt
+     - COLD_TT
+     - RELOCK_TT
+   * - ss
+     - COLD_SS
+     - RELOCK_SS
+   * - ff
+     - COLD_FF
+     - RELOCK_FF
 
 Plots
 -----
