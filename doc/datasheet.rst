@@ -129,11 +129,13 @@ Ports of the top
 Results
 -------
 
-The figures below come from the whole run of `.ci/run` on a clean clone of
-commit 8ae0be7 (the whole run), one bench at each corner, unless a table names
-another run. The blocks other than the ring and the centring path are the same
-as in the earlier whole run of commit bc8d4bd, and their figures came out the
-same.
+Tables marked "whole run" come from the whole run of `.ci/run` on a clean
+clone of commit 646d25e with an empty HOME, one bench at each corner. The
+block tables (ring and bands, loop core, divider and detector, centring path)
+were written from the earlier whole run of 8ae0be7. The run of 646d25e
+repeated each of those benches and gave the same figures to the digits shown,
+except the PFD's reset pulse at ff (33.1 ps against 33.0 ps), which now
+carries the lock detector's input load.
 
 .. list-table:: Ring and bands (tuning and ring_start benches)
    :header-rows: 1
@@ -335,7 +337,7 @@ The vcentre range is where the OTA's output current, with vctrl at a window
 edge, has fallen to half. The preset divider draws about 35 µA, only while
 preset is asserted.
 
-.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff; tt and ff from single-bench runs of the final bench code with the kit buffer listed, ss likewise, see the README)
+.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff, whole run)
    :header-rows: 1
 
    * - Figure
@@ -349,7 +351,7 @@ preset is asserted.
      - 8, 8, 0.395
      - 1, 7, 0.321
      - 29, 6, 0.194
-     -
+     - 
    * - phase error at start (ps)
      - settling
      - 245.4
@@ -364,16 +366,16 @@ preset is asserted.
      - ≤ 5
    * - settling time to 5 ps (ns)
      - settling
-     - 128
+     - 128.0
      - 131.2
-     - 112
-     -
+     - 112.0
+     - 
    * - first error (ps)
      - started early
-     - −120.0
-     - −119.9
-     - −120.0
-     -
+     - -120.0
+     - -120.0
+     - -120.0
+     - 
    * - count error per fb period, first correction the wrong way
      - started early
      - 0, 0
@@ -382,28 +384,28 @@ preset is asserted.
      - 0, 0
    * - reference spur (dBc)
      - started in lock
-     - −75.0
-     - −62.7
-     - −68.0
+     - -77.9
+     - -62.4
+     - -64.0
      - ≤ −30
    * - supply power (mW)
      - started in lock
-     - 0.886
-     - 0.697
-     - 0.977
+     - 0.888
+     - 0.699
+     - 0.980
      - ≤ 20 (tt)
    * - agreement: settling sequence, time to 5 ps, early run (%)
      - model against each run
      - 5.0, 10.0, 16.0
-     - 9.1, 0.0, 7.1
-     - 6.1, 5.7, 4.8
+     - 9.1, 0.0, 6.9
+     - 6.0, 2.9, 4.8
      - each ≤ 20
    * - CPU, wall (min)
      - whole bench
-     - 51.4, 33.5
-     - 50.0, 33.0
-     - 91.0, 58.6
-     -
+     - 55.2, 44.5
+     - 52.7, 42.6
+     - 94.5, 71.0
+     - 
 
 The run started early releases the divider so that the first fb edge comes
 about 120 ps before the reference edge, so the first correction must pull
@@ -413,11 +415,142 @@ reference cycles give the spur and the power. The locked error of the
 settling run is almost all static offset, from the PFD and pump's residual
 charge at zero error.
 
-Standby power (standby bench, tt) is 0.028 mW against 2 mW, with the bias on,
-the ring and outputs parked and the pump, PFD, divider and centring path off.
-The refresh that the standby logic will add is not in that figure yet. With
-the droop that the model bench measures, one 64-cycle refresh every 64 µs
-adds about 0.3 % of the active power.
+Standby power (standby bench, tt, whole run) is 0.0294 mW against 2 mW,
+with the bias on, the ring and outputs parked, the pump, PFD, divider and
+centring OTA off, and the vcentre monitor's string on. The refresh that the
+logic makes is not in that figure. With the droop that the model bench
+measures, one 64-cycle refresh every 64 µs adds about 0.3 % of the active
+power (about 0.003 mW at tt), and the logic's own standby power waits for its
+synthesised netlist.
+
+Lock detector, monitor and trim
+-------------------------------
+
+.. list-table:: Lock detector and vcentre monitor (monitors bench, schematic, whole run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lock window (ps)
+     - 24.6
+     - 33.5
+     - 17.5
+     - 10 to 40 (own)
+   * - flags for pulses of 0 to 10 ps and a 60 ps overlap
+     - 0
+     - 0
+     - 0
+     - 0 (own)
+   * - missed flags for pulses of 40 ps to 1 ns
+     - 0
+     - 0
+     - 0
+     - 0 (own)
+   * - high threshold error (mV)
+     - 0.0
+     - 0.0
+     - 0.0
+     - ±5 (own)
+   * - low threshold error (mV)
+     - 0.0
+     - 0.0
+     - 0.0
+     - ±5 (own)
+   * - monitor current with its string (µA)
+     - 2.76
+     - 2.42
+     - 3.43
+     - ≤ 5 (own)
+   * - lock detector current (µA)
+     - 0.80
+     - 0.75
+     - 0.98
+     - ≤ 2 (own)
+
+The window is the up-dn difference at which the detector starts to flag, from
+a sweep in 1 ps steps with up leading and with dn leading (both gave the same
+value). The thresholds are swept at 1 mV a strobe, so an error of 0 means a
+trip within ±0.5 mV of the design value, rising and falling.
+
+.. list-table:: Phase spacing after trim at 5 GHz (trim bench, schematic, whole run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - spacing error before trim (deg)
+     - 6.09
+     - 5.96
+     - 6.62
+     - 
+   * - worst spacing error after trim (deg)
+     - 1.24
+     - 0.50
+     - 1.33
+     - ≤ 2
+   * - worst duty error after trim (%)
+     - 0.14
+     - 0.80
+     - 0.12
+     - ≤ 1
+   * - largest LSB (ps)
+     - 0.406
+     - 0.686
+     - 0.281
+     - plan ≤ 0.25 at ff
+   * - smallest one-sided range (ps)
+     - 4.82
+     - 6.21
+     - 3.15
+     - plan ≥ 8 at ss
+   * - passes, of at most four
+     - 4
+     - 2
+     - 4
+     - 
+   * - search cycles
+     - 800
+     - 400
+     - 800
+     - budget 2000
+   * - final-code decisions against the search
+     - 5
+     - 9
+     - 2
+     - 
+   * - CPU (min)
+     - 32.4
+     - 31.0
+     - 33.1
+     - budget 10
+
+The trim bench drives the two delay pairs, the two output pairs with 20 fF on
+each output and the phase detector with four 5 GHz phases through 200 Ω and
+kit inverters, with the source edges 3.0, −2.0 and 1.5 ps off at 90, 180 and
+270. One ngspice session, fed through a pipe, keeps the circuit and changes
+codes by alterparam and reset. It measures the edge step of every trim bit on
+every edge (through the pair latch a code also moves its partner edge), the
+detector's gain, path intercepts and comparator offset at every select and
+swap, runs the logic's search (rtl/phase_trim.sv in Icarus through
+tb/trim_search.py) against the detector model built from those figures, and
+then takes the detector's straight and swapped decisions at the final codes
+and one LSB either side, and the spacing and duty at the outputs, on the same
+transistors. The decisions that disagree with the search come from the
+detector model's remaining error at the final codes and the comparator offset
+left after the bisection (see the design failures).
+
+The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
+seeds, with a DELVTRAND drawn for every device of the delay pairs, output
+pairs, detector and kit inverters (371 devices) from σ = 30 mV /
+√(nfin·nf·L/20 nm), written into the netlist and read back after every reset.
+At about 32 CPU minutes a seed it does not fit in CI, and it has not been run
+to the end yet, so phase_spacing_mismatch and duty_cycle_mismatch stay in
+signoff/pending.
 
 Loop model
 ----------
@@ -481,35 +614,35 @@ from their own .noise and edge slope. Each source is shaped by its transfer
 from the same loop model and integrated from 1 to 100 MHz. The divider and
 the PFD (0.5 ps in the budget) are not estimated.
 
-.. list-table:: Loop gain for every N (model bench, model on measured blocks)
+.. list-table:: Loop gain for every N (model bench, model on measured blocks, whole run)
    :header-rows: 1
 
    * - N
-     - tt: band, code, f_c, PM
-     - ss: band, code, f_c, PM
-     - ff: band, code, f_c, PM
+     - tt: band, code, f_c (MHz), PM (deg)
+     - ss: band, code, f_c (MHz), PM (deg)
+     - ff: band, code, f_c (MHz), PM (deg)
    * - 12
-     - 18, 8, 17.4 MHz, 61.4°
-     - 8, 7, 16.3 MHz, 62.5°
-     - 31, 7, 17.8 MHz, 59.0°
+     - 18, 8, 17.4, 61.4
+     - 8, 7, 16.3, 62.5
+     - 31, 7, 17.8, 59.0
    * - 13
-     - 15, 8, 17.3 MHz, 61.4°
-     - 6, 7, 16.3 MHz, 62.5°
-     - 29, 8, 17.4 MHz, 59.0°
+     - 15, 8, 17.3, 61.4
+     - 6, 7, 16.3, 62.5
+     - 29, 8, 17.4, 59.0
    * - 14
-     - 12, 8, 17.5 MHz, 61.4°
-     - 4, 7, 16.2 MHz, 62.6°
-     - 25, 8, 17.1 MHz, 59.0°
+     - 12, 8, 17.5, 61.4
+     - 4, 7, 16.2, 62.6
+     - 25, 8, 17.1, 59.0
    * - 15
-     - 9, 7, 16.1 MHz, 61.7°
-     - 3, 7, 15.8 MHz, 62.8°
-     - 21, 8, 17.4 MHz, 59.0°
+     - 9, 7, 16.1, 61.7
+     - 3, 7, 15.8, 62.8
+     - 21, 8, 17.4, 59.0
    * - 16
-     - 7, 7, 16.1 MHz, 61.7°
-     - 1, 7, 15.9 MHz, 62.7°
-     - 18, 8, 17.1 MHz, 59.0°
+     - 7, 7, 16.1, 61.7
+     - 1, 7, 15.9, 62.7
+     - 18, 8, 17.1, 59.0
 
-.. list-table:: Loop dynamics and drift (model bench, model on measured blocks)
+.. list-table:: Loop dynamics and drift (model bench, model on measured blocks, whole run)
    :header-rows: 1
 
    * - Figure
@@ -547,15 +680,20 @@ the PFD (0.5 ps in the budget) are not estimated.
      - 64
      - 64
      - 
-   * - relock, 0.5 ns plus one period of droop, worst N (ns)
-     - 147.2
-     - 192.0
-     - 115.2
+   * - relock through the logic's exit, 0.5 ns and one period of droop, worst N (ns)
+     - 163.2
+     - 198.4
+     - 128.0
      - ≤ 200 (100 stretch)
+   * - cold lock through the logic, worst N (µs)
+     - 1.616
+     - 1.603
+     - 1.587
+     - ≤ 3
    * - drift cases, largest error (ps)
-     - 3.22
-     - 3.87
-     - 3.90
+     - 3.25
+     - 3.84
+     - 4.03
      - ≤ 5 (own)
    * - drift cases, furthest vcentre from vdd/2 (V)
      - 0.144
@@ -570,35 +708,35 @@ the PFD (0.5 ps in the budget) are not estimated.
    * - beyond the centring range, band steps made
      - 1
      - 0
-     - 5
+     - 6
      - 
    * - beyond the centring range, excursion (ps)
-     - 303.9
-     - 2.5
-     - 174.2
+     - 299.0
+     - 2.4
+     - 184.4
      - 
    * - beyond the centring range, back under 5 ps (ns)
-     - 147.2
+     - 150.4
      - 0.0
-     - 92.8
+     - 89.6
      - 
    * - beyond the centring range, cycle slips
      - 0
      - 0
      - 0
      - 0 (own)
-   * - ngspice CPU (min)
-     - 13.0
-     - 12.8
-     - 15.2
+   * - ngspice, and Icarus with the model under cocotb, CPU (min)
+     - 14.9
+     - 16.0
+     - 20.0
      - 
-   * - model CPU (min)
-     - 4.0
+   * - model CPU in Python (min)
+     - 4.2
      - 3.8
-     - 3.5
+     - 3.8
      - 
 
-.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF)
+.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF, whole run)
    :header-rows: 1
 
    * - Figure
@@ -1032,10 +1170,11 @@ preload and the divider code of the case's N.
 
 In all, 254 checks in 25 cases pass (failures = 0). The reset test holds the
 reset for two cycles from time 0 and finds no output X or Z afterwards
-(reset_unknown = 0). The bench took 2.94 CPU minutes and 1.21 minutes wall
-with three simulations in parallel on a loaded machine (load about 4). The
-model's own steps take nine tenths of it, most of them in the three 100 µs
-ramps.
+(reset_unknown = 0). In the whole run the bench took 3.4 CPU minutes and
+2.8 minutes wall with three simulations in parallel. The model's own steps
+take nine tenths of it, most of them in the three 100 µs ramps. The figures
+of this section are from that run, whose case results and cycle counts
+matched those of the bench's earlier single run at tt.
 
 Cold lock and relock at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1050,21 +1189,64 @@ reference edge of the first of 10 fb errors in a row under 5 ps, so it includes
 the two wake-up cycles before the release, and the worse of the two releases
 is given.
 
-.. list-table:: Cold lock and relock through the logic (model bench, model on measured blocks)
+.. list-table:: Cold lock and relock through the logic (model bench, model on measured blocks, whole run)
    :header-rows: 1
 
-   * - Corner
-     - Cold lock, worst N (µs)
-     - Relock, worst N (ns)
-   * - tt
-     - COLD_TT
-     - RELOCK_TT
-   * - ss
-     - COLD_SS
-     - RELOCK_SS
-   * - ff
-     - COLD_FF
-     - RELOCK_FF
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - cold lock, N = 12 (µs)
+     - 1.571
+     - 1.402
+     - 1.491
+     - ≤ 3
+   * - cold lock, N = 13 (µs)
+     - 1.453
+     - 1.402
+     - 1.421
+     - ≤ 3
+   * - cold lock, N = 14 (µs)
+     - 1.536
+     - 1.456
+     - 1.466
+     - ≤ 3
+   * - cold lock, N = 15 (µs)
+     - 1.610
+     - 1.494
+     - 1.546
+     - ≤ 3
+   * - cold lock, N = 16 (µs)
+     - 1.616
+     - 1.603
+     - 1.587
+     - ≤ 3
+   * - relock, N = 12 (ns)
+     - 160.0
+     - 179.2
+     - 118.4
+     - ≤ 200 (stretch 100)
+   * - relock, N = 13 (ns)
+     - 160.0
+     - 182.4
+     - 128.0
+     - ≤ 200 (stretch 100)
+   * - relock, N = 14 (ns)
+     - 153.6
+     - 179.2
+     - 124.8
+     - ≤ 200 (stretch 100)
+   * - relock, N = 15 (ns)
+     - 163.2
+     - 198.4
+     - 128.0
+     - ≤ 200 (stretch 100)
+   * - relock, N = 16 (ns)
+     - 163.2
+     - 182.4
+     - 128.0
+     - ≤ 200 (stretch 100)
 
 Plots
 -----

@@ -51,8 +51,10 @@ First review
      - high
      - Ripple counter on the prescaler output (0.4 % in 32 cycles), a
        neighbour check and one retry before the failure flag.
-     - Row counter_count from the divider bench. The search and retry cases
-       come with the logic bench (later part, pending).
+     - Row counter_count from the divider bench. Logic bench cases with the
+       target at a band edge, between bands, with no lock (one retry, then the
+       flag) and cold lock at every N, row logic_bench; row cold_lock through
+       the logic at every corner (model bench).
    * - R4
      - A 4-bit bank spanning 2.08:1 has a 7.2 % first step against an 8 %
        span, so the first bands overlap by only 10 to 14 %.
@@ -69,23 +71,29 @@ First review
      - high
      - Delay cells and buffers of each complementary pair are
        pseudo-differential and cross-coupled at every output.
-     - spice/delay_pair.sp and spice/output_pair.sp. Rows duty_cycle and
-       duty_cycle_mismatch come with the trim bench (later part, pending).
+     - spice/delay_pair.sp and spice/output_pair.sp. Row duty_cycle from the
+       trim bench at every corner. duty_cycle_mismatch runs outside CI
+       (`make mismatch`, pending for its time).
    * - R6
      - Swapping the detector's inputs on alternate decisions leaves a dead band
        as wide as its offset (2.7° for 1.5 ps).
      - high
      - Each search runs straight and swapped and the mean code is kept.
-     - Row detector_decisions checks both swap states now. Row
-       phase_spacing_mismatch and the logic case with a detector offset come
-       later (pending).
+     - Row detector_decisions checks both swap states. The logic bench case
+       with a detector offset (row logic_bench), and the trim bench's final
+       decisions straight and swapped at every corner (row phase_spacing).
+       phase_spacing_mismatch runs outside CI (`make mismatch`, pending for
+       its time).
    * - R7
      - One trim pass leaves interval errors up to 1.0 ps, since each interval
        depends on two cells.
      - high
      - The pass over the four cells repeats until no code changes, at most
        four times.
-     - Logic bench case with all four cells off (later part, pending).
+     - Logic bench case with all four cells off (row logic_bench), and the
+       trim bench at every corner (row phase_spacing). Through the pair latch
+       the four passes do not settle at tt and ff (see the design failures),
+       although spacing and duty meet their rows.
    * - R8
      - The eight main inverters of the twisted ring form an even ring with a
        static state, and a symmetric noiseless start lands in it.
@@ -100,8 +108,8 @@ First review
      - Refresh every 20 µs for 64 reference cycles with the outputs parked.
      - The model bench measures the droop at each corner and sets the
        refresh period from it (R16 replaced the 20 µs). Row relock includes
-       one period of that droop. The refresh sequence comes with the logic
-       (pending, standby_refresh).
+       one period of that droop, through the logic's own exit. The logic
+       bench case with standby, refresh and exit (row logic_bench).
    * - R10
      - At N = 12 the first fb edge after release lands 0.2 ns plus up to one
        ring period late, past what the relock condition allows.
@@ -200,7 +208,10 @@ Review of the changed plan
      - Row centring_range (centring bench, every corner). Rows drift_error,
        drift_band_steps and centring_crossover, and band_step_slips with the
        step's excursion and settling printed (model bench, every corner).
-       The monitor comparators come with the logic (pending, vcentre_monitor).
+       The monitor comparators (spice/vcentre_monitor.sp) and their rows
+       monitor_high_error, monitor_low_error and monitor_current (monitors
+       bench, every corner), and the logic bench's drift and band step cases
+       (row logic_bench).
    * - R14
      - A lock flag on fb counts alone rises late after standby exit, or early
        on a loop still tens of picoseconds off.
@@ -209,10 +220,10 @@ Review of the changed plan
        difference pulse is wider than about 25 ps. Phase-valid needs 16 clean
        cycles and falls on one wide cycle. The fb count stays as the
        loss-of-lock check.
-     - The model's Loop gives the detector's flag per reference period
-       (model/loop.py). The transistor block, its bench and the logic bench
-       cases with half the pump current and a timed standby exit come with
-       the logic (pending, lock_detector and tb).
+     - spice/lock_detector.sp and rows lock_window, lock_false_flags and
+       lock_missed_flags (monitors bench, every corner). Logic bench cases
+       with half the pump current, a cycle slip and standby exits (row
+       logic_bench).
    * - R15
      - At ff and N = 12 the search ends on band 31, 3.5 % fast at mid-window,
        and the end-code rule flags a failure although the band reaches
@@ -221,9 +232,9 @@ Review of the changed plan
      - At an end code the band fails only when the target count lies outside
        the counts at the two K_v presets. The retry never steps past an end
        code.
-     - The rule is part of the logic's description (pending, rtl). The logic
-       bench cases with a target inside an end band and beyond it, and
-       cold_lock at ff, come with the logic (pending, tb and cold_lock).
+     - rtl/calibration.sv. Logic bench cases with a target inside an end band
+       and beyond it (row logic_bench), and cold_lock at every corner for
+       every N through the logic (model bench).
    * - R16
      - Drift during standby is not followed: after a supply recovery at ss the
        exit needs a band step and 525 ns. A 20 µs refresh also droops
@@ -234,8 +245,9 @@ Review of the changed plan
        2 mV.
      - Row relock (model bench, every corner) starts from 0.5 ns plus one
        refresh period of the droop measured by the bench's own standby run.
-       The refresh sequence, its standby power and the supply change during
-       standby come with the logic (pending, standby_refresh).
+       The refresh sequence and the supply change during standby are logic
+       bench cases (row logic_bench). Standby power with the refresh included
+       is not simulated (pending, standby_refresh).
    * - R17
      - A model without the ss factor on R·C1 relocks in 220 ns against 179 ns
        yet differs by only 3 % on the error sequence. The ten-cycle run

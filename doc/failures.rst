@@ -270,3 +270,68 @@ cells' extracted nets, and each was run again at 2 ps, which made the loop
 bench at ff the longest bench of the whole run (55 minutes). Each corner now
 starts at the step it converges at (2 ps at ff), and the settling run and the
 transistor runs go in parallel.
+
+The monitor's first string failed the standby operating point
+--------------------------------------------------------------
+
+The vcentre monitor's threshold string was first 4 MΩ, and the standby deck's
+operating point then failed with "timestep too small" (that deck only
+converges through ngspice's transient fall-back, even without the new
+blocks). The string is now 400 kΩ and always on (about 1.75 µA), so its taps
+also need no settling after a wake-up. Both new blocks clear their latches
+while disabled, because the standby operating point otherwise settled on a
+latch's balanced state and stalled.
+
+The trim has little authority inside a pair
+-------------------------------------------
+
+Through the cross-coupled output latch, a delay cell's code moves its partner
+edge by 71 to 77 % of its own move at tt, 88 to 94 % at ss and 57 to 63 % at ff
+(trim bench). The latch holds each pair near 180° on its own (a 2 ps source
+error comes out as 0.2 ps), so the trim mostly sets the 0 to 90 spacing. The
+four-pass search therefore does not settle at tt and ff: a second start moves
+the codes again and their common mode drifts toward the ends. The one-sided
+range is 4.8, 6.2 and 3.1 ps at tt, ss and ff against the plan's 8 ps at ss,
+and the LSB is 0.28 ps at ff against 0.25 ps. Spacing and duty still meet
+their rows at every corner, but the mismatch run has to show whether the range
+covers ten seeds. Trimming the pair's common mode and its difference as two
+codes would give the search independent controls.
+
+Bit steps measured from code 0 did not add up
+---------------------------------------------
+
+The trim bench first measured each bit's edge step from code 0, and code 21
+predicted from those steps came out about 1 ps off, because the steps depend
+on the code around them. The top bit is now measured from 31 to 32, which is
+exact near mid code, and the remaining error of the detector model at the
+final codes is 0.30, 0.82 and 0.38 ps at tt, ss and ff. With the comparator
+offset left after four bisection runs, it accounts for most of the decisions
+at the final codes that disagree with the search.
+
+A trim fault that the search absorbed
+-------------------------------------
+
+The first circuit fault tried for the trim rows wired one cell's trim bits in
+reverse order. The bench measures every bit's step and the search works from
+those figures, so the reversed order cost only 0.6° and was not caught. The
+planted circuit fault is now a wrong tap in the lock detector's window chain,
+caught by the monitors bench.
+
+The trim bench costs three times its budget
+-------------------------------------------
+
+One detector decision on the delay cells, buffers and detector takes about
+45 CPU seconds, and the bench takes 24 of them at the final codes plus the
+characterisation, so a corner costs about 31 CPU minutes against a budget of
+10, in two processes of about 30 minutes wall each. Ten mismatch seeds at
+about 32 CPU minutes each do not fit in CI's time, so the mismatch run is
+`make mismatch`, outside CI, and its two rows stay in signoff/pending.
+
+Counting a search step costs 43 cycles
+--------------------------------------
+
+Each band search step takes 8 settle cycles, the 32 gated cycles and 3 more to
+read the stopped counter and decide, against the 40 of the architecture's
+budget, so the search and its neighbour take up to 256 cycles against 240.
+Cold lock still comes in at about 500 cycles against the budget of 616,
+because the lock itself takes 21 to 46 cycles against 200.

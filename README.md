@@ -1,6 +1,6 @@
 # quadclock
 
-quadclock is a quadrature clock generator for the quarter-rate transmitter of a serial link on the ASAP7 predictive FinFET kit. It makes four phases 90° apart from 3.75 to 5.0 GHz out of a 312.5 MHz reference, with an integer-N charge-pump PLL (N = 12 to 16). The phase detector is a tri-state PFD with a short reset path, so its valid range ±(2π − Δ) stays close to a full cycle and large errors during lock and relock are corrected without cycle slips. The oscillator is a four-stage pseudo-differential ring with a 5-bit capacitor bank, tuned by vctrl and, slowly, by vcentre from an OTA-C integrator that keeps vctrl at mid-window while supply and temperature drift. Each output phase has a trimmed delay cell and a cross-coupled buffer pair. Supply is 0.7 V ±5 %, junction temperature −40 to 125 °C.
+quadclock is a quadrature clock generator for the quarter-rate transmitter of a serial link on the ASAP7 predictive FinFET kit. It makes four phases 90° apart from 3.75 to 5.0 GHz out of a 312.5 MHz reference, with an integer-N charge-pump PLL (N = 12 to 16). The phase detector is a tri-state PFD with a short reset path, so its valid range ±(2π − Δ) stays close to a full cycle and large errors during lock and relock are corrected without cycle slips. The oscillator is a four-stage pseudo-differential ring with a 5-bit capacitor bank, tuned by vctrl and, slowly, by vcentre from an OTA-C integrator that keeps vctrl at mid-window while supply and temperature drift. Each output phase has a trimmed delay cell and a cross-coupled buffer pair. Control logic in SystemVerilog, clocked from the reference, finds the band, sets the pump code from the measured K_v, closes the loop, judges lock with a lock detector, follows drift through a vcentre monitor, trims the phase spacing and runs standby with refresh. Supply is 0.7 V ±5 %, junction temperature −40 to 125 °C.
 
 ```
  ref ──►┌─────┐ up  ┌──────┐ vctrl ┌────────────────────┐ p0,p90,p180,p270 ┌────────────┐   ┌─────────┐
@@ -20,83 +20,109 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table holds the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %). Figures marked schematic are from hand-written SPICE with 0.15 fF on each local net; no layout is extracted. Figures marked model are from the loop model with its parameters measured on the schematic at the same corner, and jitter is an estimate from .noise and the impulse sensitivity. They come from the whole run of `.ci/run` on a clean clone of commit 8ae0be7 (labelled "whole run" below), except where another run is named. In that run the loop bench failed at every corner because its cell list lacked the kit buffer that its PFD timing runs use (commit fb5ce0a adds it), so its rows come from single-bench runs of the same bench code with that buffer listed: at tt and ff in a private copy of the configuration ("tt loop run", "ff loop run"), and at ss from a single-bench run of the final bench code in the same private copy ("ss loop run"). The whole configuration was not run again after that fix.
+The table is that of the last whole sign-off run: `.ci/run` on a clean clone of commit 646d25e with an empty HOME (the whole run). It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net, and no layout is extracted. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| coverage_low (GHz) | ≤ 3.75 | 3.612 | ff | schematic, whole run |
-| coverage_high (GHz) | ≥ 5.0 | 5.620 | ss | schematic, whole run |
-| band_overlap (%) | ≥ 25 | 62.8 | ss | schematic, whole run |
-| lock_typical, lock_corners (ps) | ≤ 5 | 3.53 | ff | schematic, settling run, loop rerun and ff loop run |
-| lock_start (ps) | ≥ 200 | 242.4 | ff | schematic, settling run |
-| lock_count | 0 | 0 | all | schematic, transistor run started 100 ps early |
-| lock_sign | 0 | 0 | all | schematic, transistor run started 100 ps early |
-| model_agreement (%) | ≤ 20 | 16.0 | tt | model against the schematic |
-| reference_spur (dBc) | ≤ −30 | −62.7 | ss | schematic, transistor run started in lock |
-| power_active (mW) | ≤ 20 (tt) | 0.886 | tt | schematic, transistor run started in lock |
-| power_standby (mW) | ≤ 2 (tt) | 0.028 | tt | schematic; the standby deck's operating point failed in the whole run, because vcentre floats in standby, and `.options rshunt=1e12` mends it (`signoff sim signoff/quadclock.toml standby --corner tt` with that option: 0.02815 mW) |
-| bandwidth (MHz) | 8 to 24 | 15.79 to 17.83 | ss, ff | model, whole run, every N |
-| phase_margin (deg) | ≥ 55 | 58.99 | ff | model, whole run, every N |
-| relock (ns) | ≤ 200 (stretch 100) | 192.0 | ss (N = 15) | model, whole run; the stretch row is missed |
-| jitter (ps rms) | ≤ 5 (stretch 4 at tt) | 2.75 | ss | estimate, whole run; 2.01 at tt |
-| cold_lock (µs) | ≤ 3 | not measured | | needs the logic (pending) |
-| phase_spacing, duty_cycle and their mismatch rows | | not measured | | the trim bench is not built (pending) |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routing | | not measured | | the logic is not built (pending) |
-| centring_range (%) | ≥ 13 (own) | 16.6 | ss | schematic, whole run |
-| centring_crossover | ≤ 0.01 (own) | 0.0032 | ff | model, whole run |
-| drift_error (ps) | ≤ 5 (own) | 3.90 | ff | model, whole run |
-| drift_band_steps | 0 (own) | 0 | all | model, whole run |
-| band_step_slips | 0 (own) | 0 | all | model, whole run |
-| kv_flatness (%) | ≤ 15 (own) | 13.95 | ss | schematic, whole run |
-| band_step (%) | ≤ 6 (own) | 4.85 | ss | schematic, whole run |
-| band_span (%) | ≥ 8 (own) | 12.06 | ss | schematic, whole run |
-| ring_start_parked, ring_start_ramp (ns) | ≤ 10 (own) | 3.38, 3.44 | ss | schematic, whole run |
-| cp_mismatch (%) | ≤ 10 (own) | 0.91 | ss | schematic, whole run |
-| pfd_reset (ps) | 30 to 60 (own) | 33.0 to 55.7 | ff, ss | schematic, whole run |
-| pfd_delta (rad) | ≤ 0.12 (own) | 0.109 | ss | schematic, whole run |
-| pfd_dead_zone (ps) | ≤ 1 (own) | 0 | all | schematic, whole run |
-| pfd_range (rad) | ≥ 6.163 (own) | 6.201 | ss | schematic, whole run |
-| divider_count, counter_count | 0 (own) | 0 | all | schematic, whole run |
-| divider_first_edge (UI) | ≤ 0.5 (own) | 0.0029 | ss | schematic, whole run |
-| detector_decisions | 0 (own) | 0 | all | schematic, earlier whole run of bc8d4bd; in the whole run of 8ae0be7 the bench ran past its 30-minute limit on the loaded machine, and its limit is now 60 minutes (the block has not changed) |
-| bias_start (ns) | ≤ 100 (own) | 0 | all | schematic, whole run |
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| coverage_low | at most 3.75 | 3.6121 | GHz | ff | met on the schematic |
+| coverage_high | at least 5 | 5.6203 | GHz | ss | met on the schematic |
+| band_overlap | at least 25 | 62.818 | % | ss | met on the schematic |
+| lock_typical | at most 5 | 1.2771 | ps | tt | met on the schematic |
+| lock_corners | at most 5 | 3.532 | ps | ff | met on the schematic |
+| lock_start | at least 200 | 242.4 | ps | ff | met on the schematic |
+| lock_count | at most 0 | 0 |  | tt | met on the schematic |
+| lock_sign | at most 0 | 0 |  | tt | met on the schematic |
+| model_agreement | at most 20 | 16.032 | % | tt | met on the schematic |
+| reference_spur | at most -30 | -62.42 | dBc | ss | met on the schematic |
+| power_active | at most 20 | 0.88819 | mW | tt | met on the schematic |
+| power_standby | at most 2 | 0.029379 | mW | tt | met on the schematic |
+| bandwidth | at least 8, at most 24 | 17.828 | MHz | ff | met on the schematic |
+| phase_margin | at least 55 | 58.986 | deg | ff | met on the schematic |
+| relock | at most 200 | 198.4 | ns | ss | met on the schematic |
+| relock_stretch | at most 100 | 198.4 | ns | ss | missed on the schematic (stretch) |
+| cold_lock | at most 3 | 1.616 | us | tt | met on the schematic |
+| jitter | at most 5 | 2.7482 | ps | ss | met on the schematic |
+| jitter_stretch | at most 4 | 2.0069 | ps | tt | met on the schematic (stretch) |
+| phase_spacing | at most 2 | 1.334 | deg | ff | met on the schematic |
+| duty_cycle | at most 1 | 0.8011 | % | ss | met on the schematic |
+| phase_spacing_mismatch | at most 2 |  | deg |  | not measured |
+| duty_cycle_mismatch | at most 1 |  | % |  | not measured |
+| logic_bench | at most 0 | 0 |  | tt | met |
+| logic_reset | at most 0 | 0 |  | tt | met |
+| logic_setup | at least 0 |  | ns |  | not measured |
+| logic_hold | at least 0 |  | ns |  | not measured |
+| logic_routing | at most 0 |  |  |  | not measured |
+| kv_flatness | at most 15 | 13.953 | % | ss | met on the schematic |
+| band_step | at most 6 | 4.847 | % | ss | met on the schematic |
+| band_span | at least 8 | 12.062 | % | ss | met on the schematic |
+| ring_start_parked | at most 10 | 3.381 | ns | ss | met on the schematic |
+| ring_start_ramp | at most 10 | 3.4416 | ns | ss | met on the schematic |
+| cp_mismatch | at most 10 | 0.91404 | % | ss | met on the schematic |
+| pfd_reset | at least 30, at most 60 | 33.064 | ps | ff | met on the schematic |
+| pfd_delta | at most 0.12 | 0.10927 | rad | ss | met on the schematic |
+| pfd_dead_zone | at most 1 | 0 | ps | tt | met on the schematic |
+| pfd_range | at least 6.163 | 6.2012 | rad | ss | met on the schematic |
+| divider_count | at most 0 | 0 |  | tt | met on the schematic |
+| divider_first_edge | at most 0.5 | 0.0029 | UI | ss | met on the schematic |
+| counter_count | at most 0 | 0 |  | tt | met on the schematic |
+| detector_decisions | at most 0 | 0 |  | tt | met on the schematic |
+| bias_start | at most 100 | 0 | ns | tt | met on the schematic |
+| centring_range | at least 13 | 16.613 | % | ss | met on the schematic |
+| centring_crossover | at most 0.01 | 0.0032059 |  | ff | met on the schematic |
+| drift_error | at most 5 | 4.032 | ps | ff | met on the schematic |
+| drift_band_steps | at most 0 | 0 |  | tt | met on the schematic |
+| band_step_slips | at most 0 | 0 |  | tt | met on the schematic |
+| lock_window | at least 10, at most 40 | 33.538 | ps | ss | met on the schematic |
+| lock_false_flags | at most 0 | 0 |  | tt | met on the schematic |
+| lock_missed_flags | at most 0 | 0 |  | tt | met on the schematic |
+| monitor_high_error | at least -5, at most 5 | 0 | mV | tt | met on the schematic |
+| monitor_low_error | at least -5, at most 5 | 0 | mV | tt | met on the schematic |
+| monitor_current | at most 5 | 3.4341 | uA | ff | met on the schematic |
+| lock_detector_current | at most 2 | 0.97807 | uA | ff | met on the schematic |
+| logic_latches | at most 0 | 0 |  | tt | met |
+| logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, relock, the drift cases and the jitter by source.
+Every row that ran was met, and the five that fail stand in signoff/pending: the two mismatch rows, whose ten-seed run (`make mismatch`, about 30 CPU minutes a seed) is kept out of CI for its time and has not been run to the end, and the three rows of the logic's OpenROAD flow, which is not built yet. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on, without the refresh (about 0.003 mW more at tt, estimated) and without the logic.
+
+The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
 ## Benches and CPU time
 
-CI aims at 30 minutes on eight cores. The whole run above took 64 minutes for its benches, and its faults ran after that, on a machine that was also running other simulations (up to 19 runnable processes on 8 cores) and `make single`, so its times are high. The CPU minutes of tuning and centring come from single-bench runs of the same circuits (`signoff sim`). The table gives each bench's own CPU minutes a corner (printed by the bench, or the ngspice time of a deck bench) and its wall time in the whole run.
+CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minutes a corner, as the bench prints them (a deck bench prints none, and its CPU is about its wall time), and its wall minutes in the whole run, where every bench and corner ran at once on eight cores.
 
 | Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the whole run, min (tt, ss, ff) |
 |---|---|---|---|
-| tuning | command, 32 band runs | 17.1, 20.4, 13.6 | 23.3, 27.2, 21.0 |
-| centring | command | 8.5, 7.1, 9.0 | 15.4, 14.3, about 2 |
-| ring_start | deck | about the wall time | 6.9, 5.7, 7.0 |
-| charge_pump | deck | about the wall time | 0.1, 0.1, 0.2 |
-| bias | deck | about the wall time | 2.1, 1.8, 1.8 |
-| pfd | command | not printed | 12.6, 12.3, 13.6 |
-| divider | command | not printed | 27.6, 27.7, 26.7 |
-| detector | command | not printed | over 30 at each corner (timed out) |
-| standby | deck, tt only | about the wall time | 7.0 (failed, see below) |
-| model | command | 17.0, 16.6, 18.6 (ngspice plus Python) | 22.7, 22.8, 25.2 |
-| loop | command, three runs in parallel | 51.4, 50.0, 91.0 (ff at 2 ps steps) | 33.5, 33.0, 58.6 (single-bench runs, two workers) |
+| tuning | command, 32 band runs | not printed, not printed, not printed | 21.1, 24.9, 17.9 |
+| centring | command | not printed, not printed, not printed | 10.1, 9.4, 9.8 |
+| ring_start | deck | not printed, not printed, not printed | 6.5, 5.3, 6.0 |
+| charge_pump | deck | not printed, not printed, not printed | 0.1, 0.1, 0.1 |
+| bias | deck | not printed, not printed, not printed | 1.1, 0.6, 0.7 |
+| pfd | command | not printed, not printed, not printed | 10.8, 10.8, 11.8 |
+| divider | command | not printed, not printed, not printed | 18.2, 16.0, 16.1 |
+| detector | command | not printed, not printed, not printed | 22.9, 18.4, 18.4 |
+| standby | deck, tt only | not printed | 9.7 |
+| monitors | command | 4.3, 4.7, 5.9 | 4.5, 4.9, 4.6 |
+| trim | command, two processes | 32.4, 31.0, 33.1 | 44.9, 42.2, 45.4 |
+| model | command (ngspice, then the model and the logic) | 14.9, 16.0, 20.0 | 24.8, 26.0, 27.4 |
+| loop | command, three runs in parallel | 55.2, 52.7, 94.5 | 44.5, 42.6, 71.1 |
+| logic | command, no corner, three Icarus runs | 3.4 | 2.8 |
 
-The loop bench is the longest at ff. Its three runs (the settling run, the whole top started 100 ps early, and the whole top started in lock) go in parallel after a short run that finds where the first fb edge lands, and at ff every transistor run starts at a 2 ps step because 4 ps stalls in the kit cells' extracted nets. At ff the bench took 91 CPU minutes and 58.6 minutes wall with two workers on a loaded machine (ff loop run); with its default four workers its wall time is the align run plus its longest run, about 35 minutes. The model bench takes 17 to 19 CPU minutes a corner (about 13 of ngspice for the characterisation and the jitter runs, 4 of Python for the drift and band-step cases), and the planted fault reruns it at every corner. The whole run above used 402 CPU minutes and took 90 minutes wall (64 for the benches, 25 for the fault's reruns of the model bench) with the loop bench failing early. With the loop bench run whole, `.ci/run` is estimated at 80 to 90 minutes on eight cores, far over the 30-minute aim and within CI's two-hour limit. The cuts still to make are the model bench (17 to 19 CPU minutes a corner against 10) and the loop bench's two ten-cycle runs of the whole top at ff.
+The spec part of the whole run took 85 minutes (5124 s) of wall time, with up to nine benches at a time and a load of 12 to 18 on eight cores, and the planted faults ran after it (the model bench at every corner, the monitors bench at every corner and the logic bench). That is far over the 30-minute aim. The loop bench at ff is the longest (94.5 CPU minutes and 71 minutes wall, its transistor runs at 2 ps). The trim bench costs about 32 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes besides its characterisation. For the same reason the ten-seed mismatch run (about 320 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 20 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 3.4 against 3.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
 ## Use
 
-Two commands do everything, from a clone with the kit at `$PDK_ROOT/asap7`. Each builds the Python environment in `.venv` first (numpy, scipy, pytest and matplotlib from PyPI).
+Two commands do everything, from a clone with the kit at `$PDK_ROOT/asap7`. Each builds the Python environment in `.venv` first (numpy, scipy, pytest, matplotlib and cocotb from PyPI). Icarus Verilog and yosys come from the machine, as ngspice does.
 
 | Command | What it does |
 |---|---|
 | `make lock` | the main job: the loop bench at the typical corner (the settling run from preset codes and vctrl with a 250 ps phase error, and the whole top on transistors started 100 ps early and started in lock, with the model compared against both), printing its figures |
 | `make check` | the unit tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`bash .ci/run` installs what the project uses (make and python3-venv from Debian) and runs `make check`. `make corners`, `make single`, `make reference` and `make plots` are longer or narrower runs outside CI.
+`bash .ci/run` installs what the project uses (make and python3-venv from Debian), checks that ngspice, Icarus, yosys and signoff are on the machine, and runs `make check`. `make corners`, `make single`, `make reference`, `make mismatch` and `make plots` are longer or narrower runs outside CI.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the ASAP7 kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, yosys and the ASAP7 kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -104,7 +130,9 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | spice/ | one block a file, and the top spice/quadclock.sp |
 | benches/ | bench scripts and decks, the shared deck pieces (decks.py), the block measurements the model needs (characterise.py), the jitter runs (noise_runs.py), the ngspice runner and the measurement code |
-| model/ | the edge-by-edge loop model, one module a block, with its small-signal and noise parts |
-| signoff/ | the locked limits, the project's configuration (cells, benches, own rows, faults) and the open items |
+| model/ | the edge-by-edge loop model, one module a block, with its small-signal and noise parts and the trim's detector model |
+| rtl/ | the control logic in SystemVerilog, one module a file, top quadclock_logic |
+| tb/ | the logic's cocotb bench around the model, its reset test, the trim search alone, and the cold lock and relock runs that the model bench calls; tb/params_tt.json holds the model bench's tt parameters (written by the model bench at tt on commit baf1f74) |
+| signoff/ | the locked limits, the project's configuration (cells, benches, own rows, faults), the mismatch run's configuration outside CI (signoff/extra/) and the open items |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, design failures, plots and their generator |
+| doc/ | datasheet, design review table, design failures, plots and the generators of the plots and of the results table |
