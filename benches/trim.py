@@ -273,9 +273,9 @@ def mismatch_cells(netlist, seed, record):
     return "\n".join(text), names
 
 
-# ngspice session
+# interactive ngspice process
 
-class Session:
+class Simulator:
     """One interactive ngspice process fed through a pipe, so codes change without losing the mismatch."""
 
     def __init__(self, folder, deck):
@@ -283,7 +283,7 @@ class Session:
         if simulator is None:
             raise spicerun.SimulationError("ngspice is not on PATH")
         self.folder = folder
-        self.log_path = os.path.join(folder, "session.log")
+        self.log_path = os.path.join(folder, "ngspice.log")
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen([simulator, "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)
@@ -293,7 +293,7 @@ class Session:
     def send(self, commands):
         """Send commands and wait until ngspice has done them; returns what it printed meanwhile."""
         self.marks += 1
-        mark = f"trim_session_mark_{self.marks}"
+        mark = f"trim_mark_{self.marks}"
         start = os.path.getsize(self.log_path)
         try:
             self.process.stdin.write(commands.rstrip("\n") + f"\necho {mark}\n")
@@ -679,10 +679,10 @@ def check_schedule(codes, selects=range(CELLS)):
     return starts, states, checks
 
 
-def run_check(session, name, codes, selects, thresholds):
+def run_check(simulator, name, codes, selects, thresholds):
     starts, states, checks = check_schedule(codes, selects)
     stop = frame_stop(checks[-1][0])
-    return session.transient(name, schedule_parameters(starts, states, stop), stop, thresholds), checks
+    return simulator.transient(name, schedule_parameters(starts, states, stop), stop, thresholds), checks
 
 
 def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False):
@@ -698,13 +698,13 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
     if split and cells:
         raise BenchError("a circuit with mismatch stays in one ngspice process")
 
-    session = Session(folder, deck)
+    simulator = Simulator(folder, deck)
     helper = None
     try:
         # steps and detector offsets
         starts, states, frames, offset_frames = characterise_schedule()
         stop = frame_stop(frames[-1])
-        waves = session.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds)
+        waves = simulator.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds)
         edges = rising_edges(waves, vdd)
         windows = step_windows()
         first = edge_phases(edges, *windows[0])
@@ -730,7 +730,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
             select, swap, codes, predicted = bisection_frame(model, gain, intercepts, target)
             stop = frame_stop(0)
             parameters = schedule_parameters([0.0], [state_levels(codes, select, swap)], stop)
-            waves = session.transient(f"offset{step}", parameters, stop, thresholds)
+            waves = simulator.transient(f"offset{step}", parameters, stop, thresholds)
             (comparator, high), = frame_readings(waves, [0], vdd)
             difference, _ = window_difference(rising_edges(waves, vdd), 0, select)
             print(f"{label}: offset frame {step}, select {select} swap {swap} code {codes[select]}: comparator "
@@ -759,15 +759,15 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         if split:
             helper_folder = os.path.join(folder, "second")
             os.makedirs(helper_folder, exist_ok=True)
-            helper = Session(helper_folder, deck)
+            helper = Simulator(helper_folder, deck)
             with ThreadPoolExecutor(max_workers=2) as pool:
-                first = pool.submit(run_check, session, "check_a", codes, (0, 1), thresholds)
+                first = pool.submit(run_check, simulator, "check_a", codes, (0, 1), thresholds)
                 second = pool.submit(run_check, helper, "check_b", codes, (2, 3), thresholds)
                 runs = [first.result(), second.result()]
         else:
-            runs = [run_check(session, "check", codes, range(CELLS), thresholds)]
+            runs = [run_check(simulator, "check", codes, range(CELLS), thresholds)]
     finally:
-        session.close()
+        simulator.close()
         if helper is not None:
             helper.close()
 

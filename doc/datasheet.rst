@@ -532,7 +532,7 @@ trip within ±0.5 mV of the design value, rising and falling.
 The trim bench drives the two delay pairs, the two output pairs with 20 fF on
 each output and the phase detector with four 5 GHz phases through 200 Ω and
 kit inverters, with the source edges 3.0, −2.0 and 1.5 ps off at 90, 180 and
-270. One ngspice session, fed through a pipe, keeps the circuit and changes
+270. One ngspice process, fed through a pipe, keeps the circuit and changes
 codes by alterparam and reset. It measures the edge step of every trim bit on
 every edge (through the pair latch a code also moves its partner edge), the
 detector's gain, path intercepts and comparator offset at every select and
