@@ -5,23 +5,15 @@ import characterise
 import monitors
 from measure import MeasureError
 from spicerun import SimulationError, Waves
+from waves import edges
 
 VDD = 0.7
 STEP = 0.5e-12
 EDGE = 4e-12
 
 
-def ramp(time, at):
-    return np.clip((time - at) / EDGE + 0.5, 0.0, 1.0)
-
-
 def level(time, rises, falls):
-    value = np.zeros_like(time)
-    for at in rises:
-        value += ramp(time, at)
-    for at in falls:
-        value -= ramp(time, at)
-    return VDD * value
+    return edges(time, rises, falls, EDGE, VDD)
 
 
 def detector_waves(cycles, toggles_at):

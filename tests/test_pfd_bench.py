@@ -8,6 +8,7 @@ import pfd
 import spicerun
 from measure import MeasureError
 from spicerun import SimulationError, Waves
+from waves import edges
 
 VDD = 0.7
 STEP = 1e-12
@@ -15,18 +16,8 @@ EDGE = 10e-12
 STOP = pfd.START + pfd.PERIOD + 0.1e-9
 
 
-def ramp(time, at):
-    return np.clip((time - at) / EDGE + 0.5, 0.0, 1.0)
-
-
 def pulses(time, rises, falls):
-    """0 to VDD with linear edges centred on the given times."""
-    value = np.zeros_like(time)
-    for at in rises:
-        value += ramp(time, at)
-    for at in falls:
-        value -= ramp(time, at)
-    return VDD * value
+    return edges(time, rises, falls, EDGE, VDD)
 
 
 def outputs(up, dn):
