@@ -153,6 +153,10 @@ def cycle_results(waves, cycles, vdd):
     return results
 
 
+class OutsideSweep(measure.MeasureError):
+    """The detector's window lies outside the swept widths: a measured result, not a broken run."""
+
+
 def window(widths, toggles):
     """Width half-way between the widest pulse that did not toggle and the narrowest that did."""
     widths, toggles = np.abs(np.asarray(widths, dtype=float)), np.asarray(toggles)
@@ -160,7 +164,7 @@ def window(widths, toggles):
         raise measure.MeasureError(f"{widths.size} widths against {toggles.size} toggle counts")
     quiet, toggled = widths[toggles == 0], widths[toggles > 0]
     if quiet.size == 0 or toggled.size == 0:
-        raise measure.MeasureError(
+        raise OutsideSweep(
             f"the sweep from {widths.min() * 1e12:.1f} to {widths.max() * 1e12:.1f} ps "
             f"{'never toggled' if toggled.size == 0 else 'toggled throughout'}")
     return float((quiet.max() + toggled.min()) / 2)
@@ -170,8 +174,12 @@ def detector_figures(kinds, widths, toggles):
     """window (s), false and missed toggles from cycles of one polarity."""
     kinds, toggles = np.asarray(kinds), np.asarray(toggles)
     sweep = kinds == "sweep"
+    try:
+        width = window(np.asarray(widths)[sweep], toggles[sweep])
+    except OutsideSweep as error:
+        width = error
     return {
-        "window": window(np.asarray(widths)[sweep], toggles[sweep]),
+        "window": width,
         "false": int(np.sum(toggles[kinds == "false"])),
         "missed": int(np.count_nonzero(toggles[kinds == "missed"] != 1)),
     }
@@ -361,9 +369,15 @@ def main():
     if np.any(high_outputs[:QUIET_CYCLES]) or np.any(low_outputs[:QUIET_CYCLES]):
         raise measure.MeasureError("the monitor flagged vcentre at vdd/2")
 
-    say("window_ps", max(figure["window"] for figure in figures) * 1e12)
-    say("window_up_ps", figures[0]["window"] * 1e12)
-    say("window_dn_ps", figures[1]["window"] * 1e12)
+    # A window outside the sweep is a finding about the detector, not a failed run: the window is left
+    # unprinted (so its row has no value and fails) and the other figures still stand.
+    for figure, leading in zip(figures, ("up", "dn")):
+        if isinstance(figure["window"], OutsideSweep):
+            print(f"monitors: {leading} leading: {figure['window']}; window not measured", file=sys.stderr)
+        else:
+            say(f"window_{leading}_ps", figure["window"] * 1e12)
+    if not any(isinstance(figure["window"], OutsideSweep) for figure in figures):
+        say("window_ps", max(figure["window"] for figure in figures) * 1e12)
     say("false_toggles", sum(figure["false"] for figure in figures))
     say("missed_toggles", sum(figure["missed"] for figure in figures))
     say("high_threshold_v", high_threshold)

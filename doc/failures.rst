@@ -335,3 +335,14 @@ read the stopped counter and decide, against the 40 of the architecture's
 budget, so the search and its neighbour take up to 256 cycles against 240.
 Cold lock still comes in at about 500 cycles against the budget of 616,
 because the lock itself takes 21 to 46 cycles against 200.
+
+A detector with no window stopped the monitors bench
+----------------------------------------------------
+
+With the planted lock-detector fault at ss the detector flagged no pulse of
+the 10 to 40 ps sweep, and the bench stopped on the missing window, so it
+printed no figure at all and the fault's row (missed flags) had no value
+instead of failing. The bench now reports a window outside its sweep as a
+finding: it leaves the window unprinted, so that row fails on its own, and
+prints the false and missed flags and the monitor's figures. Under the fault
+at ss it printed 16 missed flags.

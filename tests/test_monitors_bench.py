@@ -83,13 +83,23 @@ def test_window_is_half_way_between_quiet_and_toggled():
 
 @pytest.mark.parametrize("toggles", [np.zeros(31, int), np.ones(31, int)])
 def test_window_outside_the_sweep_fails(toggles):
-    with pytest.raises(MeasureError):
+    with pytest.raises(monitors.OutsideSweep):
         monitors.window(np.arange(10, 41) * 1e-12, toggles)
 
 
+def test_detector_figures_keep_missed_flags_when_the_window_is_outside_the_sweep():
+    # a detector that never flags inside the sweep still has its missed cycles counted
+    kinds = ["false", "sweep", "sweep", "missed", "missed", "missed"]
+    widths = [0, 20e-12, 30e-12, 40e-12, 100e-12, 1e-9]
+    figures = monitors.detector_figures(kinds, widths, [0, 0, 0, 0, 1, 0])
+    assert isinstance(figures["window"], monitors.OutsideSweep)
+    assert (figures["false"], figures["missed"]) == (0, 2)
+
+
 def test_window_garbled_fails():
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError) as error:
         monitors.window([10e-12, 20e-12], [0])
+    assert not isinstance(error.value, monitors.OutsideSweep)
     with pytest.raises(MeasureError):
         monitors.window([10e-12, np.nan], [0, 1])
 
