@@ -83,7 +83,7 @@ PROBES = ["v(out0)", "v(out90)", "v(out180)", "v(out270)", "v(xdet.vp)", "v(xdet
 SEEDS = tuple(range(1, 11))
 SIGMA_VT = 0.030
 SIGMA_LENGTH = 20e-9
-WORKERS = 4
+WORKERS = 5
 
 
 class BenchError(RuntimeError):
@@ -662,13 +662,19 @@ def characterise_schedule():
     return starts, states, frames, offset_frames
 
 
-def check_schedule(codes, selects=range(CELLS)):
-    """Every selected cell at its code and one either side, straight and swapped, a frame each."""
+CHECK_MOVES = (-1, 0, 1)
+SEED_MOVES = (0,)
+
+
+def check_schedule(codes, selects=range(CELLS), moves=CHECK_MOVES):
+    """Every selected cell at its code (and by default one either side), straight and swapped, a frame each."""
+    if 0 not in moves:
+        raise BenchError("the check frames must hold the codes found, for spacing and duty")
     starts = []
     states = []
     checks = []
     for select in selects:
-        for move in (-1, 0, 1):
+        for move in moves:
             for swap in (0, 1):
                 trial = list(codes)
                 trial[select] = min(max(trial[select] + move, 0), (1 << BITS) - 1)
@@ -679,17 +685,19 @@ def check_schedule(codes, selects=range(CELLS)):
     return starts, states, checks
 
 
-def run_check(simulator, name, codes, selects, thresholds):
-    starts, states, checks = check_schedule(codes, selects)
+def run_check(simulator, name, codes, selects, thresholds, moves=CHECK_MOVES):
+    starts, states, checks = check_schedule(codes, selects, moves)
     stop = frame_stop(checks[-1][0])
     return simulator.transient(name, schedule_parameters(starts, states, stop), stop, thresholds), checks
 
 
-def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False):
+def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False, moves=CHECK_MOVES):
     """Every figure of one circuit in one ngspice process.
 
     With split, a second process of the same circuit (no mismatch) takes half
-    of the final decisions, to halve the wall time.
+    of the final decisions, to halve the wall time. moves are the code steps
+    of the check frames around the codes found: one LSB either side at the
+    corners, the codes found alone for a mismatch seed.
     """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "trim.sp")
@@ -765,7 +773,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
                 second = pool.submit(run_check, helper, "check_b", codes, (2, 3), thresholds)
                 runs = [first.result(), second.result()]
         else:
-            runs = [run_check(simulator, "check", codes, range(CELLS), thresholds)]
+            runs = [run_check(simulator, "check", codes, range(CELLS), thresholds, moves)]
     finally:
         simulator.close()
         if helper is not None:
@@ -856,7 +864,8 @@ def seed_run(seed, vdd, folder, netlist):
     for device, _, value in record:
         block = device.split(".")[0] + ("_kit" if device.count(".") > 1 else "")
         chosen.setdefault(block, (device_path(device), value))
-    return run_trim(seed_folder, vdd, cells, names, label=f"seed {seed}", thresholds=list(chosen.values()))
+    return run_trim(seed_folder, vdd, cells, names, label=f"seed {seed}", thresholds=list(chosen.values()),
+                    moves=SEED_MOVES)
 
 
 def device_path(name):

@@ -326,6 +326,15 @@ def test_characterise_schedule_fits_before_the_first_offset_frame():
     assert {(select, swap) for select, swap, _ in offset_frames} == {(s, w) for s in range(4) for w in (0, 1)}
 
 
+def test_seed_check_schedule_holds_the_codes_found_alone():
+    starts, states, checks = trim.check_schedule([10, 63, 32, 0], moves=trim.SEED_MOVES)
+    assert len(checks) == len(starts) == 8
+    assert {(select, swap) for _, _, select, swap, _ in checks} == {(s, w) for s in range(4) for w in (0, 1)}
+    assert all(trial == [10, 63, 32, 0] and move == 0 for _, trial, _, _, move in checks)
+    with pytest.raises(trim.BenchError):
+        trim.check_schedule([10, 63, 32, 0], moves=(-1, 1))
+
+
 def test_check_schedule_covers_every_cell_either_side():
     starts, states, checks = trim.check_schedule([10, 63, 32, 0])
     assert len(checks) == 24
