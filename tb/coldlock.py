@@ -53,21 +53,16 @@ def run(params_path, ns, folder):
     return {n: entries[n][0]["coldlock"] for n in ns}
 
 
-def relock(params_path, ns, folder, standby_cycles=None):
+def relock(params_path, ns, folder, standby_cycles):
     """{n: worst time over a release 0.5 ns early and late, from the exit write to the reference edge of the
     first of 10 fb errors in a row under 5 ps}; None where it never settled.
 
-    Standby lasts standby_cycles reference cycles with no refresh, by default the refresh period that the
-    model bench sets from the parameters' droop.
+    Standby lasts standby_cycles reference cycles with no refresh (the model bench passes its refresh period).
     """
     ns = [int(n) for n in ns]
-    if standby_cycles is None:
-        sys.path.insert(0, os.path.join(runner.ROOT, "benches"))
-        from model.parameters import load
-        from model_bench import refresh_cycles
-
-        params = load(params_path)
-        standby_cycles = refresh_cycles(params.droop_rate, 1 / params.f_ref)
+    standby_cycles = int(standby_cycles)
+    if standby_cycles < 1:
+        raise ValueError(f"standby of {standby_cycles} cycles")
     sides = _jobs(folder, params_path, ns, "relock", [-RELEASE_SHIFT, RELEASE_SHIFT], standby_cycles)
     times = {}
     for n in ns:
