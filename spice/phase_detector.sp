@@ -134,65 +134,65 @@ Cd_v3_n v3_n vss {2f*cap_factor}
 * Each input gets one inverter for the starting edges and one for the ending
 * edges, so that every edge in use sees exactly one selected branch, whatever
 * k and swap are. A shared inverter would be loaded twice for the middle edge.
-Nis0_n lead0 in0 vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nis0_p lead0 in0 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nie0_n trail0 in0 vss vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nie0_p trail0 in0 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nis1_n lead1 in90 vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nis1_p lead1 in90 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nie1_n trail1 in90 vss vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nie1_p trail1 in90 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nis2_n lead2 in180 vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nis2_p lead2 in180 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nie2_n trail2 in180 vss vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nie2_p trail2 in180 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nis3_n lead3 in270 vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nis3_p lead3 in270 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives three mux branches
-Nie3_n trail3 in270 vss vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
-Nie3_p trail3 in270 vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ matched to the start inverter
+Nis0_n lead0 in0 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis0_p lead0 in0 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie0_n trail0 in0 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie0_p trail0 in0 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis1_n lead1 in90 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis1_p lead1 in90 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie1_n trail1 in90 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie1_p trail1 in90 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis2_n lead2 in180 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis2_p lead2 in180 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie2_n trail2 in180 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie2_p trail2 in180 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis3_n lead3 in270 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nis3_p lead3 in270 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie3_n trail3 in270 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+Nie3_p trail3 in270 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
 
 * P start mux, pin j on u(j)
-Nps0_n p_start_mux u0 lead0 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps0_p p_start_mux u0_n lead0 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps1_n p_start_mux u1 lead1 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps1_p p_start_mux u1_n lead1 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps2_n p_start_mux u2 lead2 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps2_p p_start_mux u2_n lead2 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps3_n p_start_mux u3 lead3 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nps3_p p_start_mux u3_n lead3 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
+Nps0_n p_start_mux u0 lead0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps0_p p_start_mux u0_n lead0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps1_n p_start_mux u1 lead1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps1_p p_start_mux u1_n lead1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps2_n p_start_mux u2 lead2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps2_p p_start_mux u2_n lead2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps3_n p_start_mux u3 lead3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nps3_p p_start_mux u3_n lead3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
 Nps_off p_start_mux en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
 
 * P end mux, pin j on u(j-1)
-Npe0_n p_end_b u3 trail0 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe0_p p_end_b u3_n trail0 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe1_n p_end_b u0 trail1 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe1_p p_end_b u0_n trail1 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe2_n p_end_b u1 trail2 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe2_p p_end_b u1_n trail2 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe3_n p_end_b u2 trail3 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Npe3_p p_end_b u2_n trail3 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
+Npe0_n p_end_b u3 trail0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe0_p p_end_b u3_n trail0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe1_n p_end_b u0 trail1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe1_p p_end_b u0_n trail1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe2_n p_end_b u1 trail2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe2_p p_end_b u1_n trail2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe3_n p_end_b u2 trail3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Npe3_p p_end_b u2_n trail3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
 Npe_off p_end_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
 
 * Q start mux, pin j on v(j)
-Nqs0_n q_start_mux v0 lead0 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs0_p q_start_mux v0_n lead0 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs1_n q_start_mux v1 lead1 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs1_p q_start_mux v1_n lead1 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs2_n q_start_mux v2 lead2 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs2_p q_start_mux v2_n lead2 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs3_n q_start_mux v3 lead3 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqs3_p q_start_mux v3_n lead3 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
+Nqs0_n q_start_mux v0 lead0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs0_p q_start_mux v0_n lead0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs1_n q_start_mux v1 lead1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs1_p q_start_mux v1_n lead1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs2_n q_start_mux v2 lead2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs2_p q_start_mux v2_n lead2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs3_n q_start_mux v3 lead3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqs3_p q_start_mux v3_n lead3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
 Nqs_off q_start_mux en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
 
 * Q end mux, pin j on v(j-1)
-Nqe0_n q_end_b v3 trail0 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe0_p q_end_b v3_n trail0 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe1_n q_end_b v0 trail1 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe1_p q_end_b v0_n trail1 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe2_n q_end_b v1 trail2 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe2_p q_end_b v1_n trail2 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe3_n q_end_b v2 trail3 vss nmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
-Nqe3_p q_end_b v2_n trail3 vdd pmos_lvt l=20n nfin=2 nf=1 $ passes a 50 ps pulse edge
+Nqe0_n q_end_b v3 trail0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe0_p q_end_b v3_n trail0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe1_n q_end_b v0 trail1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe1_p q_end_b v0_n trail1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe2_n q_end_b v1 trail2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe2_p q_end_b v1_n trail2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe3_n q_end_b v2 trail3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
+Nqe3_p q_end_b v2_n trail3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
 Nqe_off q_end_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
 
 * retiming clock mux, pin j on k(j-1), so it takes edge k+1
