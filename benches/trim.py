@@ -71,6 +71,9 @@ SLOPE_FRAMES = ((0, 0, 16), (2, 1, -16))
 BISECTION_STEPS = 4
 OPEN_STEP = 10e-3
 
+# The search's model is fitted again once at the codes it found (eight frames)
+REFITS = 1
+
 SLOTS = 26
 LARGEST_STEP = "3p"
 FINE_STEP = "1.5p"
@@ -685,6 +688,25 @@ def check_schedule(codes, selects=range(CELLS), moves=CHECK_MOVES):
     return starts, states, checks
 
 
+def refitted_offsets(model, codes, phases):
+    """Edge offsets at mid code that put the model's edges at the codes found where they were measured."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (CELLS,) or not np.all(np.isfinite(phases)):
+        raise MeasureError(f"need four measured edge times, got {phases}")
+    measured = phases - phases[0]
+    predicted = model.edges(codes) - model.edges(codes)[0]
+    return model.offsets + measured - predicted
+
+
+def save_figures(path, model, comparator_offset, bracket, gain):
+    figures = model.figures()
+    figures["comparator_offset_mv"] = comparator_offset * 1e3
+    figures["comparator_bracket_mv"] = [None if value is None else value * 1e3 for value in bracket]
+    figures["gain_mv_per_ps"] = gain * 1e-9
+    with open(path, "w") as handle:
+        json.dump(figures, handle, indent=1)
+
+
 def run_check(simulator, name, codes, selects, thresholds, moves=CHECK_MOVES):
     starts, states, checks = check_schedule(codes, selects, moves)
     stop = frame_stop(checks[-1][0])
@@ -748,12 +770,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
             detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
             model = TrimModel(PERIOD, steps, offsets, detector_offsets)
 
-        with open(os.path.join(folder, "figures.json"), "w") as handle:
-            figures = model.figures()
-            figures["comparator_offset_mv"] = comparator_offset * 1e3
-            figures["comparator_bracket_mv"] = [None if value is None else value * 1e3 for value in bracket]
-            figures["gain_mv_per_ps"] = gain * 1e-9
-            json.dump(figures, handle, indent=1)
+        save_figures(os.path.join(folder, "figures.json"), model, comparator_offset, bracket, gain)
         write_rows(os.path.join(folder, "offset_frames.csv"),
                    ["select", "swap", "difference_ps", "comparator_mv", "high"],
                    [(s, w, d * 1e12, c * 1e3, int(h)) for s, w, d, c, h in offset_rows])
@@ -762,15 +779,43 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         result = trim_search.run(os.path.join(folder, "figures.json"), os.path.join(folder, "search.json"),
                                  os.path.join(folder, "search"))
         codes = [int(code) for code in result["codes"]]
+        searches = [(codes, model.spacing_error_deg(codes))]
 
-        # decisions, spacing and duty at the codes found
-        if split:
+        # The model is linear about mid code, and the codes found may lie far from it. So the
+        # codes found are taken on transistors, the model is fitted again there (edge offsets at
+        # those codes, detector with those frames added), and the search runs again from reset.
+        refit = None
+        for step in range(REFITS):
+            waves, checks = run_check(simulator, f"refit{step}", codes, range(CELLS), thresholds, SEED_MOVES)
+            refit = (list(codes), waves, checks)
+            edges = rising_edges(waves, vdd)
+            readings = frame_readings(waves, [frame for frame, *_ in checks], vdd)
+            measured = []
+            for (frame, _, select, swap, _), (comparator, high) in zip(checks, readings):
+                difference, phases = window_difference(edges, frame, select)
+                offset_rows.append((select, swap, difference, comparator, high))
+                measured.append(phases)
+            detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
+            offsets = refitted_offsets(model, codes, np.mean(measured, axis=0))
+            model = TrimModel(PERIOD, steps, offsets, detector_offsets)
+            name = f"refit{step}"
+            save_figures(os.path.join(folder, f"figures_{name}.json"), model, comparator_offset, bracket, gain)
+            result = trim_search.run(os.path.join(folder, f"figures_{name}.json"),
+                                     os.path.join(folder, f"search_{name}.json"), os.path.join(folder, name))
+            codes = [int(code) for code in result["codes"]]
+            searches.append((codes, model.spacing_error_deg(codes)))
+            print(f"{label}: refit {step}: codes {codes}", file=sys.stderr)
+
+        # decisions, spacing and duty at the codes found (a refit's frames serve when it found them again)
+        if refit is not None and refit[0] == codes and tuple(moves) == SEED_MOVES and not split:
+            runs = [refit[1:]]
+        elif split:
             helper_folder = os.path.join(folder, "second")
             os.makedirs(helper_folder, exist_ok=True)
             helper = Simulator(helper_folder, deck)
             with ThreadPoolExecutor(max_workers=2) as pool:
-                first = pool.submit(run_check, simulator, "check_a", codes, (0, 1), thresholds)
-                second = pool.submit(run_check, helper, "check_b", codes, (2, 3), thresholds)
+                first = pool.submit(run_check, simulator, "check_a", codes, (0, 1), thresholds, moves)
+                second = pool.submit(run_check, helper, "check_b", codes, (2, 3), thresholds, moves)
                 runs = [first.result(), second.result()]
         else:
             runs = [run_check(simulator, "check", codes, range(CELLS), thresholds, moves)]
@@ -801,6 +846,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         "spacing_before_deg": before,
         "comparator_offset_mv": comparator_offset * 1e3,
         "codes": codes,
+        "first_codes": searches[0][0],
     }
 
 

@@ -342,3 +342,28 @@ def test_check_schedule_covers_every_cell_either_side():
     codes = {(select, move, swap): trial[select] for _, trial, select, swap, move in checks}
     assert codes[(0, -1, 0)] == 9 and codes[(0, 1, 1)] == 11
     assert codes[(1, 1, 0)] == 63 and codes[(3, -1, 1)] == 0
+
+
+def test_refitted_offsets_put_the_model_on_the_measured_edges():
+    steps = np.zeros((4, 6, 4))
+    for cell in range(4):
+        steps[cell, :, cell] = 0.1e-12 * 2.0 ** np.arange(6)
+        steps[cell, :, (cell + 2) % 4] = 0.06e-12 * 2.0 ** np.arange(6)
+    model = TrimModel(trim.PERIOD, steps, [0.0, 1e-12, -2e-12, 0.5e-12], np.zeros((4, 2)))
+    codes = [5, 40, 63, 20]
+    shift = np.array([0.0, -1.5e-12, 0.7e-12, 2.0e-12])
+    measured = model.edges(codes) + shift + 3e-9          # any common time origin
+    refitted = trim.refitted_offsets(model, codes, measured)
+    assert refitted[0] == pytest.approx(0.0, abs=1e-18)
+    again = TrimModel(trim.PERIOD, steps, refitted, np.zeros((4, 2)))
+    assert np.allclose(again.edges(codes) - again.edges(codes)[0], measured - measured[0], atol=1e-18)
+    # the shift lands on the edges it belongs to, with its sign
+    assert np.allclose(refitted - model.offsets, shift, atol=1e-18)
+
+
+def test_refitted_offsets_garbled_fail():
+    model = TrimModel(trim.PERIOD, np.zeros((4, 6)), np.zeros(4), np.zeros((4, 2)))
+    with pytest.raises(MeasureError):
+        trim.refitted_offsets(model, [32] * 4, [0.0, 50e-12, 100e-12])
+    with pytest.raises(MeasureError):
+        trim.refitted_offsets(model, [32] * 4, [0.0, 50e-12, np.nan, 150e-12])
