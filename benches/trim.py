@@ -71,6 +71,12 @@ SLOPE_FRAMES = ((0, 0, 16), (2, 1, -16))
 BISECTION_STEPS = 4
 OPEN_STEP = 10e-3
 
+# The comparator's offset moves a little with the common mode of its inputs,
+# which differs from frame to frame: high and low decisions may overlap by this
+# much (seed 5 of the mismatch run: 0.15 mV, about 0.05 ps), and the offset is
+# then the middle of the overlap.
+OFFSET_OVERLAP = 0.5e-3
+
 # The search's model is fitted again once at the codes it found (eight frames)
 REFITS = 1
 
@@ -559,7 +565,7 @@ def offset_fit(frames):
     high_side = [comparator for *_, comparator, high in rows if not high]
     lower = max(low_side) if low_side else None
     upper = min(high_side) if high_side else None
-    if lower is not None and upper is not None and lower > upper:
+    if lower is not None and upper is not None and lower > upper + OFFSET_OVERLAP:
         raise MeasureError(f"decisions do not follow the comparator input: high at {lower * 1e3:.3f} mV, "
                            f"low at {upper * 1e3:.3f} mV")
     if lower is None and upper is None:

@@ -39,6 +39,9 @@ and an inverter buffer. The cells and buffers of out0 and out180, and of out90
 and out270, are cross-coupled pairs, so trimming the rising edges also sets
 the duty cycle. A phase-spacing detector compares two successive intervals
 chosen by a select code, with a swap that exchanges the whole interval paths.
+Its input inverters and path switches belong to input pins, not to paths, so
+the swap cannot cancel their mismatch; they are four and two fingers wide for
+that reason.
 A 10-bit ripple counter on the prescaler output counts frequency for the band
 search.
 
@@ -537,12 +540,14 @@ codes by alterparam and reset. It measures the edge step of every trim bit on
 every edge (through the pair latch a code also moves its partner edge), the
 detector's gain, path intercepts and comparator offset at every select and
 swap, runs the logic's search (rtl/phase_trim.sv in Icarus through
-tb/trim_search.py) against the detector model built from those figures, and
-then takes the detector's straight and swapped decisions at the final codes
-and one LSB either side, and the spacing and duty at the outputs, on the same
-transistors. The decisions that disagree with the search come from the
-detector model's remaining error at the final codes and the comparator offset
-left after the bisection (see the design failures).
+tb/trim_search.py) against the detector model built from those figures, takes
+the codes found on the transistors (eight frames, every select straight and
+swapped), fits the model's edge offsets and detector again there and runs the
+search again from reset, and then takes the detector's straight and swapped
+decisions at the final codes and one LSB either side, and the spacing and duty
+at the outputs, on the same transistors. The decisions that disagree with the
+search come from the detector model's remaining error at the final codes and
+the comparator offset left after the bisection (see the design failures).
 
 The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
 seeds, with a DELVTRAND drawn for every device of the delay pairs, output

@@ -72,8 +72,10 @@ First review
      - Delay cells and buffers of each complementary pair are
        pseudo-differential and cross-coupled at every output.
      - spice/delay_pair.sp and spice/output_pair.sp. Row duty_cycle from the
-       trim bench at every corner. duty_cycle_mismatch runs outside CI
-       (`make mismatch`, pending for its time).
+       trim bench at every corner. duty_cycle_mismatch is missed over ten
+       seeds (@@A3D@@ % worst, `make mismatch` outside CI): the trim load slows
+       both edges of its node, so it cannot set a pair's duty under mismatch
+       (see the design failures; pending).
    * - R6
      - Swapping the detector's inputs on alternate decisions leaves a dead band
        as wide as its offset (2.7° for 1.5 ps).
@@ -82,8 +84,10 @@ First review
      - Row detector_decisions checks both swap states. The logic bench case
        with a detector offset (row logic_bench), and the trim bench's final
        decisions straight and swapped at every corner (row phase_spacing).
-       phase_spacing_mismatch runs outside CI (`make mismatch`, pending for
-       its time).
+       phase_spacing_mismatch is missed over ten seeds (@@A3S@@° worst,
+       `make mismatch` outside CI): the detector's per-pin inverters and
+       switches, which the swap cannot cancel, were widened, and the rest of
+       their spread still moves the search (see the design failures; pending).
    * - R7
      - One trim pass leaves interval errors up to 1.0 ps, since each interval
        depends on two cells.
@@ -181,8 +185,9 @@ Second review
        swap exchanges the whole interval paths, and the decision's polarity is
        defined.
      - spice/phase_detector.sp, row detector_decisions over every select code
-       and both swap states. The mismatch bench with the selector comes with
-       the trim (later, pending).
+       and both swap states. The mismatch run of the trim bench takes the
+       selector with every device's own threshold (`make mismatch`; its rows
+       are pending, see R5 and R6).
 
 Review of the changed plan
 --------------------------

@@ -223,6 +223,20 @@ def test_offset_fit_fails_on_missing_select_or_inconsistent_decisions():
         trim.offset_fit(rows)
 
 
+def test_offset_fit_takes_the_middle_of_a_small_overlap():
+    # one high decision a little above a low one, as the comparator's offset moves with common mode
+    rows = synthetic_frames(comparator_offset=6e-3)
+    rows.append((0, 0, 0.0, 6.2e-3, True))
+    rows.append((0, 1, 0.0, 6.0e-3, False))
+    _, _, comparator_offset, bracket, _ = trim.offset_fit(rows)
+    assert bracket[0] == pytest.approx(6.2e-3) and bracket[1] == pytest.approx(6.0e-3)
+    assert comparator_offset == pytest.approx(6.1e-3)
+    # an overlap wider than OFFSET_OVERLAP still fails
+    rows.append((1, 0, 0.0, 6.0e-3 + trim.OFFSET_OVERLAP + 0.1e-3, True))
+    with pytest.raises(MeasureError):
+        trim.offset_fit(rows)
+
+
 def test_offset_fit_fails_on_a_rising_comparator_input():
     rows = [(s, w, d, -c, h) for s, w, d, c, h in synthetic_frames()]
     with pytest.raises(MeasureError):
