@@ -112,8 +112,11 @@ Cw_wide wide 0 {wire_cap}
 Cw_vc_high vc_high 0 {wire_cap}
 Cw_vc_low vc_low 0 {wire_cap}
 * vcentre floats in standby (integrator off, its switch open), so the operating
-* point needs a path to ground at every node
-.options rshunt=1e12
+* point needs a path to ground at every node. The operating point still comes
+* from ngspice's transient fallback, and with the default current tolerance that
+* run stalled at 33 ps on the kit inverters' extracted nets (node ref_in); 1 nA
+* is far below the 42 uA that the bench measures.
+.options rshunt=1e12 klu abstol=1e-9
 .ic v(vctrl)=0.35 v(vcentre)=0.35
 
 .tran 10p 40n

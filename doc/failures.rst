@@ -346,3 +346,14 @@ instead of failing. The bench now reports a window outside its sweep as a
 finding: it leaves the window unprinted, so that row fails on its own, and
 prints the false and missed flags and the monitor's figures. Under the fault
 at ss it printed 16 missed flags.
+
+The standby deck stalled after the detector grew
+------------------------------------------------
+
+After the phase detector's input inverters and switches were widened, the
+standby deck's transient fallback for its operating point stopped at 33 ps
+with a time step too small on ref_in, the net between the reference's source
+resistance and its kit inverter (whole run of commit a480a3b, tt). The
+gear method and a supply ramp stalled the same way. The deck now takes the
+kit inverters' tighter current tolerance (abstol 1 nA, with KLU), as the trim
+deck does, and gave 0.0294 mW at tt as before.
