@@ -42,7 +42,7 @@ single: $(VENV)/ready
 reference: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml reference --corner tt
 
-# The trim bench over ten fixed mismatch seeds at tt, about five hours of CPU
+# The trim bench over ten fixed mismatch seeds at tt, about 200 CPU minutes in five workers
 mismatch: $(VENV)/ready
 	$(SIGNOFF) sim signoff/extra/mismatch.toml trim_mismatch --corner tt
 

@@ -138,7 +138,13 @@ block tables (ring and bands, loop core, divider and detector, centring path)
 were written from the earlier whole run of 8ae0be7. The run of 646d25e
 repeated each of those benches and gave the same figures to the digits shown,
 except the PFD's reset pulse at ff (33.1 ps against 33.0 ps), which now
-carries the lock detector's input load.
+carries the lock detector's input load. After the phase detector's input
+inverters and switches were widened, a whole run of commit a480a3b in the same
+form repeated every bench; the loop, trim and detector figures below are from
+that run (the rest moved by less than the digits shown in the rows it prints:
+model agreement 16.03 %, spur −62.46 dBc worst), and standby power is from
+`signoff sim` of the standby bench at tt on commit e9904dd, whose deck change
+followed that run.
 
 .. list-table:: Ring and bands (tuning and ring_start benches)
    :header-rows: 1
@@ -248,7 +254,7 @@ the bias resistor. The dead zone is judged on the charge that each phase error
 adds to the zero-error cycle's charge. The zero-error charge itself is a static
 offset, which the loop runs show as the locked phase error.
 
-.. list-table:: Divider chain and detector (divider and detector benches)
+.. list-table:: Divider chain and detector (divider and detector benches; the detector offset from the whole run of a480a3b)
    :header-rows: 1
 
    * - Figure
@@ -282,9 +288,9 @@ offset, which the loop runs show as the locked phase error.
      - 0
      - 0
    * - detector offset (ps)
-     - 0.020
-     - 0.047
-     - 0.034
+     - 0.108
+     - 0.117
+     - 0.068
      -
 
 .. list-table:: Centring path (centring bench, `signoff sim` at each corner on the final circuit; ss repeated in the whole run)
@@ -340,7 +346,7 @@ The vcentre range is where the OTA's output current, with vctrl at a window
 edge, has fallen to half. The preset divider draws about 35 µA, only while
 preset is asserted.
 
-.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff, whole run)
+.. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff, whole run of a480a3b)
    :header-rows: 1
 
    * - Figure
@@ -386,27 +392,27 @@ preset is asserted.
      - 0, 0
      - 0, 0
    * - reference spur (dBc)
-     - started in lock
-     - -77.9
-     - -62.4
+     - -78.0
+     - -62.5
+     - -64.0
      - -64.0
      - ≤ −30
    * - supply power (mW)
-     - started in lock
-     - 0.888
-     - 0.699
+     - 0.908
+     - 0.724
+     - 0.998
      - 0.980
      - ≤ 20 (tt)
    * - agreement: settling sequence, time to 5 ps, early run (%)
-     - model against each run
      - 5.0, 10.0, 16.0
      - 9.1, 0.0, 6.9
      - 6.0, 2.9, 4.8
+     - 6.0, 2.9, 4.8
      - each ≤ 20
    * - CPU, wall (min)
-     - whole bench
-     - 55.2, 44.5
-     - 52.7, 42.6
+     - 53.3, 57.5
+     - 51.6, 55.2
+     - 85.2, 84.0
      - 94.5, 71.0
      - 
 
@@ -418,7 +424,7 @@ reference cycles give the spur and the power. The locked error of the
 settling run is almost all static offset, from the PFD and pump's residual
 charge at zero error.
 
-Standby power (standby bench, tt, whole run) is 0.0294 mW against 2 mW,
+Standby power (standby bench, tt, `signoff sim` on e9904dd) is 0.0294 mW against 2 mW,
 with the bias on, the ring and outputs parked, the pump, PFD, divider and
 centring OTA off, and the vcentre monitor's string on. The refresh that the
 logic makes is not in that figure. With the droop that the model bench
@@ -478,7 +484,7 @@ a sweep in 1 ps steps with up leading and with dn leading (both gave the same
 value). The thresholds are swept at 1 mV a strobe, so an error of 0 means a
 trip within ±0.5 mV of the design value, rising and falling.
 
-.. list-table:: Phase spacing after trim at 5 GHz (trim bench, schematic, whole run)
+.. list-table:: Phase spacing after trim at 5 GHz (trim bench, schematic, whole run of a480a3b)
    :header-rows: 1
 
    * - Figure
@@ -487,29 +493,29 @@ trip within ±0.5 mV of the design value, rising and falling.
      - ff
      - Limit
    * - spacing error before trim (deg)
-     - 6.09
+     - 6.06
      - 5.96
-     - 6.62
+     - 6.60
      - 
    * - worst spacing error after trim (deg)
-     - 1.24
-     - 0.50
-     - 1.33
+     - 1.63
+     - 0.75
+     - 0.35
      - ≤ 2
    * - worst duty error after trim (%)
-     - 0.14
-     - 0.80
-     - 0.12
+     - 0.25
+     - 0.96
+     - 0.15
      - ≤ 1
    * - largest LSB (ps)
-     - 0.406
-     - 0.686
+     - 0.407
+     - 0.682
      - 0.281
      - plan ≤ 0.25 at ff
    * - smallest one-sided range (ps)
-     - 4.82
-     - 6.21
-     - 3.15
+     - 4.78
+     - 6.16
+     - 3.14
      - plan ≥ 8 at ss
    * - passes, of at most four
      - 4
@@ -522,14 +528,14 @@ trip within ±0.5 mV of the design value, rising and falling.
      - 800
      - budget 2000
    * - final-code decisions against the search
+     - 2
      - 5
-     - 9
      - 2
      - 
    * - CPU (min)
-     - 32.4
-     - 31.0
      - 33.1
+     - 32.8
+     - 38.3
      - budget 10
 
 The trim bench drives the two delay pairs, the two output pairs with 20 fF on
@@ -553,9 +559,147 @@ The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
 seeds, with a DELVTRAND drawn for every device of the delay pairs, output
 pairs, detector and kit inverters (371 devices) from σ = 30 mV /
 √(nfin·nf·L/20 nm), written into the netlist and read back after every reset.
-At about 32 CPU minutes a seed it does not fit in CI, and it has not been run
-to the end yet, so phase_spacing_mismatch and duty_cycle_mismatch stay in
-signoff/pending.
+A seed takes its final decisions at the codes found alone (eight frames, every
+select straight and swapped), and the eight frames of its refit serve as
+those when the refit finds the same codes. A seed costs about 20 CPU minutes
+(192 for the ten in the first attempt, 20.8 for seed 5 alone in the third),
+so the ten take about 200 against a budget of 40, and the run stays outside
+CI.
+
+Three attempts were made, each run to its end at tt (schematic):
+
+.. list-table:: Mismatch attempts, worst over the seeds run
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Seeds
+     - Worst spacing (deg)
+     - Worst duty (%)
+   * - 1: the circuit as it was
+     - commit 626beef
+     - 1 to 10
+     - 8.10 (seed 10)
+     - 1.70 (seed 10)
+   * - 2: detector input inverters at four fingers, path switches at two
+     - commit 84a1d01 with that detector
+     - 2 to 5, four of the six seeds that attempt 1 failed
+     - 2.85 (seed 5)
+     - 1.49 (seed 3)
+   * - 3: as 2, and the search's model fitted again at the codes found
+     - commits a480a3b and b4a6e86 (seed 5)
+     - 1 to 10
+     - 2.83 (seed 5)
+     - 1.50 (seed 3)
+
+.. list-table:: Trim over ten mismatch seeds at tt, third attempt (trim_mismatch, schematic; seeds 1 to 4 and 6 to 10 from the run of commit a480a3b, seed 5 again on commit b4a6e86)
+   :header-rows: 1
+
+   * - Seed
+     - codes, first search
+     - codes after the refit
+     - spacing before (deg)
+     - spacing after (deg)
+     - duty error (%)
+     - largest LSB (ps)
+     - smallest range (ps)
+     - final decisions against the search
+   * - 1
+     - [35, 28, 36, 23]
+     - [35, 28, 37, 24]
+     - 6.33
+     - 0.59
+     - 0.79
+     - 0.395
+     - 4.61
+     - 0
+   * - 2
+     - [54, 43, 36, 22]
+     - [53, 41, 33, 22]
+     - 7.67
+     - 1.52
+     - 1.36
+     - 0.420
+     - 4.54
+     - 0
+   * - 3
+     - [22, 29, 47, 24]
+     - [21, 26, 47, 23]
+     - 5.94
+     - 1.34
+     - 1.50
+     - 0.408
+     - 4.80
+     - 0
+   * - 4
+     - [42, 21, 35, 36]
+     - [41, 21, 37, 38]
+     - 5.23
+     - 1.43
+     - 0.56
+     - 0.425
+     - 4.95
+     - 0
+   * - 5
+     - [33, 30, 50, 27]
+     - [33, 29, 52, 30]
+     - 8.26
+     - 2.83
+     - 0.70
+     - 0.418
+     - 4.72
+     - 0
+   * - 6
+     - [35, 21, 40, 29]
+     - [35, 21, 40, 28]
+     - 8.63
+     - 0.63
+     - 0.49
+     - 0.438
+     - 4.60
+     - 0
+   * - 7
+     - [33, 43, 48, 17]
+     - [35, 47, 48, 19]
+     - 5.99
+     - 2.44
+     - 0.91
+     - 0.407
+     - 4.80
+     - 0
+   * - 8
+     - [32, 21, 42, 38]
+     - [31, 20, 43, 40]
+     - 6.92
+     - 1.59
+     - 0.96
+     - 0.427
+     - 4.81
+     - 0
+   * - 9
+     - [38, 23, 44, 34]
+     - [37, 22, 44, 35]
+     - 7.01
+     - 0.95
+     - 0.38
+     - 0.425
+     - 4.78
+     - 0
+   * - 10
+     - [48, 4, 38, 56]
+     - [40, 13, 33, 51]
+     - 8.02
+     - 2.45
+     - 1.39
+     - 0.443
+     - 4.67
+     - 2
+
+
+Both rows are missed: spacing by 0.83° (seeds 5, 7 and 10 over 2°) and duty
+by 0.50 % (seeds 2, 3 and 10 over 1 %). The design failures give the causes
+and the fix that they point to; both rows stand in signoff/pending with these
+figures.
 
 Loop model
 ----------

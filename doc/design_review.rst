@@ -73,7 +73,7 @@ First review
        pseudo-differential and cross-coupled at every output.
      - spice/delay_pair.sp and spice/output_pair.sp. Row duty_cycle from the
        trim bench at every corner. duty_cycle_mismatch is missed over ten
-       seeds (@@A3D@@ % worst, `make mismatch` outside CI): the trim load slows
+       seeds (1.50 % worst, `make mismatch` outside CI): the trim load slows
        both edges of its node, so it cannot set a pair's duty under mismatch
        (see the design failures; pending).
    * - R6
@@ -84,7 +84,7 @@ First review
      - Row detector_decisions checks both swap states. The logic bench case
        with a detector offset (row logic_bench), and the trim bench's final
        decisions straight and swapped at every corner (row phase_spacing).
-       phase_spacing_mismatch is missed over ten seeds (@@A3S@@° worst,
+       phase_spacing_mismatch is missed over ten seeds (2.83° worst,
        `make mismatch` outside CI): the detector's per-pin inverters and
        switches, which the swap cannot cancel, were widened, and the rest of
        their spread still moves the search (see the design failures; pending).

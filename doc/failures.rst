@@ -293,8 +293,8 @@ four-pass search therefore does not settle at tt and ff: a second start moves
 the codes again and their common mode drifts toward the ends. The one-sided
 range is 4.8, 6.2 and 3.1 ps at tt, ss and ff against the plan's 8 ps at ss,
 and the LSB is 0.28 ps at ff against 0.25 ps. Spacing and duty still meet
-their rows at every corner, but the mismatch run has to show whether the range
-covers ten seeds. Trimming the pair's common mode and its difference as two
+their rows at every corner. Over ten mismatch seeds, with the detector's
+input stage widened, no code reached an end (see below). Trimming the pair's common mode and its difference as two
 codes would give the search independent controls.
 
 Bit steps measured from code 0 did not add up
@@ -323,9 +323,13 @@ The trim bench costs three times its budget
 One detector decision on the delay cells, buffers and detector takes about
 45 CPU seconds, and the bench takes 24 of them at the final codes plus the
 characterisation, so a corner costs about 31 CPU minutes against a budget of
-10, in two processes of about 30 minutes wall each. Ten mismatch seeds at
-about 32 CPU minutes each do not fit in CI's time, so the mismatch run is
-`make mismatch`, outside CI, and its two rows stay in signoff/pending.
+10, in two processes of about 30 minutes wall each. A mismatch seed takes its
+final decisions at the codes found alone and costs about 20 CPU minutes, so
+ten seeds take about 200 against a budget of 40 and do not fit in CI's time;
+the mismatch run is `make mismatch`, outside CI. A 4.5 ns frame costs 66 CPU
+seconds at the 3 ps step limit (2894 time points, tt); at 4 ps and 5 ps it
+costs 59 and 53 seconds and moves edges by up to 0.14 and 0.40 ps, and at
+6 ps ngspice skips edges altogether, so the step stays at 3 ps.
 
 Counting a search step costs 43 cycles
 --------------------------------------
@@ -357,3 +361,48 @@ resistance and its kit inverter (whole run of commit a480a3b, tt). The
 gear method and a supply ramp stalled the same way. The deck now takes the
 kit inverters' tighter current tolerance (abstol 1 nA, with KLU), as the trim
 deck does, and gave 0.0294 mW at tt as before.
+
+The trim misses its rows under mismatch
+---------------------------------------
+
+The first whole mismatch run (ten seeds at tt, `make mismatch` on commit
+626beef, schematic) gave a worst spacing error of 8.10° (seed 10) and a worst
+duty error of 1.70 % (seed 10), against 2° and 1 %; four seeds met both rows.
+Three causes showed in its records:
+
+- The detector's input inverters and path switches are per input pin, so the
+  swap cannot cancel their mismatch: their delay errors are edge errors to the
+  search. The mean of the straight and swapped flip points, which the search
+  settles on, lay up to 3.6 ps of P − Q from zero (seeds 2 and 10).
+- The search runs on a detector model that is linear about mid code. At codes
+  far from it (seed 10 ended at 5 and 58) the model put edge 90 at −1.3 ps
+  where the transistors gave −4.5 ps, and the search stopped at the wrong
+  codes; three seeds had decisions at the final codes that disagreed with it.
+- Each delay cell's trim load slows both edges of its node, and the pair's
+  latch drags the partner edge along, so the trim cannot set a pair's duty.
+  Duty under mismatch follows the rising and falling delays of each chain
+  (seed 3: out0 high 2.8 ps short while out0 to out180 was 99.6 ps).
+
+Attempt 2 (commit 84a1d01 with that detector, committed as 944f859) put the
+detector's input inverters at four fingers and its path switches at two,
+which halves the spread of the uncancelled delays. On four of the six seeds
+that failed in the first run (2 to 5) the worst spacing
+fell from 4.34° to 2.85° and the mean flip points to within 1.6 ps, while
+duty stayed at 1.42 and 1.49 % (seeds 2 and 3).
+
+Attempt 3 (commit a480a3b) keeps that detector, and the bench now takes the
+codes found on transistors, fits the model's edge offsets and detector there
+and runs the search again (one refit, eight frames). Over the ten seeds it
+gave a worst spacing of 2.83° (seed 5; seeds 7 and 10 at 2.44° and 2.45°) and
+a worst duty of 1.50 % (seed 3), and only seed 10 kept two final decisions
+against the search. Seed 5 first stopped in the refit: one high decision lay
+0.15 mV of comparator input above a low one, since the comparator's offset
+moves with the inputs' common mode; the fit now takes the middle of such an
+overlap up to 0.5 mV (commit b4a6e86), and seed 5 was run again on it.
+
+The spacing row needs less detector error than the front end now leaves, and
+the duty row needs a trim that moves one edge of each output: a delay cell
+that trims the rising edge alone (a starved pull-down in place of the
+switched load), with the pair latch then holding each fall on the partner's
+rise. That is a new delay cell and new characterisation at every corner, so
+both rows stay in signoff/pending with their best figures.

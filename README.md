@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table is that of the last whole sign-off run: `.ci/run` on a clean clone of commit 646d25e with an empty HOME (the whole run). It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net, and no layout is extracted. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters.
+The table is that of the last whole sign-off run: `.ci/run` on a clean clone of commit a480a3b with an empty HOME (the whole run), with three rows from other runs as marked: standby power, whose deck stalled in that run and was mended after it, and the two mismatch rows, from the ten-seed run outside CI. It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net, and no layout is extracted. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -32,10 +32,10 @@ The table is that of the last whole sign-off run: `.ci/run` on a clean clone of 
 | lock_start | at least 200 | 242.4 | ps | ff | met on the schematic |
 | lock_count | at most 0 | 0 |  | tt | met on the schematic |
 | lock_sign | at most 0 | 0 |  | tt | met on the schematic |
-| model_agreement | at most 20 | 16.032 | % | tt | met on the schematic |
-| reference_spur | at most -30 | -62.42 | dBc | ss | met on the schematic |
-| power_active | at most 20 | 0.88819 | mW | tt | met on the schematic |
-| power_standby | at most 2 | 0.029379 | mW | tt | met on the schematic |
+| model_agreement | at most 20 | 16.028 | % | tt | met on the schematic |
+| reference_spur | at most -30 | -62.46 | dBc | ss | met on the schematic |
+| power_active | at most 20 | 0.90801 | mW | tt | met on the schematic |
+| power_standby | at most 2 | 0.029385 | mW | tt | met on the schematic in `signoff sim` on e9904dd (the whole run's deck stalled, see below) |
 | bandwidth | at least 8, at most 24 | 17.828 | MHz | ff | met on the schematic |
 | phase_margin | at least 55 | 58.986 | deg | ff | met on the schematic |
 | relock | at most 200 | 198.4 | ns | ss | met on the schematic |
@@ -43,10 +43,10 @@ The table is that of the last whole sign-off run: `.ci/run` on a clean clone of 
 | cold_lock | at most 3 | 1.616 | us | tt | met on the schematic |
 | jitter | at most 5 | 2.7482 | ps | ss | met on the schematic |
 | jitter_stretch | at most 4 | 2.0069 | ps | tt | met on the schematic (stretch) |
-| phase_spacing | at most 2 | 1.334 | deg | ff | met on the schematic |
-| duty_cycle | at most 1 | 0.8011 | % | ss | met on the schematic |
-| phase_spacing_mismatch | at most 2 |  | deg |  | not measured |
-| duty_cycle_mismatch | at most 1 |  | % |  | not measured |
+| phase_spacing | at most 2 | 1.627 | deg | tt | met on the schematic |
+| duty_cycle | at most 1 | 0.9594 | % | ss | met on the schematic |
+| phase_spacing_mismatch | at most 2 | 2.83 | deg | tt | missed on the schematic in `make mismatch`, outside CI (pending) |
+| duty_cycle_mismatch | at most 1 | 1.50 | % | tt | missed on the schematic in `make mismatch`, outside CI (pending) |
 | logic_bench | at most 0 | 0 |  | tt | met |
 | logic_reset | at most 0 | 0 |  | tt | met |
 | logic_setup | at least 0 |  | ns |  | not measured |
@@ -82,7 +82,7 @@ The table is that of the last whole sign-off run: `.ci/run` on a clean clone of 
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-Every row that ran was met, and the five that fail stand in signoff/pending: the two mismatch rows, whose ten-seed run (`make mismatch`, about 30 CPU minutes a seed) is kept out of CI for its time and has not been run to the end, and the three rows of the logic's OpenROAD flow, which is not built yet. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on, without the refresh (about 0.003 mW more at tt, estimated) and without the logic.
+In the whole run every row but one was met, and the five that failed stand in signoff/pending: the two mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time and misses both rows after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures), and the three rows of the logic's OpenROAD flow, which is not built yet. The one other row, power_standby, gave no value: its deck's transient fallback stalled at 33 ps after the phase detector's input stage was widened. Commit e9904dd gives that deck the kit inverters' current tolerance, and `signoff sim` of the standby bench at tt on e9904dd gave 0.0294 mW; the whole run was not repeated on it. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on, without the refresh (about 0.003 mW more at tt, estimated) and without the logic.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
@@ -92,22 +92,23 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 
 | Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the whole run, min (tt, ss, ff) |
 |---|---|---|---|
-| tuning | command, 32 band runs | not printed, not printed, not printed | 21.1, 24.9, 17.9 |
-| centring | command | not printed, not printed, not printed | 10.1, 9.4, 9.8 |
-| ring_start | deck | not printed, not printed, not printed | 6.5, 5.3, 6.0 |
-| charge_pump | deck | not printed, not printed, not printed | 0.1, 0.1, 0.1 |
-| bias | deck | not printed, not printed, not printed | 1.1, 0.6, 0.7 |
-| pfd | command | not printed, not printed, not printed | 10.8, 10.8, 11.8 |
-| divider | command | not printed, not printed, not printed | 18.2, 16.0, 16.1 |
-| detector | command | not printed, not printed, not printed | 22.9, 18.4, 18.4 |
-| standby | deck, tt only | not printed | 9.7 |
-| monitors | command | 4.3, 4.7, 5.9 | 4.5, 4.9, 4.6 |
-| trim | command, two processes | 32.4, 31.0, 33.1 | 44.9, 42.2, 45.4 |
-| model | command (ngspice, then the model and the logic) | 14.9, 16.0, 20.0 | 24.8, 26.0, 27.4 |
-| loop | command, three runs in parallel | 55.2, 52.7, 94.5 | 44.5, 42.6, 71.1 |
-| logic | command, no corner, three Icarus runs | 3.4 | 2.8 |
+| tuning | command, 32 band runs | not printed, not printed, not printed | 29.4, 35.5, 26.3 |
+| centring | command | not printed, not printed, not printed | 13.2, 12.2, 13.2 |
+| ring_start | deck | not printed, not printed, not printed | 7.7, 6.3, 7.1 |
+| charge_pump | deck | not printed, not printed, not printed | 0.1, 0.1, 0.2 |
+| bias | deck | not printed, not printed, not printed | 1.3, 1.2, 1.1 |
+| pfd | command | not printed, not printed, not printed | 12.0, 12.3, 12.5 |
+| divider | command | not printed, not printed, not printed | 17.9, 17.3, 17.2 |
+| detector | command | not printed, not printed, not printed | 30.8, 26.9, 25.6 |
+| standby | deck, tt only | not printed | 6.6 |
+| monitors | command | 4.4, 4.1, 5.0 | 5.7, 4.2, 4.7 |
+| trim | command, two processes | 33.1, 32.8, 38.3 | 62.1, 60.6, 70.1 |
+| model | command (ngspice, then the model and the logic) | 15.4, 15.7, 18.1 | 33.6, 33.5, 30.5 |
+| loop | command, three runs in parallel | 53.3, 51.6, 85.2 | 57.6, 55.3, 84.1 |
+| logic | command, no corner, three Icarus runs | 2.5 | 2.5 |
+| trim_mismatch | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 192 for the ten in the first attempt, 20.8 for seed 5 alone in the third | 112 for the third attempt, beside the whole run |
 
-The spec part of the whole run took 85 minutes (5124 s) of wall time, with up to nine benches at a time and a load of 12 to 18 on eight cores, and the planted faults ran after it (the model bench at every corner, the monitors bench at every corner and the logic bench). That is far over the 30-minute aim. The loop bench at ff is the longest (94.5 CPU minutes and 71 minutes wall, its transistor runs at 2 ps). The trim bench costs about 32 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes besides its characterisation. For the same reason the ten-seed mismatch run (about 320 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 20 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 3.4 against 3.
+The spec part of the whole run of a480a3b took 110 minutes (6579 s) of wall time and the planted faults 20 minutes (1188 s) after it, 131 minutes for the whole .ci/run, with the mismatch run's five workers and a few single standby runs beside it on the same eight cores (a load of 17 to 24); the run before, of 646d25e, took 85 minutes for its spec part with nothing beside it. Both are far over the 30-minute aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall, its transistor runs at 2 ps). The trim bench costs 33 to 38 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes and 8 at its refit besides its characterisation. For the same reason the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
