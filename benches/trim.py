@@ -77,9 +77,6 @@ OPEN_STEP = 10e-3
 # then the middle of the overlap.
 OFFSET_OVERLAP = 0.5e-3
 
-# The search's model is fitted again once at the codes it found (eight frames)
-REFITS = 1
-
 SLOTS = 26
 LARGEST_STEP = "3p"
 FINE_STEP = "1.5p"
@@ -631,6 +628,19 @@ def frame_readings(waves, frames, vdd):
     return readings
 
 
+def fit_rows(waves, frames, configurations, vdd):
+    """Rows (select, swap, P - Q, comparator input, decision) for offset_fit, and each frame's edge times."""
+    if len(frames) != len(configurations):
+        raise BenchError(f"{len(frames)} frames against {len(configurations)} selects and swaps")
+    edges = rising_edges(waves, vdd)
+    rows, phases = [], []
+    for frame, (select, swap), (comparator, high) in zip(frames, configurations, frame_readings(waves, frames, vdd)):
+        difference, frame_phases = window_difference(edges, frame, select)
+        rows.append((select, swap, difference, comparator, high))
+        phases.append(frame_phases)
+    return rows, phases
+
+
 def window_difference(edges, frame, select):
     """P - Q at select k over the frame's integration window."""
     phases = edge_phases(edges, window_start(frame), window_end(frame))
@@ -752,11 +762,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         offsets = baseline - baseline[0] - np.arange(CELLS) * PERIOD / 4
         before = spacing_error_deg(baseline)
 
-        readings = frame_readings(waves, frames, vdd)
-        offset_rows = []
-        for frame, (select, swap, _), (comparator, high) in zip(frames, offset_frames, readings):
-            difference, _ = window_difference(edges, frame, select)
-            offset_rows.append((select, swap, difference, comparator, high))
+        offset_rows, _ = fit_rows(waves, frames, [(select, swap) for select, swap, _ in offset_frames], vdd)
         detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
         model = TrimModel(PERIOD, steps, offsets, detector_offsets)
 
@@ -767,12 +773,12 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
             stop = frame_stop(0)
             parameters = schedule_parameters([0.0], [state_levels(codes, select, swap)], stop)
             waves = simulator.transient(f"offset{step}", parameters, stop, thresholds)
-            (comparator, high), = frame_readings(waves, [0], vdd)
-            difference, _ = window_difference(rising_edges(waves, vdd), 0, select)
+            (row,), _ = fit_rows(waves, [0], [(select, swap)], vdd)
+            comparator, high = row[3:]
             print(f"{label}: offset frame {step}, select {select} swap {swap} code {codes[select]}: comparator "
                   f"{comparator * 1e3:+.2f} mV (predicted {predicted * 1e3:+.2f}), decision {int(high)}",
                   file=sys.stderr)
-            offset_rows.append((select, swap, difference, comparator, high))
+            offset_rows.append(row)
             detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
             model = TrimModel(PERIOD, steps, offsets, detector_offsets)
 
@@ -784,37 +790,27 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         # the logic's search on those figures
         result = trim_search.run(os.path.join(folder, "figures.json"), os.path.join(folder, "search.json"),
                                  os.path.join(folder, "search"))
-        codes = [int(code) for code in result["codes"]]
-        searches = [(codes, model.spacing_error_deg(codes))]
+        first_codes = [int(code) for code in result["codes"]]
 
         # The model is linear about mid code, and the codes found may lie far from it. So the
         # codes found are taken on transistors, the model is fitted again there (edge offsets at
         # those codes, detector with those frames added), and the search runs again from reset.
-        refit = None
-        for step in range(REFITS):
-            waves, checks = run_check(simulator, f"refit{step}", codes, range(CELLS), thresholds, SEED_MOVES)
-            refit = (list(codes), waves, checks)
-            edges = rising_edges(waves, vdd)
-            readings = frame_readings(waves, [frame for frame, *_ in checks], vdd)
-            measured = []
-            for (frame, _, select, swap, _), (comparator, high) in zip(checks, readings):
-                difference, phases = window_difference(edges, frame, select)
-                offset_rows.append((select, swap, difference, comparator, high))
-                measured.append(phases)
-            detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
-            offsets = refitted_offsets(model, codes, np.mean(measured, axis=0))
-            model = TrimModel(PERIOD, steps, offsets, detector_offsets)
-            name = f"refit{step}"
-            save_figures(os.path.join(folder, f"figures_{name}.json"), model, comparator_offset, bracket, gain)
-            result = trim_search.run(os.path.join(folder, f"figures_{name}.json"),
-                                     os.path.join(folder, f"search_{name}.json"), os.path.join(folder, name))
-            codes = [int(code) for code in result["codes"]]
-            searches.append((codes, model.spacing_error_deg(codes)))
-            print(f"{label}: refit {step}: codes {codes}", file=sys.stderr)
+        refit = run_check(simulator, "refit", first_codes, range(CELLS), thresholds, SEED_MOVES)
+        rows, phases = fit_rows(refit[0], [frame for frame, *_ in refit[1]],
+                                [(select, swap) for _, _, select, swap, _ in refit[1]], vdd)
+        offset_rows += rows
+        detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
+        model = TrimModel(PERIOD, steps, refitted_offsets(model, first_codes, np.mean(phases, axis=0)),
+                          detector_offsets)
+        save_figures(os.path.join(folder, "figures_refit.json"), model, comparator_offset, bracket, gain)
+        result = trim_search.run(os.path.join(folder, "figures_refit.json"), os.path.join(folder, "search_refit.json"),
+                                 os.path.join(folder, "refit"))
+        codes = [int(code) for code in result["codes"]]
+        print(f"{label}: codes {first_codes}, after the refit {codes}", file=sys.stderr)
 
-        # decisions, spacing and duty at the codes found (a refit's frames serve when it found them again)
-        if refit is not None and refit[0] == codes and tuple(moves) == SEED_MOVES and not split:
-            runs = [refit[1:]]
+        # decisions, spacing and duty at the codes found (the refit's frames serve when it found them again)
+        if codes == first_codes and tuple(moves) == SEED_MOVES and not split:
+            runs = [refit]
         elif split:
             helper_folder = os.path.join(folder, "second")
             os.makedirs(helper_folder, exist_ok=True)
@@ -852,7 +848,6 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         "spacing_before_deg": before,
         "comparator_offset_mv": comparator_offset * 1e3,
         "codes": codes,
-        "first_codes": searches[0][0],
     }
 
 

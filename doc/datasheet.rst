@@ -141,8 +141,10 @@ except the PFD's reset pulse at ff (33.1 ps against 33.0 ps), which now
 carries the lock detector's input load. After the phase detector's input
 inverters and switches were widened, a whole run of commit a480a3b in the same
 form repeated every bench; the loop, trim and detector figures below are from
-that run (the rest moved by less than the digits shown in the rows it prints:
-model agreement 16.03 %, spur −62.46 dBc worst), and standby power is from
+that run. Its worst figure of every other row matched the earlier run to the
+digits that signoff prints, apart from model agreement (16.03 %), spur
+(−62.46 dBc) and active power (0.908 mW); the other tables were not redrawn
+from it. Standby power is from
 `signoff sim` of the standby bench at tt on commit e9904dd, whose deck change
 followed that run.
 

@@ -381,3 +381,8 @@ def test_refitted_offsets_garbled_fail():
         trim.refitted_offsets(model, [32] * 4, [0.0, 50e-12, 100e-12])
     with pytest.raises(MeasureError):
         trim.refitted_offsets(model, [32] * 4, [0.0, 50e-12, np.nan, 150e-12])
+
+
+def test_fit_rows_need_a_select_and_swap_for_every_frame():
+    with pytest.raises(trim.BenchError):
+        trim.fit_rows(None, [0, 1], [(0, 0)], 0.7)
