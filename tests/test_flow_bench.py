@@ -1,0 +1,111 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import flow  # noqa: E402
+
+
+def text(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# Slack
+
+def test_slack_in_ps_reads_as_ns():
+    setup, hold = flow.corner_slacks(text("flow_timing_slow.txt"))
+    assert setup == pytest.approx(0.111673, abs=1e-6)
+    assert hold == pytest.approx(0.055908, abs=1e-6)
+
+
+def test_slack_in_ns_is_not_scaled():
+    setup, hold = flow.corner_slacks(text("flow_timing_ns.txt"))
+    assert setup == pytest.approx(111.673, abs=1e-3)
+    assert hold == pytest.approx(55.908, abs=1e-3)
+
+
+def test_violated_slack_keeps_its_sign():
+    setup, hold = flow.corner_slacks(text("flow_timing_fast.txt"))
+    assert setup == pytest.approx(1.50221, abs=1e-6)
+    assert hold == pytest.approx(-0.0124, abs=1e-6)
+
+
+def test_worst_of_two_corners_in_both_orders():
+    slow = flow.corner_slacks(text("flow_timing_slow.txt"))
+    fast = flow.corner_slacks(text("flow_timing_fast.txt"))
+    for slacks in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        setup, hold = flow.worst_over_corners(slacks)
+        assert setup == pytest.approx(0.111673, abs=1e-6)
+        assert hold == pytest.approx(-0.0124, abs=1e-6)
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow.BenchError):
+        flow.worst_over_corners({})
+
+
+def test_report_without_paths_fails():
+    with pytest.raises(flow.BenchError):
+        flow.corner_slacks(text("flow_timing_no_paths.txt"))
+
+
+def test_cut_report_fails():
+    with pytest.raises(flow.BenchError):
+        flow.corner_slacks(text("flow_timing_cut.txt"))
+
+
+def test_report_without_units_fails():
+    report = "\n".join(line for line in text("flow_timing_slow.txt").splitlines() if "time 1ps" not in line)
+    with pytest.raises(flow.BenchError):
+        flow.corner_slacks(report)
+
+
+def test_unparsed_or_unbounded_slack_fails():
+    report = text("flow_timing_slow.txt")
+    for bad in ("worst slack max --", "worst slack max INF", "worst slack max 1e+30"):
+        with pytest.raises(flow.BenchError):
+            flow.worst_slack_ns(report.replace("worst slack max 111.673", bad), "max")
+    with pytest.raises(flow.BenchError):
+        flow.worst_slack_ns(report.replace("worst slack min 55.908\n", ""), "min")
+
+
+# Cells
+
+def test_cell_count_and_area():
+    assert flow.cell_figures(text("flow_timing_slow.txt")) == (4040, pytest.approx(500.838))
+    with pytest.raises(flow.BenchError):
+        flow.cell_figures(text("flow_timing_no_paths.txt"))
+    with pytest.raises(flow.BenchError):
+        flow.cell_figures(text("flow_timing_cut.txt"))
+
+
+# Router
+
+def test_violations_come_from_the_last_iteration():
+    assert flow.route_violations(text("flow_route.txt")) == 0
+    assert flow.route_violations(text("flow_route_left.txt")) == 3
+
+
+def test_unfinished_or_silent_router_fails():
+    with pytest.raises(flow.BenchError):
+        flow.route_violations(text("flow_route_unfinished.txt"))
+    with pytest.raises(flow.BenchError):
+        flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+# Power
+
+def test_power_in_watts_reads_as_microwatts():
+    assert flow.total_power_uw(text("flow_power_typical.txt")) == pytest.approx(353.094, abs=1e-3)
+
+
+def test_cut_or_unitless_power_report_fails():
+    with pytest.raises(flow.BenchError):
+        flow.total_power_uw(text("flow_power_cut.txt"))
+    with pytest.raises(flow.BenchError):
+        flow.total_power_uw(text("flow_power_typical.txt").replace(" (Watts)", ""))
