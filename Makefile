@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Bench commands call python3, so the project's environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test check corners single reference mismatch plots clean
+.PHONY: lock test check corners single reference mismatch doubled crossings flow plots clean
 
 # Main job: the whole transistor loop at the typical corner
 lock: $(VENV)/ready
@@ -45,6 +45,24 @@ reference: $(VENV)/ready
 # The trim bench over ten fixed mismatch seeds at tt, about 200 CPU minutes in five workers
 mismatch: $(VENV)/ready
 	$(SIGNOFF) sim signoff/extra/mismatch.toml trim_mismatch --corner tt
+
+# Every bench of the corners with the wire loads doubled, as the layout stands
+# in for nothing drawn (about 100 minutes wall on eight cores)
+CORNER_BENCHES := tuning centring model ring_start charge_pump pfd divider detector bias standby loop monitors trim
+doubled: $(VENV)/ready
+	$(SIGNOFF) sim signoff/quadclock.toml $(CORNER_BENCHES) --corner tt,ss,ff --at wire_cap=0.3e-15 --out build/doubled
+
+# Each block's shortest bench at the crossings that the ranges allow: ss cold,
+# ff hot at the low supply, and the passives against the transistors (the
+# corners of signoff/extra/crossings.toml), about 130 CPU minutes a crossing
+CROSSING_BENCHES := ring_start bias charge_pump pfd monitors divider detector centring tuning model
+crossings: $(VENV)/ready
+	$(SIGNOFF) sim signoff/extra/crossings.toml $(CROSSING_BENCHES) \
+	  --corner ss_cold,ff_hot_low,ss_fast_passives,ff_slow_passives --out build/crossings
+
+# The logic through the OpenROAD flow, timed at the slow and fast corners
+flow: $(VENV)/ready
+	$(SIGNOFF) sim signoff/quadclock.toml flow
 
 plots: $(VENV)/ready
 	$(PYTHON) doc/plots.py build/signoff/quadclock/spec

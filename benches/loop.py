@@ -29,6 +29,7 @@ LOCK_N = {"tt": 16, "ss": 16, "ff": 12}
 LOCK_BAND = {"tt": (16, 8), "ss": (16, 1), "ff": (12, 29)}
 BAND_STEP = 0.04
 BAND_TRIES = 6
+TOP_BAND_TRIES = 2
 
 # A node set by .ic may start this far off, no more
 START_TOLERANCE = 10e-3
@@ -680,6 +681,28 @@ def say(figures, prefix=""):
         print(f"{prefix}{name} = {value:.6g}", flush=True)
 
 
+def window_step(vctrl, levels):
+    """Band code change that brings the top's lock point back inside the window, 0 when it is inside.
+
+    A higher vctrl runs the ring faster, and band 0 is the fastest, so a point
+    above the window needs a lower code.
+    """
+    if vctrl > levels[-1]:
+        return -1
+    if vctrl < levels[0]:
+        return 1
+    return 0
+
+
+def align_top(band, code, n, starts, vcentre, folder, steps, suffix):
+    """The top's free-running points from the two align runs at one band."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        aligns = [pool.submit(transistor_run, name + suffix, TOP, band, code, n, start, vcentre, folder, steps, 0.0,
+                              REF_DELAY + (TOP["release_edge"] + 1) * T_REF + 0.5e-9)
+                  for name, start in zip(("align_low", "align_high"), starts)]
+        return [future.result() for future in aligns]
+
+
 def lock_setup(corner, n, folder, steps):
     """Lock band, the top's lock point from two align runs, pump code, and the two cubic fits."""
     target = n * decks.F_REF
@@ -687,21 +710,31 @@ def lock_setup(corner, n, folder, steps):
         filter_values = pool.submit(characterise.filter_values, folder)
         band, levels, frequencies = choose_band(corner, n, folder)
         filter_values = filter_values.result()
-    vctrl_ring, kv_ring, (vmid, fit) = lock_point(levels, frequencies, target)
-    vcentre = preset_vcentre(vctrl_ring, folder)
 
     # The ring bench lacks the rest of the chip, so the top is measured
-    # itself. Both runs start at the ring bench's code.
-    starts = (vctrl_ring, vctrl_ring + ALIGN_STEP)
-    code = runs.cp_code(kv_ring, n)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        aligns = [pool.submit(transistor_run, name, TOP, band, code, n, start, vcentre, folder, steps, 0.0,
-                              REF_DELAY + (TOP["release_edge"] + 1) * T_REF + 0.5e-9)
-                  for name, start in zip(("align_low", "align_high"), starts)]
-        low, high = (align_point(future.result(), corner["vdd"]) for future in aligns)
-    vctrl, kv, landing = top_lock(low, high, target)
-    if not levels[0] <= vctrl <= levels[-1]:
-        raise measure.MeasureError(f"the top reaches {target / 1e9:.4g} GHz at {vctrl:.4g} V, outside the window")
+    # itself. Both runs start at the ring bench's code. The rest of the chip
+    # slows the ring, so where the top's lock point leaves the window the
+    # next band is tried, as the logic's retry would.
+    tried = []
+    while True:
+        tried.append(band)
+        vctrl_ring, kv_ring, (vmid, fit) = lock_point(levels, frequencies, target)
+        vcentre = preset_vcentre(vctrl_ring, folder)
+        starts = (vctrl_ring, vctrl_ring + ALIGN_STEP)
+        code = runs.cp_code(kv_ring, n)
+        suffix = "" if len(tried) == 1 else f"_b{band:02d}"
+        low, high = (align_point(point, corner["vdd"])
+                     for point in align_top(band, code, n, starts, vcentre, folder, steps, suffix))
+        vctrl, kv, landing = top_lock(low, high, target)
+        step = window_step(vctrl, levels)
+        if step == 0:
+            break
+        say({f"top_outside_window_b{band:02d}_v": vctrl})
+        band += step
+        if band in tried or not 0 <= band <= 31 or len(tried) >= TOP_BAND_TRIES:
+            raise measure.MeasureError(f"the top reaches {target / 1e9:.4g} GHz at {vctrl:.4g} V, outside the window, "
+                                       f"in bands {tried}")
+        frequencies = tune_band(band, levels, 1.15 / target, folder)
 
     # vctrl settles a little off its initial value after the supply ramp, so
     # the runs start from the align run's offset.

@@ -308,7 +308,8 @@ def monitor_current(waves):
 # Runs
 
 def detector_steps():
-    return DETECTOR_STEPS.get(spicerun.corner()["name"], DETECTOR_STEPS_DEFAULT)
+    # Keyed by process, so that the crossings' ff corners take the finer steps too
+    return DETECTOR_STEPS.get(spicerun.process(), DETECTOR_STEPS_DEFAULT)
 
 
 def run_detector(folder, up_leads):

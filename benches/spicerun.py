@@ -104,6 +104,10 @@ def _environment(name):
     return value.strip()
 
 
+def process():
+    return _environment("SIGNOFF_PROCESS")
+
+
 def corner():
     values = {"name": _environment("SIGNOFF_CORNER")}
     for key in ("vdd", "temp", "res_factor", "cap_factor", "wire_cap"):

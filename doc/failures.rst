@@ -406,3 +406,17 @@ that trims the rising edge alone (a starved pull-down in place of the
 switched load), with the pair latch then holding each fall on the partner's
 rise. That is a new delay cell and new characterisation at every corner, so
 both rows stay in signoff/pending with their best figures.
+
+The loop bench's band left the window with the wire load doubled
+----------------------------------------------------------------
+
+With 0.3 fF on every local net (`make doubled`, tt), the loop bench stopped
+before its lock runs: band 8, which the ring bench put inside the control
+window, needed 0.524 V on the whole top to reach 5 GHz, 4 mV above the
+window's top. The ring bench lacks the rest of the chip, whose extra load
+slows the ring, and the bench took its band from the ring bench alone. The
+logic does not have this weakness, because it counts the top itself and steps
+one band on a failed lock. The bench now does the same: where the top's
+lock point leaves the window it tunes the next band and repeats the two align
+runs, once. At tt with the doubled load it moved to band 7; at 0.15 fF the
+lock point stays inside the window at every corner, so the step is not taken.

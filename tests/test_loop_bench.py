@@ -859,3 +859,12 @@ def test_a_run_that_ignored_its_initial_values_fails():
     loop.started(waves, {"v(vctrl)": 0.34}, "early")
     with pytest.raises(SimulationError, match="early: v\\(vctrl\\) started at 0.35 V, not at the 0.19 V set"):
         loop.started(waves, {"v(vctrl)": 0.19}, "early")
+
+
+def test_window_step_moves_toward_a_faster_band_when_the_top_needs_more_vctrl():
+    levels = np.linspace(0.18, 0.52, 9)
+    assert loop.window_step(0.5236, levels) == -1
+    assert loop.window_step(0.17, levels) == 1
+    assert loop.window_step(0.52, levels) == 0
+    assert loop.window_step(0.18, levels) == 0
+    assert loop.window_step(0.35, levels) == 0

@@ -212,6 +212,14 @@ def test_corner(monkeypatch):
         spicerun.corner()
 
 
+def test_process_is_read_and_must_be_set(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert spicerun.process() == "ff"
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(SimulationError, match="SIGNOFF_PROCESS"):
+        spicerun.process()
+
+
 def test_project_file():
     assert spicerun.project_file("benches/spicerun.py") == os.path.abspath(spicerun.__file__)
     with pytest.raises(SimulationError):
