@@ -6,10 +6,14 @@ quadclock makes four clock phases 90° apart from 3.75 to 5.0 GHz out of a
 ASAP7 predictive kit. It is an integer-N charge-pump PLL with N from 12 to 16.
 Every analog block is a transistor schematic, and the loop's dynamics, relock,
 drift and jitter come from an edge-by-edge model whose parameters are measured
-on those blocks at each corner. The control logic is not built yet, so the
-codes are static levels in every bench. Every figure below says whether it is
-from the schematic (SPICE netlists with 0.15 fF on each local net) or from the
-model, and names the bench or run that made it. No layout is extracted.
+on those blocks at each corner. The control logic is SystemVerilog clocked
+from the reference. It runs in Icarus around the model for cold lock,
+calibration, trim and relock, and goes through the kit's OpenROAD flow, while
+the transistor benches drive the codes as static levels. Every figure below
+says whether it is from the schematic (SPICE netlists with 0.15 fF on each
+local net), from the model or from the routed logic, and names the bench or
+run that made it. Nothing analog is drawn on this kit, so doubling the wire
+load on every local net stands in for the layout.
 
 Operation
 ---------
@@ -428,11 +432,15 @@ charge at zero error.
 
 Standby power (standby bench, tt, `signoff sim` on e9904dd) is 0.0294 mW against 2 mW,
 with the bias on, the ring and outputs parked, the pump, PFD, divider and
-centring OTA off, and the vcentre monitor's string on. The refresh that the
-logic makes is not in that figure. With the droop that the model bench
-measures, one 64-cycle refresh every 64 µs adds about 0.3 % of the active
-power (about 0.003 mW at tt), and the logic's own standby power waits for its
-synthesised netlist.
+centring OTA off, and the vcentre monitor's string on. The refresh and the
+logic are not in that figure, and are estimated beside it. With the droop
+that the model bench measures, one 64-cycle refresh every 64 µs runs the loop
+for 0.32 % of the time, which at the loop bench's 0.908 mW adds 0.003 mW. The
+logic keeps running from the reference in standby. The flow bench puts it at
+0.342 mW at the typical Liberty in lock, with fb at the reference rate and
+0.1 transitions a cycle on every data input, which bounds its standby power
+from above. Standby with the refresh and the logic is then at most 0.37 mW
+at tt (estimate from the standby, loop and flow benches), against 2 mW.
 
 Lock detector, monitor and trim
 -------------------------------
@@ -1399,12 +1407,839 @@ is given.
      - 128.0
      - ≤ 200 (stretch 100)
 
+Routed logic
+~~~~~~~~~~~~
+
+The logic goes through the kit's stock OpenROAD flow (ORFS, platform asap7)
+by one script, flow/run.sh, with flow/config.mk and flow/constraint.sdc.
+Synthesis maps to the slow Liberty (CORNER = WC), and the flow repairs at the
+slow and fast corners together (CORNERS = slow fast, with the WC and BC NLDM
+lists) with 20 ps of hold margin. The SDC is in ps and fF, as ASAP7's Liberty
+is. clk is the reference at 3200 ps. fb is timed at 2000 ps, faster than the
+fastest band over the smallest N (about 5.7 GHz / 12), because the band search
+drives the ring far from lock, and the two clocks are asynchronous groups. The
+parent's register bank and the ripple count get 40 % of the cycle at the bus
+and count inputs, and the outputs give 40 % to the parent. The monitor inputs
+and rst_n enter synchronisers and are the only false paths. Uncertainty is
+50 ps for setup and 20 ps for hold, and every cell and net delay is derated by
+5 % either way. The timing port budgets count from the built clock tree, so the
+SDC is read again after the tree is built and the flow repairs timing there.
+
+The flow bench (benches/flow.py, `make flow`) runs the flow into its run
+folder and then times the routed design itself with the flow's extracted
+parasitics (OpenRCX), one corner for each OpenROAD session, with the 5 %
+derate. It takes power at the typical Liberty in lock, with fb at the reference
+rate and 0.1 transitions a reference cycle on every data input.
+
+.. list-table:: Routed logic (flow bench, `signoff sim` of commit c2ba221's sources on the working tree)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - worst setup slack (ns)
+     - 0.107
+     - 0.197
+     - ≥ 0
+   * - worst hold slack (ns)
+     - 0.065
+     - 0.020
+     - ≥ 0
+   * - router's violations left
+     - 0
+     -
+     - 0
+   * - cells, area of cells (µm²)
+     - 4040, 501
+     -
+     -
+   * - power at typical in lock (µW, estimate from the timer's activity)
+     - 342
+     -
+     -
+
+The worst setup path is the falling-edge flop of mon_strobe to its output
+against the 1280 ps output budget. The die is 43.4 µm square at 30 %
+utilisation, and the detailed router went from 864 violations to none in
+four passes. The flow and timing took 40 CPU minutes and 24 minutes of wall
+time beside other runs, most of it detailed routing. doc/logic_layout.png
+shows the routed logic (doc/plot_layout.py from the run's 6_final.gds).
+
+The planted layout fault (tests/faults/flow_period_ns.patch) writes the
+clock period as 3.2, in ns, into the ps SDC. The flow then repairs toward a
+3.2 ps clock and gives up, and the bench measured −1.198 ns of setup slack at
+slow and −0.598 ns at fast, with the hold row missed too (−0.005 ns at fast).
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn on this kit, so the layout of the analog blocks is
+represented by the wire load. Every local net carries 0.15 fF in the corner
+runs, and `make doubled` runs every bench of the corners again at tt, ss and ff
+with 0.3 fF on every local net (`signoff sim ... --at wire_cap=0.3e-15`). The
+table gives each row's worst figure and, in brackets, its margin to the nearer
+limit in the row's unit, negative where the row is missed. The 0.15 fF columns
+are the whole run of commit a480a3b, with standby power from `signoff sim` on
+commit e9904dd. The 0.3 fF columns are the run that `make doubled` makes, on
+commit 71bec78, whose circuits are those of a480a3b and whose benches differ
+only in the trim bench's refit and the standby deck's options. The loop at tt
+was run again on the loop bench of commit 9e3968f (below).
+Where signoff left a row out of a run's values because the same row failed at
+another corner, its figure was read from that finished run's log. All figures
+are from the schematic, apart from the model rows (bandwidth to band_step_slips
+and centring_crossover), which come from the model on blocks measured in the
+same run. The table was made by doc/margin_table.py.
+
+.. list-table:: Every row with the wire loads as estimated and doubled: figure (margin)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt 0.15 fF
+     - tt 0.3 fF
+     - ss 0.15 fF
+     - ss 0.3 fF
+     - ff 0.15 fF
+     - ff 0.3 fF
+   * - coverage_low
+     - ≤ 3.75 GHz
+     - 2.64 (+1.11)
+     - 2.625 (+1.13)
+     - 1.902 (+1.85)
+     - 1.89 (+1.86)
+     - 3.612 (+0.138)
+     - 3.592 (+0.158)
+   * - coverage_high
+     - ≥ 5 GHz
+     - 6.976 (+1.98)
+     - 6.478 (+1.48)
+     - 5.62 (+0.62)
+     - 5.163 (+0.163)
+     - 8.335 (+3.34)
+     - 7.842 (+2.84)
+   * - band_overlap
+     - ≥ 25 %
+     - 71.97 (+47)
+     - 65.95 (+41)
+     - 62.82 (+37.8)
+     - 58.16 (+33.2)
+     - 80.14 (+55.1)
+     - 73.07 (+48.1)
+   * - lock_typical
+     - ≤ 5 ps
+     - 1.277 (+3.72)
+     - 0.6208 (+4.38)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - lock_corners
+     - ≤ 5 ps
+     - 1.277 (+3.72)
+     - 0.6208 (+4.38)
+     - 1.006 (+3.99)
+     - 0.9532 (+4.05)
+     - 3.532 (+1.47)
+     - 2.918 (+2.08)
+   * - lock_start
+     - ≥ 200 ps
+     - 245.4 (+45.4)
+     - 244.9 (+44.9)
+     - 242.8 (+42.8)
+     - 243.9 (+43.9)
+     - 242.4 (+42.4)
+     - 242.1 (+42.1)
+   * - lock_count
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - lock_sign
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - model_agreement
+     - ≤ 20 %
+     - 16.03 (+3.97)
+     - 21.35 (-1.35)
+     - 9.114 (+10.9)
+     - 11.39 (+8.61)
+     - 5.972 (+14)
+     - 7.574 (+12.4)
+   * - reference_spur
+     - ≤ -30 dBc
+     - -77.99 (+48)
+     - -65.19 (+35.2)
+     - -62.46 (+32.5)
+     - -60.71 (+30.7)
+     - -64.05 (+34)
+     - -74.62 (+44.6)
+   * - power_active
+     - ≤ 20 mW
+     - 0.908 (+19.1)
+     - 0.9199 (+19.1)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - power_standby
+     - ≤ 2 mW
+     - 0.02938 (+1.97)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - bandwidth
+     - 8 to 24 MHz
+     - 17.45 (+6.55)
+     - 17.74 (+6.26)
+     - 16.32 (+7.68)
+     - not run
+     - 17.83 (+6.17)
+     - 17.62 (+6.38)
+   * - phase_margin
+     - ≥ 55 deg
+     - 61.35 (+6.35)
+     - 61.16 (+6.16)
+     - 62.53 (+7.53)
+     - not run
+     - 58.99 (+3.99)
+     - 58.81 (+3.81)
+   * - relock
+     - ≤ 200 ns
+     - 163.2 (+36.8)
+     - 163.2 (+36.8)
+     - 198.4 (+1.6)
+     - not run
+     - 128 (+72)
+     - 124.8 (+75.2)
+   * - relock_stretch (stretch)
+     - ≤ 100 ns
+     - 163.2 (-63.2)
+     - 163.2 (-63.2)
+     - 198.4 (-98.4)
+     - not run
+     - 128 (-28)
+     - 124.8 (-24.8)
+   * - cold_lock
+     - ≤ 3 us
+     - 1.616 (+1.38)
+     - 1.584 (+1.42)
+     - 1.603 (+1.4)
+     - not run
+     - 1.587 (+1.41)
+     - 1.581 (+1.42)
+   * - jitter
+     - ≤ 5 ps
+     - 2.007 (+2.99)
+     - 2.032 (+2.97)
+     - 2.748 (+2.25)
+     - not run
+     - 1.532 (+3.47)
+     - 1.594 (+3.41)
+   * - jitter_stretch (stretch)
+     - ≤ 4 ps
+     - 2.007 (+1.99)
+     - 2.032 (+1.97)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - phase_spacing
+     - ≤ 2 deg
+     - 1.627 (+0.373)
+     - 1.151 (+0.849)
+     - 0.7477 (+1.25)
+     - 0.691 (+1.31)
+     - 0.3515 (+1.65)
+     - 0.7559 (+1.24)
+   * - duty_cycle
+     - ≤ 1 %
+     - 0.2489 (+0.751)
+     - 0.3553 (+0.645)
+     - 0.9594 (+0.0406)
+     - 1.032 (-0.032)
+     - 0.1454 (+0.855)
+     - 0.136 (+0.864)
+   * - logic_bench
+     - ≤ 0
+     - 0 (+0)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - logic_reset
+     - ≤ 0
+     - 0 (+0)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - kv_flatness
+     - ≤ 15 %
+     - 8.982 (+6.02)
+     - 9.182 (+5.82)
+     - 13.95 (+1.05)
+     - 13.9 (+1.1)
+     - 12.61 (+2.39)
+     - 12.97 (+2.03)
+   * - band_step
+     - ≤ 6 %
+     - 3.995 (+2.01)
+     - 4.937 (+1.06)
+     - 4.847 (+1.15)
+     - 5.578 (+0.422)
+     - 3.132 (+2.87)
+     - 4.309 (+1.69)
+   * - band_span
+     - ≥ 8 %
+     - 13.12 (+5.12)
+     - 13.08 (+5.08)
+     - 12.06 (+4.06)
+     - 12 (+4)
+     - 14.38 (+6.38)
+     - 14.36 (+6.36)
+   * - ring_start_parked
+     - ≤ 10 ns
+     - 2.499 (+7.5)
+     - 2.593 (+7.41)
+     - 3.381 (+6.62)
+     - 3.516 (+6.48)
+     - 1.894 (+8.11)
+     - 1.958 (+8.04)
+   * - ring_start_ramp
+     - ≤ 10 ns
+     - 2.43 (+7.57)
+     - 2.546 (+7.45)
+     - 3.442 (+6.56)
+     - 3.417 (+6.58)
+     - 1.888 (+8.11)
+     - 1.972 (+8.03)
+   * - cp_mismatch
+     - ≤ 10 %
+     - 0.5017 (+9.5)
+     - 0.5017 (+9.5)
+     - 0.914 (+9.09)
+     - 0.914 (+9.09)
+     - 0.3343 (+9.67)
+     - 0.3343 (+9.67)
+   * - pfd_reset
+     - 30 to 60 ps
+     - 42.11 (+12.1)
+     - 52.34 (+7.66)
+     - 55.65 (+4.35)
+     - 70.6 (-10.6)
+     - 33.06 (+3.06)
+     - 40.15 (+10.2)
+   * - pfd_delta
+     - ≤ 0.12 rad
+     - 0.08269 (+0.0373)
+     - 0.1028 (+0.0172)
+     - 0.1093 (+0.0107)
+     - 0.1386 (-0.0186)
+     - 0.06492 (+0.0551)
+     - 0.07884 (+0.0412)
+   * - pfd_dead_zone
+     - ≤ 1 ps
+     - 0 (+1)
+     - 0 (+1)
+     - 0 (+1)
+     - 0 (+1)
+     - 0 (+1)
+     - 0 (+1)
+   * - pfd_range
+     - ≥ 6.163 rad
+     - 6.213 (+0.0504)
+     - 6.206 (+0.0431)
+     - 6.201 (+0.0382)
+     - 6.179 (+0.0162)
+     - 6.228 (+0.0654)
+     - 6.217 (+0.0537)
+   * - divider_count
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - divider_first_edge
+     - ≤ 0.5 UI
+     - 0.0013 (+0.499)
+     - 0.0015 (+0.498)
+     - 0.0029 (+0.497)
+     - 0.003 (+0.497)
+     - 0.0006 (+0.499)
+     - 0.0006 (+0.499)
+   * - counter_count
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - detector_decisions
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - bias_start
+     - ≤ 100 ns
+     - 0 (+100)
+     - 0 (+100)
+     - 0 (+100)
+     - 0 (+100)
+     - 0 (+100)
+     - 0 (+100)
+   * - centring_range
+     - ≥ 13 %
+     - 18.29 (+5.29)
+     - 18.29 (+5.29)
+     - 16.61 (+3.61)
+     - 16.58 (+3.58)
+     - 17.47 (+4.47)
+     - 17.49 (+4.49)
+   * - centring_crossover
+     - ≤ 0.01
+     - 0.002227 (+0.00777)
+     - 0.002199 (+0.0078)
+     - 0.001848 (+0.00815)
+     - not run
+     - 0.003206 (+0.00679)
+     - 0.003382 (+0.00662)
+   * - drift_error
+     - ≤ 5 ps
+     - 3.251 (+1.75)
+     - 4.442 (+0.558)
+     - 3.844 (+1.16)
+     - not run
+     - 4.032 (+0.968)
+     - 3.761 (+1.24)
+   * - drift_band_steps
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - not run
+     - 0 (+0)
+     - 0 (+0)
+   * - band_step_slips
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - not run
+     - 0 (+0)
+     - 0 (+0)
+   * - lock_window
+     - 10 to 40 ps
+     - 24.61 (+14.6)
+     - 36.5 (+3.5)
+     - 33.54 (+6.46)
+     - not run
+     - 17.52 (+7.52)
+     - 25.5 (+14.5)
+   * - lock_false_flags
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - lock_missed_flags
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 4 (-4)
+     - 0 (+0)
+     - 0 (+0)
+   * - monitor_high_error
+     - -5 to 5 mV
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+   * - monitor_low_error
+     - -5 to 5 mV
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+   * - monitor_current
+     - ≤ 5 uA
+     - 2.76 (+2.24)
+     - 3.147 (+1.85)
+     - 2.423 (+2.58)
+     - 2.801 (+2.2)
+     - 3.434 (+1.57)
+     - 3.842 (+1.16)
+   * - lock_detector_current
+     - ≤ 2 uA
+     - 0.7967 (+1.2)
+     - 0.9592 (+1.04)
+     - 0.7506 (+1.25)
+     - 0.9264 (+1.07)
+     - 0.9781 (+1.02)
+     - 1.183 (+0.817)
+   * - logic_latches
+     - ≤ 0
+     - 0 (+0)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - logic_multi_driven
+     - ≤ 0
+     - 0 (+0)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+
+A "not run" under 0.15 fF is a row that the specification sets at tt alone, or
+a row with no analog corner (the logic). Under 0.3 fF it is also one of the
+failed runs below. With the doubled load these rows fail or could not be
+measured:
+
+- The PFD's reset pulse at ss is 70.6 ps against 30 to 60 ps, and its dead
+  part of the range 0.139 rad against 0.12. The reset path's inverters and
+  the kit flip-flops' clear are small, so the wire is a large part of their
+  load. Over both loads the pulse spans 33.1 ps (ff, 0.15 fF) to 70.6 ps (ss,
+  0.3 fF), a ratio of 2.14 against the row's 2, so no plain scaling of the
+  chain holds both ends. The fix is a reset chain of larger devices whose
+  delay depends less on the wire, which is a redesign of the PFD.
+- The lock detector's window at ss lies above the bench's 10 to 40 ps sweep,
+  so window_ps is not printed and the detector misses 4 cycles of 40 ps
+  pulses. At tt the window grew from 24.6 to 36.5 ps. Its chain of four small
+  inverters is loaded mostly by wire. For the same reason the model bench at
+  ss stopped: its lock-window sweep from 8 to 45 ps never toggled, so the
+  model rows at ss have no figure with the doubled load.
+- Duty cycle at ss is 1.03 % against 1 % (0.96 % at 0.15 fF).
+- The standby deck found no operating point at tt and ff (ngspice: "Transient
+  op failed, timestep too small"), as it had not at 0.15 fF before its
+  options were changed. At ss it gave 0.0231 mW. The deck's operating point
+  still rests on the transient fallback, and a node set for the parked blocks
+  is the fix.
+- The loop bench at tt first stopped before its lock runs, because band 8
+  needed 0.524 V on the whole top, over the window (Design failures, "The
+  loop bench's band left the window with the wire load doubled"). With the
+  bench's band step it locked in band 7 (the row figures at tt above), and
+  model agreement was then 21.35 % against 20 %: the transistor run's ten
+  cycles differ from the model's by more than at 0.15 fF, with the PFD's
+  reset at 52.1 ps against 41.8 ps. The settling run agreed within 7.7 %.
+
+These cases are listed in signoff/pending under doubled_wire. Every other row
+holds with the doubled load at every corner. The smallest margins left are
+coverage_high at ss (0.163 GHz, from 0.62), band_step at ss (0.42 %, from 1.15)
+and the PFD's range at ss (0.016 rad).
+
+Crossings
+---------
+
+The corners pair slow devices with high resistance, high capacitance and heat,
+and fast devices with the opposite. Before the corners count as closed, each
+block's shortest bench ran once at the crossings that the ranges allow: slow
+and cold (ss, 0.665 V, −40 °C), fast and hot at the low supply (ff, 0.665 V,
+125 °C), and the passives against the transistors (ss devices at 125 °C with
+R −20 % and C −10 %, ff devices at −40 °C with R +20 % and C +10 %, each at
+its own corner's supply). The benches are ring_start (ring), bias,
+charge_pump, pfd, monitors (lock detector and vcentre monitor), divider
+(prescaler, program divider, ripple counter), detector (phase detector and
+output pairs), centring, tuning (bands, delay pairs and output pairs) and the
+model bench (loop filter, and the loop built from every block), with 0.15 fF
+on every local net. `make crossings` runs them from the corners of
+signoff/extra/crossings.toml. The two first crossings were run as `signoff sim
+signoff/quadclock.toml ... --corner ss --at temp=-40` and `--corner ff --at
+vdd=0.665 --at temp=125`, which are the same conditions, and the passives
+crossings from those corners, all on commit 71bec78 with the monitors bench of
+commit 9e3968f for the passives. The table gives each row's worst figure and
+its margin (doc/margin_table.py). A "not run" is a run that failed, below.
+
+.. list-table:: Every row at the crossings: figure (margin)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - coverage_low
+     - ≤ 3.75 GHz
+     - 2.082 (+1.67)
+     - 3.064 (+0.686)
+     - 2.333 (+1.42)
+     - 3.085 (+0.665)
+   * - coverage_high
+     - ≥ 5 GHz
+     - 6.236 (+1.24)
+     - 6.952 (+1.95)
+     - 6.029 (+1.03)
+     - 7.845 (+2.84)
+   * - band_overlap
+     - ≥ 25 %
+     - 51.79 (+26.8)
+     - 77.03 (+52)
+     - 67.09 (+42.1)
+     - 72.34 (+47.3)
+   * - bandwidth
+     - 8 to 24 MHz
+     - not run
+     - 17.89 (+6.11)
+     - 15.62 (+7.62)
+     - not run
+   * - phase_margin
+     - ≥ 55 deg
+     - not run
+     - 58.91 (+3.91)
+     - 58.6 (+3.6)
+     - not run
+   * - relock
+     - ≤ 200 ns
+     - not run
+     - 124.8 (+75.2)
+     - 134.4 (+65.6)
+     - not run
+   * - relock_stretch (stretch)
+     - ≤ 100 ns
+     - not run
+     - 124.8 (-24.8)
+     - 134.4 (-34.4)
+     - not run
+   * - cold_lock
+     - ≤ 3 us
+     - not run
+     - 1.584 (+1.42)
+     - 1.6 (+1.4)
+     - not run
+   * - jitter
+     - ≤ 5 ps
+     - not run
+     - 2.085 (+2.92)
+     - 2.654 (+2.35)
+     - not run
+   * - jitter_stretch (stretch)
+     - ≤ 4 ps
+     - not run
+     - 2.085 (+1.92)
+     - 2.654 (+1.35)
+     - not run
+   * - kv_flatness
+     - ≤ 15 %
+     - 23.33 (-8.33)
+     - 10.95 (+4.05)
+     - 11.11 (+3.89)
+     - 17.81 (-2.81)
+   * - band_step
+     - ≤ 6 %
+     - 5.132 (+0.868)
+     - 3.134 (+2.87)
+     - 4.035 (+1.96)
+     - 3.831 (+2.17)
+   * - band_span
+     - ≥ 8 %
+     - 9.982 (+1.98)
+     - 12.62 (+4.62)
+     - 11.32 (+3.32)
+     - 12.87 (+4.87)
+   * - ring_start_parked
+     - ≤ 10 ns
+     - 3.077 (+6.92)
+     - 2.274 (+7.73)
+     - 2.881 (+7.12)
+     - 2.149 (+7.85)
+   * - ring_start_ramp
+     - ≤ 10 ns
+     - 3.107 (+6.89)
+     - 2.249 (+7.75)
+     - 2.822 (+7.18)
+     - 2.125 (+7.88)
+   * - cp_mismatch
+     - ≤ 10 %
+     - 0.1954 (+9.8)
+     - 1.027 (+8.97)
+     - 1.505 (+8.5)
+     - 0.2587 (+9.74)
+   * - pfd_reset
+     - 30 to 60 ps
+     - 48.51 (+11.5)
+     - 41.43 (+11.4)
+     - 55.66 (+4.34)
+     - 33.03 (+3.03)
+   * - pfd_delta
+     - ≤ 0.12 rad
+     - 0.09525 (+0.0247)
+     - 0.08134 (+0.0387)
+     - 0.1093 (+0.0107)
+     - 0.06486 (+0.0551)
+   * - pfd_dead_zone
+     - ≤ 1 ps
+     - 0 (+1)
+     - 0 (+1)
+     - 0 (+1)
+     - 0 (+1)
+   * - pfd_range
+     - ≥ 6.163 rad
+     - 6.203 (+0.0398)
+     - 6.215 (+0.0515)
+     - 6.273 (+0.11)
+     - 6.228 (+0.0655)
+   * - divider_count
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - divider_first_edge
+     - ≤ 0.5 UI
+     - 0.0018 (+0.498)
+     - 0.0003 (+0.5)
+     - 0.0029 (+0.497)
+     - 0.0006 (+0.499)
+   * - counter_count
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - detector_decisions
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - bias_start
+     - ≤ 100 ns
+     - 0 (+100)
+     - 0 (+100)
+     - 0 (+100)
+     - 0 (+100)
+   * - centring_range
+     - ≥ 13 %
+     - not run
+     - 17.23 (+4.23)
+     - 18.12 (+5.12)
+     - 13.17 (+0.165)
+   * - centring_crossover
+     - ≤ 0.01
+     - not run
+     - 0.003266 (+0.00673)
+     - 0.00328 (+0.00672)
+     - not run
+   * - drift_error
+     - ≤ 5 ps
+     - not run
+     - 3.165 (+1.84)
+     - 4.083 (+0.917)
+     - not run
+   * - drift_band_steps
+     - ≤ 0
+     - not run
+     - 0 (+0)
+     - 0 (+0)
+     - not run
+   * - band_step_slips
+     - ≤ 0
+     - not run
+     - 0 (+0)
+     - 0 (+0)
+     - not run
+   * - lock_window
+     - 10 to 40 ps
+     - 29.58 (+10.4)
+     - 23.54 (+13.5)
+     - 33.54 (+6.46)
+     - 17.52 (+7.52)
+   * - lock_false_flags
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - lock_missed_flags
+     - ≤ 0
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+     - 0 (+0)
+   * - monitor_high_error
+     - -5 to 5 mV
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+   * - monitor_low_error
+     - -5 to 5 mV
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+     - 0 (+5)
+   * - monitor_current
+     - ≤ 5 uA
+     - 2.251 (+2.75)
+     - 3.361 (+1.64)
+     - 3.129 (+1.87)
+     - 2.653 (+2.35)
+   * - lock_detector_current
+     - ≤ 2 uA
+     - 0.651 (+1.35)
+     - 0.9801 (+1.02)
+     - 0.7506 (+1.25)
+     - 0.9781 (+1.02)
+
+
+Every block works at every crossing, and these cases fail or could not be
+measured:
+
+- K_v flatness is 23.3 % at ss cold and 17.8 % with ff devices and slow
+  passives, against the 15 % of row kv_flatness (13.9 % worst at the
+  corners). Coverage, overlap, band step and span hold at every crossing.
+- At ss cold the model bench's PFD deck (pfd_zero) and the centring bench's
+  integrator deck found no operating point, and with ff devices and slow
+  passives neither did the model bench's pump noise deck at N = 13 (ngspice:
+  "Transient op failed, timestep too small"). The model rows and
+  centring_range have no figure there (Design failures, "The standby deck and
+  two decks at ss cold find no operating point").
+- The stretch row relock_stretch is missed at every crossing where it ran, as
+  at the corners.
+
+The centring range keeps 0.17 % of margin with ff devices and slow passives
+(13.17 % against 13 %), its least anywhere. These cases are listed in
+signoff/pending under crossing. The runs took 91, 104, 113 and 122 CPU
+minutes for the four crossings in the order of the table.
+
 Plots
 -----
 
 doc/tuning_tt.png shows the 32 bands across the control window at tt (tuning
 bench, schematic), and doc/phase_noise_tt.png the phase noise by source at the
 worst N at tt (model bench, estimate), both from the whole run of 8ae0be7.
+doc/logic_layout.png shows the routed logic, metal 1 to 7, drawn by
+doc/plot_layout.py from the 6_final.gds of the flow bench's run above.
 doc/lock_tt.png shows the phase error of the settling run at tt with the
 model's response to the same step drawn over it, and vctrl below (loop bench
 at tt, on 8ae0be7 with the loop's cell list of fb5ce0a, the run whose figures

@@ -64,7 +64,8 @@ First review
      - Rows coverage_low, coverage_high, band_overlap, band_step and band_span
        from the tuning bench at every corner. The measured ff to ss ratio is
        1.75, and a MOS gate load in place of a fixed capacitor keeps it there.
-       The doubled-wire runs at ss and ff are in the datasheet.
+       With the wire loads doubled (`make doubled`) every one of these rows
+       holds at every corner, coverage_high at ss by 0.16 GHz.
    * - R5
      - Separate single-ended chains for out0 and out180 leave the fall of out0
        to its own chain, about 1.9 % worst duty error at 5 GHz.
@@ -251,8 +252,9 @@ Review of the changed plan
      - Row relock (model bench, every corner) starts from 0.5 ns plus one
        refresh period of the droop measured by the bench's own standby run.
        The refresh sequence and the supply change during standby are logic
-       bench cases (row logic_bench). Standby power with the refresh included
-       is not simulated (pending, standby_refresh).
+       bench cases (row logic_bench). Standby power with the refresh and the
+       logic is estimated, not simulated whole: at most 0.37 mW at tt from
+       the standby, loop and flow benches (datasheet, standby power).
    * - R17
      - A model without the ss factor on R·C1 relocks in 220 ns against 179 ns
        yet differs by only 3 % on the error sequence. The ten-cycle run

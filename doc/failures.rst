@@ -420,3 +420,40 @@ one band on a failed lock. The bench now does the same: where the top's
 lock point leaves the window it tunes the next band and repeats the two align
 runs, once. At tt with the doubled load it moved to band 7; at 0.15 fF the
 lock point stays inside the window at every corner, so the step is not taken.
+
+The PFD's reset and the lock detector's window grow with the wire
+----------------------------------------------------------------
+
+With 0.3 fF on every local net (`make doubled`, commit 71bec78) the PFD's reset
+pulse at ss grew from 55.7 to 70.6 ps, over the 60 ps limit, and the lock
+detector's window at ss left the bench's 10 to 40 ps sweep, so it missed 4
+cycles of 40 ps pulses. Both delays come from chains of small inverters and
+kit flip-flops whose load is mostly wire. The reset pulse then spans 33.1 ps
+(ff, 0.15 fF) to 70.6 ps (ss, 0.3 fF), more than the 2:1 that the row allows,
+so no scaling of the chain holds both ends. Larger devices in both chains, so
+that the wire is a smaller part of their load, are the fix. They are not made
+yet, and both cases are listed as open.
+
+The standby deck and two decks at ss cold find no operating point
+-----------------------------------------------------------------
+
+With the doubled wire load the standby deck found no operating point at tt and
+ff, and at ss and −40 °C (`make crossings`) neither did the model bench's PFD
+deck nor the centring bench's integrator deck (ngspice: "Transient op failed,
+timestep too small", with a singular matrix on inner nets of kit cells). With
+ff devices at −40 °C and slow passives the model bench's pump noise deck at
+N = 13 failed in the same way. That a shunt to ground mends it (below) points
+to inner nets that too little leakage ties at the cold corners. On the
+PFD deck, a larger gmin and more gmin and source steps did not help, while
+1 GΩ from every node to ground did. That shunt would leak more than the
+filter does, so it is not used. A node set for the kit cells' inner nets is
+the fix, and the cases are listed as open.
+
+K_v flatness at two crossings
+-----------------------------
+
+At ss and −40 °C (`make crossings`) K_v departs from its band's mean by up to
+23.3 %, and with ff devices and slow passives by 17.8 %, against 15 % (13.9 %
+worst at the corners). Every other ring row holds there.
+Its cause in the degenerated V-to-I stage was not analysed, and the case is
+listed as open.

@@ -1,17 +1,21 @@
 """Margin tables for the datasheet, from the values.csv of sign-off runs.
 
-    python3 doc/margin_table.py doubled BASE.csv[,MORE.csv] DOUBLED.csv[,MORE.csv]
+    python3 doc/margin_table.py doubled BASE.csv[,MORE] DOUBLED.csv[,MORE]
     python3 doc/margin_table.py crossings NAME=VALUES.csv [NAME=VALUES.csv ...]
 
 The first compares every row at each corner with the wire loads as drawn
 and doubled, each side read from one or more runs (a row found in two of
-them is an error); the second gives every row at each crossing. Both print an
+them is an error); the second gives every row at each crossing. A run is a
+values.csv, or BENCH@CORNER:LOG (or ROW@CORNER:LOG) for the log of one
+finished run of a bench, whose rows signoff leaves out of values.csv when the
+same row failed at another corner. Both print an
 RST list-table for pasting into the datasheet. A margin is the distance to
 the nearer limit in the row's unit, negative where the row is missed.
 """
 
 import csv
 import math
+import re
 import sys
 import tomllib
 
@@ -23,12 +27,13 @@ class TableError(RuntimeError):
 
 
 def limits(paths=CONFIGS):
-    """{row: (min, max, stretch, unit)} over every [[spec]] row."""
+    """{row: (min, max, stretch, unit, corners or None)} over every [[spec]] row."""
     rows = {}
     for path in paths:
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
-                rows[row["name"]] = (row.get("min"), row.get("max"), bool(row.get("stretch")), row.get("unit", ""))
+                rows[row["name"]] = (row.get("min"), row.get("max"), bool(row.get("stretch")), row.get("unit", ""),
+                                     row.get("corners"))
     return rows
 
 
@@ -64,11 +69,46 @@ def read_values(path):
     return values
 
 
+def read_log(source, paths=CONFIGS):
+    """{(row, corner): [values]} from the log of one run, named BENCH@CORNER:LOG or ROW@CORNER:LOG."""
+    match = re.fullmatch(r"(\w+)@(\w+):(.+)", source)
+    if not match:
+        raise TableError(f"{source}: not BENCH@CORNER:LOG")
+    chosen, corner, path = match.groups()
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError:
+        raise TableError(f"{path}: no such file") from None
+    figures = {}
+    for config in paths:
+        with open(config, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                figures[row["name"]] = row["figure"]
+    values = {}
+    for name, figure in figures.items():
+        bench, _, quantity = figure.partition(".")
+        if chosen not in (bench, name):
+            continue
+        found = re.findall(rf"(?m)^\s*{re.escape(quantity)}\s*=\s*(\S+)\s*$", text)
+        numbers = []
+        for word in found:
+            try:
+                numbers.append(float(word))
+            except ValueError:
+                raise TableError(f"{path}: cannot read {quantity} = {word}") from None
+        if numbers:
+            values[(name, corner)] = numbers
+    if not values:
+        raise TableError(f"{path}: no figure of {chosen}")
+    return values
+
+
 def read_runs(paths):
     """read_values over runs joined by commas; a row and corner may come from one run only."""
     values = {}
     for path in paths.split(","):
-        for key, numbers in read_values(path).items():
+        for key, numbers in (read_log(path) if "@" in path else read_values(path)).items():
             if key in values:
                 raise TableError(f"{path}: row {key[0]} at {key[1]} is in an earlier run too")
             values[key] = numbers
@@ -104,13 +144,13 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def doubled_rows(rows, base, doubled):
-    """Table lines: row, limit, then figure (margin) as drawn and doubled at each corner."""
+    """Table lines: row, limit, then figure (margin) as drawn and doubled at each corner the row names."""
     lines = []
-    for name, (low, high, stretch, unit) in rows.items():
+    for name, (low, high, stretch, unit, corners) in rows.items():
         cells, found = [], False
         for corner in CORNERS:
             for values in (base, doubled):
-                numbers = values.get((name, corner))
+                numbers = values.get((name, corner)) if corners is None or corner in corners else None
                 found |= bool(numbers)
                 cells.append(figure(worst(numbers, low, high), low, high) if numbers else "not run")
         if found:
@@ -121,7 +161,7 @@ def doubled_rows(rows, base, doubled):
 def crossing_rows(rows, crossings):
     """Table lines: row, limit, then figure (margin) at each crossing; rows no crossing ran are left out."""
     lines = []
-    for name, (low, high, stretch, unit) in rows.items():
+    for name, (low, high, stretch, unit, _) in rows.items():
         cells = []
         for values in crossings.values():
             numbers = [number for (row, _), found in values.items() if row == name for number in found]

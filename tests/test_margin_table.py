@@ -78,14 +78,17 @@ def test_a_row_in_two_joined_runs_fails(tmp_path):
 
 # Tables
 
-ROWS = {"spur": (None, -30.0, False, "dBc"), "window": (10.0, 40.0, False, "ps"), "never": (0.0, None, False, "")}
+ROWS = {"spur": (None, -30.0, False, "dBc", None), "window": (10.0, 40.0, False, "ps", None),
+        "never": (0.0, None, False, "", None), "typical": (None, 5.0, False, "ps", ["tt"])}
 
 
 def test_doubled_table_puts_each_load_under_its_corner():
-    base = {("spur", "tt"): [-60.0], ("spur", "ss"): [-50.0], ("window", "tt"): [20.0]}
-    doubled = {("spur", "tt"): [-40.0], ("spur", "ss"): [-25.0], ("window", "tt"): [37.0, 12.0]}
+    base = {("spur", "tt"): [-60.0], ("spur", "ss"): [-50.0], ("window", "tt"): [20.0], ("typical", "tt"): [1.0]}
+    doubled = {("spur", "tt"): [-40.0], ("spur", "ss"): [-25.0], ("window", "tt"): [37.0, 12.0],
+               ("typical", "ss"): [2.0]}
     lines = margin_table.doubled_rows(ROWS, base, doubled)
-    assert [line[0] for line in lines] == ["spur", "window"]
+    assert [line[0] for line in lines] == ["spur", "window", "typical"]
+    assert lines[2][2:] == ["1 (+4)", "not run", "not run", "not run", "not run", "not run"]
     assert lines[0] == ["spur", "≤ -30 dBc", "-60 (+30)", "-40 (+10)", "-50 (+20)", "-25 (-5)", "not run", "not run"]
     assert lines[1][2:4] == ["20 (+10)", "12 (+2)"]
 
@@ -101,3 +104,28 @@ def test_the_script_fails_on_a_missing_run(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, "doubled", present, str(tmp_path / "absent.csv")],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0 and "no such file" in result.stderr
+
+
+def test_a_finished_run_log_gives_the_rows_of_its_bench(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("band = 0\nspur_dbc = -60.7127\npower_mw = 0.74545\nagreement_pct = 11.3895\n")
+    values = margin_table.read_log(f"loop@ss:{log}")
+    assert values[("reference_spur", "ss")] == [-60.7127]
+    assert values[("model_agreement", "ss")] == [11.3895]
+    assert ("power_active", "ss") in values and ("lock_typical", "ss") not in values
+
+
+@pytest.mark.parametrize("text", ["nothing here\n", "spur_dbc = none\n"])
+def test_a_log_without_a_readable_figure_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(margin_table.TableError):
+        margin_table.read_log(f"loop@ss:{log}")
+    with pytest.raises(margin_table.TableError):
+        margin_table.read_log(str(log) + "@ss")
+
+
+def test_a_row_named_in_place_of_its_bench_takes_that_row_alone(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("window_ps = 36.5\nfalse_toggles = 0\n")
+    assert margin_table.read_log(f"lock_window@tt:{log}") == {("lock_window", "tt"): [36.5]}

@@ -106,6 +106,9 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 | model | command (ngspice, then the model and the logic) | 15.4, 15.7, 18.1 | 33.6, 33.5, 30.5 |
 | loop | command, three runs in parallel | 53.3, 51.6, 85.2 | 57.6, 55.3, 84.1 |
 | logic | command, no corner, three Icarus runs | 2.5 | 2.5 |
+| flow | command, no corner: the OpenROAD flow on two cores, then timing and power | 39.9 in `signoff sim` on the flow's sources of c2ba221 beside other runs; 28.4 for the flow alone | 24.0 in that run; 17.8 for the flow alone |
+| doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
+| crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
 | trim_mismatch | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 192 for the ten in the first attempt, 20.8 for seed 5 alone in the third | 112 for the third attempt, beside the whole run |
 
 The spec part of the whole run of a480a3b took 110 minutes (6579 s) of wall time and the planted faults 20 minutes (1188 s) after it, 131 minutes for the whole .ci/run, with the mismatch run's five workers and a few single standby runs beside it on the same eight cores (a load of 17 to 24); the run before, of 646d25e, took 85 minutes for its spec part with nothing beside it. Both are far over the 30-minute aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall, its transistor runs at 2 ps). The trim bench costs 33 to 38 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes and 8 at its refit besides its characterisation. For the same reason the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
@@ -121,15 +124,16 @@ Two commands do everything, from a clone with the kit at `$PDK_ROOT/asap7`. Each
 | `make lock` | the main job: the loop bench at the typical corner (the settling run from preset codes and vctrl with a 250 ps phase error, and the whole top on transistors started 100 ps early and started in lock, with the model compared against both), printing its figures |
 | `make check` | the unit tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`bash .ci/run` installs what the project uses (make and python3-venv from Debian), checks that ngspice, Icarus, yosys and signoff are on the machine, and runs `make check`. `make corners`, `make single`, `make reference`, `make mismatch` and `make plots` are longer or narrower runs outside CI.
+`bash .ci/run` installs what the project uses (make and python3-venv from Debian), checks that ngspice, Icarus, yosys, OpenROAD with its flow and signoff are on the machine, and runs `make check`. `make corners`, `make single`, `make reference`, `make mismatch`, `make doubled`, `make crossings`, `make flow` and `make plots` are longer or narrower runs outside CI.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, yosys and the ASAP7 kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, yosys, OpenROAD with its stock flow (ORFS, at $FLOW_HOME) and the ASAP7 kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending, which CI prints.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top spice/quadclock.sp |
+| flow/ | the logic's OpenROAD flow: its script, config.mk, the ps SDC, the step after the clock tree and the timing script |
 | benches/ | bench scripts and decks, the shared deck pieces (decks.py), the block measurements the model needs (characterise.py), the jitter runs (noise_runs.py), the ngspice runner and the measurement code |
 | model/ | the edge-by-edge loop model, one module a block, with its small-signal and noise parts and the trim's detector model |
 | rtl/ | the control logic in SystemVerilog, one module a file, top quadclock_logic |
