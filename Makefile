@@ -47,7 +47,7 @@ mismatch: $(VENV)/ready
 	$(SIGNOFF) sim signoff/extra/mismatch.toml trim_mismatch --corner tt
 
 # Every bench of the corners with the wire loads doubled, as the layout stands
-# in for nothing drawn (about 100 minutes wall on eight cores)
+# in for nothing drawn (about 150 minutes wall on eight cores beside other runs)
 CORNER_BENCHES := tuning centring model ring_start charge_pump pfd divider detector bias standby loop monitors trim
 doubled: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml $(CORNER_BENCHES) --corner tt,ss,ff --at wire_cap=0.3e-15 --out build/doubled

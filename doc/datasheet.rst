@@ -1431,7 +1431,7 @@ parasitics (OpenRCX), one corner for each OpenROAD session, with the 5 %
 derate. It takes power at the typical Liberty in lock, with fb at the reference
 rate and 0.1 transitions a reference cycle on every data input.
 
-.. list-table:: Routed logic (flow bench, `signoff sim` of commit c2ba221's sources on the working tree)
+.. list-table:: Routed logic (flow bench, routed logic, the release run of commit 9e3968f; `signoff sim` of the same sources gave the same figures)
    :header-rows: 1
 
    * - Figure
@@ -1462,8 +1462,9 @@ rate and 0.1 transitions a reference cycle on every data input.
 The worst setup path is the falling-edge flop of mon_strobe to its output
 against the 1280 ps output budget. The die is 43.4 µm square at 30 %
 utilisation, and the detailed router went from 864 violations to none in
-four passes. The flow and timing took 40 CPU minutes and 24 minutes of wall
-time beside other runs, most of it detailed routing. doc/logic_layout.png
+four passes. The flow and timing took 41 CPU minutes in the release run,
+most of it detailed routing, and 24 minutes of wall time in a run beside
+other work. doc/logic_layout.png
 shows the routed logic (doc/plot_layout.py from the run's 6_final.gds).
 
 The planted layout fault (tests/faults/flow_period_ns.patch) writes the

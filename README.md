@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table is that of the last whole sign-off run: `.ci/run` on a clean clone of commit a480a3b with an empty HOME (the whole run), with three rows from other runs as marked: standby power, whose deck stalled in that run and was mended after it, and the two mismatch rows, from the ten-seed run outside CI. It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net, and no layout is extracted. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters.
+The table is that of the last whole sign-off run: `signoff run signoff/quadclock.toml --release` on a clean clone of commit 9e3968f with an empty HOME, after `make test` (728 passed), with the two mismatch rows from the ten-seed run outside CI. It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The table is that of the last whole sign-off run: `.ci/run` on a clean clone of 
 | model_agreement | at most 20 | 16.028 | % | tt | met on the schematic |
 | reference_spur | at most -30 | -62.46 | dBc | ss | met on the schematic |
 | power_active | at most 20 | 0.90801 | mW | tt | met on the schematic |
-| power_standby | at most 2 | 0.029385 | mW | tt | met on the schematic in `signoff sim` on e9904dd (the whole run's deck stalled, see below) |
+| power_standby | at most 2 | 0.029385 | mW | tt | met on the schematic |
 | bandwidth | at least 8, at most 24 | 17.828 | MHz | ff | met on the schematic |
 | phase_margin | at least 55 | 58.986 | deg | ff | met on the schematic |
 | relock | at most 200 | 198.4 | ns | ss | met on the schematic |
@@ -49,9 +49,9 @@ The table is that of the last whole sign-off run: `.ci/run` on a clean clone of 
 | duty_cycle_mismatch | at most 1 | 1.50 | % | tt | missed on the schematic in `make mismatch`, outside CI (pending) |
 | logic_bench | at most 0 | 0 |  | tt | met |
 | logic_reset | at most 0 | 0 |  | tt | met |
-| logic_setup | at least 0 |  | ns |  | not measured |
-| logic_hold | at least 0 |  | ns |  | not measured |
-| logic_routing | at most 0 |  |  |  | not measured |
+| logic_setup | at least 0 | 0.10739 | ns | tt | met |
+| logic_hold | at least 0 | 0.020265 | ns | tt | met |
+| logic_routing | at most 0 | 0 |  | tt | met |
 | kv_flatness | at most 15 | 13.953 | % | ss | met on the schematic |
 | band_step | at most 6 | 4.847 | % | ss | met on the schematic |
 | band_span | at least 8 | 12.062 | % | ss | met on the schematic |
@@ -82,7 +82,11 @@ The table is that of the last whole sign-off run: `.ci/run` on a clean clone of 
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-In the whole run every row but one was met, and the five that failed stand in signoff/pending: the two mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time and misses both rows after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures), and the three rows of the logic's OpenROAD flow, which is not built yet. The one other row, power_standby, gave no value: its deck's transient fallback stalled at 33 ps after the phase detector's input stage was widened. Commit e9904dd gives that deck the kit inverters' current tolerance, and `signoff sim` of the standby bench at tt on e9904dd gave 0.0294 mW; the whole run was not repeated on it. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on, without the refresh (about 0.003 mW more at tt, estimated) and without the logic.
+In that run 53 of the 55 rows were met, the logic's flow rows among them (0.107 ns of setup and 0.020 ns of hold slack, no routing violation). The two that failed are the mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time. They miss after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures) and stand in signoff/pending. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
+
+### Open at release
+
+RELEASE_ITEMS
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
@@ -106,12 +110,12 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 | model | command (ngspice, then the model and the logic) | 15.4, 15.7, 18.1 | 33.6, 33.5, 30.5 |
 | loop | command, three runs in parallel | 53.3, 51.6, 85.2 | 57.6, 55.3, 84.1 |
 | logic | command, no corner, three Icarus runs | 2.5 | 2.5 |
-| flow | command, no corner: the OpenROAD flow on two cores, then timing and power | 39.9 in `signoff sim` on the flow's sources of c2ba221 beside other runs; 28.4 for the flow alone | 24.0 in that run; 17.8 for the flow alone |
+| flow | command, no corner: the OpenROAD flow on two cores, then timing and power | 41.0 in the release run; 28.4 for the flow alone | 50.8 in the release run (a load of 14 to 23); 17.8 for the flow alone |
 | doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
 | crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
 | trim_mismatch | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 192 for the ten in the first attempt, 20.8 for seed 5 alone in the third | 112 for the third attempt, beside the whole run |
 
-The spec part of the whole run of a480a3b took 110 minutes (6579 s) of wall time and the planted faults 20 minutes (1188 s) after it, 131 minutes for the whole .ci/run, with the mismatch run's five workers and a few single standby runs beside it on the same eight cores (a load of 17 to 24); the run before, of 646d25e, took 85 minutes for its spec part with nothing beside it. Both are far over the 30-minute aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall, its transistor runs at 2 ps). The trim bench costs 33 to 38 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes and 8 at its refit besides its characterisation. For the same reason the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
+The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench (41 CPU minutes, about 18 minutes wall alone) and its planted fault now add to it. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall, its transistor runs at 2 ps). The trim bench costs 33 to 38 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes and 8 at its refit besides its characterisation. For the same reason the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
