@@ -86,7 +86,16 @@ In that run 53 of the 55 rows were met, the logic's flow rows among them (0.107 
 
 ### Open at release
 
-RELEASE_ITEMS
+`signoff run signoff/quadclock.toml --release` was run once, on a clean clone of commit 9e3968f. A release lets nothing stand open, so its spec check failed on the two rows that stand in signoff/pending:
+
+| Item | Best figure | Limit | Why it is open |
+|---|---|---|---|
+| spec:phase_spacing_mismatch | 2.83° worst of ten seeds at tt | 2° | missed after three recorded attempts; the phase detector's per-pin inverters and switches, which the swap cannot cancel, move the trim's target by up to 2.2 ps |
+| spec:duty_cycle_mismatch | 1.50 % worst of ten seeds at tt | 1 % | missed after three recorded attempts; the trim load slows both edges of its node, so a delay cell that trims the rising edge alone is needed |
+
+Both rows need out_of_reach records in the locked limits before a release can pass. Its lock check passed and every other spec row was met. Its planted faults were still running when this was written. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
+
+The project's own open items, outside the specification's rows, are in signoff/pending too: the rows that fail with the wire loads doubled (the PFD's reset pulse and the lock detector's window at ss, duty at ss, the standby deck's operating point at tt and ff, model agreement at tt) and at the crossings (K_v flatness at ss cold and with ff devices and slow passives, three decks without an operating point). The datasheet gives each with its figure.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
