@@ -1427,7 +1427,7 @@ SDC is read again after the tree is built and the flow repairs timing there.
 
 The flow bench (benches/flow.py, `make flow`) runs the flow into its run
 folder and then times the routed design itself with the flow's extracted
-parasitics (OpenRCX), one corner for each OpenROAD session, with the 5 %
+parasitics (OpenRCX), one corner for each OpenROAD run, with the 5 %
 derate. It takes power at the typical Liberty in lock, with fb at the reference
 rate and 0.1 transitions a reference cycle on every data input.
 
