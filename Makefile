@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Bench commands call python3, so the project's environment goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: lock test check corners single reference mismatch doubled crossings flow plots clean
+.PHONY: lock test check corners single reference mismatch decisions doubled crossings flow plots clean
 
 # Main job: the whole transistor loop at the typical corner
 lock: $(VENV)/ready
@@ -45,6 +45,10 @@ reference: $(VENV)/ready
 # The trim bench over ten fixed mismatch seeds at tt, about 200 CPU minutes in five workers
 mismatch: $(VENV)/ready
 	$(SIGNOFF) sim signoff/extra/mismatch.toml trim_mismatch --corner tt
+
+# The trim bench's decisions one LSB either side of the codes found, at every corner
+decisions: $(VENV)/ready
+	$(SIGNOFF) sim signoff/quadclock.toml trim_decisions --corner tt,ss,ff --out build/decisions
 
 # Every bench of the corners with the wire loads doubled, as the layout stands
 # in for nothing drawn (about 150 minutes wall on eight cores beside other runs)

@@ -734,8 +734,8 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
 
     With split, a second process of the same circuit (no mismatch) takes half
     of the final decisions, to halve the wall time. moves are the code steps
-    of the check frames around the codes found: one LSB either side at the
-    corners, the codes found alone for a mismatch seed.
+    of the check frames around the codes found: one LSB either side for the
+    decisions run outside CI, the codes found alone otherwise.
     """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "trim.sp")
@@ -889,10 +889,16 @@ FIGURES = ("spacing_error_deg", "duty_error_pct", "lsb_ps", "range_ps", "passes"
            "decision_disagreements", "saturated", "spacing_before_deg", "comparator_offset_mv")
 
 
-def corner_run():
+def corner_run(decisions=False):
     corner = spicerun.corner()
     folder = spicerun._environment("SIGNOFF_DIR")
-    figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=True)
+
+    # The decisions one LSB either side of the codes found take 16 more
+    # frames, about 12 CPU minutes a corner, so CI takes the codes found alone.
+    if decisions:
+        figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=True)
+    else:
+        figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], moves=SEED_MOVES)
     print(f"trim: codes {figures['codes']}", file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4g}")
@@ -959,11 +965,12 @@ def mismatch_run():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mismatch", action="store_true", help="ten fixed DELVTRAND seeds at this corner")
+    parser.add_argument("--decisions", action="store_true", help="decisions one LSB either side of the codes too")
     args = parser.parse_args()
     if args.mismatch:
         mismatch_run()
     else:
-        corner_run()
+        corner_run(args.decisions)
 
 
 if __name__ == "__main__":

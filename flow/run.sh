@@ -18,5 +18,5 @@ esac
 exec make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$flow_dir/config.mk" \
     WORK_HOME="$work_dir" \
-    NUM_CORES=2 \
+    NUM_CORES=4 \
     finish
