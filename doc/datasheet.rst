@@ -560,10 +560,18 @@ tb/trim_search.py) against the detector model built from those figures, takes
 the codes found on the transistors (eight frames, every select straight and
 swapped), fits the model's edge offsets and detector again there and runs the
 search again from reset, and then takes the detector's straight and swapped
-decisions at the final codes and one LSB either side, and the spacing and duty
-at the outputs, on the same transistors. The decisions that disagree with the
-search come from the detector model's remaining error at the final codes and
-the comparator offset left after the bisection (see the design failures).
+decisions at the final codes, and the spacing and duty at the outputs, on the
+same transistors. Where the refit finds the codes again, its eight frames
+serve. The decisions that disagree with the search come from the detector
+model's remaining error at the final codes and the comparator offset left
+after the bisection (see the design failures).
+
+The table is from the whole run of a480a3b, in which the bench also took the
+decisions one LSB either side of the final codes. Those 16 frames now run in
+`make decisions`, outside CI, and CI's bench takes the final codes alone.
+`signoff sim` of the trim bench on commit d008c25 found the same codes and
+gave 1.63°, 0.75° and 0.35° of spacing and 0.25 %, 0.97 % and 0.13 % of duty
+at tt, ss and ff, in 15.7, 16.2 and 18.3 CPU minutes.
 
 The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
 seeds, with a DELVTRAND drawn for every device of the delay pairs, output
@@ -1462,9 +1470,11 @@ rate and 0.1 transitions a reference cycle on every data input.
 The worst setup path is the falling-edge flop of mon_strobe to its output
 against the 1280 ps output budget. The die is 43.4 µm square at 30 %
 utilisation, and the detailed router went from 864 violations to none in
-four passes. The flow and timing took 41 CPU minutes in the release run,
-most of it detailed routing, and 24 minutes of wall time in a run beside
-other work. doc/logic_layout.png
+four passes. The flow and timing took 41 CPU minutes in the release run on
+two cores, most of it detailed routing, and 24 minutes of wall time in a run
+beside other work. The flow now runs on four cores. `signoff sim` of the flow
+bench on commit d008c25 gave the same slacks, cells, area and power in 23.8
+CPU minutes and 13.9 minutes of wall time, beside other runs. doc/logic_layout.png
 shows the routed logic (doc/plot_layout.py from the run's 6_final.gds).
 
 The planted layout fault (tests/faults/flow_period_ns.patch) writes the

@@ -331,6 +331,11 @@ seconds at the 3 ps step limit (2894 time points, tt); at 4 ps and 5 ps it
 costs 59 and 53 seconds and moves edges by up to 0.14 and 0.40 ps, and at
 6 ps ngspice skips edges altogether, so the step stays at 3 ps.
 
+The bench in CI now takes its final decisions at the codes found alone, as a
+mismatch seed does, in one process, and the decisions one LSB either side
+are `make decisions`. A corner then costs 15.7 to 18.3 CPU minutes (commit
+d008c25), still over the budget.
+
 Counting a search step costs 43 cycles
 --------------------------------------
 
@@ -457,3 +462,21 @@ At ss and −40 °C (`make crossings`) K_v departs from its band's mean by up to
 worst at the corners). Every other ring row holds there.
 Its cause in the degenerated V-to-I stage was not analysed, and the case is
 listed as open.
+
+The whole run did not fit in CI's two hours
+-------------------------------------------
+
+CI on commit 1bff00d stopped at its limit of 7200 s. The spec part took
+5392 s, and the planted faults, which start after it, had not ended. Each
+fault runs its row's bench on two of the eight cores, so the model bench's
+three corners run in two rounds, and the flow fault ran its flow on two
+cores. Runs of single decks found no time step or solver option that saves
+time without moving the figures. A 3 ps step in the loop's early run at ff
+moved its first error by 3.7 ps, and 4 ps stalled at once. With KLU the same
+run had used 17.8 CPU minutes, unfinished, against 18.9 for the whole run
+without it. An align run took 280.6 CPU seconds with a 1 nA current
+tolerance and 280.5 without, and steps of 5 and 8 ps stalled the settling
+run. The trim bench's final decisions were cut to the codes found, the flow
+was given four cores (13.9 minutes of wall time beside other runs, against
+17.8 alone on two, with the same figures), and the project's rows now start
+the longest benches first.

@@ -115,16 +115,16 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 | detector | command | not printed, not printed, not printed | 30.8, 26.9, 25.6 |
 | standby | deck, tt only | not printed | 6.6 |
 | monitors | command | 4.4, 4.1, 5.0 | 5.7, 4.2, 4.7 |
-| trim | command, two processes | 33.1, 32.8, 38.3 | 62.1, 60.6, 70.1 |
+| trim | command, one process, the final codes alone since commit d008c25 | 33.1, 32.8, 38.3 in the release run with the decisions one LSB either side; 15.7, 16.2, 18.3 on d008c25 | 62.1, 60.6, 70.1 in the release run; 15.9 at tt and 18.5 for ss and ff together on d008c25, beside other runs |
 | model | command (ngspice, then the model and the logic) | 15.4, 15.7, 18.1 | 33.6, 33.5, 30.5 |
 | loop | command, three runs in parallel | 53.3, 51.6, 85.2 | 57.6, 55.3, 84.1 |
 | logic | command, no corner, three Icarus runs | 2.5 | 2.5 |
-| flow | command, no corner: the OpenROAD flow on two cores, then timing and power | 41.0 in the release run; 28.4 for the flow alone | 50.8 in the release run (a load of 14 to 23); 17.8 for the flow alone |
+| flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 41.0 in the release run on two cores; 23.8 on four, beside other runs | 50.8 in the release run (a load of 14 to 23); 13.9 on four cores beside other runs (a load of about 10) |
 | doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
 | crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
 | trim_mismatch | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 192 for the ten in the first attempt, 20.8 for seed 5 alone in the third | 112 for the third attempt, beside the whole run |
 
-The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench (41 CPU minutes, about 18 minutes wall alone) and its planted fault now add to it. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall, its transistor runs at 2 ps). The trim bench costs 33 to 38 CPU minutes a corner against its budget of 10, because one detector decision on the delay cells, buffers and detector takes about 45 CPU seconds and the bench takes 24 of them at the final codes and 8 at its refit besides its characterisation. For the same reason the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
+The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
@@ -137,7 +137,7 @@ Two commands do everything, from a clone with the kit at `$PDK_ROOT/asap7`. Each
 | `make lock` | the main job: the loop bench at the typical corner (the settling run from preset codes and vctrl with a 250 ps phase error, and the whole top on transistors started 100 ps early and started in lock, with the model compared against both), printing its figures |
 | `make check` | the unit tests, then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 
-`bash .ci/run` installs what the project uses (make and python3-venv from Debian), checks that ngspice, Icarus, yosys, OpenROAD with its flow and signoff are on the machine, and runs `make check`. `make corners`, `make single`, `make reference`, `make mismatch`, `make doubled`, `make crossings`, `make flow` and `make plots` are longer or narrower runs outside CI.
+`bash .ci/run` installs what the project uses (make and python3-venv from Debian), checks that ngspice, Icarus, yosys, OpenROAD with its flow and signoff are on the machine, and runs `make check`. `make corners`, `make single`, `make reference`, `make mismatch`, `make decisions`, `make doubled`, `make crossings`, `make flow` and `make plots` are longer or narrower runs outside CI.
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, yosys, OpenROAD with its stock flow (ORFS, at $FLOW_HOME) and the ASAP7 kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in signoff/pending, which CI prints.
 
