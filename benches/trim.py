@@ -894,7 +894,7 @@ def corner_run(decisions=False):
     folder = spicerun._environment("SIGNOFF_DIR")
 
     # The decisions one LSB either side of the codes found take 16 more
-    # frames, about 12 CPU minutes a corner, so CI takes the codes found alone.
+    # frames, about 6 CPU minutes a corner, so CI takes the codes found alone.
     if decisions:
         figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=True)
     else:

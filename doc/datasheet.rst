@@ -569,9 +569,10 @@ after the bisection (see the design failures).
 The table is from the whole run of a480a3b, in which the bench also took the
 decisions one LSB either side of the final codes. Those 16 frames now run in
 `make decisions`, outside CI, and CI's bench takes the final codes alone.
-`signoff sim` of the trim bench on commit d008c25 found the same codes and
-gave 1.63°, 0.75° and 0.35° of spacing and 0.25 %, 0.97 % and 0.13 % of duty
-at tt, ss and ff, in 15.7, 16.2 and 18.3 CPU minutes.
+`signoff sim` of the trim bench on commit d008c25 (at tt the same codes as
+the earlier bench on 1bff00d) gave 1.63°, 0.75° and 0.35° of spacing and 0.25 %, 0.97 % and 0.13 % of duty
+at tt, ss and ff, with 0, 4 and 1 of the eight decisions at the final codes
+against the search, in 15.7, 16.2 and 18.3 CPU minutes.
 
 The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
 seeds, with a DELVTRAND drawn for every device of the delay pairs, output

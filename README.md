@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table is that of the last whole sign-off run: `signoff run signoff/quadclock.toml --release` on a clean clone of commit 9e3968f with an empty HOME, after `make test` (728 passed), with the two mismatch rows from the ten-seed run outside CI. It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
+The table is that of the last whole sign-off run: `bash .ci/run` on a clean clone of commit 86bb925 with an empty HOME, which ran `make test` (732 passed) and `signoff run signoff/quadclock.toml`, with the two mismatch rows from the ten-seed run outside CI. Of the worst figures, only the duty cycle's differs from the release run of commit 9e3968f, where it was 0.9594 % at ss before the trim bench took its final codes alone. It gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), as signoff printed it in its spec table (doc/results_table.py turns that table into the one below). Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The table is that of the last whole sign-off run: `signoff run signoff/quadclock
 | jitter | at most 5 | 2.7482 | ps | ss | met on the schematic |
 | jitter_stretch | at most 4 | 2.0069 | ps | tt | met on the schematic (stretch) |
 | phase_spacing | at most 2 | 1.627 | deg | tt | met on the schematic |
-| duty_cycle | at most 1 | 0.9594 | % | ss | met on the schematic |
+| duty_cycle | at most 1 | 0.9698 | % | ss | met on the schematic |
 | phase_spacing_mismatch | at most 2 | 2.83 | deg | tt | missed on the schematic in `make mismatch`, outside CI (pending) |
 | duty_cycle_mismatch | at most 1 | 1.50 | % | tt | missed on the schematic in `make mismatch`, outside CI (pending) |
 | logic_bench | at most 0 | 0 |  | tt | met |
@@ -52,22 +52,22 @@ The table is that of the last whole sign-off run: `signoff run signoff/quadclock
 | logic_setup | at least 0 | 0.10739 | ns | tt | met |
 | logic_hold | at least 0 | 0.020265 | ns | tt | met |
 | logic_routing | at most 0 | 0 |  | tt | met |
+| detector_decisions | at most 0 | 0 |  | tt | met on the schematic |
+| divider_count | at most 0 | 0 |  | tt | met on the schematic |
+| divider_first_edge | at most 0.5 | 0.0029 | UI | ss | met on the schematic |
+| counter_count | at most 0 | 0 |  | tt | met on the schematic |
+| centring_range | at least 13 | 16.613 | % | ss | met on the schematic |
 | kv_flatness | at most 15 | 13.953 | % | ss | met on the schematic |
 | band_step | at most 6 | 4.847 | % | ss | met on the schematic |
 | band_span | at least 8 | 12.062 | % | ss | met on the schematic |
-| ring_start_parked | at most 10 | 3.381 | ns | ss | met on the schematic |
-| ring_start_ramp | at most 10 | 3.4416 | ns | ss | met on the schematic |
-| cp_mismatch | at most 10 | 0.91404 | % | ss | met on the schematic |
 | pfd_reset | at least 30, at most 60 | 33.064 | ps | ff | met on the schematic |
 | pfd_delta | at most 0.12 | 0.10927 | rad | ss | met on the schematic |
 | pfd_dead_zone | at most 1 | 0 | ps | tt | met on the schematic |
 | pfd_range | at least 6.163 | 6.2012 | rad | ss | met on the schematic |
-| divider_count | at most 0 | 0 |  | tt | met on the schematic |
-| divider_first_edge | at most 0.5 | 0.0029 | UI | ss | met on the schematic |
-| counter_count | at most 0 | 0 |  | tt | met on the schematic |
-| detector_decisions | at most 0 | 0 |  | tt | met on the schematic |
+| ring_start_parked | at most 10 | 3.381 | ns | ss | met on the schematic |
+| ring_start_ramp | at most 10 | 3.4416 | ns | ss | met on the schematic |
+| cp_mismatch | at most 10 | 0.91404 | % | ss | met on the schematic |
 | bias_start | at most 100 | 0 | ns | tt | met on the schematic |
-| centring_range | at least 13 | 16.613 | % | ss | met on the schematic |
 | centring_crossover | at most 0.01 | 0.0032059 |  | ff | met on the schematic |
 | drift_error | at most 5 | 4.032 | ps | ff | met on the schematic |
 | drift_band_steps | at most 0 | 0 |  | tt | met on the schematic |
@@ -82,7 +82,7 @@ The table is that of the last whole sign-off run: `signoff run signoff/quadclock
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-In that run 53 of the 55 rows were met, the logic's flow rows among them (0.107 ns of setup and 0.020 ns of hold slack, no routing violation). The two that failed are the mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time. They miss after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures) and stand in signoff/pending. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
+In that run 53 of the 55 rows were met, the logic's flow rows among them (0.107 ns of setup and 0.020 ns of hold slack, no routing violation), and all four planted faults were caught. It took 4291 s from the install to the verdict, of which the spec part took 3429 s and the faults 816 s. The two that failed are the mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time. They miss after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures) and stand in signoff/pending. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
 
 ### Open at release
 
@@ -101,30 +101,30 @@ The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop g
 
 ## Benches and CPU time
 
-CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minutes a corner, as the bench prints them (a deck bench prints none, and its CPU is about its wall time), and its wall minutes in the whole run, where every bench and corner ran at once on eight cores.
+CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minutes a corner, as the bench prints them (a deck bench and the block benches print none), and its wall minutes, both from `bash .ci/run` on a clean clone of commit 86bb925 with nothing beside it, where signoff ran eight bench corners at a time on eight cores.
 
-| Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the whole run, min (tt, ss, ff) |
+| Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the CI run, min (tt, ss, ff) |
 |---|---|---|---|
-| tuning | command, 32 band runs | not printed, not printed, not printed | 29.4, 35.5, 26.3 |
-| centring | command | not printed, not printed, not printed | 13.2, 12.2, 13.2 |
-| ring_start | deck | not printed, not printed, not printed | 7.7, 6.3, 7.1 |
-| charge_pump | deck | not printed, not printed, not printed | 0.1, 0.1, 0.2 |
-| bias | deck | not printed, not printed, not printed | 1.3, 1.2, 1.1 |
-| pfd | command | not printed, not printed, not printed | 12.0, 12.3, 12.5 |
-| divider | command | not printed, not printed, not printed | 17.9, 17.3, 17.2 |
-| detector | command | not printed, not printed, not printed | 30.8, 26.9, 25.6 |
-| standby | deck, tt only | not printed | 6.6 |
-| monitors | command | 4.4, 4.1, 5.0 | 5.7, 4.2, 4.7 |
-| trim | command, one process, the final codes alone since commit d008c25 | 33.1, 32.8, 38.3 in the release run with the decisions one LSB either side; 15.7, 16.2, 18.3 on d008c25 | 62.1, 60.6, 70.1 in the release run; 15.9 at tt and 18.5 for ss and ff together on d008c25, beside other runs |
-| model | command (ngspice, then the model and the logic) | 15.4, 15.7, 18.1 | 33.6, 33.5, 30.5 |
-| loop | command, three runs in parallel | 53.3, 51.6, 85.2 | 57.6, 55.3, 84.1 |
-| logic | command, no corner, three Icarus runs | 2.5 | 2.5 |
-| flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 41.0 in the release run on two cores; 23.8 on four, beside other runs | 50.8 in the release run (a load of 14 to 23); 13.9 on four cores beside other runs (a load of about 10) |
+| tuning | command, 32 band runs | not printed | 14.8, 17.5, 13.1 |
+| centring | command | not printed | 6.7, 6.3, 7.2 |
+| ring_start | deck | not printed | 2.7, 2.4, 2.5 |
+| charge_pump | deck | not printed | under 0.1 at each |
+| bias | deck | not printed | 0.3, 0.2, 0.3 |
+| pfd | command | not printed | 6.7, 6.6, 4.1 |
+| divider | command | not printed | 9.5, 9.4, 9.8 |
+| detector | command | not printed | 17.5, 16.5, 16.9 |
+| standby | deck, tt only | not printed | 5.4 |
+| monitors | command | 2.4, 2.4, 3.3 | 1.5, 1.7, 2.0 |
+| trim | command, one process, the final codes alone | 18.1, 17.2, 20.4 (33.1, 32.8, 38.3 in the release run, with the decisions one LSB either side in a second process) | 32.0, 30.2, 36.2 |
+| model | command (ngspice, then the model and the logic) | 12.3, 11.9, 13.5 (ngspice 10.6, 9.9, 11.3) | 14.3, 15.6, 16.1 |
+| loop | command, three runs in parallel | 37.3, 35.4, 64.1 | 30.2, 28.5, 47.8 |
+| logic | command, no corner, three Icarus runs | 1.6 | 1.2 |
+| flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 23.3 | 16.2 |
 | doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
 | crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
 | trim_mismatch | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 192 for the ten in the first attempt, 20.8 for seed 5 alone in the third | 112 for the third attempt, beside the whole run |
 
-The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. The model bench takes 15 to 18 CPU minutes of ngspice and Icarus a corner against 10, and the logic bench 2.5 against 3.
+The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). With the trim bench's final codes alone, the flow on four cores and the longest benches started first, `bash .ci/run` on a clean clone of commit 86bb925 took 4291 s with nothing beside it (spec 3429 s, faults 816 s), still more than twice the aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner alone and 17 to 20 in CI against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. In the CI run of 86bb925 the model bench took 12 to 14 CPU minutes a corner against 10, the loop bench 48 minutes of wall time at ff against 25, the flow 16 minutes against 15, and the logic bench 1.6 CPU minutes against 3.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
