@@ -570,9 +570,10 @@ The table is from the whole run of a480a3b, in which the bench also took the
 decisions one LSB either side of the final codes. Those 16 frames now run in
 `make decisions`, outside CI, and CI's bench takes the final codes alone.
 `signoff sim` of the trim bench on commit d008c25 (at tt the same codes as
-the earlier bench on 1bff00d) gave 1.63°, 0.75° and 0.35° of spacing and 0.25 %, 0.97 % and 0.13 % of duty
-at tt, ss and ff, with 0, 4 and 1 of the eight decisions at the final codes
-against the search, in 15.7, 16.2 and 18.3 CPU minutes.
+the earlier bench on 1bff00d) gave 1.63°, 0.75° and 0.35° of spacing and
+0.25 %, 0.97 % and 0.13 % of duty at tt, ss and ff, with 0, 4 and 1 of the
+eight decisions at the final codes against the search, in 15.7, 16.2 and 18.3
+CPU minutes.
 
 The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
 seeds, with a DELVTRAND drawn for every device of the delay pairs, output
@@ -1475,7 +1476,8 @@ four passes. The flow and timing took 41 CPU minutes in the release run on
 two cores, most of it detailed routing, and 24 minutes of wall time in a run
 beside other work. The flow now runs on four cores. `signoff sim` of the flow
 bench on commit d008c25 gave the same slacks, cells, area and power in 23.8
-CPU minutes and 13.9 minutes of wall time, beside other runs. doc/logic_layout.png
+CPU minutes and 13.9 minutes of wall time, beside other runs.
+doc/logic_layout.png
 shows the routed logic (doc/plot_layout.py from the run's 6_final.gds).
 
 The planted layout fault (tests/faults/flow_period_ns.patch) writes the

@@ -479,4 +479,5 @@ tolerance and 280.5 without, and steps of 5 and 8 ps stalled the settling
 run. The trim bench's final decisions were cut to the codes found, the flow
 was given four cores (13.9 minutes of wall time beside other runs, against
 17.8 alone on two, with the same figures), and the project's rows now start
-the longest benches first.
+the longest benches first. `bash .ci/run` on a clean clone of commit 86bb925
+then took 4291 s, with 3429 s for the spec part and 816 s for the faults.
