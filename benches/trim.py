@@ -895,10 +895,8 @@ def corner_run(decisions=False):
 
     # The decisions one LSB either side of the codes found take 16 more
     # frames, about 6 CPU minutes a corner, so CI takes the codes found alone.
-    if decisions:
-        figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=True)
-    else:
-        figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], moves=SEED_MOVES)
+    figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=decisions,
+                       moves=CHECK_MOVES if decisions else SEED_MOVES)
     print(f"trim: codes {figures['codes']}", file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4g}")

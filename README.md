@@ -82,7 +82,7 @@ The table is that of the last whole sign-off run: `bash .ci/run` on a clean clon
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-In that run 53 of the 55 rows were met, the logic's flow rows among them (0.107 ns of setup and 0.020 ns of hold slack, no routing violation), and all four planted faults were caught. It took 4291 s from the install to the verdict, of which the spec part took 3429 s and the faults 816 s. The two that failed are the mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time. They miss after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures) and stand in signoff/pending. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
+In that run 53 of the 55 rows were met, the logic's flow rows among them (0.107 ns of setup and 0.020 ns of hold slack, no routing violation), and all four planted faults were caught. The two rows that failed are the mismatch rows, whose ten-seed run (`make mismatch`, about 20 CPU minutes a seed) is kept out of CI for its time. They miss after three recorded attempts (2.83° and 1.50 % worst; see the datasheet's trim section and the design failures) and stand in signoff/pending. The run took 4291 s from the install to the verdict, of which the spec part took 3429 s and the faults 816 s. relock at ss (198.4 ns at N = 15, through the logic's own standby exit) has 1.6 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
 
 ### Open at release
 
