@@ -18,10 +18,10 @@ sys.path.insert(0, ROOT)
 GROUPS = (
     ("drift_temperature_up", "drift_supply_up", "cold_lock_n12", "cold_lock_n13", "cold_lock_n14", "cold_lock_n15",
      "cold_lock_n16", "registers", "band_edge", "between_bands", "inside_end_band", "beyond_end_band",
-     "kv_not_positive", "no_lock", "trim_saturated", "centring_end_band"),
+     "kv_not_positive", "no_lock", "trim_saturated", "centring_end_band", "duty_saturated"),
     ("drift_temperature_down", "drift_supply_down", "half_pump", "cycle_slip", "trim_cells_off",
-     "trim_detector_offset", "standby_supply_change"),
-    ("band_step", "standby_refresh"),
+     "trim_detector_offset", "standby_supply_change", "trim_retry", "duty_sensor_offset"),
+    ("band_step", "standby_refresh", "trim_restart", "ready_timing"),
 )
 CASES = [case for group in GROUPS for case in group]
 FAILURE_FLAGS = re.compile(r"DLATCH|\$dlatch|\$_SR_|\$sr\b|\$adlatch")
@@ -157,7 +157,8 @@ def report(entries):
     figures = {entry["case"]: entry["figures"] for entry in entries}
     for name, values in figures.items():
         for key in ("coldlock_ns", "relock_ns", "lock_cycles", "start_cycles", "search_cycles", "search_counts",
-                    "kv_cycles", "close_cycles", "lock_wait_cycles", "trim_cycles", "spacing_error_deg", "band_steps",
+                    "kv_cycles", "close_cycles", "lock_wait_cycles", "trim_cycles", "spacing_error_deg",
+                    "duty_error_pct", "band_steps",
                     "step_excursion_ps", "slip_relock_ns", "worst_error_ps"):
             if isinstance(values.get(key), (int, float)):
                 say(f"{name}_{key}", float(values[key]))

@@ -24,7 +24,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Ports
 set bus_inputs [get_ports {bus_valid bus_write bus_addr[*] bus_wdata[*]}]
 set count_inputs [get_ports {count[*]}]
-set monitor_inputs [get_ports {wide decision vc_high vc_low}]
+set monitor_inputs [get_ports {wide decision duty_decision0 duty_decision90 vc_high vc_low}]
 set reset_input [get_ports rst_n]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]

@@ -1,4 +1,4 @@
-"""Delay cells and phase detector as the trim search sees them."""
+"""Delay cells, duty trims and their detectors as the trim searches see them."""
 
 import json
 
@@ -10,6 +10,7 @@ CELLS = 4
 BITS = 6
 MID_CODE = 32
 PASSES = 4
+OUTPUTS = 4
 
 
 def code_bits(code):
@@ -122,38 +123,139 @@ class TrimModel:
         return bool(difference < 0) if swap else bool(difference > 0)
 
 
+class DutyModel:
+    """Duty of the four outputs against their duty codes, and the duty sensors' decisions, in percent.
+
+    Output j (out0, out90, out180, out270) has the duty
+
+        d_j = 50 + base_j + sum over outputs k and bits b of (b_b(c_k) - b_b(32)) step[k, b, j]
+
+    and a code step moves that output's falling edge, so step[j, b, j] is positive.
+    Straight, the sensor's decision on output j is high when d_j - 50 exceeds
+    offsets[j, 0]; swapped, it is high when d_j - 50 lies below offsets[j, 1].
+    """
+
+    def __init__(self, base, steps, offsets):
+        self.base = np.asarray(base, dtype=float)
+        if self.base.shape != (OUTPUTS,):
+            raise ParameterError(f"duty base must hold 4 values, got shape {self.base.shape}")
+
+        steps = np.asarray(steps, dtype=float)
+        if steps.shape == (OUTPUTS, BITS):
+            full = np.zeros((OUTPUTS, BITS, OUTPUTS))
+            for output in range(OUTPUTS):
+                full[output, :, output] = steps[output]
+            steps = full
+        if steps.shape != (OUTPUTS, BITS, OUTPUTS):
+            raise ParameterError(f"duty steps must have shape (4, 6) or (4, 6, 4), got {steps.shape}")
+        self.steps = steps
+
+        self.offsets = np.asarray(offsets, dtype=float)
+        if self.offsets.shape != (OUTPUTS, 2):
+            raise ParameterError(f"sensor offsets must have shape (4, 2), got {self.offsets.shape}")
+        for name, values in (("duty base", self.base), ("duty steps", self.steps), ("sensor offsets", self.offsets)):
+            if not np.all(np.isfinite(values)):
+                raise ParameterError(f"{name} hold a non-number")
+
+    # figures file, in percent
+
+    @classmethod
+    def from_figures(cls, figures):
+        try:
+            return cls(figures["duty_base_pct"], figures["duty_steps_pct"], figures["sensor_offsets_pct"])
+        except KeyError as missing:
+            raise ParameterError(f"duty figures lack {missing}") from None
+        except TypeError as error:
+            raise ParameterError(f"duty figures are garbled: {error}") from None
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            return cls.from_figures(json.load(handle))
+
+    def figures(self):
+        return {
+            "duty_base_pct": self.base.tolist(),
+            "duty_steps_pct": self.steps.tolist(),
+            "sensor_offsets_pct": self.offsets.tolist(),
+        }
+
+    # outputs
+
+    def duty(self, codes):
+        """Duty of each output in percent."""
+        if len(codes) != OUTPUTS:
+            raise ParameterError(f"need 4 duty codes, got {len(codes)}")
+        moved = np.zeros(OUTPUTS)
+        for output, code in enumerate(codes):
+            moved += (code_bits(code) - code_bits(MID_CODE)) @ self.steps[output]
+        return 50 + self.base + moved
+
+    def duty_error_pct(self, codes):
+        """Worst |duty - 50 %| over the outputs."""
+        return float(np.max(np.abs(self.duty(codes) - 50)))
+
+    # sensors
+
+    def decision(self, codes, select, swap):
+        excess = self.duty(codes)[select] - 50 - self.offsets[select, int(bool(swap))]
+        return bool(excess < 0) if swap else bool(excess > 0)
+
+
 def approximate(decide, swap):
-    """One 6-bit successive approximation; decide(code) gives the detector at that trial code."""
+    """One 6-bit successive approximation; decide(code) gives the detector or sensor at that trial code."""
     code = 0
     for bit in range(BITS - 1, -1, -1):
         trial = code | 1 << bit
         high = decide(trial)
 
-        # Straight, high means the edge is late, so the bit goes.
+        # Straight, high means the code is too high, so the bit goes.
         if high == bool(swap):
             code = trial
     return code
 
 
-def search(model, codes=(MID_CODE,) * CELLS):
-    """The logic's search in Python: codes, passes and whether a code sits at an end."""
-    codes = list(codes)
+def trim_code(codes, index, decide):
+    """Rounded mean of the straight and swapped approximations of code `index`.
+
+    decide(codes, swap) gives the sensor's decision with those codes in place.
+    """
+    found = []
+    for swap in (0, 1):
+        def at(trial):
+            trial_codes = list(codes)
+            trial_codes[index] = trial
+            return decide(trial_codes, swap)
+        found.append(approximate(at, swap))
+    return (found[0] + found[1] + 1) // 2
+
+
+def at_end(codes):
+    return any(code in (0, (1 << BITS) - 1) for code in codes)
+
+
+def search(model):
+    """The logic's spacing search in Python: codes, passes and whether a code sits at an end.
+
+    Every run starts with the four spacing codes at mid code, as the logic does.
+    """
+    codes = [MID_CODE] * CELLS
     passes = 0
     while passes < PASSES:
         passes += 1
         changed = False
         for select in range(CELLS):
-            found = []
-            for swap in (0, 1):
-                def decide(trial):
-                    trial_codes = list(codes)
-                    trial_codes[select] = trial
-                    return model.decision(trial_codes, select, swap)
-                found.append(approximate(decide, swap))
-            mean = (found[0] + found[1] + 1) // 2
+            mean = trim_code(codes, select, lambda trial, swap: model.decision(trial, select, swap))
             changed |= mean != codes[select]
             codes[select] = mean
         if not changed:
             break
-    saturated = any(code in (0, (1 << BITS) - 1) for code in codes)
-    return codes, passes, saturated
+    return codes, passes, at_end(codes)
+
+
+def duty_search(model, codes=(MID_CODE,) * OUTPUTS):
+    """The logic's duty search in Python, one pass over the outputs: codes and whether a code sits at an end."""
+    codes = list(codes)
+    for output in range(OUTPUTS):
+        codes[output] = trim_code(codes, output, lambda trial, swap: model.decision(trial, output, swap))
+    return codes, at_end(codes)

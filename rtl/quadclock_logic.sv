@@ -1,7 +1,9 @@
 // Control logic of quadclock, clocked from the reference. Every control
 // leaves through a flop on the rising edge, and the PFD enable, the ripple
 // counter's gate and clear and the monitor strobe through one more on the
-// falling edge, so they act 1.6 ns away from the aligned edges.
+// falling edge, so they act 1.6 ns away from the aligned edges. ready follows
+// phase-valid once the spacing and duty trims have both completed without
+// saturation since the last cold lock.
 module quadclock_logic (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,6 +18,8 @@ module quadclock_logic (
     input  logic [9:0]  count,
     input  logic        wide,
     input  logic        decision,
+    input  logic        duty_decision0,
+    input  logic        duty_decision90,
     input  logic        vc_high,
     input  logic        vc_low,
 
@@ -25,6 +29,7 @@ module quadclock_logic (
     output logic        en_pfd,
     output logic        en_out,
     output logic        en_det,
+    output logic        en_duty,
     output logic [4:0]  band,
     output logic [3:0]  icode,
     output logic [1:0]  preset,
@@ -43,8 +48,15 @@ module quadclock_logic (
     output logic [5:0]  trim270,
     output logic [1:0]  sel,
     output logic        swap,
+    output logic [1:0]  duty_sel,
+    output logic        duty_swap,
+    output logic [5:0]  duty0,
+    output logic [5:0]  duty90,
+    output logic [5:0]  duty180,
+    output logic [5:0]  duty270,
     output logic        mon_strobe,
     output logic        phase_valid,
+    output logic        ready,
     output logic        fail
 );
 
@@ -61,6 +73,8 @@ module quadclock_logic (
   // Synchronised inputs
   logic        wide_sync;
   logic        decision_sync;
+  logic        duty0_sync;
+  logic        duty90_sync;
   logic        high_sync;
   logic        low_sync;
 
@@ -88,9 +102,13 @@ module quadclock_logic (
   logic        slip_armed;
   logic        slip_seen;
   logic        trim_start;
+  logic        trim_run;
   logic        trim_busy;
+  logic        spacing_busy;
+  logic        duty_busy;
   logic        trim_done;
   logic        trim_saturated;
+  logic        trimmed;
   logic        next_bias;
   logic        next_ring;
   logic        next_cp;
@@ -113,7 +131,7 @@ module quadclock_logic (
   logic        fail_trim;
   logic [11:0] lock_cycles;
   logic [11:0] trim_cycles;
-  logic        trimmed;
+  logic        trim_finished;
   logic [3:0]  table_code;
 
   // Rising-edge copies that the falling-edge flops take
@@ -128,11 +146,11 @@ module quadclock_logic (
       .rst_sync_n(reset_n)
   );
 
-  synchroniser #(.WIDTH(4)) input_sync (
+  synchroniser #(.WIDTH(6)) input_sync (
       .clk(clk),
       .rst_n(reset_n),
-      .in({wide, decision, vc_high, vc_low}),
-      .out({wide_sync, decision_sync, high_sync, low_sync})
+      .in({wide, decision, duty_decision0, duty_decision90, vc_high, vc_low}),
+      .out({wide_sync, decision_sync, duty0_sync, duty90_sync, high_sync, low_sync})
   );
 
   registers register_block (
@@ -157,7 +175,8 @@ module quadclock_logic (
       .fail_centring(fail_centring),
       .fail_trim(fail_trim),
       .slip_seen(slip_seen),
-      .trim_done(trimmed),
+      .trim_done(trim_finished),
+      .ready(ready),
       .in_standby(in_standby),
       .band(band),
       .icode(icode),
@@ -165,6 +184,10 @@ module quadclock_logic (
       .trim90(trim90),
       .trim180(trim180),
       .trim270(trim270),
+      .duty0(duty0),
+      .duty90(duty90),
+      .duty180(duty180),
+      .duty270(duty270),
       .count_mid(count_mid),
       .count_low(count_low),
       .count_high(count_high),
@@ -244,9 +267,10 @@ module quadclock_logic (
       .monitor_high(high_sync),
       .monitor_low(low_sync),
       .trim_start(trim_start),
-      .trim_busy(trim_busy),
+      .trim_run(trim_run),
       .trim_done(trim_done),
       .trim_saturated(trim_saturated),
+      .trimmed(trimmed),
       .en_bias(next_bias),
       .en_ring(next_ring),
       .en_cp(next_cp),
@@ -270,17 +294,28 @@ module quadclock_logic (
       .lock_cycles(lock_cycles)
   );
 
-  phase_trim #(.SETTLE(4)) trim (
+  trim_control trim (
       .clk(clk),
       .rst_n(reset_n),
+      .run(trim_run),
       .start(trim_start),
       .decision(decision_sync),
+      .duty_decision0(duty0_sync),
+      .duty_decision90(duty90_sync),
       .sel(sel),
       .swap(swap),
-      .code0(trim0),
-      .code90(trim90),
-      .code180(trim180),
-      .code270(trim270),
+      .trim0(trim0),
+      .trim90(trim90),
+      .trim180(trim180),
+      .trim270(trim270),
+      .duty_sel(duty_sel),
+      .duty_swap(duty_swap),
+      .duty0(duty0),
+      .duty90(duty90),
+      .duty180(duty180),
+      .duty270(duty270),
+      .spacing_busy(spacing_busy),
+      .duty_busy(duty_busy),
       .busy(trim_busy),
       .done(trim_done),
       .saturated(trim_saturated)
@@ -290,13 +325,13 @@ module quadclock_logic (
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       trim_cycles <= '0;
-      trimmed <= 1'b0;
+      trim_finished <= 1'b0;
     end else if (trim_start) begin
       trim_cycles <= '0;
-      trimmed <= 1'b0;
+      trim_finished <= 1'b0;
     end else begin
       if (trim_busy && trim_cycles != 12'hfff) trim_cycles <= trim_cycles + 12'd1;
-      if (trim_done) trimmed <= 1'b1;
+      if (trim_done) trim_finished <= 1'b1;
     end
   end
 
@@ -308,6 +343,7 @@ module quadclock_logic (
       en_cp <= 1'b0;
       en_out <= 1'b0;
       en_det <= 1'b0;
+      en_duty <= 1'b0;
       band <= '0;
       icode <= '0;
       preset <= '0;
@@ -318,6 +354,7 @@ module quadclock_logic (
       div_p <= '0;
       div_s <= 1'b0;
       phase_valid <= 1'b0;
+      ready <= 1'b0;
       fail <= 1'b0;
       pfd_run_q <= 1'b0;
       gate_q <= 1'b0;
@@ -328,7 +365,8 @@ module quadclock_logic (
       en_ring <= next_ring;
       en_cp <= next_cp;
       en_out <= next_out;
-      en_det <= trim_busy;
+      en_det <= spacing_busy && trim_run;
+      en_duty <= duty_busy && trim_run;
       band <= next_band;
       icode <= table_code;
       preset <= next_preset;
@@ -339,6 +377,7 @@ module quadclock_logic (
       div_p <= 2'(n[4:1] - 4'd6);
       div_s <= n[0];
       phase_valid <= next_valid;
+      ready <= next_valid && trimmed;
       fail <= fail_band || fail_kv || fail_lock || fail_centring || fail_trim;
       pfd_run_q <= pfd_run;
       gate_q <= cal_gate;

@@ -29,6 +29,7 @@ module registers #(
     input  logic        fail_trim,
     input  logic        slip_seen,
     input  logic        trim_done,
+    input  logic        ready,
     input  logic        in_standby,
     input  logic [4:0]  band,
     input  logic [3:0]  icode,
@@ -36,6 +37,10 @@ module registers #(
     input  logic [5:0]  trim90,
     input  logic [5:0]  trim180,
     input  logic [5:0]  trim270,
+    input  logic [5:0]  duty0,
+    input  logic [5:0]  duty90,
+    input  logic [5:0]  duty180,
+    input  logic [5:0]  duty270,
     input  logic [9:0]  count_mid,
     input  logic [9:0]  count_low,
     input  logic [9:0]  count_high,
@@ -46,7 +51,7 @@ module registers #(
 
   localparam logic [3:0] CONTROL = 4'h0, STATUS = 4'h1, CODES = 4'h2, TRIM_A = 4'h3, TRIM_B = 4'h4;
   localparam logic [3:0] COUNT_MID = 4'h5, COUNT_LOW = 4'h6, COUNT_HIGH = 4'h7, KV = 4'h8;
-  localparam logic [3:0] REFRESH = 4'h9, LOCK_CYCLES = 4'ha, TRIM_CYCLES = 4'hb;
+  localparam logic [3:0] REFRESH = 4'h9, LOCK_CYCLES = 4'ha, TRIM_CYCLES = 4'hb, DUTY_A = 4'hc, DUTY_B = 4'hd;
 
   logic [4:0]  new_n;
   logic        control_ok;
@@ -70,7 +75,7 @@ module registers #(
     end
   end
 
-  assign status = {2'b00, in_standby, trim_done, slip_flag, error, fail_trim, fail_centring, fail_lock, fail_kv,
+  assign status = {1'b0, ready, in_standby, trim_done, slip_flag, error, fail_trim, fail_centring, fail_lock, fail_kv,
                    fail_band, phase_valid, state_code};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -118,6 +123,8 @@ module registers #(
           REFRESH: bus_rdata <= refresh_period;
           LOCK_CYCLES: bus_rdata <= {4'h0, lock_cycles};
           TRIM_CYCLES: bus_rdata <= {4'h0, trim_cycles};
+          DUTY_A: bus_rdata <= {2'b00, duty90, 2'b00, duty0};
+          DUTY_B: bus_rdata <= {2'b00, duty270, 2'b00, duty180};
           default: bus_rdata <= '0;
         endcase
       end

@@ -3,6 +3,9 @@
 // the PFD is held, and the PFD follows on the next falling edge. A lock that
 // misses its budget is retried once a band toward the count error, and every
 // failure sets its own flag and leaves the loop open with the outputs parked.
+// A cold lock or a retry owes a trim, which runs only in LOCKED with phase-valid.
+// A disable, slip or band step cuts it short, and it starts again from its
+// beginning at the next lock.
 module sequencer #(
     parameter int START_CYCLES = 32,
     parameter int RING_DELAY = 16,
@@ -43,9 +46,10 @@ module sequencer #(
     input  logic        monitor_high,
     input  logic        monitor_low,
     output logic        trim_start,
-    input  logic        trim_busy,
+    output logic        trim_run,
     input  logic        trim_done,
     input  logic        trim_saturated,
+    output logic        trimmed,
 
     // analog controls, registered outside
     output logic        en_bias,
@@ -102,7 +106,8 @@ module sequencer #(
   logic [4:0]  locked_band;
   logic        slower_first;
   logic        released;
-  logic        trim_pending;
+  logic        trim_owed;
+  logic        trim_running;
   logic        extended;
   logic        counting;
   logic        previous_high;
@@ -113,6 +118,7 @@ module sequencer #(
   logic        acting;
   logic        trip_high;
   logic        trip_low;
+  logic        trim_due;
   logic        faster;
   logic        at_end;
   logic [4:0]  stepped;
@@ -134,7 +140,9 @@ module sequencer #(
 
   // Monitor bits are live once the strobes of this closing have come through
   assign live = state == LOCKED || state == STEP || (state == REFRESH && timer >= 16'(WAKE_CYCLES + ARM_DELAY));
-  assign acting = (state == LOCKED && !trim_pending) || (state == REFRESH && live && !extended);
+  assign trim_run = enable && state == LOCKED;
+  assign trim_due = trim_owed && !trim_running;
+  assign acting = (state == LOCKED && !trim_due) || (state == REFRESH && live && !extended);
   assign trip_high = monitor_high && !previous_high && !monitor_low;
   assign trip_low = monitor_low && !previous_low && !monitor_high;
 
@@ -183,7 +191,9 @@ module sequencer #(
       locked_band <= '0;
       slower_first <= 1'b0;
       released <= 1'b0;
-      trim_pending <= 1'b0;
+      trim_owed <= 1'b0;
+      trim_running <= 1'b0;
+      trimmed <= 1'b0;
       extended <= 1'b0;
       counting <= 1'b0;
       previous_high <= 1'b0;
@@ -205,6 +215,7 @@ module sequencer #(
       slip_seen <= 1'b0;
       timer <= timer + 16'd1;
       if (counting && lock_cycles != 12'hfff) lock_cycles <= lock_cycles + 12'd1;
+      if (!trim_run) trim_running <= 1'b0;
       if (live) begin
         previous_high <= monitor_high;
         previous_low <= monitor_low;
@@ -223,7 +234,8 @@ module sequencer #(
             fail_trim <= 1'b0;
             mode <= COLD;
             released <= 1'b0;
-            trim_pending <= 1'b0;
+            trim_owed <= 1'b0;
+            trimmed <= 1'b0;
             previous_high <= 1'b0;
             previous_low <= 1'b0;
             lock_cycles <= '0;
@@ -265,7 +277,7 @@ module sequencer #(
 
           LOCK_WAIT: begin
             if (lock_valid) begin
-              if (mode == COLD || mode == RETRY) trim_pending <= 1'b1;
+              if (mode == COLD || mode == RETRY) trim_owed <= 1'b1;
               released <= 1'b1;
               counting <= 1'b0;
               timer <= '0;
@@ -286,10 +298,12 @@ module sequencer #(
           end
 
           LOCKED, STEP: begin
-            if (trim_pending) begin
-              trim_start <= 1'b1;
-              trim_pending <= 1'b0;
+            if (trim_done) begin
+              trim_owed <= trim_saturated;
+              trim_running <= 1'b0;
+              trimmed <= !trim_saturated;
             end
+
             if (slip) begin
               slip_seen <= 1'b1;
               mode <= RELOCK;
@@ -312,7 +326,11 @@ module sequencer #(
             end else if (state == STEP && timer == 16'(STEP_BUDGET - 1)) begin
               fail_lock <= 1'b1;
               state <= FAILED;
-            end else if (state == LOCKED && standby && !trim_busy && !trim_pending) begin
+            end else if (state == LOCKED && trim_due && lock_valid) begin
+              trim_start <= 1'b1;
+              trim_running <= 1'b1;
+              trimmed <= 1'b0;
+            end else if (state == LOCKED && standby && !trim_owed) begin
               state <= ENTER;
             end
           end

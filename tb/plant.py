@@ -1,31 +1,37 @@
 """The loop model as the logic sees it, stepped once a reference cycle under cocotb."""
 
 import dataclasses
+from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from model.loop import Inputs, Loop
-from model.trim import BITS, CELLS, TrimModel
+from model.trim import BITS, CELLS, OUTPUTS, DutyModel, TrimModel
 
 PERIOD_PS = 3200
 HALF_PS = PERIOD_PS // 2
 FB_LAG_PS = 2 * PERIOD_PS
 SLOTS = 3
 
+# The duty sensors answer from the outputs of DUTY_LAG periods before, since their RC averages lag the codes
+DUTY_LAG = 3
+DUTY_LSB_PCT = 0.125
+
 # Output word of the testbench top, least significant field first
 FIELDS = (("en_bias", 1), ("en_ring", 1), ("en_cp", 1), ("en_pfd", 1), ("en_out", 1), ("en_det", 1), ("band", 5),
           ("icode", 4), ("preset", 2), ("en_centre", 1), ("centre_hold", 1), ("centre_preset", 1), ("rstb", 1),
           ("preload", 1), ("div_p", 2), ("div_s", 1), ("count_gate", 1), ("count_clear", 1), ("trim0", 6),
           ("trim90", 6), ("trim180", 6), ("trim270", 6), ("sel", 2), ("swap", 1), ("mon_strobe", 1),
-          ("phase_valid", 1), ("fail", 1))
+          ("phase_valid", 1), ("fail", 1), ("en_duty", 1), ("duty_sel", 2), ("duty_swap", 1), ("duty0", 6),
+          ("duty90", 6), ("duty180", 6), ("duty270", 6), ("ready", 1))
 SNAPSHOT_BITS = sum(width for _, width in FIELDS)
 
 # Register map
-CONTROL, STATUS, CODES, TRIM_A, TRIM_B, COUNT_MID, COUNT_LOW, COUNT_HIGH, KV, REFRESH, LOCK_CYCLES, TRIM_CYCLES = \
-    range(12)
+(CONTROL, STATUS, CODES, TRIM_A, TRIM_B, COUNT_MID, COUNT_LOW, COUNT_HIGH, KV, REFRESH, LOCK_CYCLES, TRIM_CYCLES,
+ DUTY_A, DUTY_B) = range(14)
 STATUS_BITS = {"phase_valid": 4, "fail_band": 5, "fail_kv": 6, "fail_lock": 7, "fail_centring": 8, "fail_trim": 9,
-               "error": 10, "slip": 11, "trim_done": 12, "standby": 13}
+               "error": 10, "slip": 11, "trim_done": 12, "standby": 13, "ready": 14}
 
 
 class PlantError(RuntimeError):
@@ -56,12 +62,12 @@ def encode(fields):
     return word
 
 
-def pack_inputs(count, wide, decision, high, low):
-    """The testbench's plant_in word: count[9:0], wide, decision, vc_high, vc_low."""
+def pack_inputs(count, wide, decision, high, low, duty0=False, duty90=False):
+    """The testbench's plant_in word: count[9:0], wide, decision, vc_high, vc_low, duty_decision0, duty_decision90."""
     if not 0 <= count < 1024:
         raise PlantError(f"count {count} does not fit 10 bits")
     return int(count) | int(bool(wide)) << 10 | int(bool(decision)) << 11 | int(bool(high)) << 12 | \
-        int(bool(low)) << 13
+        int(bool(low)) << 13 | int(bool(duty0)) << 14 | int(bool(duty90)) << 15
 
 
 def divide_ratio(div_p, div_s):
@@ -120,6 +126,23 @@ def ideal_trim(n, f_ref, offsets_ps=(0.0,) * CELLS, detector_ps=None, lsb_ps=0.2
     return TrimModel(1 / (n * f_ref), steps, np.asarray(offsets_ps, dtype=float) * 1e-12, detector * 1e-12)
 
 
+def ideal_duty(base_pct=(0.0,) * OUTPUTS, offsets_pct=None, lsb_pct=DUTY_LSB_PCT):
+    """Binary-weighted duty trims of lsb_pct on their own outputs, duty errors at mid code and sensor flip points,
+    all in percent."""
+    steps = np.array([[lsb_pct * (1 << bit) for bit in range(BITS)]] * OUTPUTS)
+    offsets = np.zeros((OUTPUTS, 2)) if offsets_pct is None else np.asarray(offsets_pct, dtype=float)
+    return DutyModel(np.asarray(base_pct, dtype=float), steps, offsets)
+
+
+def duty_decisions(duty, rtl):
+    """(duty_decision0, duty_decision90) for the logic's outputs rtl; duty_sel[1] picks the side of both pairs."""
+    if not rtl["en_duty"]:
+        return False, False
+    codes = [rtl["duty0"], rtl["duty90"], rtl["duty180"], rtl["duty270"]]
+    side = 2 * (rtl["duty_sel"] >> 1)
+    return tuple(duty.decision(codes, pair + side, rtl["duty_swap"]) for pair in (0, 1))
+
+
 def scaled_pump(params, factor):
     """Parameters with every pump current scaled by factor."""
     scale = {code: [value * factor for value in values] for code, values in params.cp_up.items()}
@@ -146,12 +169,13 @@ class Plant:
     """Steps the model one reference period behind the running logic.
 
     Model period j takes the logic's outputs of cycle j and is stepped at the
-    next cycle's falling edge. Its count, wide toggle, decision and monitor bits
+    next cycle's falling edge. Its count, wide toggle, decisions and monitor bits
     reach the logic half a cycle after the period ends, and its fb edges exactly
-    two periods late.
+    two periods late. The duty sensors answer from the outputs of cycle
+    j - DUTY_LAG, while en_duty is high in cycle j.
     """
 
-    def __init__(self, dut, params, n, oscillator=None, trim=None):
+    def __init__(self, dut, params, n, oscillator=None, trim=None, duty=None):
         if abs(params.f_ref * PERIOD_PS * 1e-12 - 1) > 1e-9:
             raise PlantError(f"the testbench clock is 3.2 ns and the parameters give f_ref = {params.f_ref:g}")
         self.dut = dut
@@ -159,6 +183,7 @@ class Plant:
         self.n = n
         self.loop = Loop(params, n, oscillator)
         self.trim = trim or ideal_trim(n, params.f_ref)
+        self.duty = duty or ideal_duty()
         self.period = 1 / params.f_ref
 
         # Disturbances and slow inputs
@@ -170,7 +195,12 @@ class Plant:
         self.wide = False
         self.high = self.low = False
         self.decision = False
+        self.duty_decisions = (False, False)
+        self.duty_history = deque(maxlen=DUTY_LAG + 1)
         self.fire = 0
+
+        # Internal signals recorded with the outputs, {name: handle}
+        self.probes = {}
 
         self.records = []
         self.order_faults = []
@@ -213,6 +243,8 @@ class Plant:
             if now_ps != snapshot_ps(cycle):
                 raise PlantError(f"the plant woke at {now_ps} ps, not at {snapshot_ps(cycle)} ps")
             current = decode(self.dut.snapshot.value.to_unsigned())
+            for name, handle in self.probes.items():
+                current[name] = int(handle.value)
             self.cycle = cycle
             self._bus()
             if previous is not None:
@@ -251,7 +283,13 @@ class Plant:
             self.high, self.low = outputs.monitor_high, outputs.monitor_low
         codes = [rtl["trim0"], rtl["trim90"], rtl["trim180"], rtl["trim270"]]
         self.decision = bool(rtl["en_det"]) and self.trim.decision(codes, rtl["sel"], rtl["swap"])
-        self.dut.plant_in.value = pack_inputs(outputs.ripple_count, self.wide, self.decision, self.high, self.low)
+        self.duty_history.append(rtl)
+        lagged = self.duty_history[0] if len(self.duty_history) > DUTY_LAG else None
+        self.duty_decisions = (False, False)
+        if rtl["en_duty"] and lagged is not None:
+            self.duty_decisions = duty_decisions(self.duty, lagged)
+        self.dut.plant_in.value = pack_inputs(outputs.ripple_count, self.wide, self.decision, self.high, self.low,
+                                              *self.duty_decisions)
         # Writes land at the end of the time step, so the fire bits are kept here
         bank = SLOTS * (period_index % 2)
         waits = fb_waits(outputs.fb_times, rising_ps(self.origin), now_ps)

@@ -12,7 +12,7 @@ module quadclock_tb;
   logic [3:0]  bus_addr = '0;
   logic [15:0] bus_wdata = '0;
   logic [15:0] bus_rdata;
-  logic [13:0] plant_in = '0;
+  logic [15:0] plant_in = '0;
 
   // fb edges: six slots, used alternately three at a time, each armed by a
   // toggle of its fire bit with a wait in picoseconds
@@ -30,7 +30,7 @@ module quadclock_tb;
   always @(fb_fire[4]) begin #(fb_wait4) fb_pulse[4] = 1'b1; #(FB_WIDTH) fb_pulse[4] = 1'b0; end
   always @(fb_fire[5]) begin #(fb_wait5) fb_pulse[5] = 1'b1; #(FB_WIDTH) fb_pulse[5] = 1'b0; end
 
-  logic        en_bias, en_ring, en_cp, en_pfd, en_out, en_det;
+  logic        en_bias, en_ring, en_cp, en_pfd, en_out, en_det, en_duty;
   logic [4:0]  band;
   logic [3:0]  icode;
   logic [1:0]  preset;
@@ -42,6 +42,9 @@ module quadclock_tb;
   logic [5:0]  trim0, trim90, trim180, trim270;
   logic [1:0]  sel;
   logic        swap, mon_strobe, phase_valid, fail;
+  logic [1:0]  duty_sel;
+  logic        duty_swap, ready;
+  logic [5:0]  duty0, duty90, duty180, duty270;
 
   quadclock_logic dut (
       .clk(clk),
@@ -57,12 +60,15 @@ module quadclock_tb;
       .decision(plant_in[11]),
       .vc_high(plant_in[12]),
       .vc_low(plant_in[13]),
+      .duty_decision0(plant_in[14]),
+      .duty_decision90(plant_in[15]),
       .en_bias(en_bias),
       .en_ring(en_ring),
       .en_cp(en_cp),
       .en_pfd(en_pfd),
       .en_out(en_out),
       .en_det(en_det),
+      .en_duty(en_duty),
       .band(band),
       .icode(icode),
       .preset(preset),
@@ -81,14 +87,22 @@ module quadclock_tb;
       .trim270(trim270),
       .sel(sel),
       .swap(swap),
+      .duty_sel(duty_sel),
+      .duty_swap(duty_swap),
+      .duty0(duty0),
+      .duty90(duty90),
+      .duty180(duty180),
+      .duty270(duty270),
       .mon_strobe(mon_strobe),
       .phase_valid(phase_valid),
+      .ready(ready),
       .fail(fail)
   );
 
   // Every output in one word, least significant field first as in tb/plant.py
-  wire [56:0] snapshot = {fail, phase_valid, mon_strobe, swap, sel, trim270, trim180, trim90, trim0, count_clear,
-                          count_gate, div_s, div_p, preload, rstb, centre_preset, centre_hold, en_centre, preset,
-                          icode, band, en_det, en_out, en_pfd, en_cp, en_ring, en_bias};
+  wire [85:0] snapshot = {ready, duty270, duty180, duty90, duty0, duty_swap, duty_sel, en_duty, fail, phase_valid,
+                          mon_strobe, swap, sel, trim270, trim180, trim90, trim0, count_clear, count_gate, div_s,
+                          div_p, preload, rstb, centre_preset, centre_hold, en_centre, preset, icode, band, en_det,
+                          en_out, en_pfd, en_cp, en_ring, en_bias};
 
 endmodule

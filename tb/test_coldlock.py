@@ -50,8 +50,7 @@ async def relock(dut):
         plant = await bring_up(dut, params, n)
         await plant.write(CONTROL, n << 8 | 1)
         await plant.until(lambda record: record.rtl["phase_valid"] or record.rtl["fail"], LOCK_LIMIT)
-        await plant.until(lambda record: record.rtl["en_det"], 50)
-        await plant.until(lambda record: not record.rtl["en_det"], LOCK_LIMIT)
+        await plant.until(lambda record: record.rtl["ready"] or record.rtl["fail"], LOCK_LIMIT)
         await plant.write(REFRESH, min(standby + 256, 0xffff))
         entered = await plant.write(CONTROL, n << 8 | 3)
         if await plant.until(lambda record: not record.rtl["en_ring"], 20) is None:

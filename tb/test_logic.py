@@ -18,9 +18,10 @@ import model_bench  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 from model.parameters import load  # noqa: E402
 from model.runs import cp_code  # noqa: E402
-from model.trim import search  # noqa: E402
-from plant import (CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, KV, LOCK_CYCLES, PERIOD_PS, REFRESH,  # noqa: E402
-                   STATUS, TRIM_A, TRIM_B, TRIM_CYCLES, Plant, ideal_trim, scaled_pump, status_flags)
+from model.trim import MID_CODE, duty_search, search  # noqa: E402
+from plant import (CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, DUTY_A, DUTY_B, KV, LOCK_CYCLES,  # noqa: E402
+                   PERIOD_PS, REFRESH, STATUS, TRIM_A, TRIM_B, TRIM_CYCLES, Plant, ideal_duty, ideal_trim, scaled_pump,
+                   status_flags)
 
 T = PERIOD_PS * 1e-12
 COLD_LOCK_LIMIT = 3e-6
@@ -29,12 +30,23 @@ TOLERANCE = 5e-12
 SETTLED_RUN = 10
 TRIM_BUDGET = 2000
 SPACING_LIMIT_DEG = 2.0
+DUTY_LIMIT_PCT = 1.0
+TRIM_WAIT = 3000
+
+# One spacing pass (four cells, each a load cycle, two 6-bit searches of 4-cycle trials and a step), the duty
+# pass (the same with 8-cycle trials), an idle cycle after each, and the cycles from the last duty trial to ready
+# (trim done, sequencer, output flop)
+SPACING_PASS = 4 * (2 + 2 * 6 * 4)
+DUTY_PASS = 4 * (2 + 2 * 6 * 8)
+PHASE_GAPS = 2
+READY_LATENCY = 3
 
 # Cycles that phase-valid lags a run of clean cycles, from its last wide period (plant, two
 # synchroniser flops, toggle detector, state change and output flop) or from the release
 # (arming delay, state change and output flop)
 WIDE_LATENCY = 6
 ARM_LATENCY = 5
+ENABLE_LATENCY = 4
 
 
 def parameters():
@@ -86,11 +98,12 @@ def reversed_tuning(base, vdd):
 
 # Steps shared by the cases
 
-async def bring_up(dut, params, n, oscillator=None, trim=None):
+async def bring_up(dut, params, n, oscillator=None, trim=None, duty=None, probes=None):
     dut.rst_n.value = 0
     dut.bus_valid.value = 0
     dut.plant_in.value = 0
-    plant = Plant(dut, params, n, oscillator, trim)
+    plant = Plant(dut, params, n, oscillator, trim, duty)
+    plant.probes = probes or {}
     await plant.start()
     await plant.cycles(3)
     dut.rst_n.value = 1
@@ -128,7 +141,9 @@ def safe(rtl):
 async def cold_lock(plant, case, n, limit=2000, expect_band=None, check_time=True):
     """Enable at N and wait for phase-valid; checks the lock and returns (enable cycle, valid record)."""
     enabled = await plant.write(CONTROL, n << 8 | 1)
-    await plant.until(lambda record: record.rtl["phase_valid"] or record.rtl["fail"], limit)
+    # a failure flag of the run before clears only a few cycles after the enable
+    await plant.until(lambda record: record.cycle > enabled + ENABLE_LATENCY and
+                      (record.rtl["phase_valid"] or record.rtl["fail"]), limit)
     valid = first(plant.records, lambda record: record.rtl["phase_valid"], enabled)
     if not case.check("phase-valid rises", valid is not None and not plant.records[-1].rtl["fail"],
                       f"within {limit} cycles, fail = {plant.records[-1].rtl['fail']}"):
@@ -203,6 +218,9 @@ def phases(records, enabled, release, valid):
 
 def order(plant, case):
     case.check("loop closed in order every time", not plant.order_faults, plant.order_faults[:3])
+    stray = [record.cycle for record in plant.records if (record.rtl["en_det"] or record.rtl["en_duty"]) and
+             not (record.rtl["en_out"] and record.rtl["rstb"] and record.rtl["en_pfd"])]
+    case.check("detector and sensors on only in lock with the loop closed", not stray, f"at {stray[:3]}")
 
 
 # Cold lock at every N
@@ -310,10 +328,10 @@ async def inside_end_band(dut):
     await target_case(dut, "inside_end_band", 12, factor, lambda *_: 31)
 
 
-async def failing_case(dut, name, n, oscillator, flag, params=None, limit=2500, closings=0, trim=None):
+async def failing_case(dut, name, n, oscillator, flag, params=None, limit=2500, closings=0, trim=None, duty=None):
     case = Case(name)
     params = params or parameters()
-    plant = await bring_up(dut, params, n, oscillator, trim)
+    plant = await bring_up(dut, params, n, oscillator, trim, duty)
     enabled = await plant.write(CONTROL, n << 8 | 1)
     stop = (lambda record: record.rtl["fail"]) if flag == "fail_trim" else \
         (lambda record: record.rtl["fail"] or record.rtl["phase_valid"])
@@ -330,6 +348,7 @@ async def failing_case(dut, name, n, oscillator, flag, params=None, limit=2500, 
     if flag != "fail_trim":
         case.check("phase-valid never rose", first(plant.records, lambda record: record.rtl["phase_valid"], enabled)
                    is None, "")
+    case.check("ready never rose", not any(record.rtl["ready"] for record in plant.records) and not flags["ready"], "")
     case.check(f"loop closed {closings} times", len(plant.releases) == closings, f"{len(plant.releases)}")
     order(plant, case)
     return plant, case
@@ -374,11 +393,35 @@ async def no_lock(dut):
 
 @cocotb.test()
 async def trim_saturated(dut):
-    """One cell 20 ps late, beyond the trim range: the code saturates after lock."""
+    """One cell 20 ps late, beyond the trim range: the code saturates after lock. The duty searches still run."""
     params = parameters()
     trim = ideal_trim(16, params.f_ref, (0.0, 0.0, 20.0, 0.0))
+    duty = ideal_duty((-1.3, 0.6, 1.9, -0.2))
     plant, case = await failing_case(dut, "trim_saturated", 16, None, "fail_trim", trim=trim, limit=4000,
-                                     closings=1)
+                                     closings=1, duty=duty)
+    last = plant.records[-1].rtl
+    expected, _ = duty_search(duty)
+    case.check("spacing code at an end", 63 in spacing_codes(last) or 0 in spacing_codes(last), spacing_codes(last))
+    case.check("duty codes as the search on the sensor model", duty_codes(last) == expected,
+               f"{duty_codes(last)} against {expected}")
+    error = duty.duty_error_pct(duty_codes(last))
+    case.figure("duty_error_pct", error)
+    case.check("duty within 1 %", error <= DUTY_LIMIT_PCT, f"{error:.3f} %")
+    plant.stop()
+    case.save()
+
+
+@cocotb.test()
+async def duty_saturated(dut):
+    """out90 6 % high, beyond the duty trim's range: its code saturates and the trim fails."""
+    duty = ideal_duty((0.4, 6.0, -0.5, 0.2))
+    plant, case = await failing_case(dut, "duty_saturated", 16, None, "fail_trim", limit=4000, closings=1,
+                                     duty=duty)
+    last = plant.records[-1].rtl
+    case.check("out90's duty code at 0", duty_codes(last)[1] == 0 and duty_codes(last) == duty_search(duty)[0],
+               duty_codes(last))
+    case.check("spacing codes clear of the ends", not any(code in (0, 63) for code in spacing_codes(last)),
+               spacing_codes(last))
     plant.stop()
     case.save()
 
@@ -414,7 +457,7 @@ async def cycle_slip(dut):
     plant = await bring_up(dut, params, 14)
     enabled, valid = await cold_lock(plant, case, 14)
     if valid is not None:
-        await plant.until(lambda record: status_done(record), 3000)
+        await plant.until(lambda record: record.rtl["ready"] or record.rtl["fail"], TRIM_WAIT)
         await plant.cycles(20)
         plant.slip_pending = True
         slipped = plant.cycle
@@ -435,10 +478,6 @@ async def cycle_slip(dut):
     case.save()
 
 
-def status_done(record):
-    return not record.rtl["en_det"] and record.rtl["phase_valid"]
-
-
 # Drift
 
 async def drift_case(dut, name, n, start, end, ramp, hold, params=None, expect_steps=0):
@@ -452,8 +491,7 @@ async def drift_case(dut, name, n, start, end, ramp, hold, params=None, expect_s
         plant.stop()
         case.save()
         return
-    await plant.until(lambda record: record.rtl["en_det"], 50)
-    await plant.until(lambda record: not record.rtl["en_det"], 3000)
+    await plant.until(lambda record: record.rtl["ready"] or record.rtl["fail"], TRIM_WAIT)
     await plant.cycles(100)
     ramp_cycles, total = int(round(ramp / T)), int(round((ramp + hold) / T))
     begin = len(plant.records)
@@ -601,11 +639,11 @@ async def standby_case(dut, name, n, refresh, standby_cycles, start=None, end=No
         plant.stop()
         case.save()
         return plant, case, None
-    await plant.until(lambda record: record.rtl["en_det"], 50)
-    await plant.until(lambda record: not record.rtl["en_det"], 3000)
+    await plant.until(lambda record: record.rtl["ready"] or record.rtl["fail"], TRIM_WAIT)
     await plant.write(REFRESH, refresh)
     await plant.cycles(50)
-    held = {name: plant.records[-1].rtl[name] for name in ("band", "icode", "trim0", "trim90", "trim180", "trim270")}
+    held = {name: plant.records[-1].rtl[name] for name in ("band", "icode", "trim0", "trim90", "trim180", "trim270",
+                                                           "duty0", "duty90", "duty180", "duty270")}
 
     entered = await plant.write(CONTROL, n << 8 | 3)
     if start is not None and end is not None:
@@ -655,6 +693,9 @@ async def standby_case(dut, name, n, refresh, standby_cycles, start=None, end=No
                (valid_again.cycle - exited) * T <= RELOCK_LIMIT,
                "never" if valid_again is None else f"{(valid_again.cycle - exited) * T * 1e9:.1f} ns")
     case.check("no failure", not plant.records[-1].rtl["fail"], "")
+    case.check("ready low in standby and back with phase-valid", all(
+        record.rtl["ready"] == record.rtl["phase_valid"] for record in plant.records if record.cycle >= entered)
+        and plant.records[-1].rtl["ready"], "")
     order(plant, case)
     return plant, case, (held, after)
 
@@ -667,7 +708,7 @@ async def standby_refresh(dut):
     plant, case, codes = await standby_case(dut, "standby_refresh", 14, refresh, int(2.5 * refresh))
     if codes is not None:
         held, after = codes
-        case.check("band, pump and trim codes kept", held == after, f"{held} then {after}")
+        case.check("band, pump, trim and duty codes kept", held == after, f"{held} then {after}")
     plant.stop()
     case.save()
 
@@ -681,56 +722,295 @@ async def standby_supply_change(dut):
     plant, case, codes = await standby_case(dut, "standby_supply_change", 14, 1250, 9000, start, end, 6250)
     if codes is not None:
         held, after = codes
-        case.check("trim codes kept", all(held[name] == after[name] for name in ("trim0", "trim90", "trim180",
-                                                                              "trim270")), f"{held} then {after}")
+        case.check("trim and duty codes kept", all(held[name] == after[name] for name in held
+                                                   if name.startswith(("trim", "duty"))), f"{held} then {after}")
     plant.stop()
     case.save()
 
 
 # Trim
 
-async def trim_case(dut, name, n, offsets_ps, detector_ps):
+def spacing_codes(rtl):
+    return [rtl["trim0"], rtl["trim90"], rtl["trim180"], rtl["trim270"]]
+
+
+def duty_codes(rtl):
+    return [rtl["duty0"], rtl["duty90"], rtl["duty180"], rtl["duty270"]]
+
+
+def register_codes(words):
+    return [words[0] & 63, words[0] >> 8, words[1] & 63, words[1] >> 8]
+
+
+async def wait_trim(plant):
+    """Cycles from now until ready or a failure."""
+    return await plant.until(lambda record: record.rtl["ready"] or record.rtl["fail"], TRIM_WAIT)
+
+
+async def trim_checks(plant, case, duty_start=(MID_CODE,) * 4):
+    """The trim that has just ended against the reference searches, the spacing from mid code and the duty from the
+    codes it started with."""
+    last = plant.records[-1].rtl
+    codes, duties = spacing_codes(last), duty_codes(last)
+    expected, passes, _ = search(plant.trim)
+    expected_duty, _ = duty_search(plant.duty, duty_start)
+    spacing = plant.trim.spacing_error_deg(codes)
+    duty = plant.duty.duty_error_pct(duties)
+    cycles = await plant.read(TRIM_CYCLES)
+    case.figure("trim_cycles", cycles)
+    case.figure("codes", codes)
+    case.figure("duty_codes", duties)
+    case.figure("spacing_error_deg", spacing)
+    case.figure("spacing_before_deg", plant.trim.spacing_error_deg([MID_CODE] * 4))
+    case.figure("duty_error_pct", duty)
+    case.figure("duty_before_pct", plant.duty.duty_error_pct(list(duty_start)))
+    case.figure("passes", passes)
+    case.check("codes as the search on the detector model", codes == expected, f"{codes} against {expected}")
+    case.check("duty codes as the search on the sensor model", duties == expected_duty,
+               f"{duties} against {expected_duty}")
+    case.check("spacing within 2 degrees", spacing <= SPACING_LIMIT_DEG, f"{spacing:.2f} deg")
+    case.check("duty within 1 %", duty <= DUTY_LIMIT_PCT, f"{duty:.3f} %")
+    case.check("trim within its budget", cycles <= TRIM_BUDGET, f"{cycles} cycles")
+    length = passes * SPACING_PASS + DUTY_PASS + PHASE_GAPS
+    case.check("trim length as its passes", cycles == length, f"{cycles} cycles for {passes} passes, {length} expected")
+    words = (await plant.read(TRIM_A), await plant.read(TRIM_B))
+    case.check("trim registers", register_codes(words) == codes, words)
+    words = (await plant.read(DUTY_A), await plant.read(DUTY_B))
+    case.check("duty registers", register_codes(words) == duties, words)
+
+
+async def trim_case(dut, name, n, offsets_ps, detector_ps, duty_pct, sensor_pct=None):
     case = Case(name)
     params = parameters()
     trim = ideal_trim(n, params.f_ref, offsets_ps, detector_ps)
-    plant = await bring_up(dut, params, n, trim=trim)
+    plant = await bring_up(dut, params, n, trim=trim, duty=ideal_duty(duty_pct, sensor_pct))
     enabled, valid = await cold_lock(plant, case, n)
     if valid is not None:
-        await plant.until(lambda record: record.rtl["en_det"], 50)
-        await plant.until(lambda record: not record.rtl["en_det"] or record.rtl["fail"], 3000)
+        await wait_trim(plant)
         await plant.cycles(4)
         last = plant.records[-1].rtl
-        codes = [last["trim0"], last["trim90"], last["trim180"], last["trim270"]]
-        cycles = await plant.read(TRIM_CYCLES)
-        expected, passes, saturated = search(trim)
-        spacing = trim.spacing_error_deg(codes)
-        case.figure("trim_cycles", cycles)
-        case.figure("codes", codes)
-        case.figure("spacing_error_deg", spacing)
-        case.figure("spacing_before_deg", trim.spacing_error_deg([32] * 4))
-        case.figure("passes", passes)
         flags = status_flags(await plant.read(STATUS))
-        case.check("trim done, no failure", flags["trim_done"] and not last["fail"], flags)
-        case.check("codes as the search on the detector model", codes == expected, f"{codes} against {expected}")
-        case.check("spacing within 2 degrees", spacing <= SPACING_LIMIT_DEG, f"{spacing:.2f} deg")
-        case.check("trim within its budget", cycles <= TRIM_BUDGET, f"{cycles} cycles")
-        words = (await plant.read(TRIM_A), await plant.read(TRIM_B))
-        case.check("trim registers", [words[0] & 63, words[0] >> 8, words[1] & 63, words[1] >> 8] == codes,
-                   words)
+        case.check("trim done and ready, no failure", flags["trim_done"] and flags["ready"] and last["ready"]
+                   and not last["fail"], flags)
+        await trim_checks(plant, case)
+        if sensor_pct is not None:
+            plain = duty_search(ideal_duty(duty_pct))[0]
+            case.check("the sensor offsets move the duty codes", duty_codes(last) != plain,
+                       f"{duty_codes(last)}, {plain} without them")
+    order(plant, case)
+    plant.stop()
+    case.save()
+    return plant, case
+
+
+@cocotb.test()
+async def trim_cells_off(dut):
+    await trim_case(dut, "trim_cells_off", 16, (3.0, -2.5, 4.0, -1.0), None, (1.5, -2.0, 0.8, -1.2))
+
+
+@cocotb.test()
+async def trim_detector_offset(dut):
+    await trim_case(dut, "trim_detector_offset", 16, (1.0, -1.5, 0.5, 2.0),
+                    [[1.5, -1.5], [-1.0, 1.0], [1.2, -1.2], [0.8, -0.8]], (-0.6, 1.1, -1.7, 0.4),
+                    [[0.4, -0.4], [-0.3, 0.3], [0.6, -0.6], [-0.2, 0.2]])
+
+
+@cocotb.test()
+async def duty_sensor_offset(dut):
+    """Straight and swapped flip points that do not cancel, so the mean keeps half their sum."""
+    await trim_case(dut, "duty_sensor_offset", 14, (0.5, -0.5, 0.0, 0.0), None, (0.9, -1.4, 0.5, -0.3),
+                    [[0.6, -0.2], [-0.5, 0.1], [0.3, 0.3], [-0.4, -0.7]])
+
+
+@cocotb.test()
+async def trim_retry(dut):
+    """A trim that saturates, then disable, and enable again on cells the trim can reach."""
+    case = Case("trim_retry")
+    params = parameters()
+    plant = await bring_up(dut, params, 16, trim=ideal_trim(16, params.f_ref, (0.0, 0.0, 20.0, 0.0)),
+                           duty=ideal_duty((0.7, -0.4, 0.3, -0.9)))
+    await plant.write(CONTROL, 16 << 8 | 1)
+    failed = await plant.until(lambda record: record.rtl["fail"], 4000)
+    flags = status_flags(await plant.read(STATUS))
+    case.check("first trim fails on saturation", failed is not None and flags["fail_trim"], flags)
+    kept = plant.records[-1].rtl
+    case.check("a spacing code at an end", any(code in (0, 63) for code in spacing_codes(kept)),
+               spacing_codes(kept))
+
+    await plant.write(CONTROL, 16 << 8)
+    await plant.cycles(4)
+    plant.trim = ideal_trim(16, params.f_ref, (2.0, -1.0, 1.5, -0.5))
+    enabled, valid = await cold_lock(plant, case, 16)
+    if valid is not None:
+        await wait_trim(plant)
+        await plant.cycles(4)
+        after = [record for record in plant.records if record.cycle > enabled + ENABLE_LATENCY]
+        case.check("no failure after the re-enable", not any(record.rtl["fail"] for record in after), "")
+        case.check("trim ran again", any(record.rtl["en_det"] for record in after)
+                   and any(record.rtl["en_duty"] for record in after), "")
+        flags = status_flags(await plant.read(STATUS))
+        case.check("ready, no failure flag", flags["ready"] and plant.records[-1].rtl["ready"] and
+                   not flags["fail_trim"], flags)
+        await trim_checks(plant, case, duty_codes(kept))
+    order(plant, case)
+    plant.stop()
+    case.save()
+
+
+async def abort_during(plant, case, label, enable_name, delay):
+    """Disable `delay` cycles into the part of the trim that enable_name marks, check that it stops, and enable
+    again. Returns (outputs after the cut, the last record of the cut run, cycle of the re-enable, valid record)."""
+    started = await plant.until(lambda record: record.rtl[enable_name] or record.rtl["fail"], TRIM_WAIT)
+    await plant.cycles(delay)
+    during = plant.records[-1].rtl
+    disabled = await plant.write(CONTROL, plant.n << 8)
+    await plant.cycles(6)
+    after = [record for record in plant.records if record.cycle >= disabled + 2]
+    case.check(f"{label}: trim under way when disabled", started is not None and during[enable_name], "")
+    case.check(f"{label}: detector, sensors and both searches off within two cycles", not any(
+        record.rtl["en_det"] or record.rtl["en_duty"] or record.rtl["spacing_busy"] or record.rtl["duty_busy"]
+        for record in after), "")
+    kept = plant.records[-1].rtl
+    cut = [record for record in plant.records if record.rtl[enable_name]][-1]
+    enabled, valid = await cold_lock(plant, case, plant.n, check_time=False)
+    if valid is not None:
+        await plant.until(lambda record: record.rtl["en_det"] or record.rtl["fail"], 50)
+        held = [record for record in plant.records if disabled + 2 <= record.cycle < plant.records[-1].cycle - 4]
+        moved = [record.cycle for record in held if spacing_codes(record.rtl) != spacing_codes(kept)
+                 or duty_codes(record.rtl) != duty_codes(kept)]
+        case.check(f"{label}: codes held until the trim starts again", not moved, f"moved at {moved[:3]}")
+    return kept, cut, enabled, valid
+
+
+async def slip_during(plant, case, label, enable_name, delay):
+    """A slip `delay` cycles into the part of the trim that enable_name marks: the sequencer leaves LOCKED, and the
+    trim still owed runs again from its start after the relock."""
+    await plant.until(lambda record: record.rtl[enable_name] or record.rtl["fail"], TRIM_WAIT)
+    await plant.cycles(delay)
+    plant.slip_pending = True
+    opened = await plant.until(lambda record: not record.rtl["en_out"] or record.rtl["fail"], 20)
+    opened = plant.records[-1].cycle if opened is not None else None
+    await plant.cycles(4)
+    case.check(f"slip in the {label} part: both searches off with the loop open", opened is not None and not any(
+        record.rtl["spacing_busy"] or record.rtl["duty_busy"] for record in plant.records if record.cycle >= opened),
+        f"outputs parked at {opened}")
+    again = await plant.until(lambda record: record.rtl["en_det"] or record.rtl["fail"], 600)
+    again = plant.records[-1].rtl if again is not None else None
+    case.check(f"slip in the {label} part: trim starts again from the first cell after the relock", again is not None
+               and again["sel"] == 0 and again["phase_valid"], "" if again is None else f"sel {again['sel']}")
+
+
+@cocotb.test()
+async def trim_restart(dut):
+    """Disable in the second spacing pass, slip in the spacing and then in the duty searches, and disable in the
+    duty searches; each relock trims again from the start. Two more whole runs follow, after a disable and enable
+    each, and all three must end on the same spacing codes."""
+    case = Case("trim_restart")
+    params = parameters()
+    logic = dut.dut
+    probes = {"done": logic.trim_done, "saturated": logic.trim_saturated, "finished": logic.trim_finished,
+              "spacing_busy": logic.spacing_busy, "duty_busy": logic.duty_busy}
+    plant = await bring_up(dut, params, 16, trim=ideal_trim(16, params.f_ref, (3.0, -2.0, 2.5, -1.5)),
+                           duty=ideal_duty((1.2, -0.8, 0.6, -1.5)), probes=probes)
+    enabled, valid = await cold_lock(plant, case, 16)
+    if valid is not None:
+        # spacing: the cell under search gets back the code it held before that search
+        kept, cut, _, valid = await abort_during(plant, case, "spacing", "en_det", SPACING_PASS + 60)
+        index = cut.rtl["sel"]
+        entries = [later for earlier, later in zip(plant.records, plant.records[1:])
+                   if later.cycle <= cut.cycle and later.rtl["sel"] == index and earlier.rtl["sel"] != index]
+        before = spacing_codes(entries[-1].rtl)[index] if entries else None
+        case.check("spacing: the cell under search gets back its code", before is not None and
+                   spacing_codes(kept)[index] == before, f"cell {index}: {spacing_codes(kept)[index]} after the cut, "
+                   f"{before} before its search, trial {spacing_codes(cut.rtl)[index]}")
+    if valid is not None:
+        await slip_during(plant, case, "spacing", "en_det", 100)
+        await slip_during(plant, case, "duty", "en_duty", 60)
+        kept, _, restarted, valid = await abort_during(plant, case, "duty", "en_duty", 150)
+    if valid is not None:
+        await wait_trim(plant)
+        await plant.cycles(4)
+        final = [record for record in plant.records if record.cycle >= restarted]
+        spacing = first(final, lambda record: record.rtl["en_det"])
+        duty = first(final, lambda record: record.rtl["en_duty"])
+        case.check("trim starts again with the spacing of the first cell", spacing is not None and duty is not None
+                   and spacing.cycle < duty.cycle and spacing.rtl["sel"] == 0 and not spacing.rtl["swap"],
+                   "" if spacing is None else f"sel {spacing.rtl['sel']} at cycle {spacing.cycle}")
+        completions = [record.cycle for record in plant.records if record.rtl["done"]]
+        last_duty = max((record.cycle for record in final if record.rtl["en_duty"]), default=None)
+        case.check("one completion, of the last run", len(completions) == 1 and last_duty is not None and
+                   completions[0] > last_duty, f"completions at {completions}, last duty trial at {last_duty}")
+        end = completions[-1] if completions else plant.records[-1].cycle
+        early = [record.cycle for record in plant.records if record.cycle <= end and record.rtl["finished"]]
+        case.check("no saturation, failure or trim_done from the cut runs", not early and not any(
+            record.rtl["saturated"] or record.rtl["fail"] for record in plant.records), f"trim_done at {early[:3]}")
+        case.check("ready only after the last run", all(not record.rtl["ready"] for record in plant.records
+                                                       if record.cycle <= end), "")
+        flags = status_flags(await plant.read(STATUS))
+        case.check("trim done and ready at the end", flags["trim_done"] and flags["ready"], flags)
+        await trim_checks(plant, case, duty_codes(kept))
+
+        # two more whole runs on the same cells, each after a cold lock
+        runs = [spacing_codes(plant.records[-1].rtl)]
+        for _ in range(2):
+            await plant.write(CONTROL, 16 << 8)
+            await plant.cycles(4)
+            _, valid = await cold_lock(plant, case, 16, check_time=False)
+            if valid is None or await wait_trim(plant) is None:
+                break
+            runs.append(spacing_codes(plant.records[-1].rtl))
+        case.figure("spacing_runs", runs)
+        same = len(runs) == 3 and all(codes == runs[0] for codes in runs)
+        case.check("three runs end on the same spacing codes", same and not plant.records[-1].rtl["fail"], runs)
     order(plant, case)
     plant.stop()
     case.save()
 
 
 @cocotb.test()
-async def trim_cells_off(dut):
-    await trim_case(dut, "trim_cells_off", 16, (3.0, -2.5, 4.0, -1.0), None)
+async def ready_timing(dut):
+    """ready against phase-valid and the trim's progress, cycle by cycle from lock, and through a slip."""
+    case = Case("ready_timing")
+    params = parameters()
+    plant = await bring_up(dut, params, 14, trim=ideal_trim(14, params.f_ref, (1.5, -1.0, 2.0, 0.5)),
+                           duty=ideal_duty((0.8, -1.1, 0.4, 1.3)))
+    enabled, valid = await cold_lock(plant, case, 14)
+    if valid is not None:
+        await wait_trim(plant)
+        await plant.cycles(30)
+        run = [record for record in plant.records if record.cycle >= valid.cycle]
+        det = [record.cycle for record in run if record.rtl["en_det"]]
+        duty = [record.cycle for record in run if record.rtl["en_duty"]]
+        rose = first(run, lambda record: record.rtl["ready"])
+        case.check("spacing, then duty", det and duty and max(det) < min(duty), "")
+        case.check("detector and sensors only with phase-valid",
+                   all(record.rtl["phase_valid"] for record in run if record.rtl["en_det"] or record.rtl["en_duty"]),
+                   "")
+        expected = max(duty) + READY_LATENCY if duty else None
+        case.check("ready rises a fixed latency after the last duty trial", rose is not None and
+                   rose.cycle == expected, f"at {None if rose is None else rose.cycle}, expected {expected}")
+        case.check("ready low through the trim", not any(record.rtl["ready"] for record in run
+                                                         if duty and record.cycle < expected), "")
+        case.check("ready follows phase-valid after the trim", all(record.rtl["ready"] == record.rtl["phase_valid"]
+                                                                  for record in run if duty and
+                                                                  record.cycle >= expected), "")
 
-
-@cocotb.test()
-async def trim_detector_offset(dut):
-    await trim_case(dut, "trim_detector_offset", 16, (1.0, -1.5, 0.5, 2.0),
-                    [[1.5, -1.5], [-1.0, 1.0], [1.2, -1.2], [0.8, -0.8]])
+        plant.slip_pending = True
+        slipped = plant.cycle
+        await plant.until(lambda record: not record.rtl["phase_valid"], 20)
+        await plant.until(lambda record: record.rtl["ready"] or record.rtl["fail"], 600)
+        await plant.cycles(10)
+        after = [record for record in plant.records if record.cycle >= slipped]
+        dropped = first(after, lambda record: not record.rtl["phase_valid"])
+        case.check("ready falls with phase-valid", dropped is not None and not dropped.rtl["ready"] and
+                   first(after, lambda record: not record.rtl["ready"]).cycle == dropped.cycle, "")
+        case.check("ready equals phase-valid through the relock", all(record.rtl["ready"] == record.rtl["phase_valid"]
+                                                                    for record in after), "")
+        case.check("ready back after the relock, with no new trim", after[-1].rtl["ready"] and
+                   not any(record.rtl["en_det"] or record.rtl["en_duty"] for record in after), "")
+    order(plant, case)
+    plant.stop()
+    case.save()
 
 
 # Registers
@@ -769,10 +1049,18 @@ async def registers(dut):
     await plant.write(CODES, codes ^ 0x0505)
     case.check("write to a read-only register refused", status_flags(await plant.read(STATUS))["error"] and
                await plant.read(CODES) == codes, "")
+    case.check("duty codes at mid code after reset", [await plant.read(DUTY_A), await plant.read(DUTY_B)] ==
+               [32 << 8 | 32] * 2, "")
     await plant.write(STATUS, 1 << 10)
-    await plant.write(0xf, 1)
-    case.check("write to an unused address refused", status_flags(await plant.read(STATUS))["error"], "")
-    case.check("unused address reads 0", await plant.read(0xf) == 0, "")
+    await plant.write(DUTY_B, 0x0101)
+    case.check("write to a duty register refused", status_flags(await plant.read(STATUS))["error"] and
+               await plant.read(DUTY_B) == 32 << 8 | 32, "")
+    for address in (0xe, 0xf):
+        await plant.write(STATUS, 1 << 10)
+        await plant.write(address, 1)
+        case.check(f"write to unused address {address:#x} refused", status_flags(await plant.read(STATUS))["error"],
+                   "")
+        case.check(f"unused address {address:#x} reads 0", await plant.read(address) == 0, "")
 
     # N while enabled
     await plant.write(STATUS, 1 << 10)

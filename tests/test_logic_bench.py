@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 
 import pytest
@@ -92,6 +93,13 @@ def test_reset_unknown():
 def test_every_case_is_in_one_group():
     assert len(logic.CASES) == len(set(logic.CASES))
     assert len(logic.GROUPS) <= 3
+
+
+def test_groups_hold_every_test_of_the_bench():
+    with open(os.path.join(ROOT, "tb", "test_logic.py")) as handle:
+        tests = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", handle.read(), flags=re.MULTILINE)
+    assert sorted(tests) == sorted(logic.CASES)
+    assert {"trim_retry", "trim_restart", "duty_sensor_offset", "duty_saturated", "ready_timing"} <= set(tests)
 
 
 # cocotb results

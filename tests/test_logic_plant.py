@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(ROOT, "tb"))
 import decks  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
-from plant import (FB_LAG_PS, FIELDS, PlantError, decode, divide_ratio, encode, fb_waits, ideal_trim,  # noqa: E402
-                   model_inputs, pack_inputs, scaled_pump, status_flags)
+from plant import (FB_LAG_PS, FIELDS, SNAPSHOT_BITS, PlantError, decode, divide_ratio, duty_decisions,  # noqa: E402
+                   encode, fb_waits, ideal_duty, ideal_trim, model_inputs, pack_inputs, scaled_pump, status_flags)
 
 T = 3.2e-9
 POINTS = [0.1 + 0.05 * k for k in range(11)]
@@ -42,9 +42,20 @@ def test_decode_places_each_field():
     assert fields["trim0"] == fields["trim180"] == 0
 
 
+def test_decode_places_the_duty_fields_above_fail():
+    assert SNAPSHOT_BITS == 86
+    assert decode(1 << 57)["en_duty"] == 1 and decode(1 << 56)["fail"] == 1
+    word = encode({"duty_sel": 2, "duty_swap": 1, "duty0": 5, "duty90": 63, "duty180": 17, "duty270": 40, "ready": 1})
+    assert word >> 85 == 1
+    fields = decode(word)
+    assert [fields[name] for name in ("duty_sel", "duty_swap", "duty0", "duty90", "duty180", "duty270", "ready")] == \
+        [2, 1, 5, 63, 17, 40, 1]
+    assert fields["en_duty"] == fields["fail"] == fields["trim270"] == 0
+
+
 def test_decode_refuses_a_wider_word():
     with pytest.raises(PlantError):
-        decode(1 << 57)
+        decode(1 << 86)
     with pytest.raises(PlantError):
         encode({"band": 32})
 
@@ -53,6 +64,8 @@ def test_pack_inputs():
     assert pack_inputs(1023, False, False, False, False) == 1023
     assert pack_inputs(5, True, False, True, False) == 5 | 1 << 10 | 1 << 12
     assert pack_inputs(0, False, True, False, True) == 1 << 11 | 1 << 13
+    assert pack_inputs(0, False, False, False, False, True, False) == 1 << 14
+    assert pack_inputs(0, False, False, False, False, False, True) == 1 << 15
     with pytest.raises(PlantError):
         pack_inputs(1024, False, False, False, False)
 
@@ -71,7 +84,8 @@ def test_divide_ratio_refuses_an_unused_code():
 def test_status_flags():
     flags = status_flags(1 << 4 | 1 << 6 | 1 << 11 | 5)
     assert flags["phase_valid"] and flags["fail_kv"] and flags["slip"] and flags["state"] == 5
-    assert not flags["fail_band"] and not flags["error"]
+    assert not flags["fail_band"] and not flags["error"] and not flags["ready"]
+    assert status_flags(1 << 14)["ready"] and not status_flags(1 << 14)["standby"]
 
 
 # Mapping onto the model's inputs
@@ -152,6 +166,32 @@ def test_ideal_trim_moves_an_edge_by_its_lsb():
     moved = trim.edges([33, 32, 32, 32])
     assert (moved - base)[0] == pytest.approx(0.25e-12)
     assert base[1] - base[0] == pytest.approx(50e-12 + 1e-12)
+
+
+def test_ideal_duty_moves_an_output_by_its_lsb():
+    duty = ideal_duty((0.5, 0, 0, 0), lsb_pct=0.125)
+    assert duty.duty([32, 32, 32, 32])[0] == pytest.approx(50.5)
+    assert duty.duty([33, 32, 32, 32])[0] == pytest.approx(50.625)
+    assert duty.duty([33, 32, 32, 32])[2] == pytest.approx(50)
+
+
+def duty_outputs(**changes):
+    return outputs(en_duty=1, duty0=32, duty90=32, duty180=32, duty270=32) | changes
+
+
+def test_duty_decisions_answer_for_the_selected_side_of_each_pair():
+    # out0 and out270 high, out90 and out180 low
+    duty = ideal_duty((0.5, -0.5, -0.5, 0.5))
+    assert duty_decisions(duty, duty_outputs(duty_sel=0)) == (True, False)
+    assert duty_decisions(duty, duty_outputs(duty_sel=1)) == (True, False)
+    assert duty_decisions(duty, duty_outputs(duty_sel=2)) == (False, True)
+    assert duty_decisions(duty, duty_outputs(duty_sel=3)) == (False, True)
+    assert duty_decisions(duty, duty_outputs(duty_sel=0, duty_swap=1)) == (False, True)
+
+
+def test_duty_decisions_low_while_the_sensors_are_off():
+    duty = ideal_duty((0.5, 0.5, 0.5, 0.5))
+    assert duty_decisions(duty, duty_outputs(duty_sel=2, en_duty=0)) == (False, False)
 
 
 def test_scaled_pump():

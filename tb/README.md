@@ -10,12 +10,12 @@ The control logic (rtl/) runs in Icarus under cocotb, and a plant in Python clos
 | test_reset.py | reset test: outputs that are X or Z after an asynchronous reset |
 | test_coldlock.py, coldlock.py | cold lock and standby exit for the model bench |
 | run.py | builds the top in Icarus and runs test modules, three at a time at most |
-| trim_search.py | the phase trim alone against the trim model, for the trim bench |
+| trim_search.py | the trim alone (rtl/trim_control.sv, spacing then duty) against the trim and duty models, for the trim bench |
 | params_tt.json | loop parameters at tt |
 
 ## Timing between the logic and the model
 
-The plant steps the model one reference period behind the logic. Model period j runs with the logic's outputs of cycle j, sampled 1 ps after that cycle's falling edge, and is stepped at the next cycle's falling edge. Its ripple count, lock detector toggle, detector decision and monitor bits reach the logic half a cycle after the period ends, and its fb edges reach it exactly two periods late, so every fb count window still holds the edges of one reference edge. The enables, codes and presets act at the model period's rising edge, and the PFD enable, the counter's gate and clear and the monitor strobe at its falling edge, as in the logic. A rise of rstb releases the divider at that period's rising edge plus the release delay.
+The plant steps the model one reference period behind the logic. Model period j runs with the logic's outputs of cycle j, sampled 1 ps after that cycle's falling edge, and is stepped at the next cycle's falling edge. Its ripple count, lock detector toggle, detector decision and monitor bits reach the logic half a cycle after the period ends, and its fb edges reach it exactly two periods late, so every fb count window still holds the edges of one reference edge. The duty sensors answer from the logic's outputs of three periods earlier (DUTY_LAG in plant.py), which stands in for the settling of their RC averages, and only while en_duty is high. With the two synchroniser flops this leaves one cycle to spare in the 8-cycle duty trial, so a DUTY_SETTLE under 7 shows up as wrong duty codes. The enables, codes and presets act at the model period's rising edge, and the PFD enable, the counter's gate and clear and the monitor strobe at its falling edge, as in the logic. A rise of rstb releases the divider at that period's rising edge plus the release delay.
 
 The plant can move one release by a given time. A late release lengthens the release delay. An early one is placed in the period before the logic raises rstb, with a delay of one period minus the shift, which the plant can do because it sees the logic's next cycle before it steps the model.
 
