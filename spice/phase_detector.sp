@@ -40,79 +40,113 @@ Nk3_n3 k3 en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
 Nk3_p1 k3_a sel1_b vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
 Nk3_p2 k3_b sel0_b k3_a vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
 Nk3_p3 k3 en_b k3_b vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
-Nk0_bn k0_n k0 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk0_bp k0_n k0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk1_bn k1_n k1 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk1_bp k1_n k1 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk2_bn k2_n k2 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk2_bp k2_n k2 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk3_bn k3_n k3 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nk3_bp k3_n k3 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
 
 * path selects
 * P starts at edge u and ends at u+1, Q starts at v and ends at v+1. Straight,
 * u = k-1 and v = k; swapped, u = k and v = k-1.
-Nu0_sn u0 swap_on k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu0_sp u0 swap_b k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu0_tn u0 swap_b k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu0_tp u0 swap_on k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu1_sn u1 swap_on k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu1_sp u1 swap_b k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu1_tn u1 swap_b k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu1_tp u1 swap_on k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu2_sn u2 swap_on k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu2_sp u2 swap_b k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu2_tn u2 swap_b k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu2_tp u2 swap_on k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu3_sn u3 swap_on k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu3_sp u3 swap_b k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu3_tn u3 swap_b k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu3_tp u3 swap_on k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv0_sn v0 swap_on k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv0_sp v0 swap_b k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv0_tn v0 swap_b k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv0_tp v0 swap_on k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv1_sn v1 swap_on k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv1_sp v1 swap_b k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv1_tn v1 swap_b k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv1_tp v1 swap_on k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv2_sn v2 swap_on k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv2_sp v2 swap_b k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv2_tn v2 swap_b k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv2_tp v2 swap_on k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv3_sn v3 swap_on k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv3_sp v3 swap_b k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv3_tn v3 swap_b k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nv3_tp v3 swap_on k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
-Nu0_bn u0_n u0 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu0_bp u0_n u0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu1_bn u1_n u1 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu1_bp u1_n u1 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu2_bn u2_n u2 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu2_bp u2_n u2 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu3_bn u3_n u3 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nu3_bp u3_n u3 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv0_bn v0_n v0 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv0_bp v0_n v0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv1_bn v1_n v1 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv1_bp v1_n v1 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv2_bn v2_n v2 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv2_bp v2_n v2 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv3_bn v3_n v3 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
-Nv3_bp v3_n v3 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nu0_sn u0_mux swap_on k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu0_sp u0_mux swap_b k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu0_tn u0_mux swap_b k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu0_tp u0_mux swap_on k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu1_sn u1_mux swap_on k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu1_sp u1_mux swap_b k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu1_tn u1_mux swap_b k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu1_tp u1_mux swap_on k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu2_sn u2_mux swap_on k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu2_sp u2_mux swap_b k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu2_tn u2_mux swap_b k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu2_tp u2_mux swap_on k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu3_sn u3_mux swap_on k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu3_sp u3_mux swap_b k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu3_tn u3_mux swap_b k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu3_tp u3_mux swap_on k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv0_sn v0_mux swap_on k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv0_sp v0_mux swap_b k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv0_tn v0_mux swap_b k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv0_tp v0_mux swap_on k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv1_sn v1_mux swap_on k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv1_sp v1_mux swap_b k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv1_tn v1_mux swap_b k1 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv1_tp v1_mux swap_on k1 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv2_sn v2_mux swap_on k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv2_sp v2_mux swap_b k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv2_tn v2_mux swap_b k2 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv2_tp v2_mux swap_on k2 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv3_sn v3_mux swap_on k0 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv3_sp v3_mux swap_b k0 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv3_tn v3_mux swap_b k3 vss nmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nv3_tp v3_mux swap_on k3 vdd pmos_lvt l=20n nfin=1 nf=1 $ static select, smallest
+Nu0_bn u0_n u0_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu0_bp u0_n u0_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu0_cn u0 u0_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu0_cp u0 u0_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu1_bn u1_n u1_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu1_bp u1_n u1_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu1_cn u1 u1_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu1_cp u1 u1_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu2_bn u2_n u2_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu2_bp u2_n u2_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu2_cn u2 u2_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu2_cp u2 u2_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu3_bn u3_n u3_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu3_bp u3_n u3_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu3_cn u3 u3_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nu3_cp u3 u3_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv0_bn v0_n v0_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv0_bp v0_n v0_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv0_cn v0 v0_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv0_cp v0 v0_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv1_bn v1_n v1_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv1_bp v1_n v1_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv1_cn v1 v1_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv1_cp v1 v1_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv2_bn v2_n v2_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv2_bp v2_n v2_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv2_cn v2 v2_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv2_cp v2 v2_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv3_bn v3_n v3_mux vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv3_bp v3_n v3_mux vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv3_cn v3 v3_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+Nv3_cp v3 v3_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ own driver, keeps pass gate kickback off the k nodes
+
+* dummy selects
+* kab is high at k = a or b. Pin j takes the start dummy at k(j+2)(j+3) and
+* the end dummy at k(j+1)(j+2), the selects at which it carries no start or
+* no end edge.
+Nk01_n1 k01_n k0 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk01_n2 k01_n k1 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk01_p1 k01_a k0 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk01_p2 k01_n k1 k01_a vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk01_bn k01 k01_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk01_bp k01 k01_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk12_n1 k12_n k1 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk12_n2 k12_n k2 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk12_p1 k12_a k1 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk12_p2 k12_n k2 k12_a vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk12_bn k12 k12_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk12_bp k12 k12_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk23_n1 k23_n k2 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk23_n2 k23_n k3 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk23_p1 k23_a k2 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk23_p2 k23_n k3 k23_a vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk23_bn k23 k23_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk23_bp k23 k23_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk30_n1 k30_n k3 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk30_n2 k30_n k0 vss vss nmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk30_p1 k30_a k3 vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk30_p2 k30_n k0 k30_a vdd pmos_lvt l=20n nfin=1 nf=1 $ static decode, smallest
+Nk30_bn k30 k30_n vss vss nmos_lvt l=20n nfin=1 nf=1 $ static, smallest
+Nk30_bp k30 k30_n vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ static, smallest
 
 * select line decoupling
-* Every select line carries 2 fF. Gate-to-channel coupling from the 5 GHz
-* edges otherwise crosses between the P and Q selects through the shared k
-* nodes, which shifted the trip point by 0.13 ps of edge at ss.
+* Every select line carries 2 fF and has its own inverter driver. The pass
+* gates couple the pin edges into their select lines. Driven through the
+* muxes from k nodes that a P line shares with a Q line, each passed this on
+* to the other, which moved the flip point by 0.1 ps of P - Q at tt.
 Cd_k0 k0 vss {2f*cap_factor}
-Cd_k0_n k0_n vss {2f*cap_factor}
 Cd_k1 k1 vss {2f*cap_factor}
-Cd_k1_n k1_n vss {2f*cap_factor}
 Cd_k2 k2 vss {2f*cap_factor}
-Cd_k2_n k2_n vss {2f*cap_factor}
 Cd_k3 k3 vss {2f*cap_factor}
-Cd_k3_n k3_n vss {2f*cap_factor}
 Cd_u0 u0 vss {2f*cap_factor}
 Cd_u0_n u0_n vss {2f*cap_factor}
 Cd_u1 u1 vss {2f*cap_factor}
@@ -129,90 +163,145 @@ Cd_v2 v2 vss {2f*cap_factor}
 Cd_v2_n v2_n vss {2f*cap_factor}
 Cd_v3 v3 vss {2f*cap_factor}
 Cd_v3_n v3_n vss {2f*cap_factor}
+Cd_k01 k01 vss {2f*cap_factor}
+Cd_k01_n k01_n vss {2f*cap_factor}
+Cd_k12 k12 vss {2f*cap_factor}
+Cd_k12_n k12_n vss {2f*cap_factor}
+Cd_k23 k23 vss {2f*cap_factor}
+Cd_k23_n k23_n vss {2f*cap_factor}
+Cd_k30 k30 vss {2f*cap_factor}
+Cd_k30_n k30_n vss {2f*cap_factor}
 
-* input inverters
-* Each input gets one inverter for the starting edges and one for the ending
-* edges, so that every edge in use sees exactly one selected branch, whatever
-* k and swap are. A shared inverter would be loaded twice for the middle edge.
-Nis0_n lead0 in0 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis0_p lead0 in0 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie0_n trail0 in0 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie0_p trail0 in0 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis1_n lead1 in90 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis1_p lead1 in90 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie1_n trail1 in90 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie1_p trail1 in90 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis2_n lead2 in180 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis2_p lead2 in180 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie2_n trail2 in180 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie2_p trail2 in180 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis3_n lead3 in270 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nis3_p lead3 in270 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie3_n trail3 in270 vss vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
-Nie3_p trail3 in270 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ four fingers halve the threshold spread: its delay is an edge error that the swap cannot cancel
+* pass gates
+* Every pin drives six pass gates and nothing else, three on the start side
+* (P, Q and a dummy) and three on the end side. In every select and swap
+* state exactly one of each three is on, and it leads into a node like every
+* other pass node, with four pass gate drains, an inverter, a hold device
+* and wire, so the pin's load never changes. Each dummy node is shared by
+* pins 0 and 2 or by pins 1 and 3, which never take it together, so no two
+* pins are ever joined. A capacitor stands in for its other two drains.
 
-* P start mux, pin j on u(j)
-Nps0_n p_start_mux u0 lead0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps0_p p_start_mux u0_n lead0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps1_n p_start_mux u1 lead1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps1_p p_start_mux u1_n lead1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps2_n p_start_mux u2 lead2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps2_p p_start_mux u2_n lead2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps3_n p_start_mux u3 lead3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps3_p p_start_mux u3_n lead3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nps_off p_start_mux en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
+* P start, pin j on u(j)
+Nps0_n p_start_pass u0 in0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps0_p p_start_pass u0_n in0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps1_n p_start_pass u1 in90 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps1_p p_start_pass u1_n in90 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps2_n p_start_pass u2 in180 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps2_p p_start_pass u2_n in180 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps3_n p_start_pass u3 in270 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nps3_p p_start_pass u3_n in270 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
 
-* P end mux, pin j on u(j-1)
-Npe0_n p_end_b u3 trail0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe0_p p_end_b u3_n trail0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe1_n p_end_b u0 trail1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe1_p p_end_b u0_n trail1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe2_n p_end_b u1 trail2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe2_p p_end_b u1_n trail2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe3_n p_end_b u2 trail3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe3_p p_end_b u2_n trail3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Npe_off p_end_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
+* Q start, pin j on v(j)
+Nqs0_n q_start_pass v0 in0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs0_p q_start_pass v0_n in0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs1_n q_start_pass v1 in90 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs1_p q_start_pass v1_n in90 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs2_n q_start_pass v2 in180 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs2_p q_start_pass v2_n in180 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs3_n q_start_pass v3 in270 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqs3_p q_start_pass v3_n in270 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
 
-* Q start mux, pin j on v(j)
-Nqs0_n q_start_mux v0 lead0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs0_p q_start_mux v0_n lead0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs1_n q_start_mux v1 lead1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs1_p q_start_mux v1_n lead1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs2_n q_start_mux v2 lead2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs2_p q_start_mux v2_n lead2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs3_n q_start_mux v3 lead3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs3_p q_start_mux v3_n lead3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqs_off q_start_mux en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
+* start dummy a, pin 0 on k23 and pin 2 on k01
+Nsda0_n start_dummy_a k23 in0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nsda0_p start_dummy_a k23_n in0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nsda2_n start_dummy_a k01 in180 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nsda2_p start_dummy_a k01_n in180 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Coff_sda start_dummy_a vss 0.18f $ two off pass gate drains, 0.09 fF each at tt
 
-* Q end mux, pin j on v(j-1)
-Nqe0_n q_end_b v3 trail0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe0_p q_end_b v3_n trail0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe1_n q_end_b v0 trail1 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe1_p q_end_b v0_n trail1 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe2_n q_end_b v1 trail2 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe2_p q_end_b v1_n trail2 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe3_n q_end_b v2 trail3 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe3_p q_end_b v2_n trail3 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers: its on-resistance spread is an edge error that the swap cannot cancel
-Nqe_off q_end_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
+* start dummy b, pin 1 on k30 and pin 3 on k12
+Nsdb1_n start_dummy_b k30 in90 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nsdb1_p start_dummy_b k30_n in90 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Coff_sdb start_dummy_b vss 0.18f $ two off pass gate drains, 0.09 fF each at tt
+Nsdb3_n start_dummy_b k12 in270 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nsdb3_p start_dummy_b k12_n in270 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
 
-* retiming clock mux, pin j on k(j-1), so it takes edge k+1
-Nck0_n tick_mux k3 lead0 vss nmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck0_p tick_mux k3_n lead0 vdd pmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck1_n tick_mux k0 lead1 vss nmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck1_p tick_mux k0_n lead1 vdd pmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck2_n tick_mux k1 lead2 vss nmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck2_p tick_mux k1_n lead2 vdd pmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck3_n tick_mux k2 lead3 vss nmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck3_p tick_mux k2_n lead3 vdd pmos_lvt l=20n nfin=1 nf=1 $ clock only, timing not matched
-Nck_off tick_mux en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ holds the node while disabled
-Ntick_n tick tick_mux vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives the four retiming clock gates
-Ntick_p tick tick_mux vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives the four retiming clock gates
+* P end, pin j on u(j-1)
+Npe0_n p_end_pass u3 in0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe0_p p_end_pass u3_n in0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe1_n p_end_pass u0 in90 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe1_p p_end_pass u0_n in90 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe2_n p_end_pass u1 in180 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe2_p p_end_pass u1_n in180 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe3_n p_end_pass u2 in270 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Npe3_p p_end_pass u2_n in270 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+
+* Q end, pin j on v(j-1)
+Nqe0_n q_end_pass v3 in0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe0_p q_end_pass v3_n in0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe1_n q_end_pass v0 in90 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe1_p q_end_pass v0_n in90 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe2_n q_end_pass v1 in180 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe2_p q_end_pass v1_n in180 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe3_n q_end_pass v2 in270 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nqe3_p q_end_pass v2_n in270 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+
+* end dummy a, pin 0 on k12 and pin 2 on k30
+Neda0_n end_dummy_a k12 in0 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Neda0_p end_dummy_a k12_n in0 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Neda2_n end_dummy_a k30 in180 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Neda2_p end_dummy_a k30_n in180 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Coff_eda end_dummy_a vss 0.18f $ two off pass gate drains, 0.09 fF each at tt
+
+* end dummy b, pin 1 on k23 and pin 3 on k01
+Nedb1_n end_dummy_b k23 in90 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nedb1_p end_dummy_b k23_n in90 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Coff_edb end_dummy_b vss 0.18f $ two off pass gate drains, 0.09 fF each at tt
+Nedb3_n end_dummy_b k01 in270 vss nmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+Nedb3_p end_dummy_b k01_n in270 vdd pmos_lvt l=20n nfin=2 nf=2 $ two fingers, the widest that keeps the outputs' edges within 25 ps at ss: its RC is the only edge error outside the swap
+
+* pass nodes held low while disabled
+Nhold_p_start p_start_pass en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_q_start q_start_pass en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_sda start_dummy_a en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_sdb start_dummy_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_p_end p_end_pass en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_q_end q_end_pass en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_eda end_dummy_a en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+Nhold_edb end_dummy_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
+
+* lead and trail inverters
+* They sit behind the switches, one to each path, so the swap cancels their
+* mismatch with the rest of the path. The dummy nodes get the same inverter.
+* The end dummies' inverters drive the retiming clock, and the start dummies'
+* drive a capacitor in place of the start inverter.
+Nplead_n p_start_b p_start_pass vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nplead_p p_start_b p_start_pass vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nqlead_n q_start_b q_start_pass vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nqlead_p q_start_b q_start_pass vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nptrail_n p_end_b p_end_pass vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nptrail_p p_end_b p_end_pass vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nqtrail_n q_end_b q_end_pass vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nqtrail_p q_end_b q_end_pass vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nsdalead_n start_dummy_a_b start_dummy_a vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nsdalead_p start_dummy_a_b start_dummy_a vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nsdblead_n start_dummy_b_b start_dummy_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nsdblead_p start_dummy_b_b start_dummy_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nedatrail_n end_dummy_a_b end_dummy_a vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nedatrail_p end_dummy_a_b end_dummy_a vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nedbtrail_n end_dummy_b_b end_dummy_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Nedbtrail_p end_dummy_b_b end_dummy_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ small gate on the pass node
+Cg_start_dummy_a start_dummy_a_b vss 0.23f $ gate of the start inverter
+Cg_start_dummy_b start_dummy_b_b vss 0.23f $ gate of the start inverter
 
 * start edges to true polarity
-Nps_n p_start p_start_mux vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
-Nps_p p_start p_start_mux vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
-Nqs_n q_start q_start_mux vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
-Nqs_p q_start q_start_mux vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
+Nps_n p_start p_start_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
+Nps_p p_start p_start_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
+Nqs_n q_start q_start_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
+Nqs_p q_start q_start_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
+
+* retiming clock
+* The end dummies carry pins k-1 and k+2, which are both low from edge k+1
+* to edge k+2 (50 ps at 5 GHz) whatever the swap. The AND of their
+* inverters' outputs clocks the window flip-flop, so the clock needs no pass
+* gates of its own and its loads and kickback stay off the P and Q paths. A
+* clock taken from the two end paths loads the end of the later interval
+* alone, which the swap cannot cancel (0.03 ps of P - Q at tt).
+Ntk_n1 tick_b end_dummy_a_b tick_a vss nmos_lvt l=20n nfin=2 nf=1 $ a 50 ps pulse, fast enough at ss
+Ntk_n2 tick_a end_dummy_b_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ a 50 ps pulse, fast enough at ss
+Ntk_p1 tick_b end_dummy_a_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ a 50 ps pulse, fast enough at ss
+Ntk_p2 tick_b end_dummy_b_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ a 50 ps pulse, fast enough at ss
+Ntick_n tick tick_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives the four retiming clock gates
+Ntick_p tick tick_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives the four retiming clock gates
 
 * integrators
 * Each stack conducts from its start edge to its end edge. The integrate
@@ -325,10 +414,6 @@ Cw_k0_b k0_b vss {wire_cap}
 Cw_k1_b k1_b vss {wire_cap}
 Cw_k2_b k2_b vss {wire_cap}
 Cw_k3_b k3_b vss {wire_cap}
-Cw_k0_n k0_n vss {wire_cap}
-Cw_k1_n k1_n vss {wire_cap}
-Cw_k2_n k2_n vss {wire_cap}
-Cw_k3_n k3_n vss {wire_cap}
 Cw_u0 u0 vss {wire_cap}
 Cw_u1 u1 vss {wire_cap}
 Cw_u2 u2 vss {wire_cap}
@@ -345,20 +430,45 @@ Cw_v0_n v0_n vss {wire_cap}
 Cw_v1_n v1_n vss {wire_cap}
 Cw_v2_n v2_n vss {wire_cap}
 Cw_v3_n v3_n vss {wire_cap}
-Cw_lead0 lead0 vss {wire_cap}
-Cw_lead1 lead1 vss {wire_cap}
-Cw_lead2 lead2 vss {wire_cap}
-Cw_lead3 lead3 vss {wire_cap}
-Cw_trail0 trail0 vss {wire_cap}
-Cw_trail1 trail1 vss {wire_cap}
-Cw_trail2 trail2 vss {wire_cap}
-Cw_trail3 trail3 vss {wire_cap}
-Cw_p_start_mux p_start_mux vss {wire_cap}
+Cw_k01 k01 vss {wire_cap}
+Cw_k01_n k01_n vss {wire_cap}
+Cw_k01_a k01_a vss {wire_cap}
+Cw_k12 k12 vss {wire_cap}
+Cw_k12_n k12_n vss {wire_cap}
+Cw_k12_a k12_a vss {wire_cap}
+Cw_k23 k23 vss {wire_cap}
+Cw_k23_n k23_n vss {wire_cap}
+Cw_k23_a k23_a vss {wire_cap}
+Cw_k30 k30 vss {wire_cap}
+Cw_k30_n k30_n vss {wire_cap}
+Cw_k30_a k30_a vss {wire_cap}
+Cw_u0_mux u0_mux vss {wire_cap}
+Cw_u1_mux u1_mux vss {wire_cap}
+Cw_u2_mux u2_mux vss {wire_cap}
+Cw_u3_mux u3_mux vss {wire_cap}
+Cw_v0_mux v0_mux vss {wire_cap}
+Cw_v1_mux v1_mux vss {wire_cap}
+Cw_v2_mux v2_mux vss {wire_cap}
+Cw_v3_mux v3_mux vss {wire_cap}
+Cw_p_start_pass p_start_pass vss {wire_cap}
+Cw_q_start_pass q_start_pass vss {wire_cap}
+Cw_start_dummy_a start_dummy_a vss {wire_cap}
+Cw_start_dummy_b start_dummy_b vss {wire_cap}
+Cw_p_end_pass p_end_pass vss {wire_cap}
+Cw_q_end_pass q_end_pass vss {wire_cap}
+Cw_end_dummy_a end_dummy_a vss {wire_cap}
+Cw_end_dummy_b end_dummy_b vss {wire_cap}
+Cw_p_start_b p_start_b vss {wire_cap}
+Cw_q_start_b q_start_b vss {wire_cap}
+Cw_start_dummy_a_b start_dummy_a_b vss {wire_cap}
+Cw_start_dummy_b_b start_dummy_b_b vss {wire_cap}
 Cw_p_end_b p_end_b vss {wire_cap}
-Cw_q_start_mux q_start_mux vss {wire_cap}
 Cw_q_end_b q_end_b vss {wire_cap}
-Cw_tick_mux tick_mux vss {wire_cap}
+Cw_end_dummy_a_b end_dummy_a_b vss {wire_cap}
+Cw_end_dummy_b_b end_dummy_b_b vss {wire_cap}
 Cw_tick tick vss {wire_cap}
+Cw_tick_a tick_a vss {wire_cap}
+Cw_tick_b tick_b vss {wire_cap}
 Cw_p_start p_start vss {wire_cap}
 Cw_q_start q_start vss {wire_cap}
 Cw_vp vp vss {wire_cap}
