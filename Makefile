@@ -42,9 +42,9 @@ single: $(VENV)/ready
 reference: $(VENV)/ready
 	$(SIGNOFF) sim signoff/quadclock.toml reference --corner tt
 
-# The trim bench over ten fixed mismatch seeds at tt, about 200 CPU minutes in five workers
+# The trim bench over ten fixed mismatch seeds at tt in five workers (CI runs seeds 1 and 2)
 mismatch: $(VENV)/ready
-	$(SIGNOFF) sim signoff/extra/mismatch.toml trim_mismatch --corner tt
+	TRIM_SEEDS=1-10 TRIM_WORKERS=5 $(SIGNOFF) sim signoff/quadclock.toml trim_mismatch --corner tt --out build/mismatch
 
 # The trim bench's decisions one LSB either side of the codes found, at every corner
 decisions: $(VENV)/ready

@@ -83,8 +83,8 @@ RING_LOADS = """
 * Phase path
 xdelay0 vdd 0 p0 p180 d0 d180 mid mid0 mid0 mid0 mid0 mid0 mid mid0 mid0 mid0 mid0 mid0 delay_pair
 xdelay90 vdd 0 p90 p270 d90 d270 mid mid0 mid0 mid0 mid0 mid0 mid mid0 mid0 mid0 mid0 mid0 delay_pair
-xout0 vdd 0 vdd d0 d180 out0 out180 output_pair
-xout90 vdd 0 vdd d90 d270 out90 out270 output_pair
+xout0 vdd 0 vdd d0 d180 out0 out180 mid mid0 mid0 mid0 mid0 mid0 mid mid0 mid0 mid0 mid0 mid0 output_pair
+xout90 vdd 0 vdd d90 d270 out90 out270 mid mid0 mid0 mid0 mid0 mid0 mid mid0 mid0 mid0 mid0 mid0 output_pair
 Cout0 out0 0 20f
 Cout90 out90 0 20f
 Cout180 out180 0 20f
@@ -186,14 +186,15 @@ def frequencies(waves, probe, windows, vdd):
 
 TOP_INCLUDES = ("spice/ring.sp", "spice/quadclock.sp")
 
-TOP_INPUTS = (["ref", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det"]
+TOP_INPUTS = (["ref", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det", "en_duty"]
               + [f"band{bit}" for bit in range(4, -1, -1)] + [f"icode{bit}" for bit in range(3, -1, -1)]
               + ["preset1", "preset0", "en_centre", "centre_hold", "centre_preset",
                  "rstb", "preload", "div_p1", "div_p0", "div_s", "count_gate", "count_clear"]
-              + [f"trim{phase}_{bit}" for phase in (0, 180, 90, 270) for bit in range(5, -1, -1)]
-              + ["sel1", "sel0", "swap", "mon_strobe"])
+              + [f"{code}{phase}_{bit}" for code in ("trim", "duty") for phase in (0, 180, 90, 270)
+                 for bit in range(5, -1, -1)]
+              + ["sel1", "sel0", "swap", "duty_sel1", "duty_swap", "mon_strobe"])
 TOP_OUTPUTS = (["out0", "out90", "out180", "out270", "vctrl", "vcentre", "fb", "decision",
-                "wide", "vc_high", "vc_low"]
+                "duty_decision0", "duty_decision90", "wide", "vc_high", "vc_low"]
                + [f"count{bit}" for bit in range(9, -1, -1)])
 DIVIDER = {12: (0, 0, 0), 13: (0, 0, 1), 14: (0, 1, 0), 15: (0, 1, 1), 16: (1, 0, 0)}
 TRIM_MID = 32
@@ -214,7 +215,8 @@ def top_instance(codes):
         lines.append(f"V{name} {name} 0 {value if isinstance(value, str) else level(value)}")
     for name in ("out0", "out90", "out180", "out270"):
         lines.append(f"Cload_{name} {name} 0 20f")
-    for name in (["vctrl", "vcentre", "fb", "decision", "wide", "vc_high", "vc_low"]
+    for name in (["vctrl", "vcentre", "fb", "decision", "duty_decision0", "duty_decision90", "wide", "vc_high",
+                  "vc_low"]
                  + [f"count{bit}" for bit in range(10)]):
         lines.append(f"Cw_{name} {name} 0 {{wire_cap}}")
     return "\n".join(lines)
@@ -228,5 +230,7 @@ def static_codes(band, icode, n, enables):
     codes |= {"preset1": 0, "preset0": 0, "preload": 1, "div_p1": p1, "div_p0": p0, "div_s": swallow}
     codes |= {"en_centre": 1, "centre_hold": 0, "centre_preset": 1}
     codes |= {"count_gate": 0, "count_clear": 1, "sel1": 0, "sel0": 0, "swap": 0, "en_det": 0, "mon_strobe": 0}
-    codes |= {f"trim{phase}_{5 - at}": bit for phase in (0, 180, 90, 270) for at, bit in enumerate(bits(TRIM_MID, 6))}
+    codes |= {"en_duty": 0, "duty_sel1": 0, "duty_swap": 0}
+    codes |= {f"{code}{phase}_{5 - at}": bit for code in ("trim", "duty") for phase in (0, 180, 90, 270)
+              for at, bit in enumerate(bits(TRIM_MID, 6))}
     return codes | enables

@@ -38,7 +38,7 @@ PHASES = ("out0", "out90", "out180", "out270")
 
 
 def edge_list(middle, shifts, stop):
-    """PWL points for the four phase sources; the middle pin carries the shifts."""
+    """PWL points for the four phase sources; the middle pin and its pair partner carry the shifts."""
     sources = []
     for pin in range(4):
         points = [(0.0, 0.0)]
@@ -48,7 +48,9 @@ def edge_list(middle, shifts, stop):
             # integrators are precharged.
             frame = int(np.floor((nominal - FIRST_EDGE - REFERENCE_PERIOD / 4) / REFERENCE_PERIOD))
             frame = min(max(frame, 0), len(shifts) - 1)
-            rise = nominal + (shifts[frame] if pin == middle else 0.0)
+            # Each output follows its pair partner's input, as the delay pair's
+            # latch holds the two together, so the middle pin's partner moves too.
+            rise = nominal + (shifts[frame] if pin in (middle, (middle + 2) % 4) else 0.0)
             fall = rise + PERIOD / 2
             if rise - EDGE_TIME / 2 > points[-1][0]:
                 points += [
@@ -104,9 +106,10 @@ def deck_body(middle, swap, shifts, vdd):
             f"R{name} {name}_source {name}_in {SOURCE_RESISTANCE}",
             f"x{name}_buffer 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R",
         ]
+    mid = " ".join(["vdd"] + ["0"] * 5)
     lines += [
-        "xpair0 vdd 0 vdd phase0 phase180 out0 out180 output_pair",
-        "xpair90 vdd 0 vdd phase90 phase270 out90 out270 output_pair",
+        f"xpair0 vdd 0 vdd phase0 phase180 out0 out180 {mid} {mid} output_pair",
+        f"xpair90 vdd 0 vdd phase90 phase270 out90 out270 {mid} {mid} output_pair",
     ]
     lines += [f"C{phase} {phase} 0 {OUTPUT_LOAD:.3e}" for phase in PHASES]
     wired = ["ref_in", "ref"] + [f"phase{pin * 90}{end}" for pin in range(4) for end in ("_in", "")] + list(PHASES)

@@ -398,12 +398,14 @@ def edge_deck(cell, output, held):
         lines += [
             "vtrim trimhigh 0 {vdd}",
             f"xdelay vdd 0 in in out outb {trims} {trims} delay_pair",
-            "xbuffer vdd 0 vdd out outb load loadb output_pair",
+            f"xbuffer vdd 0 vdd out outb load loadb {trims} {trims} output_pair",
             "Cload load 0 20f",
             "Cloadb loadb 0 20f",
         ]
     else:
-        lines += ["xbuffer vdd 0 vdd in in out outb output_pair", "Cload out 0 20f"]
+        trims = " ".join("trimhigh" if bit else "0" for bit in decks.bits(decks.TRIM_MID, 6))
+        lines += ["vtrim trimhigh 0 {vdd}", f"xbuffer vdd 0 vdd in in out outb {trims} {trims} output_pair",
+                  "Cload out 0 20f"]
     return "\n".join(lines + ["Cw_out out 0 {wire_cap}"])
 
 

@@ -16,8 +16,8 @@ vcentre_a vcentre_a 0 pwl(0 0 {ramp_a} {vctrl_mid})
 xring_a vdd_a 0 en_a vctrl_a vcentre_a vdd_a 0 0 0 0 p0_a p45_a p90_a p135_a p180_a p225_a p270_a p315_a ring
 xdelay0_a vdd_a 0 p0_a p180_a d0_a d180_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 delay_pair
 xdelay90_a vdd_a 0 p90_a p270_a d90_a d270_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 delay_pair
-xout0_a vdd_a 0 vdd_a d0_a d180_a out0_a out180_a output_pair
-xout90_a vdd_a 0 vdd_a d90_a d270_a out90_a out270_a output_pair
+xout0_a vdd_a 0 vdd_a d0_a d180_a out0_a out180_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 output_pair
+xout90_a vdd_a 0 vdd_a d90_a d270_a out90_a out270_a vdd_a 0 0 0 0 0 vdd_a 0 0 0 0 0 output_pair
 Cout0_a out0_a 0 20f
 Cout90_a out90_a 0 20f
 Cout180_a out180_a 0 20f
@@ -39,8 +39,8 @@ vcentre_b vcentre_b 0 pwl(0 0 {ramp_b} {vctrl_mid})
 xring_b vdd_b 0 vdd_b vctrl_b vcentre_b vdd_b 0 0 0 0 p0_b p45_b p90_b p135_b p180_b p225_b p270_b p315_b ring
 xdelay0_b vdd_b 0 p0_b p180_b d0_b d180_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 delay_pair
 xdelay90_b vdd_b 0 p90_b p270_b d90_b d270_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 delay_pair
-xout0_b vdd_b 0 vdd_b d0_b d180_b out0_b out180_b output_pair
-xout90_b vdd_b 0 vdd_b d90_b d270_b out90_b out270_b output_pair
+xout0_b vdd_b 0 vdd_b d0_b d180_b out0_b out180_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 output_pair
+xout90_b vdd_b 0 vdd_b d90_b d270_b out90_b out270_b vdd_b 0 0 0 0 0 vdd_b 0 0 0 0 0 output_pair
 Cout0_b out0_b 0 20f
 Cout90_b out90_b 0 20f
 Cout180_b out180_b 0 20f

@@ -14,6 +14,7 @@ quadclock standby power
 .include ../spice/program_divider.sp
 .include ../spice/ripple_counter.sp
 .include ../spice/phase_detector.sp
+.include ../spice/duty_sensor.sp
 .include ../spice/lock_detector.sp
 .include ../spice/vcentre_monitor.sp
 .include ../spice/quadclock.sp
@@ -36,6 +37,7 @@ Ven_cp en_cp 0 0
 Ven_pfd en_pfd 0 0
 Ven_out en_out 0 0
 Ven_det en_det 0 0
+Ven_duty en_duty 0 0
 Vrstb rstb 0 0
 
 * Held codes: band 4, CP code 9, mid trim, N = 16
@@ -87,16 +89,44 @@ Vtrim270_3 trim270_3 0 0
 Vtrim270_2 trim270_2 0 0
 Vtrim270_1 trim270_1 0 0
 Vtrim270_0 trim270_0 0 0
+Vduty0_5 duty0_5 0 {vdd}
+Vduty0_4 duty0_4 0 0
+Vduty0_3 duty0_3 0 0
+Vduty0_2 duty0_2 0 0
+Vduty0_1 duty0_1 0 0
+Vduty0_0 duty0_0 0 0
+Vduty180_5 duty180_5 0 {vdd}
+Vduty180_4 duty180_4 0 0
+Vduty180_3 duty180_3 0 0
+Vduty180_2 duty180_2 0 0
+Vduty180_1 duty180_1 0 0
+Vduty180_0 duty180_0 0 0
+Vduty90_5 duty90_5 0 {vdd}
+Vduty90_4 duty90_4 0 0
+Vduty90_3 duty90_3 0 0
+Vduty90_2 duty90_2 0 0
+Vduty90_1 duty90_1 0 0
+Vduty90_0 duty90_0 0 0
+Vduty270_5 duty270_5 0 {vdd}
+Vduty270_4 duty270_4 0 0
+Vduty270_3 duty270_3 0 0
+Vduty270_2 duty270_2 0 0
+Vduty270_1 duty270_1 0 0
+Vduty270_0 duty270_0 0 0
+Vduty_sel1 duty_sel1 0 0
+Vduty_swap duty_swap 0 0
 
 * Chip top and its loads
-xtop vdd 0 ref en_bias en_ring en_cp en_pfd en_out en_det band4
-+ band3 band2 band1 band0 icode3 icode2 icode1 icode0 preset1 preset0 en_centre centre_hold centre_preset
-+ rstb preload div_p1 div_p0 div_s count_gate count_clear trim0_5 trim0_4 trim0_3
-+ trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 trim90_5
-+ trim90_4 trim90_3 trim90_2 trim90_1 trim90_0 trim270_5 trim270_4 trim270_3 trim270_2 trim270_1
-+ trim270_0 sel1 sel0 swap mon_strobe out0 out90 out180 out270 vctrl vcentre fb
-+ decision wide vc_high vc_low count9 count8 count7 count6 count5 count4 count3 count2 count1
-+ count0
+xtop vdd 0 ref en_bias en_ring en_cp en_pfd en_out en_det en_duty
++ band4 band3 band2 band1 band0 icode3 icode2 icode1 icode0 preset1 preset0 en_centre
++ centre_hold centre_preset rstb preload div_p1 div_p0 div_s count_gate count_clear trim0_5 trim0_4 trim0_3
++ trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 trim90_5 trim90_4 trim90_3
++ trim90_2 trim90_1 trim90_0 trim270_5 trim270_4 trim270_3 trim270_2 trim270_1 trim270_0 duty0_5 duty0_4 duty0_3
++ duty0_2 duty0_1 duty0_0 duty180_5 duty180_4 duty180_3 duty180_2 duty180_1 duty180_0 duty90_5 duty90_4 duty90_3
++ duty90_2 duty90_1 duty90_0 duty270_5 duty270_4 duty270_3 duty270_2 duty270_1 duty270_0 sel1 sel0 swap
++ duty_sel1 duty_swap mon_strobe out0 out90 out180 out270 vctrl vcentre fb decision duty_decision0
++ duty_decision90 wide vc_high vc_low count9 count8 count7 count6 count5 count4 count3 count2
++ count1 count0
 + quadclock
 Cload0 out0 0 20f
 Cload90 out90 0 20f
@@ -108,6 +138,8 @@ Cw_vctrl vctrl 0 {wire_cap}
 Cw_vcentre vcentre 0 {wire_cap}
 Cw_fb fb 0 {wire_cap}
 Cw_decision decision 0 {wire_cap}
+Cw_duty_decision0 duty_decision0 0 {wire_cap}
+Cw_duty_decision90 duty_decision90 0 {wire_cap}
 Cw_wide wide 0 {wire_cap}
 Cw_vc_high vc_high 0 {wire_cap}
 Cw_vc_low vc_low 0 {wire_cap}

@@ -1,4 +1,5 @@
-"""Phase-spacing trim on transistors: trim steps, detector offsets, the logic's search and a check at its codes."""
+"""Phase-spacing and duty trim on transistors: trim steps, detector and sensor offsets, the logic's search and a
+check at its codes."""
 
 import argparse
 import csv
@@ -19,7 +20,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import decks  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
-from model.trim import BITS, CELLS, MID_CODE, TrimModel  # noqa: E402
+from model.trim import BITS, CELLS, MID_CODE, DutyModel, TrimModel, code_bits, search  # noqa: E402
 
 sys.path.insert(0, os.path.join(spicerun.REPO_ROOT, "tb"))
 import trim_search  # noqa: E402
@@ -82,11 +83,27 @@ LARGEST_STEP = "3p"
 FINE_STEP = "1.5p"
 STALL = "imestep too small"
 
-PROBES = ["v(out0)", "v(out90)", "v(out180)", "v(out270)", "v(xdet.vp)", "v(xdet.vq)", "v(xdet.strobe)",
-          "v(decision)"]
+# Duty sensors, one a pair: output j is read by the sensor of pair j mod 2 on
+# side j div 2. Every run starts their averages at mid-supply, and the refit
+# and check runs read them only from SENSOR_FIRST_FRAME on, once the averages
+# have come within a tenth of an LSB of the outputs' duty.
+SENSORS = (0, 90)
+SENSOR_FIRST_FRAME = 4
+SENSOR_NODES = ("mid", "ref1", "ref", "avg_a1", "avg_a", "avg_b1", "avg_b", "inp", "inn")
 
-# Mismatch
-SEEDS = tuple(range(1, 11))
+# Sensor flip points: the sensors alone with DC on their inputs, bisected over
+# FLIP_SPAN either side of mid-supply in FLIP_STEPS runs, each read at the last
+# of FLIP_STROBES strobes.
+FLIP_SPAN = 24e-3
+FLIP_STEPS = 8
+FLIP_STROBES = 3
+FLIP_STEPS_TRIED = ("2p", "1p")
+
+PROBES = ["v(out0)", "v(out90)", "v(out180)", "v(out270)", "v(xdet.vp)", "v(xdet.vq)", "v(xdet.strobe)",
+          "v(decision)", "v(duty_decision0)", "v(duty_decision90)"]
+
+# Mismatch: seeds 1 and 2 in CI, TRIM_SEEDS (for example 1-10) outside it
+SEEDS = (1, 2)
 SIGMA_VT = 0.030
 SIGMA_LENGTH = 20e-9
 WORKERS = 5
@@ -99,9 +116,11 @@ class BenchError(RuntimeError):
 # sources
 
 def code_sources():
-    """Names of the PWL code sources: trim bits of every cell, then the detector's select and swap."""
+    """Names of the PWL code sources: trim and duty bits of every cell, the detector's select and swap, and the
+    sensors' side and swap."""
     names = [f"t{phase}_{bit}" for phase in PHASES for bit in range(BITS - 1, -1, -1)]
-    return names + ["sel1", "sel0", "swap"]
+    names += [f"u{phase}_{bit}" for phase in PHASES for bit in range(BITS - 1, -1, -1)]
+    return names + ["sel1", "sel0", "swap", "side", "sensor_swap"]
 
 
 def slot_text(name):
@@ -129,16 +148,21 @@ def schedule_parameters(starts, states, stop):
     return values
 
 
-def state_levels(codes, select=0, swap=0):
+def state_levels(codes, select=0, swap=0, duty_codes=(MID_CODE,) * CELLS, side=0, sensor_swap=0):
     levels = {}
-    for phase, code in zip(PHASES, codes):
-        if not 0 <= code < 1 << BITS:
-            raise BenchError(f"trim code {code} out of range")
-        for bit in range(BITS):
-            levels[f"t{phase}_{bit}"] = (code >> bit) & 1
+    for prefix, values in (("t", codes), ("u", duty_codes)):
+        if len(values) != CELLS:
+            raise BenchError(f"need four codes, got {values}")
+        for phase, code in zip(PHASES, values):
+            if not 0 <= code < 1 << BITS:
+                raise BenchError(f"trim code {code} out of range")
+            for bit in range(BITS):
+                levels[f"{prefix}{phase}_{bit}"] = (code >> bit) & 1
     levels["sel1"] = (select >> 1) & 1
     levels["sel0"] = select & 1
     levels["swap"] = int(swap)
+    levels["side"] = int(side)
+    levels["sensor_swap"] = int(sensor_swap)
     return levels
 
 
@@ -161,6 +185,7 @@ def deck_text(title, cells=None, names=None):
     names = names or {}
     delay = names.get("delay_pair", {})
     output = names.get("output_pair", {})
+    sensor = names.get("duty_sensor", {})
     detector = names.get("phase_detector", "phase_detector")
     header = spicerun._environment("SIGNOFF_HEADER")
     netlist = spicerun._environment("SIGNOFF_NETLIST")
@@ -178,19 +203,24 @@ def deck_text(title, cells=None, names=None):
     lines += [f"V{name} {name} 0 {slot_text(name)}" for name in code_sources()]
 
     trim = {phase: " ".join(f"t{phase}_{bit}" for bit in range(BITS - 1, -1, -1)) for phase in PHASES}
+    duty = {phase: " ".join(f"u{phase}_{bit}" for bit in range(BITS - 1, -1, -1)) for phase in PHASES}
     lines += [
         "",
-        "* delay pairs, output pairs and detector",
+        "* delay pairs, output pairs, duty sensors and detector",
         f"xd0 vdd 0 p0 p180 d0 d180 {trim[0]} {trim[180]} {delay.get(0, 'delay_pair')}",
         f"xd90 vdd 0 p90 p270 d90 d270 {trim[90]} {trim[270]} {delay.get(90, 'delay_pair')}",
-        f"xo0 vdd 0 en d0 d180 out0 out180 {output.get(0, 'output_pair')}",
-        f"xo90 vdd 0 en d90 d270 out90 out270 {output.get(90, 'output_pair')}",
+        f"xo0 vdd 0 en d0 d180 out0 out180 {duty[0]} {duty[180]} {output.get(0, 'output_pair')}",
+        f"xo90 vdd 0 en d90 d270 out90 out270 {duty[90]} {duty[270]} {output.get(90, 'output_pair')}",
+        f"xs0 vdd 0 en ref out0 out180 side sensor_swap duty_decision0 {sensor.get(0, 'duty_sensor')}",
+        f"xs90 vdd 0 en ref out90 out270 side sensor_swap duty_decision90 {sensor.get(90, 'duty_sensor')}",
         f"xdet vdd 0 en ref out0 out90 out180 out270 sel1 sel0 swap decision {detector}",
         f"Cdecision decision 0 {DECISION_LOAD:.3g}",
     ]
+    lines += [f"Cduty{phase} duty_decision{phase} 0 {DECISION_LOAD:.3g}" for phase in SENSORS]
     lines += [f"Cload{phase} out{phase} 0 {OUTPUT_LOAD:.3g}" for phase in PHASES]
     wired = [f"{prefix}{phase}" for prefix in ("p", "d", "out") for phase in PHASES]
     wired += [f"phase{phase}{end}" for phase in PHASES for end in ("_in", "_mid")] + ["decision"]
+    wired += [f"duty_decision{phase}" for phase in SENSORS]
     wired += [name for name in code_sources()]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in wired]
 
@@ -199,8 +229,10 @@ def deck_text(title, cells=None, names=None):
     lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
 
     # The kit cells' extracted nets need a tight current tolerance to converge
-    # in few iterations, and the run starts from zero with the integrators full.
-    lines += ["", ".options klu abstol=1e-9", ".ic v(xdet.vp)={vdd} v(xdet.vq)={vdd}", ".end"]
+    # in few iterations, and the run starts from zero with the integrators full
+    # and the sensors' averages at mid-supply.
+    held = " ".join(f"v(xs{phase}.{node})={{vdd/2}}" for phase in SENSORS for node in SENSOR_NODES)
+    lines += ["", ".options klu abstol=1e-9", ".ic v(xdet.vp)={vdd} v(xdet.vq)={vdd}", f".ic {held}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -258,9 +290,9 @@ def mismatch_cells(netlist, seed, record):
     """Own copies of the blocks for each instance, every device with its drawn threshold offset."""
     rng = np.random.default_rng(seed)
     instances = [("delay_pair", "xd0"), ("delay_pair", "xd90"), ("output_pair", "xo0"), ("output_pair", "xo90"),
-                 ("phase_detector", "xdet")]
+                 ("duty_sensor", "xs0"), ("duty_sensor", "xs90"), ("phase_detector", "xdet")]
     text = []
-    names = {"delay_pair": {}, "output_pair": {}}
+    names = {"delay_pair": {}, "output_pair": {}, "duty_sensor": {}}
     for cell, instance in instances:
         ports, body = subcircuit(netlist, cell)
         copy = f"{cell}_{instance}"
@@ -397,6 +429,45 @@ def rising_edges(waves, vdd):
     return edges
 
 
+def falling_edges(waves, vdd):
+    """Falling edges of the four outputs, less those just after a reference edge (as rising_edges)."""
+    edges = []
+    for phase in PHASES:
+        times = crossings(waves.time, waves[f"v(out{phase})"], vdd / 2, edge="fall")
+        edges.append(times[~near_reference_edge(times)])
+    return edges
+
+
+def fall_phases(falls, start, stop, rises, period=PERIOD):
+    """Mean time of each output's falling edges in (start, stop), folded onto half a period after its rise."""
+    rises = np.asarray(rises, dtype=float)
+    if len(falls) != CELLS or rises.shape != (CELLS,):
+        raise MeasureError(f"need the falls and rises of four outputs, got {len(falls)} and {rises.shape}")
+    result = []
+    for pin, times in enumerate(falls):
+        times = np.asarray(times, dtype=float)
+        inside = times[(times > start) & (times < stop)]
+        if inside.size == 0:
+            raise MeasureError(f"no falling edge of phase {PHASES[pin]} in {start:.4g} to {stop:.4g} s")
+        nominal = rises[pin] + period / 2
+        folded = inside - np.round((inside - nominal) / period) * period
+        if np.ptp(folded) > period / 8:
+            raise MeasureError(f"phase {PHASES[pin]} falls wander by {np.ptp(folded) * 1e12:.2f} ps in one slot")
+        result.append(float(np.mean(folded)))
+    return np.array(result)
+
+
+def area_duty_pct(time, value, vdd, start, period=PERIOD, cycles=8):
+    """Mean of an output over whole periods from start, as a duty in percent: what an RC average sees."""
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"no whole {cycles} periods from {start:.4g} s in the run")
+    grid = np.linspace(start, stop, cycles * 400 + 1)
+    level = np.interp(grid, time, value)
+    area = np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid))
+    return float(area / (stop - start) / vdd * 100)
+
+
 def near_reference_edge(times):
     offset = np.mod(np.asarray(times, dtype=float) - FIRST_EDGE + QUIET_BEFORE, T_REF / 2) - QUIET_BEFORE
     return offset < QUIET_AFTER
@@ -526,6 +597,68 @@ def smallest_range(steps):
     return min(ranges)
 
 
+def duty_steps(falls_by_slot, period=PERIOD):
+    """Duty steps of every output's own code (percent) and the fall moves of every spacing cell's partner (s).
+
+    The slots change the duty codes of outputs 0 and 90 together with the
+    spacing codes of cells 0 and 90, then 180 and 270 likewise. A duty code
+    moves its own output's fall, and a spacing code moves the fall of its
+    partner (cell k, output k+2) through the pair latch, so every fall in a
+    slot belongs to exactly one of the codes changed. The top bit is taken as
+    in trim_steps.
+    """
+    falls = np.asarray(falls_by_slot, dtype=float)
+    if falls.shape != (STEP_SLOTS, CELLS):
+        raise MeasureError(f"need {STEP_SLOTS} slots of four falls, got shape {falls.shape}")
+    own = np.zeros((CELLS, BITS))
+    partner = np.zeros((CELLS, BITS))
+    for slot in range(1, STEP_SLOTS):
+        bit = (slot - 1) % BITS
+        moved = falls[slot] - falls[0]
+        for cell in ((0, 1) if slot <= BITS else (2, 3)):
+            own[cell, bit] = moved[cell] / period * 100
+            partner[cell, bit] = moved[(cell + 2) % CELLS]
+    for table in (own, partner):
+        table[:, BITS - 1] = np.sum(table[:, : BITS - 1], axis=1) - table[:, BITS - 1]
+    return own, partner
+
+
+def duty_shift_pct(model, partner_falls, codes, period=PERIOD):
+    """Move of every output's duty (percent) from mid code to these spacing codes: its partner cell's code
+    moves its fall, and the model's edges its rise."""
+    rises = model.edges(codes) - model.edges([MID_CODE] * CELLS)
+    partner_falls = np.asarray(partner_falls, dtype=float)
+    if partner_falls.shape != (CELLS, BITS):
+        raise MeasureError(f"partner fall steps must have shape (4, 6), got {partner_falls.shape}")
+    falls = np.array([(code_bits(codes[(output + 2) % CELLS]) - code_bits(MID_CODE))
+                      @ partner_falls[(output + 2) % CELLS] for output in range(CELLS)])
+    return (falls - rises) / period * 100
+
+
+def largest_duty_lsb(steps):
+    """Largest duty move (percent) of a one-code change anywhere in the range, over the outputs."""
+    return largest_lsb(np.array([[[step if edge == cell else 0.0 for edge in range(CELLS)] for step in row]
+                                 for cell, row in enumerate(np.asarray(steps, dtype=float))]))
+
+
+def smallest_duty_range(steps):
+    """Smallest move of a duty (percent) from mid code to either end, over the outputs."""
+    return smallest_range(np.array([[[step if edge == cell else 0.0 for edge in range(CELLS)] for step in row]
+                                    for cell, row in enumerate(np.asarray(steps, dtype=float))]))
+
+
+def output_duties(waves, vdd, frames):
+    """Each output's duty at its mid-level crossings and as its mean level (percent), over the frames' windows."""
+    crossing = np.zeros(CELLS)
+    area = np.zeros(CELLS)
+    for pin, phase in enumerate(PHASES):
+        value = waves[f"v(out{phase})"]
+        crossing[pin] = 50 + np.mean([np.mean(duty_errors_pct(waves.time, value, vdd / 2, window_start(frame),
+                                                              window_end(frame))) for frame in frames])
+        area[pin] = np.mean([area_duty_pct(waves.time, value, vdd, window_start(frame)) for frame in frames])
+    return crossing, area
+
+
 def offset_fit(frames):
     """Detector flip points from frames of (select, swap, P - Q, comparator input, decision high).
 
@@ -606,6 +739,99 @@ def bisection_frame(model, gain, intercepts, target):
     return best[1:]
 
 
+def sensor_output(sensor, side):
+    """Output index read by the sensor of pair sensor (0 or 90) on side."""
+    return SENSORS.index(sensor) + 2 * int(side)
+
+
+def sensor_config(frame):
+    """Side and swap of the sensors in a refit or check frame, or None before their averages have settled."""
+    if frame < SENSOR_FIRST_FRAME:
+        return None
+    index = (frame - SENSOR_FIRST_FRAME) % 4
+    return index >> 1, index & 1
+
+
+def flip_bisection(decide, configurations, span=FLIP_SPAN, steps=FLIP_STEPS):
+    """Flip point of each (sensor, side, swap) in input volts from mid-supply, by bisection.
+
+    decide(levels) gives every configuration's decision with its input at
+    mid-supply plus levels[configuration]. Straight, a high decision means the
+    input is above the flip point; swapped, below it. A flip point that stays
+    at an end of the span fails.
+    """
+    brackets = {configuration: [-span, span] for configuration in configurations}
+    for _ in range(steps):
+        levels = {configuration: sum(bracket) / 2 for configuration, bracket in brackets.items()}
+        decisions = decide(levels)
+        for configuration, bracket in brackets.items():
+            above = bool(decisions[configuration]) != bool(configuration[2])
+            bracket[1 if above else 0] = levels[configuration]
+    flips = {}
+    for configuration, (lower, upper) in brackets.items():
+        if lower <= -span or upper >= span:
+            raise MeasureError(f"sensor {configuration[0]} side {configuration[1]} swap {configuration[2]}: flip "
+                               f"point beyond {span * 1e3:.0f} mV of mid-supply")
+        flips[configuration] = (lower + upper) / 2
+    return flips
+
+
+def sensor_flip_points(folder, vdd, cells=None, names=None):
+    """Flip points of both sensors at every side and swap, from the sensors alone with DC inputs."""
+    sensor = (names or {}).get("duty_sensor", {})
+    configurations = [(phase, side, swap) for phase in SENSORS for side in (0, 1) for swap in (0, 1)]
+    strobe = FIRST_EDGE + (FLIP_STROBES - 1) * T_REF
+    stop = strobe + READ_DELAY + 0.1e-9
+
+    def decide(levels):
+        decide.runs += 1
+        lines = ["* sensors alone, each input at mid-supply plus its level"]
+        if cells:
+            lines += [cells.rstrip("\n")]
+        lines += ["Vsup vdd 0 {vdd}", "Ven en 0 {vdd}", "Vbench vddb 0 {vdd}",
+                  f"Vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 10e-12:.6g} 20p 20p {T_REF / 2 - 20e-12:.6g} "
+                  f"{T_REF:.6g})",
+                  "Rref ref_source ref_in 200",
+                  "xref_first 0 vddb ref_in ref_mid INVx2_ASAP7_75t_R",
+                  "xref_second 0 vddb ref_mid ref INVx2_ASAP7_75t_R"]
+        lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("ref", "ref_mid", "ref_in")]
+        for index, (phase, side, swap) in enumerate(configurations):
+            lines += [f"Vin{index} in{index} 0 {{vdd/2+{levels[(phase, side, swap)]:.6e}}}",
+                      f"xf{index} vdd 0 en ref in{index} in{index} {'vdd' if side else '0'} {'vdd' if swap else '0'} "
+                      f"dec{index} {sensor.get(phase, 'duty_sensor')}",
+                      f"Cdec{index} dec{index} 0 {DECISION_LOAD:.3g}"]
+        lines += [".options klu abstol=1e-9", f".tran 1p {stop:.6g} 0 {decks.STEP_MARK}"]
+        waves = decks.run_with_retry(f"flip{decide.runs}", "\n".join(lines),
+                                     [f"v(dec{index})" for index in range(len(configurations))], folder,
+                                     FLIP_STEPS_TRIED, bench="trim")
+        decisions = {}
+        for index, configuration in enumerate(configurations):
+            level = float(np.interp(strobe + READ_DELAY, waves.time, waves[f"v(dec{index})"]))
+            if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
+                raise MeasureError(f"sensor flip run {decide.runs}: decision of {configuration} at {level:.3f} V "
+                                   "is not a logic level")
+            decisions[configuration] = level > vdd / 2
+        return decisions
+
+    decide.runs = 0
+    os.makedirs(folder, exist_ok=True)
+    return flip_bisection(decide, configurations)
+
+
+def sensor_offsets_pct(flips, shape, vdd):
+    """Sensor flip points as DutyModel offsets: percent of duty at the mid-level crossings, output by output.
+
+    The sensor averages the output, so its flip point in crossing duty is
+    its flip point in mean level less the output's mean level over its
+    crossing duty (shape).
+    """
+    offsets = np.zeros((CELLS, 2))
+    for (phase, side, swap), flip in flips.items():
+        output = sensor_output(phase, side)
+        offsets[output, swap] = flip / vdd * 100 - shape[output]
+    return offsets
+
+
 def frame_readings(waves, frames, vdd):
     """Comparator input before each frame's strobe and the decision it gave."""
     time = waves.time
@@ -664,7 +890,7 @@ def step_windows():
 
 def characterise_schedule():
     starts = step_starts()
-    states = [state_levels(step_codes(slot)) for slot in range(1, STEP_SLOTS)]
+    states = [state_levels(step_codes(slot), duty_codes=step_codes(slot)) for slot in range(1, STEP_SLOTS)]
     if step_windows()[-1][1] > frame_code_start(OFFSET_FIRST_FRAME):
         raise BenchError("trim steps do not fit before the first offset frame")
     offset_frames = []
@@ -685,8 +911,12 @@ CHECK_MOVES = (-1, 0, 1)
 SEED_MOVES = (0,)
 
 
-def check_schedule(codes, selects=range(CELLS), moves=CHECK_MOVES):
-    """Every selected cell at its code (and by default one either side), straight and swapped, a frame each."""
+def check_schedule(codes, selects=range(CELLS), moves=CHECK_MOVES, duty_codes=(MID_CODE,) * CELLS):
+    """Every selected cell at its code (and by default one either side), straight and swapped, a frame each.
+
+    The duty codes stay put, and from SENSOR_FIRST_FRAME on every frame
+    also takes the sensors at one side and swap (sensor_config).
+    """
     if 0 not in moves:
         raise BenchError("the check frames must hold the codes found, for spacing and duty")
     starts = []
@@ -698,8 +928,9 @@ def check_schedule(codes, selects=range(CELLS), moves=CHECK_MOVES):
                 trial = list(codes)
                 trial[select] = min(max(trial[select] + move, 0), (1 << BITS) - 1)
                 frame = len(starts)
+                side, sensor_swap = sensor_config(frame) or (0, 0)
                 starts.append(frame_code_start(frame))
-                states.append(state_levels(trial, select, swap))
+                states.append(state_levels(trial, select, swap, duty_codes, side, sensor_swap))
                 checks.append((frame, trial, select, swap, move))
     return starts, states, checks
 
@@ -714,8 +945,18 @@ def refitted_offsets(model, codes, phases):
     return model.offsets + measured - predicted
 
 
-def save_figures(path, model, comparator_offset, bracket, gain):
+def refitted_duty_base(measured_pct, duty_steps_pct, model, partner_falls, codes, duty_codes):
+    """Duty errors at mid code (percent) that put the duty model on the duties measured at these codes."""
+    measured_pct = np.asarray(measured_pct, dtype=float)
+    if measured_pct.shape != (CELLS,) or not np.all(np.isfinite(measured_pct)):
+        raise MeasureError(f"need four measured duties, got {measured_pct}")
+    moved = DutyModel(np.zeros(CELLS), duty_steps_pct, np.zeros((CELLS, 2))).duty(duty_codes) - 50
+    return measured_pct - 50 - moved - duty_shift_pct(model, partner_falls, codes)
+
+
+def save_figures(path, model, duty_model, comparator_offset, bracket, gain):
     figures = model.figures()
+    figures.update(duty_model.figures())
     figures["comparator_offset_mv"] = comparator_offset * 1e3
     figures["comparator_bracket_mv"] = [None if value is None else value * 1e3 for value in bracket]
     figures["gain_mv_per_ps"] = gain * 1e-9
@@ -723,14 +964,33 @@ def save_figures(path, model, comparator_offset, bracket, gain):
         json.dump(figures, handle, indent=1)
 
 
-def run_check(simulator, name, codes, selects, thresholds, moves=CHECK_MOVES):
-    starts, states, checks = check_schedule(codes, selects, moves)
+def logic_search(folder, name, model, duty, comparator_offset, bracket, gain):
+    """The logic's whole trim (spacing, then duty) in Icarus on the models.
+
+    duty holds the duty errors at mid code, the duty steps, the sensors'
+    offsets and the partner fall steps. The errors are moved to the spacing
+    codes that the search will end on before the logic sees them.
+    """
+    base_pct, duty_steps_pct, sensor_pct, partner_falls = duty
+    codes, _, _ = search(model)
+    duty_model = DutyModel(base_pct + duty_shift_pct(model, partner_falls, codes), duty_steps_pct, sensor_pct)
+    figures = os.path.join(folder, f"figures_{name}.json")
+    save_figures(figures, model, duty_model, comparator_offset, bracket, gain)
+    result = trim_search.run(figures, os.path.join(folder, f"search_{name}.json"), os.path.join(folder, name))
+    found = [int(code) for code in result["codes"]]
+    if found != codes:
+        raise BenchError(f"the logic's spacing codes {found} differ from the model's search {codes}")
+    return result, duty_model
+
+
+def run_check(simulator, name, codes, duty_codes, selects, thresholds, moves=CHECK_MOVES):
+    starts, states, checks = check_schedule(codes, selects, moves, duty_codes)
     stop = frame_stop(checks[-1][0])
     return simulator.transient(name, schedule_parameters(starts, states, stop), stop, thresholds), checks
 
 
 def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False, moves=CHECK_MOVES):
-    """Every figure of one circuit in one ngspice process.
+    """Every figure of one circuit in one ngspice process, with the sensors' flip points from runs of their own.
 
     With split, a second process of the same circuit (no mismatch) takes half
     of the final decisions, to halve the wall time. moves are the code steps
@@ -740,27 +1000,36 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as handle:
-        handle.write(deck_text(f"{label}: delay pairs, output pairs and phase detector", cells, names))
+        handle.write(deck_text(f"{label}: delay pairs, output pairs, duty sensors and phase detector", cells, names))
     if split and cells:
         raise BenchError("a circuit with mismatch stays in one ngspice process")
 
     simulator = Simulator(folder, deck)
     helper = None
     try:
-        # steps and detector offsets
+        # steps, detector offsets and the outputs at mid code
         starts, states, frames, offset_frames = characterise_schedule()
         stop = frame_stop(frames[-1])
         waves = simulator.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds)
         edges = rising_edges(waves, vdd)
+        falls = falling_edges(waves, vdd)
         windows = step_windows()
         first = edge_phases(edges, *windows[0])
-        middle = [edge_phases(edges, window_start(frame), window_end(frame), first[0])
-                  for frame, (_, _, move) in zip(frames, offset_frames) if move == 0]
+        mid_frames = [frame for frame, (_, _, move) in zip(frames, offset_frames) if move == 0]
+        middle = [edge_phases(edges, window_start(frame), window_end(frame), first[0]) for frame in mid_frames]
         baseline = np.mean(middle, axis=0)
         slot_phases = [baseline] + [edge_phases(edges, start, end, first[0]) for start, end in windows]
         steps = trim_steps(slot_phases)
+        fall_baseline = np.mean([fall_phases(falls, window_start(frame), window_end(frame), phases)
+                                 for frame, phases in zip(mid_frames, middle)], axis=0)
+        slot_falls = [fall_baseline] + [fall_phases(falls, start, end, phases)
+                                        for (start, end), phases in zip(windows, slot_phases[1:])]
+        duty_steps_pct, partner_falls = duty_steps(slot_falls)
         offsets = baseline - baseline[0] - np.arange(CELLS) * PERIOD / 4
         before = spacing_error_deg(baseline)
+        crossing, area = output_duties(waves, vdd, mid_frames)
+        base_pct = crossing - 50
+        shape = area - crossing
 
         offset_rows, _ = fit_rows(waves, frames, [(select, swap) for select, swap, _ in offset_frames], vdd)
         detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
@@ -782,94 +1051,140 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
             detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
             model = TrimModel(PERIOD, steps, offsets, detector_offsets)
 
-        save_figures(os.path.join(folder, "figures.json"), model, comparator_offset, bracket, gain)
+        # sensors' flip points
+        flips = sensor_flip_points(os.path.join(folder, "sensors"), vdd, cells, names)
+        sensor_pct = sensor_offsets_pct(flips, shape, vdd)
+        print(f"{label}: sensor flip points (mV) " + ", ".join(f"{phase}/{side}/{swap} {flip * 1e3:+.2f}"
+                                                               for (phase, side, swap), flip in flips.items()),
+              file=sys.stderr)
         write_rows(os.path.join(folder, "offset_frames.csv"),
                    ["select", "swap", "difference_ps", "comparator_mv", "high"],
                    [(s, w, d * 1e12, c * 1e3, int(h)) for s, w, d, c, h in offset_rows])
 
         # the logic's search on those figures
-        result = trim_search.run(os.path.join(folder, "figures.json"), os.path.join(folder, "search.json"),
-                                 os.path.join(folder, "search"))
+        result, duty_model = logic_search(folder, "search", model, (base_pct, duty_steps_pct, sensor_pct, partner_falls),
+                                          comparator_offset, bracket, gain)
         first_codes = [int(code) for code in result["codes"]]
+        first_duty = [int(code) for code in result["duty_codes"]]
 
-        # The model is linear about mid code, and the codes found may lie far from it. So the
-        # codes found are taken on transistors, the model is fitted again there (edge offsets at
-        # those codes, detector with those frames added), and the search runs again from reset.
-        refit = run_check(simulator, "refit", first_codes, range(CELLS), thresholds, SEED_MOVES)
+        # The models are linear about mid code, and the codes found may lie far from it. So the codes found are
+        # taken on transistors, the models are fitted again there (edge offsets and duty errors at those codes,
+        # detector with those frames added), and the search runs again from reset.
+        refit = run_check(simulator, "refit", first_codes, first_duty, range(CELLS), thresholds, SEED_MOVES)
         rows, phases = fit_rows(refit[0], [frame for frame, *_ in refit[1]],
                                 [(select, swap) for _, _, select, swap, _ in refit[1]], vdd)
         offset_rows += rows
         detector_offsets, gain, comparator_offset, bracket, intercepts = offset_fit(offset_rows)
         model = TrimModel(PERIOD, steps, refitted_offsets(model, first_codes, np.mean(phases, axis=0)),
                           detector_offsets)
-        save_figures(os.path.join(folder, "figures_refit.json"), model, comparator_offset, bracket, gain)
-        result = trim_search.run(os.path.join(folder, "figures_refit.json"), os.path.join(folder, "search_refit.json"),
-                                 os.path.join(folder, "refit"))
+        measured, _ = output_duties(refit[0], vdd, [frame for frame, *_ in refit[1]])
+        base_pct = refitted_duty_base(measured, duty_steps_pct, model, partner_falls, first_codes, first_duty)
+        result, duty_model = logic_search(folder, "refit", model, (base_pct, duty_steps_pct, sensor_pct, partner_falls),
+                                          comparator_offset, bracket, gain)
         codes = [int(code) for code in result["codes"]]
-        print(f"{label}: codes {first_codes}, after the refit {codes}", file=sys.stderr)
+        duty_codes = [int(code) for code in result["duty_codes"]]
+        print(f"{label}: codes {first_codes} and duty {first_duty}, after the refit {codes} and {duty_codes}",
+              file=sys.stderr)
 
         # decisions, spacing and duty at the codes found (the refit's frames serve when it found them again)
-        if codes == first_codes and tuple(moves) == SEED_MOVES and not split:
+        if codes == first_codes and duty_codes == first_duty and tuple(moves) == SEED_MOVES and not split:
             runs = [refit]
         elif split:
             helper_folder = os.path.join(folder, "second")
             os.makedirs(helper_folder, exist_ok=True)
             helper = Simulator(helper_folder, deck)
             with ThreadPoolExecutor(max_workers=2) as pool:
-                first = pool.submit(run_check, simulator, "check_a", codes, (0, 1), thresholds, moves)
-                second = pool.submit(run_check, helper, "check_b", codes, (2, 3), thresholds, moves)
+                first = pool.submit(run_check, simulator, "check_a", codes, duty_codes, (0, 1), thresholds, moves)
+                second = pool.submit(run_check, helper, "check_b", codes, duty_codes, (2, 3), thresholds, moves)
                 runs = [first.result(), second.result()]
         else:
-            runs = [run_check(simulator, "check", codes, range(CELLS), thresholds, moves)]
+            runs = [run_check(simulator, "check", codes, duty_codes, range(CELLS), thresholds, moves)]
     finally:
         simulator.close()
         if helper is not None:
             helper.close()
 
-    disagreements = 0
+    counts = {"detector": 0, "sensor": 0}
     spacing = []
     duty = []
     rows = []
     for waves, checks in runs:
-        disagreements += check_frames(waves, checks, vdd, model, label, rows, spacing, duty)
+        check_frames(waves, checks, vdd, model, duty_model, duty_codes, label, rows, spacing, duty, counts)
     write_rows(os.path.join(folder, "check_frames.csv"),
                ["frame", "code0", "code90", "code180", "code270", "select", "swap", "move", "difference_ps",
-                "comparator_mv", "high", "expected"], rows)
+                "comparator_mv", "high", "expected", "side", "sensor_swap", "sensor0", "expected0", "sensor90",
+                "expected90"], rows)
 
     return {
         "spacing_error_deg": max(spacing),
         "duty_error_pct": abs(worst_magnitude(duty)),
         "lsb_ps": largest_lsb(steps) * 1e12,
         "range_ps": smallest_range(steps) * 1e12,
+        "duty_lsb_pct": largest_duty_lsb(duty_steps_pct),
+        "duty_range_pct": smallest_duty_range(duty_steps_pct),
         "passes": result["passes"],
         "search_cycles": result["cycles"],
-        "decision_disagreements": disagreements,
+        "decision_disagreements": counts["detector"],
+        "sensor_disagreements": counts["sensor"],
         "saturated": int(result["saturated"]),
         "spacing_before_deg": before,
+        "duty_before_pct": float(np.max(np.abs(crossing - 50))),
         "comparator_offset_mv": comparator_offset * 1e3,
+        "sensor_offset_mv": max(abs(flip) for flip in flips.values()) * 1e3,
         "codes": codes,
+        "duty_codes": duty_codes,
     }
 
 
-def check_frames(waves, checks, vdd, model, label, rows, spacing, duty):
-    """Decisions against the search's model, and spacing and duty in the frames at the codes found."""
+def check_frames(waves, checks, vdd, model, duty_model, duty_codes, label, rows, spacing, duty, counts):
+    """Detector and sensor decisions against the search's models, and spacing and duty in the frames at the codes
+    found."""
     edges = rising_edges(waves, vdd)
     readings = frame_readings(waves, [frame for frame, *_ in checks], vdd)
-    disagreements = 0
-    for (frame, trial, select, swap, move), (comparator, high) in zip(checks, readings):
+    sensors = sensor_readings(waves, [frame for frame, *_ in checks], vdd)
+    for (frame, trial, select, swap, move), (comparator, high), sensed in zip(checks, readings, sensors):
         expected = model.decision(trial, select, swap)
         difference, phases = window_difference(edges, frame, select)
-        rows.append((frame, *trial, select, swap, move, difference * 1e12, comparator * 1e3, int(high), int(expected)))
+        row = [frame, *trial, select, swap, move, difference * 1e12, comparator * 1e3, int(high), int(expected)]
         if high != expected:
-            disagreements += 1
+            counts["detector"] += 1
             print(f"{label}: cell {PHASES[select]} at code {trial[select]}, swap {swap}: decision {int(high)}, "
                   f"the search expects {int(expected)}", file=sys.stderr)
+        config = sensor_config(frame)
+        if config is None or move != 0:
+            row += ["", "", "", "", "", ""]
+        else:
+            side, sensor_swap = config
+            row += [side, sensor_swap]
+            for phase, decision in zip(SENSORS, sensed):
+                output = sensor_output(phase, side)
+                expected = duty_model.decision(duty_codes, output, sensor_swap)
+                row += [int(decision), int(expected)]
+                if decision != expected:
+                    counts["sensor"] += 1
+                    print(f"{label}: sensor of out{PHASES[output]}, swap {sensor_swap}: decision {int(decision)}, "
+                          f"the search expects {int(expected)}", file=sys.stderr)
+        rows.append(row)
         if move == 0:
             spacing.append(spacing_error_deg(phases))
             for phase in PHASES:
                 duty.extend(duty_errors_pct(waves.time, waves[f"v(out{phase})"], vdd / 2,
                                             window_start(frame), window_end(frame)))
-    return disagreements
+
+
+def sensor_readings(waves, frames, vdd):
+    """Both sensors' decisions after the strobe that closes each frame."""
+    readings = []
+    for frame in frames:
+        read = window_end(frame) + READ_DELAY
+        if read > waves.time[-1]:
+            raise MeasureError(f"frame {frame}: run ends before the sensors' decisions are read")
+        levels = [float(np.interp(read, waves.time, waves[f"v(duty_decision{phase})"])) for phase in SENSORS]
+        for phase, level in zip(SENSORS, levels):
+            if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
+                raise MeasureError(f"frame {frame}: sensor {phase} decision at {level:.3f} V is not a logic level")
+        readings.append([level > vdd / 2 for level in levels])
+    return readings
 
 
 def write_rows(path, header, rows):
@@ -885,8 +1200,9 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-FIGURES = ("spacing_error_deg", "duty_error_pct", "lsb_ps", "range_ps", "passes", "search_cycles",
-           "decision_disagreements", "saturated", "spacing_before_deg", "comparator_offset_mv")
+FIGURES = ("spacing_error_deg", "duty_error_pct", "lsb_ps", "range_ps", "duty_lsb_pct", "duty_range_pct", "passes",
+           "search_cycles", "decision_disagreements", "sensor_disagreements", "saturated", "spacing_before_deg",
+           "duty_before_pct", "comparator_offset_mv", "sensor_offset_mv")
 
 
 def corner_run(decisions=False):
@@ -897,7 +1213,7 @@ def corner_run(decisions=False):
     # frames, about 6 CPU minutes a corner, so CI takes the codes found alone.
     figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=decisions,
                        moves=CHECK_MOVES if decisions else SEED_MOVES)
-    print(f"trim: codes {figures['codes']}", file=sys.stderr)
+    print(f"trim: codes {figures['codes']}, duty codes {figures['duty_codes']}", file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4g}")
     print(f"cpu_min = {cpu_minutes():.2f}")
@@ -924,17 +1240,36 @@ def device_path(name):
     return "n." + name.lower()
 
 
+def seed_list(text):
+    """Seeds from TRIM_SEEDS: numbers and ranges such as 1-10 or 1,2,5."""
+    seeds = []
+    for part in text.split(","):
+        match = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", part)
+        if not match:
+            raise BenchError(f"TRIM_SEEDS must hold seeds and ranges such as 1-10 or 1,2,5, got {text!r}")
+        low = int(match.group(1))
+        high = int(match.group(2) or low)
+        if not 1 <= low <= high:
+            raise BenchError(f"TRIM_SEEDS holds an empty or zero range: {part!r}")
+        seeds += range(low, high + 1)
+    if len(set(seeds)) != len(seeds):
+        raise BenchError(f"TRIM_SEEDS names a seed twice: {text!r}")
+    return tuple(seeds)
+
+
 def mismatch_run():
     corner = spicerun.corner()
     folder = spicerun._environment("SIGNOFF_DIR")
     with open(spicerun._environment("SIGNOFF_NETLIST")) as handle:
         netlist = handle.read()
-    workers = int(os.environ.get("TRIM_WORKERS", WORKERS))
+    seeds = seed_list(os.environ["TRIM_SEEDS"]) if "TRIM_SEEDS" in os.environ else SEEDS
+    workers = int(os.environ.get("TRIM_WORKERS", min(len(seeds), WORKERS)))
     if not 1 <= workers <= WORKERS:
         raise BenchError(f"TRIM_WORKERS must be 1 to {WORKERS}, got {workers}")
+    print(f"trim_mismatch: seeds {', '.join(map(str, seeds))} in {workers} workers", file=sys.stderr)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {seed: pool.submit(seed_run, seed, corner["vdd"], folder, netlist) for seed in SEEDS}
+        futures = {seed: pool.submit(seed_run, seed, corner["vdd"], folder, netlist) for seed in seeds}
         results = {}
         failures = []
         for seed, future in futures.items():
@@ -943,17 +1278,19 @@ def mismatch_run():
             except Exception as error:
                 failures.append(f"seed {seed}: {error}")
     if failures:
-        raise BenchError(f"{len(failures)} of {len(SEEDS)} seeds failed:\n" + "\n".join(failures))
+        raise BenchError(f"{len(failures)} of {len(seeds)} seeds failed:\n" + "\n".join(failures))
 
     for seed, figures in results.items():
-        print(f"trim_mismatch: seed {seed} codes {figures['codes']}", file=sys.stderr)
+        print(f"trim_mismatch: seed {seed} codes {figures['codes']}, duty codes {figures['duty_codes']}",
+              file=sys.stderr)
         for name in FIGURES:
             print(f"seed{seed:02d}_{name} = {figures[name]:.4g}")
     print(f"spacing_error_deg = {max(figures['spacing_error_deg'] for figures in results.values()):.4g}")
     print(f"duty_error_pct = {max(figures['duty_error_pct'] for figures in results.values()):.4g}")
     print(f"lsb_ps = {max(figures['lsb_ps'] for figures in results.values()):.4g}")
     print(f"range_ps = {min(figures['range_ps'] for figures in results.values()):.4g}")
-    disagreeing = [seed for seed, figures in results.items() if figures["decision_disagreements"]]
+    disagreeing = [seed for seed, figures in results.items()
+                   if figures["decision_disagreements"] or figures["sensor_disagreements"]]
     print(f"disagreeing_seeds = {len(disagreeing)}")
     if disagreeing:
         print("seeds whose decisions disagree with the search: " + ", ".join(str(seed) for seed in disagreeing))
@@ -962,7 +1299,8 @@ def mismatch_run():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mismatch", action="store_true", help="ten fixed DELVTRAND seeds at this corner")
+    parser.add_argument("--mismatch", action="store_true",
+                        help="fixed DELVTRAND seeds at this corner: 1 and 2, or those of TRIM_SEEDS")
     parser.add_argument("--decisions", action="store_true", help="decisions one LSB either side of the codes too")
     args = parser.parse_args()
     if args.mismatch:

@@ -68,7 +68,7 @@ def test_offset_wrong_sign_or_short_input_fails():
         detector.offset_estimate(differences[:2], -3e9 * differences[:2])
 
 
-def test_stimulus_shifts_only_the_middle_pin():
+def test_stimulus_shifts_the_middle_pin_and_its_partner_alone():
     shifts = (0.5e-12, -2e-12)
     sources = detector.edge_list(2, shifts, detector.stop_time(len(shifts)))
     rises = [np.array([time for (time, level), (_, before) in zip(points[1:], points) if level == 1.0 and before == 0.0])
@@ -76,10 +76,13 @@ def test_stimulus_shifts_only_the_middle_pin():
     edge = detector.window_end(1) - detector.REFERENCE_PERIOD / 4
     for pin, times in enumerate(rises):
         spacing = np.diff(times)
-        if pin != 2:
+        if pin not in (0, 2):
             assert np.allclose(spacing, detector.PERIOD, atol=1e-16)
-    middle = rises[2]
     reference = rises[1]
-    gap = middle - reference[: middle.size]
-    in_second = np.abs(reference[: middle.size] + detector.EDGE_TIME / 2 - edge) < detector.PERIOD
-    assert np.allclose(gap[in_second], detector.PERIOD / 4 - 2e-12, atol=1e-16)
+    for pin, quarters in ((2, 1), (0, -1)):
+        moved = rises[pin]
+        count = min(moved.size, reference.size)
+        gap = moved[:count] - reference[:count]
+        gap -= np.round((gap - quarters * detector.PERIOD / 4) / detector.PERIOD) * detector.PERIOD
+        in_second = np.abs(reference[:count] + detector.EDGE_TIME / 2 - edge) < detector.PERIOD
+        assert np.allclose(gap[in_second], quarters * detector.PERIOD / 4 - 2e-12, atol=1e-16)

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model.trim import MID_CODE, TrimModel  # noqa: E402
+from model.trim import MID_CODE, DutyModel, TrimModel  # noqa: E402
 from spicerun import SimulationError, Waves  # noqa: E402
 
 PERIOD = trim.PERIOD
@@ -386,3 +386,181 @@ def test_refitted_offsets_garbled_fail():
 def test_fit_rows_need_a_select_and_swap_for_every_frame():
     with pytest.raises(trim.BenchError):
         trim.fit_rows(None, [0, 1], [(0, 0)], 0.7)
+
+
+# falls, duty steps and duty errors at other codes
+
+def test_fall_phases_fold_onto_half_a_period_after_the_rise():
+    rises = trim.edge_phases(edge_lists(), 1e-9, 2.2e-9)
+    falls = [times + PERIOD / 2 + delta for times, delta in zip(edge_lists(), np.array([0.5, -1.0, 2.0, 0.0]) * 1e-12)]
+    phases = trim.fall_phases(falls, 1e-9, 2.3e-9, rises)
+    assert np.allclose((phases - rises - PERIOD / 2) * 1e12, [0.5, -1.0, 2.0, 0.0])
+
+
+def test_fall_phases_fail_without_edges_or_with_wandering_ones():
+    rises = trim.edge_phases(edge_lists(), 1e-9, 2.2e-9)
+    falls = [times + PERIOD / 2 for times in edge_lists()]
+    falls[3] = np.array([])
+    with pytest.raises(MeasureError):
+        trim.fall_phases(falls, 1e-9, 2.3e-9, rises)
+    falls = [times + PERIOD / 2 for times in edge_lists()]
+    falls[0] = falls[0] + np.linspace(0, 40e-12, falls[0].size)
+    with pytest.raises(MeasureError):
+        trim.fall_phases(falls, 1e-9, 2.3e-9, rises)
+    with pytest.raises(MeasureError):
+        trim.fall_phases(falls[:3], 1e-9, 2.3e-9, rises)
+
+
+@pytest.mark.parametrize("duty", [0.52, 0.47])
+def test_area_duty_of_a_known_square(duty):
+    time, value = square(duty, cycles=12)
+    assert trim.area_duty_pct(time, value, 0.7, 1 * PERIOD) == pytest.approx(duty * 100, abs=0.01)
+
+
+def test_area_duty_fails_beyond_the_run():
+    time, value = square(0.5, cycles=6)
+    with pytest.raises(MeasureError):
+        trim.area_duty_pct(time, value, 0.7, 1 * PERIOD)
+
+
+def known_duty_tables():
+    own = np.array([[0.08, 0.16, 0.31, 0.63, 1.25, 2.5]]) * np.array([[1.0], [1.1], [0.9], [1.2]])
+    partner = np.array([[0.3, 0.6, 1.2, 2.4, 4.8, 9.6]]) * np.array([[1.0], [1.2], [0.8], [1.1]]) * 1e-12
+    return own, partner
+
+
+def slot_falls(own, partner):
+    """Falls of the four outputs in every step slot, from their duty and partner steps."""
+    falls = []
+    for slot in range(trim.STEP_SLOTS):
+        codes = trim.step_codes(slot)
+        moved = np.zeros(4)
+        for output in range(4):
+            partner_cell = (output + 2) % 4
+            moved[output] += ((np.array([(codes[output] >> bit) & 1 for bit in range(6)]) -
+                               np.array([(32 >> bit) & 1 for bit in range(6)])) @ own[output]) * PERIOD / 100
+            moved[output] += (np.array([(codes[partner_cell] >> bit) & 1 for bit in range(6)]) -
+                              np.array([(32 >> bit) & 1 for bit in range(6)])) @ partner[partner_cell]
+        falls.append(1e-9 + np.arange(4) * PERIOD / 4 + PERIOD / 2 + moved)
+    return falls
+
+
+def test_duty_steps_recover_own_and_partner_tables():
+    own, partner = known_duty_tables()
+    found_own, found_partner = trim.duty_steps(slot_falls(own, partner))
+    assert np.allclose(found_own, own, atol=1e-9)
+    assert np.allclose(found_partner, partner, atol=1e-21)
+    with pytest.raises(MeasureError):
+        trim.duty_steps(slot_falls(own, partner)[:-1])
+
+
+def test_duty_shift_follows_the_partner_fall_and_the_own_rise():
+    steps = np.zeros((4, 6))
+    steps[1] = np.array([0.1, 0.2, 0.4, 0.8, 1.6, 3.2]) * 1e-12
+    model = TrimModel(PERIOD, steps, np.zeros(4), np.zeros((4, 2)))
+    partner = np.zeros((4, 6))
+    partner[3] = np.array([0.15, 0.3, 0.6, 1.2, 2.4, 4.8]) * 1e-12
+    # cell 90 four codes late: out90 rises 0.4 ps later, so its duty falls by 0.2 %
+    # cell 270 two codes early: out90 falls 0.3 ps earlier, a further 0.15 %
+    shift = trim.duty_shift_pct(model, partner, [32, 36, 32, 30])
+    assert np.allclose(shift, [0.0, -0.35, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        trim.duty_shift_pct(model, partner[:3], [32] * 4)
+
+
+def test_refitted_duty_base_puts_the_model_on_the_measured_duties():
+    own, partner = known_duty_tables()
+    model = TrimModel(PERIOD, np.tile(0.2e-12 * 2.0 ** np.arange(6), (4, 1)), np.zeros(4), np.zeros((4, 2)))
+    codes, duty_codes = [30, 35, 32, 28], [40, 20, 33, 32]
+    measured = np.array([50.4, 49.1, 50.0, 51.3])
+    base = trim.refitted_duty_base(measured, own, model, partner, codes, duty_codes)
+    again = DutyModel(base + trim.duty_shift_pct(model, partner, codes), own, np.zeros((4, 2)))
+    assert np.allclose(again.duty(duty_codes), measured)
+    with pytest.raises(MeasureError):
+        trim.refitted_duty_base(measured[:3], own, model, partner, codes, duty_codes)
+
+
+def test_duty_lsb_and_range_in_percent():
+    # code 31 to 32 moves 3.6 - 3.1 = 0.5 % on the first output, more than any other step
+    table = np.array([[0.1, 0.2, 0.4, 0.8, 1.6, 3.6], [0.09, 0.18, 0.36, 0.72, 1.44, 2.88],
+                      [0.1, 0.2, 0.4, 0.8, 1.6, 3.2], [0.1, 0.2, 0.4, 0.8, 1.6, 3.2]])
+    for rows in (table, table[::-1]):
+        assert trim.largest_duty_lsb(rows) == pytest.approx(0.5)
+        assert trim.smallest_duty_range(rows) == pytest.approx(2.79)
+
+
+# sensors
+
+def test_sensor_outputs_and_frames():
+    assert [trim.sensor_output(phase, side) for phase in (0, 90) for side in (0, 1)] == [0, 2, 1, 3]
+    assert trim.sensor_config(trim.SENSOR_FIRST_FRAME - 1) is None
+    configs = [trim.sensor_config(trim.SENSOR_FIRST_FRAME + index) for index in range(4)]
+    assert sorted(configs) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def fake_sensors(flips):
+    def decide(levels):
+        return {config: (level > flips[config]) != bool(config[2]) for config, level in levels.items()}
+    return decide
+
+
+def test_flip_bisection_finds_each_flip_point_straight_and_swapped():
+    flips = {(0, 0, 0): 3.1e-3, (0, 0, 1): -2.7e-3, (90, 1, 0): -11.0e-3, (90, 1, 1): 0.4e-3}
+    found = trim.flip_bisection(fake_sensors(flips), list(flips))
+    for config, flip in flips.items():
+        assert found[config] == pytest.approx(flip, abs=trim.FLIP_SPAN / 2 ** trim.FLIP_STEPS)
+
+
+def test_flip_bisection_fails_beyond_its_span():
+    flips = {(0, 0, 0): 30e-3, (0, 0, 1): 0.0}
+    with pytest.raises(MeasureError):
+        trim.flip_bisection(fake_sensors(flips), list(flips))
+    flips = {(0, 0, 0): 0.0, (0, 0, 1): -30e-3}
+    with pytest.raises(MeasureError):
+        trim.flip_bisection(fake_sensors(flips), list(flips))
+
+
+def test_sensor_offsets_take_out_each_outputs_shape():
+    flips = {(phase, side, swap): (1e-3 if swap else -2e-3) * (1 + side) for phase in (0, 90) for side in (0, 1)
+             for swap in (0, 1)}
+    shape = np.array([0.1, -0.2, 0.05, 0.0])
+    offsets = trim.sensor_offsets_pct(flips, shape, 0.7)
+    assert offsets[0, 0] == pytest.approx(-2e-3 / 0.7 * 100 - 0.1)
+    assert offsets[3, 1] == pytest.approx(2e-3 / 0.7 * 100)
+    assert offsets[1, 0] == pytest.approx(-2e-3 / 0.7 * 100 + 0.2)
+
+
+def sensor_waves(levels, vdd=0.7):
+    time = np.arange(0, trim.frame_stop(len(levels) - 1), 5e-12)
+    columns = {}
+    for phase, index in ((0, 0), (90, 1)):
+        value = np.zeros(time.size)
+        for frame, pair in enumerate(levels):
+            value[time > trim.window_end(frame) + 0.1e-9] = pair[index]
+        columns[f"v(duty_decision{phase})"] = value
+    return Waves(time, columns)
+
+
+def test_sensor_readings_give_both_sensors_a_frame():
+    readings = trim.sensor_readings(sensor_waves([(0.7, 0.0), (0.0, 0.7)]), [0, 1], 0.7)
+    assert readings == [[True, False], [False, True]]
+    with pytest.raises(MeasureError):
+        trim.sensor_readings(sensor_waves([(0.35, 0.0)]), [0], 0.7)
+    with pytest.raises(MeasureError):
+        trim.sensor_readings(sensor_waves([(0.7, 0.0)]), [0, 1], 0.7)
+
+
+def test_check_schedule_takes_every_sensor_side_and_swap_once_settled():
+    starts, states, checks = trim.check_schedule([10, 63, 32, 0], moves=trim.SEED_MOVES, duty_codes=[1, 2, 3, 60])
+    taken = {(state["side"], state["sensor_swap"]) for (frame, *_), state in zip(checks, states)
+             if frame >= trim.SENSOR_FIRST_FRAME}
+    assert taken == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(state["u270_5"] == 1 and state["u0_0"] == 1 for state in states)
+
+
+def test_seed_list():
+    assert trim.seed_list("1-3,7") == (1, 2, 3, 7)
+    assert trim.seed_list("2") == (2,)
+    for text in ("", "0-2", "3-1", "1,1", "a"):
+        with pytest.raises(trim.BenchError):
+            trim.seed_list(text)
