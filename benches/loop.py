@@ -268,8 +268,11 @@ def held_vcentre(vcentre):
 def transistor_run(name, plan, band, icode, n, vctrl_start, vcentre, folder, steps, shift=0.0, stop=None):
     release, pfd_enable, end = timing(plan, shift)
     stop = stop or end
-    enables = {"en_bias": 1, "en_ring": decks.step(RING_ENABLE), "en_cp": 1, "en_pfd": decks.step(pfd_enable),
-               "en_out": 1, "rstb": decks.step(release)}
+    # The pump is enabled with the divider's release and the PFD on the falling edge after it, in the
+    # sequencer's order. Held on from the start, the pump's dump node was still settling at the first
+    # event and added about 6 fC to it at tt.
+    enables = {"en_bias": 1, "en_ring": decks.step(RING_ENABLE), "en_cp": decks.step(release),
+               "en_pfd": decks.step(pfd_enable), "en_out": 1, "rstb": decks.step(release)}
 
     # The top's operating point does not converge at ff once vctrl and
     # vcentre are set (gmin and source stepping fail, and the fallback drops
