@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import decks  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
-from model.trim import BITS, CELLS, MID_CODE, DutyModel, TrimModel, code_bits, search  # noqa: E402
+from model.trim import BITS, CELLS, MID_CODE, DutyModel, TrimModel, code_bits, full_steps, search  # noqa: E402
 
 sys.path.insert(0, os.path.join(spicerun.REPO_ROOT, "tb"))
 import trim_search  # noqa: E402
@@ -39,12 +39,16 @@ DECISION_LOAD = 1e-15
 # Reference and detector frames. Frame f integrates in the low half of the
 # reference cycle that starts at FIRST_EDGE + f T_REF, and its decision is read
 # READ_DELAY after the strobe that follows. Codes for frame f are set
-# CODE_DELAY after the previous frame's window has closed.
+# CODE_DELAY after the previous frame's window has closed. The sensors' latches
+# hold their decisions for a whole cycle and resolve a near tie slowly (0.4 ns
+# at ss with the wire load doubled), so theirs are read SENSOR_READ after the
+# reference edge that closes the window.
 FIRST_EDGE = 0.3e-9
 PHASE_OFFSET = 0.37 * PERIOD
 CODE_DELAY = 0.5e-9
 STROBE_SEARCH = 0.5e-9
 READ_DELAY = 0.4e-9
+SENSOR_READ = 1.5e-9
 RAIL_MARGIN = 0.2
 CODE_EDGE = 20e-12
 QUIET_BEFORE = 10e-12
@@ -412,7 +416,7 @@ def window_end(frame):
 
 
 def frame_stop(frame):
-    return window_end(frame) + STROBE_SEARCH + READ_DELAY + 0.1e-9
+    return window_end(frame) + max(STROBE_SEARCH + READ_DELAY, SENSOR_READ) + 0.1e-9
 
 
 def rising_edges(waves, vdd):
@@ -637,14 +641,12 @@ def duty_shift_pct(model, partner_falls, codes, period=PERIOD):
 
 def largest_duty_lsb(steps):
     """Largest duty move (percent) of a one-code change anywhere in the range, over the outputs."""
-    return largest_lsb(np.array([[[step if edge == cell else 0.0 for edge in range(CELLS)] for step in row]
-                                 for cell, row in enumerate(np.asarray(steps, dtype=float))]))
+    return largest_lsb(full_steps(steps, "duty steps"))
 
 
 def smallest_duty_range(steps):
     """Smallest move of a duty (percent) from mid code to either end, over the outputs."""
-    return smallest_range(np.array([[[step if edge == cell else 0.0 for edge in range(CELLS)] for step in row]
-                                    for cell, row in enumerate(np.asarray(steps, dtype=float))]))
+    return smallest_range(full_steps(steps, "duty steps"))
 
 
 def output_duties(waves, vdd, frames):
@@ -781,7 +783,7 @@ def sensor_flip_points(folder, vdd, cells=None, names=None):
     sensor = (names or {}).get("duty_sensor", {})
     configurations = [(phase, side, swap) for phase in SENSORS for side in (0, 1) for swap in (0, 1)]
     strobe = FIRST_EDGE + (FLIP_STROBES - 1) * T_REF
-    stop = strobe + READ_DELAY + 0.1e-9
+    stop = strobe + SENSOR_READ + 0.1e-9
 
     def decide(levels):
         decide.runs += 1
@@ -806,7 +808,7 @@ def sensor_flip_points(folder, vdd, cells=None, names=None):
                                      FLIP_STEPS_TRIED, bench="trim")
         decisions = {}
         for index, configuration in enumerate(configurations):
-            level = float(np.interp(strobe + READ_DELAY, waves.time, waves[f"v(dec{index})"]))
+            level = float(np.interp(strobe + SENSOR_READ, waves.time, waves[f"v(dec{index})"]))
             if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
                 raise MeasureError(f"sensor flip run {decide.runs}: decision of {configuration} at {level:.3f} V "
                                    "is not a logic level")
@@ -1176,7 +1178,7 @@ def sensor_readings(waves, frames, vdd):
     """Both sensors' decisions after the strobe that closes each frame."""
     readings = []
     for frame in frames:
-        read = window_end(frame) + READ_DELAY
+        read = window_end(frame) + SENSOR_READ
         if read > waves.time[-1]:
             raise MeasureError(f"frame {frame}: run ends before the sensors' decisions are read")
         levels = [float(np.interp(read, waves.time, waves[f"v(duty_decision{phase})"])) for phase in SENSORS]

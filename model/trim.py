@@ -21,6 +21,19 @@ def code_bits(code):
     return np.array([(code >> bit) & 1 for bit in range(BITS)], dtype=float)
 
 
+def full_steps(steps, name):
+    """Steps of shape (4, 6, 4): one a code, bit and moved edge; a (4, 6) table moves each code's own edge alone."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape == (CELLS, BITS):
+        full = np.zeros((CELLS, BITS, CELLS))
+        for code in range(CELLS):
+            full[code, :, code] = steps[code]
+        steps = full
+    if steps.shape != (CELLS, BITS, CELLS):
+        raise ParameterError(f"{name} must have shape (4, 6) or (4, 6, 4), got {steps.shape}")
+    return steps
+
+
 class TrimModel:
     """Rising-edge times of the four phases against their codes, and the detector's decisions.
 
@@ -43,15 +56,7 @@ class TrimModel:
         if not self.period > 0:
             raise ParameterError(f"period must be positive, got {period}")
 
-        steps = np.asarray(steps, dtype=float)
-        if steps.shape == (CELLS, BITS):
-            full = np.zeros((CELLS, BITS, CELLS))
-            for cell in range(CELLS):
-                full[cell, :, cell] = steps[cell]
-            steps = full
-        if steps.shape != (CELLS, BITS, CELLS):
-            raise ParameterError(f"steps must have shape (4, 6) or (4, 6, 4), got {steps.shape}")
-        self.steps = steps
+        self.steps = full_steps(steps, "steps")
 
         self.offsets = np.asarray(offsets, dtype=float)
         if self.offsets.shape != (CELLS,):
@@ -140,15 +145,7 @@ class DutyModel:
         if self.base.shape != (OUTPUTS,):
             raise ParameterError(f"duty base must hold 4 values, got shape {self.base.shape}")
 
-        steps = np.asarray(steps, dtype=float)
-        if steps.shape == (OUTPUTS, BITS):
-            full = np.zeros((OUTPUTS, BITS, OUTPUTS))
-            for output in range(OUTPUTS):
-                full[output, :, output] = steps[output]
-            steps = full
-        if steps.shape != (OUTPUTS, BITS, OUTPUTS):
-            raise ParameterError(f"duty steps must have shape (4, 6) or (4, 6, 4), got {steps.shape}")
-        self.steps = steps
+        self.steps = full_steps(steps, "duty steps")
 
         self.offsets = np.asarray(offsets, dtype=float)
         if self.offsets.shape != (OUTPUTS, 2):
