@@ -19,7 +19,10 @@ from model.oscillator import Oscillator  # noqa: E402
 
 # Ring transient
 STEPS_PER_CYCLE = 200
-SETTLED_AFTER = 1.2e-9
+# At ss in the slowest band the second period after release is still 0.2 ps
+# long (0.1 % of the period) with the phase path's loads; a 1.6 ns run has
+# seven rising edges of p0 there, and the last four periods are compared.
+SETTLED_AFTER = 1.6e-9
 KICKS = 24
 KICK_SPACING = 2
 KICK_SETTLE = 1.0
