@@ -34,7 +34,27 @@ def full_steps(steps, name):
     return steps
 
 
-class TrimModel:
+class FigureFile:
+    """A model kept as a JSON file of its figures: arguments() reads them, figures() writes them."""
+
+    kind = ""
+
+    @classmethod
+    def from_figures(cls, figures):
+        try:
+            return cls(*cls.arguments(figures))
+        except KeyError as missing:
+            raise ParameterError(f"{cls.kind} figures lack {missing}") from None
+        except TypeError as error:
+            raise ParameterError(f"{cls.kind} figures are garbled: {error}") from None
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            return cls.from_figures(json.load(handle))
+
+
+class TrimModel(FigureFile):
     """Rising-edge times of the four phases against their codes, and the detector's decisions.
 
     Edge j (0, 90, 180, 270) sits at
@@ -71,24 +91,16 @@ class TrimModel:
 
     # figures file, in picoseconds
 
-    @classmethod
-    def from_figures(cls, figures):
-        try:
-            return cls(
-                figures["period_ps"] * 1e-12,
-                np.asarray(figures["steps_ps"], dtype=float) * 1e-12,
-                np.asarray(figures["offsets_ps"], dtype=float) * 1e-12,
-                np.asarray(figures["detector_offsets_ps"], dtype=float) * 1e-12,
-            )
-        except KeyError as missing:
-            raise ParameterError(f"trim figures lack {missing}") from None
-        except TypeError as error:
-            raise ParameterError(f"trim figures are garbled: {error}") from None
+    kind = "trim"
 
-    @classmethod
-    def load(cls, path):
-        with open(path) as handle:
-            return cls.from_figures(json.load(handle))
+    @staticmethod
+    def arguments(figures):
+        return (
+            figures["period_ps"] * 1e-12,
+            np.asarray(figures["steps_ps"], dtype=float) * 1e-12,
+            np.asarray(figures["offsets_ps"], dtype=float) * 1e-12,
+            np.asarray(figures["detector_offsets_ps"], dtype=float) * 1e-12,
+        )
 
     def figures(self):
         return {
@@ -128,7 +140,7 @@ class TrimModel:
         return bool(difference < 0) if swap else bool(difference > 0)
 
 
-class DutyModel:
+class DutyModel(FigureFile):
     """Duty of the four outputs against their duty codes, and the duty sensors' decisions, in percent.
 
     Output j (out0, out90, out180, out270) has the duty
@@ -156,19 +168,11 @@ class DutyModel:
 
     # figures file, in percent
 
-    @classmethod
-    def from_figures(cls, figures):
-        try:
-            return cls(figures["duty_base_pct"], figures["duty_steps_pct"], figures["sensor_offsets_pct"])
-        except KeyError as missing:
-            raise ParameterError(f"duty figures lack {missing}") from None
-        except TypeError as error:
-            raise ParameterError(f"duty figures are garbled: {error}") from None
+    kind = "duty"
 
-    @classmethod
-    def load(cls, path):
-        with open(path) as handle:
-            return cls.from_figures(json.load(handle))
+    @staticmethod
+    def arguments(figures):
+        return figures["duty_base_pct"], figures["duty_steps_pct"], figures["sensor_offsets_pct"]
 
     def figures(self):
         return {
