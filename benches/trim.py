@@ -76,11 +76,17 @@ SLOPE_FRAMES = ((0, 0, 16), (2, 1, -16))
 BISECTION_STEPS = 4
 OPEN_STEP = 10e-3
 
-# The comparator's offset moves a little with the common mode of its inputs,
-# which differs from frame to frame: high and low decisions may overlap by this
-# much (seed 5 of the mismatch run: 0.15 mV, about 0.05 ps), and the offset is
-# then the middle of the overlap.
-OFFSET_OVERLAP = 0.5e-3
+# The comparator's decision is not a function of its input 5 ps before the
+# strobe alone: its flip point moves with the common mode and with how the two
+# integrators end, which differ from frame to frame. High and low decisions may
+# overlap by this much, and the offset is then the middle of the overlap. With
+# the detector's front end inside the swap, seed 3 of the mismatch run overlapped
+# by 2.93 mV across the swap states and by 0.86 mV within one select and swap
+# (0.71 and 0.21 ps of P - Q at its gain of 4.15 mV/ps). The detector model is
+# only the search's guide, since the figures are taken on the transistors at the
+# codes found, and 4 mV (about 1 ps) still catches a decision that does not
+# follow its input at all.
+OFFSET_OVERLAP = 4e-3
 
 SLOTS = 26
 LARGEST_STEP = "3p"
