@@ -101,7 +101,9 @@ Cw_pre_out_b pre_out_b 0 {wire_cap}
 * and fallen through 10 % ten times each after the event, so a ring that stalls
 * or swings short fails its measurement.
 .control
-tran 1p 14n 0 3p
+* A 1 ps largest step: at ff, -40 C with the delay pairs' and output pairs'
+* loads, a 3 ps step stalls 0.8 ns after the enable (timestep too small)
+tran 1p 14n 0 1p
 meas tran a_high when v(p0_a)=$&high_level rise=10 td=$&enabled
 meas tran a_low when v(p0_a)=$&low_level fall=10 td=$&enabled
 meas tran b_high when v(p0_b)=$&high_level rise=10 td=$&ramp_end
