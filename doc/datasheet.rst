@@ -38,14 +38,30 @@ N = 2P + S. The divider releases from one preload state that puts the first fb
 edge within a small fraction of a ring period of the reference edge one period
 after release, for every N.
 
-Each quadrature phase passes through a delay cell with a 6-bit capacitor trim
-and an inverter buffer. The cells and buffers of out0 and out180, and of out90
-and out270, are cross-coupled pairs, so trimming the rising edges also sets
-the duty cycle. A phase-spacing detector compares two successive intervals
-chosen by a select code, with a swap that exchanges the whole interval paths.
-Its input inverters and path switches belong to input pins, not to paths, so
-the swap cannot cancel their mismatch; they are four and two fingers wide for
-that reason.
+Each quadrature phase passes through a delay cell and an output buffer. The
+delay cells of out0 and out180, and of out90 and out270, form a pair whose
+outputs are cross-coupled by a latch stronger than the inverters beside it. A
+6-bit code trims each cell's rising edge alone: its first inverter's
+pull-down runs through six resistors, each shorted while its bit is 0, so a
+higher code delays the rise. Because the latch is stronger, each fall waits
+for the partner's trimmed rise, and the pair's duty follows its rising edges.
+Each output buffer is three inverters fed from the other cell of its pair, and
+the first of them has the same kind of resistor trim in its pull-down, which
+delays that output's fall alone (its 6-bit duty code). The buffers have no
+latch, so each output's fall is trimmed on its own.
+
+A phase-spacing detector compares two successive intervals chosen by a select
+code, with a swap that exchanges the whole interval paths from the pins on.
+Each pin drives only pass gates into the paths, the inverters sit behind the
+switches, and dummy branches give every pin the same switched-on load in every
+select and swap state, so nothing of a pin but a pass gate is left outside the
+swap. Each pair also has a duty sensor (spice/duty_sensor.sp): two RC sections
+average each output, a 400 kΩ divider gives mid-supply through the same two
+sections, and a latch comparator strobed by the reference compares the
+selected output's average with it, straight or swapped. The kit's resistors
+and capacitors carry no mismatch and the swap cancels the comparator's
+offset, so the mean of the straight and swapped searches sets the output's
+mean level to mid-supply.
 A 10-bit ripple counter on the prescaler output counts frequency for the band
 search.
 
@@ -90,7 +106,7 @@ Ports of the top
    * - ref
      - in
      - 312.5 MHz reference
-   * - en_bias, en_ring, en_cp, en_pfd, en_out, en_det
+   * - en_bias, en_ring, en_cp, en_pfd, en_out, en_det, en_duty
      - in
      - block enables (ring and outputs park when low, the pump and PFD turn off)
    * - band4..band0
@@ -113,10 +129,16 @@ Ports of the top
      - frequency counter window and clear
    * - trim0_5..trim270_0
      - in
-     - 6-bit delay trims of out0, out180, out90 and out270
-   * - sel1, sel0, swap, en_det
+     - 6-bit rising-edge trims of out0, out180, out90 and out270 (higher is later)
+   * - duty0_5..duty270_0
+     - in
+     - 6-bit falling-edge trims of out0, out180, out90 and out270 (higher is a longer high time)
+   * - sel1, sel0, swap
      - in
      - detector interval select and swap
+   * - duty_sel1, duty_swap
+     - in
+     - duty sensors' side (0 for out0 and out90, 1 for out180 and out270) and swap
    * - mon_strobe
      - in
      - vcentre monitor strobe, on the reference's falling edge
@@ -126,6 +148,9 @@ Ports of the top
    * - vctrl, vcentre, fb, decision, count9..count0
      - out
      - control voltages, divided clock, detector decision, counter value
+   * - duty_decision0, duty_decision90
+     - out
+     - duty sensors of the out0/out180 and out90/out270 pairs, high when the selected output's mean level is above mid-supply (straight) or below it (swapped)
    * - wide
      - out
      - lock detector, toggles once for each reference cycle whose up-dn difference is wider than its window
@@ -135,6 +160,14 @@ Ports of the top
 
 Results
 -------
+
+The README's results table gives every row's worst figure over the corners
+from the latest whole run, `bash .ci/run` on a clean clone of commit b6fad0f
+(SIGNOFF PASS, 55 of 55 rows, four planted faults caught), which carries the
+present phase path. The tables below name their own runs, and those of earlier
+runs were not redrawn from it; where a worst figure moved, the README's is the
+present one (lock_typical, for example, is 1.592 ps at tt there against
+1.277 ps below, with the phase path's loads on the ring).
 
 Tables marked "whole run" come from the whole run of `.ci/run` on a clean
 clone of commit 646d25e with an empty HOME, one bench at each corner. The
@@ -150,7 +183,9 @@ digits that signoff prints, apart from model agreement (16.03 %), spur
 (−62.46 dBc) and active power (0.908 mW); the other tables were not redrawn
 from it. Standby power is from
 `signoff sim` of the standby bench at tt on commit e9904dd, whose deck change
-followed that run.
+followed that run. The start times were taken again by `signoff sim` of the
+ring_start bench at each corner on commit 6b06dc3, with the delay pairs and
+output pairs of the present design and the bench's 1 ps step.
 
 .. list-table:: Ring and bands (tuning and ring_start benches)
    :header-rows: 1
@@ -198,7 +233,7 @@ followed that run.
    * - start from parked, start after a supply ramp (ns)
      - 2.50, 2.43
      - 3.38, 3.44
-     - 1.89, 1.89
+     - 1.89, 1.88
      - ≤ 10
 
 Every tuning figure is taken with vcentre at vdd/2. The centring stage's two
@@ -494,7 +529,32 @@ a sweep in 1 ps steps with up leading and with dn leading (both gave the same
 value). The thresholds are swept at 1 mV a strobe, so an error of 0 means a
 trip within ±0.5 mV of the design value, rising and falling.
 
-.. list-table:: Phase spacing after trim at 5 GHz (trim bench, schematic, whole run of a480a3b)
+Phase spacing and duty trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench (`trim`) drives the two delay pairs, the two output pairs with
+20 fF on each output, both duty sensors and the phase detector with four
+5 GHz phases through 200 Ω and kit inverters, with the source edges 3.0, −2.0
+and 1.5 ps off at 90, 180 and 270. One ngspice process, fed through a pipe,
+keeps the circuit and changes codes by alterparam and reset. Its first run
+steps every bit of every spacing and duty code (a spacing code moves its own
+rise, and through the latch its partner's fall; a duty code moves its own
+fall), and takes the detector's gain, path intercepts and comparator offset
+at every select and swap and each output's duty at mid code, both at its
+mid-level crossings and as its mean level, which is what the sensor sees. Four
+runs of one frame each then halve the detector's comparator offset. The two
+sensors alone, with DC on their inputs, give their flip points at every side
+and swap by bisection (eight short runs). The logic's whole trim
+(rtl/trim_control.sv and rtl/trim_engine.sv in Icarus through
+tb/trim_search.py) then runs on the detector and duty models built from these
+figures. The codes found are taken on the transistors (eight frames, every
+select straight and swapped, and from the fifth frame on the sensors at every
+side and swap), the models' edge offsets, detector and duty errors are fitted
+again there, and the logic's trim runs again from reset. A last run takes the
+spacing and duty at the outputs, and the detector's and sensors' decisions,
+at the final codes; where the refit found the same codes, its frames serve.
+
+.. list-table:: Trim at 5 GHz (trim bench, schematic)
    :header-rows: 1
 
    * - Figure
@@ -503,223 +563,248 @@ trip within ±0.5 mV of the design value, rising and falling.
      - ff
      - Limit
    * - spacing error before trim (deg)
-     - 6.06
-     - 5.96
-     - 6.60
-     - 
+     - 7.45
+     - 6.59
+     - 7.93
+     -
    * - worst spacing error after trim (deg)
-     - 1.63
-     - 0.75
-     - 0.35
+     - 0.565
+     - 0.220
+     - 0.378
      - ≤ 2
+   * - worst duty error before trim (%)
+     - 1.04
+     - 0.38
+     - 1.38
+     -
    * - worst duty error after trim (%)
-     - 0.25
-     - 0.96
-     - 0.15
+     - 0.364
+     - 0.190
+     - 0.188
      - ≤ 1
-   * - largest LSB (ps)
-     - 0.407
-     - 0.682
-     - 0.281
+   * - largest spacing step of one code (ps)
+     - 0.94
+     - 0.88
+     - 0.50
      - plan ≤ 0.25 at ff
-   * - smallest one-sided range (ps)
-     - 4.78
-     - 6.16
-     - 3.14
+   * - smallest one-sided spacing range (ps)
+     - 7.09
+     - 3.91
+     - 10.33
      - plan ≥ 8 at ss
-   * - passes, of at most four
-     - 4
-     - 2
-     - 4
-     - 
-   * - search cycles
-     - 800
-     - 400
-     - 800
-     - budget 2000
-   * - final-code decisions against the search
-     - 2
-     - 5
-     - 2
-     - 
+   * - largest duty step of one code, smallest one-sided duty range (%)
+     - 0.148, 2.41
+     - 0.258, 2.18
+     - 0.134, 2.29
+     -
+   * - spacing passes, trim cycles
+     - 4, 1194
+     - 4, 1194
+     - 4, 1194
+     - budget 2000 cycles
+   * - final decisions against the search: detector, sensors (of 8 each)
+     - 3, 1
+     - 3, 1
+     - 4, 1
+     -
    * - CPU (min)
-     - 33.1
-     - 32.8
-     - 38.3
+     - 24.3
+     - 27.3
+     - 38.5
      - budget 10
 
-The trim bench drives the two delay pairs, the two output pairs with 20 fF on
-each output and the phase detector with four 5 GHz phases through 200 Ω and
-kit inverters, with the source edges 3.0, −2.0 and 1.5 ps off at 90, 180 and
-270. One ngspice process, fed through a pipe, keeps the circuit and changes
-codes by alterparam and reset. It measures the edge step of every trim bit on
-every edge (through the pair latch a code also moves its partner edge), the
-detector's gain, path intercepts and comparator offset at every select and
-swap, runs the logic's search (rtl/phase_trim.sv in Icarus through
-tb/trim_search.py) against the detector model built from those figures, takes
-the codes found on the transistors (eight frames, every select straight and
-swapped), fits the model's edge offsets and detector again there and runs the
-search again from reset, and then takes the detector's straight and swapped
-decisions at the final codes, and the spacing and duty at the outputs, on the
-same transistors. Where the refit finds the codes again, its eight frames
-serve. The decisions that disagree with the search come from the detector
-model's remaining error at the final codes and the comparator offset left
-after the bisection (see the design failures).
+Each column is one `signoff sim` of the trim bench: ss and ff on commit
+416f669, tt on commit cfa4d72, which differs from it only in how the trim
+model reads its figure file. The final codes were [38, 25, 40, 25] and duty
+[23, 26, 17, 21] at tt, [52, 28, 51, 25] and [29, 36, 21, 33] at ss, and
+[33, 22, 37, 24] and [22, 21, 20, 22] at ff, and no code saturated. The runs
+shared two cores with up to eight other ngspice processes, which raises the
+CPU figures: at tt with less beside it the same bench and cells took 19.8 CPU
+minutes. All three are over the plan's budget of 10. The CI run on a clean
+clone of commit b6fad0f gave the same figures and codes at every corner, in
+30.6, 29.6 and 42.5 CPU minutes, with a load of 12 to 16 on eight cores.
 
-The table is from the whole run of a480a3b, in which the bench also took the
-decisions one LSB either side of the final codes. Those 16 frames now run in
-`make decisions`, outside CI, and CI's bench takes the final codes alone.
-`signoff sim` of the trim bench on commit d008c25 (at tt the same codes as
-the earlier bench on 1bff00d) gave 1.63°, 0.75° and 0.35° of spacing and
-0.25 %, 0.97 % and 0.13 % of duty at tt, ss and ff, with 0, 4 and 1 of the
-eight decisions at the final codes against the search, in 15.7, 16.2 and 18.3
-CPU minutes.
+The largest step of one code is taken from the bit steps as the bench
+measures them around mid code, so it is the step at the code where the top
+bit changes (31 to 32), where the resistors' nonlinearity gathers; elsewhere
+the steps are 0.14 to 0.32 ps from ss to ff (scratch deck of one pair). The
+plan asked for at most 0.25 ps at ff and a range of ±8 ps at ss, and neither
+is met: 0.50 ps at ff and 3.91 ps at ss. The resistor trim's gain per ohm
+falls from ff to ss (see the design failures), so with this cell one figure
+is bought only with the other. The rows are met at every corner all the same,
+as the codes found stay 11 or more from either end. The decisions against the search count the
+final frames whose decision differs from the models' prediction. At the final
+codes the trimmed edges sit at the flip points, so a model error of a small
+fraction of an LSB is enough to turn one.
 
-The mismatch run (`make mismatch`) repeats the bench at tt over ten fixed
-seeds, with a DELVTRAND drawn for every device of the delay pairs, output
-pairs, detector and kit inverters (371 devices) from σ = 30 mV /
-√(nfin·nf·L/20 nm), written into the netlist and read back after every reset.
-A seed takes its final decisions at the codes found alone (eight frames, every
-select straight and swapped), and the eight frames of its refit serve as
-those when the refit finds the same codes. A seed costs about 20 CPU minutes
-(192 for the ten in the first attempt, 20.8 for seed 5 alone in the third),
-so the ten take about 200 against a budget of 40, and the run stays outside
-CI.
+Mismatch
+~~~~~~~~
 
-Three attempts were made, each run to its end at tt (schematic):
+The mismatch bench (`trim_mismatch`) repeats the trim bench at tt with a
+DELVTRAND drawn for every device of the delay pairs, output pairs, duty
+sensors, detector and kit inverters from σ = 30 mV / √(nfin·nf·L/20 nm),
+written into the netlist and read back after every reset. The sensors'
+flip-point runs take the same drawn devices. CI runs seeds 1 and 2 as two
+parallel workers, and `make mismatch` runs seeds 1 to 10 in five workers
+outside CI. `make mismatch` on commit 6b06dc3, alone on the machine's eight
+cores, took 230.6 CPU minutes for the ten seeds (23.1 a seed, against an aim
+of 15) and 46.8 minutes of wall time. The CI figures of the two rows are
+those of seeds 1 and 2.
 
-.. list-table:: Mismatch attempts, worst over the seeds run
-   :header-rows: 1
-
-   * - Attempt
-     - Run
-     - Seeds
-     - Worst spacing (deg)
-     - Worst duty (%)
-   * - 1: the circuit as it was
-     - commit 626beef
-     - 1 to 10
-     - 8.10 (seed 10)
-     - 1.70 (seed 10)
-   * - 2: detector input inverters at four fingers, path switches at two
-     - commit 84a1d01 with that detector
-     - 2 to 5, four of the six seeds that attempt 1 failed
-     - 2.85 (seed 5)
-     - 1.49 (seed 3)
-   * - 3: as 2, and the search's model fitted again at the codes found
-     - commits a480a3b and b4a6e86 (seed 5)
-     - 1 to 10
-     - 2.83 (seed 5)
-     - 1.50 (seed 3)
-
-.. list-table:: Trim over ten mismatch seeds at tt, third attempt (trim_mismatch, schematic; seeds 1 to 4 and 6 to 10 from the run of commit a480a3b, seed 5 again on commit b4a6e86)
+.. list-table:: Trim over ten mismatch seeds at tt (`make mismatch`, schematic, commit 6b06dc3)
    :header-rows: 1
 
    * - Seed
-     - codes, first search
-     - codes after the refit
-     - spacing before (deg)
-     - spacing after (deg)
-     - duty error (%)
-     - largest LSB (ps)
-     - smallest range (ps)
-     - final decisions against the search
+     - Spacing before, after (°)
+     - Duty before, after (%)
+     - Largest step, range (ps)
+     - Duty step, range (%)
+     - Comparator offset (mV)
+     - Largest detector offset (ps of P − Q)
+     - Search model's spacing (°)
+     - Codes, duty codes
+     - Against the search (detector, sensors)
    * - 1
-     - [35, 28, 36, 23]
-     - [35, 28, 37, 24]
-     - 6.33
-     - 0.59
-     - 0.79
-     - 0.395
-     - 4.61
-     - 0
+     - 5.93, 0.64
+     - 1.80, 0.21
+     - 0.81, 7.26
+     - 0.22, 2.31
+     - +19.1
+     - 5.4
+     - 0.40
+     - [33, 21, 33, 33], [35, 24, 31, 29]
+     - 0, 0
    * - 2
-     - [54, 43, 36, 22]
-     - [53, 41, 33, 22]
-     - 7.67
-     - 1.52
-     - 1.36
-     - 0.420
-     - 4.54
-     - 0
+     - 4.55, 1.18
+     - 1.70, 0.32
+     - 1.19, 7.16
+     - 0.21, 2.29
+     - -24.2
+     - 6.3
+     - 1.00
+     - [42, 34, 33, 29], [42, 18, 18, 13]
+     - 0, 0
    * - 3
-     - [22, 29, 47, 24]
-     - [21, 26, 47, 23]
-     - 5.94
-     - 1.34
-     - 1.50
-     - 0.408
-     - 4.80
-     - 0
+     - 9.47, 0.59
+     - 3.15, 0.24
+     - 0.86, 7.32
+     - 0.15, 2.38
+     - -6.4
+     - 1.4
+     - 0.64
+     - [27, 21, 40, 30], [22, 17, 12, 18]
+     - 1, 0
    * - 4
-     - [42, 21, 35, 36]
-     - [41, 21, 37, 38]
-     - 5.23
-     - 1.43
-     - 0.56
-     - 0.425
-     - 4.95
-     - 0
+     - 12.01, 6.40 (missed)
+     - 3.55, 0.14
+     - 0.98, 5.89
+     - 0.16, 2.32
+     - ≥ +55.5
+     - 19.2
+     - 6.18
+     - [32, 21, 32, 32], [40, 29, 16, 8]
+     - 0, 0
    * - 5
-     - [33, 30, 50, 27]
-     - [33, 29, 52, 30]
-     - 8.26
-     - 2.83
-     - 0.70
-     - 0.418
-     - 4.72
-     - 0
+     - 4.67, 0.53
+     - 2.24, 0.31
+     - 1.27, 6.74
+     - 0.20, 2.26
+     - -3.9
+     - 0.3
+     - 0.42
+     - [33, 31, 33, 21], [31, 16, 28, 16]
+     - 1, 1
    * - 6
-     - [35, 21, 40, 29]
-     - [35, 21, 40, 28]
-     - 8.63
-     - 0.63
-     - 0.49
-     - 0.438
-     - 4.60
-     - 0
+     - 1.62, 0.62
+     - 1.50, 0.27
+     - 1.15, 7.53
+     - 0.15, 2.47
+     - -2.1
+     - 1.0
+     - 0.75
+     - [27, 30, 30, 30], [26, 19, 28, 18]
+     - 0, 0
    * - 7
-     - [33, 43, 48, 17]
-     - [35, 47, 48, 19]
-     - 5.99
-     - 2.44
-     - 0.91
-     - 0.407
-     - 4.80
-     - 0
-   * - 8
-     - [32, 21, 42, 38]
-     - [31, 20, 43, 40]
-     - 6.92
-     - 1.59
-     - 0.96
-     - 0.427
-     - 4.81
-     - 0
-   * - 9
-     - [38, 23, 44, 34]
-     - [37, 22, 44, 35]
-     - 7.01
+     - 8.29, 0.86
+     - 1.33, 0.12
+     - 0.78, 6.99
+     - 0.17, 2.42
+     - +13.6
+     - 7.0
      - 0.95
-     - 0.38
-     - 0.425
-     - 4.78
-     - 0
+     - [34, 22, 41, 29], [24, 18, 24, 25]
+     - 0, 0
+   * - 8
+     - 16.44, 3.08 (missed)
+     - 3.11, 0.24
+     - 0.96, 5.03
+     - 0.16, 2.24
+     - -47.8
+     - 11.5
+     - 3.74
+     - [43, 15, 34, 26], [16, 45, 19, 25]
+     - 0, 0
+   * - 9
+     - 8.72, 1.35
+     - 1.39, 0.19
+     - 0.93, 5.21
+     - 0.16, 2.27
+     - +6.3
+     - 1.2
+     - 0.96
+     - [54, 30, 40, 27], [28, 32, 17, 11]
+     - 0, 1
    * - 10
-     - [48, 4, 38, 56]
-     - [40, 13, 33, 51]
-     - 8.02
-     - 2.45
-     - 1.39
-     - 0.443
-     - 4.67
-     - 2
+     - 16.10, 2.56 (missed)
+     - 3.56, 0.71
+     - 0.93, 6.60
+     - 0.21, 2.30
+     - -28.1
+     - 3.0
+     - 0.47
+     - [40, 16, 47, 35], [19, 23, 25, 27]
+     - 1, 0
 
+Duty is met on every seed (0.71 % worst, seed 10), and spacing on seven of
+the ten: it is missed at seeds 4, 8 and 10 (6.40°, 3.08° and 2.56°), so
+phase_spacing_mismatch over ten seeds stands in signoff/pending. The
+detector offset column is the largest of the eight select and swap states,
+from the bench's fit to its offset frames, and the search model's spacing is
+what the bench's model of the detector and cells predicts at the codes its
+search found, before they are measured on the transistors.
 
-Both rows are missed: spacing by 0.83° (seeds 5, 7 and 10 over 2°) and duty
-by 0.50 % (seeds 2, 3 and 10 over 1 %). The design failures give the causes
-and the fix that they point to; both rows stand in signoff/pending with these
-figures.
+At seeds 4 and 8 the detector's own offset is the cause. Its comparator's
+flip point lies above +55.5 mV at seed 4 (no frame decided low) and at
+−47.8 mV at seed 8, against a gain of 3.5 to 4.2 mV/ps, so each select and
+swap sees 19 and 11 ps of P − Q before any edge error. The straight and
+swapped searches cancel such an offset only while neither runs into an end
+of the trim range, and a cell moves P − Q by twice its own range of 5 to
+7 ps. At seed 4 three of the four codes ended at mid code, which is where
+the mean of two searches that ran to opposite ends lands, and the search
+model itself predicted 6.18°. The seeds' threshold draws point at the
+comparator: at seed 4 its input pair's thresholds differ by 45 mV (8 fins
+each, σ 10.6 mV), at seed 8 a latch NMOS of 2 fins is 58 mV off, and the
+integrators' stacks of 2-fin devices add to both. For seed 4 to fit, the
+offset has to fall from 19 ps to about 4 ps: by area alone some 16 to 25
+times the fins of the comparator's input pair and latch and of the
+integrators' stacks, with the capacitors scaled to keep the gain, or an
+offset trim of the comparator that the logic sets first with both
+integrators on the same interval.
+
+At seed 10 the detector's offset is small (3.0 ps), and the search model
+predicted 0.47° at its codes where the transistors gave 2.56°. Its offset
+frames missed the fitted detector by up to 10 mV (−15.96 mV measured against
+−25.93 mV predicted at select 3 swapped), and one final decision went
+against the search. Here the bench's linear model of the detector, which
+guides the search in place of the chip's own decisions, is what fails; a
+search that takes its decisions on the transistors, or a refit on frames
+near the codes found, is the bench's fix.
+
+The first cut missed both rows over ten seeds after three recorded attempts
+(2.83° and 1.50 % worst, design failures, "The trim misses its rows under
+mismatch"). Its detector front end and its capacitor trim were then replaced
+as above, which met duty on every seed and spacing on seven.
+
 
 Loop model
 ----------
@@ -962,20 +1047,22 @@ The control logic is synthesisable SystemVerilog clocked from the 312.5 MHz
 reference (rtl/, top module quadclock_logic). It drives every code and enable
 port of the top, counts the ring in the ripple counter to pick the band and the
 pump code, closes the loop, watches lock, keeps vctrl centred through the
-centring path, trims the delay cells after lock and runs standby. Every control
+centring path, trims the phase spacing and the duty after lock and runs
+standby. Every control
 leaves through a flop on the rising edge. The PFD enable, the ripple counter's
 gate and clear and the vcentre monitor strobe pass through one more flop on the
 falling edge, so they act 1.6 ns away from the aligned edges. The lock
-detector's toggle, the detector decision and the two monitor bits enter through
-two-flop synchronisers, and fb is counted by a Gray-coded counter clocked by fb
+detector's toggle, the detector's and the duty sensors' decisions and the two
+monitor bits enter through two-flop synchronisers, and fb is counted by a Gray-coded counter clocked by fb
 and sampled on the falling edge through two flops. The reset is asserted
 asynchronously and released through a two-flop synchroniser.
 
 The logic holds these modules, one a file: sequencer (states below),
 calibration (band search, neighbour check, K_v counts, end-code rule and pump
 code), pump_table (pump code by band), lock_monitor (phase-valid), slip_monitor
-and fb_counter (loss of lock), registers (bus), phase_trim (trim search),
-synchroniser and reset_synchroniser. Synthesis with yosys (read_slang, synth)
+and fb_counter (loss of lock), registers (bus), trim_control and trim_engine
+(the spacing and duty searches on one datapath), synchroniser and
+reset_synchroniser. Synthesis with yosys (read_slang, synth)
 leaves no latch and no net with several drivers.
 
 Start-up and calibration
@@ -1035,10 +1122,36 @@ code is loaded, the integrator is left to unwind and phase-valid is cleared unti
 16 clean cycles have passed again. A step past an end code is the centring
 failure.
 
+Trim
+~~~~
+
+The first phase-valid after a cold lock or a retry starts the trim, which
+runs only while the sequencer stays locked with the loop closed. The spacing
+codes start at mid code 32 on every run, so every trim searches from the same
+place. For each delay cell in turn the detector is selected on that cell's
+edge and a 6-bit successive approximation runs on its decisions, 4 cycles a
+trial, once straight and once swapped, and the rounded mean of the two codes
+is kept. The pass over the four cells repeats until no code changes, at most
+four times. Then, for out0, out90, out180 and out270 in turn, the same search
+runs on the duty code against the sensor of that output's pair, 8 cycles a
+trial so that the RC averages settle, straight and then swapped, in one pass.
+The duty codes are kept from one run to the next. en_det is high only during
+the spacing searches and en_duty only during the duty searches. The whole trim
+takes at most 1194 cycles (3.8 µs): 800 for four spacing passes, 392 for the
+duty searches and 2 more.
+
+A disable, a slip or a band step stops the trim at once. The code being
+searched gets back its value from before that search, and the trim starts
+again from its beginning after the next lock. Completion is a one-cycle event.
+A trim that ends with any of the eight codes at 0 or 63 sets fail_trim and
+parks the outputs. ready rises three cycles after the last duty trial once
+both trims have completed without a code at an end, and then follows
+phase-valid. phase-valid keeps its meaning: the loop is in lock.
+
 Standby
 ~~~~~~~
 
-Standby is entered from lock once the trim has finished. The outputs are parked
+Standby is entered from lock once the trim, duty included, has finished. The outputs are parked
 and the PFD disabled on a falling edge, then the ring, pump, divider, bias and
 centring OTA stop with the filter floating and every code kept. After each
 refresh period of floating (the REFRESH register, in reference cycles) a refresh
@@ -1084,7 +1197,7 @@ pump off), outputs parked, ring and bias off, vctrl preset to 0.50 vdd.
      - phase-valid, or 200 cycles (retry or failure)
    * - 5
      - LOCKED
-     - outputs on, centring released, trim, slip and monitor watched
+     - outputs on, centring released, spacing and duty trim, slip and monitor watched
      - slip, monitor trip, failure or standby
    * - 6
      - STEP
@@ -1140,7 +1253,7 @@ or when it targets a read-only or unused address.
    * - 1
      - STATUS
      - read, write 1 to clear [11:10]
-     - [3:0] state, [4] phase-valid, [5] no band, [6] K_v not positive, [7] no lock, [8] centring at an end band, [9] trim saturated, [10] refused write, [11] slip, [12] trim done, [13] in standby
+     - [3:0] state, [4] phase-valid, [5] no band, [6] K_v not positive, [7] no lock, [8] centring at an end band, [9] trim saturated, [10] refused write, [11] slip, [12] trim done (set when a trim completes, cleared at the next start), [13] in standby, [14] ready (phase-valid with both trims completed without saturation since the last lock from cold)
      - 0
    * - 2
      - CODES
@@ -1180,8 +1293,18 @@ or when it targets a read-only or unused address.
    * - 11
      - TRIM_CYCLES
      - read
-     - [11:0] cycles of the last trim
+     - [11:0] cycles of the last trim, spacing and duty together
      - 0
+   * - 12
+     - DUTY_A
+     - read
+     - [5:0] duty0, [13:8] duty90
+     - 32, 32
+   * - 13
+     - DUTY_B
+     - read
+     - [5:0] duty180, [13:8] duty270
+     - 32, 32
 
 Calibration time
 ~~~~~~~~~~~~~~~~
@@ -1255,8 +1378,9 @@ target.
      - 1.610
      - 1.613
 
-The trim took 800 cycles (four passes) in both trim cases, against a budget of
-2000.
+The trim took 1194 cycles in every trim case (800 for the spacing search's four
+passes, 392 for the duty searches straight and swapped, and 2 to start and end),
+against a budget of 2000 (logic bench on commit 416f669).
 
 Testbench
 ~~~~~~~~~
@@ -1328,22 +1452,36 @@ preload and the divider code of the case's N.
      - locked at 0.665 V, supply to 0.700 V over 20 µs in standby with a 4 µs refresh: refreshes follow it, exit
      - pass; relock 28.8 ns, phase-valid 80 ns after exit
    * - trim, cells off
-     - edges +3, −2.5, +4, −1 ps at N = 16: codes equal to the search on the detector model, spacing within 2°, within budget
-     - pass; 11.7° to 0.45°, 800 cycles
+     - edges +3, −2.5, +4, −1 ps at N = 16: spacing and duty codes equal to the searches on the detector and sensor models, spacing within 2°, duty within 1 %, within budget, registers, ready
+     - pass; 11.7° to 0.45°, 2.0 % to 0.075 %, 1194 cycles
    * - trim, detector offset
-     - offsets ±1.5, ±1.0, ±1.2, ±0.8 ps, straight and swapped: as above
-     - pass; 4.5° to 0.0°, 800 cycles
+     - offsets ±1.5, ±1.0, ±1.2, ±0.8 ps, straight and swapped: as above, and the sensor offsets move the duty codes
+     - pass; 4.5° to 0.0°, 1.7 % to 0.075 %, 1194 cycles
+   * - duty sensor offset
+     - straight and swapped sensor flip points that do not cancel: duty codes as the search on the sensor model, duty within 1 %
+     - pass; 1.4 % to 0.55 %
+   * - duty trim saturated
+     - a duty error beyond the duty trim's range on out90: fail_trim alone, safe state, ready never rises
+     - pass; out90's duty code at 0
+   * - retry after a failed trim
+     - a spacing trim that saturates, then disable and enable with a plant that can trim: no failure after the re-enable, the trim runs again, ready
+     - pass; codes [20, 32, 22, 30], 1194 cycles
+   * - disable and slip during the trim
+     - disable during the spacing searches, slips during the spacing and the duty searches, disable during the duty searches: detector, sensors and searches off within two cycles, the searched code restored, the trim started again from the first cell, one completion of the last run, no saturation or trim_done from the cut runs; then two more cold locks whose trims end on the same spacing codes
+     - pass; three runs on [14, 34, 16, 32]
+   * - ready
+     - cycle by cycle from lock: spacing then duty, the detector and sensors only with phase-valid, ready low through the trim, rising a fixed latency after the last duty trial, following phase-valid after it, through a relock with no new trim
+     - pass
    * - registers
      - reset values, N = 12 to 16 accepted, N = 11 and 17 refused with the error flag and nothing changed, refresh under 256 refused, read-only and unused addresses refused, the error flag cleared by a write, N refused while enabled, disable parks everything
      - 21 of 21 checks pass
 
-In all, 254 checks in 25 cases pass (failures = 0). The reset test holds the
+In all, 402 checks in 30 cases pass (failures = 0). The reset test holds the
 reset for two cycles from time 0 and finds no output X or Z afterwards
-(reset_unknown = 0). In the whole run the bench took 3.4 CPU minutes and
-2.8 minutes wall with three simulations in parallel. The model's own steps
-take nine tenths of it, most of them in the three 100 µs ramps. The figures
-of this section are from that run, whose case results and cycle counts
-matched those of the bench's earlier single run at tt.
+(reset_unknown = 0). Run by `signoff sim` on commit 416f669, the bench took
+1.66 CPU minutes and 0.66 minutes wall, with three simulations in parallel and
+the trim bench running beside it. The figures of this section are from that
+run.
 
 Cold lock and relock at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1477,6 +1615,10 @@ two cores, most of it detailed routing, and 24 minutes of wall time in a run
 beside other work. The flow now runs on four cores. `signoff sim` of the flow
 bench on commit d008c25 gave the same slacks, cells, area and power in 23.8
 CPU minutes and 13.9 minutes of wall time, beside other runs.
+Since the table's run the logic gained the duty searches, the shared search
+datapath and the ready status: `signoff sim` of the flow bench on commit
+19cd849 gave a worst setup slack of 0.109 ns and a worst hold slack of
+0.018 ns, no router violation, 4342 cells of 535.9 µm² and 369.7 µW in lock.
 doc/logic_layout.png
 shows the routed logic (doc/plot_layout.py from the run's 6_final.gds).
 
@@ -1504,6 +1646,21 @@ another corner, its figure was read from that finished run's log. All figures
 are from the schematic, apart from the model rows (bandwidth to band_step_slips
 and centring_crossover), which come from the model on blocks measured in the
 same run. The table was made by doc/margin_table.py.
+
+The rows phase_spacing and duty_cycle were run again with the present phase
+path (delay pairs trimmed on the rising edge, output pairs trimmed on the
+falling edge, duty sensors, and the detector's new front end): at 0.15 fF by
+the trim bench at every corner (ss and ff on commit 416f669, tt on cfa4d72)
+and at ss with 0.3 fF on commit cfa4d72, in the form `make doubled` runs it
+(`signoff sim signoff/quadclock.toml trim --corner ss --at wire_cap=0.3e-15`,
+23.3 CPU minutes). The cells marked * are of the earlier phase path (commit
+71bec78) and were not run again. At ss with 0.3 fF the codes were
+[51, 31, 48, 26] and duty [31, 39, 31, 38], duty before the trim was 0.43 %,
+and the spacing code's largest one-code step, from the bit steps, was
+2.12 ps with a smallest one-sided range of 2.75 ps (0.88 and 3.91 ps at
+0.15 fF), so the bits' steps lose their binary ratio with the doubled load;
+this was not analysed further. The duty code's largest step was 0.70 % with a
+range of 1.92 %.
 
 .. list-table:: Every row with the wire loads as estimated and doubled: figure (margin)
    :header-rows: 1
@@ -1670,20 +1827,20 @@ same run. The table was made by doc/margin_table.py.
      - not run
    * - phase_spacing
      - ≤ 2 deg
-     - 1.627 (+0.373)
-     - 1.151 (+0.849)
-     - 0.7477 (+1.25)
-     - 0.691 (+1.31)
-     - 0.3515 (+1.65)
-     - 0.7559 (+1.24)
+     - 0.5651 (+1.43)
+     - 1.151 (+0.849) *
+     - 0.2204 (+1.78)
+     - 0.3952 (+1.60)
+     - 0.378 (+1.62)
+     - 0.7559 (+1.24) *
    * - duty_cycle
      - ≤ 1 %
-     - 0.2489 (+0.751)
-     - 0.3553 (+0.645)
-     - 0.9594 (+0.0406)
-     - 1.032 (-0.032)
-     - 0.1454 (+0.855)
-     - 0.136 (+0.864)
+     - 0.3644 (+0.636)
+     - 0.3553 (+0.645) *
+     - 0.1897 (+0.810)
+     - 0.2614 (+0.739)
+     - 0.1877 (+0.812)
+     - 0.136 (+0.864) *
    * - logic_bench
      - ≤ 0
      - 0 (+0)
@@ -1952,7 +2109,6 @@ measured:
   inverters is loaded mostly by wire. For the same reason the model bench at
   ss stopped: its lock-window sweep from 8 to 45 ps never toggled, so the
   model rows at ss have no figure with the doubled load.
-- Duty cycle at ss is 1.03 % against 1 % (0.96 % at 0.15 fF).
 - The standby deck found no operating point at tt and ff (ngspice: "Transient
   op failed, timestep too small"), as it had not at 0.15 fF before its
   options were changed. At ss it gave 0.0231 mW. The deck's operating point

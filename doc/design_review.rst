@@ -6,7 +6,8 @@ calculation against the specification and the kit notes. The first review
 found R1 to R12 and the plan was changed for each. A second reading of the
 changed plan found C1 to C3. After the first loop landed, the plan gained the
 centring path, the model's definition of agreement and the logic's lock and
-failure rules, and a review of that plan found R13 to R17. Each row names the test or run that covers it.
+failure rules, and a review of that plan found R13 to R17. A review of the
+built design found R18 to R35. Each row names the test or run that covers it.
 Where that test comes with a later part it says so, and the row stands in
 signoff/pending until it exists.
 
@@ -266,3 +267,160 @@ Review of the changed plan
        lock.
      - Row model_agreement (loop bench, every corner), with each of its three
        comparisons printed.
+
+Review of the built design and of the spread-spectrum plan
+----------------------------------------------------------
+
+Once every row had a figure, the built design was read again by netlist, model,
+RTL, bench and datasheet, with cases worked by hand, and the plan gained the
+spread-spectrum mode. R18, R19, R28 and R30 are built. The others belong to the
+loop's margins (R20 to R27, R29) and to the spread-spectrum mode (R31 to R35),
+which are not built yet, and each stands in signoff/pending under its number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A trim capacitor slows both edges of its node, and through the pair
+       latch the partner edge moves by 57 to 94 % of the trimmed one, so the
+       phase trim cannot set duty: 1.50 % worst over ten seeds at tt.
+     - high
+     - Each delay cell trims its rising edge alone, through resistors in the
+       first inverter's pull-down, and its latch is stronger than the
+       inverter beside it. Each output has a duty trim of its own on its
+       falling edge, and each pair a duty sensor (RC averages against
+       mid-supply into a swapped comparator). The logic runs the duty
+       searches after the spacing trim.
+     - spice/delay_pair.sp, spice/output_pair.sp and spice/duty_sensor.sp.
+       Rows duty_cycle (trim bench, every corner) and duty_cycle_mismatch
+       (trim_mismatch bench, seeds 1 and 2 in CI, ten in `make mismatch`).
+       Duty with the wire load doubled at ss is run outside CI and recorded
+       in the datasheet.
+   * - R19
+     - An inverter pair on every detector pin sits before the path switches,
+       so its delay is an edge error that the swap cannot cancel: 2.83° worst
+       over ten seeds at tt.
+     - high
+     - Each pin drives only pass gates into the paths, the inverters sit
+       behind the switches, and dummy branches give every pin the same
+       switched-on load in every select and swap state.
+     - spice/phase_detector.sp. Rows detector_decisions (detector bench,
+       every corner) and phase_spacing_mismatch (trim_mismatch bench, seeds
+       1 and 2 in CI). Over ten seeds (`make mismatch` on commit 6b06dc3)
+       spacing is missed at seeds 4, 8 and 10, where the comparator's own
+       offset, not a pin's, exceeds the trim range (signoff/pending,
+       mismatch_ten_seeds).
+   * - R20
+     - vcentre leaks 0.81 nA in standby at ss through switches that float
+       toward a rail, and the refresh ignores it.
+     - high
+     - Keepers at vdd/2 on both nodes, a refresh period from the droop of
+       both, and a long standby in the model.
+     - Not built yet (signoff/pending).
+   * - R21
+     - Relock is 198.4 ns at ss against 200, with no margin for K_v or
+       vcentre.
+     - high
+     - A gear shift for relock and cold lock, at most 150 ns everywhere.
+     - Not built yet (signoff/pending).
+   * - R22
+     - The model's K_v and C2 are not the loop's: 16.1 MHz against 15.2 MHz
+       at tt, N = 16.
+     - medium
+     - f(vctrl, vcentre) measured with the chip's loads, C2 with the pump and
+       OTA, and an agreement case from the model bench's own parameters.
+     - Not built yet (signoff/pending).
+   * - R23
+     - The jitter estimate leaves out the shared starving devices' coherent
+       flicker, nbias, the divider and the PFD.
+     - medium
+     - Flicker summed in power and coherently for shared devices, and runs
+       for nbias, the divider and the PFD.
+     - Not built yet (signoff/pending).
+   * - R24
+     - The pump's current is held flat beyond its sweep, where a 0.5 ns kick
+       takes vctrl.
+     - medium
+     - The pump swept from rail to rail.
+     - Not built yet (signoff/pending).
+   * - R25
+     - K_v's flatness is set by thresholds: 23.3 % at ss cold and 17.8 %
+       with ff devices and slow passives against 15 %.
+     - medium
+     - A V-to-I whose slope is set by a resistor.
+     - Not built yet (signoff/pending).
+   * - R26
+     - The lock detector's window and the PFD's reset grow with the wire
+       load: above 40 ps and 70.6 ps at ss with 0.3 fF.
+     - medium
+     - Wider stages, and both rows also at twice the wire load.
+     - Not built yet (signoff/pending).
+   * - R27
+     - A disable and re-enable during calibration lets the old search finish
+       on counts taken with the ring stopped.
+     - high
+     - Calibration returns to idle when enable falls or the sequencer leaves
+       its state.
+     - Not built yet (signoff/pending).
+   * - R28
+     - Trim completion and saturation are levels kept from the last run, so a
+       retry after fail_trim fails before its trim starts, and a re-enable
+       during a trim lets the old run finish on a stopped ring.
+     - medium
+     - Completion and failure are one-cycle events, saturation is latched at
+       completion, and the trim returns to idle when enable falls or the
+       sequencer leaves its locked state. The spacing codes start at mid code
+       on every run.
+     - rtl/trim_engine.sv and rtl/trim_control.sv. Logic bench cases
+       trim_retry, trim_restart (disable and slip during the spacing and the
+       duty searches, three successive trims with equal codes) and
+       duty_saturated (row logic_bench).
+   * - R29
+     - The sequencer reads a phase-valid that clears a cycle late, so a band
+       step's state lasts one cycle.
+     - medium
+     - A state honours phase-valid only once it has seen it low.
+     - Not built yet (signoff/pending).
+   * - R30
+     - Phase-valid rises while the outputs are still untrimmed, about 6° off
+       for 800 cycles.
+     - medium
+     - A ready status that rises only when locked and trimmed, in the
+       register map.
+     - Logic bench case ready_timing, which checks ready against phase-valid
+       and the trim's progress cycle by cycle (row logic_bench).
+   * - R31
+     - A phase selector retimed by its own output cannot switch cleanly at
+       every corner.
+     - high
+     - A gated OR whose enables change on their own phase's falling edge.
+     - Not built yet (signoff/pending).
+   * - R32
+     - A quarter-cycle modulator alone breaks the jitter row (5.5 ps at
+       N = 12).
+     - high
+     - Eighth cycles from the ring's eight phases.
+     - Not built yet (signoff/pending).
+   * - R33
+     - The spread mode's transistor benches do not fit CI.
+     - high
+     - The selector bench takes every advance once; the model runs the
+       sequence; the 64-cycle run is a make target.
+     - Not built yet (signoff/pending).
+   * - R34
+     - No gear reaches the 100 ns stretch with 55° of margin.
+     - medium
+     - Targets of 150 ns and about 125 ns with the gear; the stretch tried
+       and recorded.
+     - Not built yet (signoff/pending).
+   * - R35
+     - Standby in the spread mode freezes the profile up to 5000 ppm slow.
+     - medium
+     - A standby request lets the profile run to its top first.
+     - Not built yet (signoff/pending).

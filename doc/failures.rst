@@ -412,6 +412,185 @@ switched load), with the pair latch then holding each fall on the partner's
 rise. That is a new delay cell and new characterisation at every corner, so
 both rows stay in signoff/pending with their best figures.
 
+A ratioed capacitor trim still moved the partner
+------------------------------------------------
+
+The first try at a one-edge delay cell kept the switched load on the first
+inverter's output and made that inverter ratioed (a pull-up of six fins
+against a pull-down of two), so the load would slow the trimmed fall three
+times more than the rise, with a latch a third stronger than the second
+inverter (scratch deck of one pair with the output pair, tt). The code moved
+out0's rise by 13.2 ps over its range, but out0's fall by 5.3 ps and out180's
+rise by 4.8 ps: the loaded node's rise still came after the partner's, so the
+latch waited for it. The switched load was dropped.
+
+A precharged capacitor was too slow or too heavy
+------------------------------------------------
+
+Capacitors joined to the first inverter's output only while the input is
+high, and recharged by a device of their own while it is low, load one edge
+alone. Through PMOS switches and a transfer gate of two fins the charge
+arrived after the crossing, so 6.3 fF gave 2.6 ps of range (tt), and a
+transfer gate strong enough would have doubled each ring phase's load. It was
+dropped.
+
+Parallel starved legs gave steps that grow as 1/I
+-------------------------------------------------
+
+Legs that add pull-down current give a delay in 1/I. With the legs below one
+input device (so the ring sees one gate) the range from code 0 to 63 was
+2.6 ps, nearly all of it in the last codes, and legs on the input each add a
+gate to the ring's phase. The delay cells now take resistors in series with
+the pull-down, each shorted by its bit, whose delays add. Their values are
+set so that each bit's step stays binary with its bypass's on-resistance
+across it.
+
+Trim resistors give half the step at ss that they give at ff
+------------------------------------------------------------
+
+The resistors degenerate the pull-down, and the delay per ohm follows the
+stage's transconductance and the second inverter's trip point against the
+latch. With the values tuned for 0.25 ps steps at tt, the largest step is
+0.32 ps at ff and the range from mid code is 3.8 ps up and 5.1 ps down at ss
+(scratch pair deck), against the plan's 0.25 ps at ff and 8 ps at ss. The
+resistors' own spread (0.8 at ff, 1.2 at ss) helps, but not enough to turn
+the ratio over. The plan's two figures cannot both be met with this cell, and
+the range was favoured: at ss the trim bench's codes come within 11 of an
+end (code 52 of 63, trim bench on commit 416f669), and spacing meets its row
+there.
+
+A duty trim on the output inverter's input slowed the outputs
+-------------------------------------------------------------
+
+The first duty trim put the resistors in the pull-up of the node that drives
+the output inverter (48 fins). To move the fall by ±4 ps the resistors had to
+be kΩ-level, and at ss that node rose for about 100 ps without reaching the
+rail: out0 fell in about 60 ps, and its next rise moved 3 ps with the duty
+code. Each side of the output pair is now three inverters fed from the other
+input, with the trim resistors in the first, light inverter's pull-down, so
+the two inverters after it restore the edge. The rise moves 0.1 ps over the
+whole duty range.
+
+The sensor's strobe kick read as a 24 mV offset
+-----------------------------------------------
+
+The first duty sensor switched its averages onto the comparator through two
+gates on the output's side and one on the reference's, with the reference
+node on 400 fF. The strobe kicked each comparator input onto the switches'
+own few femtofarads, 42 mV on one input and 24 mV on the other, and the flip
+point sat 24 mV (3.4 % of duty) from mid-supply in both swap states, so the
+swap could not cancel it. Both inputs now carry 100 fF, the reference passes
+an always-on gate and the same two RC sections as an output, and its divider
+sits on 2 pF. The flip point is within 0.1 mV of mid-supply at tt and ss.
+
+The outputs' mean level read 0.3 % under their crossing duty at ss
+------------------------------------------------------------------
+
+The sensor balances the outputs' mean level, and the duty row is taken at
+mid-level crossings. With the output inverter at 14 fingers of pull-up
+against 12 of pull-down, the rise took 23 ps and the fall 18 ps at ss, and
+the mean level read 0.32 % of duty under the crossing duty (0.14 % at tt).
+The bench's model takes the difference into the sensors' offsets, so the
+search still aims right, but the trim at ss ended 0.45 % high. The pull-up is
+now 17 fingers: 20.9 and 18.2 ps at ss, and 0.06 % or less at every corner.
+
+The detector bench moved the wrong source
+-----------------------------------------
+
+With the three-inverter output pairs each output follows its pair partner's
+input, and the detector bench drove the pairs from four independent sources
+with only the middle pin's shifted. The shift then reached the partner
+output's fall, not the middle output's rise: 26 wrong decisions of 48 and a
+flip point of −6.88 ps at tt. In the chip the delay pair's latch holds the two
+inputs of a pair together, so the bench now shifts the middle pin and its
+partner alike, and gave 0 wrong decisions at tt.
+
+The pump was on before the loop closed in the loop bench's top runs
+-------------------------------------------------------------------
+
+With the new phase path the top's K_v at tt came out 2.019 GHz/V against
+1.993, across the pump code rule's rounding point, so the loop bench ran at
+pump code 7 instead of 8, and model agreement rose from 16.0 % to 21.9 %
+against 20 %. The transistor run's first correction had moved the error by
+62 ps where the model moved it by 36 ps, and its first pump event carried
+16.1 fC where the pump's current gives 10 fC, at code 7 as at code 8. The
+bench held the pump on from time zero, so its dump node, started at 0 V with
+every other node, was still settling at the first event, while the
+sequencer enables the pump with the divider's release. The top runs now
+enable it there: the first event carries 13.0 fC and the first correction is
+50.5 ps (probe runs of the early run at tt).
+
+The detector model stopped on seed 3 of the mismatch run
+--------------------------------------------------------
+
+In `make mismatch` on commit cfa4d72, seed 3 stopped at the trim bench's
+refit: "decisions do not follow the comparator input: high at -4.955 mV, low
+at -7.886 mV". The bench fits one comparator offset to every decision of the
+detector and let high and low decisions overlap by 0.5 mV. With the front end
+inside the swap and the seed's devices, the flip point sat higher in the
+straight frames than in the swapped ones, by at least 2.93 mV, and moved by
+at least 0.86 mV within select 3 swapped, between a characterisation frame and
+one at the codes found (0.71 and 0.21 ps of P - Q at the seed's 4.15 mV/ps). The comparator's
+input 5 ps before the strobe does not fix its decision alone. The detector
+model only guides the search, and the figures are taken on the transistors at
+the codes found, so the bench now lets decisions overlap by 4 mV (about 1 ps)
+and takes the middle; a wider overlap still fails. All ten seeds were then
+run again by `make mismatch` on commit 6b06dc3, and every seed's fit held
+(next entry).
+
+Spacing under mismatch missed at three of ten seeds
+---------------------------------------------------
+
+`make mismatch` on commit 6b06dc3 met duty on all ten seeds (0.71 % worst)
+and spacing on seven, and missed it at seeds 4, 8 and 10 (6.40°, 3.08° and
+2.56° against 2°); seeds 1 and 2, which CI runs, gave 0.64° and 1.18°. At
+seeds 4 and 8 the detector's comparator is far off (a flip point above
++55.5 mV and at −47.8 mV, 19 and 11 ps of P − Q), more than a cell's range
+of 5 to 7 ps can take up, so the straight and swapped searches ran into the
+ends of the range and their mean is not the balance point; the bench's own
+search model predicted 6.18° and 3.27° there. The seeds' threshold draws put
+it in the comparator's input pair (45 mV apart at seed 4, 8 fins each) and
+latch (one 2-fin NMOS 58 mV off at seed 8), with the integrators' 2-fin
+stacks adding. At seed 10 the detector's offset was 3.0 ps, but the bench's
+linear detector model, fitted on its offset frames, missed one of them by
+10 mV, and the search that it guided stopped where the transistors gave
+2.56° (the model predicted 0.47°). This is the first ten-seed run of this
+detector and these cells. For seed 4 to fit, half the detector's offset and
+the edge errors together must stay inside a cell's 5.9 ps, so the offset has
+to fall from 19 ps to about 4 ps. By area alone (the offset falls as the
+square root of the fins) that is some 16 to 25 times the comparator's and
+the stacks' fins, with the integrators' capacitors scaled to keep the gain;
+an offset trim of the comparator that the logic sets first, with both
+integrators on the same interval, needs no such area. Either, and for the
+bench a refit of the detector near the codes found, is the change named;
+the row over ten seeds stands in signoff/pending until it is made.
+
+The ring had not settled for the jitter run at ss
+-------------------------------------------------
+
+CI on commit 1101232 failed every model row at ss: the model bench's jitter
+run stopped with "the ring has not settled 1.2 ns after release". With the new
+phase path on the ring, the free-running ring at N = 16's lock point (band 1,
+vctrl 0.31 V) gave periods of 199.886, 199.686, 199.687 and 199.684 ps after
+its first, a spread of 0.20 ps, just over the bench's 0.1 % of the period
+(0.1997 ps). The run now lasts 1.6 ns after release, so the four periods
+compared start two cycles later; the test itself is unchanged.
+
+The ring start bench stalled at ff
+----------------------------------
+
+CI on commit 90ea00f found no figure for ring_start_parked and ring_start_ramp
+at ff: ngspice stopped 0.8 ns after the parked copy's enable with "timestep
+too small" (on an inner net of the ring's enable inverter, after singular
+matrix warnings on the drain nets of the ring's load devices), and it did so
+again with the bench run alone. The deck had run at ff before the delay pairs
+and output pairs took their new cells. Gear integration, a 1 nA current
+tolerance, the default sparse solver in place of KLU and 1 TOhm from every
+node to ground each stalled as well, at 1.6 to 2.4 ns. A largest step of
+1 ps in place of 3 ps runs through: 1.889 and 1.883 ns to start from parked
+and from the ramp at ff (`signoff sim`, ring_start at ff, one run, about
+4 minutes).
+
 The loop bench's band left the window with the wire load doubled
 ----------------------------------------------------------------
 
