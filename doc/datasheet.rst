@@ -790,6 +790,12 @@ times the fins of the comparator's input pair and latch and of the
 integrators' stacks, with the capacitors scaled to keep the gain, or an
 offset trim of the comparator that the logic sets first with both
 integrators on the same interval.
+The area change was tried on a scratch copy of the detector (comparator 16
+times, stacks and capacitors 4 times; design failures, "Spacing under
+mismatch missed at three of ten seeds"): over the same ten seeds it gave
+1.88° and 0.55 % worst, and it met both trim rows at every corner, but its
+detector bench stalled at ff, so the product keeps the detector measured
+here.
 
 At seed 10 the detector's offset is small (3.0 ps), and the search model
 predicted 0.47° at its codes where the transistors gave 2.56°. Its offset

@@ -565,6 +565,23 @@ integrators on the same interval, needs no such area. Either, and for the
 bench a refit of the detector near the codes found, is the change named;
 the row over ten seeds stands in signoff/pending until it is made.
 
+The area change was then tried on a scratch copy of the detector (not in
+the product): the comparator's input pair at 4 fins by 32 fingers, its latch
+at 2 by 16 and its tail at 4 by 16, with larger resets and strobe drivers,
+and each integrator stack at 2 fins by 4 fingers on 300 fF in place of 75 fF,
+with the precharge, start and integrate drivers scaled to match. At seeds 4,
+8 and 10 the trim then met spacing, 1.08°, 1.26° and 1.88°, with duty at
+0.16, 0.15 and 0.55 % (`signoff sim` of trim_mismatch on the scratch copy,
+25 CPU minutes a seed), the comparator's flip point moving to +23.7, −25.4
+and −22.7 mV. The other seven, in a second run, gave 0.57° to 1.34° and
+duty 0.20 to 0.34 % (21 CPU minutes a seed), so both rows were met on all
+ten seeds (1.88° and 0.55 % worst). At the corners it met phase_spacing and duty_cycle
+(0.651° and 0.256 % at tt, 0.213° and 0.153 % at ss, 0.772° and 0.225 % at
+ff) and the detector bench gave no wrong decision at tt and ss, but at ff
+its deck stopped with "timestep too small" 0.41 ns into one select and swap
+state (k2, swapped). That stall has to be found before the change is
+taken, so the product keeps the detector as measured above.
+
 The ring had not settled for the jitter run at ss
 -------------------------------------------------
 
