@@ -259,7 +259,7 @@ Nhold_q_end q_end_pass en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on ev
 Nhold_eda end_dummy_a en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
 Nhold_edb end_dummy_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ smallest, on every pass node alike
 
-* lead and trail inverters
+* start and end inverters
 * They sit behind the switches, one to each path, so the swap cancels their
 * mismatch with the rest of the path. The dummy nodes get the same inverter.
 * The end dummies' inverters drive the retiming clock, and the start dummies'

@@ -82,7 +82,7 @@ The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows over ten seeds (2.83° and 1.50 %). With the one-edge delay cells, the duty sensors and trim and the detector's front end inside the swap, CI now runs seeds 1 and 2 as two parallel workers (0.64° and 1.18°, 0.21 % and 0.32 %), and `make mismatch` over ten seeds on commit 6b06dc3 gives duty 0.714 % worst, met on every seed, and spacing 6.40°, 3.08° and 2.56° at seeds 4, 8 and 10, missed there and met on the other seven (datasheet, "Mismatch"). At seeds 4 and 8 the detector's own comparator offset (19 and 11 ps of P − Q) is more than the trim range can take up, and at seed 10 the bench's model of the detector guided its search to codes that the transistors put 2.56° off; the row over ten seeds stands in signoff/pending with that analysis. A scratch copy of the detector with a comparator of 16 times and integrator stacks of 4 times the fins met both rows on all ten seeds (1.88° and 0.55 % worst) and the trim rows at every corner, but its detector bench stalls at ff, so it is not yet in the product. The plan's trim step (at most 0.25 ps at ff) and range (±8 ps at ss) are not met either: 0.50 ps and 3.91 ps (signoff/pending, trim_lsb_range), though phase_spacing and duty_cycle are met at every corner. relock at ss (195.2 ns at N = 15, through the logic's own standby exit) has 4.8 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
+The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows over ten seeds (2.83° and 1.50 %). With the one-edge delay cells, the duty sensors and trim and the detector's front end inside the swap, CI now runs seeds 1 and 2 as two parallel workers (0.64° and 1.18°, 0.21 % and 0.32 %), and `make mismatch` over ten seeds on commit 6b06dc3 gives duty 0.714 % worst, met on every seed, and spacing 6.40°, 3.08° and 2.56° at seeds 4, 8 and 10, missed there and met on the other seven (datasheet, "Mismatch"). The cause (the detector comparator's offset at seeds 4 and 8, the bench's detector model at seed 10), the change named and its trial on a scratch copy are in the datasheet and the design failures; the row over ten seeds stands in signoff/pending. The plan's trim step (at most 0.25 ps at ff) and range (±8 ps at ss) are not met either: 0.50 ps and 3.91 ps (signoff/pending, trim_lsb_range), though phase_spacing and duty_cycle are met at every corner. relock at ss (195.2 ns at N = 15, through the logic's own standby exit) has 4.8 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
 
 ### Open at release
 
