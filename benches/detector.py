@@ -129,12 +129,18 @@ def deck_body(middle, swap, shifts, vdd):
     # three at 1 nA. The operating point does not converge with them at all, so
     # the run starts from zero with the integrators full. Steps of 3 ps moved
     # the integrated difference by 0.5 mV against 1 ps steps, 2 ps by 0.06 mV.
+    # With the 128-fin comparator pair at ff, the decks at k0 and k2 stopped
+    # at a strobe ("timestep too small") with a 2 ps largest step, as k2
+    # swapped did with gear, KLU, rshunt, gmin 1e-15, vntol 1e-5, trtol 1 or
+    # itl4 100, and k0 with reltol 1e-4 or the enable held low for 0.6 ns.
+    # At 1.5 ps all eight ran, for 15.1 s against 13.1 s for the first 3 ns
+    # of a deck.
     lines += [
         "",
         "* analysis",
         ".options abstol=1e-9",
         ".ic v(xdut.vp)={vdd} v(xdut.vq)={vdd}",
-        f".tran 1p {stop:.6e} 0 2p uic",
+        f".tran 1p {stop:.6e} 0 1.5p uic",
     ]
     return "\n".join(lines) + "\n"
 

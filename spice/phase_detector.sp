@@ -284,10 +284,10 @@ Cg_start_dummy_a start_dummy_a_b vss 0.23f $ gate of the start inverter
 Cg_start_dummy_b start_dummy_b_b vss 0.23f $ gate of the start inverter
 
 * start edges to true polarity
-Nps_n p_start p_start_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
-Nps_p p_start p_start_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
-Nqs_n q_start q_start_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
-Nqs_p q_start q_start_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives one switch gate
+Nps_n p_start p_start_b vss vss nmos_lvt l=20n nfin=2 nf=3 $ drives one 4-finger switch gate
+Nps_p p_start p_start_b vdd vdd pmos_lvt l=20n nfin=2 nf=3 $ drives one 4-finger switch gate
+Nqs_n q_start q_start_b vss vss nmos_lvt l=20n nfin=2 nf=3 $ drives one 4-finger switch gate
+Nqs_p q_start q_start_b vdd vdd pmos_lvt l=20n nfin=2 nf=3 $ drives one 4-finger switch gate
 
 * retiming clock
 * The end dummies carry pins k-1 and k+2, which are both low from edge k+1
@@ -306,29 +306,29 @@ Ntick_p tick tick_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives the four retimin
 * integrators
 * Each stack conducts from its start edge to its end edge. The integrate
 * switch only moves in the quiet part of the cycle, so no interval is clipped.
-Np_start vp p_start p_mid vss nmos_lvt l=20n nfin=2 nf=1 $ sets the discharge current with the stack
-Np_end p_mid p_end_b p_low vss nmos_lvt l=20n nfin=2 nf=1 $ equal to the start switch
-Np_gate p_low integrate vss vss nmos_lvt l=20n nfin=2 nf=1 $ equal to the start switch
-Nq_start vq q_start q_mid vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the P stack
-Nq_end q_mid q_end_b q_low vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the P stack
-Nq_gate q_low integrate vss vss nmos_lvt l=20n nfin=2 nf=1 $ matched to the P stack
-Cp vp vss {75f*cap_factor} $ 170 mV of droop in a window at tt, 270 mV at ff
-Cq vq vss {75f*cap_factor} $ matched to Cp
-Np_pre vp precharge_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ restores 0.3 V on 75 fF well inside 1.5 ns
-Nq_pre vq precharge_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ restores 0.3 V on 75 fF well inside 1.5 ns
+Np_start vp p_start p_mid vss nmos_lvt l=20n nfin=2 nf=4 $ four fingers: half the threshold spread of one, the 1-finger stacks' P - Q mismatch took much of a cell's trim range
+Np_end p_mid p_end_b p_low vss nmos_lvt l=20n nfin=2 nf=4 $ equal to the start switch
+Np_gate p_low integrate vss vss nmos_lvt l=20n nfin=2 nf=4 $ equal to the start switch
+Nq_start vq q_start q_mid vss nmos_lvt l=20n nfin=2 nf=4 $ matched to the P stack
+Nq_end q_mid q_end_b q_low vss nmos_lvt l=20n nfin=2 nf=4 $ matched to the P stack
+Nq_gate q_low integrate vss vss nmos_lvt l=20n nfin=2 nf=4 $ matched to the P stack
+Cp vp vss {300f*cap_factor} $ four times the stack's current on four times the capacitance keeps the droop of a 1-finger stack on 75 fF
+Cq vq vss {300f*cap_factor} $ matched to Cp
+Np_pre vp precharge_b vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ scaled with Cp, restores its droop well inside 1.5 ns
+Nq_pre vq precharge_b vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ scaled with Cq, restores its droop well inside 1.5 ns
 
 * latch comparator
-Nsa_tail sa_tail strobe vss vss nmos_lvt l=20n nfin=4 nf=1 $ fast regeneration from a few mV
-Nsa_inp sa_p vp sa_tail vss nmos_lvt l=20n nfin=4 nf=2 $ wide input pair for low offset
-Nsa_inq sa_q vq sa_tail vss nmos_lvt l=20n nfin=4 nf=2 $ wide input pair for low offset
-Nsa_np out_p out_q sa_p vss nmos_lvt l=20n nfin=2 nf=1 $ latch, a quarter of the input pair
-Nsa_nq out_q out_p sa_q vss nmos_lvt l=20n nfin=2 nf=1 $ latch, a quarter of the input pair
-Nsa_pp out_p out_q vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ latch, same as its nmos
-Nsa_pq out_q out_p vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ latch, same as its nmos
-Nsa_rp out_p strobe vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ reset, smallest
-Nsa_rq out_q strobe vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ reset, smallest
-Nsa_rsp sa_p strobe vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ reset, smallest
-Nsa_rsq sa_q strobe vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ reset, smallest
+Nsa_tail sa_tail strobe vss vss nmos_lvt l=20n nfin=4 nf=16 $ a quarter of the input pair's fins, fast regeneration from a few mV
+Nsa_inp sa_p vp sa_tail vss nmos_lvt l=20n nfin=4 nf=32 $ 16 times the 8 fins that left 45 mV of offset at one mismatch seed: a quarter of the spread
+Nsa_inq sa_q vq sa_tail vss nmos_lvt l=20n nfin=4 nf=32 $ matched to Nsa_inp
+Nsa_np out_p out_q sa_p vss nmos_lvt l=20n nfin=2 nf=16 $ latch, a quarter of the input pair; 2 fins alone left 58 mV at another seed
+Nsa_nq out_q out_p sa_q vss nmos_lvt l=20n nfin=2 nf=16 $ latch, a quarter of the input pair
+Nsa_pp out_p out_q vdd vdd pmos_lvt l=20n nfin=2 nf=16 $ latch, same as its nmos
+Nsa_pq out_q out_p vdd vdd pmos_lvt l=20n nfin=2 nf=16 $ latch, same as its nmos
+Nsa_rp out_p strobe vdd vdd pmos_lvt l=20n nfin=2 nf=2 $ resets the 16-finger latch's nodes while the strobe is low
+Nsa_rq out_q strobe vdd vdd pmos_lvt l=20n nfin=2 nf=2 $ resets the 16-finger latch's nodes while the strobe is low
+Nsa_rsp sa_p strobe vdd vdd pmos_lvt l=20n nfin=2 nf=2 $ resets the 16-finger latch's nodes while the strobe is low
+Nsa_rsq sa_q strobe vdd vdd pmos_lvt l=20n nfin=2 nf=2 $ resets the 16-finger latch's nodes while the strobe is low
 
 * decision latch
 * Inverters keep the latch's state off the comparator outputs. Loaded
@@ -355,8 +355,8 @@ Nout_p2 decision held_b out_a vdd pmos_lvt l=20n nfin=2 nf=1 $ two in series
 * retimed window has closed, and its decision starts the precharge.
 Nck_in_n clk_b clk vss vss nmos_lvt l=20n nfin=2 nf=1 $ drives the retiming flip-flop input
 Nck_in_p clk_b clk vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ drives the retiming flip-flop input
-Nck_buf_n clk_on clk_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ one gate input
-Nck_buf_p clk_on clk_b vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ one gate input
+Nck_buf_n clk_on clk_b vss vss nmos_lvt l=20n nfin=2 nf=1 $ one 3-finger gate input
+Nck_buf_p clk_on clk_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ one 3-finger gate input
 
 * window retiming
 * True single-phase flip-flop clocked by edge k+1, so both window edges fall
@@ -372,26 +372,26 @@ Nrt_n4 window_b tick rt_c vss nmos_lvt l=20n nfin=2 nf=1 $ 5 GHz clock, dynamic 
 Nrt_n5 rt_c rt_y vss vss nmos_lvt l=20n nfin=2 nf=1 $ 5 GHz clock, dynamic nodes
 
 * integrate, strobe and precharge
-Nig_n1 integrate window_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ drives two switch gates
-Nig_n2 integrate en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ drives two switch gates
-Nig_p1 ig_a en_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ two in series
-Nig_p2 integrate window_b ig_a vdd pmos_lvt l=20n nfin=2 nf=1 $ two in series
-Nsb_n1 strobe_b clk_on sb_a vss nmos_lvt l=20n nfin=2 nf=1 $ three in series
-Nsb_n2 sb_a window_b sb_b vss nmos_lvt l=20n nfin=2 nf=1 $ three in series
-Nsb_n3 sb_b en_on vss vss nmos_lvt l=20n nfin=2 nf=1 $ three in series
-Nsb_p1 strobe_b clk_on vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ smallest
-Nsb_p2 strobe_b window_b vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ smallest
-Nsb_p3 strobe_b en_on vdd vdd pmos_lvt l=20n nfin=1 nf=1 $ smallest
-Nst_n strobe strobe_b vss vss nmos_lvt l=20n nfin=3 nf=1 $ drives the comparator tail and resets
-Nst_p strobe strobe_b vdd vdd pmos_lvt l=20n nfin=3 nf=1 $ drives the comparator tail and resets
-Npc_n1 precharge_b en_b vss vss nmos_lvt l=20n nfin=1 nf=1 $ drives two precharge gates
-Npc_n2 precharge_b strobe pc_a vss nmos_lvt l=20n nfin=2 nf=1 $ in series with the pair
-Npc_n3 pc_a set_p vss vss nmos_lvt l=20n nfin=2 nf=1 $ either decision
-Npc_n4 pc_a set_q vss vss nmos_lvt l=20n nfin=2 nf=1 $ either decision
-Npc_p1 pc_b en_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ three deep at most
-Npc_p2 precharge_b strobe pc_b vdd pmos_lvt l=20n nfin=2 nf=1 $ three deep at most
-Npc_p3 pc_c set_p pc_b vdd pmos_lvt l=20n nfin=2 nf=1 $ three deep at most
-Npc_p4 precharge_b set_q pc_c vdd pmos_lvt l=20n nfin=2 nf=1 $ three deep at most
+Nig_n1 integrate window_b vss vss nmos_lvt l=20n nfin=2 nf=2 $ drives two 4-finger switch gates
+Nig_n2 integrate en_b vss vss nmos_lvt l=20n nfin=2 nf=2 $ drives two 4-finger switch gates
+Nig_p1 ig_a en_b vdd vdd pmos_lvt l=20n nfin=2 nf=3 $ two in series, three fingers to pull two 4-finger switch gates up
+Nig_p2 integrate window_b ig_a vdd pmos_lvt l=20n nfin=2 nf=3 $ two in series, three fingers to pull two 4-finger switch gates up
+Nsb_n1 strobe_b clk_on sb_a vss nmos_lvt l=20n nfin=2 nf=3 $ three in series, three fingers each to drive the 6-finger strobe inverter
+Nsb_n2 sb_a window_b sb_b vss nmos_lvt l=20n nfin=2 nf=3 $ three in series, three fingers each to drive the 6-finger strobe inverter
+Nsb_n3 sb_b en_on vss vss nmos_lvt l=20n nfin=2 nf=3 $ three in series, three fingers each to drive the 6-finger strobe inverter
+Nsb_p1 strobe_b clk_on vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ pulls strobe_b up alone, one of three
+Nsb_p2 strobe_b window_b vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ pulls strobe_b up alone, one of three
+Nsb_p3 strobe_b en_on vdd vdd pmos_lvt l=20n nfin=2 nf=1 $ pulls strobe_b up alone, one of three
+Nst_n strobe strobe_b vss vss nmos_lvt l=20n nfin=3 nf=6 $ drives the 16-finger tail and the four resets
+Nst_p strobe strobe_b vdd vdd pmos_lvt l=20n nfin=3 nf=6 $ drives the 16-finger tail and the four resets
+Npc_n1 precharge_b en_b vss vss nmos_lvt l=20n nfin=2 nf=2 $ drives two 4-finger precharge gates
+Npc_n2 precharge_b strobe pc_a vss nmos_lvt l=20n nfin=2 nf=3 $ in series with the pair, sized to pull two 4-finger precharge gates down
+Npc_n3 pc_a set_p vss vss nmos_lvt l=20n nfin=2 nf=3 $ either decision, as wide as Npc_n2
+Npc_n4 pc_a set_q vss vss nmos_lvt l=20n nfin=2 nf=3 $ either decision, as wide as Npc_n2
+Npc_p1 pc_b en_b vdd vdd pmos_lvt l=20n nfin=2 nf=3 $ three deep at most, three fingers to pull two 4-finger precharge gates up
+Npc_p2 precharge_b strobe pc_b vdd pmos_lvt l=20n nfin=2 nf=3 $ three deep at most, three fingers to pull two 4-finger precharge gates up
+Npc_p3 pc_c set_p pc_b vdd pmos_lvt l=20n nfin=2 nf=3 $ three deep at most, three fingers to pull two 4-finger precharge gates up
+Npc_p4 precharge_b set_q pc_c vdd pmos_lvt l=20n nfin=2 nf=3 $ three deep at most, three fingers to pull two 4-finger precharge gates up
 
 * wire loads
 Cw_en_b en_b vss {wire_cap}
