@@ -295,7 +295,7 @@ the bias resistor. The dead zone is judged on the charge that each phase error
 adds to the zero-error cycle's charge. The zero-error charge itself is a static
 offset, which the loop runs show as the locked phase error.
 
-.. list-table:: Divider chain and detector (divider and detector benches; the detector offset from the whole run of a480a3b)
+.. list-table:: Divider chain and detector (divider and detector benches; the detector's rows from `signoff sim` of its bench at each corner on commit 533453d)
    :header-rows: 1
 
    * - Figure
@@ -329,9 +329,9 @@ offset, which the loop runs show as the locked phase error.
      - 0
      - 0
    * - detector offset (ps)
-     - 0.108
-     - 0.117
-     - 0.068
+     - −0.060
+     - −0.085
+     - −0.039
      -
 
 .. list-table:: Centring path (centring bench, `signoff sim` at each corner on the final circuit; ss repeated in the whole run)
@@ -646,12 +646,12 @@ sensors, detector and kit inverters from σ = 30 mV / √(nfin·nf·L/20 nm),
 written into the netlist and read back after every reset. The sensors'
 flip-point runs take the same drawn devices. CI runs seeds 1 and 2 as two
 parallel workers, and `make mismatch` runs seeds 1 to 10 in five workers
-outside CI. `make mismatch` on commit 6b06dc3, alone on the machine's eight
-cores, took 230.6 CPU minutes for the ten seeds (23.1 a seed, against an aim
-of 15) and 46.8 minutes of wall time. The CI figures of the two rows are
-those of seeds 1 and 2.
+outside CI. The CI figures of the two rows are those of seeds 1 and 2.
+`make mismatch` on commit 533453d took 219.2 CPU minutes for the ten seeds
+(21.9 a seed, against an aim of 15) and 53.6 minutes of wall time, beside
+the detector bench at three corners for its first 20 minutes.
 
-.. list-table:: Trim over ten mismatch seeds at tt (`make mismatch`, schematic, commit 6b06dc3)
+.. list-table:: Trim over ten mismatch seeds at tt (`make mismatch`, schematic, commit 533453d)
    :header-rows: 1
 
    * - Seed
@@ -665,152 +665,136 @@ those of seeds 1 and 2.
      - Codes, duty codes
      - Against the search (detector, sensors)
    * - 1
-     - 5.93, 0.64
-     - 1.80, 0.21
-     - 0.81, 7.26
-     - 0.22, 2.31
-     - +19.1
-     - 5.4
-     - 0.40
-     - [33, 21, 33, 33], [35, 24, 31, 29]
+     - 5.54, 0.66
+     - 1.56, 0.21
+     - 0.64, 6.49
+     - 0.21, 2.31
+     - +9.2
+     - 2.2
+     - 0.82
+     - [33, 21, 33, 33], [35, 23, 31, 30]
      - 0, 0
    * - 2
-     - 4.55, 1.18
-     - 1.70, 0.32
+     - 4.55, 1.28
+     - 1.70, 0.20
      - 1.19, 7.16
-     - 0.21, 2.29
-     - -24.2
-     - 6.3
-     - 1.00
-     - [42, 34, 33, 29], [42, 18, 18, 13]
+     - 0.22, 2.29
+     - -14.8
+     - 4.3
+     - 0.82
+     - [39, 33, 32, 26], [39, 19, 22, 14]
      - 0, 0
    * - 3
-     - 9.47, 0.59
-     - 3.15, 0.24
-     - 0.86, 7.32
-     - 0.15, 2.38
-     - -6.4
-     - 1.4
-     - 0.64
-     - [27, 21, 40, 30], [22, 17, 12, 18]
-     - 1, 0
+     - 9.01, 1.02
+     - 3.12, 0.22
+     - 0.77, 6.55
+     - 0.16, 2.36
+     - +4.0
+     - 2.9
+     - 0.59
+     - [26, 20, 39, 28], [21, 19, 14, 17]
+     - 0, 0
    * - 4
-     - 12.01, 6.40 (missed)
-     - 3.55, 0.14
-     - 0.98, 5.89
-     - 0.16, 2.32
-     - ≥ +55.5
-     - 19.2
-     - 6.18
-     - [32, 21, 32, 32], [40, 29, 16, 8]
+     - 11.55, 1.08
+     - 3.31, 0.16
+     - 0.78, 5.82
+     - 0.17, 2.35
+     - +23.7
+     - 8.9
+     - 1.13
+     - [37, 17, 44, 35], [28, 19, 21, 18]
      - 0, 0
    * - 5
-     - 4.67, 0.53
-     - 2.24, 0.31
+     - 4.67, 1.13
+     - 2.25, 0.34
      - 1.27, 6.74
      - 0.20, 2.26
-     - -3.9
-     - 0.3
-     - 0.42
-     - [33, 31, 33, 21], [31, 16, 28, 16]
-     - 1, 1
+     - +7.4
+     - 2.2
+     - 0.37
+     - [41, 35, 39, 27], [29, 12, 22, 18]
+     - 0, 3
    * - 6
-     - 1.62, 0.62
-     - 1.50, 0.27
-     - 1.15, 7.53
-     - 0.15, 2.47
-     - -2.1
-     - 1.0
-     - 0.75
-     - [27, 30, 30, 30], [26, 19, 28, 18]
-     - 0, 0
+     - 1.67, 0.57
+     - 1.41, 0.34
+     - 1.06, 6.92
+     - 0.15, 2.44
+     - +1.3
+     - 0.7
+     - 0.36
+     - [26, 28, 29, 29], [25, 19, 29, 20]
+     - 1, 0
    * - 7
-     - 8.29, 0.86
-     - 1.33, 0.12
-     - 0.78, 6.99
-     - 0.17, 2.42
-     - +13.6
-     - 7.0
-     - 0.95
-     - [34, 22, 41, 29], [24, 18, 24, 25]
+     - 8.05, 0.78
+     - 1.28, 0.20
+     - 0.64, 6.75
+     - 0.17, 2.46
+     - +2.0
+     - 3.4
+     - 0.71
+     - [36, 24, 44, 32], [24, 18, 23, 27]
      - 0, 0
    * - 8
-     - 16.44, 3.08 (missed)
-     - 3.11, 0.24
+     - 16.44, 1.26
+     - 3.11, 0.15
      - 0.96, 5.03
      - 0.16, 2.24
-     - -47.8
-     - 11.5
-     - 3.74
-     - [43, 15, 34, 26], [16, 45, 19, 25]
+     - -25.4
+     - 5.3
+     - 1.40
+     - [50, 12, 34, 29], [23, 38, 10, 34]
      - 0, 0
    * - 9
-     - 8.72, 1.35
-     - 1.39, 0.19
-     - 0.93, 5.21
-     - 0.16, 2.27
-     - +6.3
-     - 1.2
-     - 0.96
-     - [54, 30, 40, 27], [28, 32, 17, 11]
+     - 8.29, 1.33
+     - 1.20, 0.29
+     - 0.95, 5.30
+     - 0.16, 2.29
+     - +0.4
+     - 1.7
+     - 0.40
+     - [52, 28, 39, 27], [27, 29, 17, 16]
      - 0, 1
    * - 10
-     - 16.10, 2.56 (missed)
-     - 3.56, 0.71
-     - 0.93, 6.60
-     - 0.21, 2.30
-     - -28.1
-     - 3.0
-     - 0.47
-     - [40, 16, 47, 35], [19, 23, 25, 27]
-     - 1, 0
+     - 15.14, 1.88
+     - 3.23, 0.55
+     - 0.79, 6.14
+     - 0.22, 2.31
+     - -22.7
+     - 4.1
+     - 0.30
+     - [42, 14, 50, 37], [17, 23, 25, 26]
+     - 0, 0
 
-Duty is met on every seed (0.71 % worst, seed 10), and spacing on seven of
-the ten: it is missed at seeds 4, 8 and 10 (6.40°, 3.08° and 2.56°), so
-phase_spacing_mismatch over ten seeds stands in signoff/pending. The
-detector offset column is the largest of the eight select and swap states,
-from the bench's fit to its offset frames, and the search model's spacing is
-what the bench's model of the detector and cells predicts at the codes its
-search found, before they are measured on the transistors.
+Spacing and duty are met on every seed, 1.88° and 0.55 % worst (seed 10).
+The comparator offset is the flip point of the detector's comparator, and
+the detector offset column is the largest of the eight select and swap
+states, both from the bench's fit to its offset frames. The search model's
+spacing is what the bench's model of the detector and cells predicts at the
+codes its search found, before they are measured on the transistors, and the
+last column counts the final frames whose decision differs from that model.
 
-At seeds 4 and 8 the detector's own offset is the cause. Its comparator's
-flip point lies above +55.5 mV at seed 4 (no frame decided low) and at
-−47.8 mV at seed 8, against a gain of 3.5 to 4.2 mV/ps, so each select and
-swap sees 19 and 11 ps of P − Q before any edge error. The straight and
-swapped searches cancel such an offset only while neither runs into an end
-of the trim range, and a cell moves P − Q by twice its own range of 5 to
-7 ps. At seed 4 three of the four codes ended at mid code, which is where
-the mean of two searches that ran to opposite ends lands, and the search
-model itself predicted 6.18°. The seeds' threshold draws point at the
-comparator: at seed 4 its input pair's thresholds differ by 45 mV (8 fins
-each, σ 10.6 mV), at seed 8 a latch NMOS of 2 fins is 58 mV off, and the
-integrators' stacks of 2-fin devices add to both. For seed 4 to fit, the
-offset has to fall from 19 ps to about 4 ps: by area alone some 16 to 25
-times the fins of the comparator's input pair and latch and of the
-integrators' stacks, with the capacitors scaled to keep the gain, or an
-offset trim of the comparator that the logic sets first with both
-integrators on the same interval.
-The area change was tried on a scratch copy of the detector (comparator 16
-times, stacks and capacitors 4 times; design failures, "Spacing under
-mismatch missed at three of ten seeds"): over the same ten seeds it gave
-1.88° and 0.55 % worst, and it met both trim rows at every corner, but its
-detector bench stalled at ff, so the product keeps the detector measured
-here.
+The comparator's input pair has 128 fins a side, its latch a quarter of
+that, and each integrator stack 8 fins on 300 fF. With the first detector
+(8 fins in the pair, 2-fin latch and stacks on 75 fF), `make mismatch` on
+commit 6b06dc3 met duty on every seed but missed spacing at seeds 4, 8 and
+10 (6.40°, 3.08° and 2.56°): the comparator's flip point lay above +55.5 mV
+at seed 4 and at −47.8 mV at seed 8, 19 and 11 ps of P − Q, more than the
+straight and swapped searches can cancel inside a cell's trim range of 5 to
+7 ps. The larger devices bring those seeds to +23.7 and −25.4 mV, 8.9 and
+5.3 ps (design failures, "Spacing under mismatch missed at three of ten
+seeds").
 
-At seed 10 the detector's offset is small (3.0 ps), and the search model
-predicted 0.47° at its codes where the transistors gave 2.56°. Its offset
-frames missed the fitted detector by up to 10 mV (−15.96 mV measured against
-−25.93 mV predicted at select 3 swapped), and one final decision went
-against the search. Here the bench's linear model of the detector, which
-guides the search in place of the chip's own decisions, is what fails; a
-search that takes its decisions on the transistors, or a refit on frames
-near the codes found, is the bench's fix.
+At seed 10 the search model still predicts much less than the transistors
+give (0.30° against 1.88°), as it did with the first detector (0.47° against
+2.56°). The bench's linear model of the detector, which guides the search in
+place of the chip's own decisions, is what is off there, and a search that
+takes its decisions on the transistors, or a refit on frames near the codes
+found, would make the bench's figure follow the chip more closely.
 
 The first cut missed both rows over ten seeds after three recorded attempts
 (2.83° and 1.50 % worst, design failures, "The trim misses its rows under
 mismatch"). Its detector front end and its capacitor trim were then replaced
-as above, which met duty on every seed and spacing on seven.
-
+as above.
 
 Loop model
 ----------

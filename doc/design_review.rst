@@ -312,10 +312,11 @@ which are not built yet, and each stands in signoff/pending under its number.
        switched-on load in every select and swap state.
      - spice/phase_detector.sp. Rows detector_decisions (detector bench,
        every corner) and phase_spacing_mismatch (trim_mismatch bench, seeds
-       1 and 2 in CI). Over ten seeds (`make mismatch` on commit 6b06dc3)
-       spacing is missed at seeds 4, 8 and 10, where the comparator's own
-       offset, not a pin's, exceeds the trim range (signoff/pending,
-       mismatch_ten_seeds).
+       1 and 2 in CI). Over ten seeds, `make mismatch` on commit 6b06dc3
+       missed spacing at seeds 4, 8 and 10, where the comparator's own
+       offset, not a pin's, exceeded the trim range. With the comparator's
+       and stacks' devices enlarged, `make mismatch` on commit 533453d met
+       spacing and duty on all ten (1.88° and 0.55 % worst).
    * - R20
      - vcentre leaks 0.81 nA in standby at ss through switches that float
        toward a rail, and the refresh ignores it.

@@ -579,8 +579,31 @@ ten seeds (1.88° and 0.55 % worst). At the corners it met phase_spacing and dut
 (0.651° and 0.256 % at tt, 0.213° and 0.153 % at ss, 0.772° and 0.225 % at
 ff) and the detector bench gave no wrong decision at tt and ss, but at ff
 its deck stopped with "timestep too small" 0.41 ns into one select and swap
-state (k2, swapped). That stall has to be found before the change is
-taken, so the product keeps the detector as measured above.
+state (k2, swapped). The stall and its fix are the next entry, and with it the
+change was taken in commit 533453d.
+
+The detector bench stalled at ff with the larger comparator
+-----------------------------------------------------------
+
+With the larger comparator and stacks, four of the detector bench's eight
+decks at ff (k0 and k2, straight and swapped) stopped with "timestep too
+small" at 0.41 or 0.51 ns, during a strobe, while the comparator's nodes
+regenerated. ngspice named the reference buffer's input, a kit cell's net of
+micro-ohm resistors, and the cause inside the solver was not found. For k2
+swapped, gear integration, KLU, 1 TΩ from every node, a gmin of 1e-15, a
+vntol of 10 µV, a trtol of 1 and 100 iterations a point all stopped at the
+same time; the default current tolerance ran at ten times the cost, and a
+relative tolerance of 1e-4 ran k2 but stopped k0 at 0.51 ns. Holding the
+enable low for the first 0.6 ns moved the stall of k0 to a later strobe
+(0.91 ns). A largest step of 1.5 ps in place of 2 ps ran all eight decks,
+at 15.1 s against 13.1 s for a deck's first 3 ns, and the bench now uses
+it. With it the detector bench gave no wrong decision of 48 at tt, ss and
+ff, with offsets of −0.060, −0.085 and −0.039 ps (`signoff sim` of the
+detector bench at each corner). The trim bench's decks, which take their
+step from the bench and use KLU, had run at every corner with this detector
+before the change.
+`make mismatch` on commit 533453d then met spacing and duty on all ten
+seeds, 1.88° and 0.55 % worst (seed 10), in 21.9 CPU minutes a seed.
 
 The ring had not settled for the jitter run at ss
 -------------------------------------------------

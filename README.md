@@ -82,13 +82,13 @@ The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
 
-The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows over ten seeds (2.83° and 1.50 %). With the one-edge delay cells, the duty sensors and trim and the detector's front end inside the swap, CI now runs seeds 1 and 2 as two parallel workers (0.64° and 1.18°, 0.21 % and 0.32 %), and `make mismatch` over ten seeds on commit 6b06dc3 gives duty 0.714 % worst, met on every seed, and spacing 6.40°, 3.08° and 2.56° at seeds 4, 8 and 10, missed there and met on the other seven (datasheet, "Mismatch"). The cause (the detector comparator's offset at seeds 4 and 8, the bench's detector model at seed 10), the change named and its trial on a scratch copy are in the datasheet and the design failures; the row over ten seeds stands in signoff/pending. The plan's trim step (at most 0.25 ps at ff) and range (±8 ps at ss) are not met either: 0.50 ps and 3.91 ps (signoff/pending, trim_lsb_range), though phase_spacing and duty_cycle are met at every corner. relock at ss (195.2 ns at N = 15, through the logic's own standby exit) has 4.8 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
+The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows over ten seeds (2.83° and 1.50 %). With the one-edge delay cells, the duty sensors and trim, the detector's front end inside the swap and its comparator and integrators enlarged, CI runs seeds 1 and 2 as two parallel workers, and `make mismatch` over ten seeds on commit 533453d meets both rows on every seed, 1.88° and 0.55 % worst (datasheet, "Mismatch"). The plan's trim step (at most 0.25 ps at ff) and range (±8 ps at ss) are not met either: 0.50 ps and 3.91 ps (signoff/pending, trim_lsb_range), though phase_spacing and duty_cycle are met at every corner. relock at ss (195.2 ns at N = 15, through the logic's own standby exit) has 4.8 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
 
 ### Open at release
 
-`signoff run signoff/quadclock.toml --release` was last run on a clean clone of commit 9e3968f, where its spec check failed on the two mismatch rows (2.83° and 1.50 % worst of ten seeds), its lock check passed and every other row was met. With the present design CI meets both on seeds 1 and 2 and `make mismatch` misses spacing at three of ten seeds; no release run of it has been made. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
+`signoff run signoff/quadclock.toml --release` was last run on a clean clone of commit 9e3968f, where its spec check failed on the two mismatch rows (2.83° and 1.50 % worst of ten seeds), its lock check passed and every other row was met. With the present design CI meets both on seeds 1 and 2 and `make mismatch` meets both on all ten seeds; no release run of it has been made. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
 
-The project's own open items, outside the specification's rows, are in signoff/pending too: spacing over ten mismatch seeds, the plan's trim step and range, the rows that fail with the wire loads doubled (the PFD's reset pulse and the lock detector's window at ss, the standby deck's operating point at tt and ff, model agreement at tt) and at the crossings (K_v flatness at ss cold and with ff devices and slow passives, three decks without an operating point). The datasheet gives each with its figure.
+The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, the rows that fail with the wire loads doubled (the PFD's reset pulse and the lock detector's window at ss, the standby deck's operating point at tt and ff, model agreement at tt) and at the crossings (K_v flatness at ss cold and with ff devices and slow passives, three decks without an operating point). The datasheet gives each with its figure.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
@@ -117,7 +117,7 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 | doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
 | crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
 | trim_decisions | command, two processes, outside CI (`make decisions`): the trim bench with the decisions one LSB either side of the codes found | 21.3 at tt on commit 6194200, with the figures of the earlier bench (1.627°, 0.249 %, 2 of 24 decisions against the search) | 16.7 at tt alone |
-| trim_mismatch, ten seeds | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 230.6 for the ten on commit 6b06dc3, 23.1 a seed (aim 15) | 46.8, alone |
+| trim_mismatch, ten seeds | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 219.2 for the ten on commit 533453d, 21.9 a seed (aim 15) | 53.6, beside the detector bench at three corners for its first 20 minutes |
 
 The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). With the trim bench's final codes alone, the flow on four cores and the longest benches started first, `bash .ci/run` on a clean clone of commit 86bb925 took 4291 s with nothing beside it (spec 3429 s, faults 816 s), still more than twice the aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner alone and 17 to 20 in CI against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. In the CI run of 86bb925 the model bench took 12 to 14 CPU minutes a corner against 10, the loop bench 48 minutes of wall time at ff against 25, the flow 16 minutes against 15, and the logic bench 1.6 CPU minutes against 3. CI on a clean clone of commit b6fad0f took 5879 s with nothing beside it (spec 5078 s, faults 762 s), 1588 s more than the run of 86bb925, which is more than the two seed workers add. The trim bench, which now also takes the duty steps, the sensors' flip points and the duty searches, costs 30 to 43 CPU minutes a corner in CI against 17 to 20 before, and the trim benches start 18 to 20 minutes into the run, behind the tuning, model, loop and standby runs whose rows come first; at a load of 12 to 16 on eight cores the trim bench at ff then took 65 minutes of wall time and ended the spec part. The benches that print their CPU time (loop, trim, trim_mismatch, model, monitors, logic and flow) took 382 CPU minutes together in that run, against an aim of 240 for the whole of CI, so cutting CPU time remains open.
 
