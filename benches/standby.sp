@@ -143,15 +143,17 @@ Cw_duty_decision90 duty_decision90 0 {wire_cap}
 Cw_wide wide 0 {wire_cap}
 Cw_vc_high vc_high 0 {wire_cap}
 Cw_vc_low vc_low 0 {wire_cap}
-* vcentre floats in standby (integrator off, its switch open), so the operating
-* point needs a path to ground at every node. The operating point still comes
-* from ngspice's transient fallback, and with the default current tolerance that
-* run stalled at 33 ps on the kit inverters' extracted nets (node ref_in); 1 nA
-* is far below the 42 uA that the bench measures.
+* vcentre floats in standby (integrator off, its switch open), so every node
+* gets a path to ground. With the larger phase detector no operating point was
+* found, by gmin, source stepping or the transient fallback, so the run starts
+* from its initial state, the parked blocks at zero and the filter at 0.35 V.
+* Steps of 5 and 10 ps stopped a few ps in at ff and with the wire doubled (on
+* the kit inverters' extracted nets, node ref_in), and 2 ps ran at tt, ss and
+* ff. 1 nA of current tolerance is far below the 42 uA that the bench measures.
 .options rshunt=1e12 klu abstol=1e-9
 .ic v(vctrl)=0.35 v(vcentre)=0.35
 
-.tran 10p 40n
+.tran 10p 40n 0 2p uic
 .meas tran supply_current avg i(Vdd) from=9.6n to=38.4n
 .meas tran power_mw param='-supply_current*vdd*1000'
 .end

@@ -2101,9 +2101,11 @@ measured:
   model rows at ss have no figure with the doubled load.
 - The standby deck found no operating point at tt and ff (ngspice: "Transient
   op failed, timestep too small"), as it had not at 0.15 fF before its
-  options were changed. At ss it gave 0.0231 mW. The deck's operating point
-  still rests on the transient fallback, and a node set for the parked blocks
-  is the fix.
+  options were changed. At ss it gave 0.0231 mW. The deck now starts from its
+  initial state at a 2 ps step (design failures, "The standby deck found no
+  operating point with the larger detector"). The deck that signoff wrote
+  for commit 3fff31e, with the new start and 0.3 fF, run by hand, gave
+  0.0335 mW at tt and 0.0426 mW at ff; `make doubled` has not been run again.
 - The loop bench at tt first stopped before its lock runs, because band 8
   needed 0.524 V on the whole top, over the window (Design failures, "The
   loop bench's band left the window with the wire load doubled"). With the

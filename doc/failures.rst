@@ -367,6 +367,25 @@ gear method and a supply ramp stalled the same way. The deck now takes the
 kit inverters' tighter current tolerance (abstol 1 nA, with KLU), as the trim
 deck does, and gave 0.0294 mW at tt as before.
 
+The standby deck found no operating point with the larger detector
+------------------------------------------------------------------
+
+CI on commit 3fff31e failed power_standby at tt: with the enlarged phase
+detector, the standby deck's operating point failed by gmin stepping, source
+stepping and the transient fallback alike ("Transient op failed, timestep too
+small"), after singular matrix warnings on the duty sensors', detector's and
+ring's inner nets. A relative tolerance of 1e-4, gear integration and 50 gmin
+and source steps failed the same way. Started from its initial state (uic,
+the filter at 0.35 V) the deck ran at tt with a 10 ps largest step
+(0.0306 mW), but at ff and with the wire doubled at tt the run stopped 4 to
+5 ps in on node ref_in, at both 10 and 5 ps. A 2 ps step ran at tt, ss and
+ff and with 0.3 fF at tt and ff, and the deck now uses it, at about 6.4 CPU
+minutes in place of 1.2 at 10 ps. Ramping the supplies over 0.2 ns in place of the step
+settled the parked blocks in other states, 0.0405 mW at tt against 0.0311,
+so the figure depends on how the latches of the parked blocks come up; every
+start tried stays more than 35 times under the limit (0.054 mW at most, ramped
+at ff).
+
 The trim misses its rows under mismatch
 ---------------------------------------
 

@@ -88,7 +88,7 @@ The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows 
 
 `signoff run signoff/quadclock.toml --release` was last run on a clean clone of commit 9e3968f, where its spec check failed on the two mismatch rows (2.83° and 1.50 % worst of ten seeds), its lock check passed and every other row was met. With the present design CI meets both on seeds 1 and 2 and `make mismatch` meets both on all ten seeds; no release run of it has been made. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
 
-The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, the rows that fail with the wire loads doubled (the PFD's reset pulse and the lock detector's window at ss, the standby deck's operating point at tt and ff, model agreement at tt) and at the crossings (K_v flatness at ss cold and with ff devices and slow passives, three decks without an operating point). The datasheet gives each with its figure.
+The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, the rows that fail with the wire loads doubled (the PFD's reset pulse and the lock detector's window at ss, model agreement at tt) and at the crossings (K_v flatness at ss cold and with ff devices and slow passives, three decks without an operating point). The datasheet gives each with its figure.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
