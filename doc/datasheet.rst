@@ -177,13 +177,12 @@ repeated each of those benches and gave the same figures to the digits shown,
 except the PFD's reset pulse at ff (33.1 ps against 33.0 ps), which now
 carries the lock detector's input load. After the phase detector's input
 inverters and switches were widened, a whole run of commit a480a3b in the same
-form repeated every bench; the loop, trim and detector figures below are from
-that run. Its worst figure of every other row matched the earlier run to the
+form repeated every bench; the loop figures below are from that run, and the
+trim and detector tables name their own later runs. Its worst figure of every other row matched the earlier run to the
 digits that signoff prints, apart from model agreement (16.03 %), spur
 (−62.46 dBc) and active power (0.908 mW); the other tables were not redrawn
-from it. Standby power is from
-`signoff sim` of the standby bench at tt on commit e9904dd, whose deck change
-followed that run. The start times were taken again by `signoff sim` of the
+from it. Standby power is from the CI run of commit 3af8387, whose deck
+starts from its initial state. The start times were taken again by `signoff sim` of the
 ring_start bench at each corner on commit 6b06dc3, with the delay pairs and
 output pairs of the present design and the bench's 1 ps step.
 
@@ -465,7 +464,7 @@ reference cycles give the spur and the power. The locked error of the
 settling run is almost all static offset, from the PFD and pump's residual
 charge at zero error.
 
-Standby power (standby bench, tt, `signoff sim` on e9904dd) is 0.0294 mW against 2 mW,
+Standby power (standby bench, tt, CI run of commit 3af8387) is 0.0311 mW against 2 mW,
 with the bias on, the ring and outputs parked, the pump, PFD, divider and
 centring OTA off, and the vcentre monitor's string on. The refresh and the
 logic are not in that figure, and are estimated beside it. With the droop
@@ -554,7 +553,7 @@ again there, and the logic's trim runs again from reset. A last run takes the
 spacing and duty at the outputs, and the detector's and sensors' decisions,
 at the final codes; where the refit found the same codes, its frames serve.
 
-.. list-table:: Trim at 5 GHz (trim bench, schematic)
+.. list-table:: Trim at 5 GHz (trim bench, schematic, CI run of commit 3af8387)
    :header-rows: 1
 
    * - Figure
@@ -563,39 +562,39 @@ at the final codes; where the refit found the same codes, its frames serve.
      - ff
      - Limit
    * - spacing error before trim (deg)
-     - 7.45
+     - 7.21
      - 6.59
      - 7.93
      -
    * - worst spacing error after trim (deg)
-     - 0.565
-     - 0.220
-     - 0.378
+     - 0.651
+     - 0.213
+     - 0.772
      - ≤ 2
    * - worst duty error before trim (%)
-     - 1.04
+     - 0.99
      - 0.38
      - 1.38
      -
    * - worst duty error after trim (%)
-     - 0.364
-     - 0.190
-     - 0.188
+     - 0.256
+     - 0.153
+     - 0.225
      - ≤ 1
    * - largest spacing step of one code (ps)
-     - 0.94
+     - 0.77
      - 0.88
      - 0.50
      - plan ≤ 0.25 at ff
    * - smallest one-sided spacing range (ps)
-     - 7.09
+     - 7.48
      - 3.91
      - 10.33
      - plan ≥ 8 at ss
    * - largest duty step of one code, smallest one-sided duty range (%)
-     - 0.148, 2.41
+     - 0.144, 2.41
      - 0.258, 2.18
-     - 0.134, 2.29
+     - 0.135, 2.29
      -
    * - spacing passes, trim cycles
      - 4, 1194
@@ -603,26 +602,25 @@ at the final codes; where the refit found the same codes, its frames serve.
      - 4, 1194
      - budget 2000 cycles
    * - final decisions against the search: detector, sensors (of 8 each)
-     - 3, 1
-     - 3, 1
-     - 4, 1
+     - 6, 1
+     - 4, 2
+     - 0, 4
      -
    * - CPU (min)
-     - 24.3
-     - 27.3
-     - 38.5
+     - 23.6
+     - 17.6
+     - 25.3
      - budget 10
 
-Each column is one `signoff sim` of the trim bench: ss and ff on commit
-416f669, tt on commit cfa4d72, which differs from it only in how the trim
-model reads its figure file. The final codes were [38, 25, 40, 25] and duty
-[23, 26, 17, 21] at tt, [52, 28, 51, 25] and [29, 36, 21, 33] at ss, and
-[33, 22, 37, 24] and [22, 21, 20, 22] at ff, and no code saturated. The runs
-shared two cores with up to eight other ngspice processes, which raises the
-CPU figures: at tt with less beside it the same bench and cells took 19.8 CPU
-minutes. All three are over the plan's budget of 10. The CI run on a clean
-clone of commit b6fad0f gave the same figures and codes at every corner, in
-30.6, 29.6 and 42.5 CPU minutes, with a load of 12 to 16 on eight cores.
+Each column is the trim bench at that corner in `bash .ci/run` on a clean
+clone of commit 3af8387, with eight bench corners at a time on eight cores.
+The final codes were [38, 25, 40, 27] and duty [25, 24, 18, 23] at tt,
+[52, 29, 51, 26] and [27, 38, 23, 34] at ss, and [35, 23, 39, 25] and
+[21, 22, 19, 21] at ff, and no code saturated. All three CPU figures are over
+the plan's budget of 10. The same bench with the first detector (CI run of
+commit b6fad0f) gave 0.565°, 0.220° and 0.378° and 0.364 %, 0.190 % and
+0.188 % at tt, ss and ff, in 30.6, 29.6 and 42.5 CPU minutes at a load of 12
+to 16.
 
 The largest step of one code is taken from the bit steps as the bench
 measures them around mid code, so it is the step at the code where the top

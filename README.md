@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit b6fad0f with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 55 of 55 rows met and all four planted faults caught, in 5879 s from the install to the verdict (spec 5078 s, faults 762 s). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 6b06dc3, which differs from b6fad0f only in the open items) duty is met on every seed and spacing is missed at three, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
+The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit 3af8387 with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 790 unit tests passed, 55 of 55 rows met and all four planted faults caught, in 3664 s from the install to the verdict (spec 3079 s, faults 557 s, 434 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, whose circuits and benches 3af8387 keeps apart from the standby deck's start) both are met on every seed, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -32,10 +32,10 @@ The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C
 | lock_start | at least 200 | 242.37 | ps | ff | met on the schematic |
 | lock_count | at most 0 | 0 |  | tt | met on the schematic |
 | lock_sign | at most 0 | 0 |  | tt | met on the schematic |
-| model_agreement | at most 20 | 12.128 | % | tt | met on the schematic |
-| reference_spur | at most -30 | -54.707 | dBc | ss | met on the schematic |
-| power_active | at most 20 | 0.90024 | mW | tt | met on the schematic |
-| power_standby | at most 2 | 0.030634 | mW | tt | met on the schematic |
+| model_agreement | at most 20 | 12.122 | % | tt | met on the schematic |
+| reference_spur | at most -30 | -54.664 | dBc | ss | met on the schematic |
+| power_active | at most 20 | 0.90027 | mW | tt | met on the schematic |
+| power_standby | at most 2 | 0.031063 | mW | tt | met on the schematic |
 | bandwidth | at least 8, at most 24 | 17.923 | MHz | ff | met on the schematic |
 | phase_margin | at least 55 | 58.982 | deg | ff | met on the schematic |
 | relock | at most 200 | 195.2 | ns | ss | met on the schematic |
@@ -43,10 +43,10 @@ The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C
 | cold_lock | at most 3 | 1.6064 | us | tt | met on the schematic |
 | jitter | at most 5 | 2.917 | ps | ss | met on the schematic |
 | jitter_stretch | at most 4 | 2.238 | ps | tt | met on the schematic (stretch) |
-| phase_spacing | at most 2 | 0.5651 | deg | tt | met on the schematic |
-| duty_cycle | at most 1 | 0.3644 | % | tt | met on the schematic |
-| phase_spacing_mismatch | at most 2 | 1.182 | deg | tt | met on the schematic at seeds 1 and 2; missed over ten seeds in `make mismatch`, 6.40 at seed 4 (pending) |
-| duty_cycle_mismatch | at most 1 | 0.3156 | % | tt | met on the schematic at seeds 1 and 2, and over ten seeds in `make mismatch` (0.714) |
+| phase_spacing | at most 2 | 0.7722 | deg | ff | met on the schematic |
+| duty_cycle | at most 1 | 0.2555 | % | tt | met on the schematic |
+| phase_spacing_mismatch | at most 2 | 1.279 | deg | tt | met on the schematic at seeds 1 and 2, and over ten seeds in `make mismatch` (1.88) |
+| duty_cycle_mismatch | at most 1 | 0.2058 | % | tt | met on the schematic at seeds 1 and 2, and over ten seeds in `make mismatch` (0.55) |
 | logic_bench | at most 0 | 0 |  | tt | met |
 | logic_reset | at most 0 | 0 |  | tt | met |
 | logic_setup | at least 0 | 0.10949 | ns | tt | met |
@@ -94,32 +94,32 @@ The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop g
 
 ## Benches and CPU time
 
-CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minutes a corner, as the bench prints them (a deck bench and the block benches print none), and its wall minutes from the start of its first run to its last file, both from `bash .ci/run` on a clean clone of commit b6fad0f with nothing beside it, where signoff ran eight bench corners at a time on eight cores (a load of 12 to 16 for most of the spec part, so a bench's wall time is much more than its CPU time).
+CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minutes a corner, as the bench prints them (a deck bench and the block benches print none), and its wall minutes from the start of its first run to its last file, both from `bash .ci/run` on a clean clone of commit 3af8387 with nothing beside it, where signoff ran eight bench corners at a time on eight cores (a load of 12 to 16 for most of the spec part, so a bench's wall time is much more than its CPU time).
 
 | Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the CI run, min (tt, ss, ff) |
 |---|---|---|---|
-| tuning | command, 32 band runs | not printed | 20.4, 16.4, 19.5 |
-| centring | command | not printed | 7.7, 5.6, 8.3 |
-| ring_start | deck, at a 1 ps step since commit 6b06dc3 | not printed; 4.4 and 4.2 at tt and ss (user time of `signoff sim` alone on 6b06dc3) | 8.1, 8.2, 8.9 (4.4, 4.2 and 3.9 alone) |
+| tuning | command, 32 band runs | not printed | 13.2, 10.8, 12.2 |
+| centring | command | not printed | 4.9, 3.4, 5.1 |
+| ring_start | deck, at a 1 ps step since commit 6b06dc3 | not printed; 4.4 and 4.2 at tt and ss (user time of `signoff sim` alone on 6b06dc3) | 5.0, 4.2, 4.6 |
 | charge_pump | deck | not printed | under 0.1 at each |
-| bias | deck | not printed | 0.6, 0.5, 0.5 |
-| pfd | command | not printed | 3.9, 4.3, 4.8 |
-| divider | command | not printed | 10.0, 9.1, 6.8 |
-| detector | command | not printed | 18.9, 18.2, 19.3 |
-| standby | deck, tt only | not printed | 3.8 |
-| monitors | command | 2.8, 2.8, 3.6 | 2.2, 2.0, 2.4 |
-| trim | command, one process: the spacing and duty steps, the sensors' flip points, the logic's whole trim and the final codes | 30.6, 29.6, 42.5 (budget 10) | 51.5, 50.2, 65.2 |
-| trim_mismatch | command, seeds 1 and 2 as two workers, tt only | 60.4 for the two (budget 40) | 51.8 |
-| model | command (ngspice, then the model and the logic) | 12.1, 9.4, 12.0 (ngspice 8.1, 5.3, 7.7) | 17.8, 15.3, 14.8 |
-| loop | command, three runs in parallel | 60.6, 31.0, 60.7 | 51.8, 25.9, 47.2 |
-| logic | command, no corner, three Icarus runs | 1.5 | 1.0 |
-| flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 22.8 | 15.2 |
+| bias | deck | not printed | 0.2 at each |
+| pfd | command | not printed | 2.9 at each |
+| divider | command | not printed | 4.0, 4.5, 4.4 |
+| detector | command, at a 1.5 ps largest step since commit 533453d | not printed | 12.0, 10.8, 11.9 |
+| standby | deck, tt only, from its initial state at a 2 ps step since commit 3af8387 | not printed; the deck took 6.4 minutes by hand beside seven other runs | 12.5 |
+| monitors | command | 1.3, 1.4, 1.8 | 1.0 at each |
+| trim | command, one process: the spacing and duty steps, the sensors' flip points, the logic's whole trim and the final codes | 23.6, 17.6, 25.3 (budget 10) | 37.1, 29.2, 38.1 |
+| trim_mismatch | command, seeds 1 and 2 as two workers, tt only | 41.3 for the two (budget 40) | 33.1 |
+| model | command (ngspice, then the model and the logic) | 8.2, 6.0, 7.7 | 11.6, 8.0, 9.2 |
+| loop | command, three runs in parallel | 39.0, 21.0, 39.1 | 32.1, 17.0, 30.0 |
+| logic | command, no corner, three Icarus runs | 0.9 | 0.6 |
+| flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 14.3 | 9.4 |
 | doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
 | crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
 | trim_decisions | command, two processes, outside CI (`make decisions`): the trim bench with the decisions one LSB either side of the codes found | 21.3 at tt on commit 6194200, with the figures of the earlier bench (1.627°, 0.249 %, 2 of 24 decisions against the search) | 16.7 at tt alone |
 | trim_mismatch, ten seeds | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 219.2 for the ten on commit 533453d, 21.9 a seed (aim 15) | 53.6, beside the detector bench at three corners for its first 20 minutes |
 
-The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). With the trim bench's final codes alone, the flow on four cores and the longest benches started first, `bash .ci/run` on a clean clone of commit 86bb925 took 4291 s with nothing beside it (spec 3429 s, faults 816 s), still more than twice the aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner alone and 17 to 20 in CI against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. In the CI run of 86bb925 the model bench took 12 to 14 CPU minutes a corner against 10, the loop bench 48 minutes of wall time at ff against 25, the flow 16 minutes against 15, and the logic bench 1.6 CPU minutes against 3. CI on a clean clone of commit b6fad0f took 5879 s with nothing beside it (spec 5078 s, faults 762 s), 1588 s more than the run of 86bb925, which is more than the two seed workers add. The trim bench, which now also takes the duty steps, the sensors' flip points and the duty searches, costs 30 to 43 CPU minutes a corner in CI against 17 to 20 before, and the trim benches start 18 to 20 minutes into the run, behind the tuning, model, loop and standby runs whose rows come first; at a load of 12 to 16 on eight cores the trim bench at ff then took 65 minutes of wall time and ended the spec part. The benches that print their CPU time (loop, trim, trim_mismatch, model, monitors, logic and flow) took 382 CPU minutes together in that run, against an aim of 240 for the whole of CI, so cutting CPU time remains open.
+The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). With the trim bench's final codes alone, the flow on four cores and the longest benches started first, `bash .ci/run` on a clean clone of commit 86bb925 took 4291 s with nothing beside it (spec 3429 s, faults 816 s), still more than twice the aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner alone and 17 to 20 in CI against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. In the CI run of 86bb925 the model bench took 12 to 14 CPU minutes a corner against 10, the loop bench 48 minutes of wall time at ff against 25, the flow 16 minutes against 15, and the logic bench 1.6 CPU minutes against 3. CI on a clean clone of commit b6fad0f took 5879 s with nothing beside it (spec 5078 s, faults 762 s), with the trim bench at 30 to 43 CPU minutes a corner and the trim bench at ff ending the spec part after 65 minutes of wall time. CI on a clean clone of commit 3af8387, with the larger detector and the same benches otherwise, took 3664 s (spec 3079 s, faults 557 s), less than the 4291 s of 86bb925 before the seed workers were added, with every bench that prints its CPU time at 46 to 77 % of its figure in the run of b6fad0f at a similar load; the two runs differ more than their designs do, so a single run's time here is only good to some tens of percent. In the run of 3af8387 the trim benches started 12 to 13 minutes in and the trim bench at ff ended the spec part after 38 minutes of wall time, two minutes after the last block bench. The whole run used 434 CPU minutes against the aim of 240, so cutting CPU time remains open.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
