@@ -10,9 +10,9 @@ import math
 import os
 import re
 import sys
-import tomllib
 
-LIMITS = "signoff/quadclock.limits.toml"
+from margin_table import limits
+
 SEED_LINE = re.compile(r"seed(\d+)_(\w+)\s*=\s*(\S+)\s*$")
 HEADINGS = (
     "Seed",
@@ -34,14 +34,13 @@ class TableError(RuntimeError):
     pass
 
 
-def row_limits(path=LIMITS):
+def row_limits():
     """Largest spacing and duty errors that the mismatch rows allow."""
-    with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    rows = limits()
     try:
-        return rows["phase_spacing_mismatch"]["max"], rows["duty_cycle_mismatch"]["max"]
+        return rows["phase_spacing_mismatch"][1], rows["duty_cycle_mismatch"][1]
     except KeyError as missing:
-        raise TableError(f"{path}: no limit for {missing}") from None
+        raise TableError(f"no limit for {missing}") from None
 
 
 def read_log(path):
@@ -82,11 +81,11 @@ def read_json(path):
         raise TableError(f"{path}: {error}") from None
 
 
-def comparator_text(bracket):
+def comparator_text(offset, bracket):
     """The comparator's flip point, or the side it lies on where no frame decided the other way."""
     low, high = bracket
     if low is not None and high is not None:
-        return f"{(low + high) / 2:+.1f}"
+        return f"{offset:+.1f}"
     if low is not None:
         return f"≥ {low:+.1f}"
     if high is not None:
@@ -111,7 +110,7 @@ def seed_rows(folder, limits):
         fit = read_json(os.path.join(folder, f"seed{seed:02d}", "figures_refit.json"))
         search = read_json(os.path.join(folder, f"seed{seed:02d}", "search_refit.json"))
         try:
-            bracket = fit["comparator_bracket_mv"]
+            offset, bracket = fit["comparator_offset_mv"], fit["comparator_bracket_mv"]
             offsets = fit["detector_offsets_ps"]
             predicted = search["spacing_error_deg"]
             codes, duty_codes = search["codes"], search["duty_codes"]
@@ -129,7 +128,7 @@ def seed_rows(folder, limits):
             duty,
             f"{figures['lsb_ps']:.2f}, {figures['range_ps']:.2f}",
             f"{figures['duty_lsb_pct']:.2f}, {figures['duty_range_pct']:.2f}",
-            comparator_text(bracket),
+            comparator_text(offset, bracket),
             f"{abs(largest_offset(offsets)):.1f}",
             f"{predicted:.2f}",
             f"{codes}, {duty_codes}",
