@@ -5,7 +5,7 @@ bias start-up from a supply ramp, loaded by the charge pump
 * supply ramp over 10 ns; enables and code follow the supply
 vsupply vdd 0 pwl(0 0 10n {vdd})
 xbias vdd 0 vdd nbias pbias icp_ref bias
-xpump vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd pumpref vctrl charge_pump
+xpump vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd pumpref vctrl charge_pump
 vctrl vctrl 0 {vdd/2}
 
 * The 0 V source only reads the reference current.

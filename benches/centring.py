@@ -38,7 +38,7 @@ GM_STEP = 0.005
 COARSE_STEP = 0.02
 FINE_STEP = 0.005
 FINE_SPAN = 0.1
-PRESET_TIME = 600e-9
+PRESET_TIME = 2e-6
 PRESET_TOLERANCE = 0.005
 INTEGRATE_OFFSET = 0.01
 INTEGRATE_SETTLE = 100e-9
@@ -47,6 +47,17 @@ INTEGRATOR_STEP = 1e-9
 
 # The forced copy's steps, one plateau each, ahead of the two range sweeps
 BALANCE, GM_LOW, GM_HIGH = range(3)
+
+# vcentre held at the monitor's thresholds and at vdd/2, as fractions of vdd.
+# Past a threshold the logic steps the band and the integrator unwinds, so
+# vcentre is held no further out.
+HELD_LEVELS = {"low": 1 / 8, "middle": 1 / 2, "high": 7 / 8}
+
+# Held with the OTA on and vctrl at either window edge, as the logic holds it,
+# and with the OTA off
+HELD_STATES = ("top", "bottom", "off")
+
+RSHUNT = 1e12
 
 
 # Integrator deck
@@ -97,14 +108,15 @@ def plateau_windows(count, length=PLATEAU, edge=EDGE):
 
 
 def integrator_deck(vdd):
-    """The integrator in seven copies, each with static controls.
+    """The integrator in fourteen copies, each with static controls.
 
     Switching a control input through the kit inverters stalls ngspice unless
     the step is held to a few picoseconds, which would make this run of several
-    microseconds cost minutes. So every copy holds its controls, and the preset
-    and integrating copies start from their own initial vcentre. A 1 Tohm shunt
-    on every node lets the operating point converge at ff, and adds under a
-    picoampere to any figure.
+    microseconds cost minutes. So every copy holds its controls, the run starts
+    from each copy's initial state, and the preset and integrating copies start
+    from their own initial vcentre. A 1 Tohm shunt on every node keeps the
+    parked nets defined, and its current on a held vcentre is taken off the
+    leakage.
     """
     schedule, _, _ = forced_schedule(vdd)
     vctrl, vcentre = zip(*schedule)
@@ -112,19 +124,27 @@ def integrator_deck(vdd):
     middle = vdd / 2
     top = vdd - decks.WINDOW_MARGIN
     bottom = decks.WINDOW_MARGIN
+    held_vctrl = {"top": top, "bottom": bottom, "off": middle}
 
-    def copy(name, hold, preset, vctrl_level, vcentre_source=None, supply="vdd"):
+    def copy(name, hold, preset, vctrl_level, vcentre_source=None, supply="vdd", enable=1):
         lines = [f"vctrl_{name} vctrl_{name} 0 {vctrl_level}"]
         if vcentre_source is None:
             lines.append(f"Cw_{name} vcentre_{name} 0 {{wire_cap}}")
         else:
             lines.append(f"v{name} vcentre_{name} 0 {vcentre_source}")
-        lines.append(f"x{name} {supply} 0 on {'on' if hold else 'off'} {'on' if preset else 'off'} "
-                     f"vctrl_{name} vcentre_{name} centring")
+        lines.append(f"x{name} {supply} 0 {'on' if enable else 'off'} {'on' if hold else 'off'} "
+                     f"{'on' if preset else 'off'} vctrl_{name} vcentre_{name} centring")
+        lines.append(initial_state(name, enable, hold, preset, vdd))
         return "\n".join(lines)
 
+    held = []
+    for level, fraction in HELD_LEVELS.items():
+        for state in HELD_STATES:
+            held.append(copy(f"held_{level}_{state}", 1, 0, f"{held_vctrl[state]:.6g}", f"{fraction * vdd:.6g}",
+                             enable=state != "off"))
+
     body = "\n".join([
-        ".options rshunt=1e12",
+        f".options rshunt={RSHUNT:.3g}",
         "vsupply vdd 0 {vdd}",
         "vsupply_forced vdd_forced 0 {vdd}",
         "von on 0 {vdd}",
@@ -133,9 +153,8 @@ def integrator_deck(vdd):
         "* gm, current and output range",
         copy("forced", 0, 0, plateau_source(vctrl), plateau_source(vcentre), supply="vdd_forced"),
         "",
-        "* leakage onto vcentre while held, the OTA's output at either rail",
-        copy("held_high", 1, 0, f"{top:.6g}", f"{middle:.6g}"),
-        copy("held_low", 1, 0, f"{bottom:.6g}", f"{middle:.6g}"),
+        "* leakage onto vcentre while held, at the thresholds and at vdd/2",
+        *held,
         "",
         "* preset from either rail",
         copy("from_low", 1, 1, f"{middle:.6g}"),
@@ -147,13 +166,39 @@ def integrator_deck(vdd):
         "",
         f".ic v(vcentre_from_low)=0 v(vcentre_from_high)={vdd:.6g} "
         f"v(vcentre_rising)={middle:.6g} v(vcentre_falling)={middle:.6g}",
-        f".tran 0.1n {stop:.9g} 0 {INTEGRATOR_STEP:.3g}",
+        f".tran 0.1n {stop:.9g} 0 {INTEGRATOR_STEP:.3g} uic",
     ])
     return body, stop
 
 
-INTEGRATOR_PROBES = ["i(vforced)", "i(vsupply_forced)", "i(vheld_high)", "i(vheld_low)",
-                     "v(vcentre_from_low)", "v(vcentre_from_high)", "v(vcentre_rising)", "v(vcentre_falling)"]
+# Bias chain's starting levels, near those at ss cold and ff; a negative one is below vdd
+BIAS_START = {"blevel": -0.25, "nb": 0.26, "tail": 0.16}
+
+
+def initial_state(name, enable, hold, preset, vdd):
+    """A copy's control nets at the levels its static inputs give, and its bias chain near its own.
+
+    At ss and -40 C no operating point was found. gmin and source stepping met
+    a singular matrix on the control inverters' inner nets, and with those
+    nets in a node set, on the bias chains and references. So the run starts
+    from this state without an operating point, and the other nets settle in
+    its first nanoseconds.
+    """
+    connected = enable and not hold
+    levels = {net: vdd if high else 0.0 for net, high in (
+        ("enb", not enable), ("eni", enable), ("holdb", not hold), ("presetb", not preset), ("preseti", preset),
+        ("con", connected), ("conb", not connected))}
+    if enable:
+        levels |= {net: level + vdd if level < 0 else level for net, level in BIAS_START.items()}
+    else:
+        levels["nb"] = 0.0
+    return ".ic " + " ".join(f"v(x{name}.{net})={level:.6g}" for net, level in levels.items())
+
+
+HELD_COPIES = [f"held_{level}_{state}" for level in HELD_LEVELS for state in HELD_STATES]
+
+INTEGRATOR_PROBES = (["i(vforced)", "i(vsupply_forced)"] + [f"i(v{name})" for name in HELD_COPIES]
+                     + ["v(vcentre_from_low)", "v(vcentre_from_high)", "v(vcentre_rising)", "v(vcentre_falling)"])
 
 
 def integrator_figures(waves, vdd):
@@ -162,7 +207,10 @@ def integrator_figures(waves, vdd):
     current = [measure.time_average(waves.time, waves["i(vforced)"], *window) for window in windows]
     supply = measure.time_average(waves.time, waves["i(vsupply_forced)"], *windows[BALANCE])
     end = (waves.time[-1] - PLATEAU, waves.time[-1])
-    leak = [measure.time_average(waves.time, waves[probe], *end) for probe in ("i(vheld_high)", "i(vheld_low)")]
+    held = {}
+    for name in HELD_COPIES:
+        level = HELD_LEVELS[name.split("_")[1]] * vdd
+        held[name] = (level, measure.time_average(waves.time, waves[f"i(v{name})"], *end))
 
     start = INTEGRATE_SETTLE
     rising = slope(waves.time, waves["v(vcentre_rising)"], start, start + INTEGRATE_TIME)
@@ -175,12 +223,46 @@ def integrator_figures(waves, vdd):
     return {
         "gm_us": transconductance(current[GM_LOW], current[GM_HIGH], 2 * GM_STEP) * 1e6,
         "current_ua": -supply * 1e6,
-        "hold_leak_na": max(abs(value) for value in leak) * 1e9,
+        "held": held,
         "vcentre_high_v": reach(high, current[high_start:high_start + len(high)], sign=1),
         "vcentre_low_v": reach(low, current[low_start:low_start + len(low)], sign=-1),
         "gm_per_c": gm_per_capacitance(rising, falling, INTEGRATE_OFFSET),
         "preset_ns": max(settle) * 1e9,
     }
+
+
+def held_leakage(held, shunt=RSHUNT):
+    """The leakage onto vcentre of largest magnitude among the held copies, in A, signed.
+
+    held maps each copy to (vcentre, current into its source). ngspice gives a
+    source's current as flowing into its + node from the circuit, so a block
+    that charges vcentre makes it positive, and the shunt's v/shunt is added
+    back. A positive result means vcentre would rise.
+    """
+    if not held:
+        raise measure.MeasureError("no held copies")
+    leaks = {}
+    for name, (level, current) in held.items():
+        if not (math.isfinite(level) and math.isfinite(current)):
+            raise measure.MeasureError(f"{name}: held at {level} V, source current {current} A")
+        leaks[name] = current + level / shunt
+    worst = max(leaks, key=lambda name: abs(leaks[name]))
+    return leaks[worst], worst
+
+
+def capacitance(gm, gm_per_c):
+    """The integrating capacitance from gm and gm/C."""
+    if not (gm > 0 and gm_per_c > 0):
+        raise measure.MeasureError(f"capacitance from gm {gm:g} S and gm/C {gm_per_c:g} /s")
+    return gm / gm_per_c
+
+
+def droop_figures(leak, capacitance, kc, frequency):
+    """vcentre's droop in mV/us and the ring's drift it causes in ppm/us, both signed."""
+    if not (capacitance > 0 and kc > 0 and frequency > 0 and math.isfinite(leak)):
+        raise measure.MeasureError(f"droop from {leak:g} A on {capacitance:g} F, K_c {kc:g} Hz/V at {frequency:g} Hz")
+    rate = leak / capacitance
+    return {"vcentre_droop_mv_per_us": rate * 1e-3, "vcentre_droop_ppm_per_us": rate * kc / frequency}
 
 
 def transconductance(low_current, high_current, span):
@@ -359,6 +441,16 @@ def main():
     figures = ring_figures({band: frequencies[band][:5] for band in BANDS})
     gains, kc, kv = middle_band_figures(frequencies[MIDDLE_BAND])
     figures |= gains
+
+    # Held leakage and droop
+    with open(os.path.join(folder, "held.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["copy", "vcentre_v", "source_current_pa"])
+        for name, (level, current) in integrator["held"].items():
+            writer.writerow([name, f"{level:.4f}", f"{current * 1e12:.4f}"])
+    leak, _ = held_leakage(integrator["held"])
+    cint = capacitance(integrator["gm_us"] * 1e-6, integrator["gm_per_c"])
+    droop = droop_figures(leak, cint, kc, frequencies[MIDDLE_BAND][2])
     figures |= {
         "vcentre_low_v": integrator["vcentre_low_v"],
         "vcentre_high_v": integrator["vcentre_high_v"],
@@ -366,7 +458,10 @@ def main():
         "current_ua": integrator["current_ua"],
         "crossover_khz": crossover(integrator["gm_per_c"], kc, kv) / 1e3,
         "preset_ns": integrator["preset_ns"],
-        "hold_leak_na": integrator["hold_leak_na"],
+        "held_leak_na": abs(leak) * 1e9,
+        "held_leak_signed_na": leak * 1e9,
+        "cint_pf": cint * 1e12,
+        **droop,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

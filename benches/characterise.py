@@ -128,6 +128,34 @@ def _wire(nets):
     return "\n".join(f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets)
 
 
+def ports(cell, path=None):
+    """Port names of a cell's subcircuit, from its .subckt line."""
+    path = path or spicerun.project_file(f"spice/{cell}.sp")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+                return fields[2:]
+    raise spicerun.SimulationError(f"{path}: no .subckt line for {cell}")
+
+
+def pump_bits():
+    """Width of the pump's code: 5 with icode4, 4 before it."""
+    return 5 if "icode4" in ports("charge_pump") else 4
+
+
+def pump_instance(name, enable, up, upb, down, downb, code, vctrl):
+    """The pump with the code bits its subcircuit has, most significant first."""
+    bits = " ".join(f"{code}{bit}" for bit in range(pump_bits() - 1, -1, -1))
+    return f"{name} vdd 0 {enable} {up} {upb} {down} {downb} {bits} icp_ref {vctrl} charge_pump"
+
+
+def filter_instance(gear="0"):
+    """The loop filter, idle, with its gear input where it has one."""
+    gear = f" {gear}" if "gear" in ports("loop_filter") else ""
+    return f"xfilter vdd 0 0 0{gear} vctrl loop_filter"
+
+
 def _code_sources(prefix, value, width):
     """DC sources for a code, most significant bit first."""
     return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if high else '0'}"
@@ -137,10 +165,11 @@ def _code_sources(prefix, value, width):
 # Loop filter and integrator capacitor
 
 # Current steps into vctrl and vcentre, once the supply ramp's kick on vctrl
-# has died away (the filter's fast time constant is about 1 ns). We use a
+# has died away (the filter's fast time constant is about 1.6 ns at ss with
+# the pump and the OTA's input on C2, and the kick is some 15 mV). We use a
 # transient because the disabled ring's operating point, which an ac run
 # needs, does not converge at ff and -40 C.
-STEP_AT = 5e-9
+STEP_AT = 12e-9
 STEP_LENGTH = 10e-9
 STEP_RISE = 1e-12
 STEP_LARGEST = (20e-12, 10e-12, 5e-12)
@@ -230,17 +259,23 @@ def check_settled(times, volts, name):
 _step_cache = {}
 _step_lock = threading.Lock()
 
+# The pump sits on vctrl disabled, with a mid code. Enabled, its bias starts
+# up through the supply ramp and pushes microamperes into vctrl for longer
+# than the run waits; its output switches are off in either state.
+STEP_PUMP_CODE = 7
 
-def step_run(folder):
-    """Filter with the disabled ring on vctrl, and the held integrator's capacitor with the ring's
-    vcentre input, each given a current step. One run serves filter_values and the capacitor."""
+
+def step_run(folder, gear=False):
+    """Filter with the disabled ring, the idle pump and the centring OTA's input on vctrl, and the held
+    integrator's capacitor with the ring's vcentre input, each given a current step. One run serves
+    filter_values and the capacitor; gear closes the filter's gear switch."""
     with _step_lock:
-        if folder not in _step_cache:
-            _step_cache[folder] = _step_waves(folder)
-        return _step_cache[folder]
+        if (folder, gear) not in _step_cache:
+            _step_cache[folder, gear] = _step_waves(folder, gear)
+        return _step_cache[folder, gear]
 
 
-def _step_waves(folder):
+def _step_waves(folder, gear=False):
     def step(current):
         return (f"pwl(0 0 {STEP_AT:.6g} 0 {STEP_AT + STEP_RISE:.6g} {current:.6g} "
                 f"{STEP_AT + STEP_LENGTH:.6g} {current:.6g})")
@@ -248,18 +283,23 @@ def _step_waves(folder):
     body = "\n".join([
         f'.include "{spicerun.project_file("spice/ring.sp")}"',
         f"Vsup vdd 0 {decks.RAMP}",
-        "Vheld held 0 {vdd/2}",
-        "xfilter vdd 0 0 0 vctrl loop_filter",
+        filter_instance("vdd" if gear else "0"),
         "xring vdd 0 0 vctrl vcentre 0 0 0 0 0 p0 p45 p90 p135 p180 p225 p270 p315 ring",
-        # Enabled and held: its output switch is open and its input is off vctrl
-        "xcentring vdd 0 vdd vdd 0 held vcentre centring",
+        # Disabled, so its output switch is open and its input pair sits on
+        # vctrl. Enabled, its bias starts through megohms and the input pair
+        # drags vctrl for longer than the run waits; its pair runs in weak
+        # inversion in lock, where the gate holds little channel charge.
+        "xcentring vdd 0 0 vdd 0 vctrl vcentre centring",
+        "xbias vdd 0 0 nbias pbias icp_ref bias",
+        pump_instance("xpump", "0", "0", "vdd", "0", "vdd", "icode", "vctrl"),
+        _code_sources("icode", STEP_PUMP_CODE, pump_bits()),
         f"Ifilter 0 vctrl {step(FILTER_STEP)}",
         f"Icentre 0 vcentre {step(CENTRE_STEP)}",
-        _wire(["vctrl", "vcentre"]),
+        _wire(["vctrl", "vcentre", "nbias", "pbias", "icp_ref"]),
         ".ic v(vctrl)={vdd/2} v(xfilter.zero)={vdd/2} v(vcentre)={vdd/2}",
         f".tran 1p {STEP_AT + STEP_LENGTH:.6g} 0 {decks.STEP_MARK} uic",
     ])
-    return _transient("steps", body, ["v(vctrl)", "v(vcentre)"], folder, STEP_LARGEST)
+    return _transient("steps_gear" if gear else "steps", body, ["v(vctrl)", "v(vcentre)"], folder, STEP_LARGEST)
 
 
 def _after_step(waves, probe):
@@ -270,12 +310,25 @@ def _after_step(waves, probe):
     return times, volts
 
 
-def filter_values(folder):
-    """R, C1 and C2 of the filter with the ring's vctrl input and the vctrl wire."""
-    waves = step_run(folder)
+def filter_values(folder, gear=False):
+    """R, C1 and C2 of the filter with the ring's vctrl input, the pump's output, the centring OTA's input and
+    the vctrl wire."""
+    waves = step_run(folder, gear)
     values = fit_filter(*_after_step(waves, "v(vctrl)"), FILTER_STEP)
     check_settled(waves.time, waves["v(vctrl)"], "vctrl")
     return values
+
+
+# Until the filter has its gear switch, R/1.6 as the switch is drawn
+GEAR_RATIO_DRAWN = 0.625
+
+
+def gear_ratio(folder, normal):
+    """R with the gear switch closed over R without it; the drawn ratio where the filter has no gear input."""
+    if "gear" not in ports("loop_filter"):
+        return GEAR_RATIO_DRAWN
+    geared = filter_values(folder, gear=True)
+    return geared["r"] / normal["r"]
 
 
 def centring_capacitance(folder):
@@ -349,7 +402,7 @@ class BandModel:
 
 
 NEIGHBOUR_CHECK = 0.2
-LOCK_BAND_ROUNDS = 4
+LOCK_BAND_ROUNDS = 8
 
 
 def window_position(curve, target):
@@ -416,7 +469,8 @@ def lock_bands(folder, ns=range(12, 17)):
 
 # Charge pump
 
-CP_SWEEP_MARGIN = 0.1
+# Rail to rail: a 0.5 ns error kicks vctrl well past a lock point, where the
+# pump's current falls toward zero
 CP_SWEEP_STEP = 0.02
 
 
@@ -426,7 +480,7 @@ def cp_deck():
         "Vsupply vdd 0 {vdd}",
         "Venable enable 0 {vdd}",
         "xbias vdd 0 enable nbias pbias icp_ref bias",
-        "xpump vdd 0 enable up upb dn dnb code3 code2 code1 code0 icp_ref vctrl charge_pump",
+        pump_instance("xpump", "enable", "up", "upb", "dn", "dnb", "code", "vctrl"),
         "Vctrl vctrl 0 {vdd/2}",
         "Vupin upin 0 0",
         "Vdnin dnin 0 {vdd}",
@@ -434,42 +488,66 @@ def cp_deck():
         "xupbdrive 0 vdd up upb INVx2_ASAP7_75t_R",
         "xdndrive 0 vdd dnin dn INVx2_ASAP7_75t_R",
         "xdnbdrive 0 vdd dn dnb INVx2_ASAP7_75t_R",
-        _code_sources("code", 0, 4),
+        _code_sources("code", 0, pump_bits()),
         _wire(["nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb"]),
     ])
 
 
 def cp_currents(codes, folder):
-    """(vctrl points, {code: up A}, {code: down A}) from dc sweeps, one run for every code."""
+    """(vctrl points, {code: up A}, {code: down A}) from dc sweeps over 0 to vdd, two runs for every code.
+
+    Each run starts at mid-window and sweeps out to one rail, because at ff
+    and -40 C the operating point at vctrl = 0 does not converge from nothing.
+    """
     codes = sorted(set(codes))
-    if not codes or any(code not in range(16) for code in codes):
-        raise measure.MeasureError(f"pump codes must be 0 to 15, got {codes}")
+    width = pump_bits()
+    if not codes or any(code not in range(1 << width) for code in codes):
+        raise measure.MeasureError(f"pump codes must be 0 to {(1 << width) - 1}, got {codes}")
     vdd = spicerun.corner()["vdd"]
-    low, high = CP_SWEEP_MARGIN, vdd - CP_SWEEP_MARGIN
-    steps = int(round((high - low) / CP_SWEEP_STEP))
-    step = (high - low) / steps
-    sweep = f"dc Vctrl {low:.6g} {high:.6g} {step:.9g}"
+    steps = int(round(vdd / 2 / CP_SWEEP_STEP))
+    step = vdd / 2 / steps
 
-    control, columns, plot = [], [], 0
-    for code in codes:
-        control += [f"alter Vcode{bit} dc = {vdd if high_bit else 0}"
-                    for bit, high_bit in zip(range(3, -1, -1), decks.bits(code, 4))]
-        control += ["alter Vupin dc = 0", f"alter Vdnin dc = {vdd}", sweep, "let up = i(Vctrl)"]
-        control += [f"alter Vupin dc = {vdd}", "alter Vdnin dc = 0", sweep, "let down = -i(Vctrl)"]
-        plot += 2
-        columns += [(f"up{code}", f"dc{plot - 1}.up"), (f"down{code}", f"dc{plot}.down")]
-    control += [f"let {name} = {source}" for name, source in columns]
-    table = _table("cp_dc", cp_deck(), "\n".join(control), [name for name, _ in columns], folder, "v-sweep", high)
+    def half(name, end):
+        # Half a step past the end, or the sum of the steps can fall just short of it
+        direction = 1 if end > vdd / 2 else -1
+        sweep = f"dc Vctrl {vdd / 2:.9g} {end + direction * step / 2:.9g} {direction * step:.9g}"
+        control, columns, plot = [], [], 0
+        for code in codes:
+            control += [f"alter Vcode{bit} dc = {vdd if high_bit else 0}"
+                        for bit, high_bit in zip(range(width - 1, -1, -1), decks.bits(code, width))]
+            control += ["alter Vupin dc = 0", f"alter Vdnin dc = {vdd}", sweep, "let up = i(Vctrl)"]
+            control += [f"alter Vupin dc = {vdd}", "alter Vdnin dc = 0", sweep, "let down = -i(Vctrl)"]
+            plot += 2
+            columns += [(f"up{code}", f"dc{plot - 1}.up"), (f"down{code}", f"dc{plot}.down")]
+        control += [f"let {column} = {source}" for column, source in columns]
+        return _table(name, cp_deck(), "\n".join(control), [column for column, _ in columns], folder, "v-sweep", end)
 
-    points = table["v-sweep"]
-    up = {code: table[f"up{code}"] for code in codes}
-    down = {code: table[f"down{code}"] for code in codes}
+    low, high = _parallel([lambda: half("cp_dc_low", 0.0), lambda: half("cp_dc_high", vdd)])
+    points, up, down = join_sweeps(low, high, codes)
     for code in codes:
         middle = np.interp(vdd / 2, points, up[code]), np.interp(vdd / 2, points, down[code])
         if not (middle[0] > 0 and middle[1] > 0):
             raise measure.MeasureError(f"code {code}: up {middle[0]:.3g} A and down {middle[1]:.3g} A at mid-window")
     return [float(value) for value in points], {code: [float(value) for value in up[code]] for code in codes}, \
         {code: [float(value) for value in down[code]] for code in codes}
+
+
+def join_sweeps(low, high, codes):
+    """One rising sweep from a falling one and a rising one that start at the same point.
+
+    At a rail the output device reverses and passes about a microampere the
+    other way, which the model takes as no current.
+    """
+    if not math.isclose(low["v-sweep"][0], high["v-sweep"][0], abs_tol=1e-9):
+        raise measure.MeasureError(f"the sweeps start at {low['v-sweep'][0]:.6g} and {high['v-sweep'][0]:.6g} V")
+    points = np.concatenate((low["v-sweep"][::-1], high["v-sweep"][1:]))
+    if np.any(np.diff(points) <= 0):
+        raise measure.MeasureError("the joined pump sweep does not rise")
+    up, down = {}, {}
+    for code in codes:
+        up[code] = np.maximum(np.concatenate((low[f"up{code}"][::-1], high[f"up{code}"][1:])), 0.0)
+        down[code] = np.maximum(np.concatenate((low[f"down{code}"][::-1], high[f"down{code}"][1:])), 0.0)
+    return points, up, down
 
 
 # PFD
@@ -499,8 +577,8 @@ def pfd_deck(ref_delay, fb_delay, vctrl, icode):
         "xlockdet vdd 0 enable up dn wide lock_detector",
         "cwide wide 0 {wire_cap}",
         "xbias vdd 0 enable nbias pbias icp_ref bias",
-        "xpump vdd 0 enable up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl charge_pump",
-        _code_sources("icode", icode, 4),
+        pump_instance("xpump", "enable", "up", "upb", "dn", "dnb", "icode", "vctrl"),
+        _code_sources("icode", icode, pump_bits()),
         f"Vctrl vctrl 0 {vctrl:.6g}",
         _wire(["ref", "fb", "up", "upb", "dn", "dnb", "nbias", "pbias", "icp_ref", "refin", "fbin"]),
         ".ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd}",
@@ -757,19 +835,21 @@ def divider_timing(ns, folder):
 
 # Standby
 
-# The blocks with a device on vctrl or the filter's zero node, as the top has
-# them in standby. They share only the supply and the held vctrl and vcentre,
+# The blocks with a device on vctrl, the filter's zero node or vcentre, as the
+# top has them in standby. They share only the supply and the held vctrl and vcentre,
 # so each is solved alone and the currents add: together their operating
 # point fails over to a transient one, which leaves charging currents of
 # nanoamperes behind.
-STANDBY_GROUPS = {
-    "pump": ["xbias vdd 0 vdd nbias pbias icp_ref bias",
-             "xpfd vdd 0 0 0 0 up upb dn dnb pfd",
-             "xcp vdd 0 0 up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl charge_pump"],
-    "filter": ["xfilter vdd 0 0 0 vctrl loop_filter"],
-    "centring": ["xcentring vdd 0 0 vdd 0 vctrl vcentre centring"],
-    "ring": ["xring vdd 0 0 vctrl vcentre band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315 ring"],
-}
+def standby_groups():
+    return {
+        "pump": ["xbias vdd 0 vdd nbias pbias icp_ref bias",
+                 "xpfd vdd 0 0 0 0 up upb dn dnb pfd",
+                 pump_instance("xcp", "0", "up", "upb", "dn", "dnb", "icode", "vctrl")],
+        "filter": [filter_instance()],
+        "centring": ["xcentring vdd 0 0 vdd 0 vctrl vcentre centring"],
+        "ring": ["xring vdd 0 0 vctrl vcentre band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315 ring"],
+        "monitor": ["xmonitor vdd 0 0 0 vcentre vc_high vc_low vcentre_monitor"],
+    }
 
 
 def standby_deck(group, vctrl, band, icode, vcentre, temperature=None):
@@ -779,8 +859,8 @@ def standby_deck(group, vctrl, band, icode, vcentre, temperature=None):
         f".options rshunt={SHUNT:.3g}",
         "" if temperature is None else f".temp {temperature:g}",
         "Vdd vdd 0 {vdd}",
-        *STANDBY_GROUPS[group],
-        _code_sources("icode", icode, 4),
+        *standby_groups()[group],
+        _code_sources("icode", icode, pump_bits()),
         _code_sources("band", band, 5),
         f"Vhold vctrl 0 {vctrl:.6g}",
         f"Vcentre vcentre 0 {vcentre}",
@@ -812,28 +892,36 @@ def standby_leakage(folder, vctrl, band, icode, n, vcentre=None):
 
     n sets nothing that touches vctrl and only names the runs.
     """
+    held, _, temperature = standby_currents(folder, vctrl, band, icode, n, vcentre)
+    return held, temperature
+
+
+def standby_currents(folder, vctrl, band, icode, n, vcentre=None):
+    """(current into the source holding vctrl, current into the source holding vcentre, both in A, and the
+    warmest temperature that an operating point needed)."""
     corner_temp = spicerun.corner()["temp"]
     vcentre = "{vdd/2}" if vcentre is None else f"{vcentre:.6g}"
     vctrl = float(f"{vctrl:.6g}")
 
     # A one-point dc sweep, because an op plot has no scale for wrdata
-    control = f"{SHORT_TRANSIENT_OP}\ndc Vhold {vctrl:.6g} {vctrl:.6g} 1\nlet held = i(Vhold)"
+    control = f"{SHORT_TRANSIENT_OP}\ndc Vhold {vctrl:.6g} {vctrl:.6g} 1\nlet held = i(Vhold)\nlet centred = i(Vcentre)"
 
     def held(group):
         for temperature in standby_temperatures(_standby_start.get((folder, group), corner_temp)):
             label = f"standby_n{n}_{group}" + ("" if temperature == corner_temp else f"_{temperature:+.0f}c")
             deck = standby_deck(group, vctrl, band, icode, vcentre, None if temperature == corner_temp else temperature)
             try:
-                table = _table(label.replace("+", "p").replace("-", "m"), deck, control, ["held"], folder, "v-sweep",
-                               vctrl, steady=True)
+                table = _table(label.replace("+", "p").replace("-", "m"), deck, control, ["held", "centred"], folder,
+                               "v-sweep", vctrl, steady=True)
             except Unsteady:
                 continue
             _standby_start[folder, group] = temperature
-            return float(table["held"][0]), temperature
+            return float(table["held"][0]), float(table["centred"][0]), temperature
         raise spicerun.SimulationError(f"standby {group}: no operating point from {corner_temp:g} to {temperature:g} C")
 
-    found = _parallel([lambda group=group: held(group) for group in STANDBY_GROUPS])
-    return sum(current for current, _ in found), max(temperature for _, temperature in found)
+    found = _parallel([lambda group=group: held(group) for group in standby_groups()])
+    return (sum(current for current, _, _ in found), sum(current for _, current, _ in found),
+            max(temperature for _, _, temperature in found))
 
 
 def standby_droop(folder, vctrl, band, icode, n, capacitance=None, vcentre=None):
@@ -942,6 +1030,40 @@ def centring_table(folder, band, low, high, period=None):
     if not np.ptp(table) >= LEAST_TUNING:
         raise measure.MeasureError(f"vcentre moves band {band} by only {np.ptp(table) * 100:.2f} % over its range")
     return [float(level) for level in levels], [float(value) for value in table]
+
+
+def relative_surface(levels, by_level, middle):
+    """Relative frequency change [vcentre][vctrl] against the row at vcentre = middle."""
+    if middle not in by_level or set(by_level) != set(levels):
+        raise measure.MeasureError(f"the surface needs a frequency row at each of {levels}, middle {middle} among them")
+    base = np.asarray(by_level[middle], dtype=float)
+    rows = [np.asarray(by_level[level], dtype=float) for level in levels]
+    if any(row.shape != base.shape for row in rows) or not np.all(base > 0):
+        raise measure.MeasureError("the surface's rows are ragged or hold a frequency that is not positive")
+    return [[float(value) for value in row / base - 1] for row in rows]
+
+
+def centring_surface(folder, band, low, high, curve, period=None):
+    """(vcentre points, table at vctrl = vdd/2, surface [vcentre][vctrl] over decks.control_levels) in band,
+    the ring loaded as in the chip; curve is the band at vcentre = vdd/2."""
+    vdd = spicerun.corner()["vdd"]
+    levels = centring_levels(low, high, vdd)
+    middle = round(vdd / 2, 6)
+    period = CENTRING_PERIOD_MARGIN * (period or SLOWEST_PERIOD / CENTRING_PERIOD_MARGIN) / PERIOD_MARGIN
+    others = [level for level in levels if level != middle]
+
+    def row(level):
+        label = f"surface{levels.index(level)}_b"
+        return band_tuning([band], folder, vcentre=f"{level:.6g}", periods={band: period}, label=label)[band]
+
+    by_level = dict(zip(others, _parallel([lambda level=level: row(level) for level in others])))
+    by_level[middle] = curve
+    surface = relative_surface(levels, by_level, middle)
+    at = int(np.argmin(np.abs(np.asarray(decks.control_levels(vdd)) - vdd / 2)))
+    table = [row[at] for row in surface]
+    if not np.ptp(table) >= LEAST_TUNING:
+        raise measure.MeasureError(f"vcentre moves band {band} by only {np.ptp(table) * 100:.2f} % over its range")
+    return [float(level) for level in levels], table, surface
 
 
 def centring(folder, band, period=None):
@@ -1155,7 +1277,8 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
     """(Parameters, lock_points) at the corner: lock_points[n] = dict(band=, vctrl=, icode=) at vcentre = vdd/2.
 
     notes, where given, receives standby_temp_c, the warmest temperature that
-    a standby operating point needed. Raises CentringUnmeasured with the rest
+    a standby operating point needed, and vcentre_leakage, the current into
+    the source holding vcentre in standby (A). Raises CentringUnmeasured with the rest
     of the parameters when the centring path fails.
     """
     ns = list(ns)
@@ -1166,7 +1289,7 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
     with ThreadPoolExecutor(max_workers=16) as pool:
         locking = pool.submit(_lock_bands, folder, ns)
         filtering = pool.submit(filter_values, folder)
-        pumping = pool.submit(cp_currents, range(16), folder)
+        pumping = pool.submit(cp_currents, range(1 << pump_bits()), folder)
         dividing = pool.submit(divider_timing, ns, folder)
         integrating = pool.submit(centring_integrator, folder)
         windowing = pool.submit(lock_window, folder)
@@ -1180,7 +1303,7 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
 
         def tabling():
             found = integrating.result()
-            return centring_table(folder, band, found["vcentre_low"], found["vcentre_high"], period)
+            return centring_surface(folder, band, found["vcentre_low"], found["vcentre_high"], curves[band], period)
 
         tabulating = pool.submit(tabling)
 
@@ -1205,22 +1328,25 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
         # Leakage follows vctrl, so the lowest and highest lock points bound it
         extremes = {min(lock_points, key=lambda n: lock_points[n]["vctrl"]),
                     max(lock_points, key=lambda n: lock_points[n]["vctrl"])}
-        leaking = pool.submit(lambda: [standby_leakage(folder, lock_points[n]["vctrl"], lock_points[n]["band"],
-                                                       lock_points[n]["icode"], n) for n in sorted(extremes)])
+        leaking = pool.submit(lambda: [standby_currents(folder, lock_points[n]["vctrl"], lock_points[n]["band"],
+                                                        lock_points[n]["icode"], n) for n in sorted(extremes)])
+        gearing = pool.submit(gear_ratio, folder, filtered)
 
         timed = timing.result()
         up, down = pump_at(provisional, middle["icode"], middle["vctrl"])
         provisional.t_rst = timed["t_rst"]
         provisional.pfd_skew = pfd_skew(timed["t_rst"], timed["offset"], up, down)
         leaked = leaking.result()
-        provisional.droop_rate = worst_droop(leakage_droop(current, capacitance) for current, _ in leaked)
-        notes["standby_temp_c"] = max(temperature for _, temperature in leaked)
+        provisional.droop_rate = worst_droop(leakage_droop(current, capacitance) for current, _, _ in leaked)
+        notes["standby_temp_c"] = max(temperature for _, _, temperature in leaked)
+        notes["vcentre_leakage"] = worst_droop(current for _, current, _ in leaked)
+        provisional.gear_resistance_ratio = gearing.result()
         provisional.drift_supply, provisional.drift_temp = drifting.result()
         provisional.lock_window = windowing.result()
 
         try:
             integrator = integrating.result()
-            points, table = tabulating.result()
+            points, table, surface = tabulating.result()
             trips = check_trips(monitoring.result(), integrator["vcentre_low"], integrator["vcentre_high"])
         except (spicerun.SimulationError, measure.MeasureError, ParameterError) as error:
             raise CentringUnmeasured(f"centring path: {error}", provisional, lock_points) from error
@@ -1228,5 +1354,7 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
     for name, value in integrator.items():
         setattr(provisional, name, value)
     provisional.vcentre_points, provisional.centring_table = points, table
+    provisional.centring_surface = surface
+    provisional.vcentre_droop_rate = leakage_droop(notes["vcentre_leakage"], integrator["centring_c"])
     provisional.monitor_low, provisional.monitor_high = trips
     return provisional, lock_points

@@ -6,7 +6,7 @@ charge pump up and down currents across the control window
 vsupply vdd 0 {vdd}
 venable enable 0 {vdd}
 xbias vdd 0 enable nbias pbias icp_ref bias
-xpump vdd 0 enable up upb dn dnb code3 code2 code1 code0 icp_ref vctrl charge_pump
+xpump vdd 0 enable up upb dn dnb code4 code3 code2 code1 code0 icp_ref vctrl charge_pump
 vctrl vctrl 0 0.35
 
 * steering inputs, static, through kit inverters
@@ -18,6 +18,7 @@ xdndrive 0 vdd dnin dn INVx2_ASAP7_75t_R
 xdnbdrive 0 vdd dn dnb INVx2_ASAP7_75t_R
 
 * current code, nominal 9
+vcode4 code4 0 0
 vcode3 code3 0 {vdd}
 vcode2 code2 0 0
 vcode1 code1 0 0
@@ -105,5 +106,101 @@ alter vdnin dc = 0
 op
 let code15_dn_ua = -1e6 * i(vctrl)
 echo "code15_dn_ua = $&code15_dn_ua"
+
+* codes 17 and 31 across the window, the fast gear's codes for lock codes 8 and 15
+let supply = dc1.supply
+alter vcode4 dc = $&supply
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vupin dc = 0
+alter vdnin dc = $&supply
+dc vctrl 0.18 0.555 0.0025
+let iup = i(vctrl)
+set code17_up = $curplot
+let supply = dc1.supply
+alter vupin dc = $&supply
+alter vdnin dc = 0
+dc vctrl 0.18 0.555 0.0025
+let idn = -i(vctrl)
+set code17_dn = $curplot
+let supply = dc1.supply
+alter vcode3 dc = $&supply
+alter vcode2 dc = $&supply
+alter vcode1 dc = $&supply
+dc vctrl 0.18 0.555 0.0025
+let idn = -i(vctrl)
+set code31_dn = $curplot
+let supply = dc1.supply
+alter vupin dc = 0
+alter vdnin dc = $&supply
+dc vctrl 0.18 0.555 0.0025
+let iup = i(vctrl)
+set code31_up = $curplot
+
+let mismatch = 100 * abs({$code17_up}.iup - {$code17_dn}.idn) / (({$code17_up}.iup + {$code17_dn}.idn) / 2)
+let code17_mismatch_pct = vecmax(dc1.inside * mismatch)
+let code17_up_low_ua = 1e6 * {$code17_up}.iup[0]
+let code17_up_mid_ua = 1e6 * {$code17_up}.iup[dc1.centre]
+let code17_up_high_ua = 1e6 * {$code17_up}.iup[dc1.last]
+let code17_dn_low_ua = 1e6 * {$code17_dn}.idn[0]
+let code17_dn_mid_ua = 1e6 * {$code17_dn}.idn[dc1.centre]
+let code17_dn_high_ua = 1e6 * {$code17_dn}.idn[dc1.last]
+let mismatch = 100 * abs({$code31_up}.iup - {$code31_dn}.idn) / (({$code31_up}.iup + {$code31_dn}.idn) / 2)
+let code31_mismatch_pct = vecmax(dc1.inside * mismatch)
+let code31_up_low_ua = 1e6 * {$code31_up}.iup[0]
+let code31_up_mid_ua = 1e6 * {$code31_up}.iup[dc1.centre]
+let code31_up_high_ua = 1e6 * {$code31_up}.iup[dc1.last]
+let code31_dn_low_ua = 1e6 * {$code31_dn}.idn[0]
+let code31_dn_mid_ua = 1e6 * {$code31_dn}.idn[dc1.centre]
+let code31_dn_high_ua = 1e6 * {$code31_dn}.idn[dc1.last]
+echo "code17_mismatch_pct = $&code17_mismatch_pct"
+echo "code17_up_low_ua = $&code17_up_low_ua"
+echo "code17_up_mid_ua = $&code17_up_mid_ua"
+echo "code17_up_high_ua = $&code17_up_high_ua"
+echo "code17_dn_low_ua = $&code17_dn_low_ua"
+echo "code17_dn_mid_ua = $&code17_dn_mid_ua"
+echo "code17_dn_high_ua = $&code17_dn_high_ua"
+echo "code31_mismatch_pct = $&code31_mismatch_pct"
+echo "code31_up_low_ua = $&code31_up_low_ua"
+echo "code31_up_mid_ua = $&code31_up_mid_ua"
+echo "code31_up_high_ua = $&code31_up_high_ua"
+echo "code31_dn_low_ua = $&code31_dn_low_ua"
+echo "code31_dn_mid_ua = $&code31_dn_mid_ua"
+echo "code31_dn_high_ua = $&code31_dn_high_ua"
+
+* code 9 from rail to rail, printed at every tenth of vdd (up_rail50_ua at vdd/2)
+let supply = dc1.supply
+let rail_step = supply / 20
+alter vcode4 dc = 0
+alter vcode3 dc = $&supply
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = $&supply
+dc vctrl 0 $&supply $&rail_step
+let iup = i(vctrl)
+set rail_up = $curplot
+let sweep = v(vctrl)
+let supply = dc1.supply
+let rail_step = supply / 20
+alter vupin dc = $&supply
+alter vdnin dc = 0
+dc vctrl 0 $&supply $&rail_step
+let idn = -i(vctrl)
+set rail_dn = $curplot
+let tenth = 0
+while tenth le 10
+  let at = 2 * tenth
+  let percent = 10 * tenth
+  let rail_up = 1e6 * {$rail_up}.iup[at]
+  let rail_dn = 1e6 * idn[at]
+  echo "up_rail{$&percent}_ua = $&rail_up"
+  echo "dn_rail{$&percent}_ua = $&rail_dn"
+  let tenth = tenth + 1
+end
+let rail_points = length(idn)
+let rail_end_v = {$rail_up}.sweep[rail_points - 1]
+echo "rail_points = $&rail_points"
+echo "rail_end_v = $&rail_end_v"
 .endc
 .end

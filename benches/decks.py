@@ -187,8 +187,8 @@ def frequencies(waves, probe, windows, vdd):
 TOP_INCLUDES = ("spice/ring.sp", "spice/quadclock.sp")
 
 TOP_INPUTS = (["ref", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det", "en_duty"]
-              + [f"band{bit}" for bit in range(4, -1, -1)] + [f"icode{bit}" for bit in range(3, -1, -1)]
-              + ["preset1", "preset0", "en_centre", "centre_hold", "centre_preset",
+              + [f"band{bit}" for bit in range(4, -1, -1)] + [f"icode{bit}" for bit in range(4, -1, -1)]
+              + ["gear", "preset1", "preset0", "en_centre", "centre_hold", "centre_preset",
                  "rstb", "preload", "div_p1", "div_p0", "div_s", "count_gate", "count_clear"]
               + [f"{code}{phase}_{bit}" for code in ("trim", "duty") for phase in (0, 180, 90, 270)
                  for bit in range(5, -1, -1)]
@@ -223,11 +223,11 @@ def top_instance(codes):
 
 
 def static_codes(band, icode, n, enables):
-    """Codes for a run at one band, pump code and N, with vcentre preset to vdd/2 and the trims mid-range."""
+    """Codes for a run at one band, pump code and N in the normal gear, with vcentre preset to vdd/2 and the trims mid-range."""
     p1, p0, swallow = DIVIDER[n]
     codes = {f"band{4 - at}": bit for at, bit in enumerate(bits(band, 5))}
-    codes |= {f"icode{3 - at}": bit for at, bit in enumerate(bits(icode, 4))}
-    codes |= {"preset1": 0, "preset0": 0, "preload": 1, "div_p1": p1, "div_p0": p0, "div_s": swallow}
+    codes |= {f"icode{4 - at}": bit for at, bit in enumerate(bits(icode, 5))}
+    codes |= {"gear": 0, "preset1": 0, "preset0": 0, "preload": 1, "div_p1": p1, "div_p0": p0, "div_s": swallow}
     codes |= {"en_centre": 1, "centre_hold": 0, "centre_preset": 1}
     codes |= {"count_gate": 0, "count_clear": 1, "sel1": 0, "sel0": 0, "swap": 0, "en_det": 0, "mon_strobe": 0}
     codes |= {"en_duty": 0, "duty_sel1": 0, "duty_swap": 0}

@@ -61,6 +61,29 @@ def checked_paths(report):
     return count
 
 
+def unconstrained_endpoints(report):
+    """Endpoints that check_setup lists as unconstrained, between the timing script's markers."""
+    sections = re.findall(r"^logic_check_setup begin$(.*?)^logic_check_setup end$", report,
+                          flags=re.MULTILINE | re.DOTALL)
+    if len(sections) != 1:
+        raise BenchError(f"the report holds {len(sections)} check_setup sections, not one")
+    lines = sections[0].splitlines()
+    endpoints = []
+    for index, line in enumerate(lines):
+        match = re.match(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$", line)
+        if not match:
+            continue
+        names = []
+        for name in lines[index + 1:]:
+            if not name.startswith("  "):
+                break
+            names.append(name.strip())
+        if len(names) != int(match.group(1)):
+            raise BenchError(f"check_setup counts {match.group(1)} unconstrained endpoints and lists {len(names)}")
+        endpoints += names
+    return endpoints
+
+
 def corner_slacks(report):
     checked_paths(report)
     return worst_slack_ns(report, "max"), worst_slack_ns(report, "min")
@@ -173,9 +196,11 @@ def main():
 
     slacks = {}
     figures = None
+    unconstrained = set()
     for corner, variable in (("slow", "SLOW_LIB_FILES"), ("fast", "FAST_LIB_FILES")):
         report = openroad(folder, f"timing_{corner}", results, make_variable(variable, work), "timing")
         slacks[corner] = corner_slacks(report)
+        unconstrained |= set(unconstrained_endpoints(report))
         print(f"flow: {corner}: setup {slacks[corner][0]:.4f} ns, hold {slacks[corner][1]:.4f} ns", file=sys.stderr)
         if figures is None:
             figures = cell_figures(report)
@@ -190,10 +215,13 @@ def main():
     say("cells", figures[0])
     say("area_um2", figures[1])
     say("power_uw", power)
+    say("unconstrained_endpoints", len(unconstrained))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     say("cpu_min", (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60, 4)
     print(f"flow: wall {(time.time() - started) / 60:.2f} min", file=sys.stderr)
+    if unconstrained:
+        raise BenchError(f"unconstrained endpoints: {', '.join(sorted(unconstrained)[:10])}")
 
 
 if __name__ == "__main__":

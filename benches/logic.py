@@ -18,10 +18,13 @@ sys.path.insert(0, ROOT)
 GROUPS = (
     ("drift_temperature_up", "drift_supply_up", "cold_lock_n12", "cold_lock_n13", "cold_lock_n14", "cold_lock_n15",
      "cold_lock_n16", "registers", "band_edge", "between_bands", "inside_end_band", "beyond_end_band",
-     "kv_not_positive", "no_lock", "trim_saturated", "centring_end_band", "duty_saturated"),
+     "kv_not_positive", "no_lock", "trim_saturated", "centring_end_band", "duty_saturated", "bounce_start",
+     "bounce_calibrate", "bounce_close", "bounce_lock_wait", "bounce_locked", "retry_band", "retry_kv"),
     ("drift_temperature_down", "drift_supply_down", "half_pump", "cycle_slip", "trim_cells_off",
-     "trim_detector_offset", "standby_supply_change", "trim_retry", "duty_sensor_offset"),
-    ("band_step", "standby_refresh", "trim_restart", "ready_timing"),
+     "trim_detector_offset", "standby_supply_change", "trim_retry", "duty_sensor_offset", "bounce_step",
+     "bounce_open", "bounce_enter", "bounce_standby", "bounce_refresh", "bounce_exit", "retry_lock"),
+    ("band_step", "standby_refresh", "trim_restart", "ready_timing", "bounce_failed", "retry_centring",
+     "standby_during_step", "refresh_trip_second_last", "refresh_trip_last", "gear_shift"),
 )
 CASES = [case for group in GROUPS for case in group]
 FAILURE_FLAGS = re.compile(r"DLATCH|\$dlatch|\$_SR_|\$sr\b|\$adlatch")
@@ -158,8 +161,8 @@ def report(entries):
     for name, values in figures.items():
         for key in ("coldlock_ns", "relock_ns", "lock_cycles", "start_cycles", "search_cycles", "search_counts",
                     "kv_cycles", "close_cycles", "lock_wait_cycles", "trim_cycles", "spacing_error_deg",
-                    "duty_error_pct", "band_steps",
-                    "step_excursion_ps", "slip_relock_ns", "worst_error_ps"):
+                    "duty_error_pct", "band_steps", "step_excursion_ps", "slip_relock_ns", "worst_error_ps",
+                    "step_cycles", "refresh_cycles", "relock_gear_ns", "relock_no_gear_ns"):
             if isinstance(values.get(key), (int, float)):
                 say(f"{name}_{key}", float(values[key]))
 

@@ -35,7 +35,7 @@ TOP_BAND_TRIES = 2
 START_TOLERANCE = 10e-3
 
 # vcentre under its preset: settled within this time and to this much
-PRESET_SETTLE = 600e-9
+PRESET_SETTLE = 2e-6
 PRESET_STILL = 0.05e-3
 
 # Time steps, finest last. ff stalls at 4 ps in both long runs, so it starts at 2 ps.
@@ -306,10 +306,11 @@ def behavioural_run(plan, band_fit, icode, n, vctrl_start, folder, steps, delay_
     """The transistor loop core around the behavioural ring and divider chain."""
     release, pfd_enable, stop = timing(plan)
     vmid, (k3, k2, k1, f0) = band_fit
-    codes = [f"icode{3 - at}" for at in range(4)]
+    codes = [f"icode{4 - at}" for at in range(5)]
     sources = {"en_bias": decks.RAMP, "en_ring": decks.step(RING_ENABLE), "en_cp": decks.RAMP,
-               "en_pfd": decks.step(pfd_enable), "rstb": decks.step(release), "preset1": "0", "preset0": "0"}
-    sources |= {name: decks.level(bit) for name, bit in zip(codes, decks.bits(icode, 4))}
+               "en_pfd": decks.step(pfd_enable), "rstb": decks.step(release), "preset1": "0", "preset0": "0",
+               "gear": "0"}
+    sources |= {name: decks.level(bit) for name, bit in zip(codes, decks.bits(icode, 5))}
     body = "\n".join([
         f'.include "{spicerun.project_file("benches/behavioural.sp")}"',
         f"Vdd vdd 0 {decks.RAMP}", decks.reference_source(REF_DELAY),
@@ -317,7 +318,7 @@ def behavioural_run(plan, band_fit, icode, n, vctrl_start, folder, steps, delay_
         "xbias vdd 0 en_bias nbias pbias icp_ref bias",
         "xpfd vdd 0 en_pfd ref fb up upb dn dnb pfd",
         f"xcp vdd 0 en_cp up upb dn dnb {' '.join(codes)} icp_ref vctrl charge_pump",
-        "xfilter vdd 0 preset1 preset0 vctrl loop_filter",
+        "xfilter vdd 0 preset1 preset0 gear vctrl loop_filter",
         f"xmodel vdd 0 en_ring rstb vctrl p0 p180 fb ring_divider_model f0={f0:.6g} k1={k1:.6g} k2={k2:.6g} "
         f"k3={k3:.6g} vmid={vmid:.6g} n={n} delay_cycles={delay_cycles:.4g}",
         *(f"Cw_{name} {name} 0 {{wire_cap}}" for name in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb", "vctrl", "fb")),

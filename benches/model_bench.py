@@ -15,19 +15,36 @@ import characterise  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from model import ParameterError  # noqa: E402
+from model.charge_pump import ChargePump, gear_code  # noqa: E402
 from model.loop import Inputs, Loop  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 from model.parameters import save  # noqa: E402
 from tb import coldlock  # noqa: E402
-from model.runs import NeverSettled, settle_time  # noqa: E402
+from model.runs import NeverSettled, lock_point, relock, settle_time, standby  # noqa: E402
 from model.small_signal import crossover  # noqa: E402
 
 BANDWIDTH_LIMITS = (8e6, 24e6)
 TOLERANCE = 5e-12
 
-# Refresh: one period droops at most this much
+# Refresh: one period droops at most this much, referred to vctrl, and a
+# refresh restores at least twice what a period loses from vcentre, so the
+# integrator stays well inside its limit
 DROOP_LIMIT = 2e-3
 LONGEST_REFRESH = 64e-6
+REFRESH_CYCLES = 64
+RESTORE_MARGIN = 2.0
+
+# Fast gear after every loop closing, in reference cycles from the release.
+# Relock settles in about 40 cycles with the gear at ss, and 10 clean cycles
+# follow before it counts, so the gear is held through both and through a
+# whole 64-cycle refresh. Holding it longer costs the model nothing.
+GEAR_CYCLES = 64
+GEAR_SWEEP = (0, 16, 24, 32, 40, 48, 56, 64, 80)
+
+# Relock cases
+RELOCK_ERRORS = (0.5e-9, -0.5e-9)
+RELOCK_CYCLES = 200
+LONG_STANDBY = 1e-3
 
 # Drift cases
 SUPPLY_RAMP, SUPPLY_HOLD = 10e-6, 20e-6
@@ -84,6 +101,43 @@ def refresh_cycles(droop_rate, period, limit=DROOP_LIMIT, longest=LONGEST_REFRES
     return min(cycles, cap)
 
 
+def centring_ratio(params, kv, n):
+    """vctrl's move per volt of vcentre at lock: the centring path's gain over K_v (V/V)."""
+    if not kv > 0:
+        raise BenchError(f"K_v of {kv:.3g} Hz/V at N = {n}")
+    if not params.centring_table:
+        return 0.0
+    tuning = characterise.centring_slope(params.vcentre_points, params.centring_table, params.vdd)
+    return abs(tuning * n * params.f_ref / kv)
+
+
+def referred_droop(droop_rate, vcentre_rate, ratio):
+    """Standby droop referred to vctrl (V/s, magnitude): vctrl's own plus vcentre's through the centring gain,
+    taken in the same direction."""
+    return abs(droop_rate) + abs(vcentre_rate) * ratio
+
+
+def restore_cycles(vcentre_leakage, imax, period, refresh=REFRESH_CYCLES, margin=RESTORE_MARGIN):
+    """Longest standby in whole cycles whose vcentre loss a refresh at the integrator's limit current
+    restores margin times over; None where vcentre does not leak."""
+    if vcentre_leakage == 0:
+        return None
+    if not imax > 0:
+        raise BenchError(f"the integrator's limit current is {imax:.3g} A")
+    return math.floor(imax * refresh / (margin * abs(vcentre_leakage)) + 1e-9)
+
+
+def refresh_plan(droop_rate, vcentre_rate, ratio, vcentre_leakage, imax, period):
+    """(cycles, dict of the limits in cycles): the refresh period from both droops and the restore."""
+    limits = {"droop": refresh_cycles(referred_droop(droop_rate, vcentre_rate, ratio), period)}
+    restore = restore_cycles(vcentre_leakage, imax, period)
+    if restore is not None:
+        if restore < 1:
+            raise BenchError(f"a refresh cannot restore vcentre's leak of {abs(vcentre_leakage) * 1e9:.3g} nA")
+        limits["restore"] = restore
+    return min(limits.values()), limits
+
+
 def first_settled(errors, tolerance=TOLERANCE, run=LOCKED_RUN):
     """Index of the first error from which `run` in a row lie under tolerance, or None."""
     inside = np.abs(np.asarray(errors, dtype=float)) < tolerance
@@ -102,15 +156,21 @@ def count_rises(flags):
 # Loop at the lock points
 
 def loop_figures(params, lock_points, oscillator):
-    """{n: dict(kv=, icp=, f_c=, pm=)} at each lock point, vcentre at vdd/2."""
+    """{n: dict(kv=, icp=, f_c=, pm=, icp_gear=, f_c_gear=, pm_gear=)} at each lock point, vcentre at vdd/2.
+
+    The fast gear runs the pump at its doubled code and R times gear_resistance_ratio.
+    """
+    pump = ChargePump(params)
     figures = {}
     for n, point in lock_points.items():
         kv = oscillator.kv(point["band"], point["vctrl"])
-        up, down = characterise.pump_at(params, point["icode"], point["vctrl"])
-        icp = (up + down) / 2
-        f_c, margin = crossover(icp=icp, kv=kv, n=n, r=params.r, c1=params.c1, c2=params.c2, f_ref=params.f_ref,
-                                divider_delay=params.divider_delay)
-        figures[n] = {"kv": kv, "icp": icp, "f_c": f_c, "pm": margin}
+        figures[n] = {"kv": kv}
+        for suffix, code, r in (("", point["icode"], params.r),
+                                ("_gear", gear_code(point["icode"]), params.r * params.gear_resistance_ratio)):
+            icp = (pump.up_current(code, point["vctrl"]) + pump.down_current(code, point["vctrl"])) / 2
+            f_c, margin = crossover(icp=icp, kv=kv, n=n, r=r, c1=params.c1, c2=params.c2, f_ref=params.f_ref,
+                                    divider_delay=params.divider_delay)
+            figures[n] |= {f"icp{suffix}": icp, f"f_c{suffix}": f_c, f"pm{suffix}": margin}
     return figures
 
 
@@ -173,7 +233,8 @@ def close_and_lock(loop, vdd, temp, limit=LOCK_CYCLES):
 
 def unlocked(errors):
     """Figures of a case whose first lock never came: its largest error, which fails the drift row."""
-    return {"error": float(np.max(np.abs(errors))) if errors else 1.0, "trips": 0, "swing": 0.0, "slips": 0}
+    return {"error": float(np.max(np.abs(errors))) if errors else 1.0, "trips": 0, "swing": 0.0, "slips": 0,
+            "end": None}
 
 
 def drift_case(params, n, start, end, ramp, hold):
@@ -194,9 +255,11 @@ def drift_case(params, n, start, end, ramp, hold):
         share = min((index + 1) / ramp_cycles, 1.0)
         vdd, temp = (a + share * (b - a) for a, b in zip(start, end))
         track.take(loop.step(Inputs(divider_release=True, pfd_enable=True, vdd=vdd, temp=temp)))
+    state = {"band": loop.band, "icode": loop.icode, "vctrl": loop.filter.vctrl, "zero": loop.filter.zero,
+             "vcentre": loop.centring.vcentre, "vdd": vdd, "temp": temp}
     return {"error": float(np.max(np.abs(track.errors))),
             "trips": count_rises(track.monitor_high) + count_rises(track.monitor_low),
-            "swing": track.vcentre_swing, "slips": track.slips}
+            "swing": track.vcentre_swing, "slips": track.slips, "end": state}
 
 
 def step_direction(high, low, centring_gain):
@@ -271,8 +334,12 @@ def _drift_job(job):
 # Output
 
 def logic_times(coldlocks, relocks, failures):
-    """Print cold lock and relock by N and their worst; a run that never locked is a failure."""
-    for name, times, scale, unit in (("coldlock", coldlocks, 1e6, "us"), ("relock", relocks, 1e9, "ns")):
+    """Print cold lock and the logic's relock by N and their worst; a run that never locked is a failure.
+
+    Returns the logic's worst relock in seconds, or None.
+    """
+    found = None
+    for name, times, scale, unit in (("coldlock", coldlocks, 1e6, "us"), ("relock_logic", relocks, 1e9, "ns")):
         missing = sorted(n for n, value in times.items() if value is None)
         for n, value in sorted(times.items()):
             if value is not None:
@@ -281,6 +348,8 @@ def logic_times(coldlocks, relocks, failures):
             failures.append(f"{name}: the logic never reached lock at N = {missing}")
         else:
             say(f"{name}_{unit}", times[worst(times)] * scale)
+            found = times[worst(times)] if name == "relock_logic" else found
+    return found
 
 
 def say(name, value, digits=6):
@@ -318,6 +387,8 @@ def centring_figures(params, lock_points, figures):
     drifts = [result for job, result in zip(jobs, results) if job[0] == "drift"]
     steps = {job[2]: result for job, result in zip(jobs, results) if job[0] == "step"}
 
+    ends = [dict(result["end"], n=job[2]) for job, result in zip(jobs, results)
+            if job[0] == "drift" and result["end"] is not None]
     say("drift_error_ps", max(result["error"] for result in drifts) * 1e12)
     say("drift_monitor_trips", sum(result["trips"] for result in drifts))
     say("drift_vcentre_v", max(result["swing"] for result in drifts))
@@ -327,6 +398,103 @@ def centring_figures(params, lock_points, figures):
     say("step_settle_ns", max(result["settle"] for result in steps.values()) * 1e9)
     slips = [result["slips"] for result in steps.values()]
     say("step_slips", -1 if min(slips) < 0 else sum(slips))
+    return ends
+
+
+# Relock
+
+class Case:
+    """A standby exit: the codes held, the state at the exit and the droop of the last refresh period."""
+
+    def __init__(self, kind, n, band, icode, vctrl, vcentre, droop=0.0, vcentre_droop=0.0, zero=None, vdd=None,
+                 temp=None):
+        self.kind, self.n, self.band, self.icode = kind, n, band, icode
+        self.vctrl, self.vcentre, self.zero = vctrl, vcentre, zero
+        self.droop, self.vcentre_droop = droop, vcentre_droop
+        self.vdd, self.temp = vdd, temp
+
+    def time(self, params, gear_cycles, oscillator=None):
+        """Worst time to under 5 ps over both initial errors; None where either never settles."""
+        times = []
+        for error in RELOCK_ERRORS:
+            settle = relock(params, self.n, self.band, self.icode, self.vctrl, error, self.droop, RELOCK_CYCLES,
+                            oscillator, gear_cycles, self.vcentre, self.vcentre_droop, self.vdd, self.temp,
+                            self.zero)[2]
+            if settle < 0:
+                return None
+            times.append(settle)
+        return max(times)
+
+
+def threshold_case(params, n, point, threshold, oscillator, droops):
+    """Exit with vcentre at a monitor threshold and vctrl centred.
+
+    The held-band temperature term puts the lock at vctrl = vdd/2, standing
+    for the drift that took vcentre there; without that term, vctrl goes to
+    the threshold's own lock point.
+    """
+    band, vdd = point["band"], params.vdd
+    if params.drift_temp == 0:
+        return Case("monitor", n, band, point["icode"], lock_point(params, band, n, threshold, oscillator), threshold,
+                    *droops)
+    middle = oscillator.frequency(band, vdd / 2, threshold, vdd, params.temp)
+    temp = params.temp + (n * params.f_ref / middle - 1) / params.drift_temp
+    return Case("monitor", n, band, point["icode"], vdd / 2, threshold, *droops, temp=temp)
+
+
+def relock_cases(params, lock_points, ends, droops, refresh, oscillator):
+    """Every exit the model judges relock on, at each N: vcentre at vdd/2, at both monitor thresholds, at the
+    drift cases' end states, and after a long standby with its refreshes."""
+    cases = []
+    for n, point in sorted(lock_points.items()):
+        cases.append(Case("centre", n, point["band"], point["icode"], point["vctrl"], params.vdd / 2, *droops))
+        if params.monitor_low < params.monitor_high:
+            cases += [threshold_case(params, n, point, threshold, oscillator, droops)
+                      for threshold in (params.monitor_low, params.monitor_high)]
+        cases += [Case("drift", end["n"], end["band"], end["icode"], end["vctrl"], end["vcentre"], *droops,
+                       zero=end["zero"], vdd=end["vdd"], temp=end["temp"]) for end in ends if end["n"] == n]
+        state = standby(params, n, point["band"], point["icode"], point["vctrl"], params.vdd / 2, refresh,
+                        LONG_STANDBY, REFRESH_CYCLES, GEAR_CYCLES, oscillator)
+        say(f"standby_n{n}_vcentre_shift_mv", state["vcentre_shift"] * 1e3)
+        say(f"standby_n{n}_refresh_error_ps", state["worst_error"] * 1e12)
+        cases.append(Case("standby", n, point["band"], point["icode"], state["vctrl"], state["vcentre"], *droops,
+                          zero=state["zero"]))
+    return cases
+
+
+def relock_figures(params, cases, oscillator, failures):
+    """Relock with and without the gear, worst over the cases, and the gear's length swept at the worst case.
+
+    Returns the worst time with the gear in seconds, or None where a case never settled.
+    """
+    worst_case, worst_time = None, -math.inf
+    for gear_cycles, label in ((GEAR_CYCLES, ""), (0, "_nogear")):
+        by_n, by_kind, never = {}, {}, []
+        for case in cases:
+            time = case.time(params, gear_cycles, oscillator)
+            if time is None:
+                never.append(f"{case.kind} at N = {case.n}")
+                continue
+            by_n[case.n] = max(by_n.get(case.n, -math.inf), time)
+            by_kind[case.kind] = max(by_kind.get(case.kind, -math.inf), time)
+            if gear_cycles and time > worst_time:
+                worst_case, worst_time = case, time
+        for n, time in sorted(by_n.items()):
+            say(f"relock{label}_model_n{n}_ns", time * 1e9)
+        for kind, time in sorted(by_kind.items()):
+            say(f"relock{label}_{kind}_ns", time * 1e9)
+        if never:
+            failures.append(f"relock{label}: never under 5 ps for {never}")
+        elif by_n:
+            say(f"relock{label}_model_ns", max(by_n.values()) * 1e9)
+    say("gear_cycles", GEAR_CYCLES)
+    if worst_case is None:
+        return None
+    say("relock_worst_n", worst_case.n)
+    for gear_cycles in GEAR_SWEEP:
+        time = worst_case.time(params, gear_cycles, oscillator)
+        say(f"relock_worst_g{gear_cycles}_ns", -1 if time is None else time * 1e9)
+    return None if failures and any(item.startswith("relock:") for item in failures) else worst_time
 
 
 def main():
@@ -357,7 +525,13 @@ def main():
         say(f"bandwidth_n{n}_mhz", figures[n]["f_c"] / 1e6)
         say(f"phase_margin_n{n}_deg", figures[n]["pm"])
     say("bandwidth_mhz", figures[bandwidth_pick({n: value["f_c"] for n, value in figures.items()})]["f_c"] / 1e6)
-    say("phase_margin_deg", figures[least({n: value["pm"] for n, value in figures.items()})]["pm"])
+    for n in lock_points:
+        say(f"bandwidth_gear_n{n}_mhz", figures[n]["f_c_gear"] / 1e6)
+        say(f"phase_margin_gear_n{n}_deg", figures[n]["pm_gear"])
+    say("phase_margin_gear_deg", min(value["pm_gear"] for value in figures.values()))
+    say("phase_margin_deg", min(value["pm"] for value in figures.values()))
+    say("gear_resistance_ratio", params.gear_resistance_ratio)
+    say("gear_injection_fc", params.gear_injection * 1e15)
 
     # Parameters that the figures rest on
     say("filter_r_kohm", params.r / 1e3)
@@ -369,20 +543,32 @@ def main():
     say("drift_supply_pct_per_v", params.drift_supply * 100)
     say("drift_temp_ppm_per_k", params.drift_temp * 1e6)
 
-    # Standby droop, refresh and relock
-    cycles = refresh_cycles(params.droop_rate, 1 / params.f_ref)
+    # Standby droop of vctrl and vcentre, and the refresh period from both
+    ratio = max(centring_ratio(params, figures[n]["kv"], n) for n in lock_points)
+    leakage = notes["vcentre_leakage"]
+    cycles, limits = refresh_plan(params.droop_rate, params.vcentre_droop_rate, ratio, leakage,
+                                  params.centring_current, 1 / params.f_ref)
     refresh = cycles / params.f_ref
     say("droop_mv_per_us", params.droop_rate * 1e-3)
+    say("vcentre_leakage_na", abs(leakage) * 1e9)
+    say("vcentre_droop_mv_per_us", params.vcentre_droop_rate * 1e-3)
+    say("centring_gain_v_per_v", ratio)
     say("standby_temp_c", notes["standby_temp_c"])
+    for name, limit in limits.items():
+        say(f"refresh_{name}_limit_us", limit / params.f_ref * 1e6)
+    say("refresh_restore_fc", params.centring_current * REFRESH_CYCLES / params.f_ref * 1e15)
+    say("refresh_loss_fc", abs(leakage) * refresh * 1e15)
     say("refresh_us", refresh * 1e6)
+    droops = (params.droop_rate * refresh, params.vcentre_droop_rate * refresh)
 
     # Cold lock and relock from standby, the logic's own sequences around the model
     logic_folder = os.path.join(folder, "logic")
     parameter_file = os.path.join(folder, "parameters.json")
+    logic_relock = None
     try:
         coldlocks = coldlock.run(parameter_file, sorted(lock_points), logic_folder)
         relocks = coldlock.relock(parameter_file, sorted(lock_points), logic_folder, standby_cycles=cycles)
-        logic_times(coldlocks, relocks, failures)
+        logic_relock = logic_times(coldlocks, relocks, failures)
     except coldlock.LockError as error:
         failures.append(f"logic around the model: {error}")
 
@@ -395,8 +581,13 @@ def main():
         failures.append(f"jitter: {error}")
     spice_seconds = children_seconds()
     say("cpu_min", spice_seconds / 60, 4)
-    if centred:
-        centring_figures(params, lock_points, figures)
+    ends = centring_figures(params, lock_points, figures) if centred else []
+
+    # Relock over every case the model runs, and the logic's own exit
+    cases = relock_cases(params, lock_points, ends, droops, refresh, oscillator)
+    model_relock = relock_figures(params, cases, oscillator, failures)
+    if model_relock is not None and logic_relock is not None:
+        say("relock_ns", max(model_relock, logic_relock) * 1e9)
     say("model_cpu_min", (own_seconds() + children_seconds() - spice_seconds) / 60, 4)
     say("wall_min", (time.time() - started) / 60, 4)
     if failures:

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Lock detector window and toggles, vcentre monitor trips, and the current of each block."""
+"""Lock detector window and toggles (also at twice the wire load), vcentre monitor trips, and each block's current."""
 
 import csv
+import math
 import os
 import resource
 import sys
@@ -35,9 +36,13 @@ RESET_OVERLAP = 60e-12
 FALSE_WIDTHS_PS = tuple(range(0, 11))
 SWEEP_WIDTHS_PS = tuple(range(10, 41))
 MISSED_WIDTHS_PS = (40, 50, 70, 100, 200, 460, 700, 1000)
+LEADING = ("up", "dn")
 
 # The charge pump's steering gates on each of up and dn
 PUMP_GATE = 1.8e-15
+
+# The window must hold with twice the corner's wire load as well
+WIRE_FACTOR = 2
 
 # Monitor thresholds, the string's taps
 HIGH_FRACTION = 7 / 8
@@ -101,9 +106,18 @@ def driven(name, corners):
     ])
 
 
-def detector_deck(cycles):
+def wire_param(wire_cap):
+    """A deck line that sets every {wire_cap} in the run, the blocks' own nets included."""
+    if not (isinstance(wire_cap, (int, float)) and math.isfinite(wire_cap) and wire_cap > 0):
+        raise measure.MeasureError(f"wire load must be a positive number of farads, got {wire_cap!r}")
+    return f".param wire_cap={wire_cap:.6g}"
+
+
+def detector_deck(cycles, wire_cap=None):
+    """The detector driven with the cycles, at the corner's wire load or at wire_cap."""
     stop = cycle_start(len(cycles))
     return "\n".join([
+        *([] if wire_cap is None else [wire_param(wire_cap)]),
         f"Vdd vdd 0 {decks.RAMP}",
         f"Vbench vddb 0 {decks.RAMP}",
         f"Ven en 0 {decks.RAMP}",
@@ -312,10 +326,11 @@ def detector_steps():
     return DETECTOR_STEPS.get(spicerun.process(), DETECTOR_STEPS_DEFAULT)
 
 
-def run_detector(folder, up_leads):
+def run_detector(folder, up_leads, wire_cap=None):
     cycles = detector_cycles(up_leads)
-    name = "detector_up" if up_leads else "detector_dn"
-    waves = decks.run_with_retry(name, detector_deck(cycles), DETECTOR_PROBES, folder, detector_steps(), "monitors")
+    name = ("detector_up" if up_leads else "detector_dn") + ("" if wire_cap is None else "_wire2")
+    waves = decks.run_with_retry(name, detector_deck(cycles, wire_cap), DETECTOR_PROBES, folder, detector_steps(),
+                                 "monitors")
     return cycles, waves
 
 
@@ -331,6 +346,39 @@ def say(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}")
 
 
+def window_figures(figures, suffix=""):
+    """Windows to print in ps from the up-leading and dn-leading figures, and a note for each one outside the sweep.
+
+    The worse of the two is printed only when both were measured.
+    """
+    if len(figures) != len(LEADING):
+        raise measure.MeasureError(f"{len(figures)} detector figures, expected one for each of {', '.join(LEADING)}")
+    printed, notes = {}, []
+    for figure, leading in zip(figures, LEADING):
+        name = f"window_{leading}{suffix}_ps"
+        if isinstance(figure["window"], OutsideSweep):
+            notes.append(f"{name} not measured: {figure['window']}")
+        else:
+            printed[name] = figure["window"] * 1e12
+    if not notes:
+        printed[f"window{suffix}_ps"] = max(printed.values())
+    return printed, notes
+
+
+def detector_results(detectors, vdd, writer, wire_cap):
+    """Figures and in-lock current for each polarity, with every cycle written to the CSV."""
+    figures, currents = [], []
+    for (cycles, waves), leading in zip(detectors, LEADING):
+        results = cycle_results(waves, cycles, vdd)
+        for cycle, (width, toggles) in zip(cycles, results):
+            writer.writerow([f"{wire_cap * 1e15:.3g}", leading, cycle.kind, f"{abs(cycle.width) * 1e12:.2f}",
+                             f"{cycle.overlap * 1e12:.0f}", f"{abs(width) * 1e12:.3f}", toggles])
+        figures.append(detector_figures([cycle.kind for cycle in cycles], [width for width, _ in results],
+                                        [toggles for _, toggles in results]))
+        currents.append(detector_current(waves, cycles))
+    return figures, currents
+
+
 def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
@@ -338,25 +386,23 @@ def main():
     if not folder:
         raise spicerun.SimulationError("SIGNOFF_DIR is not set")
 
+    doubled = WIRE_FACTOR * corner["wire_cap"]
+
+    # Detector runs first, as they are the longest
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         detector_runs = [pool.submit(run_detector, folder, up_leads) for up_leads in (True, False)]
+        doubled_runs = [pool.submit(run_detector, folder, up_leads, doubled) for up_leads in (True, False)]
         monitor_runs = [pool.submit(run_monitor, folder, high, vdd) for high in (True, False)]
         detectors = [run.result() for run in detector_runs]
+        doubled_detectors = [run.result() for run in doubled_runs]
         monitor_results = [run.result() for run in monitor_runs]
 
-    # Lock detector
-    figures, currents = [], []
+    # Lock detector, at both wire loads
     with open(os.path.join(folder, "detector.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["leading", "kind", "set_width_ps", "overlap_ps", "width_ps", "toggles"])
-        for (cycles, waves), leading in zip(detectors, ("up", "dn")):
-            results = cycle_results(waves, cycles, vdd)
-            for cycle, (width, toggles) in zip(cycles, results):
-                writer.writerow([leading, cycle.kind, f"{abs(cycle.width) * 1e12:.2f}", f"{cycle.overlap * 1e12:.0f}",
-                                 f"{abs(width) * 1e12:.3f}", toggles])
-            figures.append(detector_figures([cycle.kind for cycle in cycles], [width for width, _ in results],
-                                            [toggles for _, toggles in results]))
-            currents.append(detector_current(waves, cycles))
+        writer.writerow(["wire_ff", "leading", "kind", "set_width_ps", "overlap_ps", "width_ps", "toggles"])
+        figures, currents = detector_results(detectors, vdd, writer, corner["wire_cap"])
+        doubled_figures, _ = detector_results(doubled_detectors, vdd, writer, doubled)
 
     # vcentre monitor
     high_threshold, high_levels, high_waves = monitor_results[0]
@@ -372,15 +418,14 @@ def main():
 
     # A window outside the sweep is a finding about the detector, not a failed run: the window is left
     # unprinted (so its row has no value and fails) and the other figures still stand.
-    for figure, leading in zip(figures, ("up", "dn")):
-        if isinstance(figure["window"], OutsideSweep):
-            print(f"monitors: {leading} leading: {figure['window']}; window not measured", file=sys.stderr)
-        else:
-            say(f"window_{leading}_ps", figure["window"] * 1e12)
-    if not any(isinstance(figure["window"], OutsideSweep) for figure in figures):
-        say("window_ps", max(figure["window"] for figure in figures) * 1e12)
-    say("false_toggles", sum(figure["false"] for figure in figures))
-    say("missed_toggles", sum(figure["missed"] for figure in figures))
+    for group, suffix in ((figures, ""), (doubled_figures, "_wire2")):
+        printed, notes = window_figures(group, suffix)
+        for note in notes:
+            print(f"monitors: {note}", file=sys.stderr)
+        for name, value in printed.items():
+            say(name, value)
+        say(f"false_toggles{suffix}", sum(figure["false"] for figure in group))
+        say(f"missed_toggles{suffix}", sum(figure["missed"] for figure in group))
     say("high_threshold_v", high_threshold)
     say("high_rising_v", high_rising)
     say("high_falling_v", high_falling)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PFD reset width, dead zone and valid range, with the charge pump as its load."""
+"""PFD reset width (also at twice the wire load), dead zone and valid range, with the charge pump as its load."""
 
 import math
 import os
@@ -17,18 +17,29 @@ QUIET = 0.25e-9
 DEAD_ZONE_ERRORS_PS = (-5, -2, -1, -0.5, 0.5, 1, 2, 5)
 WORKERS = 2
 
+# The reset pulse must hold with twice the corner's wire load as well
+WIRE_FACTOR = 2
+
 # Range search: the first guess is 1.5 times the reset width, and each
 # direction is halved this many times, so the boundary is known to about 4 ps.
 RANGE_STEPS = 4
 RANGE_LIMIT = 400e-12
 
 
-def circuit(ref_delay, fb_delay):
-    """PFD driving the charge pump at code 9, vctrl held at mid-window."""
+def wire_param(wire_cap):
+    """A deck line that sets every {wire_cap} in the run, the blocks' own nets included."""
+    if not (isinstance(wire_cap, (int, float)) and math.isfinite(wire_cap) and wire_cap > 0):
+        raise measure.MeasureError(f"wire load must be a positive number of farads, got {wire_cap!r}")
+    return f".param wire_cap={wire_cap:.6g}"
+
+
+def circuit(ref_delay, fb_delay, wire_cap=None):
+    """PFD driving the charge pump at code 9, vctrl held at mid-window, at the corner's wire load or at wire_cap."""
     # BUFx6f drives the inputs because BUFx2 and BUFx4 hold 10 micro-ohm
     # resistors in their extracted netlists, which cost ngspice about 20 Newton
     # iterations a step.
     return "\n".join([
+        *([] if wire_cap is None else [wire_param(wire_cap)]),
         "vsupply vdd 0 {vdd}",
         "venable enable 0 {vdd}",
         "vone one 0 {vdd}",
@@ -42,7 +53,7 @@ def circuit(ref_delay, fb_delay):
         "xlockdet vdd 0 enable up dn wide lock_detector",
         "cwide wide 0 {wire_cap}",
         "xbias vdd 0 enable nbias pbias icp_ref bias",
-        "xpump vdd 0 enable up upb dn dnb one 0 0 one icp_ref vctrl charge_pump",
+        "xpump vdd 0 enable up upb dn dnb 0 one 0 0 one icp_ref vctrl charge_pump",
         "vctrl vctrl 0 {vdd/2}",
         "cw1 ref 0 {wire_cap}",
         "cw2 fb 0 {wire_cap}",
@@ -74,7 +85,7 @@ def static_job(name, up_on):
         "xdndrive 0 vdd dnin dn INVx2_ASAP7_75t_R",
         "xdnbdrive 0 vdd dn dnb INVx2_ASAP7_75t_R",
         "xbias vdd 0 enable nbias pbias icp_ref bias",
-        "xpump vdd 0 enable up upb dn dnb one 0 0 one icp_ref vctrl charge_pump",
+        "xpump vdd 0 enable up upb dn dnb 0 one 0 0 one icp_ref vctrl charge_pump",
         "vctrl vctrl 0 {vdd/2}",
         "cw1 icp_ref 0 {wire_cap}",
     ])
@@ -85,14 +96,14 @@ def charge(waves, start, stop):
     return measure.time_average(waves.time, waves["i(vctrl)"], start, stop) * (stop - start)
 
 
-def error_job(name, error):
+def error_job(name, error, wire_cap=None):
     # A positive error has fb late, so up is the longer pulse. These runs step
     # at 1 ps at most: at 2 ps the charge of one cycle moved by up to 0.08 fC,
     # more than the 0.03 fC that half a picosecond of error is worth.
     stop = START + PERIOD - QUIET + 10e-12
     return {
         "name": name,
-        "body": circuit(START, START + error),
+        "body": circuit(START, START + error, wire_cap),
         "probes": ["i(vctrl)", "v(up)", "v(dn)"],
         "control": f"tran 1p {stop:.6e}",
     }
@@ -137,6 +148,23 @@ def pump_current(up_held, dn_held):
     if not current > 0:
         raise measure.MeasureError(f"pump current is {current:g} A at mid-window")
     return current
+
+
+def error_jobs(doubled_wire):
+    """Zero error, each dead-zone error, then zero error again with the doubled wire load."""
+    jobs = [error_job("zero", 0.0)]
+    for error in DEAD_ZONE_ERRORS_PS:
+        name = f"error_{'p' if error > 0 else 'm'}{abs(error):g}ps".replace(".", "p")
+        jobs.append(error_job(name, error * 1e-12))
+    jobs.append(error_job("zero_wire2", 0.0, doubled_wire))
+    return jobs
+
+
+def dead_part(reset):
+    """Part of the range in radians that the reset pulse blinds, 2 pi t_rst f_ref."""
+    if not (math.isfinite(reset) and reset > 0):
+        raise measure.MeasureError(f"reset pulse of {reset!r} s")
+    return 2 * math.pi * reset * F_REF
 
 
 def reset_width(waves, level):
@@ -228,23 +256,20 @@ def main():
     up_held, dn_held = spicerun.run_many([static_job("up_held", True), static_job("dn_held", False)], workers=WORKERS)
     current = pump_current(up_held, dn_held)
 
-    # zero error and the dead-zone errors
-    jobs = [error_job("zero", 0.0)]
-    for error in DEAD_ZONE_ERRORS_PS:
-        name = f"error_{'p' if error > 0 else 'm'}{abs(error):g}ps".replace(".", "p")
-        jobs.append(error_job(name, error * 1e-12))
-    results = spicerun.run_many(jobs, workers=WORKERS)
+    # zero error, the dead-zone errors, and zero error with the wire doubled
+    results = spicerun.run_many(error_jobs(WIRE_FACTOR * corner["wire_cap"]), workers=WORKERS)
+    zero, errors, zero_doubled = results[0], results[1:-1], results[-1]
 
     # reset pulse: both outputs high
-    zero = results[0]
     reset = reset_width(zero, level)
+    reset_doubled = reset_width(zero_doubled, level)
 
     # Dead zone: the charge that each error adds to the zero-error cycle must
     # have the error's sign and at least half of I_cp x error. The zero-error
     # charge itself is the static offset, printed on its own.
     offset_charge = cycle_charge(zero)
     added = []
-    for error, waves in zip(DEAD_ZONE_ERRORS_PS, results[1:]):
+    for error, waves in zip(DEAD_ZONE_ERRORS_PS, errors):
         added.append(cycle_charge(waves) - offset_charge)
         name = f"charge_{'p' if error > 0 else 'm'}{abs(error):g}ps_fc".replace(".", "p")
         print(f"{name} = {added[-1] * 1e15:.5f}")
@@ -255,7 +280,9 @@ def main():
 
     print(f"icp_ua = {current * 1e6:.4f}")
     print(f"reset_ps = {reset * 1e12:.3f}")
-    print(f"delta_rad = {2 * math.pi * reset * F_REF:.5f}")
+    print(f"delta_rad = {dead_part(reset):.5f}")
+    print(f"reset_wire2_ps = {reset_doubled * 1e12:.3f}")
+    print(f"delta_wire2_rad = {dead_part(reset_doubled):.5f}")
     print(f"zero_error_charge_fc = {offset_charge * 1e15:.5f}")
     print(f"static_offset_ps = {static_offset(offset_charge, current) * 1e12:.4f}")
     print(f"dead_zone_ps = {dead:g}")

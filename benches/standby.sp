@@ -46,10 +46,12 @@ Vband3 band3 0 0
 Vband2 band2 0 {vdd}
 Vband1 band1 0 0
 Vband0 band0 0 0
+Vicode4 icode4 0 0
 Vicode3 icode3 0 {vdd}
 Vicode2 icode2 0 0
 Vicode1 icode1 0 0
 Vicode0 icode0 0 {vdd}
+Vgear gear 0 0
 Vpreset1 preset1 0 0
 Vpreset0 preset0 0 0
 Ven_centre en_centre 0 0
@@ -118,7 +120,7 @@ Vduty_swap duty_swap 0 0
 
 * Chip top and its loads
 xtop vdd 0 ref en_bias en_ring en_cp en_pfd en_out en_det en_duty
-+ band4 band3 band2 band1 band0 icode3 icode2 icode1 icode0 preset1 preset0 en_centre
++ band4 band3 band2 band1 band0 icode4 icode3 icode2 icode1 icode0 gear preset1 preset0 en_centre
 + centre_hold centre_preset rstb preload div_p1 div_p0 div_s count_gate count_clear trim0_5 trim0_4 trim0_3
 + trim0_2 trim0_1 trim0_0 trim180_5 trim180_4 trim180_3 trim180_2 trim180_1 trim180_0 trim90_5 trim90_4 trim90_3
 + trim90_2 trim90_1 trim90_0 trim270_5 trim270_4 trim270_3 trim270_2 trim270_1 trim270_0 duty0_5 duty0_4 duty0_3
@@ -149,8 +151,8 @@ Cw_vc_low vc_low 0 {wire_cap}
 * from its initial state, the parked blocks at zero and the filter at 0.35 V.
 * Steps of 5 and 10 ps stopped a few ps in at ff and with the wire doubled (on
 * the kit inverters' extracted nets, node ref_in), and 2 ps ran at tt, ss and
-* ff. 1 nA of current tolerance is far below the 42 uA that the bench measures.
-.options rshunt=1e12 klu abstol=1e-9
+* ff, with the default tolerances.
+.options rshunt=1e12 klu
 .ic v(vctrl)=0.35 v(vcentre)=0.35
 
 .tran 10p 40n 0 2p uic

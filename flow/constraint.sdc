@@ -42,9 +42,15 @@ set_input_delay {*}$outside -min 100 [concat $bus_inputs $count_inputs]
 set_output_delay {*}$outside -max [expr {0.4 * $clk_period}] [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# The monitor inputs come straight from analog comparators and enter two-flop
-# synchronisers, and rst_n enters the reset synchroniser's clear.
-set_false_path -from [concat $monitor_inputs $reset_input]
+# The monitor inputs come straight from analog comparators into two-flop
+# synchronisers. Their wire to the first flop is bounded to half a cycle and
+# has no hold check. The input delay is only there so the timer sees a clocked
+# arrival, or check_setup reports the first flops as unconstrained. rst_n
+# enters the reset synchroniser's clear.
+set_input_delay {*}$outside 0 $monitor_inputs
+set_max_delay [expr {0.5 * $clk_period}] -from $monitor_inputs
+set_false_path -hold -from $monitor_inputs
+set_false_path -from $reset_input
 
 # Derates
 set_timing_derate -early 0.95 -cell_delay -net_delay

@@ -23,8 +23,10 @@ if {$::env(LOGIC_REPORT) eq "power"} {
   exit
 }
 
-# Slack
+# Slack, after the constraint check between its markers
+puts "logic_check_setup begin"
 check_setup -verbose
+puts "logic_check_setup end"
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 3
 report_worst_slack -max -digits 3

@@ -9,9 +9,10 @@ class Centring:
     """dvcentre/dt = I(vctrl - vdd/2) / C with I(x) = imax tanh(gm x / imax),
     clamped to [vcentre_low, vcentre_high].
 
-    Preset sets vcentre to vdd/2, and hold or en = 0 freezes it. The path is
-    far slower than the loop, so it is stepped once a reference period with
-    that period's mean vctrl.
+    Preset sets vcentre to vdd/2, and hold freezes it. With en = 0 the OTA is
+    off and vcentre droops at vcentre_droop_rate. The path is far slower than
+    the loop, so it is stepped once a reference period with that period's mean
+    vctrl.
     """
 
     def __init__(self, params, vcentre=None):
@@ -29,6 +30,7 @@ class Centring:
         else:
             raise ParameterError(f"vcentre_low {low} must lie below vcentre_high {high}")
         self.vcentre = finite(params.vdd, "vdd") / 2 if vcentre is None else finite(vcentre, "vcentre")
+        self.droop = finite(params.vcentre_droop_rate, "vcentre_droop_rate")
 
     def current(self, vctrl, vdd):
         x = vctrl - vdd / 2
@@ -41,4 +43,6 @@ class Centring:
             self.vcentre += self.current(mean_vctrl, vdd) * duration / self.capacitance
             high = vdd if self.high is None else self.high
             self.vcentre = min(max(self.vcentre, self.low), high)
+        elif not enabled:
+            self.vcentre = min(max(self.vcentre + self.droop * duration, 0.0), vdd)
         return self.vcentre

@@ -4,15 +4,15 @@ from bisect import bisect_right
 
 from model import ParameterError, increasing, table
 
-CODES = range(16)
+CODES = range(32)
 
 
 class ChargePump:
     """Up and down currents (A, positive) by code, interpolated in vctrl.
 
-    Beyond the swept vctrl the end values hold. A code that was not measured
-    scales the nearest measured code by (code + 1) / (that code + 1), the
-    lower one on a tie.
+    The sweep runs from rail to rail, and beyond it the end values hold. A
+    code that was not measured scales the nearest measured code by
+    (code + 1) / (that code + 1), the lower one on a tie.
     """
 
     def __init__(self, params):
@@ -26,7 +26,7 @@ class ChargePump:
         curves = {}
         for code, currents in measured.items():
             if code not in CODES:
-                raise ParameterError(f"{name} holds code {code!r}, outside 0 to 15")
+                raise ParameterError(f"{name} holds code {code!r}, outside 0 to 31")
             values = table(currents, f"{name}[{code}]", len(self.vctrl_points))
             if len(values) != len(self.vctrl_points):
                 raise ParameterError(f"{name}[{code}] has {len(values)} values for {len(self.vctrl_points)} vctrl points")
@@ -70,8 +70,13 @@ class ChargePump:
 
 def pump_code(code):
     if isinstance(code, bool) or code not in CODES:
-        raise ParameterError(f"icode must be 0 to 15, got {code!r}")
+        raise ParameterError(f"icode must be 0 to 31, got {code!r}")
     return int(code)
+
+
+def gear_code(code):
+    """The doubled pump of the fast gear: 2 (icode + 1) - 1, at most 31."""
+    return min(2 * (pump_code(code) + 1) - 1, CODES[-1])
 
 
 def nominal_current(code):

@@ -38,7 +38,10 @@ RESET, RELEASE, RING_START, FB_OUT, REF_RISE, FB_PFD, REF_FALL, END = range(8)
 class Inputs:
     """The logic's outputs for one reference period.
 
-    band and icode default to the codes the loop was built with. pfd_enable,
+    band and icode default to the codes the loop was built with, and gear
+    closes the filter's gear switch (R times gear_resistance_ratio) from this
+    period's rising edge; the logic doubles the pump's code along with it, and
+    the switch puts gear_injection onto vctrl as it opens. pfd_enable,
     count_gate and count_clear take effect at this period's falling edge. A
     rise of divider_release takes effect at this period's rising edge plus
     release_delay (the parameter unless given here), and a fall at the rising
@@ -46,6 +49,7 @@ class Inputs:
     """
     band: Optional[int] = None
     icode: Optional[int] = None
+    gear: bool = False
     en_bias: bool = True
     en_ring: bool = True
     en_cp: bool = True
@@ -115,6 +119,9 @@ class Loop:
         if self.ring_start < 0 or self.release_delay < 0:
             raise ParameterError("ring_start and release_delay must not be negative")
         self.monitor = _monitor_thresholds(params)
+        self.gear_ratio = positive(params.gear_resistance_ratio, "gear_resistance_ratio")
+        self.gear_injection = finite(params.gear_injection, "gear_injection")
+        self.gear = False
 
         self.oscillator = oscillator or Oscillator.from_params(params)
         self.band = band_code(min(self.oscillator.measured) if band is None else band)
@@ -147,7 +154,8 @@ class Loop:
         self.pump_enabled = True
         self.bias = True
         self.droop = 0.0
-        self.scale = 1.0
+        self.row = self.oscillator.centring_row(self.centring.vcentre)
+        self.drift = 1.0
 
         # Counters and the period's vctrl integral for the centring path
         self.vctrl_area = 0.0
@@ -172,7 +180,10 @@ class Loop:
             self.curve = self.oscillator.curve(self.band)
         if inputs.icode is not None:
             self.icode = pump_code(inputs.icode)
-        self.scale = self.oscillator.scale(self.centring.vcentre, vdd, temp)
+        if bool(inputs.gear) != self.gear:
+            self._shift(bool(inputs.gear))
+        self.row = self.oscillator.centring_row(self.centring.vcentre)
+        self.drift = self.oscillator.drift(vdd, temp)
         self._drive(inputs, vdd)
 
         # Ring enable
@@ -226,6 +237,13 @@ class Loop:
         outputs.vctrl, outputs.zero, outputs.vcentre = self.filter.vctrl, self.filter.zero, self.centring.vcentre
         self.cycle += 1
         return outputs
+
+    def _shift(self, gear):
+        """Close or open the gear switch; vctrl sits on C2, so only the switch's own charge moves it."""
+        self.gear = gear
+        self.filter.set_resistance(self.params.r * (self.gear_ratio if gear else 1.0))
+        if not gear:
+            self.filter.inject(self.gear_injection)
 
     def _drive(self, inputs, vdd):
         """Preset, pump enables and droop for the period."""
@@ -353,7 +371,8 @@ class Loop:
         return None
 
     def _frequency(self, a, b, c, t):
-        return self.scale * self.curve(a + b * t + c * math.exp(-t / self.filter.tau))
+        vctrl = a + b * t + c * math.exp(-t / self.filter.tau)
+        return self.drift * (1 + self.row(vctrl)) * self.curve(vctrl)
 
     def _cycles(self, a, b, c, begin, finish):
         """Ring cycles from begin to finish: the integral of f(vctrl(t)) dt."""

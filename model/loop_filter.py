@@ -43,6 +43,15 @@ class LoopFilter:
         self.vctrl = (charge + self.c1 * difference) / self.total
         self.zero = (charge - self.c2 * difference) / self.total
 
+    def set_resistance(self, r):
+        """The gear switch: R changes, the charge on C1 and C2 stays."""
+        self.r = positive(r, "r")
+        self.tau = self.r * self.c1 * self.c2 / self.total
+
+    def inject(self, charge):
+        """Charge put onto vctrl at once, such as a switch's at its opening."""
+        self.vctrl += charge / self.c2
+
     def preset(self, level):
         self.vctrl = self.zero = float(level)
 

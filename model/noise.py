@@ -19,11 +19,14 @@ REFERENCE_FLOOR_DBC = -150.0
 # None passes a source unshaped (outside the loop).
 TRANSFERS = {
     "ring": "oscillator",
+    "ring_bias": "oscillator",
     "cp": "cp_current",
     "bias": "cp_current",
     "filter": "filter_resistor",
     "centring": "vcentre",
     "reference": "reference",
+    "divider": "reference",
+    "pfd": "reference",
     "buffers": None,
 }
 
@@ -125,15 +128,22 @@ def on_phases(x_new, x, values):
     return result.reshape((len(x_new),) + values.shape[1:])
 
 
-def ring_phase_noise(f, x, h, white, flicker, nodes):
-    """S_phi(f) = nodes / (2 pi f)^2 [mean_x(h^2 S_white(x, f)) + (mean_x(h sqrt(S_flicker(x, f))))^2]
+def _half_cycle_pair(x, values):
+    """values(x) + values(x + 1/2): one device seen at op and, half a cycle later in the same shape, at on."""
+    return values + on_phases(np.asarray(x, dtype=float) + 0.5, x, values)
 
-    h is the phase shift per coulomb (rad/C) into one node at phase x, and
-    S_white, S_flicker the single-sided noise current into that node
-    (A^2/Hz, one row a phase). White noise is uncorrelated from one part
-    of the cycle to the next, while flicker is taken as one slow source
-    modulated by the bias along the cycle, so only h's dc part converts it.
-    The nodes are alike and their sources independent.
+
+def device_phase_noise(f, x, h, white, flicker, shared=False):
+    """S_phi(f) of one device's noise current into a ring node, in rad^2/Hz.
+
+    h is the phase shift per coulomb (rad/C) into the node at phase x, and
+    white and flicker the device's single-sided current into that node
+    (A^2/Hz, one row a phase). White noise is uncorrelated from one instant
+    to the next, so h^2 S is averaged over the cycle. Flicker is one slow
+    source that the bias switches on and off along the cycle, so only the
+    mean of h sqrt(S) converts it. A shared device feeds op and, half a
+    cycle later, on with the same current direction, so its two paths add
+    in amplitude before squaring.
     """
     f = np.asarray(f, dtype=float)
     h = np.asarray(h, dtype=float)
@@ -143,17 +153,70 @@ def ring_phase_noise(f, x, h, white, flicker, nodes):
     _spectrum(f, flicker, "ring flicker noise")
     if not np.all(np.isfinite(h)):
         raise ParameterError("impulse sensitivity must be finite")
+
+    white_path = h[:, None] * np.sqrt(white)
+    flicker_path = h[:, None] * np.sqrt(flicker)
+    if shared:
+        white_path = _half_cycle_pair(x, white_path)
+        flicker_path = _half_cycle_pair(x, flicker_path)
+    uncorrelated = cycle_mean(x, white_path ** 2)
+    converted = cycle_mean(x, flicker_path) ** 2
+    return (uncorrelated + converted) / (2 * np.pi * f) ** 2
+
+
+def ring_phase_noise(f, x, h, devices, stages):
+    """S_phi(f) of the ring, summed in power over its devices and stages.
+
+    devices maps a device name to (white, flicker, shared) as device_phase_noise
+    takes them, read at one stage's op. A device that feeds only op has its
+    twin on the other side, so it counts twice a stage. A shared device (the
+    starving pair) is counted once a stage with both of its paths.
+    """
+    if not devices:
+        raise ParameterError("no ring devices")
+    positive(stages, "stages")
+    total = 0.0
+    for name, (white, flicker, shared) in devices.items():
+        sides = 1 if shared else 2
+        total = total + sides * device_phase_noise(f, x, h, white, flicker, shared)
+    return stages * total
+
+
+def isf_gain(x, h, conductance, nodes):
+    """K (Hz/V) of a dc control that moves the current into each of `nodes` alike ring nodes.
+
+    conductance is d(current into the node)/dV at phase x (A/V, signed), so
+    the mean frequency shift is nodes mean_x(h g) / (2 pi) a volt.
+    """
+    h = np.asarray(h, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if conductance.shape != h.shape or not np.all(np.isfinite(conductance)):
+        raise ParameterError("need one finite conductance a phase")
     positive(nodes, "nodes")
-
-    uncorrelated = cycle_mean(x, h[:, None] ** 2 * white)
-    converted = cycle_mean(x, h[:, None] * np.sqrt(flicker)) ** 2
-    return nodes * (uncorrelated + converted) / (2 * np.pi * f) ** 2
+    return nodes * float(cycle_mean(x, h * conductance)) / (2 * np.pi)
 
 
-def tuning_phase_noise(f, kv, s_vctrl):
-    """S_phi(f) = (K_v / f)^2 S_v for a noise voltage S_v on a tuning input of gain K_v (Hz/V)"""
-    f, s_vctrl = _spectrum(f, s_vctrl, "tuning noise")
-    return (finite(kv, "kv") / f) ** 2 * s_vctrl
+def bias_phase_noise(f, gains, densities):
+    """S_phi(f) = sum over devices of (sum over lines |K_l| sqrt(S_l,d))^2 / f^2.
+
+    gains holds K (Hz/V) of each bias line, and densities one array a line
+    (devices x frequencies, V^2/Hz) of each device's noise on that line.
+    Every line moves all four stages at once. A device upstream of both
+    lines moves them the way that speeds the ring up on both, because the
+    mirror between them inverts, so its lines add in amplitude, and the
+    devices add in power.
+    """
+    f = np.asarray(f, dtype=float)
+    if len(gains) != len(densities) or not gains:
+        raise ParameterError(f"{len(gains)} gains for {len(densities)} lines")
+    amplitude = 0.0
+    for gain, density in zip(gains, densities):
+        density = np.asarray(density, dtype=float)
+        if density.ndim != 2:
+            raise ParameterError("bias densities must be devices x frequencies")
+        _spectrum(f, density, "bias noise")
+        amplitude = amplitude + abs(finite(gain, "bias gain")) * np.sqrt(density)
+    return np.sum(amplitude ** 2, axis=0) / f ** 2
 
 
 # Other sources
@@ -183,6 +246,29 @@ def edge_phase_noise(f, white_variance, flicker, f_out):
     if f[-1] > f_out / 2:
         raise ParameterError(f"edge noise above the Nyquist frequency {f_out / 2:.4g} Hz")
     return (2 * np.pi * f_out) ** 2 * (white_variance / (f_out / 2) + flicker)
+
+
+def edge_jitter(f, noise_voltage, slope, low=None, high=None):
+    """Timing variance (s^2) of an edge, sigma_v^2 / slope^2, from the node's noise density at its switching point."""
+    f, noise_voltage = _spectrum(f, noise_voltage, "edge noise")
+    slope = positive(slope, "slope")
+    variance = integrate(f, noise_voltage, f[0] if low is None else low, f[-1] if high is None else high)
+    return variance / slope ** 2
+
+
+def sampled_edge_phase_noise(f, white_variance, flicker, f_sample):
+    """S_phi(f) in rad^2/Hz of the sampling clock, for edges that come once a period of it (the PFD's and the fb edge).
+
+    The white timing variance spreads over the Nyquist band of the sample
+    rate and repeats in its images, which the loop's low-pass removes. The
+    flicker timing density (s^2/Hz) is taken as it is. The reference
+    transfer then multiplies the phase by N inside the loop's bandwidth.
+    """
+    f, flicker = _spectrum(f, flicker, "sampled edge flicker")
+    if finite(white_variance, "white variance") < 0:
+        raise ParameterError("white variance must not be negative")
+    f_sample = positive(f_sample, "f_sample")
+    return (2 * np.pi * f_sample) ** 2 * (white_variance / (f_sample / 2) + flicker)
 
 
 # Loop

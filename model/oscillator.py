@@ -8,15 +8,20 @@ from model import ParameterError, finite, increasing, table
 
 
 class Oscillator:
-    """f = f_band(vctrl) (1 + centring(vcentre)) (1 + drift_supply (vdd - vdd0) + drift_temp (temp - temp0))
+    """f = f_band(vctrl) (1 + centring(vcentre, vctrl)) (1 + drift_supply (vdd - vdd0) + drift_temp (temp - temp0))
 
     A measured band is a cubic fit through its points in vctrl, extended
     linearly beyond the outer points and never below 0. Between measured bands
     the period is linear in the band code, and beyond them it is extended from
     the nearest two.
+
+    centring is the surface over (vcentre, vctrl) where one was measured,
+    linear in both and held at its edges, so K_v follows vcentre. Without it
+    the table at vctrl = vdd/2 stands for every vctrl.
     """
 
-    def __init__(self, curves, vdd, temp, centring_points=(), centring_table=(), drift_supply=0.0, drift_temp=0.0):
+    def __init__(self, curves, vdd, temp, centring_points=(), centring_table=(), drift_supply=0.0, drift_temp=0.0,
+                 surface_vctrl=(), centring_surface=()):
         if not curves:
             raise ParameterError("the oscillator has no measured band")
         self.curves = dict(curves)
@@ -27,6 +32,8 @@ class Oscillator:
         self.drift_temp = finite(drift_temp, "drift_temp")
         self.centring_points = list(centring_points)
         self.centring_table = list(centring_table)
+        self.surface_vctrl = list(surface_vctrl)
+        self.centring_surface = [list(row) for row in centring_surface]
         self._band_cache = {}
 
     @classmethod
@@ -44,7 +51,9 @@ class Oscillator:
                 raise ParameterError(f"bands[{band}] holds a frequency that is not positive")
             curves[band] = _fitted(points, values)
         centring_points, centring = _centring(params)
-        return cls(curves, params.vdd, params.temp, centring_points, centring, params.drift_supply, params.drift_temp)
+        surface = _surface(params, points, centring_points)
+        return cls(curves, params.vdd, params.temp, centring_points, centring, params.drift_supply, params.drift_temp,
+                   points if surface else (), surface)
 
     @classmethod
     def from_cubic(cls, coefficients, vmid, band=0, params=None):
@@ -56,8 +65,9 @@ class Oscillator:
         if params is None:
             return cls({band_code(band): curve}, 0.0, 0.0)
         centring_points, centring = _centring(params)
+        surface = _surface(params, params.vctrl_points, centring_points)
         return cls({band_code(band): curve}, params.vdd, params.temp, centring_points, centring,
-                   params.drift_supply, params.drift_temp)
+                   params.drift_supply, params.drift_temp, params.vctrl_points if surface else (), surface)
 
     # Frequency
 
@@ -89,22 +99,29 @@ class Oscillator:
 
         return frequency
 
-    def scale(self, vcentre, vdd, temp):
-        """(1 + centring(vcentre)) (1 + drift_supply (vdd - vdd0) + drift_temp (temp - temp0))"""
-        drift = 1 + self.drift_supply * (vdd - self.vdd) + self.drift_temp * (temp - self.temp)
-        return (1 + self.centring(vcentre)) * drift
+    def drift(self, vdd, temp):
+        """1 + drift_supply (vdd - vdd0) + drift_temp (temp - temp0)"""
+        return 1 + self.drift_supply * (vdd - self.vdd) + self.drift_temp * (temp - self.temp)
 
-    def centring(self, vcentre):
-        """Relative frequency change at vcentre, held at the ends of the table."""
+    def centring(self, vcentre, vctrl=None):
+        """Relative frequency change at vcentre (and vctrl, where the surface was measured)."""
+        return self.centring_row(vcentre)(self.vdd / 2 if vctrl is None else vctrl)
+
+    def centring_row(self, vcentre):
+        """centring(vcentre, vctrl) as a function of vctrl alone, for a vcentre held over a period."""
         if not self.centring_table:
-            return 0.0
-        return float(np.interp(vcentre, self.centring_points, self.centring_table))
+            return _constant(0.0)
+        if not self.centring_surface:
+            return _constant(float(np.interp(vcentre, self.centring_points, self.centring_table)))
+        column = [float(np.interp(vcentre, self.centring_points, [row[index] for row in self.centring_surface]))
+                  for index in range(len(self.surface_vctrl))]
+        return _linear(self.surface_vctrl, column)
 
     def frequency(self, band, vctrl, vcentre=None, vdd=None, temp=None):
         vdd = self.vdd if vdd is None else vdd
         temp = self.temp if temp is None else temp
         vcentre = vdd / 2 if vcentre is None else vcentre
-        return self.curve(band)(vctrl) * self.scale(vcentre, vdd, temp)
+        return self.curve(band)(vctrl) * (1 + self.centring(vcentre, vctrl)) * self.drift(vdd, temp)
 
     def kv(self, band, vctrl, vcentre=None, vdd=None, temp=None, step=1e-4):
         """K_v = df/dvctrl in Hz/V, by a central difference."""
@@ -129,6 +146,45 @@ def _centring(params):
     if min(values) <= -1:
         raise ParameterError("centring_table would stop the ring")
     return points, values
+
+
+def _surface(params, vctrl_points, centring_points):
+    if not params.centring_surface:
+        return []
+    if not params.centring_table:
+        raise ParameterError("centring_surface needs the centring_table and its vcentre points")
+    rows = params.centring_surface
+    if not isinstance(rows, (list, tuple)) or len(rows) != len(centring_points):
+        raise ParameterError(f"centring_surface needs a row for each of the {len(centring_points)} vcentre points")
+    surface = [table(row, "centring_surface", len(vctrl_points)) for row in rows]
+    if any(len(row) != len(vctrl_points) for row in surface):
+        raise ParameterError(f"centring_surface rows need {len(vctrl_points)} values, one a vctrl point")
+    if min(min(row) for row in surface) <= -1:
+        raise ParameterError("centring_surface would stop the ring")
+    return surface
+
+
+def _constant(value):
+    def row(vctrl):
+        return value
+
+    return row
+
+
+def _linear(points, values):
+    """Straight lines between the points, held beyond the ends."""
+    low, high = points[0], points[-1]
+
+    def row(vctrl):
+        if vctrl <= low:
+            return values[0]
+        if vctrl >= high:
+            return values[-1]
+        at = bisect_right(points, vctrl)
+        share = (vctrl - points[at - 1]) / (points[at] - points[at - 1])
+        return values[at - 1] + share * (values[at] - values[at - 1])
+
+    return row
 
 
 def _cubic(coefficients, vmid):

@@ -25,9 +25,12 @@ class Parameters:
     # Ring start after en_ring rises, from its parked state
     ring_start: float = 2e-9
 
-    # Centring path: relative frequency change against vcentre, and the integrator
+    # Centring path: relative frequency change against vcentre at vctrl = vdd/2,
+    # the same over the whole vctrl_points ([vcentre][vctrl]) where measured,
+    # and the integrator
     vcentre_points: list = field(default_factory=list)
     centring_table: list = field(default_factory=list)
+    centring_surface: list = field(default_factory=list)
     centring_gm: float = 0.0
     centring_c: float = 20e-12
     centring_current: float = 1e-6
@@ -55,8 +58,16 @@ class Parameters:
     # Divider release after the reference edge that clocks rstb
     release_delay: float = 20e-12
 
-    # Standby: vctrl droop while the filter floats (V/s, signed)
+    # Standby: vctrl droop while the filter floats and vcentre droop while
+    # the integrator is off (V/s, signed)
     droop_rate: float = 0.0
+    vcentre_droop_rate: float = 0.0
+
+    # Fast gear: R with the gear switch closed over R, and the charge that
+    # the switch puts onto vctrl as it opens. Until the filter's switch is
+    # measured, its injection is taken as zero.
+    gear_resistance_ratio: float = 0.625
+    gear_injection: float = 0.0
 
     # Lock detector window and vcentre monitor thresholds
     lock_window: float = 25e-12

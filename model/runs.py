@@ -5,12 +5,16 @@ import math
 import numpy as np
 
 from model import ParameterError, finite, positive
+from model.charge_pump import gear_code
 from model.divider import split
 from model.loop import Inputs, Loop
 from model.oscillator import Oscillator
 
 TOLERANCE = 5e-12
 HOLD_CYCLES = 10
+
+# Steps over 0 to vdd in which lock_point looks for crossings of N f_ref
+LOCK_GRID = 140
 
 # Loop gain target of the calibration: 100 uA at K_v = 1.5 GHz/V and N = 14
 NOMINAL_GAIN = 100e-6 * 1.5e9 / 14
@@ -61,7 +65,7 @@ def _closing(release_time, period):
     return inputs_for, release_step, (enable_step + 0.5) * period
 
 
-def phase_step(params, n, band, icode, vctrl0, release_error, cycles, oscillator=None):
+def phase_step(params, n, band, icode, vctrl0, release_error, cycles, oscillator=None, vcentre=None):
     """The loop bench's settling run.
 
     vctrl and zero start at vctrl0 with the ring running, the divider is
@@ -71,43 +75,107 @@ def phase_step(params, n, band, icode, vctrl0, release_error, cycles, oscillator
     minus the nearest reference edge.
     """
     cycles = _count(cycles, "cycles")
-    loop = Loop(params, n, oscillator, band, icode, vctrl=finite(vctrl0, "vctrl0"), ring_running=True)
+    loop = Loop(params, n, oscillator, band, icode, vctrl=finite(vctrl0, "vctrl0"), vcentre=vcentre, ring_running=True)
     inputs_for, _, _ = _closing(loop.period + finite(release_error, "release_error"), loop.period)
     ref_times, errors = _compared(loop, cycles + 3, 2, inputs_for)
     keep = ref_times <= (cycles + 1.5) * loop.period
     return ref_times[keep], errors[keep]
 
 
-def relock(params, n, band, icode, vctrl_lock, initial_error, droop_volts, cycles=200, oscillator=None):
+def own_case(params, n, band, icode, vctrl_offset, first_error, cycles, vcentre=None, oscillator=None):
+    """A phase step on another bench's codes and start, with these parameters' own ring, pump and filter.
+
+    vctrl starts vctrl_offset from the lock point of band at vcentre, and the
+    release is moved until the first fb edge lands first_error off its
+    reference edge, so the run differs from the other bench's only in the
+    parameters. Returns (ref_times, errors) as phase_step does.
+    """
+    vctrl0 = lock_point(params, band, n, vcentre, oscillator) + finite(vctrl_offset, "vctrl_offset")
+    first_error = finite(first_error, "first_error")
+    release = first_error
+    for _ in range(12):
+        _, errors = phase_step(params, n, band, icode, vctrl0, release, 2, oscillator, vcentre)
+        if len(errors) == 0:
+            raise ParameterError("no fb edge came after the release")
+        miss = first_error - errors[0]
+        if abs(miss) < 0.01e-12:
+            break
+        release += miss
+    else:
+        raise ParameterError(f"the first fb edge could not be put at {first_error * 1e12:.4g} ps")
+    return phase_step(params, n, band, icode, vctrl0, release, cycles, oscillator, vcentre)
+
+
+def geared(inputs_for, release_step, icode, gear_cycles, vdd=None, temp=None):
+    """inputs_for with the fast gear for gear_cycles periods from the release's period, and the supply and
+    temperature of the run."""
+    gear_cycles = _whole(gear_cycles, "gear_cycles")
+
+    def inputs(index):
+        item = inputs_for(index)
+        item.vdd, item.temp = vdd, temp
+        fast = release_step <= index < release_step + gear_cycles
+        item.gear, item.icode = fast, gear_code(icode) if fast else icode
+        return item
+
+    return inputs
+
+
+def relock(params, n, band, icode, vctrl_lock, initial_error, droop_volts, cycles=200, oscillator=None,
+           gear_cycles=0, vcentre=None, vcentre_droop=0.0, vdd=None, temp=None, zero=None):
     """Standby exit with the codes held.
 
-    vctrl and zero start at vctrl_lock + droop_volts, the ring restarts, the
-    divider is released so that its first fb edge lands initial_error off a
-    reference edge, and the PFD is enabled on the falling edge after the
-    release. Returns (ref_times, errors, settle) over `cycles` fb edges, where
-    settle is the time to under 5 ps from the first compared reference edge,
-    or -1 when the errors never stay under 5 ps for 10 cycles.
+    vctrl and zero start at vctrl_lock + droop_volts (zero at its own value
+    plus the droop where given), vcentre at its value (vdd/2 unless given)
+    plus vcentre_droop, the ring restarts, the divider is released so that
+    its first fb edge lands initial_error off a reference edge, and the PFD is
+    enabled on the falling edge after the release. The fast gear is held for
+    gear_cycles periods from the release's. Returns (ref_times, errors, settle)
+    over `cycles` fb edges, where settle is the time to under 5 ps from the
+    first compared reference edge, or -1 when the errors never stay under
+    5 ps for 10 cycles.
     """
+    ref_times, errors, _ = exit_run(params, n, band, icode, vctrl_lock, initial_error, droop_volts, cycles, oscillator,
+                                    gear_cycles, vcentre, vcentre_droop, vdd, temp, zero)
+    try:
+        settle = settle_time(ref_times, errors)
+    except NeverSettled:
+        settle = -1.0
+    return ref_times, errors, settle
+
+
+def exit_run(params, n, band, icode, vctrl_lock, initial_error, droop_volts, cycles=200, oscillator=None,
+             gear_cycles=0, vcentre=None, vcentre_droop=0.0, vdd=None, temp=None, zero=None):
+    """relock's run: (ref_times, errors, loop), the loop left at the run's end."""
     cycles = _count(cycles, "cycles")
     initial_error = finite(initial_error, "initial_error")
-    start = finite(vctrl_lock, "vctrl_lock") + finite(droop_volts, "droop_volts")
+    droop = finite(droop_volts, "droop_volts")
+    start = finite(vctrl_lock, "vctrl_lock") + droop
+    held = start if zero is None else finite(zero, "zero") + droop
+    vdd = positive(params.vdd if vdd is None else vdd, "vdd")
+    temp = finite(params.temp if temp is None else temp, "temp")
+    centre = (vdd / 2 if vcentre is None else finite(vcentre, "vcentre")) + finite(vcentre_droop, "vcentre_droop")
 
     def fresh():
-        return Loop(params, n, oscillator, band, icode, vctrl=start)
+        return Loop(params, n, oscillator, band, icode, vctrl=start, zero=held, vcentre=centre)
 
     # The first compared edge leaves the ring time to start before the release
     loop = fresh()
-    frequency = loop.oscillator.frequency(loop.band, start, vdd=loop.vdd, temp=loop.temp)
+    frequency = loop.oscillator.frequency(loop.band, start, centre, vdd, temp)
     if not frequency > 0:
         raise ParameterError(f"the ring does not run at vctrl {start:.4g} V in band {loop.band}")
     delay = loop.divider.delay
     compared = math.ceil((loop.ring_start + loop.period + abs(initial_error) + delay) / loop.period) + 1
     release = compared * loop.period + initial_error - delay - (n + loop.divider.first_edge) / frequency
 
+    def closing(release):
+        inputs_for, release_step, enabled = _closing(release, loop.period)
+        return geared(inputs_for, release_step, icode, gear_cycles, vdd, temp), enabled
+
     # Move the release until the first edge lands where asked: the pump runs
     # ahead of a late first edge, so a constant frequency is not quite exact
     for _ in range(8):
-        inputs_for, _, enabled = _closing(release, loop.period)
+        inputs_for, enabled = closing(release)
         if enabled >= compared * loop.period + min(initial_error, 0.0):
             raise ParameterError(f"with a first edge {initial_error * 1e12:g} ps off, the release falls so late that "
                                  "the PFD is enabled only after the first compared reference edge")
@@ -121,17 +189,50 @@ def relock(params, n, band, icode, vctrl_lock, initial_error, droop_volts, cycle
     else:
         raise ParameterError(f"the first fb edge could not be placed at {initial_error * 1e12:g} ps")
 
-    inputs_for, _, _ = _closing(release, loop.period)
-    ref_times, errors = _compared(fresh(), compared + cycles, compared, inputs_for)
-    try:
-        settle = settle_time(ref_times, errors)
-    except NeverSettled:
-        settle = -1.0
-    return ref_times, errors, settle
+    inputs_for, _ = closing(release)
+    loop = fresh()
+    ref_times, errors = _compared(loop, compared + cycles, compared, inputs_for)
+    return ref_times, errors, loop
+
+
+def standby(params, n, band, icode, vctrl, vcentre, refresh_period, length, refresh_cycles=64, gear_cycles=0,
+            oscillator=None, vdd=None, temp=None):
+    """Standby of the given length from lock, refreshed every refresh_period.
+
+    Between refreshes vctrl and zero droop at droop_rate and vcentre at
+    vcentre_droop_rate. Each refresh closes the loop in order with its first
+    fb edge on the reference edge and runs refresh_cycles periods, the
+    centring path with it. Returns the state at the exit, dict(vctrl=, zero=,
+    vcentre=, refreshes=, vcentre_shift=, worst_error=), vcentre_shift being
+    the furthest vcentre moved from where it started at a refresh's end and
+    worst_error the largest error at a refresh's last fb edge.
+    """
+    refresh_period = positive(refresh_period, "refresh_period")
+    refresh_cycles = _count(refresh_cycles, "refresh_cycles")
+    vdd = positive(params.vdd if vdd is None else vdd, "vdd")
+    rate, centre_rate = finite(params.droop_rate, "droop_rate"), finite(params.vcentre_droop_rate, "vcentre_droop_rate")
+    state = {"vctrl": finite(vctrl, "vctrl"), "zero": finite(vctrl, "vctrl"), "vcentre": finite(vcentre, "vcentre")}
+    period = 1 / positive(params.f_ref, "f_ref")
+    refreshes = int(positive(length, "length") // (refresh_period + refresh_cycles * period))
+    shift, worst = 0.0, 0.0
+    for _ in range(refreshes):
+        droop = rate * refresh_period
+        centre = min(max(state["vcentre"] + centre_rate * refresh_period, 0.0), vdd)
+        _, errors, loop = exit_run(params, n, band, icode, state["vctrl"], 0.0, droop, refresh_cycles, oscillator,
+                                   gear_cycles, centre, 0.0, vdd, temp, state["zero"])
+        state = {"vctrl": loop.filter.vctrl, "zero": loop.filter.zero, "vcentre": loop.centring.vcentre}
+        shift = max(shift, abs(state["vcentre"] - vcentre))
+        worst = max(worst, abs(errors[-1]))
+    state.update(refreshes=refreshes, vcentre_shift=shift, worst_error=worst)
+    return state
 
 
 def lock_point(params, band, n, vcentre=None, oscillator=None):
-    """vctrl in [0, vdd] where f(band, vctrl, vcentre) = N f_ref, by bisection."""
+    """vctrl in [0, vdd] where f(band, vctrl, vcentre) = N f_ref, by bisection.
+
+    A band whose fit folds back beyond the measured window can cross N f_ref
+    more than once, so the crossing nearest vdd/2 is taken.
+    """
     split(n)
     oscillator = oscillator or Oscillator.from_params(params)
     vdd = positive(params.vdd, "vdd")
@@ -140,10 +241,14 @@ def lock_point(params, band, n, vcentre=None, oscillator=None):
     def miss(vctrl):
         return oscillator.frequency(band, vctrl, vcentre, vdd, params.temp) - target
 
-    low, high = 0.0, vdd
-    if (miss(low) > 0) == (miss(high) > 0):
+    grid = np.linspace(0.0, vdd, LOCK_GRID + 1)
+    above = np.array([miss(vctrl) > 0 for vctrl in grid])
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size == 0:
         raise ParameterError(f"band {band} does not reach {target / 1e9:.4g} GHz between 0 and {vdd:g} V")
-    rising = miss(high) > 0
+    at = min(crossings, key=lambda index: abs(grid[index] + 0.5 * vdd / LOCK_GRID - vdd / 2))
+    low, high = grid[at], grid[at + 1]
+    rising = not above[at]
     for _ in range(60):
         middle = 0.5 * (low + high)
         if (miss(middle) > 0) == rising:
@@ -160,6 +265,12 @@ def cp_code(kv, n):
         raise ParameterError(f"K_v must be positive to set the pump code, got {kv}")
     current = NOMINAL_GAIN * n / kv
     return int(np.clip(round(current / 10e-6 - 1), 0, 15))
+
+
+def _whole(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+        raise ParameterError(f"{name} must be a whole number, got {value!r}")
+    return int(value)
 
 
 def _count(value, name):

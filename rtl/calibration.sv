@@ -4,7 +4,9 @@
 // target (16 N). Two 64-cycle counts at the 0.31 and 0.69 presets give K_v, an
 // end code fails only when the target (32 N) lies outside them, and the pump
 // code is round(GAIN N / 16 K_v) - 1 with K_v in counts, which holds I_cp K_v / N
-// near the nominal loop gain at the nominal supply.
+// near the nominal loop gain at the nominal supply. With run low (enable gone,
+// or the sequencer out of its calibration state) the engine drops back to idle
+// at once, its gate and clear fall with run, and nothing of that run completes.
 module calibration #(
     parameter int SETTLE = 8,
     parameter int SEARCH_CYCLES = 32,
@@ -14,6 +16,7 @@ module calibration #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        run,
     input  logic        start,
     input  logic [4:0]  n,
     input  logic [9:0]  count,
@@ -64,13 +67,15 @@ module calibration #(
   logic [4:0]  quotient;
   logic [20:0] scaled;
   logic [20:0] goal;
+  logic        finished;
 
   assign target_search = {1'b0, n, 4'd0};
   assign target_kv = {1'b0, n, 5'd0};
   assign goal = 21'(2 * GAIN) * 21'(n);
 
-  assign count_clear = state == CLEAR;
-  assign count_gate = state == GATE;
+  assign count_clear = run && state == CLEAR;
+  assign count_gate = run && state == GATE;
+  assign done = finished && run;
 
   // Distance of both candidates from the target
   always_comb begin
@@ -93,7 +98,7 @@ module calibration #(
       band <= '0;
       preset <= PRESET_MID;
       busy <= 1'b0;
-      done <= 1'b0;
+      finished <= 1'b0;
       fail_band <= 1'b0;
       fail_kv <= 1'b0;
       count_mid <= '0;
@@ -103,8 +108,13 @@ module calibration #(
       icode <= '0;
       quotient <= '0;
       scaled <= '0;
+    end else if (!run) begin
+      state <= IDLE;
+      preset <= PRESET_MID;
+      busy <= 1'b0;
+      finished <= 1'b0;
     end else begin
-      done <= 1'b0;
+      finished <= 1'b0;
       case (state)
         IDLE: begin
           if (start) begin
@@ -219,12 +229,12 @@ module calibration #(
           if (count <= count_low) begin
             fail_kv <= 1'b1;
             busy <= 1'b0;
-            done <= 1'b1;
+            finished <= 1'b1;
             state <= IDLE;
           end else if ((band == 5'd0 || band == 5'd31) && (target_kv < {1'b0, count_low} || target_kv > {1'b0, count})) begin
             fail_band <= 1'b1;
             busy <= 1'b0;
-            done <= 1'b1;
+            finished <= 1'b1;
             state <= IDLE;
           end else begin
             quotient <= 5'd1;
@@ -241,7 +251,7 @@ module calibration #(
           end else begin
             icode <= 4'(quotient - 5'd1);
             busy <= 1'b0;
-            done <= 1'b1;
+            finished <= 1'b1;
             state <= IDLE;
           end
         end

@@ -3,7 +3,9 @@
 // counter's gate and clear and the monitor strobe through one more on the
 // falling edge, so they act 1.6 ns away from the aligned edges. ready follows
 // phase-valid once the spacing and duty trims have both completed without
-// saturation since the last cold lock.
+// saturation since the last cold lock. For the first cycles of every loop
+// closing gear is high and the pump runs at twice its table current, code
+// 2 (code + 1) - 1, which a 4-bit table code keeps within 31.
 module quadclock_logic (
     input  logic        clk,
     input  logic        rst_n,
@@ -31,7 +33,8 @@ module quadclock_logic (
     output logic        en_det,
     output logic        en_duty,
     output logic [4:0]  band,
-    output logic [3:0]  icode,
+    output logic [4:0]  icode,
+    output logic        gear,
     output logic [1:0]  preset,
     output logic        en_centre,
     output logic        centre_hold,
@@ -67,6 +70,7 @@ module quadclock_logic (
   logic        standby;
   logic [4:0]  n;
   logic [15:0] refresh_period;
+  logic [7:0]  gear_cycles;
   logic        error;
   logic        slip_flag;
 
@@ -80,6 +84,7 @@ module quadclock_logic (
 
   // Calibration
   logic        cal_start;
+  logic        cal_run;
   logic        cal_busy;
   logic        cal_done;
   logic        cal_fail_band;
@@ -93,6 +98,7 @@ module quadclock_logic (
   logic [9:0]  count_high;
   logic [10:0] kv;
   logic [3:0]  cal_icode;
+  logic        table_write;
 
   // Sequencer
   logic        lock_valid;
@@ -121,6 +127,9 @@ module quadclock_logic (
   logic        next_centre_preset;
   logic        strobe_run;
   logic [4:0]  next_band;
+  logic        next_gear;
+  logic [4:0]  icode_q;
+  logic        gear_q;
   logic        next_valid;
   logic [3:0]  state_code;
   logic        in_standby;
@@ -165,6 +174,7 @@ module quadclock_logic (
       .standby(standby),
       .n(n),
       .refresh_period(refresh_period),
+      .gear_cycles(gear_cycles),
       .error(error),
       .slip_flag(slip_flag),
       .state_code(state_code),
@@ -178,6 +188,7 @@ module quadclock_logic (
       .trim_done(trim_finished),
       .ready(ready),
       .in_standby(in_standby),
+      .gear(gear),
       .band(band),
       .icode(icode),
       .trim0(trim0),
@@ -199,6 +210,7 @@ module quadclock_logic (
   calibration calibrate (
       .clk(clk),
       .rst_n(reset_n),
+      .run(cal_run),
       .start(cal_start),
       .n(n),
       .count(count),
@@ -217,10 +229,13 @@ module quadclock_logic (
       .icode(cal_icode)
   );
 
+  // Only a calibration that completes in its own state writes the table
+  assign table_write = cal_run && cal_done && !cal_fail_band && !cal_fail_kv;
+
   pump_table pump_codes (
       .clk(clk),
       .rst_n(reset_n),
-      .write(cal_done && !cal_fail_band && !cal_fail_kv),
+      .write(table_write),
       .write_band(cal_band),
       .write_code(cal_icode),
       .read_band(next_band),
@@ -251,7 +266,9 @@ module quadclock_logic (
       .standby(standby),
       .n(n),
       .refresh_period(refresh_period),
+      .gear_cycles(gear_cycles),
       .cal_start(cal_start),
+      .cal_run(cal_run),
       .cal_done(cal_done),
       .cal_fail_band(cal_fail_band),
       .cal_fail_kv(cal_fail_kv),
@@ -283,6 +300,7 @@ module quadclock_logic (
       .centre_preset(next_centre_preset),
       .mon_strobe(strobe_run),
       .band(next_band),
+      .gear(next_gear),
       .phase_valid(next_valid),
       .state_code(state_code),
       .in_standby(in_standby),
@@ -345,7 +363,8 @@ module quadclock_logic (
       en_det <= 1'b0;
       en_duty <= 1'b0;
       band <= '0;
-      icode <= '0;
+      icode_q <= '0;
+      gear_q <= 1'b0;
       preset <= '0;
       en_centre <= 1'b0;
       centre_hold <= 1'b0;
@@ -368,7 +387,8 @@ module quadclock_logic (
       en_det <= spacing_busy && trim_run;
       en_duty <= duty_busy && trim_run;
       band <= next_band;
-      icode <= table_code;
+      icode_q <= next_gear ? {table_code, 1'b1} : {1'b0, table_code};
+      gear_q <= next_gear;
       preset <= next_preset;
       en_centre <= next_centre;
       centre_hold <= next_hold;
@@ -389,14 +409,20 @@ module quadclock_logic (
   assign preload = 1'b1;
 
   // Falling-edge outputs
+  // A pump code change disturbs the pump's currents for about a nanosecond,
+  // so icode and gear change half a cycle away from the PFD's pulses.
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       en_pfd <= 1'b0;
+      icode <= '0;
+      gear <= 1'b0;
       count_gate <= 1'b0;
       count_clear <= 1'b0;
       mon_strobe <= 1'b0;
     end else begin
       en_pfd <= pfd_run_q && rstb;
+      icode <= icode_q;
+      gear <= gear_q;
       count_gate <= gate_q;
       count_clear <= clear_q;
       mon_strobe <= strobe_q;

@@ -3,7 +3,8 @@
 // unused address is refused: nothing changes and the error flag is set.
 module registers #(
     parameter logic [15:0] REFRESH_DEFAULT = 16'd1250,
-    parameter logic [15:0] REFRESH_MIN = 16'd256
+    parameter logic [15:0] REFRESH_MIN = 16'd256,
+    parameter logic [7:0]  GEAR_DEFAULT = 8'd64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,6 +18,7 @@ module registers #(
     output logic        standby,
     output logic [4:0]  n,
     output logic [15:0] refresh_period,
+    output logic [7:0]  gear_cycles,
     output logic        error,
     output logic        slip_flag,
 
@@ -31,8 +33,9 @@ module registers #(
     input  logic        trim_done,
     input  logic        ready,
     input  logic        in_standby,
+    input  logic        gear,
     input  logic [4:0]  band,
-    input  logic [3:0]  icode,
+    input  logic [4:0]  icode,
     input  logic [5:0]  trim0,
     input  logic [5:0]  trim90,
     input  logic [5:0]  trim180,
@@ -52,16 +55,19 @@ module registers #(
   localparam logic [3:0] CONTROL = 4'h0, STATUS = 4'h1, CODES = 4'h2, TRIM_A = 4'h3, TRIM_B = 4'h4;
   localparam logic [3:0] COUNT_MID = 4'h5, COUNT_LOW = 4'h6, COUNT_HIGH = 4'h7, KV = 4'h8;
   localparam logic [3:0] REFRESH = 4'h9, LOCK_CYCLES = 4'ha, TRIM_CYCLES = 4'hb, DUTY_A = 4'hc, DUTY_B = 4'hd;
+  localparam logic [3:0] GEAR = 4'he;
 
   logic [4:0]  new_n;
   logic        control_ok;
   logic        refresh_ok;
+  logic        gear_ok;
   logic        refused;
   logic [15:0] status;
 
   assign new_n = bus_wdata[12:8];
   assign control_ok = new_n >= 5'd12 && new_n <= 5'd16 && (!enable || !bus_wdata[0] || new_n == n);
   assign refresh_ok = bus_wdata >= REFRESH_MIN;
+  assign gear_ok = bus_wdata[15:8] == 8'h00;
 
   always_comb begin
     refused = 1'b0;
@@ -70,12 +76,13 @@ module registers #(
         CONTROL: refused = !control_ok;
         STATUS: refused = 1'b0;
         REFRESH: refused = !refresh_ok;
+        GEAR: refused = !gear_ok;
         default: refused = 1'b1;
       endcase
     end
   end
 
-  assign status = {1'b0, ready, in_standby, trim_done, slip_flag, error, fail_trim, fail_centring, fail_lock, fail_kv,
+  assign status = {gear, ready, in_standby, trim_done, slip_flag, error, fail_trim, fail_centring, fail_lock, fail_kv,
                    fail_band, phase_valid, state_code};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -84,6 +91,7 @@ module registers #(
       standby <= 1'b0;
       n <= 5'd14;
       refresh_period <= REFRESH_DEFAULT;
+      gear_cycles <= GEAR_DEFAULT;
       error <= 1'b0;
       slip_flag <= 1'b0;
       bus_rdata <= '0;
@@ -104,6 +112,7 @@ module registers #(
             if (bus_wdata[11] && !slip_seen) slip_flag <= 1'b0;
           end
           REFRESH: refresh_period <= bus_wdata;
+          GEAR: gear_cycles <= bus_wdata[7:0];
           default: ;
         endcase
       end
@@ -113,7 +122,7 @@ module registers #(
         case (bus_addr)
           CONTROL: bus_rdata <= {3'b000, n, 6'b000000, standby, enable};
           STATUS: bus_rdata <= status;
-          CODES: bus_rdata <= {4'h0, icode, 3'b000, band};
+          CODES: bus_rdata <= {3'b000, icode, 3'b000, band};
           TRIM_A: bus_rdata <= {2'b00, trim90, 2'b00, trim0};
           TRIM_B: bus_rdata <= {2'b00, trim270, 2'b00, trim180};
           COUNT_MID: bus_rdata <= {6'h00, count_mid};
@@ -125,6 +134,7 @@ module registers #(
           TRIM_CYCLES: bus_rdata <= {4'h0, trim_cycles};
           DUTY_A: bus_rdata <= {2'b00, duty90, 2'b00, duty0};
           DUTY_B: bus_rdata <= {2'b00, duty270, 2'b00, duty180};
+          GEAR: bus_rdata <= {8'h00, gear_cycles};
           default: bus_rdata <= '0;
         endcase
       end

@@ -5,7 +5,9 @@
 // failure sets its own flag and leaves the loop open with the outputs parked.
 // A cold lock or a retry owes a trim, which runs only in LOCKED with phase-valid.
 // A disable, slip or band step cuts it short, and it starts again from its
-// beginning at the next lock.
+// beginning at the next lock. A state that waits for phase-valid takes it only
+// once it has seen it low since the wait began, because the lock monitor's flag
+// clears a cycle late. Every closing raises the gear for gear_cycles cycles.
 module sequencer #(
     parameter int START_CYCLES = 32,
     parameter int RING_DELAY = 16,
@@ -26,9 +28,11 @@ module sequencer #(
     input  logic        standby,
     input  logic [4:0]  n,
     input  logic [15:0] refresh_period,
+    input  logic [7:0]  gear_cycles,
 
     // calibration
     output logic        cal_start,
+    output logic        cal_run,
     input  logic        cal_done,
     input  logic        cal_fail_band,
     input  logic        cal_fail_kv,
@@ -64,6 +68,7 @@ module sequencer #(
     output logic        centre_preset,
     output logic        mon_strobe,
     output logic [4:0]  band,
+    output logic        gear,
     output logic        phase_valid,
 
     // status
@@ -112,8 +117,16 @@ module sequencer #(
   logic        counting;
   logic        previous_high;
   logic        previous_low;
+  state_t      last_state;
+  logic        low_seen;
+  logic        was_closed;
+  logic [7:0]  closed_cycles;
 
   logic        closed;
+  logic        opening;
+  logic        fresh;
+  logic        seen_low;
+  logic        valid;
   logic        live;
   logic        acting;
   logic        trip_high;
@@ -138,6 +151,18 @@ module sequencer #(
     endcase
   end
 
+  // The pump, divider, bias and ring stay on for one cycle after a failure or a
+  // disable opens the loop, so the PFD is always off first, as on entering standby.
+  assign opening = was_closed && (state == FAILED || state == IDLE);
+
+  // Phase-valid honoured once seen low in this state, or since a band step in a refresh
+  assign fresh = state != last_state || lock_clear;
+  assign seen_low = !fresh && low_seen;
+  assign valid = lock_valid && seen_low;
+
+  assign gear = closed && closed_cycles < gear_cycles;
+  assign cal_run = enable && state == CALIBRATE;
+
   // Monitor bits are live once the strobes of this closing have come through
   assign live = state == LOCKED || state == STEP || (state == REFRESH && timer >= 16'(WAKE_CYCLES + ARM_DELAY));
   assign trim_run = enable && state == LOCKED;
@@ -155,9 +180,9 @@ module sequencer #(
 
   // Controls by state
   always_comb begin
-    en_bias = !(state == IDLE || state == STANDBY || state == FAILED);
+    en_bias = !(state == IDLE || state == STANDBY || state == FAILED) || opening;
     en_ring = en_bias && !(state == START && timer < 16'(RING_DELAY));
-    en_cp = closed || state == ENTER || (state == OPEN && timer == 16'd0);
+    en_cp = closed || state == ENTER || (state == OPEN && timer == 16'd0) || opening;
     divider_run = en_cp;
     pfd_run = closed;
     en_out = state == LOCKED || state == STEP;
@@ -198,6 +223,10 @@ module sequencer #(
       counting <= 1'b0;
       previous_high <= 1'b0;
       previous_low <= 1'b0;
+      last_state <= IDLE;
+      low_seen <= 1'b0;
+      was_closed <= 1'b0;
+      closed_cycles <= '0;
       cal_start <= 1'b0;
       trim_start <= 1'b0;
       lock_clear <= 1'b0;
@@ -214,6 +243,11 @@ module sequencer #(
       lock_clear <= 1'b0;
       slip_seen <= 1'b0;
       timer <= timer + 16'd1;
+      last_state <= state;
+      low_seen <= seen_low || !lock_valid;
+      was_closed <= closed;
+      if (!closed) closed_cycles <= '0;
+      else if (closed_cycles != 8'hff) closed_cycles <= closed_cycles + 8'd1;
       if (counting && lock_cycles != 12'hfff) lock_cycles <= lock_cycles + 12'd1;
       if (!trim_run) trim_running <= 1'b0;
       if (live) begin
@@ -276,7 +310,7 @@ module sequencer #(
           end
 
           LOCK_WAIT: begin
-            if (lock_valid) begin
+            if (valid) begin
               if (mode == COLD || mode == RETRY) trim_owed <= 1'b1;
               released <= 1'b1;
               counting <= 1'b0;
@@ -321,7 +355,7 @@ module sequencer #(
                 timer <= '0;
                 state <= STEP;
               end
-            end else if (state == STEP && lock_valid) begin
+            end else if (state == STEP && valid) begin
               state <= LOCKED;
             end else if (state == STEP && timer == 16'(STEP_BUDGET - 1)) begin
               fail_lock <= 1'b1;
@@ -373,7 +407,7 @@ module sequencer #(
               mode <= WAKE;
               timer <= '0;
               state <= LOCK_WAIT;
-            end else if (timer >= 16'(REFRESH_CYCLES - 1) && (!extended || lock_valid)) begin
+            end else if (timer >= 16'(REFRESH_CYCLES - 1) && (!extended || valid)) begin
               state <= ENTER;
             end else if (timer == 16'(REFRESH_LIMIT - 1)) begin
               fail_lock <= 1'b1;

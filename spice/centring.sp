@@ -49,27 +49,50 @@ Npout ota da vdd vdd pmos_rvt l=40n nfin=2 nf=1                   $ sources a qu
 Npm nm db vdd vdd pmos_rvt l=40n nfin=2 nf=1                      $ a quarter of the vref side
 Nnm nm nm vss vss nmos_rvt l=40n nfin=2 nf=1                      $ diode, 1:1
 Nnout ota nm vss vss nmos_rvt l=40n nfin=2 nf=1                   $ sinks it
-Npaoff da eni vdd vdd pmos_rvt l=40n nfin=1 nf=1                  $ turns the mirrors off in standby
-Npboff db eni vdd vdd pmos_rvt l=40n nfin=1 nf=1                  $ turns the mirrors off in standby
-Nnmoff nm enb vss vss nmos_rvt l=40n nfin=1 nf=1                  $ turns the mirror off in standby
+* The mirrors are off whenever the output switch is open, held as well as in
+* standby, so the output node is left to its keeper and not driven to a rail.
+Npaoff da con vdd vdd pmos_rvt l=40n nfin=1 nf=1                  $ turns the mirrors off while open
+Npboff db con vdd vdd pmos_rvt l=40n nfin=1 nf=1                  $ turns the mirrors off while open
+Nnmoff nm conb vss vss nmos_rvt l=40n nfin=1 nf=1                 $ turns the mirror off while open
 
 * output switch and capacitor
 * The capacitor puts the crossover, gm K_c / (2 pi C K_v), at 29 to 52 kHz over
 * the corners, under a hundredth of the main loop's bandwidth.
-Nswn ota con vcentre vss nmos_rvt l=80n nfin=1 nf=1               $ long and narrow, carries at most 50 nA and leaks little while held
-Nswp ota conb vcentre vdd pmos_rvt l=80n nfin=1 nf=1              $ as the NMOS
+Nswn ota con vcentre vss nmos_rvt l=80n nfin=1 nf=1               $ long and narrow, carries at most 50 nA, 5 pA open at vdd/8 and ss
+Nswp ota conb vcentre vdd pmos_sram l=80n nfin=1 nf=1             $ high threshold, 7 pA open at 7/8 vdd and ss, where rvt leaks 18 pA
 Cint vcentre vss {5p*cap_factor}
+
+* output keeper
+* While the switch is open the output node is held at vdd/2, so both halves of
+* the switch see no more than vcentre's distance from vdd/2 and stay reverse
+* biased. It opens with the switch's closing, so the OTA never drives it.
+Nokeepp okeep_top con vdd vdd pmos_rvt l=20n nfin=1 nf=1          $ minimum, against 10 M
+Rokeeptop okeep_top ota {10meg*res_factor}                        $ 6 M at ss against the off mirrors, within 5 mV; 30 nA
+Rokeepbottom ota okeep_bottom {10meg*res_factor}
+Nokeepn okeep_bottom conb vss vss nmos_rvt l=20n nfin=1 nf=1      $ minimum, against 10 M
 
 * preset to vdd/2
 * The divider draws about 35 uA, so it is powered only while preset is asserted.
-* The switches onto the capacitor set most of the preset time (0.35 us from a
-* rail at ss), and a wider pair would leak more onto vcentre while held.
+* Both switches pass vdd/2 with only half the supply on their gates, so their
+* on resistance and their leakage once open scale together. They are sized for
+* vcentre's held leakage, which sets the preset time (1.3 us from a rail at ss).
+* Toward the top of the range the p switch leaks through its channel and every
+* n switch from its drain to the substrate (3 to 4 pA a fin at any
+* temperature). Toward the bottom only the n switches leak.
 Nprep ptop presetb vdd vdd pmos_lvt l=20n nfin=2 nf=4             $ small against the divider
 Rpreset1 ptop ptap {10k*res_factor}
 Rpreset2 ptap pbottom {10k*res_factor}
 Npren pbottom preseti vss vss nmos_lvt l=20n nfin=2 nf=4          $ small against the divider
-Nprsn ptap preseti vcentre vss nmos_rvt l=40n nfin=2 nf=2         $ most of the 0.8 nA held leakage at 125 C
-Nprsp ptap presetb vcentre vdd pmos_rvt l=40n nfin=2 nf=2         $ as the NMOS
+Nprsn ptap preseti vcentre vss nmos_rvt l=80n nfin=2 nf=1         $ about 50 k at ss, 10 pA open at vdd/8
+Nprsp ptap presetb vcentre vdd pmos_sram l=80n nfin=1 nf=1        $ about 190 k at ss, 7 pA open at 7/8 vdd
+
+* tap keeper
+* Without the divider the tap would float toward whichever of its off power
+* switches leaks more, so it is held at vdd/2 while preset is released.
+Nptkeepp pkeep_top preseti vdd vdd pmos_rvt l=20n nfin=1 nf=1     $ minimum, against 2 M
+Rptkeeptop pkeep_top ptap {2meg*res_factor}                       $ 1.2 M at ss against the off lvt switches' 20 nA, within 30 mV; 0.15 uA
+Rptkeepbottom ptap pkeep_bottom {2meg*res_factor}
+Nptkeepn pkeep_bottom presetb vss vss nmos_rvt l=20n nfin=1 nf=1  $ minimum, against 2 M
 
 * wire loads
 Cw1 enb vss {wire_cap}
@@ -94,4 +117,8 @@ Cw19 ota vss {wire_cap}
 Cw20 ptop vss {wire_cap}
 Cw21 ptap vss {wire_cap}
 Cw22 pbottom vss {wire_cap}
+Cw23 okeep_top vss {wire_cap}
+Cw24 okeep_bottom vss {wire_cap}
+Cw25 pkeep_top vss {wire_cap}
+Cw26 pkeep_bottom vss {wire_cap}
 .ends centring

@@ -1,9 +1,11 @@
 * charge_pump: current-steering charge pump, 10 uA x (icode + 1)
-.subckt charge_pump vdd vss en up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl
+.subckt charge_pump vdd vss en up upb dn dnb icode4 icode3 icode2 icode1 icode0 icp_ref vctrl
 
 * enable and code inputs
 xenb vss vdd en enb INVx1_ASAP7_75t_R
 xeni vss vdd enb eni INVx1_ASAP7_75t_R
+xc4b vss vdd icode4 c4b INVx1_ASAP7_75t_R
+xc4 vss vdd c4b c4 INVx1_ASAP7_75t_R
 xc3b vss vdd icode3 c3b INVx1_ASAP7_75t_R
 xc3 vss vdd c3b c3 INVx1_ASAP7_75t_R
 xc2b vss vdd icode2 c2b INVx1_ASAP7_75t_R
@@ -55,6 +57,9 @@ Napush nbase hp vdd vdd pmos_slvt l=40n nfin=2 nf=3              $ gain of 3 kee
 Napull nbase hn vss vss nmos_slvt l=40n nfin=2 nf=3              $ gain of 3 keeps the mismatch under 1 %
 
 * code select, each cell's gate to its reference or parked off
+* A code change shares the parked gates' charge with icp_ref and nbase, and
+* both currents are off by up to 80 % for about 1 ns (9 to 19 and back, tt).
+* Codes should therefore change away from the reference's rising edge.
 Ngp0n gp0 c0 icp_ref vss nmos_lvt l=20n nfin=1 nf=1              $ minimum, carries no dc current
 Ngp0p gp0 c0b icp_ref vdd pmos_lvt l=20n nfin=1 nf=1             $ minimum, carries no dc current
 Ngp0off gp0 c0 vdd vdd pmos_lvt l=20n nfin=1 nf=1                $ minimum, static
@@ -79,6 +84,12 @@ Ngp3off gp3 c3 vdd vdd pmos_lvt l=20n nfin=1 nf=1                $ minimum, stat
 Ngn3n gn3 c3 nbase vss nmos_lvt l=20n nfin=1 nf=1                $ minimum, carries no dc current
 Ngn3p gn3 c3b nbase vdd pmos_lvt l=20n nfin=1 nf=1               $ minimum, carries no dc current
 Ngn3off gn3 c3b vss vss nmos_lvt l=20n nfin=1 nf=1               $ minimum, static
+Ngp4n gp4 c4 icp_ref vss nmos_lvt l=20n nfin=1 nf=1              $ minimum, carries no dc current
+Ngp4p gp4 c4b icp_ref vdd pmos_lvt l=20n nfin=1 nf=1             $ minimum, carries no dc current
+Ngp4off gp4 c4 vdd vdd pmos_lvt l=20n nfin=1 nf=1                $ minimum, static
+Ngn4n gn4 c4 nbase vss nmos_lvt l=20n nfin=1 nf=1                $ minimum, carries no dc current
+Ngn4p gn4 c4b nbase vdd pmos_lvt l=20n nfin=1 nf=1               $ minimum, carries no dc current
+Ngn4off gn4 c4b vss vss nmos_lvt l=20n nfin=1 nf=1               $ minimum, static
 
 * cells, each with its own steering switches, so every code sees the replica's drop
 * Each cell is steered by a pair of one type, so its switching instant is the
@@ -116,6 +127,54 @@ Nsu4v pu4 upb vctrl vdd pmos_lvt l=20n nfin=4 nf=8               $ 4 fins a unit
 Nsu4d pu4 up dump vdd pmos_lvt l=20n nfin=4 nf=8                 $ same as the vctrl side
 Nsd4v nd4 dn vctrl vss nmos_lvt l=20n nfin=4 nf=8                $ 4 fins a unit, about 50 mV at mid-window
 Nsd4d nd4 dnb dump vss nmos_lvt l=20n nfin=4 nf=8                $ same as the vctrl side
+* The fifth cell is sixteen units of the same devices, so at code 31 (320 uA
+* at tt, 412 uA at ff) each unit keeps the current density and switch drop
+* it has at code 9, and the current falls toward the window's top as it does there.
+Npu5 pu5 gp4 vdd vdd pmos_lvt l=40n nfin=2 nf=64                 $ sixteen units, 8 fins a unit
+Nnd5 nd5 gn4 vss vss nmos_lvt l=40n nfin=2 nf=64                 $ sixteen units, 8 fins a unit
+Nsu5v pu5 upb5 vctrl vdd pmos_lvt l=20n nfin=4 nf=16             $ 4 fins a unit, about 50 mV at mid-window
+Nsu5d pu5 up5 dump vdd pmos_lvt l=20n nfin=4 nf=16               $ same as the vctrl side
+Nsd5v nd5 dn5 vctrl vss nmos_lvt l=20n nfin=4 nf=16              $ 4 fins a unit, about 50 mV at mid-window
+Nsd5d nd5 dnb5 dump vss nmos_lvt l=20n nfin=4 nf=16              $ same as the vctrl side
+
+* fifth cell's steering, gated by its bit
+* Driven straight from the PFD, its switches doubled the load on up, upb, dn
+* and dnb, and the static offset went from about +1 ps to -5 ps (pfd bench).
+* Gated, they stand still while the bit is off, and the PFD sees one small
+* gate input a line. In the fast gear the cell switches about 25 ps after the
+* others, with the same pulse width.
+Nu5np1 u5n up vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ small input, a sixteenth of the line's switch load
+Nu5np2 u5n c4 vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ static
+Nu5nn1 u5n up u5s vss nmos_lvt l=20n nfin=2 nf=1                 $ small input
+Nu5nn2 u5s c4 vss vss nmos_lvt l=20n nfin=2 nf=1                 $ static
+Nu5ap u5a u5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Nu5an u5a u5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Nu5bp upb5 u5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                $ drives 64 switch fins
+Nu5bn upb5 u5a vss vss nmos_lvt l=20n nfin=2 nf=6                $ drives 64 switch fins
+Nv5np1 v5n upb v5s vdd pmos_lvt l=20n nfin=2 nf=1                $ small input, as on up
+Nv5np2 v5s c4b vdd vdd pmos_lvt l=20n nfin=2 nf=1                $ static
+Nv5nn1 v5n upb vss vss nmos_lvt l=20n nfin=2 nf=1                $ small input
+Nv5nn2 v5n c4b vss vss nmos_lvt l=20n nfin=2 nf=1                $ static
+Nv5ap v5a v5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Nv5an v5a v5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Nv5bp up5 v5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                 $ drives 64 switch fins
+Nv5bn up5 v5a vss vss nmos_lvt l=20n nfin=2 nf=6                 $ drives 64 switch fins
+Nd5np1 d5n dn vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ small input, as on up
+Nd5np2 d5n c4 vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ static
+Nd5nn1 d5n dn d5s vss nmos_lvt l=20n nfin=2 nf=1                 $ small input
+Nd5nn2 d5s c4 vss vss nmos_lvt l=20n nfin=2 nf=1                 $ static
+Nd5ap d5a d5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Nd5an d5a d5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Nd5bp dnb5 d5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                $ drives 64 switch fins
+Nd5bn dnb5 d5a vss vss nmos_lvt l=20n nfin=2 nf=6                $ drives 64 switch fins
+Ne5np1 e5n dnb e5s vdd pmos_lvt l=20n nfin=2 nf=1                $ small input, as on up
+Ne5np2 e5s c4b vdd vdd pmos_lvt l=20n nfin=2 nf=1                $ static
+Ne5nn1 e5n dnb vss vss nmos_lvt l=20n nfin=2 nf=1                $ small input
+Ne5nn2 e5n c4b vss vss nmos_lvt l=20n nfin=2 nf=1                $ static
+Ne5ap e5a e5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Ne5an e5a e5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
+Ne5bp dn5 e5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                 $ drives 64 switch fins
+Ne5bn dn5 e5a vss vss nmos_lvt l=20n nfin=2 nf=6                 $ drives 64 switch fins
 
 * dump node
 * Cdump holds the dump node through each switching event, so the injection of
@@ -178,4 +237,26 @@ Cw39 nd4 vss {wire_cap}
 Cw40 dump vss {wire_cap}
 Cw41 clamp_top vss {wire_cap}
 Cw42 clamp_bottom vss {wire_cap}
+Cw43 c4b vss {wire_cap}
+Cw44 c4 vss {wire_cap}
+Cw45 gp4 vss {wire_cap}
+Cw46 gn4 vss {wire_cap}
+Cw47 pu5 vss {wire_cap}
+Cw48 nd5 vss {wire_cap}
+Cw49 u5n vss {wire_cap}
+Cw50 u5s vss {wire_cap}
+Cw51 u5a vss {wire_cap}
+Cw52 upb5 vss {wire_cap}
+Cw53 v5n vss {wire_cap}
+Cw54 v5s vss {wire_cap}
+Cw55 v5a vss {wire_cap}
+Cw56 up5 vss {wire_cap}
+Cw57 d5n vss {wire_cap}
+Cw58 d5s vss {wire_cap}
+Cw59 d5a vss {wire_cap}
+Cw60 dnb5 vss {wire_cap}
+Cw61 e5n vss {wire_cap}
+Cw62 e5s vss {wire_cap}
+Cw63 e5a vss {wire_cap}
+Cw64 dn5 vss {wire_cap}
 .ends charge_pump

@@ -32,28 +32,33 @@ Nxn8 xe upk vss vss nmos_lvt l=20n nfin=1 nf=1                   $ smallest
 * enable, low while a difference lasts
 Ngp1 diffb diff vdd vdd pmos_lvt l=20n nfin=1 nf=1               $ smallest
 Ngp2 diffb eni vdd vdd pmos_lvt l=20n nfin=1 nf=1                $ smallest
-Ngn1 diffb diff ga vss nmos_lvt l=20n nfin=2 nf=1                $ series pair, fast fall starts the window
-Ngn2 ga eni vss vss nmos_lvt l=20n nfin=2 nf=1                   $ series pair, fast fall starts the window
+Ngn1 diffb diff ga vss nmos_lvt l=20n nfin=2 nf=2                $ series pair, fast fall into the chain's first driver
+Ngn2 ga eni vss vss nmos_lvt l=20n nfin=2 nf=2                   $ series pair, fast fall into the chain's first driver
 
 * window delay
-* Four minimum inverters and the gates around them make a window of about
-* 25 ps at tt, 34 ps at ss and 18 ps at ff.
-Nd1p d1 diffb vdd vdd pmos_lvt l=20n nfin=1 nf=1                 $ sets the window
-Nd1n d1 diffb vss vss nmos_lvt l=20n nfin=1 nf=1                 $ sets the window
-Nd2p d2 d1 vdd vdd pmos_lvt l=20n nfin=1 nf=1                    $ sets the window
-Nd2n d2 d1 vss vss nmos_lvt l=20n nfin=1 nf=1                    $ sets the window
-Nd3p d3 d2 vdd vdd pmos_lvt l=20n nfin=1 nf=1                    $ sets the window
-Nd3n d3 d2 vss vss nmos_lvt l=20n nfin=1 nf=1                    $ sets the window
-Nd4p late d3 vdd vdd pmos_lvt l=20n nfin=1 nf=1                  $ sharp edge into the nor
-Nd4n late d3 vss vss nmos_lvt l=20n nfin=1 nf=1                  $ sharp edge into the nor
+* d1 and d3 carry gate loads of their own, so the window comes from device
+* capacitance and doubling the wire moves it by about 2 ps at tt. d2 and late
+* are driven hard, so their wire costs little.
+Nd1p d1 diffb vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ sets the window with d1's load
+Nd1n d1 diffb vss vss nmos_lvt l=20n nfin=2 nf=2                 $ sets the window with d1's load
+Nc1p vdd d1 vdd vdd pmos_lvt l=20n nfin=3 nf=8                   $ gate load, keeps the wire a small part of d1
+Nc1n vss d1 vss vss nmos_lvt l=20n nfin=3 nf=8                   $ gate load, keeps the wire a small part of d1
+Nd2p d2 d1 vdd vdd pmos_lvt l=20n nfin=3 nf=4                    $ strong, so d2's wire adds little
+Nd2n d2 d1 vss vss nmos_lvt l=20n nfin=3 nf=4                    $ strong, so d2's wire adds little
+Nd3p d3 d2 vdd vdd pmos_lvt l=20n nfin=2 nf=2                    $ same as d1
+Nd3n d3 d2 vss vss nmos_lvt l=20n nfin=2 nf=2                    $ same as d1
+Nc3p vdd d3 vdd vdd pmos_lvt l=20n nfin=3 nf=8                   $ same as d1's load
+Nc3n vss d3 vss vss nmos_lvt l=20n nfin=3 nf=8                   $ same as d1's load
+Nd4p late d3 vdd vdd pmos_lvt l=20n nfin=3 nf=2                  $ sharp edge into the nor
+Nd4n late d3 vss vss nmos_lvt l=20n nfin=3 nf=2                  $ sharp edge into the nor
 
 * toggle clock, high while the difference outlasts the delay
-Ncp1 ca diffb vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ series pair, twice the n width
-Ncp2 tick late ca vdd pmos_lvt l=20n nfin=2 nf=1                 $ series pair, twice the n width
-Ncn1 tick diffb vss vss nmos_lvt l=20n nfin=1 nf=1               $ drives five gates
-Ncn2 tick late vss vss nmos_lvt l=20n nfin=1 nf=1                $ drives five gates
-Ntbp tickb tick vdd vdd pmos_lvt l=20n nfin=1 nf=1               $ drives four gates
-Ntbn tickb tick vss vss nmos_lvt l=20n nfin=1 nf=1               $ drives four gates
+Ncp1 ca diffb vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ series pair, twice the n width
+Ncp2 tick late ca vdd pmos_lvt l=20n nfin=2 nf=2                 $ series pair, twice the n width
+Ncn1 tick diffb vss vss nmos_lvt l=20n nfin=2 nf=1               $ drives five gates
+Ncn2 tick late vss vss nmos_lvt l=20n nfin=2 nf=1                $ drives five gates
+Ntbp tickb tick vdd vdd pmos_lvt l=20n nfin=2 nf=1               $ drives four gates, two of them 2-fin
+Ntbn tickb tick vss vss nmos_lvt l=20n nfin=2 nf=1               $ drives four gates, two of them 2-fin
 
 * toggle flip-flop, static master and slave
 * The master takes the inverted output while tick is low and the slave
@@ -63,16 +68,16 @@ Ntbn tickb tick vss vss nmos_lvt l=20n nfin=1 nf=1               $ drives four g
 * once, as the loop opens.
 Nmtn master tickb toggle vss nmos_lvt l=20n nfin=1 nf=1          $ pass gate, smallest
 Nmtp master tick toggle vdd pmos_lvt l=20n nfin=1 nf=1           $ pass gate, smallest
-Nmip masterb master vdd vdd pmos_lvt l=20n nfin=1 nf=1           $ smallest
-Nmin masterb master vss vss nmos_lvt l=20n nfin=1 nf=1           $ smallest
+Nmip masterb master vdd vdd pmos_lvt l=20n nfin=2 nf=1           $ drives the slave through its pass gate
+Nmin masterb master vss vss nmos_lvt l=20n nfin=2 nf=1           $ drives the slave through its pass gate
 Nmfp1 mfa masterb vdd vdd pmos_lvt l=20n nfin=1 nf=1             $ keeper, smallest
 Nmfp2 master tickb mfa vdd pmos_lvt l=20n nfin=1 nf=1            $ keeper, smallest
 Nmfn1 master tick mfb vss nmos_lvt l=20n nfin=1 nf=1             $ keeper, smallest
 Nmfn2 mfb masterb vss vss nmos_lvt l=20n nfin=1 nf=1             $ keeper, smallest
-Nstn slave tick masterb vss nmos_lvt l=20n nfin=1 nf=1           $ pass gate, smallest
-Nstp slave tickb masterb vdd pmos_lvt l=20n nfin=1 nf=1          $ pass gate, smallest
-Nsip slaveb slave vdd vdd pmos_lvt l=20n nfin=1 nf=1             $ drives three gates
-Nsin slaveb slave vss vss nmos_lvt l=20n nfin=1 nf=1             $ drives three gates
+Nstn slave tick masterb vss nmos_lvt l=20n nfin=2 nf=1           $ pass gate, flips the slave in a short tick
+Nstp slave tickb masterb vdd pmos_lvt l=20n nfin=2 nf=1          $ pass gate, flips the slave in a short tick
+Nsip slaveb slave vdd vdd pmos_lvt l=20n nfin=2 nf=1             $ drives three gates, latches in a short tick
+Nsin slaveb slave vss vss nmos_lvt l=20n nfin=2 nf=1             $ drives three gates, latches in a short tick
 Nsfp1 sfa slaveb vdd vdd pmos_lvt l=20n nfin=1 nf=1              $ keeper, smallest
 Nsfp2 slave tick sfa vdd pmos_lvt l=20n nfin=1 nf=1              $ keeper, smallest
 Nsfn1 slave tickb sfb vss nmos_lvt l=20n nfin=1 nf=1             $ keeper, smallest

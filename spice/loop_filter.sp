@@ -1,10 +1,25 @@
-* loop_filter: R-C1 in parallel with C2, with a preset divider onto vctrl and zero
-.subckt loop_filter vdd vss preset1 preset0 vctrl
+* loop_filter: R-C1 in parallel with C2, a gear switch across part of R, and a preset divider onto vctrl and zero
+.subckt loop_filter vdd vss preset1 preset0 gear vctrl
 
 * filter
-Rzero vctrl zero {9.5k*res_factor}
+Rzero vctrl split {0.625*9.5k*res_factor}
+Rgear split zero {0.375*9.5k*res_factor}
 C1 zero vss {4.7p*cap_factor}
 C2 vctrl vss {115f*cap_factor}
+
+* gear switch, R/1.6 while gear is high
+* The switch is on 68 to 190 ohm across the window at every corner, so with
+* gear high the series resistance is R/1.56 at the bottom of the window and
+* R/1.57 at mid-window. Off, it puts 1.2 to 1.3 fF on the zero node and the same
+* on split. Its nmos half is small and slvt because that half's drain leakage
+* to the substrate grows steeply toward the top of the window, and vctrl droops
+* by it in standby (about 20 pA at mid-window, 85 pA at 0.485 V, tt). As gear
+* falls the switch leaves 0.5 to 1.9 fC in the filter, from the pmos half; a
+* dummy to take it back cost more leakage than it saved.
+xgearb vss vdd gear gearb INVx1_ASAP7_75t_R
+xgeari vss vdd gearb geari INVx1_ASAP7_75t_R
+Ngearn split geari zero vss nmos_slvt l=20n nfin=4 nf=8          $ 32 fins, carries the bottom of the window
+Ngearp split gearb zero vdd pmos_slvt l=20n nfin=4 nf=20         $ 80 fins, carries the middle and top
 
 * preset code inputs
 xp1b vss vdd preset1 p1b INVx1_ASAP7_75t_R
@@ -90,4 +105,7 @@ Cw20 tap50 vss {wire_cap}
 Cw21 tap31 vss {wire_cap}
 Cw22 bottom vss {wire_cap}
 Cw23 bus vss {wire_cap}
+Cw24 split vss {wire_cap}
+Cw25 gearb vss {wire_cap}
+Cw26 geari vss {wire_cap}
 .ends loop_filter

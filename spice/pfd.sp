@@ -32,7 +32,7 @@ Nuxn1 ux uq uxn vss nmos_lvt l=20n nfin=2 nf=2                   $ disarms befor
 Nuxn2 uxn del3 vss vss nmos_lvt l=20n nfin=2 nf=2                $ disarms before del3 falls at zero error
 Nuyn1 uy refclk uya vss nmos_lvt l=20n nfin=2 nf=2               $ fires through the keeper in a few ps
 Nuyn2 uya ux vss vss nmos_lvt l=20n nfin=2 nf=2                  $ fires through the keeper in a few ps
-Nuyp uy rstb vdd vdd pmos_lvt l=20n nfin=2 nf=2                  $ clears through the keeper in a few ps
+Nuyp uy rstb vdd vdd pmos_lvt l=20n nfin=2 nf=4                  $ clears through the keeper in a few ps, wire or not
 Nukp uy uq vdd vdd pmos_lvt l=40n nfin=1 nf=1                    $ keeper, weak so the stack wins
 Nukn uy uq vss vss nmos_lvt l=40n nfin=1 nf=1                    $ keeper, weak so the clear wins
 Nuqp uq uy vdd vdd pmos_lvt l=20n nfin=2 nf=2                    $ drives the output stages
@@ -46,29 +46,35 @@ Ndxn1 dx dq dxn vss nmos_lvt l=20n nfin=2 nf=2                   $ same as up
 Ndxn2 dxn del3 vss vss nmos_lvt l=20n nfin=2 nf=2                $ same as up
 Ndyn1 dy fbclk dya vss nmos_lvt l=20n nfin=2 nf=2                $ same as up
 Ndyn2 dya dx vss vss nmos_lvt l=20n nfin=2 nf=2                  $ same as up
-Ndyp dy rstb vdd vdd pmos_lvt l=20n nfin=2 nf=2                  $ same as up
+Ndyp dy rstb vdd vdd pmos_lvt l=20n nfin=2 nf=4                  $ same as up
 Ndkp dy dq vdd vdd pmos_lvt l=40n nfin=1 nf=1                    $ same as up
 Ndkn dy dq vss vss nmos_lvt l=40n nfin=1 nf=1                    $ same as up
 Ndqp dq dy vdd vdd pmos_lvt l=20n nfin=2 nf=2                    $ same as up
 Ndqn dq dy vss vss nmos_lvt l=20n nfin=2 nf=2                    $ same as up
 
 * both fired
-Nbothp1 botha uy vdd vdd pmos_lvt l=20n nfin=2 nf=2              $ series pair, twice the n width
-Nbothp2 both dy botha vdd pmos_lvt l=20n nfin=2 nf=2             $ series pair, twice the n width
-Nbothn1 both uy vss vss nmos_lvt l=20n nfin=2 nf=1               $ minimum for the speed
-Nbothn2 both dy vss vss nmos_lvt l=20n nfin=2 nf=1               $ minimum for the speed
+Nbothp1 botha uy vdd vdd pmos_lvt l=20n nfin=2 nf=4              $ series pair, drives del1 and the nand
+Nbothp2 both dy botha vdd pmos_lvt l=20n nfin=2 nf=4             $ series pair, drives del1 and the nand
+Nbothn1 both uy vss vss nmos_lvt l=20n nfin=2 nf=2               $ half the series p width
+Nbothn2 both dy vss vss nmos_lvt l=20n nfin=2 nf=2               $ half the series p width
 
 * reset delay
-* The four stages set the reset pulse to 33 ps at ff and 56 ps at ss. The last
-* stage is one fin to add about 2 ps at ff.
-Ndel1p del1 both vdd vdd pmos_lvt l=20n nfin=2 nf=1              $ drives four arming gates
-Ndel1n del1 both vss vss nmos_lvt l=20n nfin=2 nf=1              $ drives four arming gates
-Ndel2p del2 del1 vdd vdd pmos_lvt l=20n nfin=2 nf=1              $ sets the reset width
-Ndel2n del2 del1 vss vss nmos_lvt l=20n nfin=2 nf=1              $ sets the reset width
-Ndel3p del3 del2 vdd vdd pmos_lvt l=20n nfin=2 nf=1              $ drives four disarming gates
-Ndel3n del3 del2 vss vss nmos_lvt l=20n nfin=2 nf=1              $ drives four disarming gates
-Ndel4p del4 del3 vdd vdd pmos_lvt l=20n nfin=1 nf=1              $ sets the reset width
-Ndel4n del4 del3 vss vss nmos_lvt l=20n nfin=1 nf=1              $ sets the reset width
+* del2 and del4 carry gate loads of their own, so the reset width comes from
+* device capacitance and doubling the wire adds about 4 ps at ss. Their drivers
+* are slvt because its delay spreads less from ff to ss than lvt's, and the
+* pulse must fit 30 to 60 ps at every corner with either wire load.
+Ndel1p del1 both vdd vdd pmos_lvt l=20n nfin=3 nf=4              $ strong, drives four arming gates and del2's driver
+Ndel1n del1 both vss vss nmos_lvt l=20n nfin=3 nf=4              $ strong, drives four arming gates and del2's driver
+Ndel2p del2 del1 vdd vdd pmos_slvt l=20n nfin=2 nf=4             $ sets the reset width with del2's load
+Ndel2n del2 del1 vss vss nmos_slvt l=20n nfin=2 nf=4             $ sets the reset width with del2's load
+Ncdel2p vdd del2 vdd vdd pmos_lvt l=20n nfin=3 nf=20             $ gate load, keeps the wire a small part of del2
+Ncdel2n vss del2 vss vss nmos_lvt l=20n nfin=3 nf=20             $ gate load, keeps the wire a small part of del2
+Ndel3p del3 del2 vdd vdd pmos_lvt l=20n nfin=3 nf=4              $ strong, drives four disarming gates and del4's driver
+Ndel3n del3 del2 vss vss nmos_lvt l=20n nfin=3 nf=4              $ strong, drives four disarming gates and del4's driver
+Ndel4p del4 del3 vdd vdd pmos_slvt l=20n nfin=2 nf=4             $ same as del2
+Ndel4n del4 del3 vss vss nmos_slvt l=20n nfin=2 nf=4             $ same as del2
+Ncdel4p vdd del4 vdd vdd pmos_lvt l=20n nfin=3 nf=20             $ same as del2's load
+Ncdel4n vss del4 vss vss nmos_lvt l=20n nfin=3 nf=20             $ same as del2's load
 
 * reset, or disabled
 * rstb falls once both have been fired for the delay, and rises as soon as
@@ -76,8 +82,8 @@ Ndel4n del4 del3 vss vss nmos_lvt l=20n nfin=1 nf=1              $ sets the rese
 Nrstp1 rsta both vdd vdd pmos_lvt l=20n nfin=2 nf=2              $ drives both clear devices
 Nrstp2 rsta del4 vdd vdd pmos_lvt l=20n nfin=2 nf=2              $ drives both clear devices
 Nrstp3 rstb enb rsta vdd pmos_lvt l=20n nfin=2 nf=2              $ drives both clear devices
-Nrstn1 rstb both rstn vss nmos_lvt l=20n nfin=2 nf=2             $ series pair, drives both clear devices
-Nrstn2 rstn del4 vss vss nmos_lvt l=20n nfin=2 nf=2              $ series pair, drives both clear devices
+Nrstn1 rstb both rstn vss nmos_lvt l=20n nfin=3 nf=4             $ series pair, drives both 8-fin clear devices
+Nrstn2 rstn del4 vss vss nmos_lvt l=20n nfin=3 nf=4              $ series pair, drives both 8-fin clear devices
 Nrstn3 rstb enb vss vss nmos_lvt l=20n nfin=2 nf=1               $ static enable only
 
 * outputs to the charge pump's steering gates, 64 fins and about 1.8 fF each

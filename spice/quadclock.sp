@@ -1,7 +1,7 @@
 * quadclock top: loop core, ring, phase path, divider chain, counter, detector, duty sensors and monitors
 .subckt quadclock vdd vss ref en_bias en_ring en_cp en_pfd en_out en_det en_duty
 + band4 band3 band2 band1 band0
-+ icode3 icode2 icode1 icode0
++ icode4 icode3 icode2 icode1 icode0 gear
 + preset1 preset0 en_centre centre_hold centre_preset
 + rstb preload div_p1 div_p0 div_s count_gate count_clear
 + trim0_5 trim0_4 trim0_3 trim0_2 trim0_1 trim0_0
@@ -20,8 +20,8 @@
 * Loop core
 xbias vdd vss en_bias nbias pbias icp_ref bias
 xpfd vdd vss en_pfd ref fb up upb dn dnb pfd
-xcp vdd vss en_cp up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl charge_pump
-xfilter vdd vss preset1 preset0 vctrl loop_filter
+xcp vdd vss en_cp up upb dn dnb icode4 icode3 icode2 icode1 icode0 icp_ref vctrl charge_pump
+xfilter vdd vss preset1 preset0 gear vctrl loop_filter
 xcentring vdd vss en_centre centre_hold centre_preset vctrl vcentre centring
 
 * Ring

@@ -1,11 +1,14 @@
 """The loop model as the logic sees it, stepped once a reference cycle under cocotb."""
 
 import dataclasses
+import math
 from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.charge_pump import ChargePump
+from model.divider import Divider
 from model.loop import Inputs, Loop
 from model.trim import BITS, CELLS, OUTPUTS, DutyModel, TrimModel
 
@@ -14,24 +17,27 @@ HALF_PS = PERIOD_PS // 2
 FB_LAG_PS = 2 * PERIOD_PS
 SLOTS = 3
 
+# Cycles that a conditional write waits for its condition
+WHEN_LIMIT = 5000
+
 # The duty sensors answer from the outputs of DUTY_LAG periods before, since their RC averages lag the codes
 DUTY_LAG = 3
 DUTY_LSB_PCT = 0.125
 
 # Output word of the testbench top, least significant field first
 FIELDS = (("en_bias", 1), ("en_ring", 1), ("en_cp", 1), ("en_pfd", 1), ("en_out", 1), ("en_det", 1), ("band", 5),
-          ("icode", 4), ("preset", 2), ("en_centre", 1), ("centre_hold", 1), ("centre_preset", 1), ("rstb", 1),
+          ("icode", 5), ("preset", 2), ("en_centre", 1), ("centre_hold", 1), ("centre_preset", 1), ("rstb", 1),
           ("preload", 1), ("div_p", 2), ("div_s", 1), ("count_gate", 1), ("count_clear", 1), ("trim0", 6),
           ("trim90", 6), ("trim180", 6), ("trim270", 6), ("sel", 2), ("swap", 1), ("mon_strobe", 1),
           ("phase_valid", 1), ("fail", 1), ("en_duty", 1), ("duty_sel", 2), ("duty_swap", 1), ("duty0", 6),
-          ("duty90", 6), ("duty180", 6), ("duty270", 6), ("ready", 1))
+          ("duty90", 6), ("duty180", 6), ("duty270", 6), ("ready", 1), ("gear", 1))
 SNAPSHOT_BITS = sum(width for _, width in FIELDS)
 
 # Register map
 (CONTROL, STATUS, CODES, TRIM_A, TRIM_B, COUNT_MID, COUNT_LOW, COUNT_HIGH, KV, REFRESH, LOCK_CYCLES, TRIM_CYCLES,
- DUTY_A, DUTY_B) = range(14)
+ DUTY_A, DUTY_B, GEAR) = range(15)
 STATUS_BITS = {"phase_valid": 4, "fail_band": 5, "fail_kv": 6, "fail_lock": 7, "fail_centring": 8, "fail_trim": 9,
-               "error": 10, "slip": 11, "trim_done": 12, "standby": 13, "ready": 14}
+               "error": 10, "slip": 11, "trim_done": 12, "standby": 13, "ready": 14, "gear": 15}
 
 
 class PlantError(RuntimeError):
@@ -97,8 +103,8 @@ def model_inputs(now, following, period, release_delay, shift=0.0, vdd=None, tem
             raise PlantError(f"a release {shift * 1e9:g} ns early lands before the previous reference edge")
     elif shift > 0:
         delay = release_delay + shift
-    inputs = Inputs(band=now["band"], icode=now["icode"], en_bias=bool(now["en_bias"]), en_ring=bool(now["en_ring"]),
-                    en_cp=bool(now["en_cp"]), pfd_enable=bool(now["en_pfd"]),
+    inputs = Inputs(band=now["band"], icode=now["icode"], gear=bool(now["gear"]), en_bias=bool(now["en_bias"]),
+                    en_ring=bool(now["en_ring"]), en_cp=bool(now["en_cp"]), pfd_enable=bool(now["en_pfd"]),
                     divider_release=bool(now["rstb"]) or early, release_delay=delay, vctrl_preset=now["preset"],
                     centre_en=bool(now["en_centre"]), centre_hold=bool(now["centre_hold"]),
                     centre_preset=bool(now["centre_preset"]), count_gate=bool(now["count_gate"]),
@@ -186,10 +192,12 @@ class Plant:
         self.duty = duty or ideal_duty()
         self.period = 1 / params.f_ref
 
-        # Disturbances and slow inputs
+        # Disturbances and slow inputs. monitor_force(rtl) gives (high, low) to put on the monitor bits in place of
+        # the model's for the period that runs with the outputs rtl, or None.
         self.release_shift = 0.0
         self.environment = None
         self.slip_pending = False
+        self.monitor_force = None
 
         # Responses held between periods
         self.wide = False
@@ -246,7 +254,7 @@ class Plant:
             for name, handle in self.probes.items():
                 current[name] = int(handle.value)
             self.cycle = cycle
-            self._bus()
+            self._bus(current)
             if previous is not None:
                 self._check_order(previous, current, cycle - 1)
                 self._step(previous, current, cycle - 1, now_ps)
@@ -258,6 +266,7 @@ class Plant:
 
     def _step(self, rtl, following, cycle, now_ps):
         period_index = cycle - self.origin
+        self._follow_ratio(rtl)
         vdd = temp = None
         if self.environment is not None:
             vdd, temp = self.environment(period_index)
@@ -281,6 +290,9 @@ class Plant:
             self.wide = not self.wide
         if rtl["mon_strobe"]:
             self.high, self.low = outputs.monitor_high, outputs.monitor_low
+        forced = self.monitor_force(rtl) if self.monitor_force is not None else None
+        if forced is not None:
+            self.high, self.low = (bool(bit) for bit in forced)
         codes = [rtl["trim0"], rtl["trim90"], rtl["trim180"], rtl["trim270"]]
         self.decision = bool(rtl["en_det"]) and self.trim.decision(codes, rtl["sel"], rtl["swap"])
         self.duty_history.append(rtl)
@@ -307,10 +319,28 @@ class Plant:
     _previous_rstb = False
     _previous_release = False
 
+    # A part changed between two runs, for retries after a failure
+
+    def replace_oscillator(self, oscillator):
+        self.loop.oscillator = oscillator
+        self.loop.curve = oscillator.curve(self.loop.band)
+
+    def replace_pump(self, params):
+        self.loop.pump = ChargePump(params)
+
+    def _follow_ratio(self, rtl):
+        """The model's divider takes the logic's N while it is held, as the program divider loads it at release."""
+        ratio = divide_ratio(rtl["div_p"], rtl["div_s"])
+        if not rtl["rstb"] and not self.loop.divider.running and ratio != self.loop.divider.n:
+            self.loop.divider = Divider(self.params, ratio)
+
     def _check_order(self, rtl, following, cycle):
         """The PFD runs only with the divider released, and every release comes with the preload and N."""
         if rtl["en_pfd"] and not rtl["rstb"]:
             self.order_faults.append((cycle, "PFD enabled with the divider held"))
+        # en_pfd is sampled after the falling edge, so it holds through the next rising edge
+        if rtl["en_pfd"] and not (following["en_cp"] and following["rstb"]):
+            self.order_faults.append((cycle + 1, "pump or divider off before the PFD"))
         if rtl["rstb"] and not self._order_rstb:
             if not rtl["preload"]:
                 self.order_faults.append((cycle, "divider released without its preload"))
@@ -336,9 +366,9 @@ class Plant:
                 return waited
         return None
 
-    # Bus, one access every other cycle
+    # Bus, one access every other cycle unless chained
 
-    def _bus(self):
+    def _bus(self, current):
         dut = self.dut
         if self._bus_busy is not None:
             access, done = self._bus_busy
@@ -349,23 +379,41 @@ class Plant:
             dut.bus_write.value = 0
             self._bus_busy = None
             done.set()
+            if self._bus_queue and self._bus_queue[0][3]:
+                self._issue()
         elif self._bus_queue:
-            access, done = self._bus_queue.pop(0)
-            write, address, data = access[:3]
-            dut.bus_valid.value = 1
-            dut.bus_write.value = int(write)
-            dut.bus_addr.value = address
-            dut.bus_wdata.value = data
-            self._bus_busy = (access, done)
+            when, deadline = self._bus_queue[0][2], self._bus_queue[0][4]
+            if when is None or when(current):
+                self._issue()
+            elif self.cycle >= deadline:
+                # the condition never came: drop the access and the ones chained to it, untaken
+                self._bus_queue.pop(0)[1].set()
+                while self._bus_queue and self._bus_queue[0][3]:
+                    self._bus_queue.pop(0)[1].set()
 
-    async def _access(self, write, address, data=0):
+    def _issue(self):
+        dut = self.dut
+        access, done = self._bus_queue.pop(0)[:2]
+        write, address, data = access[:3]
+        dut.bus_valid.value = 1
+        dut.bus_write.value = int(write)
+        dut.bus_addr.value = address
+        dut.bus_wdata.value = data
+        self._bus_busy = (access, done)
+
+    def _queue(self, write, address, data=0, when=None, chained=False, limit=None):
         from cocotb.triggers import Event
 
         if not 0 <= address < 16 or not 0 <= data < 1 << 16:
             raise PlantError(f"bus access out of range: address {address}, data {data}")
         done = Event()
         access = (write, address, data, [], [])
-        self._bus_queue.append((access, done))
+        deadline = math.inf if limit is None or self.cycle is None else self.cycle + limit
+        self._bus_queue.append((access, done, when, chained, deadline))
+        return access, done
+
+    async def _access(self, write, address, data=0):
+        access, done = self._queue(write, address, data)
         await done.wait()
         return access
 
@@ -373,6 +421,18 @@ class Plant:
         """Write; returns the cycle in which the logic took it."""
         access = await self._access(True, address, data)
         return access[4][0]
+
+    async def writes(self, words, when=None, limit=WHEN_LIMIT):
+        """Writes of (address, data) in consecutive cycles, the first issued in the first cycle whose outputs
+        (probes included) satisfy when, so the logic takes it in the cycle after; returns the cycles of each, or
+        None where when did not hold within limit cycles and nothing was written."""
+        queued = [self._queue(True, address, data, when if index == 0 else None, index > 0, limit)
+                  for index, (address, data) in enumerate(words)]
+        for _, done in queued:
+            await done.wait()
+        if not all(access[4] for access, _ in queued):
+            return None
+        return [access[4][0] for access, _ in queued]
 
     async def read(self, address):
         access = await self._access(False, address)

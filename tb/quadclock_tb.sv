@@ -32,7 +32,8 @@ module quadclock_tb;
 
   logic        en_bias, en_ring, en_cp, en_pfd, en_out, en_det, en_duty;
   logic [4:0]  band;
-  logic [3:0]  icode;
+  logic [4:0]  icode;
+  logic        gear;
   logic [1:0]  preset;
   logic        en_centre, centre_hold, centre_preset;
   logic        rstb, preload;
@@ -71,6 +72,7 @@ module quadclock_tb;
       .en_duty(en_duty),
       .band(band),
       .icode(icode),
+      .gear(gear),
       .preset(preset),
       .en_centre(en_centre),
       .centre_hold(centre_hold),
@@ -100,7 +102,7 @@ module quadclock_tb;
   );
 
   // Every output in one word, least significant field first as in tb/plant.py
-  wire [85:0] snapshot = {ready, duty270, duty180, duty90, duty0, duty_swap, duty_sel, en_duty, fail, phase_valid,
+  wire [87:0] snapshot = {gear, ready, duty270, duty180, duty90, duty0, duty_swap, duty_sel, en_duty, fail, phase_valid,
                           mon_strobe, swap, sel, trim270, trim180, trim90, trim0, count_clear, count_gate, div_s,
                           div_p, preload, rstb, centre_preset, centre_hold, en_centre, preset, icode, band, en_det,
                           en_out, en_pfd, en_cp, en_ring, en_bias};

@@ -1,7 +1,9 @@
 """Logic bench cases: the RTL in Icarus closing its loops around the loop model."""
 
 import dataclasses
+import enum
 import json
+import math
 import os
 import sys
 
@@ -19,9 +21,9 @@ from model.oscillator import Oscillator  # noqa: E402
 from model.parameters import load  # noqa: E402
 from model.runs import cp_code  # noqa: E402
 from model.trim import MID_CODE, duty_search, search  # noqa: E402
-from plant import (CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, DUTY_A, DUTY_B, KV, LOCK_CYCLES,  # noqa: E402
-                   PERIOD_PS, REFRESH, STATUS, TRIM_A, TRIM_B, TRIM_CYCLES, Plant, ideal_duty, ideal_trim, scaled_pump,
-                   status_flags)
+from plant import (CODES, CONTROL, COUNT_HIGH, COUNT_LOW, COUNT_MID, DUTY_A, DUTY_B, GEAR, KV,  # noqa: E402
+                   LOCK_CYCLES, PERIOD_PS, REFRESH, STATUS, TRIM_A, TRIM_B, TRIM_CYCLES, Plant, ideal_duty, ideal_trim,
+                   scaled_pump, status_flags)
 
 T = PERIOD_PS * 1e-12
 COLD_LOCK_LIMIT = 3e-6
@@ -47,6 +49,31 @@ READY_LATENCY = 3
 WIDE_LATENCY = 6
 ARM_LATENCY = 5
 ENABLE_LATENCY = 4
+
+# Sequencer states (rtl/sequencer.sv) and the bounds on a visit's length in reference cycles
+State = enum.IntEnum("State", "IDLE START CALIBRATE CLOSE LOCK_WAIT LOCKED STEP OPEN ENTER STANDBY REFRESH EXIT "
+                     "FAILED", start=0)
+START_CYCLES = 32
+CLOSE_CYCLES = 4
+LOCK_BUDGET = 200
+STEP_BUDGET = 1024
+REFRESH_CYCLES = 64
+REFRESH_LIMIT = 1024
+WAKE_CYCLES = 2
+ARM_DELAY = 4
+CLEAN_CYCLES = 16
+GEAR_DEFAULT = 64
+
+# Calibration: the budget table's 240 cycles of search and 144 of K_v, a read wait of two cycles and a decision
+# cycle after each of the eight counts, at most 17 cycles of the pump code's division, and the start and done
+# handshakes
+CALIBRATE_BUDGET = 240 + 144 + 8 * 3 + 17 + 2
+
+# Internal signals recorded with every cycle
+PROBES = {"state": ("state_code",), "timer": ("sequencing", "timer"), "extended": ("sequencing", "extended"),
+          "lock_valid": ("lock_valid",), "cal_busy": ("cal_busy",), "table_write": ("table_write",),
+          "standby": ("standby",), "enable": ("enable",), "refresh_period": ("refresh_period",),
+          "gear_cycles": ("gear_cycles",), "table": ("pump_codes", "codes")}
 
 
 def parameters():
@@ -98,12 +125,22 @@ def reversed_tuning(base, vdd):
 
 # Steps shared by the cases
 
+def probe_handles(dut):
+    handles = {}
+    for name, path in PROBES.items():
+        handle = dut.dut
+        for part in path:
+            handle = getattr(handle, part)
+        handles[name] = handle
+    return handles
+
+
 async def bring_up(dut, params, n, oscillator=None, trim=None, duty=None, probes=None):
     dut.rst_n.value = 0
     dut.bus_valid.value = 0
     dut.plant_in.value = 0
     plant = Plant(dut, params, n, oscillator, trim, duty)
-    plant.probes = probes or {}
+    plant.probes = probe_handles(dut) | (probes or {})
     await plant.start()
     await plant.cycles(3)
     dut.rst_n.value = 1
@@ -138,13 +175,16 @@ def safe(rtl):
     return not (rtl["en_out"] or rtl["en_pfd"] or rtl["rstb"] or rtl["en_cp"])
 
 
-async def cold_lock(plant, case, n, limit=2000, expect_band=None, check_time=True):
-    """Enable at N and wait for phase-valid; checks the lock and returns (enable cycle, valid record)."""
-    enabled = await plant.write(CONTROL, n << 8 | 1)
+async def cold_lock(plant, case, n, limit=2000, expect_band=None, check_time=True, enabled=None):
+    """Enable at N (or take the enable of cycle `enabled`) and wait for phase-valid; checks the lock and returns
+    (enable cycle, valid record)."""
+    if enabled is None:
+        enabled = await plant.write(CONTROL, n << 8 | 1)
     # a failure flag of the run before clears only a few cycles after the enable
     await plant.until(lambda record: record.cycle > enabled + ENABLE_LATENCY and
                       (record.rtl["phase_valid"] or record.rtl["fail"]), limit)
-    valid = first(plant.records, lambda record: record.rtl["phase_valid"], enabled)
+    # phase-valid of a lock before a disable leaves through its output flop a cycle late
+    valid = first(plant.records, lambda record: record.rtl["phase_valid"], enabled + ENABLE_LATENCY)
     if not case.check("phase-valid rises", valid is not None and not plant.records[-1].rtl["fail"],
                       f"within {limit} cycles, fail = {plant.records[-1].rtl['fail']}"):
         return enabled, None
@@ -186,7 +226,8 @@ async def calibration_checks(plant, case, n, valid, oscillator):
     case.check("K_v register", kv_counts == high - low, f"{kv_counts}")
     kv = characterise.kv_from_counts([low, high], plant.params.vdd, plant.params.f_ref)
     code = cp_code(kv, n) if kv > 0 else -1
-    case.check("pump code by the model's rule", valid.rtl["icode"] == code, f"{valid.rtl['icode']} against {code}")
+    written = table_code(valid)
+    case.check("pump code by the model's rule", written == code, f"{written} against {code}")
 
 
 async def settles(plant, case, start, cycles=150):
@@ -221,6 +262,88 @@ def order(plant, case):
     stray = [record.cycle for record in plant.records if (record.rtl["en_det"] or record.rtl["en_duty"]) and
              not (record.rtl["en_out"] and record.rtl["rstb"] and record.rtl["en_pfd"])]
     case.check("detector and sensors on only in lock with the loop closed", not stray, f"at {stray[:3]}")
+    dwell_checks(plant, case)
+    gear_faults = gear_checks(plant.records)
+    case.check("gear and doubled code only in the first cycles of each closing", not gear_faults, gear_faults[:3])
+
+
+# Sequencer states
+
+def visits(records):
+    """(state, first record, cycles, next state or None) for every run of one state in the records."""
+    runs = []
+    for record in records:
+        if runs and runs[-1][0] == record.rtl["state"] and runs[-1][1].cycle + runs[-1][2] == record.cycle:
+            runs[-1][2] += 1
+            runs[-1][4] = record
+        else:
+            if runs:
+                runs[-1][3] = record.rtl["state"]
+            runs.append([record.rtl["state"], record, 1, None, record])
+    return runs
+
+
+def dwell_bounds(state, following, refresh, extended):
+    """(least, most) cycles of a visit that ends in the state following."""
+    if state == State.LOCK_WAIT:
+        least = LOCK_BUDGET if following in (State.OPEN, State.FAILED) else ARM_DELAY + CLEAN_CYCLES
+        return least, LOCK_BUDGET
+    if state == State.STEP:
+        # phase-valid only after the lock monitor has been disarmed and has counted 16 clean cycles again
+        return (CLEAN_CYCLES + 1 if following == State.LOCKED else STEP_BUDGET), STEP_BUDGET
+    if state == State.REFRESH:
+        most = REFRESH_LIMIT if extended else REFRESH_CYCLES
+        least = REFRESH_CYCLES + CLEAN_CYCLES if extended else REFRESH_CYCLES
+        return (least if following == State.ENTER else 1), most
+    if state == State.STANDBY:
+        return (refresh if following == State.REFRESH else 1), refresh
+    exact = {State.START: START_CYCLES, State.CLOSE: CLOSE_CYCLES, State.OPEN: 2, State.ENTER: 1,
+             State.EXIT: WAKE_CYCLES}
+    if state in exact:
+        return exact[state], exact[state]
+    if state == State.CALIBRATE:
+        return 1, CALIBRATE_BUDGET
+    return 0, math.inf
+
+
+def dwell_checks(plant, case):
+    """Every visit of a state against its budget. A visit cut short by a disable or a failure, or still running,
+    is held to its most alone."""
+    faults = []
+    runs = visits(plant.records)
+    for state, first_record, length, following, last_record in runs:
+        extended = any(record.rtl["extended"] for record in plant.records
+                       if first_record.cycle <= record.cycle <= last_record.cycle)
+        least, most = dwell_bounds(state, following, first_record.rtl["refresh_period"], extended)
+        if following in (None, State.IDLE) or (following == State.FAILED and state != State.LOCK_WAIT):
+            least = 0
+        if not least <= length <= most:
+            faults.append(f"{State(state).name} {length} cycles at {first_record.cycle} "
+                          f"(to {None if following is None else State(following).name}, {least} to {most})")
+    case.check("every state's dwell within its budget", not faults, faults[:4])
+    return runs
+
+
+def table_code(record):
+    return record.rtl["table"] >> 4 * record.rtl["band"] & 15
+
+
+def gear_checks(records):
+    """Faults of the gear against its rule: high for exactly the register's cycles from each closing, or until the
+    loop opens, and with the divider running the pump code is the table's code of the band, 2 (code + 1) - 1 while
+    the gear is high."""
+    faults = []
+    closed_for = 0
+    for record in records:
+        closed_for = closed_for + 1 if record.rtl["en_pfd"] else 0
+        expected = closed_for > 0 and closed_for <= record.rtl["gear_cycles"]
+        if bool(record.rtl["gear"]) != expected:
+            faults.append(f"gear {record.rtl['gear']} at {record.cycle}, {closed_for} cycles closed")
+        code = table_code(record)
+        if record.rtl["rstb"] and record.rtl["icode"] != (min(2 * (code + 1) - 1, 31) if record.rtl["gear"] else code):
+            faults.append(f"pump code {record.rtl['icode']} at {record.cycle}, gear {record.rtl['gear']}, "
+                          f"table {code}")
+    return faults
 
 
 # Cold lock at every N
@@ -1055,12 +1178,21 @@ async def registers(dut):
     await plant.write(DUTY_B, 0x0101)
     case.check("write to a duty register refused", status_flags(await plant.read(STATUS))["error"] and
                await plant.read(DUTY_B) == 32 << 8 | 32, "")
-    for address in (0xe, 0xf):
-        await plant.write(STATUS, 1 << 10)
-        await plant.write(address, 1)
-        case.check(f"write to unused address {address:#x} refused", status_flags(await plant.read(STATUS))["error"],
-                   "")
-        case.check(f"unused address {address:#x} reads 0", await plant.read(address) == 0, "")
+    await plant.write(STATUS, 1 << 10)
+    await plant.write(0xf, 1)
+    case.check("write to unused address 0xf refused", status_flags(await plant.read(STATUS))["error"], "")
+    case.check("unused address 0xf reads 0", await plant.read(0xf) == 0, "")
+
+    await plant.write(STATUS, 1 << 10)
+    case.check("gear length 32 after reset", await plant.read(GEAR) == GEAR_DEFAULT, "")
+    for cycles in (0, 255, 7):
+        await plant.write(GEAR, cycles)
+        case.check(f"gear length {cycles} written", await plant.read(GEAR) == cycles, "")
+    await plant.write(GEAR, 256)
+    case.check("gear length over 255 refused", await plant.read(GEAR) == 7 and
+               status_flags(await plant.read(STATUS))["error"], "")
+    await plant.write(STATUS, 1 << 10)
+    await plant.write(GEAR, GEAR_DEFAULT)
 
     # N while enabled
     await plant.write(STATUS, 1 << 10)
@@ -1073,5 +1205,503 @@ async def registers(dut):
     await plant.write(CONTROL, 14 << 8)
     await plant.cycles(3)
     case.check("disable parks everything", safe(plant.records[-1].rtl) and not plant.records[-1].rtl["en_bias"], "")
+    plant.stop()
+    case.save()
+
+
+# Disable, change N and enable again in every state of the sequencer
+
+def force_monitor(plant, high, low, periods, condition=None):
+    """The monitor bits held at (high, low) for `periods` model periods, from the first whose outputs satisfy
+    condition (at once without one)."""
+    left = [periods]
+
+    def force(rtl):
+        if left[0] <= 0 or (left[0] == periods and condition is not None and not condition(rtl)):
+            return None
+        left[0] -= 1
+        return high, low
+
+    plant.monitor_force = force
+
+
+def record_at(plant, cycle):
+    return first(plant.records, lambda record: record.cycle == cycle)
+
+
+def count_windows(records, start):
+    """(first cycle, cycles, band) of every ripple-count window that opens from start on."""
+    windows, begin = [], None
+    for record in records:
+        if record.cycle < start:
+            continue
+        if record.rtl["count_gate"] and begin is None:
+            begin = record
+        elif not record.rtl["count_gate"] and begin is not None:
+            windows.append((begin.cycle, record.cycle - begin.cycle, begin.rtl["band"]))
+            begin = None
+    return windows
+
+
+def engine_checks(plant, case, label):
+    """The calibration idle within a cycle of enable falling, counts only while the sequencer calibrates, and the
+    pump table written only at the end of a calibration that ran in its own state."""
+    pairs = list(zip(plant.records, plant.records[1:]))
+    busy = [later.cycle for earlier, later in pairs if not earlier.rtl["enable"] and
+            (later.rtl["cal_busy"] or later.rtl["count_gate"] or later.rtl["count_clear"])]
+    case.check(f"{label}: calibration idle and counter shut a cycle after enable falls", not busy, f"at {busy[:3]}")
+    stray = [later.cycle for earlier, later in pairs if (later.rtl["count_gate"] or later.rtl["count_clear"]) and
+             not (earlier.rtl["state"] == State.CALIBRATE and earlier.rtl["enable"])]
+    case.check(f"{label}: counts only in the calibration state", not stray, f"at {stray[:3]}")
+    writes = [record for record in plant.records if record.rtl["table_write"]]
+    completed = [run for run in visits(plant.records) if run[0] == State.CALIBRATE and run[3] == State.CLOSE]
+    case.check(f"{label}: one table write at the end of each completed calibration",
+               [record.cycle for record in writes] == [run[4].cycle for run in completed] and
+               all(record.rtl["enable"] for record in writes),
+               f"writes at {[record.cycle for record in writes]}, "
+               f"calibrations ending at {[run[4].cycle for run in completed]}")
+
+
+async def bounce(plant, case, state, when, new_n, before=()):
+    """Disable with N changed to new_n in the cycle after the outputs satisfy when, with the writes of before just
+    ahead of it, and enable again in the next cycle. Returns (cycle of the disable, cycle of the enable)."""
+    cycles = await plant.writes(list(before) + [(CONTROL, new_n << 8), (CONTROL, new_n << 8 | 1)], when)
+    label = State(state).name
+    if not case.check(f"{label}: the state came", cycles is not None, ""):
+        return None
+    plant.n = new_n
+    disabled, enabled = cycles[-2:]
+    await plant.cycles(4)
+    cut, idle, started = (record_at(plant, cycle) for cycle in (disabled, disabled + 1, enabled + 1))
+    case.check(f"{label}: the disable came in {label}", cut is not None and cut.rtl["state"] == state and
+               not cut.rtl["enable"], "" if cut is None else f"state {State(cut.rtl['state']).name}")
+    case.check(f"{label}: IDLE for a cycle, then START", idle is not None and started is not None and
+               idle.rtl["state"] == State.IDLE and started.rtl["state"] == State.START, "")
+    return disabled, enabled
+
+
+async def relock_after_bounce(plant, case, enabled, new_n, oscillator):
+    """A whole fresh calibration, lock, trim and ready at the new N."""
+    expect = model_bench.search_band(oscillator, new_n, plant.params.vdd, plant.params.temp, plant.params.f_ref)
+    _, valid = await cold_lock(plant, case, new_n, expect_band=expect, enabled=enabled)
+    windows = count_windows(plant.records, enabled)
+    search = [window for window in windows if window[1] == 32]
+    kv = [window for window in windows if window[1] == 64]
+    case.check("fresh calibration after the enable: the search from band 16, the neighbour and two K_v counts",
+               windows and windows[0][2] == 16 and len(search) in (5, 6) and len(kv) == 2 and
+               windows[0][0] > enabled + START_CYCLES, f"{len(search)} search and {len(kv)} K_v counts, "
+               f"first at {windows[0][0] - enabled if windows else None} cycles on band "
+               f"{windows[0][2] if windows else None}")
+    if valid is None:
+        return None
+    await calibration_checks(plant, case, new_n, valid, oscillator)
+    await wait_trim(plant)
+    await plant.cycles(4)
+    flags = status_flags(await plant.read(STATUS))
+    case.check("ready at the new N with no failure flag", flags["ready"] and not plant.records[-1].rtl["fail"] and
+               not any(flags[name] for name in ("fail_band", "fail_kv", "fail_lock", "fail_centring", "fail_trim")),
+               flags)
+    return valid
+
+
+async def locked_and_ready(plant, case, n):
+    _, valid = await cold_lock(plant, case, n)
+    if valid is None:
+        return False
+    ready = await wait_trim(plant)
+    return case.check("ready before the disable", ready is not None and plant.records[-1].rtl["ready"], "")
+
+
+async def bounce_case(dut, state, new_n, prepare, when, before=(), trim=None, after=None):
+    case = Case(f"bounce_{State(state).name.lower()}")
+    params = parameters()
+    oscillator = Oscillator.from_params(params)
+    plant = await bring_up(dut, params, 14, trim=trim)
+    if await prepare(plant, case):
+        cycles = await bounce(plant, case, state, when, new_n, before)
+        if cycles is not None:
+            if after is not None:
+                after(plant)
+            await relock_after_bounce(plant, case, cycles[1], new_n, oscillator)
+    engine_checks(plant, case, State(state).name)
+    order(plant, case)
+    plant.stop()
+    case.save()
+
+
+async def enabled_only(plant, case):
+    await plant.write(CONTROL, 14 << 8 | 1)
+    return True
+
+
+def in_state(state, timer=None):
+    return lambda rtl: rtl["state"] == state and (timer is None or rtl["timer"] == timer)
+
+
+@cocotb.test()
+async def bounce_start(dut):
+    await bounce_case(dut, State.START, 12, enabled_only, in_state(State.START, 10))
+
+
+@cocotb.test()
+async def bounce_calibrate(dut):
+    """Disable 100 cycles after the enable, in the band search, and enable again at N = 16."""
+    await bounce_case(dut, State.CALIBRATE, 16, enabled_only, in_state(State.CALIBRATE, 99))
+
+
+@cocotb.test()
+async def bounce_close(dut):
+    await bounce_case(dut, State.CLOSE, 16, enabled_only, in_state(State.CLOSE, 1))
+
+
+@cocotb.test()
+async def bounce_lock_wait(dut):
+    await bounce_case(dut, State.LOCK_WAIT, 12, enabled_only, in_state(State.LOCK_WAIT, 6))
+
+
+@cocotb.test()
+async def bounce_locked(dut):
+    """Disable in the spacing trim."""
+    async def prepare(plant, case):
+        _, valid = await cold_lock(plant, case, 14)
+        return valid is not None
+    await bounce_case(dut, State.LOCKED, 16, prepare, lambda rtl: rtl["state"] == State.LOCKED and rtl["en_det"])
+
+
+@cocotb.test()
+async def bounce_step(dut):
+    async def prepare(plant, case):
+        if not await locked_and_ready(plant, case, 14):
+            return False
+        force_monitor(plant, True, False, 6)
+        return True
+    await bounce_case(dut, State.STEP, 12, prepare, in_state(State.STEP, 3))
+
+
+@cocotb.test()
+async def bounce_open(dut):
+    async def prepare(plant, case):
+        if not await locked_and_ready(plant, case, 14):
+            return False
+        plant.slip_pending = True
+        return True
+    await bounce_case(dut, State.OPEN, 16, prepare, in_state(State.OPEN, 0))
+
+
+@cocotb.test()
+async def bounce_enter(dut):
+    """The standby request and the disable in consecutive cycles, so the disable lands in ENTER."""
+    async def prepare(plant, case):
+        return await locked_and_ready(plant, case, 14)
+    await bounce_case(dut, State.ENTER, 16, prepare, None, before=[(CONTROL, 14 << 8 | 3)])
+
+
+async def standby_entered(plant, case):
+    if not await locked_and_ready(plant, case, 14):
+        return False
+    await plant.write(REFRESH, 300)
+    await plant.write(CONTROL, 14 << 8 | 3)
+    return True
+
+
+@cocotb.test()
+async def bounce_standby(dut):
+    await bounce_case(dut, State.STANDBY, 12, standby_entered, in_state(State.STANDBY, 50))
+
+
+@cocotb.test()
+async def bounce_refresh(dut):
+    await bounce_case(dut, State.REFRESH, 16, standby_entered, in_state(State.REFRESH, 20))
+
+
+@cocotb.test()
+async def bounce_exit(dut):
+    """The standby exit and the disable in consecutive cycles, so the disable lands in EXIT."""
+    await bounce_case(dut, State.EXIT, 12, standby_entered, in_state(State.STANDBY, 100),
+                      before=[(CONTROL, 14 << 8 | 1)])
+
+
+@cocotb.test()
+async def bounce_failed(dut):
+    """A trim that saturates, then a disable in FAILED and an enable at N = 16 on cells the trim can reach."""
+    params = parameters()
+
+    async def prepare(plant, case):
+        await plant.write(CONTROL, 14 << 8 | 1)
+        failed = await plant.until(lambda record: record.rtl["fail"], 4000)
+        return case.check("failed on the trim first", failed is not None and
+                          status_flags(await plant.read(STATUS))["fail_trim"], "")
+
+    def mend(plant):
+        plant.trim = ideal_trim(16, params.f_ref)
+
+    await bounce_case(dut, State.FAILED, 16, prepare, in_state(State.FAILED),
+                      trim=ideal_trim(14, params.f_ref, (0.0, 0.0, 20.0, 0.0)), after=mend)
+
+
+# A retry after every failure
+
+FLAGS = ("fail_band", "fail_kv", "fail_lock", "fail_centring", "fail_trim")
+
+
+async def retry_case(dut, name, n, flag, params=None, oscillator=None, provoke=None, mend=None):
+    """Fail with flag, disable, mend the part and enable again: the flags clear with the enable and a clean run
+    locks and trims."""
+    case = Case(name)
+    params = params or parameters()
+    plant = await bring_up(dut, params, n, oscillator)
+    if provoke is None:
+        await plant.write(CONTROL, n << 8 | 1)
+    elif not await provoke(plant, case):
+        plant.stop()
+        case.save()
+        return
+    failed = await plant.until(lambda record: record.rtl["fail"], 4000)
+    await plant.cycles(4)
+    flags = status_flags(await plant.read(STATUS))
+    case.check(f"{flag} set, and no other flag", failed is not None and flags[flag] and
+               not any(flags[other] for other in FLAGS if other != flag), flags)
+
+    await plant.write(CONTROL, n << 8)
+    await plant.cycles(4)
+    if mend is not None:
+        mend(plant)
+    enabled = await plant.write(CONTROL, n << 8 | 1)
+    await plant.cycles(8)
+    flags = status_flags(await plant.read(STATUS))
+    case.check("every flag and fail clear with the enable", not any(flags[name] for name in FLAGS) and
+               not any(record.rtl["fail"] for record in plant.records if record.cycle >= enabled + ENABLE_LATENCY),
+               flags)
+    _, valid = await cold_lock(plant, case, n, enabled=enabled)
+    if valid is not None:
+        await wait_trim(plant)
+        await plant.cycles(4)
+        flags = status_flags(await plant.read(STATUS))
+        case.check("the retry ends ready with no failure", flags["ready"] and flags["trim_done"] and
+                   not any(flags[name] for name in FLAGS) and not plant.records[-1].rtl["fail"], flags)
+    engine_checks(plant, case, "retry")
+    order(plant, case)
+    plant.stop()
+    case.save()
+
+
+@cocotb.test()
+async def retry_band(dut):
+    params = parameters()
+    base = Oscillator.from_params(params)
+    beyond = scaled(base, 1.03 * 12 * params.f_ref / base.frequency(31, 0.31 * params.vdd))
+    await retry_case(dut, "retry_band", 12, "fail_band", oscillator=beyond,
+                     mend=lambda plant: plant.replace_oscillator(base))
+
+
+@cocotb.test()
+async def retry_kv(dut):
+    params = parameters()
+    base = Oscillator.from_params(params)
+    await retry_case(dut, "retry_kv", 14, "fail_kv", oscillator=reversed_tuning(base, params.vdd),
+                     mend=lambda plant: plant.replace_oscillator(base))
+
+
+@cocotb.test()
+async def retry_lock(dut):
+    await retry_case(dut, "retry_lock", 14, "fail_lock", params=scaled_pump(parameters(), 0.0),
+                     mend=lambda plant: plant.replace_pump(parameters()))
+
+
+@cocotb.test()
+async def retry_centring(dut):
+    """Locked on band 31, a monitor trip toward the slower end fails the centring; the retry sees no trip."""
+    params = parameters()
+    base = Oscillator.from_params(params)
+    oscillator = scaled(base, 1.03 * 12 * params.f_ref / mid_frequency(base, 31, params.vdd))
+
+    async def provoke(plant, case):
+        if not await locked_and_ready(plant, case, 12):
+            return False
+        force_monitor(plant, False, True, 6)
+        return True
+
+    await retry_case(dut, "retry_centring", 12, "fail_centring", oscillator=oscillator, provoke=provoke)
+
+
+# Band steps against standby and refresh
+
+async def exit_standby(plant, case, timer):
+    """Exit at the given cycle of a standby period (not in a refresh) and wait for phase-valid; returns the
+    cycle of the exit."""
+    cycles = await plant.writes([(CONTROL, plant.n << 8 | 1)], in_state(State.STANDBY, timer))
+    if not case.check("standby exit", cycles is not None, "no standby period"):
+        return None
+    await plant.until(lambda record: record.rtl["phase_valid"] or record.rtl["fail"], 400)
+    await plant.cycles(60)
+    return cycles[0]
+
+
+async def exit_checks(plant, case, timer):
+    exited = await exit_standby(plant, case, timer)
+    if exited is None:
+        return
+    settled = settled_from(plant.records, exited)
+    relock = None if settled is None else (settled - exited) * T
+    case.check("exit relocks within 200 ns", relock is not None and relock <= RELOCK_LIMIT,
+               "never" if relock is None else f"{relock * 1e9:.1f} ns")
+    case.check("no failure", not plant.records[-1].rtl["fail"] and plant.records[-1].rtl["phase_valid"], "")
+
+def stepped_band(plant, case, before, after):
+    case.check("band stepped one code toward the faster end", after == before - 1, f"band {before} to {after}")
+
+
+@cocotb.test()
+async def standby_during_step(dut):
+    """A monitor trip in lock, and a standby request while the band step runs: standby waits for phase-valid
+    after the step, then refreshes and exits as usual."""
+    case = Case("standby_during_step")
+    params = parameters()
+    plant = await bring_up(dut, params, 14)
+    if await locked_and_ready(plant, case, 14):
+        band = plant.records[-1].rtl["band"]
+        force_monitor(plant, True, False, 6)
+        await plant.until(lambda record: record.rtl["state"] == State.STEP, 20)
+        requested = await plant.write(CONTROL, 14 << 8 | 3)
+        await plant.until(lambda record: record.rtl["state"] == State.STANDBY or record.rtl["fail"], 1200)
+        runs = visits(plant.records)
+        steps = [run for run in runs if run[0] == State.STEP]
+        step = steps[0] if steps else None
+        case.check("one band step", len(steps) == 1, f"{len(steps)}")
+        if step is not None:
+            stepped_band(plant, case, band, step[4].rtl["band"])
+            case.check("standby requested during the step", step[1].cycle < requested <= step[4].cycle,
+                       f"step {step[1].cycle} to {step[4].cycle}, request at {requested}")
+            case.figure("step_cycles", step[2])
+            # the output flop puts phase-valid a cycle behind the state
+            inside = [record for record in plant.records if step[1].cycle < record.cycle <= step[4].cycle + 1]
+            case.check("phase-valid low through the step", not any(record.rtl["phase_valid"] for record in inside),
+                       "")
+            following = [run for run in runs if run[1].cycle > step[4].cycle]
+            sequence = [State(run[0]).name for run in following[:3]]
+            case.check("the step ends in LOCKED, and standby is entered from there", sequence[:2] == ["LOCKED", "ENTER"]
+                       and following[0][2] <= 2, f"{sequence}, LOCKED for {following[0][2] if following else None}")
+            entered = following[1][1].cycle if len(following) > 1 else None
+            errors = errors_between(plant.records, entered - CLEAN_CYCLES, entered) if entered else []
+            worst = max(np.abs(errors)) if errors else 1.0
+            case.check("the loop inside the detector's window before standby", worst < params.lock_window,
+                       f"{worst * 1e12:.1f} ps over the 16 periods before ENTER")
+        await exit_checks(plant, case, 200)
+    order(plant, case)
+    plant.stop()
+    case.save()
+
+
+async def late_trip_case(dut, name, trip_timer):
+    """A monitor trip decided at refresh timer trip_timer, in the last two cycles of a refresh: the refresh is
+    extended until phase-valid returns after the step, and standby is entered only then."""
+    case = Case(name)
+    params = parameters()
+    plant = await bring_up(dut, params, 14)
+    if await standby_entered(plant, case):
+        band = plant.records[-1].rtl["band"]
+        # the bits reach the sequencer three cycles after the model period that carries them
+        force_monitor(plant, True, False, 6, in_state(State.REFRESH, trip_timer - 3))
+        await plant.until(lambda record: record.rtl["extended"] or record.rtl["fail"], 1000)
+        await plant.until(lambda record: record.rtl["state"] == State.ENTER or record.rtl["fail"], 1100)
+        await plant.cycles(4)
+        extended = first(plant.records, lambda record: record.rtl["extended"])
+        refresh = [run for run in visits(plant.records) if run[0] == State.REFRESH and run[1].cycle <= extended.cycle
+                   <= run[4].cycle] if extended is not None else []
+        case.check(f"trip taken at refresh timer {trip_timer}", extended is not None and
+                   extended.rtl["timer"] - 1 == trip_timer, "never" if extended is None else
+                   f"at {extended.rtl['timer'] - 1}")
+        if refresh:
+            run = refresh[0]
+            inside = [record for record in plant.records if extended.cycle <= record.cycle <= run[4].cycle]
+            stepped_band(plant, case, band, run[4].rtl["band"])
+            case.figure("refresh_cycles", run[2])
+            case.check("the refresh ends in ENTER", run[3] == State.ENTER, "")
+            low = first(inside, lambda record: not record.rtl["lock_valid"])
+            case.check("the refresh runs on until phase-valid returns after the step", low is not None and
+                       run[4].rtl["lock_valid"] and run[4].cycle - extended.cycle >= CLEAN_CYCLES,
+                       f"{run[4].cycle - extended.cycle} cycles after the step")
+            case.check("outputs parked and phase-valid low through the refresh", not any(
+                record.rtl["en_out"] or record.rtl["phase_valid"] for record in inside), "")
+        await exit_checks(plant, case, 100)
+    order(plant, case)
+    plant.stop()
+    case.save()
+
+
+@cocotb.test()
+async def refresh_trip_second_last(dut):
+    await late_trip_case(dut, "refresh_trip_second_last", REFRESH_CYCLES - 2)
+
+
+@cocotb.test()
+async def refresh_trip_last(dut):
+    await late_trip_case(dut, "refresh_trip_last", REFRESH_CYCLES - 1)
+
+
+# Gear shift
+
+def closings(records, start=0, end=math.inf):
+    """(record of the closing, cycles of gear from it, codes doubled throughout and table code after, cycles
+    until the loop opens) for every closing between start and end."""
+    found = []
+    for earlier, record in zip(records, records[1:]):
+        if not start <= record.cycle < end or not record.rtl["en_pfd"] or earlier.rtl["en_pfd"]:
+            continue
+        run = [later for later in records if later.cycle >= record.cycle]
+        geared = 0
+        while geared < len(run) and run[geared].rtl["gear"]:
+            geared += 1
+        doubled = all(later.rtl["icode"] == 2 * table_code(later) + 1 for later in run[:geared])
+        after = run[geared].rtl["icode"] == table_code(run[geared]) if geared < len(run) else False
+        closed = 0
+        while closed < len(run) and run[closed].rtl["en_pfd"]:
+            closed += 1
+        found.append((record, geared, doubled and after, closed))
+    return found
+
+
+def gear_case_checks(case, label, found, cycles):
+    case.check(f"{label}: a closing", len(found) >= 1, f"{len(found)}")
+    for record, geared, codes, closed in found:
+        # A refresh shorter than the gear opens the loop first, and the gear falls with it
+        expected = min(cycles, closed)
+        case.check(f"{label}: gear for exactly {expected} cycles from the closing at {record.cycle}",
+                   geared == expected, f"{geared}, loop closed for {closed}")
+        case.check(f"{label}: doubled code in gear, table code after", codes, "")
+
+
+@cocotb.test()
+async def gear_shift(dut):
+    """The gear at its default length after cold lock, every refresh and the standby exit; then at 10 cycles,
+    and off at 0."""
+    case = Case("gear_shift")
+    params = parameters()
+    plant = await bring_up(dut, params, 14)
+    if await locked_and_ready(plant, case, 14):
+        gear_case_checks(case, "cold lock", closings(plant.records), GEAR_DEFAULT)
+        relocks = {}
+        for cycles in (GEAR_DEFAULT, 10, 0):
+            await plant.write(GEAR, cycles)
+            await plant.write(REFRESH, 300)
+            entered = await plant.write(CONTROL, 14 << 8 | 3)
+            await plant.until(lambda record: record.rtl["state"] == State.STANDBY, 20)
+            await plant.cycles(2 * 300 + 64)
+            exited = await exit_standby(plant, case, 100)
+            if exited is None:
+                break
+            refreshes = closings(plant.records, entered, exited)
+            case.check(f"gear {cycles}: two refreshes", len(refreshes) == 2, f"{len(refreshes)}")
+            gear_case_checks(case, f"gear {cycles}, refresh", refreshes, cycles)
+            gear_case_checks(case, f"gear {cycles}, exit", closings(plant.records, exited), cycles)
+            settled = settled_from(plant.records, exited)
+            relocks[cycles] = None if settled is None else (settled - exited) * T * 1e9
+            case.check(f"gear {cycles}: exit relocks within 200 ns", relocks[cycles] is not None and
+                       relocks[cycles] <= RELOCK_LIMIT * 1e9, f"{relocks[cycles]} ns")
+        case.figure("relock_gear_ns", relocks.get(GEAR_DEFAULT))
+        case.figure("relock_no_gear_ns", relocks.get(0))
+        flags = status_flags(await plant.read(STATUS))
+        case.check("no failure", not flags["fail_lock"] and not plant.records[-1].rtl["fail"], flags)
+    order(plant, case)
     plant.stop()
     case.save()

@@ -6,7 +6,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-OUTPUTS = ("bus_rdata", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det", "band", "icode", "preset",
+OUTPUTS = ("bus_rdata", "en_bias", "en_ring", "en_cp", "en_pfd", "en_out", "en_det", "band", "icode", "gear", "preset",
            "en_centre", "centre_hold", "centre_preset", "rstb", "preload", "div_p", "div_s", "count_gate",
            "count_clear", "trim0", "trim90", "trim180", "trim270", "sel", "swap", "mon_strobe", "phase_valid", "fail",
            "en_duty", "duty_sel", "duty_swap", "duty0", "duty90", "duty180", "duty270", "ready")

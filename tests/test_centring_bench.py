@@ -59,6 +59,47 @@ def test_integrator_deck_names_every_probe():
     assert f"v(vcentre_from_high)={VDD:.6g}" in body
 
 
+def test_integrator_deck_starts_every_copy_from_its_state():
+    body, _ = centring.integrator_deck(VDD)
+    lines = body.splitlines()
+    copies = [line.split()[0][1:] for line in lines if line.startswith("x")]
+    assert len(copies) == 5 + len(centring.HELD_COPIES)
+    for name in copies:
+        assert any(line.startswith(".ic ") and f"v(x{name}.con)=" in line for line in lines), name
+    assert lines[-1].startswith(".tran") and lines[-1].endswith(" uic")
+
+
+def test_held_copies_hold_vcentre_at_the_thresholds_and_vdd_half():
+    body, _ = centring.integrator_deck(VDD)
+    sources = {line.split()[0]: float(line.split()[3]) for line in body.splitlines() if line.startswith("vheld_")}
+    assert sources["vheld_low_off"] == pytest.approx(VDD / 8, abs=1e-6)
+    assert sources["vheld_middle_top"] == pytest.approx(MIDDLE, abs=1e-6)
+    assert sources["vheld_high_bottom"] == pytest.approx(7 * VDD / 8, abs=1e-6)
+    instances = {line.split()[0]: line.split()[1:6] for line in body.splitlines() if line.startswith("xheld_")}
+    assert instances["xheld_high_off"][2:5] == ["off", "on", "off"]
+    assert instances["xheld_low_top"][2:5] == ["on", "on", "off"]
+
+
+def nets(line):
+    return {field.split("=")[0][2:-1].split(".", 1)[1]: float(field.split("=")[1]) for field in line.split()[1:]}
+
+
+def test_initial_state_of_a_held_copy_with_the_ota_on():
+    levels = nets(centring.initial_state("a", 1, 1, 0, VDD))
+    assert levels["enb"] == 0 and levels["eni"] == VDD
+    assert levels["holdb"] == 0 and levels["con"] == 0 and levels["conb"] == VDD
+    assert levels["presetb"] == VDD and levels["preseti"] == 0
+    assert levels["nb"] == pytest.approx(0.26) and levels["blevel"] == pytest.approx(VDD - 0.25)
+
+
+def test_initial_state_of_an_integrating_copy_and_of_one_switched_off():
+    integrating = nets(centring.initial_state("a", 1, 0, 0, VDD))
+    assert integrating["con"] == VDD and integrating["conb"] == 0 and integrating["holdb"] == VDD
+    off = nets(centring.initial_state("a", 0, 1, 1, VDD))
+    assert off["enb"] == VDD and off["eni"] == 0 and off["con"] == 0 and off["nb"] == 0
+    assert off["preseti"] == VDD and off["presetb"] == 0 and "tail" not in off
+
+
 # output range
 
 RAIL_VT = 0.025
@@ -143,6 +184,57 @@ def test_preset_that_never_settles_fails():
     time, value = preset_record(0.0, 400e-9)
     with pytest.raises(MeasureError, match="never settled"):
         centring.preset_settling(time, value, 0.0, 600e-9, 1e-6)
+
+
+# held leakage and droop
+
+def held_record(currents):
+    levels = {"low": VDD / 8, "middle": MIDDLE, "high": 7 * VDD / 8}
+    return {name: (levels[name.split("_")[1]], current) for name, current in currents.items()}
+
+
+def test_held_leakage_adds_back_the_shunt():
+    held = held_record({"held_middle_off": -1e-12})
+    leak, worst = centring.held_leakage(held, shunt=1e12)
+    assert worst == "held_middle_off"
+    assert leak == pytest.approx(-1e-12 + MIDDLE * 1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_leakage_takes_the_largest_magnitude_with_its_sign(order):
+    currents = {"held_low_top": 15e-12, "held_middle_off": -3e-12, "held_high_bottom": -25e-12}
+    held = held_record(dict(list(currents.items())[::order]))
+    leak, worst = centring.held_leakage(held, shunt=math.inf)
+    assert worst == "held_high_bottom" and leak == pytest.approx(-25e-12)
+    held = held_record({"held_low_top": 25e-12, "held_high_bottom": -15e-12})
+    assert centring.held_leakage(held, shunt=math.inf) == (pytest.approx(25e-12), "held_low_top")
+
+
+@pytest.mark.parametrize("held", [{}, {"held_low_off": (VDD / 8, np.nan)}, {"held_low_off": (np.inf, 1e-12)}])
+def test_held_leakage_fails_on_a_missing_or_garbled_record(held):
+    with pytest.raises(MeasureError):
+        centring.held_leakage(held)
+
+
+def test_capacitance_from_gm_and_its_ratio():
+    assert centring.capacitance(0.5e-6, 1e5) == pytest.approx(5e-12)
+    for gm, ratio in ((0.5e-6, -1e5), (0.0, 1e5), (0.5e-6, np.nan)):
+        with pytest.raises(MeasureError):
+            centring.capacitance(gm, ratio)
+
+
+def test_droop_figures_of_a_known_leak():
+    # 25 pA out of 5 pF is 5 V/s, 0.005 mV/us; through 2.5 GHz/V at 5 GHz, 2.5 ppm/us
+    figures = centring.droop_figures(-25e-12, 5e-12, 2.5e9, 5e9)
+    assert figures["vcentre_droop_mv_per_us"] == pytest.approx(-0.005)
+    assert figures["vcentre_droop_ppm_per_us"] == pytest.approx(-2.5)
+    assert centring.droop_figures(10e-12, 5e-12, 2.5e9, 5e9)["vcentre_droop_ppm_per_us"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("args", [(1e-12, 0.0, 2.5e9, 5e9), (1e-12, 5e-12, -2.5e9, 5e9), (np.nan, 5e-12, 2.5e9, 5e9)])
+def test_droop_figures_fail_on_bad_inputs(args):
+    with pytest.raises(MeasureError):
+        centring.droop_figures(*args)
 
 
 # ring figures
@@ -254,6 +346,7 @@ def test_ring_job_holds_vctrl_and_steps_vcentre():
 
 GM = 0.6e-6
 CAPACITANCE = 5e-12
+HELD_CURRENTS = {"held_low_top": 20e-12, "held_high_off": -50e-12}
 
 
 def integrator_waves(drop=None):
@@ -269,8 +362,7 @@ def integrator_waves(drop=None):
     columns = {
         "i(vforced)": forced,
         "i(vsupply_forced)": np.full(time.size, -0.3e-6),
-        "i(vheld_high)": np.full(time.size, 20e-12),
-        "i(vheld_low)": np.full(time.size, -50e-12),
+        **{f"i(v{name})": np.full(time.size, HELD_CURRENTS.get(name, 1e-12)) for name in centring.HELD_COPIES},
         "v(vcentre_from_low)": MIDDLE * (1 - np.exp(-time / 40e-9)),
         "v(vcentre_from_high)": MIDDLE + MIDDLE * np.exp(-time / 60e-9),
         "v(vcentre_rising)": MIDDLE + GM * 0.01 / CAPACITANCE * time,
@@ -285,14 +377,17 @@ def test_integrator_figures_of_a_known_record():
     result = centring.integrator_figures(integrator_waves(), VDD)
     assert result["gm_us"] == pytest.approx(0.6, rel=1e-6)
     assert result["current_ua"] == pytest.approx(0.3, rel=1e-6)
-    assert result["hold_leak_na"] == pytest.approx(0.05, rel=1e-6)
+    assert set(result["held"]) == set(centring.HELD_COPIES)
+    assert result["held"]["held_high_off"] == (pytest.approx(7 * VDD / 8), pytest.approx(-50e-12))
+    assert result["held"]["held_low_top"] == (pytest.approx(VDD / 8), pytest.approx(20e-12))
+    assert result["held"]["held_middle_bottom"] == (pytest.approx(MIDDLE), pytest.approx(1e-12))
     assert result["vcentre_high_v"] == pytest.approx(VDD - RAIL_VT * math.log(2), abs=2e-3)
     assert result["vcentre_low_v"] == pytest.approx(RAIL_VT * math.log(2), abs=2e-3)
     assert result["gm_per_c"] == pytest.approx(GM / CAPACITANCE, rel=1e-6)
     assert result["preset_ns"] == pytest.approx(60 * math.log(MIDDLE / 0.005), abs=0.6)
 
 
-@pytest.mark.parametrize("probe", ["i(vforced)", "v(vcentre_falling)", "i(vheld_low)"])
+@pytest.mark.parametrize("probe", ["i(vforced)", "v(vcentre_falling)", "i(vheld_high_off)"])
 def test_integrator_record_missing_a_probe_fails(probe):
     with pytest.raises(SimulationError):
         centring.integrator_figures(integrator_waves(drop=probe), VDD)

@@ -327,3 +327,86 @@ def test_kv_from_counts():
     # 5 GHz and 5.4 GHz at the presets, counted through the /2 prescaler over 64 cycles
     low, high = (f / 2 * 64 / 312.5e6 for f in (5.0e9, 5.4e9))
     assert characterise.kv_from_counts((low, high), 0.7) == pytest.approx(0.4e9 / (0.38 * 0.7))
+
+
+# Ports of cells that gain inputs
+
+@pytest.mark.parametrize("header, bits", [
+    ("charge_pump vdd vss en up upb dn dnb icode3 icode2 icode1 icode0 icp_ref vctrl", 4),
+    ("charge_pump vdd vss en up upb dn dnb icode4 icode3 icode2 icode1 icode0 icp_ref vctrl", 5),
+])
+def test_pump_instance_follows_the_code_width(tmp_path, monkeypatch, header, bits):
+    path = tmp_path / "charge_pump.sp"
+    path.write_text(f"* pump\n.subckt {header}\n.ends charge_pump\n")
+    monkeypatch.setattr(characterise.spicerun, "project_file", lambda relative: str(path))
+    assert characterise.pump_bits() == bits
+    line = characterise.pump_instance("xp", "en", "u", "ub", "d", "db", "code", "vctrl")
+    expected = " ".join(f"code{bit}" for bit in range(bits - 1, -1, -1))
+    assert line == f"xp vdd 0 en u ub d db {expected} icp_ref vctrl charge_pump"
+
+
+@pytest.mark.parametrize("header, line", [
+    ("loop_filter vdd vss preset1 preset0 vctrl", "xfilter vdd 0 0 0 vctrl loop_filter"),
+    ("loop_filter vdd vss preset1 preset0 gear vctrl", "xfilter vdd 0 0 0 vdd vctrl loop_filter"),
+])
+def test_filter_instance_ties_the_gear_where_there_is_one(tmp_path, monkeypatch, header, line):
+    path = tmp_path / "loop_filter.sp"
+    path.write_text(f"* filter\n.subckt {header}\n.ends loop_filter\n")
+    monkeypatch.setattr(characterise.spicerun, "project_file", lambda relative: str(path))
+    assert characterise.filter_instance("vdd") == line
+
+
+def test_ports_without_the_subcircuit_fail(tmp_path):
+    path = tmp_path / "other.sp"
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(SimulationError):
+        characterise.ports("charge_pump", str(path))
+
+
+# f(vctrl, vcentre)
+
+def test_relative_surface_against_the_middle_row():
+    levels = [0.2, 0.35, 0.5]
+    rows = {0.2: [3.6e9, 4.5e9], 0.35: [4.0e9, 5.0e9], 0.5: [4.2e9, 5.5e9]}
+    surface = characterise.relative_surface(levels, rows, 0.35)
+    assert surface == [pytest.approx([-0.1, -0.1]), pytest.approx([0.0, 0.0]), pytest.approx([0.05, 0.1])]
+
+
+@pytest.mark.parametrize("rows", [
+    {0.2: [3.6e9, 4.5e9], 0.5: [4.2e9, 5.5e9]},
+    {0.2: [3.6e9], 0.35: [4.0e9, 5.0e9], 0.5: [4.2e9, 5.5e9]},
+    {0.2: [3.6e9, 4.5e9], 0.35: [0.0, 5.0e9], 0.5: [4.2e9, 5.5e9]},
+])
+def test_garbled_surface_fails(rows):
+    with pytest.raises(MeasureError):
+        characterise.relative_surface([0.2, 0.35, 0.5], rows, 0.35)
+
+
+def test_vcentre_droop_keeps_the_sign_of_its_leak():
+    # 0.81 nA out of 5.5 pF is 0.15 mV/us down
+    assert characterise.leakage_droop(-0.81e-9, 5.5e-12) == pytest.approx(-147.3, rel=1e-3)
+    assert characterise.leakage_droop(0.81e-9, 5.5e-12) == pytest.approx(147.3, rel=1e-3)
+
+
+# Pump sweeps from mid-window to each rail
+
+def half_sweep(points, up, down):
+    return {"v-sweep": np.array(points), "up7": np.array(up), "down7": np.array(down)}
+
+
+def test_pump_sweeps_join_into_one_rising_sweep():
+    low = half_sweep([0.35, 0.2, 0.0], [80e-6, 81e-6, 82e-6], [79e-6, 60e-6, -1e-6])
+    high = half_sweep([0.35, 0.5, 0.7], [80e-6, 70e-6, 5e-6], [79e-6, 78e-6, 77e-6])
+    points, up, down = characterise.join_sweeps(low, high, [7])
+    assert list(points) == [0.0, 0.2, 0.35, 0.5, 0.7]
+    assert list(up[7]) == pytest.approx([82e-6, 81e-6, 80e-6, 70e-6, 5e-6])
+    # the reversed current at the rail is taken as none
+    assert list(down[7]) == pytest.approx([0.0, 60e-6, 79e-6, 78e-6, 77e-6])
+
+
+@pytest.mark.parametrize("low_points", [[0.34, 0.2, 0.0], [0.35, 0.4, 0.0]])
+def test_pump_sweeps_that_do_not_meet_fail(low_points):
+    low = half_sweep(low_points, [1e-6] * 3, [1e-6] * 3)
+    high = half_sweep([0.35, 0.5, 0.7], [1e-6] * 3, [1e-6] * 3)
+    with pytest.raises(MeasureError):
+        characterise.join_sweeps(low, high, [7])

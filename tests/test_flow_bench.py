@@ -109,3 +109,86 @@ def test_cut_or_unitless_power_report_fails():
         flow.total_power_uw(text("flow_power_cut.txt"))
     with pytest.raises(flow.BenchError):
         flow.total_power_uw(text("flow_power_typical.txt").replace(" (Watts)", ""))
+
+
+# Constraint check
+
+CHECK_CLEAN = """ time 1ps
+logic_check_setup begin
+Warning: There is 1 input port missing set_input_delay.
+  rst_n
+logic_check_setup end
+Startpoint: reset_sync.rst_sync_n$_DFF_PN0_
+"""
+
+CHECK_ONE = """logic_check_setup begin
+Warning: There is 1 input port missing set_input_delay.
+  rst_n
+Warning: There is 1 unconstrained endpoint.
+  input_sync.first[0]$_DFF_PN0_/D
+logic_check_setup end
+"""
+
+CHECK_TWO = """logic_check_setup begin
+Warning: There are 2 unconstrained endpoints.
+  gear
+  icode[4]
+Warning: There are 3 unclocked register/latch pins.
+  a/CLK
+  b/CLK
+  c/CLK
+logic_check_setup end
+"""
+
+
+def test_clean_check_lists_no_endpoint():
+    assert flow.unconstrained_endpoints(CHECK_CLEAN) == []
+    assert flow.unconstrained_endpoints("logic_check_setup begin\nlogic_check_setup end\n") == []
+
+
+def test_unconstrained_endpoints_are_listed():
+    assert flow.unconstrained_endpoints(CHECK_ONE) == ["input_sync.first[0]$_DFF_PN0_/D"]
+    assert flow.unconstrained_endpoints(CHECK_TWO) == ["gear", "icode[4]"]
+
+
+def test_missing_or_doubled_check_section_fails():
+    with pytest.raises(flow.BenchError):
+        flow.unconstrained_endpoints(text("flow_timing_slow.txt"))
+    with pytest.raises(flow.BenchError):
+        flow.unconstrained_endpoints(CHECK_CLEAN.replace("logic_check_setup end\n", ""))
+    with pytest.raises(flow.BenchError):
+        flow.unconstrained_endpoints(CHECK_CLEAN + CHECK_CLEAN)
+
+
+def test_endpoint_count_against_its_list():
+    with pytest.raises(flow.BenchError):
+        flow.unconstrained_endpoints(CHECK_TWO.replace("  icode[4]\n", ""))
+
+
+def test_one_unconstrained_endpoint_fails_the_bench(monkeypatch, tmp_path, capsys):
+    report = CHECK_ONE + text("flow_timing_slow.txt")
+    calls = []
+
+    def fake_openroad(folder, name, results, libraries, kind):
+        calls.append(name)
+        return text("flow_power_typical.txt") if kind == "power" else report
+
+    def fake_flow(work):
+        logs = tmp_path / "logs"
+        logs.mkdir(exist_ok=True)
+        (logs / "5_2_route.log").write_text(text("flow_route.txt"))
+        return str(tmp_path), str(logs)
+
+    monkeypatch.setattr(flow, "run_flow", fake_flow)
+    monkeypatch.setattr(flow, "openroad", fake_openroad)
+    monkeypatch.setattr(flow, "make_variable", lambda name, work: ["lib"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(flow.BenchError):
+        flow.main()
+    assert "unconstrained_endpoints = 1" in capsys.readouterr().out
+
+    report = CHECK_CLEAN + text("flow_timing_slow.txt")
+    flow.main()
+    out = capsys.readouterr().out
+    assert "unconstrained_endpoints = 0" in out and "setup_slack_ns = 0.111673" in out
+    assert calls.count("power_typical") == 2

@@ -43,19 +43,27 @@ def test_decode_places_each_field():
 
 
 def test_decode_places_the_duty_fields_above_fail():
-    assert SNAPSHOT_BITS == 86
-    assert decode(1 << 57)["en_duty"] == 1 and decode(1 << 56)["fail"] == 1
+    assert SNAPSHOT_BITS == 88
+    assert decode(1 << 58)["en_duty"] == 1 and decode(1 << 57)["fail"] == 1
     word = encode({"duty_sel": 2, "duty_swap": 1, "duty0": 5, "duty90": 63, "duty180": 17, "duty270": 40, "ready": 1})
-    assert word >> 85 == 1
+    assert word >> 86 == 1
     fields = decode(word)
     assert [fields[name] for name in ("duty_sel", "duty_swap", "duty0", "duty90", "duty180", "duty270", "ready")] == \
         [2, 1, 5, 63, 17, 40, 1]
     assert fields["en_duty"] == fields["fail"] == fields["trim270"] == 0
 
 
+def test_decode_places_the_five_bit_code_and_the_gear():
+    assert decode(19 << 11)["icode"] == 19 and decode(19 << 11)["preset"] == 0
+    assert decode(1 << 16)["preset"] == 1 and decode(1 << 16)["icode"] == 0
+    fields = decode(1 << 87)
+    assert fields["gear"] == 1 and fields["ready"] == 0
+    assert decode(1 << 86)["gear"] == 0
+
+
 def test_decode_refuses_a_wider_word():
     with pytest.raises(PlantError):
-        decode(1 << 86)
+        decode(1 << 88)
     with pytest.raises(PlantError):
         encode({"band": 32})
 
@@ -86,6 +94,7 @@ def test_status_flags():
     assert flags["phase_valid"] and flags["fail_kv"] and flags["slip"] and flags["state"] == 5
     assert not flags["fail_band"] and not flags["error"] and not flags["ready"]
     assert status_flags(1 << 14)["ready"] and not status_flags(1 << 14)["standby"]
+    assert status_flags(1 << 15)["gear"] and not status_flags(1 << 14)["gear"]
 
 
 # Mapping onto the model's inputs
@@ -104,6 +113,23 @@ def test_inputs_carry_each_control_to_its_own_field():
     swapped = outputs(en_pfd=1, rstb=0, count_gate=0, count_clear=1)
     inputs, _ = model_inputs(swapped, swapped, T, 20e-12)
     assert inputs.pfd_enable and not inputs.divider_release and inputs.count_clear and not inputs.count_gate
+
+
+def test_gear_reaches_the_model_with_the_five_bit_code():
+    inputs, _ = model_inputs(outputs(gear=1, icode=19), outputs(), T, 20e-12)
+    assert inputs.gear and inputs.icode == 19
+    inputs, _ = model_inputs(outputs(icode=9), outputs(gear=1), T, 20e-12)
+    assert not inputs.gear and inputs.icode == 9
+
+
+def test_gear_divides_r_by_1_6_and_the_doubled_code_doubles_the_current():
+    loop = Loop(nominal(), 14, band=8, icode=9, vctrl=0.35, ring_running=True)
+    loop.step(model_inputs(outputs(gear=1, icode=19), outputs(), T, loop.release_delay)[0])
+    assert loop.filter.r == pytest.approx(9.5e3 / 1.6)
+    geared = loop.pump.up_current(loop.icode, 0.35)
+    loop.step(model_inputs(outputs(icode=9), outputs(), T, loop.release_delay)[0])
+    assert loop.filter.r == pytest.approx(9.5e3)
+    assert geared == pytest.approx(2 * loop.pump.up_current(loop.icode, 0.35))
 
 
 def test_late_release_shifts_the_delay():

@@ -868,3 +868,45 @@ def test_window_step_moves_toward_a_faster_band_when_the_top_needs_more_vctrl():
     assert loop.window_step(0.52, levels) == 0
     assert loop.window_step(0.18, levels) == 0
     assert loop.window_step(0.35, levels) == 0
+
+
+# The chip top's ports as the decks drive them
+
+def subckt_ports(path, name):
+    """Ports of a subcircuit, its continuation lines joined and its parameters left out."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    fields = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        fields += line[1:].split()
+    return [field for field in fields if "=" not in field]
+
+
+TOP_ENABLES = {"en_bias": 1, "en_ring": 1, "en_cp": 1, "en_pfd": 1, "en_out": 1, "rstb": 1}
+
+
+def test_top_ports_follow_the_subcircuit():
+    ports = subckt_ports(os.path.join(os.path.dirname(__file__), "..", "spice", "quadclock.sp"), "quadclock")
+    assert ports == ["vdd", "vss"] + decks.TOP_INPUTS + decks.TOP_OUTPUTS
+    assert ports.index("icode4") + 1 == ports.index("icode3")
+    assert ports.index("icode0") + 1 == ports.index("gear")
+
+
+@pytest.mark.parametrize("icode, expected", [(9, [0, 1, 0, 0, 1]), (19, [1, 0, 0, 1, 1]), (31, [1] * 5)])
+def test_static_codes_drive_five_pump_bits_in_the_normal_gear(icode, expected):
+    codes = decks.static_codes(8, icode, 14, TOP_ENABLES)
+    assert [codes[f"icode{bit}"] for bit in range(4, -1, -1)] == expected
+    assert codes["gear"] == 0
+    line = decks.top_instance(codes).splitlines()[0].split()
+    assert line[line.index("icode4"):line.index("icode0") + 2] == ["icode4", "icode3", "icode2", "icode1", "icode0",
+                                                                   "gear"]
+
+
+def test_top_with_gear_undriven_fails():
+    codes = decks.static_codes(8, 9, 14, TOP_ENABLES)
+    del codes["gear"]
+    with pytest.raises(SimulationError, match="gear"):
+        decks.top_instance(codes)

@@ -160,10 +160,11 @@ def test_pfd_skew_puts_the_model_lock_on_the_measured_offset(down_share):
 
 def test_logic_times_prints_each_n_and_the_worst(capsys):
     failures = []
-    model_bench.logic_times({12: 1.5e-6, 16: 1.6e-6}, {12: 160e-9, 16: 141e-9}, failures)
+    worst = model_bench.logic_times({12: 1.5e-6, 16: 1.6e-6}, {12: 160e-9, 16: 141e-9}, failures)
     printed = capsys.readouterr().out
     assert "coldlock_n12_us = 1.5\n" in printed and "coldlock_us = 1.6\n" in printed
-    assert "relock_n16_ns = 141\n" in printed and "relock_ns = 160\n" in printed
+    assert "relock_logic_n16_ns = 141\n" in printed and "relock_logic_ns = 160\n" in printed
+    assert worst == pytest.approx(160e-9)
     assert failures == []
 
 
@@ -173,7 +174,7 @@ def test_logic_times_picks_the_worst_in_either_order(capsys):
     model_bench.logic_times({12: 1.0e-6, 13: 2.0e-6}, {12: 190e-9, 13: 100e-9}, [])
     second = capsys.readouterr().out
     for printed in (first, second):
-        assert "coldlock_us = 2\n" in printed and "relock_ns = 190\n" in printed
+        assert "coldlock_us = 2\n" in printed and "relock_logic_ns = 190\n" in printed
 
 
 def test_logic_times_fails_a_run_that_never_locked(capsys):
@@ -182,3 +183,96 @@ def test_logic_times_fails_a_run_that_never_locked(capsys):
     printed = capsys.readouterr().out
     assert "coldlock_us" not in printed and "coldlock_n13_us = 1\n" in printed
     assert len(failures) == 1 and "N = [12]" in failures[0]
+
+
+# Refresh from both droops
+
+def test_referred_droop_adds_vcentre_through_the_centring_gain():
+    assert model_bench.referred_droop(-100.0, 50.0, 3.0) == pytest.approx(250.0)
+    assert model_bench.referred_droop(100.0, -50.0, 0.0) == pytest.approx(100.0)
+
+
+def test_restore_holds_twice_the_loss():
+    # 50 nA over 64 cycles is 10.24 fC; half of it lost at 0.1 nA takes 51.2 us, 16000 cycles
+    assert model_bench.restore_cycles(-0.1e-9, 50e-9, T) == 16000
+    assert model_bench.restore_cycles(0.1e-9, 50e-9, T) == 16000
+    assert model_bench.restore_cycles(0.0, 50e-9, T) is None
+    with pytest.raises(model_bench.BenchError):
+        model_bench.restore_cycles(0.1e-9, 0.0, T)
+
+
+@pytest.mark.parametrize("leak, droop, expected, limit", [(-0.1e-9, 50.0, 12500, "droop"),
+                                                         (-0.4e-9, 50.0, 4000, "restore"),
+                                                         (0.0, 50.0, 12500, "droop")])
+def test_refresh_takes_the_tighter_limit(leak, droop, expected, limit):
+    # 50 V/s referred droops 2 mV in 40 us, 12500 cycles
+    cycles, limits = model_bench.refresh_plan(-droop, 0.0, 2.0, leak, 50e-9, T)
+    assert cycles == expected
+    assert limits[limit] == expected
+
+
+def test_refresh_that_cannot_restore_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.refresh_plan(0.0, 0.0, 1.0, -1e-3, 50e-9, T)
+
+
+def test_centring_ratio_is_kc_over_kv():
+    params = made_up()
+    # 0.24 over 0.5 V at 14 x 312.5 MHz against 1.5 GHz/V
+    assert model_bench.centring_ratio(params, 1.5e9, 14) == pytest.approx(0.48 * 14 * 312.5e6 / 1.5e9, rel=1e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.centring_ratio(params, 0.0, 14)
+
+
+# Relock cases
+
+def test_threshold_case_locks_at_mid_window():
+    params = made_up(drift_temp=-4e-4)
+    oscillator = Oscillator.from_params(params)
+    point = {"band": 4, "vctrl": lock_point(params, 4, 16), "icode": 9}
+    case = model_bench.threshold_case(params, 16, point, params.monitor_high, oscillator, (0.0, 0.0))
+    assert case.vctrl == pytest.approx(0.35)
+    assert oscillator.frequency(4, case.vctrl, case.vcentre, 0.7, case.temp) == pytest.approx(16 * params.f_ref)
+    assert case.vcentre == params.monitor_high
+
+
+def test_threshold_case_without_a_temperature_term_moves_vctrl():
+    params = made_up()
+    oscillator = Oscillator.from_params(params)
+    point = {"band": 4, "vctrl": lock_point(params, 4, 16), "icode": 9}
+    case = model_bench.threshold_case(params, 16, point, params.monitor_low, oscillator, (0.0, 0.0))
+    assert case.vctrl > point["vctrl"]
+    assert oscillator.frequency(4, case.vctrl, case.vcentre) == pytest.approx(16 * params.f_ref)
+
+
+def test_relock_case_with_the_gear_is_faster():
+    params = made_up()
+    point = lock_point(params, 4, 16)
+    case = model_bench.Case("centre", 16, 4, 9, point, 0.35)
+    assert 0 < case.time(params, 48) < 0.8 * case.time(params, 0)
+
+
+def test_relock_figures_take_the_worst_case_in_either_order(capsys):
+    params = made_up()
+    fast = model_bench.Case("centre", 16, 4, 9, lock_point(params, 4, 16), 0.35)
+    slow = model_bench.Case("drift", 16, 4, 9, lock_point(params, 4, 16) + 0.02, 0.35)
+    found = []
+    for cases in ([fast, slow], [slow, fast]):
+        failures = []
+        found.append(model_bench.relock_figures(params, cases, None, failures))
+        printed = capsys.readouterr().out
+        assert failures == []
+        assert f"relock_model_ns = {found[-1] * 1e9:.6g}\n" in printed
+    times = fast.time(params, model_bench.GEAR_CYCLES), slow.time(params, model_bench.GEAR_CYCLES)
+    assert times[0] != times[1]
+    assert found[0] == found[1] == max(times)
+
+
+def test_relock_that_never_settles_fails():
+    params = made_up()
+    # vctrl at the rail with no pump current: the loop cannot pull in
+    params.cp_up = {code: [0.0] * len(VCTRL_POINTS) for code in range(16)}
+    case = model_bench.Case("centre", 16, 4, 9, lock_point(params, 4, 16), 0.35)
+    failures = []
+    assert model_bench.relock_figures(params, [case], None, failures) is None
+    assert any(item.startswith("relock:") for item in failures)

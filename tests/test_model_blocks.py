@@ -5,7 +5,7 @@ import pytest
 
 from model import ParameterError
 from model.centring import Centring
-from model.charge_pump import ChargePump, nominal_current
+from model.charge_pump import ChargePump, gear_code, nominal_current
 from model.divider import Divider, split
 from model.loop_filter import LoopFilter
 from model.oscillator import Oscillator
@@ -120,7 +120,7 @@ def test_pump_scales_the_nearest_measured_code(code, nearest):
     dict(cp_up={}),
     dict(cp_up={9: [100e-6, float("nan"), 40e-6]}),
     dict(cp_down={9: [100e-6, 40e-6]}),
-    dict(cp_down={16: [1e-6] * 3}),
+    dict(cp_down={32: [1e-6] * 3}),
     dict(cp_up={9: [100e-6, -1e-6, 40e-6]}),
     dict(cp_vctrl=[0.0, 0.35, 0.35]),
 ])
@@ -339,3 +339,83 @@ def test_divider_targets():
     assert divider.target == pytest.approx(100.25 + 26.4)
     divider.hold()
     assert divider.target == math.inf
+
+
+# Fast gear and the surface
+
+@pytest.mark.parametrize("code, doubled", [(0, 1), (7, 15), (9, 19), (15, 31), (16, 31), (31, 31)])
+def test_gear_doubles_the_pump_up_to_code_31(code, doubled):
+    assert gear_code(code) == doubled
+
+
+def test_gear_code_scales_from_the_nearest_measured_code():
+    pump = ChargePump(parameters())
+    assert pump.up_current(19, 0.35) == pytest.approx(2 * pump.up_current(9, 0.35))
+    with pytest.raises(ParameterError):
+        gear_code(32)
+
+
+def test_gear_switch_keeps_the_charge_and_moves_the_time_constant():
+    loop_filter = LoopFilter(R, C1, C2, vctrl=0.36, zero=0.34)
+    charge = loop_filter.charge
+    loop_filter.set_resistance(R * 0.625)
+    assert (loop_filter.vctrl, loop_filter.zero) == (0.36, 0.34)
+    assert loop_filter.charge == charge
+    assert loop_filter.tau == pytest.approx(0.625 * R * C1 * C2 / (C1 + C2))
+
+
+def test_switch_injection_lands_on_c2():
+    loop_filter = LoopFilter(R, C1, C2, vctrl=0.35)
+    loop_filter.inject(-1.15e-15)
+    assert loop_filter.vctrl == pytest.approx(0.35 - 0.01)
+    assert loop_filter.zero == 0.35
+
+
+def surface_parameters():
+    # K_v falls by a fifth half-way up vcentre and rises by a tenth half-way down
+    def row(middle, kv):
+        return [(middle + kv * (v - 0.35)) / (4.0e9 + 1.5e9 * (v - 0.35)) - 1 for v in POINTS]
+
+    return parameters(vcentre_points=[0.175, 0.35, 0.525], centring_table=[-0.1, 0.0, 0.1],
+                      centring_surface=[row(3.6e9, 1.65e9), [0.0] * len(POINTS), row(4.4e9, 1.2e9)])
+
+
+def test_surface_is_the_table_at_mid_window_and_moves_kv():
+    oscillator = Oscillator.from_params(surface_parameters())
+    assert oscillator.frequency(4, 0.35, vcentre=0.525) == pytest.approx(4.0e9 * 1.1)
+    assert oscillator.frequency(4, 0.35, vcentre=0.175) == pytest.approx(4.0e9 * 0.9)
+    high, middle = oscillator.kv(4, 0.35, vcentre=0.525), oscillator.kv(4, 0.35)
+    assert middle == pytest.approx(1.5e9, rel=1e-3)
+    assert high == pytest.approx(0.8 * 1.5e9, rel=0.01)
+    assert oscillator.kv(4, 0.35, vcentre=0.175) == pytest.approx(1.1 * 1.5e9, rel=0.01)
+
+
+def test_surface_is_linear_between_its_rows():
+    oscillator = Oscillator.from_params(surface_parameters())
+    for vctrl in (0.2, 0.47):
+        expected = (oscillator.centring(0.35, vctrl) + oscillator.centring(0.525, vctrl)) / 2
+        assert oscillator.centring(0.4375, vctrl) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("surface", [
+    [[0.0] * 11, [0.0] * 11],
+    [[0.0] * 11, [0.0] * 10, [0.0] * 11],
+    [[0.0] * 11, [0.0] * 11, [-1.0] * 11],
+    [[0.0] * 11, [0.0] * 11, [float("nan")] * 11],
+])
+def test_garbled_surface_fails(surface):
+    params = parameters(vcentre_points=[0.175, 0.35, 0.525], centring_table=[-0.1, 0.0, 0.1],
+                        centring_surface=surface)
+    with pytest.raises(ParameterError):
+        Oscillator.from_params(params)
+
+
+@pytest.mark.parametrize("rate", [-150.0, 150.0])
+def test_centring_droops_only_with_the_ota_off(rate):
+    centring = Centring(centring_parameters(vcentre_droop_rate=rate), vcentre=0.35)
+    centring.step(0.35, 1e-6, 0.7, hold=True)
+    assert centring.vcentre == 0.35
+    centring.step(0.35, 2e-6, 0.7, enabled=False)
+    assert centring.vcentre == pytest.approx(0.35 + rate * 2e-6)
+    centring.step(0.35, 1.0, 0.7, enabled=False)
+    assert centring.vcentre == (0.7 if rate > 0 else 0.0)

@@ -8,7 +8,7 @@ from model import ParameterError
 from model.loop import Inputs, Loop
 from model.oscillator import Oscillator
 from model.parameters import Parameters
-from model.runs import cp_code, lock_point, phase_step, relock, settle_time, NeverSettled
+from model.runs import NeverSettled, cp_code, geared, lock_point, own_case, phase_step, relock, settle_time, standby
 
 T = 3.2e-9
 N = 14
@@ -239,7 +239,7 @@ def test_unmeasured_band_fails_with_one_band_measured():
         Loop(nominal(), N, band=9)
 
 
-@pytest.mark.parametrize("inputs", [Inputs(vctrl_preset=4), Inputs(icode=16), Inputs(band=40),
+@pytest.mark.parametrize("inputs", [Inputs(vctrl_preset=4), Inputs(icode=32), Inputs(band=40),
                                     Inputs(release_delay=float("nan"))])
 def test_garbled_inputs_fail(inputs):
     loop = Loop(nominal(), N, band=8, ring_running=True)
@@ -260,3 +260,90 @@ def test_a_locked_step_costs_well_under_a_millisecond():
     print(f"loop step: {per_step * 1e6:.0f} us of CPU")
     assert per_step < 1e-3
     assert math.isfinite(loop.filter.vctrl)
+
+
+# Fast gear
+
+def test_gear_switch_leaves_vctrl_where_it_is():
+    loop = Loop(nominal(), N, band=8, icode=9, vctrl=0.35, ring_running=True)
+    loop.step(Inputs(divider_release=False, pfd_enable=False, gear=True))
+    assert loop.filter.r == pytest.approx(9.5e3 * 0.625)
+    assert loop.filter.vctrl == pytest.approx(0.35, abs=1e-12)
+    before = loop.filter.charge
+    loop.step(Inputs(divider_release=False, pfd_enable=False, gear=False))
+    assert loop.filter.r == pytest.approx(9.5e3)
+    assert loop.filter.charge == pytest.approx(before)
+
+
+def test_gear_switch_injects_its_charge_as_it_opens():
+    params = nominal(gear_injection=-0.5e-15)
+    loop = Loop(params, N, band=8, icode=9, vctrl=0.35, ring_running=True)
+    loop.step(Inputs(divider_release=False, pfd_enable=False, gear=True))
+    charge = loop.filter.charge
+    loop.step(Inputs(divider_release=False, pfd_enable=False, gear=False))
+    assert loop.filter.charge - charge == pytest.approx(-0.5e-15)
+
+
+def test_gear_shortens_relock():
+    params = nominal(cp_up={9: [ICP, ICP], 19: [2 * ICP, 2 * ICP]}, cp_down={9: [ICP, ICP], 19: [2 * ICP, 2 * ICP]})
+    normal = relock(params, N, 8, 9, 0.35, 0.5e-9, 0.0)[2]
+    geared = relock(params, N, 8, 9, 0.35, 0.5e-9, 0.0, gear_cycles=48)[2]
+    short = relock(params, N, 8, 9, 0.35, 0.5e-9, 0.0, gear_cycles=4)[2]
+    assert 0 < geared < 0.8 * normal
+    assert short > geared
+
+
+def test_gear_is_held_from_the_release():
+    seen = []
+    inputs = geared(lambda index: Inputs(), 3, 9, 2, 0.7, 25.0)
+    for index in range(7):
+        item = inputs(index)
+        seen.append((item.gear, item.icode))
+    assert seen == [(False, 9)] * 3 + [(True, 19)] * 2 + [(False, 9)] * 2
+    assert inputs(0).vdd == 0.7 and inputs(0).temp == 25.0
+
+
+# Standby with refreshes
+
+def test_standby_droop_moves_vcentre_and_refreshes_follow_it():
+    params = nominal(droop_rate=-100.0, vcentre_droop_rate=-50.0, vcentre_points=[0.0, 0.35, 0.7],
+                     centring_table=[-0.2, 0.0, 0.2], centring_gm=0.5e-6, centring_current=50e-9,
+                     centring_c=5e-12)
+    state = standby(params, N, 8, 9, 0.35, 0.35, 10e-6, 105e-6, gear_cycles=48)
+    assert state["refreshes"] == 10
+    # 0.5 mV a period down on vcentre, the refreshes pushing it back only in part
+    assert 0.5e-3 < state["vcentre_shift"] < 5e-3
+    assert state["vcentre"] < 0.35
+    assert state["worst_error"] < 5e-12
+
+
+def test_standby_without_droop_stays_put():
+    state = standby(nominal(), N, 8, 9, 0.35, 0.35, 10e-6, 50e-6)
+    assert state["vctrl"] == pytest.approx(0.35, abs=1e-4)
+    assert state["vcentre_shift"] == 0.0
+
+
+# A case from another bench's start
+
+def test_own_case_starts_off_its_own_lock_point():
+    params = nominal(bands={8: [F_LOCK + KV * (v - 0.30) for v in POINTS]})
+    ref_times, errors = own_case(params, N, 8, 9, 0.01, 60e-12, 30)
+    _, direct = phase_step(params, N, 8, 9, 0.31, 0.0, 30)
+    assert errors[0] == pytest.approx(60e-12, abs=0.02e-12)
+    assert len(errors) == 30
+    # The same start 10 mV above the lock point, so the error runs the same way
+    assert np.sign(np.mean(errors[5:15])) == np.sign(np.mean(direct[5:15])) or abs(np.mean(direct[5:15])) < 1e-12
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_lock_point_takes_the_crossing_nearest_mid_supply(rising):
+    # A fit that folds back crosses N f_ref again near the rail
+    slope = KV if rising else -KV
+    points = [0.0, 0.05, 0.2, 0.35, 0.5, 0.65, 0.7]
+    values = [F_LOCK + slope * (v - 0.35) for v in points]
+    values[0] = values[-1] = F_LOCK
+    params = nominal(vctrl_points=points, bands={8: values})
+    oscillator = Oscillator.from_params(params)
+    vctrl = lock_point(params, 8, N, oscillator=oscillator)
+    assert abs(vctrl - 0.35) < 0.05
+    assert oscillator.frequency(8, vctrl) == pytest.approx(F_LOCK, rel=1e-9)

@@ -1,3 +1,6 @@
+import csv
+import io
+
 import numpy as np
 import pytest
 
@@ -119,6 +122,78 @@ def test_detector_current_is_scaled_to_the_reference_period():
     split = [monitors.Cycle(0.0, kind="false"), monitors.Cycle(30e-12), monitors.Cycle(0.0, kind="false")]
     with pytest.raises(MeasureError):
         monitors.detector_current(detector_waves(split, []), split)
+
+
+# Doubled wire load
+
+def test_wire_param_sets_the_given_load():
+    assert monitors.wire_param(0.3e-15) == ".param wire_cap=3e-16"
+    assert monitors.wire_param(2 * 0.15e-15) == ".param wire_cap=3e-16"
+
+
+@pytest.mark.parametrize("value", [0.0, -0.3e-15, float("nan"), float("inf"), None, "0.3f"])
+def test_wire_param_garbled_fails(value):
+    with pytest.raises(MeasureError):
+        monitors.wire_param(value)
+
+
+def test_detector_deck_sets_the_doubled_load_only_when_asked():
+    cycles = monitors.detector_cycles(True)
+    plain = monitors.detector_deck(cycles)
+    doubled = monitors.detector_deck(cycles, 0.3e-15)
+    assert "wire_cap=" not in plain
+    assert doubled.splitlines()[0] == ".param wire_cap=3e-16"
+    assert doubled.count(".param") == 1
+    assert doubled.splitlines()[1:] == plain.splitlines()
+
+
+def detector_figure(window_ps):
+    return {"window": window_ps * 1e-12, "false": 0, "missed": 0}
+
+
+@pytest.mark.parametrize("up, dn", [(24.5, 26.5), (26.5, 24.5)])
+def test_window_figures_print_each_side_and_the_worse(up, dn):
+    printed, notes = monitors.window_figures([detector_figure(up), detector_figure(dn)], "_wire2")
+    assert notes == []
+    assert printed == {"window_up_wire2_ps": pytest.approx(up), "window_dn_wire2_ps": pytest.approx(dn),
+                       "window_wire2_ps": pytest.approx(26.5)}
+    plain, _ = monitors.window_figures([detector_figure(up), detector_figure(dn)])
+    assert set(plain) == {"window_up_ps", "window_dn_ps", "window_ps"}
+
+
+@pytest.mark.parametrize("outside", [0, 1])
+def test_window_figures_leave_out_the_worse_when_one_side_is_outside_the_sweep(outside):
+    figures = [detector_figure(24.5), detector_figure(25.5)]
+    figures[outside] = {"window": monitors.OutsideSweep("never toggled"), "false": 0, "missed": 2}
+    printed, notes = monitors.window_figures(figures, "_wire2")
+    leading = monitors.LEADING[outside]
+    assert "window_wire2_ps" not in printed and f"window_{leading}_wire2_ps" not in printed
+    assert len(printed) == 1
+    assert len(notes) == 1 and notes[0].startswith(f"window_{leading}_wire2_ps not measured")
+
+
+def test_window_figures_with_a_side_missing_fail():
+    with pytest.raises(MeasureError):
+        monitors.window_figures([detector_figure(24.5)])
+    with pytest.raises(MeasureError):
+        monitors.window_figures([])
+
+
+def test_detector_results_label_each_row_with_its_wire_load():
+    up_cycles = [monitors.Cycle(0.0, kind="false"), monitors.Cycle(20e-12), monitors.Cycle(30e-12),
+                 monitors.Cycle(60e-12, kind="missed")]
+    dn_cycles = [monitors.Cycle(-cycle.width, cycle.overlap, cycle.kind) for cycle in up_cycles]
+    toggles = [monitors.cycle_start(2) + 80e-12, monitors.cycle_start(3) + 100e-12]
+    detectors = [(cycles, detector_waves(cycles, toggles)) for cycles in (up_cycles, dn_cycles)]
+    handle = io.StringIO()
+    figures, currents = monitors.detector_results(detectors, VDD, csv.writer(handle), 0.3e-15)
+    rows = list(csv.reader(io.StringIO(handle.getvalue())))
+    assert len(rows) == 8
+    assert {row[0] for row in rows} == {"0.3"}
+    assert [row[1] for row in rows] == ["up"] * 4 + ["dn"] * 4
+    assert [figure["window"] for figure in figures] == [pytest.approx(25e-12)] * 2
+    assert [figure["missed"] for figure in figures] == [0, 0]
+    assert currents == [pytest.approx(2e-6 * monitors.PULSE_CYCLE / monitors.CYCLE)] * 2
 
 
 # Monitor

@@ -163,3 +163,151 @@ def test_garbled_raw_file_fails(tmp_path, damage):
     path.write_text(text)
     with pytest.raises(noise_runs.NoiseError):
         noise_runs.read_raw(str(path))
+
+
+def test_record_keeps_each_device_flicker():
+    data = record_data()
+    record = noise_runs.noise_record(NAMES, data)
+    assert record.device_flicker("n.x1.nm1") == pytest.approx(1e-18 / data[:, 0])
+    assert record.device_white("n.x1.nm1") == pytest.approx(np.full(3, 9e-24))
+    assert record.device_flicker("r.x1.r1") == pytest.approx(np.zeros(3))
+    assert record.device_white("r.x1.r1") == pytest.approx(np.full(3, 16e-24))
+
+
+# Slopes and sweeps
+
+def two_ramps(first, second):
+    """A rising ramp of slope `first` crossing 0.35 V near 50 ps, and one of slope `second` near 150 ps."""
+    time = np.arange(0, 200e-12, 0.5e-12)
+    value = np.where(time < 100e-12, np.clip(0.35 + first * (time - 50e-12), 0, 0.7),
+                     np.clip(0.35 + second * (time - 150e-12), 0, 0.7))
+    return time, value
+
+
+@pytest.mark.parametrize("first, second", [(0.02e12, 0.05e12), (0.05e12, 0.02e12)])
+def test_edge_slope_at_takes_the_last_crossing_before_the_time(first, second):
+    time, value = two_ramps(first, second)
+    assert noise_runs.edge_slope_at(time, value, 0.35, "rise", 100e-12) == pytest.approx(first, rel=1e-6)
+    assert noise_runs.edge_slope_at(time, value, 0.35, "rise", 190e-12) == pytest.approx(second, rel=1e-6)
+
+
+def test_edge_slope_at_with_no_crossing_before_fails():
+    time, value = two_ramps(0.02e12, 0.05e12)
+    with pytest.raises(measure.MeasureError):
+        noise_runs.edge_slope_at(time, value, 0.35, "rise", 20e-12)
+    rising = np.clip(0.02e12 * time, 0, 0.7)
+    with pytest.raises(measure.MeasureError):
+        noise_runs.edge_slope_at(time, rising, 0.35, "fall", 190e-12)
+
+
+SWEEP_NAMES = ["v-sweep", "i(vhold)"]
+
+
+def sweep_data(slope, points=3):
+    volts = 0.3 + 0.005 * np.arange(points)
+    return np.column_stack([volts, 1e-6 + slope * (volts - 0.3)])
+
+
+@pytest.mark.parametrize("slope", [4e-5, -7e-5])
+def test_sweep_slope_keeps_its_sign(tmp_path, slope):
+    path = tmp_path / "g.raw"
+    write_raw(path, SWEEP_NAMES, sweep_data(slope))
+    assert noise_runs.sweep_slope(str(path), "vhold") == pytest.approx(slope, rel=1e-9)
+
+
+def test_sweep_slope_needs_its_vector_and_three_points(tmp_path):
+    path = tmp_path / "g.raw"
+    write_raw(path, SWEEP_NAMES, sweep_data(4e-5))
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.sweep_slope(str(path), "vmeter")
+    write_raw(path, SWEEP_NAMES, sweep_data(4e-5, points=2))
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.sweep_slope(str(path), "vhold")
+
+
+def test_conductance_control_sweeps_each_line_about_its_value():
+    text = noise_runs.conductance_control("stage_03", {"pbias": 0.4, "nbias": 0.3}, step=0.005)
+    assert "dc vpbias 0.395 0.405 0.005" in text
+    assert "dc vnbias 0.295 0.305 0.005" in text
+    assert "write stage_03_pbias.raw i(vhold)" in text and "write stage_03_nbias.raw i(vhold)" in text
+
+
+# Sources from the runs
+
+def stage_record(scale, names=("n.xstage.nspc", "n.xstage.nsnc", "n.xstage.nmpb")):
+    frequency = np.array([1e3, 1e6, 1e9])
+    devices = {name: scale * np.full(3, 2e-24) for name in names}
+    flickers = {name: scale * np.full(3, 1e-24) for name in names}
+    total = np.sum(list(devices.values()), axis=0)
+    return noise_runs.NoiseRecord(frequency, total, np.sum(list(flickers.values()), axis=0), devices, flickers)
+
+
+def test_stage_devices_marks_the_starving_pair_shared():
+    points = np.array([0.0, 0.5])
+    devices = noise_runs.stage_devices([stage_record(1.0), stage_record(3.0)], np.array([0.0, 0.25]), points)
+    assert {name: entry[2] for name, entry in devices.items()} == {
+        "n.xstage.nspc": True, "n.xstage.nsnc": True, "n.xstage.nmpb": False}
+    white, flicker, _ = devices["n.xstage.nmpb"]
+    assert white[1] == pytest.approx(np.full(3, 2e-24))
+    assert flicker[0] == pytest.approx(np.full(3, 1e-24))
+
+
+def test_stage_devices_without_the_starving_pair_fail():
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.stage_devices([stage_record(1.0, names=("n.xstage.nmpb",))] * 2, np.array([0.0]),
+                                 np.array([0.0, 0.5]))
+
+
+def test_bias_densities_line_up_the_devices():
+    frequency = np.array([1e3, 1e6])
+    pbias = noise_runs.NoiseRecord(frequency, np.full(2, 3.0), np.zeros(2),
+                                   {"n.xring.nvn": np.full(2, 1.0), "n.xring.npd": np.full(2, 2.0)})
+    nbias = noise_runs.NoiseRecord(frequency, np.full(2, 7.0), np.zeros(2),
+                                   {"n.xring.nvn": np.full(2, 4.0), "n.xring.nnd": np.full(2, 3.0)})
+    on_pbias, on_nbias = noise_runs.bias_densities({"pbias": pbias, "nbias": nbias})
+    # devices sorted: nnd, npd, nvn
+    assert on_pbias[:, 0] == pytest.approx([0.0, 2.0, 1.0])
+    assert on_nbias[:, 0] == pytest.approx([3.0, 0.0, 4.0])
+
+
+def flat_edge_record(density):
+    frequency = np.logspace(3, 13, 101)
+    white = density / (1 + (frequency / 1e10) ** 2)
+    return noise_runs.NoiseRecord(frequency, white, np.zeros(frequency.size), {"n.x": white})
+
+
+def test_chain_noise_adds_the_edges_in_power_over_their_slopes():
+    records = {"a": flat_edge_record(1e-17), "b": flat_edge_record(4e-17)}
+    single = noise_runs.chain_noise(records, {"a": 1e10, "b": 1e10}, ["a"])[0]
+    both = noise_runs.chain_noise(records, {"a": 1e10, "b": 1e10}, ["a", "b"])[0]
+    steep = noise_runs.chain_noise(records, {"a": 2e10, "b": 1e10}, ["a"])[0]
+    assert single == pytest.approx(1e-17 * 1e10 * math.pi / 2 / 1e20, rel=0.02)
+    assert both == pytest.approx(5 * single, rel=1e-9)
+    assert steep == pytest.approx(single / 4, rel=1e-9)
+
+
+def test_chain_noise_that_has_not_rolled_off_fails():
+    frequency = np.logspace(3, 13, 101)
+    flat = noise_runs.NoiseRecord(frequency, np.full(frequency.size, 1e-17), np.zeros(frequency.size),
+                                  {"n.x": np.full(frequency.size, 1e-17)})
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.chain_noise({"a": flat}, {"a": 1e10}, ["a"])
+
+
+def test_stand_in_edges_take_the_largest_measured_one():
+    records = {"a": flat_edge_record(1e-17), "b": flat_edge_record(4e-17)}
+    slopes = {"a": 1e10, "b": 1e10}
+    plain = noise_runs.chain_noise(records, slopes, ["a", "b"])
+    padded = noise_runs.chain_noise(records, slopes, ["b", "a"], stand_ins=2)
+    largest = noise_runs.chain_noise(records, slopes, ["b"])[0]
+    assert padded[0] == pytest.approx(plain[0] + 2 * largest, rel=1e-9)
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.chain_noise(records, slopes, [], stand_ins=2)
+
+
+def test_stand_ins_without_measured_edges_take_the_reference():
+    records = {"a": flat_edge_record(1e-17), "b": flat_edge_record(4e-17)}
+    slopes = {"a": 1e10, "b": 1e10}
+    largest = noise_runs.chain_noise(records, slopes, ["b"])[0]
+    assert noise_runs.chain_noise(records, slopes, [], stand_ins=3, reference=["a", "b"])[0] == pytest.approx(
+        3 * largest, rel=1e-9)

@@ -99,6 +99,47 @@ def test_reset_width_garbled_waves_fail():
         pfd.reset_width(broken, VDD / 2)
 
 
+# doubled wire load
+
+def test_wire_param_sets_the_given_load():
+    assert pfd.wire_param(0.3e-15) == ".param wire_cap=3e-16"
+
+
+@pytest.mark.parametrize("value", [0.0, -0.3e-15, math.nan, None, "0.3f"])
+def test_wire_param_garbled_fails(value):
+    with pytest.raises(MeasureError):
+        pfd.wire_param(value)
+
+
+def test_error_jobs_end_with_zero_error_at_the_doubled_load():
+    jobs = pfd.error_jobs(0.3e-15)
+    names = [job["name"] for job in jobs]
+    assert names[0] == "zero" and names[-1] == "zero_wire2"
+    assert len(set(names)) == len(names) == len(pfd.DEAD_ZONE_ERRORS_PS) + 2
+    assert jobs[-1]["body"].splitlines()[0] == ".param wire_cap=3e-16"
+    assert jobs[-1]["body"].splitlines()[1:] == jobs[0]["body"].splitlines()
+    assert all("wire_cap=" not in job["body"] for job in jobs[:-1])
+
+    # the dead-zone errors in order, fb late for a positive error
+    for job, error in zip(jobs[1:-1], pfd.DEAD_ZONE_ERRORS_PS):
+        fb = float(re.search(r"vfbsource fbsource 0 pulse\(0 \{vdd\} (\S+) ", job["body"]).group(1))
+        assert (fb - pfd.START) * 1e12 == pytest.approx(error, abs=1e-6)
+
+
+# dead part of the range
+
+def test_dead_part_scales_with_the_reset_pulse():
+    # 0.12 rad at 312.5 MHz is a 61.1 ps reset pulse
+    assert pfd.dead_part(61.115e-12) == pytest.approx(0.12, abs=1e-5)
+    assert pfd.dead_part(40e-12) == pytest.approx(0.078540, abs=1e-6)
+
+
+@pytest.mark.parametrize("reset", [0.0, -40e-12, math.nan])
+def test_dead_part_of_no_pulse_fails(reset):
+    with pytest.raises(MeasureError):
+        pfd.dead_part(reset)
+
+
 # cycle charge
 
 def test_cycle_charge_integrates_one_period_from_the_quiet_point():
