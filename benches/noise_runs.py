@@ -131,17 +131,21 @@ def rising_edges(waves, probe, level):
     return measure.crossings(waves.time, waves[probe], level, edge="rise")
 
 
+def _crossing_samples(value, level, edge):
+    """Indices of the samples just before each crossing of level in one direction."""
+    above = value >= level
+    if edge == "rise":
+        return np.flatnonzero(~above[:-1] & above[1:])
+    if edge == "fall":
+        return np.flatnonzero(above[:-1] & ~above[1:])
+    raise measure.MeasureError(f"edge must be rise or fall, got {edge!r}")
+
+
 def edge_slopes(time, value, level, edge="rise"):
     """|dV/dt| at each crossing of level in one direction, from the two samples either side."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    above = value >= level
-    if edge == "rise":
-        at = np.flatnonzero(~above[:-1] & above[1:])
-    elif edge == "fall":
-        at = np.flatnonzero(above[:-1] & ~above[1:])
-    else:
-        raise measure.MeasureError(f"edge must be rise or fall, got {edge!r}")
+    at = _crossing_samples(value, level, edge)
     if at.size == 0:
         raise measure.MeasureError(f"no {edge} crossing of {level}")
     return np.abs(value[at + 1] - value[at]) / (time[at + 1] - time[at])
@@ -151,13 +155,7 @@ def edge_slope_at(time, value, level, edge, before):
     """|dV/dt| at the last crossing of level in the given direction at or before `before`."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    above = value >= level
-    if edge == "rise":
-        at = np.flatnonzero(~above[:-1] & above[1:])
-    elif edge == "fall":
-        at = np.flatnonzero(above[:-1] & ~above[1:])
-    else:
-        raise measure.MeasureError(f"edge must be rise or fall, got {edge!r}")
+    at = _crossing_samples(value, level, edge)
     at = at[time[at] <= before]
     if at.size == 0:
         raise measure.MeasureError(f"no {edge} crossing of {level} before {before:.4g} s")

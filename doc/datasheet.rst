@@ -112,9 +112,12 @@ Ports of the top
    * - band4..band0
      - in
      - ring band, 0 fastest
-   * - icode3..icode0
+   * - icode4..icode0
      - in
-     - pump current, 10 µA × (icode + 1)
+     - pump current, 10 µA × (icode + 1), up to 320 µA at code 31
+   * - gear
+     - in
+     - fast gear of the loop filter, R divided by about 1.57 while high
    * - preset1, preset0
      - in
      - vctrl preset: 00 off, 01 0.31·vdd, 10 0.50·vdd, 11 0.69·vdd
@@ -476,6 +479,87 @@ logic keeps running from the reference in standby. The flow bench puts it at
 from above. Standby with the refresh and the logic is then at most 0.37 mW
 at tt (estimate from the standby, loop and flow benches), against 2 mW.
 
+Fast gear, vcentre hold and timing chains
+-----------------------------------------
+
+For relock and cold lock the loop runs in a fast gear for the first 64
+reference cycles after it closes: the pump at 2·(icode + 1) − 1, which needs
+the fifth pump bit at ff, and a switch across 0.375 R so that R falls to
+about R/1.57. vctrl sits on C2 and does not jump when the gear changes, so the
+return costs only the switch's charge. The fifth pump cell's switches are
+driven through gates of its own bit, so while the bit is off they stand still
+and the PFD's lines carry one small gate input more. The centring path holds
+vcentre in standby with the OTA's mirrors off and keepers at vdd/2 on its
+output and on the preset tap. The PFD's reset chain and the lock detector's
+delay chain take their delay from gate loads, and both benches also run at
+twice the wire load.
+
+.. list-table:: Loop margin figures (transistors, bench runs at each corner on the working tree before commit 4d71a41, 0.15 fF unless stated)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - pump mismatch at code 31 (%)
+     - 0.50
+     - 1.06
+     - 0.33
+     - ≤ 10 (own)
+   * - pump current at code 31, mid-window (µA)
+     - 320
+     - 262
+     - 411
+     -
+   * - vctrl step as gear falls (mV)
+     - 0.33
+     - 0.27
+     - 0.45
+     - ≤ 0.5 (own)
+   * - vcentre held leakage, worst of 1/8, 1/2 and 7/8 of vdd (nA)
+     - 0.015
+     - 0.025
+     - 0.023
+     - ≤ 0.04 (own)
+   * - vcentre preset from a rail (µs)
+     - 0.96
+     - 1.30
+     - 0.59
+     -
+   * - centring range (%)
+     - 18.3
+     - 16.6
+     - 17.5
+     - ≥ 13 (own)
+   * - PFD reset pulse, 0.15 and 0.3 fF (ps)
+     - 40.7, 43.4
+     - 51.7, 55.6
+     - 33.0, 35.0
+     - 30 to 60
+   * - PFD dead part, 0.15 and 0.3 fF (rad)
+     - 0.080, 0.085
+     - 0.102, 0.109
+     - 0.065, 0.069
+     - ≤ 0.12
+   * - lock detector window, 0.15 and 0.3 fF (ps)
+     - 24.6, 26.6
+     - 31.6, 34.5
+     - 18.5, 19.5
+     - 10 to 40
+   * - lock detector current (µA)
+     - 0.99
+     - 0.91
+     - 1.49
+     - ≤ 2 (own)
+
+The vcentre limit keeps vcentre's effect on the ring, through the centring
+gain, under vctrl's own droop at ss (5.55 pF × 0.0158 mV/µs × 1.363/2.793 =
+43 pA). The keepers made the preset from a rail slower (1.3 µs at ss against
+0.35 µs), longer than the start's 32 cycles, which signoff/pending lists.
+With the gated fifth cell the PFD's static offset is +0.47 ps at tt (pfd
+bench), where the ungated cell had moved it to −4.6 ps.
+
 Lock detector, monitor and trim
 -------------------------------
 
@@ -814,13 +898,17 @@ on the schematic: the lock band's tuning for every N (12 to 16), the pump's
 currents against vctrl at the codes used, t_rst and the PFD's static offset,
 the filter (fitted to a current step), the divider's delay and first edge, the
 centring gain and integrator, the drift of the lock band over the supply and
-temperature ranges, and vctrl's leakage in standby. The pump code for each N
-is the one the K_v calibration picks from the counts at the 0.31 and 0.69
-presets. Bandwidth and phase margin come from the loop gain with the sampling
-delay e^(−sT/2) and the divider delay. The refresh period is the one in which
-the measured droop reaches 2 mV, capped at 64 µs. The model carries each
-band's tuning scaled by the centring table, and not the fall of K_v away from
-vcentre = vdd/2 (see the design failures). The lock detector's window and the
+temperature ranges, and the leakage of vctrl and vcentre in standby. The
+ring's tuning is a table of f(vctrl, vcentre) measured with the rest of the
+chip loading the ring, so K_v's fall away from vcentre = vdd/2 is carried,
+and C2 includes the pump's output and the OTA's input. The pump's currents are
+swept from rail to rail at the lock code and at the fast gear's code. The pump
+code for each N is the one the K_v calibration picks from the counts at the
+0.31 and 0.69 presets. Bandwidth and phase margin come from the loop gain with
+the sampling delay e^(−sT/2) and the divider delay, in both gears. The refresh
+period is the one in which the droop of vctrl and of vcentre, referred to the
+ring, reaches 2 mV of vctrl, capped at 64 µs, and a refresh must restore more
+charge to vcentre than a period loses. The lock detector's window and the
 monitor's two trips are measured on those blocks at the corner (one short run
 each). The ring start time and the logic's release delay are the model's
 defaults (2 ns and 20 ps).
@@ -852,9 +940,16 @@ the cycle with the stage's nodes frozen, plus the tuning stage's noise
 referred to vctrl. The pump (scaled by t_rst/T, flicker included), the filter
 resistor, the bias and the centring path come from .noise at the lock point,
 the reference is a stated −150 dBc/Hz floor, and the delay cells and buffers
-from their own .noise and edge slope. Each source is shaped by its transfer
-from the same loop model and integrated from 1 to 100 MHz. The divider and
-the PFD (0.5 ps in the budget) are not estimated.
+from their own .noise and edge slope. Each stage device's noise is summed in
+power, and the starving pair, which feeds both sides of a stage, is summed
+coherently over the two sides. pbias and nbias move all four stages at once,
+so their noise (from .noise of the tuning stage and mirrors) enters through
+their own gain, taken from the stages' conductance and the impulse
+sensitivity. That gain gives the ring's K_v to within 16 % (row
+jitter_kv_agreement). The divider's and the PFD's edges come from .noise at
+their switching points over their slopes, sampled once a reference period.
+Each source is shaped by its transfer from the same loop model and integrated
+from 1 to 100 MHz.
 
 .. list-table:: Loop gain for every N (model bench, model on measured blocks, whole run)
    :header-rows: 1
@@ -884,7 +979,7 @@ the PFD (0.5 ps in the budget) are not estimated.
      - 1, 7, 15.9, 62.7
      - 18, 8, 17.1, 59.0
 
-.. list-table:: Loop dynamics and drift (model bench, model on measured blocks, whole run)
+.. list-table:: Loop dynamics and drift (model bench, model on measured blocks, scratch runs of the files of commit 4d71a41 at each corner)
    :header-rows: 1
 
    * - Figure
@@ -893,74 +988,89 @@ the PFD (0.5 ps in the budget) are not estimated.
      - ff
      - Limit
    * - bandwidth, N nearest a limit (MHz)
-     - 17.45
-     - 16.32
-     - 17.83
+     - 17.05
+     - 16.26
+     - 17.90
      - 8 to 24
-   * - phase margin, least (deg)
-     - 61.4
-     - 62.5
-     - 59.0
+   * - phase margin, normal gear, least (deg)
+     - 61.3
+     - 62.4
+     - 58.8
      - ≥ 55
+   * - phase margin, fast gear, least (deg)
+     - 57.1
+     - 59.0
+     - 53.5
+     - ≥ 55 (own)
+   * - R in the fast gear over R
+     - 0.636
+     - 0.638
+     - 0.634
+     - 
+   * - C2 with the pump and OTA (fF)
+     - 118.9
+     - 130.1
+     - 107.6
+     - 
    * - centring crossover over f_c, largest
-     - 0.0022
-     - 0.0018
+     - 0.0024
+     - 0.0019
      - 0.0032
      - ≤ 0.01 (own)
    * - vctrl droop in standby (mV/µs)
-     - -0.0107
-     - 0.0211
-     - -0.0209
+     - −0.0250
+     - 0.0816
+     - −0.0430
      - 
-   * - temperature the droop was solved at (°C)
-     - 25
-     - 125
-     - 0
+   * - vcentre held leakage, OTA off (nA)
+     - 0.0001
+     - 0.0023
+     - 0.0017
      - 
-   * - refresh period (µs)
+   * - refresh period from both droops (µs)
      - 64
-     - 64
-     - 64
+     - 24.3
+     - 45.7
      - 
-   * - relock through the logic's exit, 0.5 ns and one period of droop, worst N (ns)
-     - 163.2
-     - 198.4
-     - 128.0
-     - ≤ 200 (100 stretch)
+   * - relock, worst case with the gear (ns)
+     - 147.2
+     - 134.4
+     - 339.2
+     - ≤ 150 (own), ≤ 200
+   * - relock through the logic's exit, with the gear (ns)
+     - 115.2
+     - 137.6
+     - 92.8
+     - ≤ 200
    * - cold lock through the logic, worst N (µs)
-     - 1.616
-     - 1.603
-     - 1.587
+     - 1.574
+     - 1.578
+     - 1.555
      - ≤ 3
    * - drift cases, largest error (ps)
-     - 3.25
-     - 3.84
-     - 4.03
+     - 3.39
+     - 4.45
+     - 3.79
      - ≤ 5 (own)
    * - drift cases, furthest vcentre from vdd/2 (V)
-     - 0.144
+     - 0.140
      - 0.164
-     - 0.141
+     - 0.134
      - 
    * - drift cases, monitor trips
      - 0
      - 0
      - 0
      - 0 (own)
-   * - beyond the centring range, band steps made
-     - 1
-     - 0
-     - 6
-     - 
    * - beyond the centring range, excursion (ps)
-     - 299.0
-     - 2.4
-     - 184.4
+     - 456.0
+     - 447.6
+     - 610.6
      - 
    * - beyond the centring range, back under 5 ps (ns)
-     - 150.4
-     - 0.0
-     - 89.6
+     - 140.8
+     - 208.0
+     - 233.6
      - 
    * - beyond the centring range, cycle slips
      - 0
@@ -968,64 +1078,118 @@ the PFD (0.5 ps in the budget) are not estimated.
      - 0
      - 0 (own)
    * - ngspice, and Icarus with the model under cocotb, CPU (min)
-     - 14.9
-     - 16.0
-     - 20.0
+     - 14.7
+     - 8.6
+     - 16.7
      - 
    * - model CPU in Python (min)
-     - 4.2
-     - 3.8
-     - 3.8
+     - 1.8
+     - 1.7
+     - 1.5
      - 
 
-.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF, whole run)
+
+Relock is judged from 0.5 ns to under 5 ps in every case the model runs, and
+the fast gear holds for 64 reference cycles after each closing, the length
+past which no corner gained. At ff the case with vcentre at the monitor's low
+threshold (0.092 V) misses, because the ring's vcentre input has almost no
+range below about 0.15 V there and K_v at mid-window falls from 1.98 to
+0.43 GHz/V. The fast gear's phase margin at ff misses too. Both stand in
+signoff/pending with their analysis. The 100 ns stretch is met in no case
+(worst 147.2, 137.6 and 339.2 ns at tt, ss and ff). Over 1 ms of standby with
+refreshes vcentre moved by at most 12.0, 14.3 and 29.3 mV at tt, ss and ff.
+
+.. list-table:: Relock in each case with the gear, worst N, ns (model bench, scratch runs of the files of commit 4d71a41)
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - vcentre at vdd/2
+     - 99.2
+     - 128.0
+     - 76.8
+   * - vcentre at a monitor threshold
+     - 147.2
+     - 134.4
+     - 339.2
+   * - the drift cases' end states
+     - 99.2
+     - 128.0
+     - 108.8
+   * - after 1 ms of standby with refreshes
+     - 99.2
+     - 121.6
+     - 76.8
+   * - worst case without the gear
+     - 179.2
+     - 201.6
+     - 403.2
+   * - worst case, gear of 0, 16, 32, 48, 64 cycles
+     - 176, 176, 179.2, 147.2, 147.2
+     - 188.8, 198.4, 166.4, 134.4, 134.4
+     - 403.2, 387.2, 342.4, 339.2, 339.2
+
+.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF, scratch runs of the files of commit 4d71a41)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-     - Limit
-   * - ring (ps rms)
-     - 1.80
-     - 2.60
-     - 1.42
-     - 
+   * - ring stages (ps rms)
+     - 1.43
+     - 1.95
+     - 0.98
+   * - pbias and nbias (ps rms)
+     - 1.64
+     - 2.07
+     - 1.21
    * - charge pump (ps rms)
-     - 0.82
-     - 0.79
+     - 0.60
+     - 0.77
      - 0.51
-     - 
    * - filter resistor (ps rms)
-     - 0.27
+     - 0.29
      - 0.38
      - 0.23
-     - 
-   * - bias (ps rms)
-     - 0.0011
-     - 0.0029
+   * - pump bias (ps rms)
+     - 0.0008
+     - 0.0028
      - 0.0002
-     - 
    * - centring path (ps rms)
-     - 0.028
+     - 0.031
      - 0.035
      - 0.026
-     - 
-   * - reference, −150 dBc/Hz floor (ps rms)
+   * - divider (ps rms)
+     - 0.26
+     - 0.43
+     - 0.16
+   * - PFD (ps rms)
+     - 0.18
+     - 0.25
      - 0.14
+   * - reference, −150 dBc/Hz floor (ps rms)
+     - 0.13
      - 0.14
      - 0.15
-     - 
    * - delay cells and buffers (ps rms)
-     - 0.049
-     - 0.073
-     - 0.033
-     - 
+     - 0.99
+     - 1.10
+     - 0.76
    * - total (ps rms)
-     - 2.01
-     - 2.75
-     - 1.53
-     - ≤ 5 (4 stretch at tt)
+     - 2.51
+     - 3.21
+     - 1.84
+
+The limit is 5 ps rms (4 ps stretch at tt). Of the divider's ten edges, 1, 2
+and 0 found an operating point at their switching point at tt, ss and ff, and
+the others are counted at the largest measured edge (at ff the largest PFD
+edge), which signoff/pending lists. Against the estimate before these sources
+were added (2.01, 2.75 and 1.53 ps in the CI run of 3af8387), the delay cells'
+and buffers' share rose from 0.05 to 0.99 ps at tt with the same edge decks.
+The cause of that rise was not analysed.
 
 
 Control logic
@@ -1037,9 +1201,11 @@ port of the top, counts the ring in the ripple counter to pick the band and the
 pump code, closes the loop, watches lock, keeps vctrl centred through the
 centring path, trims the phase spacing and the duty after lock and runs
 standby. Every control
-leaves through a flop on the rising edge. The PFD enable, the ripple counter's
-gate and clear and the vcentre monitor strobe pass through one more flop on the
-falling edge, so they act 1.6 ns away from the aligned edges. The lock
+leaves through a flop on the rising edge. The PFD enable, the pump code and
+gear, the ripple counter's gate and clear and the vcentre monitor strobe pass
+through one more flop on the falling edge, so they act 1.6 ns away from the
+aligned edges. A pump code change disturbs the pump's currents for about a
+nanosecond, which is why the code stays away from the PFD's pulses. The lock
 detector's toggle, the detector's and the duty sensors' decisions and the two
 monitor bits enter through two-flop synchronisers, and fb is counted by a Gray-coded counter clocked by fb
 and sampled on the falling edge through two flops. The reset is asserted
@@ -1223,7 +1389,8 @@ The registers sit on a synchronous bus in the reference domain. A read returns
 its data registered, in the cycle after bus_valid. A write is refused, with
 nothing changed and the error flag set, when N lies outside 12 to 16, when it
 changes N while the logic stays enabled, when the refresh period is under 256,
-or when it targets a read-only or unused address.
+when it sets a bit above the gear length, or when it targets a read-only or
+unused address.
 
 .. list-table:: Register map
    :header-rows: 1
@@ -1241,12 +1408,12 @@ or when it targets a read-only or unused address.
    * - 1
      - STATUS
      - read, write 1 to clear [11:10]
-     - [3:0] state, [4] phase-valid, [5] no band, [6] K_v not positive, [7] no lock, [8] centring at an end band, [9] trim saturated, [10] refused write, [11] slip, [12] trim done (set when a trim completes, cleared at the next start), [13] in standby, [14] ready (phase-valid with both trims completed without saturation since the last lock from cold)
+     - [3:0] state, [4] phase-valid, [5] no band, [6] K_v not positive, [7] no lock, [8] centring at an end band, [9] trim saturated, [10] refused write, [11] slip, [12] trim done (set when a trim completes, cleared at the next start), [13] in standby, [14] ready (phase-valid with both trims completed without saturation since the last lock from cold), [15] fast gear on
      - 0
    * - 2
      - CODES
      - read
-     - [4:0] band, [11:8] icode
+     - [4:0] band, [12:8] icode (the table's code, or 2·(code + 1) − 1 while the fast gear is on)
      - 0
    * - 3
      - TRIM_A
@@ -1293,6 +1460,11 @@ or when it targets a read-only or unused address.
      - read
      - [5:0] duty180, [13:8] duty270
      - 32, 32
+   * - 14
+     - GEAR
+     - read, write
+     - [7:0] reference cycles of the fast gear after each loop closing (0 turns it off); a write with any of [15:8] set is refused
+     - 32
 
 Calibration time
 ~~~~~~~~~~~~~~~~

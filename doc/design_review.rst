@@ -273,9 +273,10 @@ Review of the built design and of the spread-spectrum plan
 
 Once every row had a figure, the built design was read again by netlist, model,
 RTL, bench and datasheet, with cases worked by hand, and the plan gained the
-spread-spectrum mode. R18, R19, R28 and R30 are built. The others belong to the
-loop's margins (R20 to R27, R29) and to the spread-spectrum mode (R31 to R35),
-which are not built yet, and each stands in signoff/pending under its number.
+spread-spectrum mode. R18 to R24 and R26 to R30 are built, with the misses
+that remain listed in signoff/pending. R25 was tried and not landed, and the
+spread-spectrum mode (R31 to R35) is not built yet. Each open part stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -323,52 +324,85 @@ which are not built yet, and each stands in signoff/pending under its number.
      - high
      - Keepers at vdd/2 on both nodes, a refresh period from the droop of
        both, and a long standby in the model.
-     - Not built yet (signoff/pending).
+     - spice/centring.sp: the OTA's mirrors are off while its output switch
+       is open, and switched keepers hold the OTA's output and the preset
+       tap at vdd/2. Row vcentre_held_leakage (centring bench, every
+       corner: vcentre held at 1/8, 1/2 and 7/8 of vdd, OTA on and off). The
+       refresh period and the long standby in the model are listed in
+       signoff/pending where not built.
    * - R21
      - Relock is 198.4 ns at ss against 200, with no margin for K_v or
        vcentre.
      - high
      - A gear shift for relock and cold lock, at most 150 ns everywhere.
-     - Not built yet (signoff/pending).
+     - spice/charge_pump.sp (a fifth bit, gated so its switches stand
+       still while off), spice/loop_filter.sp (the gear switch),
+       rtl/sequencer.sv (64 cycles of gear after each closing). Rows relock
+       and relock_model (model bench: vcentre at vdd/2, both monitor
+       thresholds, the drift cases' end states and a 1 ms standby, every N)
+       and phase_margin_gear, gear_step (gear_shift bench) and
+       cp_mismatch_fast; logic bench case gear_shift. At ff the relock from
+       the low monitor threshold and the gear's margin miss, and stand in
+       signoff/pending.
    * - R22
      - The model's K_v and C2 are not the loop's: 16.1 MHz against 15.2 MHz
        at tt, N = 16.
      - medium
      - f(vctrl, vcentre) measured with the chip's loads, C2 with the pump and
        OTA, and an agreement case from the model bench's own parameters.
-     - Not built yet (signoff/pending).
+     - benches/characterise.py measures f(vctrl, vcentre) as a table with the
+       chip's loads on the ring and C2 with the pump's output and the OTA's
+       input (rows bandwidth and phase_margin). The agreement case from the
+       model bench's own parameters stands in signoff/pending.
    * - R23
      - The jitter estimate leaves out the shared starving devices' coherent
        flicker, nbias, the divider and the PFD.
      - medium
      - Flicker summed in power and coherently for shared devices, and runs
        for nbias, the divider and the PFD.
-     - Not built yet (signoff/pending).
+     - model/noise.py and benches/noise_runs.py: stage devices summed in
+       power with the starving pair coherent, .noise runs of pbias and
+       nbias, and the divider's and PFD's edges from .noise and their
+       slopes. Rows jitter and jitter_kv_agreement (model bench, every
+       corner); divider edges without an operating point stand in
+       signoff/pending.
    * - R24
      - The pump's current is held flat beyond its sweep, where a 0.5 ns kick
        takes vctrl.
      - medium
      - The pump swept from rail to rail.
-     - Not built yet (signoff/pending).
+     - benches/characterise.py sweeps the pump's up and down currents from
+       0 to vdd at the lock code and the gear's code for the model, and the
+       charge_pump bench prints them at every tenth of vdd (rows relock and
+       cp_mismatch).
    * - R25
      - K_v's flatness is set by thresholds: 23.3 % at ss cold and 17.8 %
        with ff devices and slow passives against 15 %.
      - medium
      - A V-to-I whose slope is set by a resistor.
-     - Not built yet (signoff/pending).
+     - Tried and not landed: an amplifier forcing vctrl across a resistor
+       held K_v within 1.9 to 6.8 % once settled, but settled too slowly for
+       the tuning bench (design failures, "K_v flatness at two crossings").
+       Row kv_flatness at the corners; the crossings stay in signoff/pending.
    * - R26
      - The lock detector's window and the PFD's reset grow with the wire
        load: above 40 ps and 70.6 ps at ss with 0.3 fF.
      - medium
      - Wider stages, and both rows also at twice the wire load.
-     - Not built yet (signoff/pending).
+     - spice/pfd.sp and spice/lock_detector.sp with gate-loaded delay
+       stages. Rows lock_window_wire2 (monitors bench), pfd_reset_wire2 and
+       pfd_delta_wire2 (pfd bench), each bench running its doubled-load case
+       beside the normal one at every corner.
    * - R27
      - A disable and re-enable during calibration lets the old search finish
        on counts taken with the ring stopped.
      - high
      - Calibration returns to idle when enable falls or the sequencer leaves
        its state.
-     - Not built yet (signoff/pending).
+     - rtl/calibration.sv with a run input from the sequencer. Logic bench
+       cases bounce_* (disable, change N and re-enable in each of the twelve
+       states) and retry_band, retry_kv, retry_lock and retry_centring (row
+       logic_bench).
    * - R28
      - Trim completion and saturation are levels kept from the last run, so a
        retry after fail_trim fails before its trim starts, and a re-enable
@@ -387,7 +421,11 @@ which are not built yet, and each stands in signoff/pending under its number.
        step's state lasts one cycle.
      - medium
      - A state honours phase-valid only once it has seen it low.
-     - Not built yet (signoff/pending).
+     - rtl/sequencer.sv. Every logic bench case checks each state's dwell
+       against its budget; cases standby_during_step,
+       refresh_trip_second_last and refresh_trip_last (row logic_bench). The
+       flow bench fails on unconstrained endpoints (row
+       logic_unconstrained).
    * - R30
      - Phase-valid rises while the outputs are still untrimmed, about 6° off
        for 800 cycles.

@@ -664,18 +664,27 @@ lock point leaves the window it tunes the next band and repeats the two align
 runs, once. At tt with the doubled load it moved to band 7; at 0.15 fF the
 lock point stays inside the window at every corner, so the step is not taken.
 
-The PFD's reset and the lock detector's window grow with the wire
-----------------------------------------------------------------
+The PFD's reset and the lock detector's window grew with the wire
+-----------------------------------------------------------------
 
 With 0.3 fF on every local net (`make doubled`, commit 71bec78) the PFD's reset
 pulse at ss grew from 55.7 to 70.6 ps, over the 60 ps limit, and the lock
 detector's window at ss left the bench's 10 to 40 ps sweep, so it missed 4
-cycles of 40 ps pulses. Both delays come from chains of small inverters and
-kit flip-flops whose load is mostly wire. The reset pulse then spans 33.1 ps
-(ff, 0.15 fF) to 70.6 ps (ss, 0.3 fF), more than the 2:1 that the row allows,
-so no scaling of the chain holds both ends. Larger devices in both chains, so
-that the wire is a smaller part of their load, are the fix. They are not made
-yet, and both cases are listed as open.
+cycles of 40 ps pulses. Both delays came from chains of small inverters whose
+load was mostly wire, and the reset pulse spanned 33.1 ps (ff, 0.15 fF) to
+70.6 ps (ss, 0.3 fF), more than the 2:1 that the row allows.
+
+The delay now comes from device capacitance. In the PFD, del2 and del4 carry
+MOS gate loads and are driven by slvt inverters, whose delay spreads less
+from ff to ss, while del1, del3, the nor, the reset nand and the clear devices
+were widened so that their wire costs little. In the lock detector, d1 and d3
+carry gate loads, and the toggle flip-flop's slave path went from 1 to 2 fins,
+because the shortest tick that latches was itself set by wire. Over tt, ss and
+ff at both loads the reset pulse now spans 33.0 to 55.6 ps and the window 18.5
+to 34.5 ps (pfd and monitors benches on the working tree before commit), and
+both benches print the doubled-load figures on every run. The planted tap
+fault had to move to the toggle flip-flop, because a mis-tapped chain now
+gives false flags instead of missed ones.
 
 The standby deck and two decks at ss cold find no operating point
 -----------------------------------------------------------------
@@ -692,14 +701,189 @@ PFD deck, a larger gmin and more gmin and source steps did not help, while
 filter does, so it is not used. A node set for the kit cells' inner nets is
 the fix, and the cases are listed as open.
 
+The centring bench's integrator deck now converges at ss and −40 °C. gmin and
+source stepping met a singular matrix first on the control inverters' inner
+nets, and once those had a node set, on the OTA's bias chain and reference.
+Every copy has static controls, so the run starts from their levels and from
+the bias chain near its own (an initial state, without an operating point),
+and the rest settles within nanoseconds. The bench runs there with the
+centring range at 17.6 %. The standby deck now also runs with the default
+tolerances: without the 1 nA current tolerance it gave the same power at tt,
+ss and ff and with 0.3 fF at ff (0.0311, 0.0272, 0.0401 and 0.0426 mW, scratch
+runs of the deck that signoff wrote for commit 1332f32).
+
 K_v flatness at two crossings
 -----------------------------
 
 At ss and −40 °C (`make crossings`) K_v departs from its band's mean by up to
 23.3 %, and with ff devices and slow passives by 17.8 %, against 15 % (13.9 %
 worst at the corners). Every other ring row holds there.
-Its cause in the degenerated V-to-I stage was not analysed, and the case is
-listed as open.
+The stage hands over between an rvt NMOS with 13 kΩ and an rvt PMOS with
+6.5 kΩ at mid-window, both in weak inversion there, with only 1 to 3 gm·R of
+degeneration, so its slope follows the thresholds.
+
+An amplifier forcing vctrl across a resistor (50 kΩ of the filter's kind),
+with a self-cascoded copy into pbias, held K_v within 1.9 to 6.8 % of each
+band's mean at every corner and crossing once settled (scratch decks of the
+stage with the bench's five levels, 8 ns after release and 3 ns a level). Its
+output gate carries 50 fF for stability and the pairs' 2 µA tails slew it, so
+the stage took 3 to 5 ns to settle after enable (more than 8 ns at ss, −40 °C
+with vctrl at 0.18 V) and 0.3 to 1.3 ns after an 85 mV step. The tuning bench
+measures 2.5 ring periods after release and allows 2 periods between levels,
+so at tt it read a K_v spread of 197 % with two reversals. Two earlier forms
+failed on their own: with a PMOS and an NMOS pair tied at one output the
+forced node could not follow vctrl at the bottom of the window (43.8 % at tt),
+and with diode-loaded pairs and mirrors the copy's cascode left saturation
+near the top (10.6 % at tt but 17.9 % with ss devices and fast passives). Five
+times the tail current shortened the start to 1.3 to 1.6 ns only, with 24 to
+34 % overshoot. The threshold-set stage was kept, and a resistor-set stage that
+starts within a few hundred picoseconds is still needed, so the case stays
+open.
+
+vcentre leaked while held
+-------------------------
+
+The first centring path left two nodes floating while their switches onto
+vcentre were open: the preset divider's tap, with the divider unpowered, and
+the OTA's output, which the OTA drove to a rail while held. One half of each
+switch then had its gate a few tens of millivolts from its source and the
+distance to a rail across it, and vcentre leaked 0.81 nA held at vdd/2 at ss
+against 0.006 nA at tt (centring bench). On 5.5 pF that is 0.15 mV/µs, which
+moved the ring about 16 times faster than vctrl's own droop. The OTA's mirrors
+are now off whenever its output switch is open, and both nodes are held at
+vdd/2 by switched keepers (10 MΩ and 2 MΩ a side) that open when their switch
+closes. The switches were resized for leakage, because at the monitor's
+thresholds an open switch still sees vcentre's distance from vdd/2. Held at
+1/8, 1/2 and 7/8 of vdd, vcentre now leaks at most 0.015, 0.025 and 0.023 nA
+at tt, ss and ff, or 0.6 to 0.7 of vctrl's droop through the ring (centring
+bench on the working tree before commit). The preset from a rail now takes
+1.3 µs at ss in place of 0.35, which is listed as open.
+
+The fifth pump cell moved the static offset
+-------------------------------------------
+
+The fast gear needs a fifth pump bit. Its cell of sixteen units first had its
+steering switches on the PFD's up, upb, dn and dnb lines like the others,
+which doubled the switch load on each line, and the PFD's static offset went
+from +0.3 to +1.6 ps to −4.6 to −5.4 ps (pfd bench at tt, ss and ff). The
+lock rows allow 5 ps of locked error, so this alone could have failed them.
+The fifth cell's switches are now driven through gates of its own bit, so
+they stand still while the bit is off and each line sees one small gate
+input. The offset is back to +0.47 ps at tt (pfd bench on the working tree
+before commit). In the fast gear the cell switches about 25 ps after the
+others with the same pulse width.
+
+Pump code changes disturb the currents for a nanosecond
+-------------------------------------------------------
+
+A code change connects the parked gates of the pump's cells to icp_ref and
+nbase, which share their charge with them. With the pump alone at tt, from
+code 9 to 19 and back, the up current fell to about 20 % and the down current
+to zero for about 0.1 ns, and both were back within 1 % after about 1 ns. A
+code that changes on the rising reference edge, where the PFD's pulses are,
+would pump an unequal charge in that cycle, so the logic changes icode and
+gear away from that edge.
+
+A dummy switch to cancel the gear switch's charge
+-------------------------------------------------
+
+As gear falls, the switch leaves 0.5 to 1.9 fC in the filter, mostly from its
+PMOS half, and vctrl settles 0.11 to 0.45 mV higher (gear_shift bench). A dummy
+PMOS of 56 fins, turned on as the switch turns off, cut the step to about
+0.1 mV either way. Its gate leakage in the normal gear, 40 to 85 pA, would
+nearly double vctrl's standby droop at ss, so it was left out and the step
+is bounded by the gear_step row instead.
+
+Calibration outlived a disable
+------------------------------
+
+The calibration engine ignored enable and the sequencer's state, so after a
+disable and re-enable within a calibration it kept counting on a stopped ring,
+and its late completion was taken as the new run's result. The engine now has
+a run input (enable and the CALIBRATE state), returns to idle the cycle run
+falls, and gates its counter and the pump-table write by it. The logic bench
+disables, changes N and re-enables in every sequencer state.
+
+Stale phase-valid in STEP and in an extended refresh
+----------------------------------------------------
+
+The lock monitor clears its flag a cycle after it is disarmed or cleared, so
+STEP ended after one cycle and a monitor trip in the last two cycles of a
+refresh entered standby a cycle after the band step. A waiting state now
+honours phase-valid only after seeing it low since the wait began (a band step
+in a refresh begins a new wait). The bench checks every state's dwell, and
+runs a standby request during a step and trips at refresh cycles 62 and 63.
+
+PFD left on after the pump on failure and disable
+-------------------------------------------------
+
+On FAILED and on a disable en_cp fell at a rising edge and en_pfd half a cycle
+later. The pump, divider, bias and ring now stay on for one cycle after the
+loop opens there, as on entering standby, and the plant flags any pump or
+divider turn-off while the PFD is on.
+
+Monitor synchronisers unconstrained in the flow
+-----------------------------------------------
+
+A false path from the analog monitor inputs left the first flops of their
+synchronisers unconstrained (six endpoints in check_setup), unnoticed because
+the flow bench did not read check_setup. Those inputs now have a zero input
+delay with a half-cycle max delay and no hold check, and the flow bench fails
+on any unconstrained endpoint.
+
+Fast gear short of phase margin at ff
+-------------------------------------
+
+At ff the filter's R and C1 are both low, so the zero sits high against the
+crossover and the normal gear already has the least margin (58.8° against
+61.3° at tt). The fast gear (code 17 from code 8, R × 0.634) gave 53.5°
+against 55° in the model bench. By the model's loop at ff, a milder R ratio
+helps and a smaller pump step alone does not: R divided by 1.33 with a pump
+of 1.5 to 1.67 times gives 55.6°, while R × 0.634 gives at most 53.5° with
+any pump step from 1.5 to 4 times (at twice). A milder ratio also slows relock, whose
+tail falls with R, so the gear as planned was kept and the case is listed
+as open.
+
+K_v collapses at the low vcentre threshold
+------------------------------------------
+
+The model bench's f(vctrl, vcentre) table at ff shows the ring's vcentre input
+saturating below about 0.15 V, where K_v at mid-window falls from 1.98 to
+0.43 GHz/V. Relock from the monitor's low threshold (0.092 V) then took
+339 ns with the gear against 200. The low threshold must move inside the range
+where K_v holds, or the vcentre input's range must reach lower, and the case
+is listed as open.
+
+Pump sweep from the rail failed at ff
+-------------------------------------
+
+A DC sweep of the pump from vctrl = 0 found no operating point at ff. The
+model bench now sweeps from mid-window out to each rail and joins the two
+halves.
+
+Jitter estimate without the bias lines, divider and PFD
+-------------------------------------------------------
+
+The estimate referred the tuning stage's noise to vctrl alone, left out nbias
+and its mirror, summed the ring's flicker over devices as one amplitude, and
+took the starving pair as independent on each side of a stage. The divider and
+the PFD were not estimated. Every stage device is now summed in power, with
+the starving pair summed coherently over both sides. The bias lines' noise
+enters through their gain, taken from the stages' conductance and the impulse
+sensitivity (this gain gives the ring's K_v to within 16 %). The divider and
+PFD edges come from .noise at their switching points and their slopes. The
+estimate rose from 2.24 to 2.51 ps at tt, and is 3.21 ps at ss (model).
+
+Chain decks without an operating point
+--------------------------------------
+
+The PFD and divider decks of the jitter estimate found no operating point near
+a switching point, because the kit cells' extracted inner nets and latches
+that regenerate in the sweep stop ngspice. The decks hold the kit inverters'
+static outputs, keep the flip-flops that the edge would fire disarmed, find
+the switching point in one sweep, settle the deck there, and start the noise
+run from a node set. The prescaler and the clock inverter still fail, and are
+counted at the largest measured edge until they converge.
 
 The whole run did not fit in CI's two hours
 -------------------------------------------

@@ -4,8 +4,9 @@
 
 RUN_FOLDER is the spec folder of a run, such as build/signoff/quadclock/spec. Each
 plot's footer names the bench, the corner and the commit that made it, which is
-COMMIT if given, else the checkout that holds RUN_FOLDER. PLOT names some of
-tuning, lock and noise; all three are drawn by default.
+COMMIT if given (a hash, or text such as "working tree of 1332f32"), else the
+checkout that holds RUN_FOLDER, named as its working tree when it holds changes.
+PLOT names some of tuning, lock and noise; all three are drawn by default.
 """
 
 import csv
@@ -34,16 +35,20 @@ def commit():
 
 
 def checkout_commit(folder):
+    """'commit X' for a clean checkout, 'working tree of X' when it holds changes."""
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=folder, capture_output=True, text=True,
                                 check=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder,
+                                 capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise SystemExit(f"cannot name the commit of {folder}: {error}")
-    return result.stdout.strip()
+    head = result.stdout.strip()
+    return f"working tree of {head}" if changes.stdout.strip() else f"commit {head}"
 
 
 def stamp(figure, bench, corner, kind="schematic"):
-    text = f"{bench} bench, {corner}, commit {commit()} ({kind}); drawn by doc/plots.py"
+    text = f"{bench} bench, {corner}, {commit()} ({kind}); drawn by doc/plots.py"
     figure.text(0.01, 0.005, text, fontsize=6, color="grey")
 
 
@@ -124,7 +129,10 @@ def main():
     if len(sys.argv) < 2 or not os.path.isdir(sys.argv[1]):
         raise SystemExit(__doc__)
     run = sys.argv[1]
-    COMMIT = sys.argv[2] if len(sys.argv) >= 3 else checkout_commit(run)
+    if len(sys.argv) >= 3:
+        COMMIT = sys.argv[2] if " " in sys.argv[2] else f"commit {sys.argv[2]}"
+    else:
+        COMMIT = checkout_commit(run)
     chosen = sys.argv[3:] or list(plots)
     if unknown := [name for name in chosen if name not in plots]:
         raise SystemExit(f"unknown plots {unknown}; choose from {list(plots)}")

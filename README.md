@@ -1,6 +1,6 @@
 # quadclock
 
-quadclock is a quadrature clock generator for the quarter-rate transmitter of a serial link on the ASAP7 predictive FinFET kit. It makes four phases 90° apart from 3.75 to 5.0 GHz out of a 312.5 MHz reference, with an integer-N charge-pump PLL (N = 12 to 16). The phase detector is a tri-state PFD with a short reset path, so its valid range ±(2π − Δ) stays close to a full cycle and large errors during lock and relock are corrected without cycle slips. The oscillator is a four-stage pseudo-differential ring with a 5-bit capacitor bank, tuned by vctrl and, slowly, by vcentre from an OTA-C integrator that keeps vctrl at mid-window while supply and temperature drift. Each output phase has a delay cell that trims its rising edge alone, in a pair whose latch makes each fall follow the partner's rise, and an output buffer that trims its falling edge alone against a duty sensor of its pair. Control logic in SystemVerilog, clocked from the reference, finds the band, sets the pump code from the measured K_v, closes the loop, judges lock with a lock detector, follows drift through a vcentre monitor, trims the phase spacing and then the duty, raises ready once locked and trimmed, and runs standby with refresh. Supply is 0.7 V ±5 %, junction temperature −40 to 125 °C.
+quadclock is a quadrature clock generator for the quarter-rate transmitter of a serial link on the ASAP7 predictive FinFET kit. It makes four phases 90° apart from 3.75 to 5.0 GHz out of a 312.5 MHz reference, with an integer-N charge-pump PLL (N = 12 to 16). The phase detector is a tri-state PFD with a short reset path, so its valid range ±(2π − Δ) stays close to a full cycle and large errors during lock and relock are corrected without cycle slips. The oscillator is a four-stage pseudo-differential ring with a 5-bit capacitor bank, tuned by vctrl and, slowly, by vcentre from an OTA-C integrator that keeps vctrl at mid-window while supply and temperature drift. Each output phase has a delay cell that trims its rising edge alone, in a pair whose latch makes each fall follow the partner's rise, and an output buffer that trims its falling edge alone against a duty sensor of its pair. Control logic in SystemVerilog, clocked from the reference, finds the band, sets the pump code from the measured K_v, closes the loop with a fast gear (pump doubled and R cut by a switch) for its first 64 cycles, judges lock with a lock detector, follows drift through a vcentre monitor, trims the phase spacing and then the duty, raises ready once locked and trimmed, and runs standby with refresh. Supply is 0.7 V ±5 %, junction temperature −40 to 125 °C.
 
 ```
  ref ──►┌─────┐ up  ┌──────┐ vctrl ┌────────────────────┐ p0,p90,p180,p270 ┌────────────┐   ┌─────────┐
@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit 3af8387 with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 790 unit tests passed, 55 of 55 rows met and all four planted faults caught, in 3664 s from the install to the verdict (spec 3079 s, faults 557 s, 434 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, whose circuits and benches 3af8387 keeps apart from the standby deck's start) both are met on every seed, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
+Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that miss (relock and relock_model at ff, phase_margin_gear at ff) are listed in signoff/pending, so the sign-off verdict is SIGNOFF OPEN until they are met. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit 3af8387 with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 790 unit tests passed, 55 of 55 rows met and all four planted faults caught, in 3664 s from the install to the verdict (spec 3079 s, faults 557 s, 434 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, whose circuits and benches 3af8387 keeps apart from the standby deck's start) both are met on every seed, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows 
 
 `signoff run signoff/quadclock.toml --release` was last run on a clean clone of commit 9e3968f, where its spec check failed on the two mismatch rows (2.83° and 1.50 % worst of ten seeds), its lock check passed and every other row was met. With the present design CI meets both on seeds 1 and 2 and `make mismatch` meets both on all ten seeds; no release run of it has been made. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
 
-The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, the rows that fail with the wire loads doubled (the PFD's reset pulse and the lock detector's window at ss, model agreement at tt) and at the crossings (K_v flatness at ss cold and with ff devices and slow passives, three decks without an operating point). The datasheet gives each with its figure.
+The project's own open items, outside the specification's rows, are in signoff/pending too: relock from vcentre at the monitor's low threshold and the fast gear's phase margin at ff, the plan's trim step and range, model agreement with the wire loads doubled at tt, the crossings (K_v flatness at ss cold and with ff devices and slow passives, two noise decks without an operating point), the divider's edges in the jitter estimate, the slower vcentre preset, the resistor-set tuning stage that was tried and not landed, and the spread-spectrum mode. The datasheet gives each with its figure.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
@@ -116,6 +116,8 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 | flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 14.3 | 9.4 |
 | doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
 | crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
+| gear_shift | deck, new with the fast gear: the filter released from each preset tap and gear dropped | 1.6, 1.6, 1.5 (user time of `signoff sim` alone on the working tree before 4d71a41, beside other runs) | 1.9, 1.8, 1.7 in those runs |
+| monitors, pfd, centring, model, logic and flow after 4d71a41's changes | the doubled-wire runs inside monitors and pfd, nine held vcentre copies in centring, the gear, both droops and the new relock and jitter runs in model, the new logic cases | monitors 1.9, 2.0, 3.0; pfd 3.7, 4.1, 4.0; centring 4.9, 4.3, 6.7; model 16.5, 10.3, 18.2 (ngspice and Python); logic 1.3; flow 14.9 (each run alone on the working tree beside other runs, a load of 6 to 10) | not measured in CI |
 | trim_decisions | command, two processes, outside CI (`make decisions`): the trim bench with the decisions one LSB either side of the codes found | 21.3 at tt on commit 6194200, with the figures of the earlier bench (1.627°, 0.249 %, 2 of 24 decisions against the search) | 16.7 at tt alone |
 | trim_mismatch, ten seeds | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 219.2 for the ten on commit 533453d, 21.9 a seed (aim 15) | 53.6, beside the detector bench at three corners for its first 20 minutes |
 
