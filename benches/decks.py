@@ -48,7 +48,9 @@ def run_with_retry(name, body, probes, folder, steps, bench="bench"):
         label = name if index == 0 else f"{name}_retry{index}"
         text = largest if isinstance(largest, str) else f"{largest:.4g}"
         try:
-            return spicerun.run(label, body.replace(STEP_MARK, text), probes, folder=os.path.join(folder, label))
+            waves = spicerun.run(label, body.replace(STEP_MARK, text), probes, folder=os.path.join(folder, label))
+            waves.step = largest
+            return waves
         except spicerun.SimulationError as error:
             if STALL not in str(error) or index == len(steps) - 1:
                 raise

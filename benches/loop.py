@@ -699,12 +699,24 @@ def window_step(vctrl, levels):
 
 
 def align_top(band, code, n, starts, vcentre, folder, steps, suffix):
-    """The top's free-running points from the two align runs at one band."""
+    """The top's free-running points from the two align runs at one band.
+
+    K_v comes from the two runs' frequency difference, and the step alone
+    moves the frequency by about as much (0.36 against 1.95 GHz/V at tt with
+    one run at 4 ps and the other at 2 ps), so a run that needed a finer step
+    than its partner is repeated at that step.
+    """
+    stop = REF_DELAY + (TOP["release_edge"] + 1) * T_REF + 0.5e-9
+    names = [name + suffix for name in ("align_low", "align_high")]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        aligns = [pool.submit(transistor_run, name + suffix, TOP, band, code, n, start, vcentre, folder, steps, 0.0,
-                              REF_DELAY + (TOP["release_edge"] + 1) * T_REF + 0.5e-9)
-                  for name, start in zip(("align_low", "align_high"), starts)]
-        return [future.result() for future in aligns]
+        aligns = [future.result() for future in
+                  [pool.submit(transistor_run, name, TOP, band, code, n, start, vcentre, folder, steps, 0.0, stop)
+                   for name, start in zip(names, starts)]]
+    finest = max(steps.index(run.waves.step) for run in aligns)
+    return [run if steps.index(run.waves.step) == finest else
+            transistor_run(f"{name}_at_{steps[finest]}", TOP, band, code, n, start, vcentre, folder, steps[finest:],
+                           0.0, stop)
+            for run, name, start in zip(aligns, names, starts)]
 
 
 def lock_setup(corner, n, folder, steps):
