@@ -493,6 +493,12 @@ def cp_deck():
     ])
 
 
+# At ff each sweep's first point needs gmin stepping, and with the gated fifth
+# cell the code-31 sweep's failed on the bias's kit inverter. 1 TOhm on every
+# node lets it converge and moves the currents by well under a nanoampere.
+CP_SHUNT = ".options rshunt=1e12"
+
+
 def cp_currents(codes, folder):
     """(vctrl points, {code: up A}, {code: down A}) from dc sweeps over 0 to vdd, two runs for every code.
 
@@ -520,7 +526,8 @@ def cp_currents(codes, folder):
             plot += 2
             columns += [(f"up{code}", f"dc{plot - 1}.up"), (f"down{code}", f"dc{plot}.down")]
         control += [f"let {column} = {source}" for column, source in columns]
-        return _table(name, cp_deck(), "\n".join(control), [column for column, _ in columns], folder, "v-sweep", end)
+        return _table(name, cp_deck() + "\n" + CP_SHUNT, "\n".join(control), [column for column, _ in columns], folder,
+                      "v-sweep", end)
 
     low, high = _parallel([lambda: half("cp_dc_low", 0.0), lambda: half("cp_dc_high", vdd)])
     points, up, down = join_sweeps(low, high, codes)

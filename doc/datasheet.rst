@@ -557,8 +557,9 @@ The vcentre limit keeps vcentre's effect on the ring, through the centring
 gain, under vctrl's own droop at ss (5.55 pF × 0.0158 mV/µs × 1.363/2.793 =
 43 pA). The keepers made the preset from a rail slower (1.3 µs at ss against
 0.35 µs), longer than the start's 32 cycles, which signoff/pending lists.
-With the gated fifth cell the PFD's static offset is +0.47 ps at tt (pfd
-bench), where the ungated cell had moved it to −4.6 ps.
+With the gated fifth cell the PFD's static offset is +0.38 ps at tt and
+−0.33 ps at ff (pfd bench), where the ungated cell had moved it to −4.58 and
+−4.62 ps.
 
 Lock detector, monitor and trim
 -------------------------------

@@ -769,9 +769,16 @@ from +0.3 to +1.6 ps to −4.6 to −5.4 ps (pfd bench at tt, ss and ff). The
 lock rows allow 5 ps of locked error, so this alone could have failed them.
 The fifth cell's switches are now driven through gates of its own bit, so
 they stand still while the bit is off and each line sees one small gate
-input. The offset is back to +0.47 ps at tt (pfd bench on the working tree
-before commit). In the fast gear the cell switches about 25 ps after the
-others with the same pulse width.
+input. The first gates were nand and nor stacks, which brought the offset
+back to +0.47 ps at tt, but a stack's inner node floats while the bit is off,
+and in CI on commit 6bb1933 the pfd bench and the gear_shift deck found no
+operating point at ff (singular matrix on the lock detector's and the kit
+inverters' inner nets, so the stacks were not shown to be the cause). Pass
+gates with a clamp on each gated node, which leave no node floating,
+replaced them: offset +0.38 ps at tt and −0.33 ps at ff, every pfd row met at tt and
+ff, and gear_step 0.448 mV at ff (pfd, gear_shift and charge_pump benches on
+the working tree after 6bb1933). In the fast gear the cell switches about
+20 ps after the others with the same pulse width.
 
 Pump code changes disturb the currents for a nanosecond
 -------------------------------------------------------
@@ -884,6 +891,41 @@ static outputs, keep the flip-flops that the edge would fire disarmed, find
 the switching point in one sweep, settle the deck there, and start the noise
 run from a node set. The prescaler and the clock inverter still fail, and are
 counted at the largest measured edge until they converge.
+
+The loop bench read K_v from two runs at different steps
+--------------------------------------------------------
+
+With the new blocks the whole top stalled at a 4 ps step at tt too (on node
+ref_in, the kit inverter's extracted net at the reference input), in the low
+align run but not the high one. The low run was repeated at 2 ps, and the
+step alone moved the top's frequency by about as much as the 5 mV between the
+two runs, so K_v read 0.36 GHz/V against about 1.95, the pump code came out
+at 15, and model agreement on the top's run read 79.3 % against 20 (loop
+bench at tt on the files of commit 4d71a41). An align run that needed a finer
+step than its partner is now repeated at that step.
+
+The pump's sweep at code 31 found no operating point at ff
+---------------------------------------------------------
+
+With the fifth cell gated by pass gates, the model bench's pump sweeps at ff
+stopped at code 31 (the first point of the last sweep, on the bias's kit
+inverter), where every earlier sweep's first point had already needed gmin
+stepping. The pump decks now carry 1 TΩ from every node to ground, as the
+standby deck does, which moves the measured currents by well under a
+nanoampere, and all 64 sweeps of the failing deck then ran (scratch run of the
+deck that the model bench wrote).
+
+The planted filter fault crashed the model bench
+------------------------------------------------
+
+With the model bench's filter step now at 12 ns and the pump on vctrl, the
+planted fault's tenfold zero resistor left vctrl still moving from the supply
+ramp at the step (R·C2 about 11 ns), so the bench stopped with an error, and
+signoff, which needs the row to go from pass to fail, did not count the fault
+as caught (CI on commit 6bb1933). The fault is now a doubled resistor (each
+part of the split entered with the whole 9.5 kΩ), which settles in time and
+doubles the loop gain: about 32 MHz against the 24 MHz limit by the model's
+loop at ff.
 
 The whole run did not fit in CI's two hours
 -------------------------------------------

@@ -140,37 +140,35 @@ Nsd5d nd5 dnb5 dump vss nmos_lvt l=20n nfin=4 nf=16              $ same as the v
 * fifth cell's steering, gated by its bit
 * Driven straight from the PFD, its switches doubled the load on up, upb, dn
 * and dnb, and the static offset went from about +1 ps to -5 ps (pfd bench).
-* Gated, they stand still while the bit is off, and the PFD sees one small
-* gate input a line. In the fast gear the cell switches about 25 ps after the
-* others, with the same pulse width.
-Nu5np1 u5n up vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ small input, a sixteenth of the line's switch load
-Nu5np2 u5n c4 vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ static
-Nu5nn1 u5n up u5s vss nmos_lvt l=20n nfin=2 nf=1                 $ small input
-Nu5nn2 u5s c4 vss vss nmos_lvt l=20n nfin=2 nf=1                 $ static
+* Gated, they stand still while the bit is off, and each line sees one small
+* pass gate. Pass gates with a clamp, not nand and nor stacks, leave no node
+* floating while the bit is off; with the stacks the pfd and gear benches
+* found no operating point at ff. In the fast gear the cell switches about
+* 20 ps after the others, with the same pulse width.
+Nu5tn u5n c4 upb vss nmos_lvt l=20n nfin=2 nf=1               $ pass gate, small against the line's 64 switch fins
+Nu5tp u5n c4b upb vdd pmos_lvt l=20n nfin=2 nf=1               $ pass gate
+Nu5cl u5n c4 vdd vdd pmos_lvt l=20n nfin=2 nf=1                  $ clamp high while the bit is off
 Nu5ap u5a u5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Nu5an u5a u5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Nu5bp upb5 u5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                $ drives 64 switch fins
 Nu5bn upb5 u5a vss vss nmos_lvt l=20n nfin=2 nf=6                $ drives 64 switch fins
-Nv5np1 v5n upb v5s vdd pmos_lvt l=20n nfin=2 nf=1                $ small input, as on up
-Nv5np2 v5s c4b vdd vdd pmos_lvt l=20n nfin=2 nf=1                $ static
-Nv5nn1 v5n upb vss vss nmos_lvt l=20n nfin=2 nf=1                $ small input
-Nv5nn2 v5n c4b vss vss nmos_lvt l=20n nfin=2 nf=1                $ static
+Nv5tn v5n c4 up vss nmos_lvt l=20n nfin=2 nf=1                 $ pass gate, as on upb
+Nv5tp v5n c4b up vdd pmos_lvt l=20n nfin=2 nf=1                $ pass gate
+Nv5cl v5n c4b vss vss nmos_lvt l=20n nfin=2 nf=1                 $ clamp low while the bit is off
 Nv5ap v5a v5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Nv5an v5a v5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Nv5bp up5 v5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                 $ drives 64 switch fins
 Nv5bn up5 v5a vss vss nmos_lvt l=20n nfin=2 nf=6                 $ drives 64 switch fins
-Nd5np1 d5n dn vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ small input, as on up
-Nd5np2 d5n c4 vdd vdd pmos_lvt l=20n nfin=2 nf=1                 $ static
-Nd5nn1 d5n dn d5s vss nmos_lvt l=20n nfin=2 nf=1                 $ small input
-Nd5nn2 d5s c4 vss vss nmos_lvt l=20n nfin=2 nf=1                 $ static
+Nd5tn d5n c4 dnb vss nmos_lvt l=20n nfin=2 nf=1               $ pass gate, as on upb
+Nd5tp d5n c4b dnb vdd pmos_lvt l=20n nfin=2 nf=1               $ pass gate
+Nd5cl d5n c4 vdd vdd pmos_lvt l=20n nfin=2 nf=1                  $ clamp high while the bit is off
 Nd5ap d5a d5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Nd5an d5a d5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Nd5bp dnb5 d5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                $ drives 64 switch fins
 Nd5bn dnb5 d5a vss vss nmos_lvt l=20n nfin=2 nf=6                $ drives 64 switch fins
-Ne5np1 e5n dnb e5s vdd pmos_lvt l=20n nfin=2 nf=1                $ small input, as on up
-Ne5np2 e5s c4b vdd vdd pmos_lvt l=20n nfin=2 nf=1                $ static
-Ne5nn1 e5n dnb vss vss nmos_lvt l=20n nfin=2 nf=1                $ small input
-Ne5nn2 e5n c4b vss vss nmos_lvt l=20n nfin=2 nf=1                $ static
+Ne5tn e5n c4 dn vss nmos_lvt l=20n nfin=2 nf=1                 $ pass gate, as on upb
+Ne5tp e5n c4b dn vdd pmos_lvt l=20n nfin=2 nf=1                $ pass gate
+Ne5cl e5n c4b vss vss nmos_lvt l=20n nfin=2 nf=1                 $ clamp low while the bit is off
 Ne5ap e5a e5n vdd vdd pmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Ne5an e5a e5n vss vss nmos_lvt l=20n nfin=2 nf=2                 $ fan-out of about 2
 Ne5bp dn5 e5a vdd vdd pmos_lvt l=20n nfin=2 nf=8                 $ drives 64 switch fins
@@ -244,19 +242,15 @@ Cw46 gn4 vss {wire_cap}
 Cw47 pu5 vss {wire_cap}
 Cw48 nd5 vss {wire_cap}
 Cw49 u5n vss {wire_cap}
-Cw50 u5s vss {wire_cap}
 Cw51 u5a vss {wire_cap}
 Cw52 upb5 vss {wire_cap}
 Cw53 v5n vss {wire_cap}
-Cw54 v5s vss {wire_cap}
 Cw55 v5a vss {wire_cap}
 Cw56 up5 vss {wire_cap}
 Cw57 d5n vss {wire_cap}
-Cw58 d5s vss {wire_cap}
 Cw59 d5a vss {wire_cap}
 Cw60 dnb5 vss {wire_cap}
 Cw61 e5n vss {wire_cap}
-Cw62 e5s vss {wire_cap}
 Cw63 e5a vss {wire_cap}
 Cw64 dn5 vss {wire_cap}
 .ends charge_pump

@@ -123,6 +123,8 @@ CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minut
 
 The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). With the trim bench's final codes alone, the flow on four cores and the longest benches started first, `bash .ci/run` on a clean clone of commit 86bb925 took 4291 s with nothing beside it (spec 3429 s, faults 816 s), still more than twice the aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner alone and 17 to 20 in CI against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. In the CI run of 86bb925 the model bench took 12 to 14 CPU minutes a corner against 10, the loop bench 48 minutes of wall time at ff against 25, the flow 16 minutes against 15, and the logic bench 1.6 CPU minutes against 3. CI on a clean clone of commit b6fad0f took 5879 s with nothing beside it (spec 5078 s, faults 762 s), with the trim bench at 30 to 43 CPU minutes a corner and the trim bench at ff ending the spec part after 65 minutes of wall time. CI on a clean clone of commit 3af8387, with the larger detector and the same benches otherwise, took 3664 s (spec 3079 s, faults 557 s), less than the 4291 s of 86bb925 before the seed workers were added, with every bench that prints its CPU time at 46 to 77 % of its figure in the run of b6fad0f at a similar load; the two runs differ more than their designs do, so a single run's time here is only good to some tens of percent. In the run of 3af8387 the trim benches started 12 to 13 minutes in and the trim bench at ff ended the spec part after 38 minutes of wall time, two minutes after the last block bench. The whole run used 434 CPU minutes against the aim of 240, so cutting CPU time remains open.
 
+`bash .ci/run` on a clean clone of commit 6bb1933, with a few bench runs beside it at the start, took 4130 s for its spec part and 849 s for its planted faults, against 3079 and 557 s for 3af8387. The loop bench took 50.5, 27.3 and 48.4 CPU minutes at tt, ss and ff (46.4, 21.5 and 36.3 wall), because the whole top now stalls at a 4 ps step at tt as well, the model bench 19.3, 10.7 and 19.6 (20.9, 13.4 and 20.6 wall), the trim bench 29.1, 20.9 and 32.1, trim_mismatch 50.9, the monitors bench 2.0, 2.1 and 3.0, the flow 15.3 and the logic bench 1.4. That run failed on three things, all mended after it and rerun alone: the pfd bench and the gear_shift deck found no operating point at ff, the planted filter fault made the model bench stop instead of failing its bandwidth row, and (once the first was mended) the model bench's pump sweep at ff stopped at code 31 (see the design failures). Cutting CI's CPU time remains open.
+
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
 ## Use
