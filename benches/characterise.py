@@ -169,7 +169,7 @@ def _code_sources(prefix, value, width):
 # the pump and the OTA's input on C2, and the kick is some 15 mV). We use a
 # transient because the disabled ring's operating point, which an ac run
 # needs, does not converge at ff and -40 C.
-STEP_AT = 12e-9
+STEP_AT = 24e-9
 STEP_LENGTH = 10e-9
 STEP_RISE = 1e-12
 STEP_LARGEST = (20e-12, 10e-12, 5e-12)

@@ -945,3 +945,70 @@ was given four cores (13.9 minutes of wall time beside other runs, against
 17.8 alone on two, with the same figures), and the project's rows now start
 the longest benches first. `bash .ci/run` on a clean clone of commit 86bb925
 then took 4291 s, with 3429 s for the spec part and 816 s for the faults.
+
+The planted filter fault stopped the model bench at ss
+------------------------------------------------------
+
+CI on commit a69cb52 failed on the planted filter fault: with each part of
+the split resistor at the whole 9.5 kΩ, the model bench at ss stopped with
+"vctrl still moves at 1.51e+05 V/s before the step", so the bandwidth row had
+no figure at ss and signoff did not count the fault as caught. The supply
+ramp's kick on vctrl decays with R·C2, and the doubled resistor left 0.5 mV of
+drift at the 12 ns step (scratch copies of the step deck at ss: 1.75e4 V/s
+unpatched, 1.51e5 V/s patched, against about 5e4 V/s that the settling check
+allows). The step now comes at 24 ns. The model bench on a patched copy at ss
+then read 28.8 MHz (bandwidth fails, as the fault should make it).
+
+The ring's K_v collapsed with vcentre at the monitor's low threshold
+--------------------------------------------------------------------
+
+Relock from vcentre at the monitor's low threshold took 339.2 ns at ff (model
+bench on a69cb52). The centring stage's PMOS half, gated by vcentre and
+sourcing into pbias, runs in triode once its gate is near ground (pbias sits
+above vcentre plus a threshold), so its current followed pbias and took the
+tuning stage's current away; at ff it took all of it and pinned the diode.
+DC sweeps of the tuning and centring stages (scratch decks) gave the slope of
+pbias's current on vctrl at mid-window, with vcentre at 1/8 of vdd, as 0.31,
+0.56 and 0.04 of its value at vdd/2 at tt, ss and ff. A larger source resistor
+with a wider PMOS held 0.73 to 0.75 but left only 56 % of the current to take
+away at ss, too little for the centring range. The stage is now an NMOS that
+carries most of the standing current at vdd/2 and stays in saturation
+(0.84 to 0.96 of the slope at 1/8 of vdd). Model bench at ff: relock from the
+low threshold 118.4 ns.
+
+The first NMOS centring stage missed kv_flatness and a cold lock
+----------------------------------------------------------------
+
+The first NMOS stage (6.5 kΩ, 200 kΩ for the rest of the standing current)
+raised the currents at ff by about 13 %: the tuning bench read kv_flatness
+15.08 % at ff (K_v falling toward the top of the window), and in the model
+bench at ff the logic's calibration failed at N = 12, as band 31 no longer
+reached 3.75 GHz low enough in the window. The rising tuning half's resistor
+went from 13 to 11 kΩ (a DC prediction through each band's measured f(I) put
+the flatness at 7 to 12 %), and the standing current came back to the old
+level.
+
+The NMOS centring stage raised drift_error to 5.19 ps at ss
+-----------------------------------------------------------
+
+The PMOS half had also made the ring less sensitive to vdd, as its current
+rose with vdd at a held vcentre. Without it the ring's supply sensitivity at
+ss rose from 58.5 to 69.0 %/V, and a supply ramp at N = 15 gave 5.19 ps
+against 5 (model bench at ss). 120 kΩ from vdd into the NMOS's source took
+4 to 7 µA/V more away but lowered the current at the bottom of the window,
+and with C2 at 50 fF the figure read 5.71 ps at ss and 5.22 at tt. A PMOS
+gated by vcentre that feeds the NMOS's source from 50 kΩ (its drain near
+ground, so it never leaves saturation) takes 20 to 37 µA/V away as vdd rises:
+drift_error 4.34, 4.93 and 4.84 ps at tt, ss and ff.
+
+The fast gear's phase margin at ff
+----------------------------------
+
+The gear (pump code 2 (icode + 1) - 1, R × 0.634) gave 53.2 to 53.5° at ff,
+where R and C1 are low and the zero sits high, and the pole from C2 and the
+reference's sampling take the rest. A gear with R × 0.75 and a pump of 1.75
+times gave 55.4° by the model's loop but relock_model 160 ns at ss (model
+bench on a patched copy). C2 is now 50 fF in place of 115 fF, which moves the
+pole up: the model bench reads 55.3° in the gear at ff and 61.2° in the
+normal gear, with the reference spur still far inside its −30 dBc limit by the
+ripple's scale (not yet run on transistors at the time of writing).

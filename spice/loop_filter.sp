@@ -5,7 +5,7 @@
 Rzero vctrl split {0.625*9.5k*res_factor}
 Rgear split zero {0.375*9.5k*res_factor}
 C1 zero vss {4.7p*cap_factor}
-C2 vctrl vss {115f*cap_factor}
+C2 vctrl vss {50f*cap_factor}
 
 * gear switch, R/1.6 while gear is high
 * The switch is on 68 to 190 ohm across the window at every corner, so with

@@ -31,12 +31,12 @@ Nb0n b0 bandk0 vss vss nmos_lvt l=20n nfin=2 nf=1       $ static level
 * either rail, but the hand-over between them keeps K_v within about 13 %.
 * vctrl sees only the two gates.
 Nvn pbias vctrl vsn vss nmos_rvt l=40n nfin=2 nf=1     $ rising half of the tuning current
-Rvn vsn vrn {13k*res_factor}                            $ degeneration, sets the rising slope
+Rvn vsn vrn {11k*res_factor}                            $ degeneration, sets the rising slope
 Nvne vrn eni vss vss nmos_lvt l=20n nfin=2 nf=2        $ enable, small drop against the resistor
 Nvp pbias vctrl vsp vdd pmos_rvt l=40n nfin=2 nf=1     $ falling half of the tuning current
-Rvp vsp vrp {6.5k*res_factor}                           $ degeneration, sets the falling slope
+Rvp vsp vrp {6k*res_factor}                             $ degeneration, sets the falling slope
 Nvpe vrp enb vdd vdd pmos_lvt l=20n nfin=2 nf=2        $ enable
-Rv0 pbias vr0 {22k*res_factor}                          $ standing current, keeps the mirrors on at the bottom of the window
+Rv0 pbias vr0 {250k*res_factor}                         $ the standing current's rest once the centring stage carries most of it
 Nv0e vr0 eni vss vss nmos_lvt l=20n nfin=2 nf=2        $ enable
 Npd pbias pbias vdd vdd pmos_lvt l=40n nfin=2 nf=8     $ diode, half of each stage's control device
 Npm nbias pbias vdd vdd pmos_lvt l=40n nfin=2 nf=8     $ copy for the NMOS side
@@ -45,17 +45,27 @@ Npoff pbias eni vdd vdd pmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branc
 Nnoff nbias enb vss vss nmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branches when parked
 
 * Centring stage
-* vcentre gets a second V-to-I stage into pbias rather than load devices tied
-* to it, so vcentre sees two gates on a quiet node and the ring's edges never
-* reach the integrator's capacitor. The two halves carry about 3 uA each at
-* vdd/2 and cancel to within 1 uA over the corners, so the bands move by under
-* 1 % from where the tuning stage alone puts them.
-Ncn pbias vcentre vcsn vss nmos_rvt l=40n nfin=2 nf=2     $ adds current as vcentre rises, about 20 uA at the top
-Rcn vcsn vcrn {6k*res_factor}                             $ degeneration, sets the rising slope
-Ncne vcrn eni vss vss nmos_lvt l=20n nfin=2 nf=4          $ enable
-Ncp pbias vcentre vcsp vdd pmos_rvt l=40n nfin=2 nf=2     $ takes current away as vcentre falls, about 20 uA at the bottom
-Rcp vcsp vcrp {3k*res_factor}                             $ degeneration, half of Rcn for the weaker PMOS
-Ncpe vcrp enb vdd vdd pmos_lvt l=20n nfin=2 nf=4          $ enable
+* vcentre gets a V-to-I stage into pbias rather than load devices tied to it,
+* so vcentre sees two gates on a quiet node and the ring's edges never reach
+* the integrator's capacitor. An NMOS that sinks from pbias carries most of the
+* standing current at vdd/2 (about 15 uA at tt), so it takes at most that
+* current away as vcentre falls: 87 to 88 % of pbias's current at mid-window
+* at every corner, and the ring's K_v on vctrl stays within 4 to 16 % of its
+* value at vdd/2 with vcentre at the monitor's low threshold. It stays in
+* saturation below vdd/2, with its drain on pbias well above its source.
+* A PMOS gated by vcentre feeds that NMOS's source from vdd: it steepens the
+* stage as vcentre falls, and its current rises with vdd at a held vcentre, so
+* the stage takes 20 to 37 uA/V away from pbias as vdd rises and the ring's
+* supply sensitivity falls. Its drain sits near ground, so it never leaves
+* saturation. A PMOS that took current from pbias itself instead ran into
+* triode with its gate near ground, stole the tuning stage's current through
+* pbias and pinned the diode at ff, where K_v fell to a few percent.
+Ncn pbias vcentre vcsn vss nmos_slvt l=40n nfin=2 nf=8    $ low threshold and 16 fins leave 15 uA at vdd/2 across 7 k
+Rcn vcsn vcrn {7k*res_factor}                             $ degeneration, gm R about 3, sets the slope near vdd/2
+Ncne vcrn eni vss vss nmos_lvt l=20n nfin=2 nf=4          $ enable, small drop against the resistor
+Ncq vcsn vcentre vcsq vdd pmos_lvt l=40n nfin=2 nf=2      $ 2 to 4 uA at vdd/2; its source resistor sets its slope
+Rcq vcsq vcrq {50k*res_factor}                            $ degeneration, holds the supply term at about 1/(R + 1/gm)
+Ncqe vcrq enb vdd vdd pmos_lvt l=20n nfin=2 nf=2          $ enable, small drop against 50 k
 
 * Stages
 * The first stage parks the ring, and the others carry the same devices tied off.
@@ -87,6 +97,6 @@ Cw_vrp vrp vss {wire_cap}
 Cw_vr0 vr0 vss {wire_cap}
 Cw_vcsn vcsn vss {wire_cap}
 Cw_vcrn vcrn vss {wire_cap}
-Cw_vcsp vcsp vss {wire_cap}
-Cw_vcrp vcrp vss {wire_cap}
+Cw_vcsq vcsq vss {wire_cap}
+Cw_vcrq vcrq vss {wire_cap}
 .ends ring
