@@ -67,17 +67,20 @@ search.
 
 A band chosen at one supply and temperature does not cover the drift to the
 other ends of their ranges (20 % at ss against a band span of 12 %), so the
-ring has a second, slow tuning input. vcentre drives a second degenerated
-V-to-I stage into the same starved branch as vctrl. An OTA-C integrator
+ring has a second, slow tuning input. vcentre drives an NMOS that sinks from
+the same starved branch as vctrl and carries most of its standing current at
+vdd/2, with a PMOS gated by vcentre feeding that NMOS's source from vdd; both
+stay in saturation over vcentre's range, so vctrl's gain holds with vcentre at
+the monitor's thresholds, and the PMOS lowers the ring's supply sensitivity. An OTA-C integrator
 (spice/centring.sp, 5 pF, about 0.35 µA) compares vctrl with vdd/2 from its
 own string and moves vcentre until vctrl sits at mid-window again. Its
 crossover is 30 to 50 kHz, under a hundredth of the main loop's bandwidth, so
 the main loop does not see it. During calibration vcentre is preset to vdd/2
 and held, and it is released once the loop has locked. In standby the OTA is
 off and vcentre holds on its capacitor. The centring input moves the ring by
-more than ±16 % at every corner, but K_v falls as vcentre leaves vdd/2 (by 8
-to 18 % half-way to either end, centring bench), so the band step that the
-logic makes near the ends of the range is still needed for extreme drift.
+more than ±15 % at every corner (centring bench on commit d776a46: 16.7,
+20.0 and 15.0 % at tt, ss and ff), and the band step that the logic makes near
+the ends of the range is still needed for extreme drift.
 
 Lock is judged on phase by a lock detector beside the PFD
 (spice/lock_detector.sp). It forms up xor dn, so the reset overlap with both
@@ -980,7 +983,7 @@ from 1 to 100 MHz.
      - 1, 7, 15.9, 62.7
      - 18, 8, 17.1, 59.0
 
-.. list-table:: Loop dynamics and drift (model bench, model on measured blocks, scratch runs of the files of commit 4d71a41 at each corner)
+.. list-table:: Loop dynamics and drift (model bench, model on measured blocks, runs of the working tree of commit d776a46 at each corner)
    :header-rows: 1
 
    * - Figure
@@ -989,19 +992,19 @@ from 1 to 100 MHz.
      - ff
      - Limit
    * - bandwidth, N nearest a limit (MHz)
-     - 17.05
-     - 16.26
-     - 17.90
+     - 16.79
+     - 17.18
+     - 18.20
      - 8 to 24
    * - phase margin, normal gear, least (deg)
-     - 61.3
-     - 62.4
-     - 58.8
+     - 65.0
+     - 66.6
+     - 61.2
      - ≥ 55
    * - phase margin, fast gear, least (deg)
-     - 57.1
-     - 59.0
-     - 53.5
+     - 60.1
+     - 62.5
+     - 55.3
      - ≥ 55 (own)
    * - R in the fast gear over R
      - 0.636
@@ -1009,19 +1012,19 @@ from 1 to 100 MHz.
      - 0.634
      - 
    * - C2 with the pump and OTA (fF)
-     - 118.9
-     - 130.1
-     - 107.6
+     - 53.9
+     - 58.6
+     - 49.1
      - 
    * - centring crossover over f_c, largest
-     - 0.0024
+     - 0.0025
      - 0.0019
-     - 0.0032
+     - 0.0036
      - ≤ 0.01 (own)
    * - vctrl droop in standby (mV/µs)
-     - −0.0250
-     - 0.0816
-     - −0.0430
+     - -0.0233
+     - 0.0762
+     - -0.0436
      - 
    * - vcentre held leakage, OTA off (nA)
      - 0.0001
@@ -1029,34 +1032,34 @@ from 1 to 100 MHz.
      - 0.0017
      - 
    * - refresh period from both droops (µs)
-     - 64
-     - 24.3
-     - 45.7
+     - 64.0
+     - 26.0
+     - 44.8
      - 
    * - relock, worst case with the gear (ns)
-     - 147.2
-     - 134.4
-     - 339.2
+     - 128.0
+     - 140.8
+     - 128.0
      - ≤ 150 (own), ≤ 200
    * - relock through the logic's exit, with the gear (ns)
-     - 115.2
-     - 137.6
-     - 92.8
+     - 121.6
+     - 150.4
+     - 99.2
      - ≤ 200
    * - cold lock through the logic, worst N (µs)
-     - 1.574
-     - 1.578
-     - 1.555
+     - 1.57
+     - 1.59
+     - 1.56
      - ≤ 3
    * - drift cases, largest error (ps)
-     - 3.39
-     - 4.45
-     - 3.79
+     - 4.34
+     - 4.93
+     - 4.84
      - ≤ 5 (own)
    * - drift cases, furthest vcentre from vdd/2 (V)
-     - 0.140
-     - 0.164
-     - 0.134
+     - 0.089
+     - 0.096
+     - 0.119
      - 
    * - drift cases, monitor trips
      - 0
@@ -1064,14 +1067,14 @@ from 1 to 100 MHz.
      - 0
      - 0 (own)
    * - beyond the centring range, excursion (ps)
-     - 456.0
-     - 447.6
-     - 610.6
+     - 3.46
+     - 3.47
+     - 204.97
      - 
    * - beyond the centring range, back under 5 ps (ns)
-     - 140.8
-     - 208.0
-     - 233.6
+     - 0.0
+     - 0.0
+     - 144.0
      - 
    * - beyond the centring range, cycle slips
      - 0
@@ -1079,12 +1082,12 @@ from 1 to 100 MHz.
      - 0
      - 0 (own)
    * - ngspice, and Icarus with the model under cocotb, CPU (min)
-     - 14.7
-     - 8.6
-     - 16.7
+     - 15.3
+     - 10.2
+     - 18.6
      - 
    * - model CPU in Python (min)
-     - 1.8
+     - 1.7
      - 1.7
      - 1.5
      - 
@@ -1092,15 +1095,15 @@ from 1 to 100 MHz.
 
 Relock is judged from 0.5 ns to under 5 ps in every case the model runs, and
 the fast gear holds for 64 reference cycles after each closing, the length
-past which no corner gained. At ff the case with vcentre at the monitor's low
-threshold (0.092 V) misses, because the ring's vcentre input has almost no
-range below about 0.15 V there and K_v at mid-window falls from 1.98 to
-0.43 GHz/V. The fast gear's phase margin at ff misses too. Both stand in
-signoff/pending with their analysis. The 100 ns stretch is met in no case
-(worst 147.2, 137.6 and 339.2 ns at tt, ss and ff). Over 1 ms of standby with
+past which no corner gained. With the ring's present centring stage (an NMOS
+in saturation, see Operation) the case with vcentre at the monitor's low
+threshold is met at ff (118.4 ns in the run before C2 fell to 50 fF, 339.2 ns
+with the earlier PMOS half), and the fast gear's phase margin at ff is 55.3°
+with C2 at 50 fF. The 100 ns stretch is met in no case (worst 128.0, 140.8 and
+128.0 ns at tt, ss and ff in the table's runs). Over 1 ms of standby with
 refreshes vcentre moved by at most 12.0, 14.3 and 29.3 mV at tt, ss and ff.
 
-.. list-table:: Relock in each case with the gear, worst N, ns (model bench, scratch runs of the files of commit 4d71a41)
+.. list-table:: Relock in each case with the gear, worst N, ns (model bench, runs of the working tree of commit d776a46)
    :header-rows: 1
 
    * - Case
@@ -1108,31 +1111,31 @@ refreshes vcentre moved by at most 12.0, 14.3 and 29.3 mV at tt, ss and ff.
      - ss
      - ff
    * - vcentre at vdd/2
-     - 99.2
-     - 128.0
-     - 76.8
-   * - vcentre at a monitor threshold
-     - 147.2
-     - 134.4
-     - 339.2
-   * - the drift cases' end states
-     - 99.2
-     - 128.0
      - 108.8
+     - 137.6
+     - 86.4
+   * - vcentre at a monitor threshold
+     - 128.0
+     - 140.8
+     - 128.0
+   * - the drift cases' end states
+     - 108.8
+     - 137.6
+     - 86.4
    * - after 1 ms of standby with refreshes
-     - 99.2
-     - 121.6
-     - 76.8
+     - 108.8
+     - 134.4
+     - 86.4
    * - worst case without the gear
-     - 179.2
-     - 201.6
-     - 403.2
+     - 182.4
+     - 217.6
+     - 166.4
    * - worst case, gear of 0, 16, 32, 48, 64 cycles
-     - 176, 176, 179.2, 147.2, 147.2
-     - 188.8, 198.4, 166.4, 134.4, 134.4
-     - 403.2, 387.2, 342.4, 339.2, 339.2
+     - 182.4, 188.8, 163.2, 128.0, 128.0
+     - 214.4, 217.6, 182.4, 140.8, 140.8
+     - 166.4, 160.0, 150.4, 128.0, 128.0
 
-.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF, scratch runs of the files of commit 4d71a41)
+.. list-table:: Jitter from 1 to 100 MHz by source, worst N (model bench, estimate from .noise and the ISF, runs of the working tree of commit d776a46)
    :header-rows: 1
 
    * - Figure
@@ -1140,48 +1143,48 @@ refreshes vcentre moved by at most 12.0, 14.3 and 29.3 mV at tt, ss and ff.
      - ss
      - ff
    * - ring stages (ps rms)
-     - 1.43
-     - 1.95
-     - 0.98
+     - 1.36
+     - 1.81
+     - 0.94
    * - pbias and nbias (ps rms)
-     - 1.64
-     - 2.07
-     - 1.21
+     - 1.68
+     - 2.13
+     - 1.23
    * - charge pump (ps rms)
-     - 0.60
-     - 0.77
-     - 0.51
+     - 0.63
+     - 0.81
+     - 0.54
    * - filter resistor (ps rms)
-     - 0.29
-     - 0.38
-     - 0.23
+     - 0.33
+     - 0.44
+     - 0.26
    * - pump bias (ps rms)
-     - 0.0008
-     - 0.0028
-     - 0.0002
+     - 0.0007
+     - 0.0026
+     - 0.0001
    * - centring path (ps rms)
-     - 0.031
-     - 0.035
-     - 0.026
+     - 0.037
+     - 0.042
+     - 0.030
    * - divider (ps rms)
      - 0.26
      - 0.43
      - 0.16
    * - PFD (ps rms)
      - 0.18
-     - 0.25
+     - 0.26
      - 0.14
    * - reference, −150 dBc/Hz floor (ps rms)
      - 0.13
      - 0.14
-     - 0.15
+     - 0.14
    * - delay cells and buffers (ps rms)
-     - 0.99
+     - 1.00
      - 1.10
      - 0.76
    * - total (ps rms)
      - 2.51
-     - 3.21
+     - 3.19
      - 1.84
 
 The limit is 5 ps rms (4 ps stretch at tt). Of the divider's ten edges, 1, 2

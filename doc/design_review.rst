@@ -341,9 +341,13 @@ signoff/pending.
        and relock_model (model bench: vcentre at vdd/2, both monitor
        thresholds, the drift cases' end states and a 1 ms standby, every N)
        and phase_margin_gear, gear_step (gear_shift bench) and
-       cp_mismatch_fast; logic bench case gear_shift. At ff the relock from
-       the low monitor threshold and the gear's margin miss, and stand in
-       signoff/pending.
+       cp_mismatch_fast; logic bench case gear_shift. spice/ring.sp: the
+       centring stage is an NMOS in saturation with a PMOS feeding its
+       source, so K_v holds with vcentre at the low monitor threshold, and
+       spice/loop_filter.sp has C2 at 50 fF for the gear's margin at ff;
+       both rows met at tt, ss and ff in the model bench's runs of commit
+       d776a46's working tree. The gear switch's injection in the model
+       stands in signoff/pending.
    * - R22
      - The model's K_v and C2 are not the loop's: 16.1 MHz against 15.2 MHz
        at tt, N = 16.

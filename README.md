@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that miss (relock and relock_model at ff, phase_margin_gear at ff) are listed in signoff/pending, so the sign-off verdict is SIGNOFF OPEN until they are met. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit 3af8387 with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 790 unit tests passed, 55 of 55 rows met and all four planted faults caught, in 3664 s from the install to the verdict (spec 3079 s, faults 557 s, 434 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, whose circuits and benches 3af8387 keeps apart from the standby deck's start) both are met on every seed, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
+Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that missed then (relock and relock_model at ff, phase_margin_gear at ff) are met since commit d776a46 in the model bench's runs of its working tree at each corner (a new centring stage in the ring and C2 at 50 fF; design failures, "The ring's K_v collapsed with vcentre at the monitor's low threshold" and "The fast gear's phase margin at ff"); the verdict stays SIGNOFF OPEN while signoff/pending lists parts not built. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit 3af8387 with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 790 unit tests passed, 55 of 55 rows met and all four planted faults caught, in 3664 s from the install to the verdict (spec 3079 s, faults 557 s, 434 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, whose circuits and benches 3af8387 keeps apart from the standby deck's start) both are met on every seed, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows 
 
 `signoff run signoff/quadclock.toml --release` was last run on a clean clone of commit 9e3968f, where its spec check failed on the two mismatch rows (2.83° and 1.50 % worst of ten seeds), its lock check passed and every other row was met. With the present design CI meets both on seeds 1 and 2 and `make mismatch` meets both on all ten seeds; no release run of it has been made. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
 
-The project's own open items, outside the specification's rows, are in signoff/pending too: relock from vcentre at the monitor's low threshold and the fast gear's phase margin at ff, the plan's trim step and range, model agreement with the wire loads doubled at tt, the crossings (K_v flatness at ss cold and with ff devices and slow passives, two noise decks without an operating point), the divider's edges in the jitter estimate, the slower vcentre preset, the resistor-set tuning stage that was tried and not landed, and the spread-spectrum mode. The datasheet gives each with its figure.
+The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, model agreement with the wire loads doubled at tt, the crossings (not run on the present ring; on the earlier ring, K_v flatness at ss cold and with ff devices and slow passives, two noise decks without an operating point), the divider's edges in the jitter estimate, the slower vcentre preset, the resistor-set tuning stage that was tried and not landed, and the spread-spectrum mode. The datasheet gives each with its figure.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
