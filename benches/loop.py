@@ -286,7 +286,9 @@ def transistor_run(name, plan, band, icode, n, vctrl_start, vcentre, folder, ste
     ])
     probes = ["v(ref)", "v(fb)", "v(xtop.p0)", "v(vctrl)", "v(xtop.xfilter.zero)", "v(vcentre)", "i(vdd)"]
     waves = decks.run_with_retry(name, body, probes, folder, steps, "loop")
-    started(waves, {"v(vctrl)": vctrl_start, "v(vcentre)": vcentre}, name)
+    # The zero node keeps the value set on C1; vctrl shares its charge with
+    # the gates on it at the first step, about 12 mV on C2's 50 fF at tt.
+    started(waves, {"v(xtop.xfilter.zero)": vctrl_start, "v(vcentre)": vcentre}, name)
     return Run(waves, "v(xtop.p0)", "v(xtop.xfilter.zero)", release)
 
 

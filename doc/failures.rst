@@ -1011,4 +1011,17 @@ times gave 55.4° by the model's loop but relock_model 160 ns at ss (model
 bench on a patched copy). C2 is now 50 fF in place of 115 fF, which moves the
 pole up: the model bench reads 55.3° in the gear at ff and 61.2° in the
 normal gear, with the reference spur still far inside its −30 dBc limit by the
-ripple's scale (not yet run on transistors at the time of writing).
+ripple's scale.
+
+The loop bench's start check read the charge sharing on the smaller C2
+------------------------------------------------------------------------
+
+CI on commit d776a46 stopped the loop bench at tt: "align_low: v(vctrl)
+started at 0.3625 V, not at the 0.375 V set". The check is there to catch an
+initial state that ngspice dropped, and it compared vctrl's first sample with
+a 10 mV tolerance; with C2 at 50 fF the gates on vctrl take about 12 mV of its
+charge at the first step (a few millivolts on 115 fF). The check now reads
+the filter's zero node on C1, which keeps the value set and still falls to
+zero where the initial state is dropped. The planted filter fault's patch
+carried C2's old line as context and now carries the new one (model bench on
+a patched copy at ff: bandwidth 34.8 MHz, which fails).
