@@ -125,7 +125,7 @@ The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall ti
 
 `bash .ci/run` on a clean clone of commit 6bb1933, with a few bench runs beside it at the start, took 4130 s for its spec part and 849 s for its planted faults, against 3079 and 557 s for 3af8387. The loop bench took 50.5, 27.3 and 48.4 CPU minutes at tt, ss and ff (46.4, 21.5 and 36.3 wall), because the whole top now stalls at a 4 ps step at tt as well, the model bench 19.3, 10.7 and 19.6 (20.9, 13.4 and 20.6 wall), the trim bench 29.1, 20.9 and 32.1, trim_mismatch 50.9, the monitors bench 2.0, 2.1 and 3.0, the flow 15.3 and the logic bench 1.4. That run failed on three things, all mended after it and rerun alone: the pfd bench and the gear_shift deck found no operating point at ff, the planted filter fault made the model bench stop instead of failing its bandwidth row, and (once the first was mended) the model bench's pump sweep at ff stopped at code 31 (see the design failures). Cutting CI's CPU time remains open.
 
-With the ring's new centring stage and C2 at 50 fF (commits d776a46 and 26c7099), each bench run alone with `signoff sim` beside other runs (a load of 8 to 20) printed: the loop bench 48.1 and 46.9 CPU minutes at tt and ff (23.4 and 20.1 wall) and 24.6 at ss in the stopped CI run of d776a46 (19.7 wall); the model bench 15.4 CPU minutes of ngspice and Icarus and 1.7 to 1.8 of Python a corner. No full CI run of these commits has been timed.
+With the ring's new centring stage and C2 at 50 fF (commits d776a46 and 26c7099), each bench run alone with `signoff sim` beside other runs (a load of 8 to 20) printed: the loop bench 48.1 and 46.9 CPU minutes at tt and ff (23.4 and 20.1 wall) and 24.6 at ss in the stopped CI run of d776a46 (19.7 wall); the model bench 15.4, 10.3 and 18.7 CPU minutes of ngspice and Icarus at tt, ss and ff and 1.5 to 1.7 of Python. No full CI run of these commits has been timed.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
