@@ -165,8 +165,10 @@ def _code_sources(prefix, value, width):
 # Loop filter and integrator capacitor
 
 # Current steps into vctrl and vcentre, once the supply ramp's kick on vctrl
-# has died away (the filter's fast time constant is about 1.6 ns at ss with
-# the pump and the OTA's input on C2, and the kick is some 15 mV). We use a
+# has died away. The kick decays with the filter's fast time constant, R C2
+# with the pump and the OTA's input on C2, and 24 ns leaves it settled with R
+# at twice its value (at 12 ns a doubled R at ss, with C2 at 115 fF, still
+# moved vctrl three times faster than SETTLED_SHARE allows). We use a
 # transient because the disabled ring's operating point, which an ac run
 # needs, does not converge at ff and -40 C.
 STEP_AT = 24e-9

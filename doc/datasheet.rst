@@ -955,7 +955,7 @@ their switching points over their slopes, sampled once a reference period.
 Each source is shaped by its transfer from the same loop model and integrated
 from 1 to 100 MHz.
 
-.. list-table:: Loop gain for every N (model bench, model on measured blocks, whole run)
+.. list-table:: Loop gain for every N (model bench, model on measured blocks, runs of the working tree of commit d776a46)
    :header-rows: 1
 
    * - N
@@ -963,25 +963,25 @@ from 1 to 100 MHz.
      - ss: band, code, f_c (MHz), PM (deg)
      - ff: band, code, f_c (MHz), PM (deg)
    * - 12
-     - 18, 8, 17.4, 61.4
-     - 8, 7, 16.3, 62.5
-     - 31, 7, 17.8, 59.0
+     - 18, 6, 16.2, 65.0
+     - 8, 6, 17.2, 66.6
+     - 31, 6, 18.2, 61.6
    * - 13
-     - 15, 8, 17.3, 61.4
-     - 6, 7, 16.3, 62.5
-     - 29, 8, 17.4, 59.0
+     - 15, 6, 16.1, 65.0
+     - 6, 6, 17.2, 66.6
+     - 29, 7, 18.2, 61.6
    * - 14
-     - 12, 8, 17.5, 61.4
-     - 4, 7, 16.2, 62.6
-     - 25, 8, 17.1, 59.0
+     - 12, 6, 16.4, 65.0
+     - 4, 6, 17.0, 66.7
+     - 25, 6, 15.8, 61.2
    * - 15
-     - 9, 7, 16.1, 61.7
-     - 3, 7, 15.8, 62.8
-     - 21, 8, 17.4, 59.0
+     - 10, 6, 16.0, 65.0
+     - 3, 6, 16.9, 66.7
+     - 21, 6, 16.1, 61.3
    * - 16
-     - 7, 7, 16.1, 61.7
-     - 1, 7, 15.9, 62.7
-     - 18, 8, 17.1, 59.0
+     - 7, 6, 16.8, 65.0
+     - 1, 6, 16.8, 66.8
+     - 18, 6, 15.9, 61.2
 
 .. list-table:: Loop dynamics and drift (model bench, model on measured blocks, runs of the working tree of commit d776a46 at each corner)
    :header-rows: 1

@@ -28,7 +28,8 @@ Nb0n b0 bandk0 vss vss nmos_lvt l=20n nfin=2 nf=1       $ static level
 * Tuning stage
 * The NMOS adds and the PMOS takes away current as vctrl rises.
 * Neither device alone is linear across a window that reaches within 0.18 V of
-* either rail, but the hand-over between them keeps K_v within about 13 %.
+* either rail, but the hand-over between them keeps K_v within about 13 %
+* of its band's mean.
 * vctrl sees only the two gates.
 Nvn pbias vctrl vsn vss nmos_rvt l=40n nfin=2 nf=1     $ rising half of the tuning current
 Rvn vsn vrn {11k*res_factor}                            $ degeneration, sets the rising slope
@@ -55,15 +56,15 @@ Nnoff nbias enb vss vss nmos_lvt l=20n nfin=2 nf=1     $ shuts the starved branc
 * saturation below vdd/2, with its drain on pbias well above its source.
 * A PMOS gated by vcentre feeds that NMOS's source from vdd: it steepens the
 * stage as vcentre falls, and its current rises with vdd at a held vcentre, so
-* the stage takes 20 to 37 uA/V away from pbias as vdd rises and the ring's
-* supply sensitivity falls. Its drain sits near ground, so it never leaves
-* saturation. A PMOS that took current from pbias itself instead ran into
+* pbias's current falls by 20 to 37 uA/V as vdd rises with vctrl and vcentre
+* held (12 to 23 uA/V without it), and the ring's supply sensitivity with it.
+* Its drain sits near ground, so it never leaves saturation. A PMOS that took current from pbias itself instead ran into
 * triode with its gate near ground, stole the tuning stage's current through
 * pbias and pinned the diode at ff, where K_v fell to a few percent.
 Ncn pbias vcentre vcsn vss nmos_slvt l=40n nfin=2 nf=8    $ low threshold and 16 fins leave 15 uA at vdd/2 across 7 k
 Rcn vcsn vcrn {7k*res_factor}                             $ degeneration, gm R about 3, sets the slope near vdd/2
 Ncne vcrn eni vss vss nmos_lvt l=20n nfin=2 nf=4          $ enable, small drop against the resistor
-Ncq vcsn vcentre vcsq vdd pmos_lvt l=40n nfin=2 nf=2      $ 2 to 4 uA at vdd/2; its source resistor sets its slope
+Ncq vcsn vcentre vcsq vdd pmos_lvt l=40n nfin=2 nf=2      $ about 2 uA at vdd/2; its source resistor sets its slope
 Rcq vcsq vcrq {50k*res_factor}                            $ degeneration, holds the supply term at about 1/(R + 1/gm)
 Ncqe vcrq enb vdd vdd pmos_lvt l=20n nfin=2 nf=2          $ enable, small drop against 50 k
 
