@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -306,6 +307,24 @@ def run(name, body, probes, folder=None, control="", stop=None):
     return waves
 
 
+def cpu_minutes():
+    # This process and every child it has waited for: the simulators and workers.
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def worker_count(wanted):
+    # Never more workers than the cores this process may run on.
+    if wanted < 1:
+        raise SimulationError(f"workers must be at least 1, got {wanted}")
+    return max(1, min(wanted, cores()))
+
+
 def run_many(jobs, workers=2):
     if workers < 1:
         raise SimulationError(f"workers must be at least 1, got {workers}")
@@ -323,7 +342,7 @@ def run_many(jobs, workers=2):
             raise SimulationError(f"{job.get('name')}: no folder given and SIGNOFF_DIR is not set")
         job["folder"] = os.path.join(base, job["name"])
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=worker_count(workers)) as pool:
         futures = [pool.submit(run, **job) for job in jobs]
         outcomes = []
         for future in futures:

@@ -1,4 +1,6 @@
 import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -304,3 +306,17 @@ def test_time_going_backwards_fails(tmp_path):
 def test_upper_case_fatal_error_fails():
     with pytest.raises(spicerun.SimulationError, match="ERROR: fatal error"):
         spicerun.check_log("Circuit: deck\nERROR: fatal error in ngspice, exit(1)\n")
+
+
+def test_worker_count_follows_affinity(monkeypatch):
+    monkeypatch.setattr(spicerun.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spicerun.worker_count(5) == 2
+    assert spicerun.worker_count(1) == 1
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.worker_count(0)
+
+
+def test_cpu_minutes_counts_a_child():
+    before = spicerun.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert spicerun.cpu_minutes() > before
