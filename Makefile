@@ -9,9 +9,15 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: lock test check corners single reference mismatch decisions doubled crossings flow plots clean
 
-# Main job: the whole transistor loop at the typical corner
+# Main job: the whole transistor loop at the typical corner. The bench's log
+# is followed while it runs, as each simulation prints when it starts and ends.
+LOCK_OUT := build/lock
 lock: $(VENV)/ready
-	$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt
+	@rm -rf $(LOCK_OUT); mkdir -p $(LOCK_OUT)
+	@echo "loop bench at tt: each run's start and end follow (about 15 minutes)"
+	@$(SIGNOFF) sim signoff/quadclock.toml loop --corner tt --out $(LOCK_OUT) > $(LOCK_OUT)/sim.log 2>&1 & sim=$$!; \
+	  tail -n +1 --pid=$$sim -F $(LOCK_OUT)/spec/loop/tt/command.log 2>/dev/null | grep --line-buffered -E '^[0-9:]{8} '; \
+	  wait $$sim; status=$$?; cat $(LOCK_OUT)/sim.log; exit $$status
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

@@ -6,6 +6,8 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -278,6 +280,8 @@ def run(name, body, probes, folder=None, control="", stop=None):
     simulator = shutil.which("ngspice")
     if simulator is None:
         raise SimulationError(f"{name}: ngspice is not on PATH")
+    started = time.time()
+    progress(f"{name} started")
     with open(log, "w") as handle:
         result = subprocess.run(
             [simulator, "-b", f"{name}.sp"],
@@ -286,6 +290,7 @@ def run(name, body, probes, folder=None, control="", stop=None):
             stdout=handle,
             stderr=subprocess.STDOUT,
         )
+    progress(f"{name} ended after {(time.time() - started) / 60:.1f} min")
     with open(log, errors="replace") as handle:
         text = handle.read()
     check_log(text, log)
@@ -305,6 +310,11 @@ def run(name, body, probes, folder=None, control="", stop=None):
     if last < stop * (1 - END_TOLERANCE):
         raise SimulationError(f"{log}: transient ended at {last:.6g} s, before its stop time {stop:.6g} s")
     return waves
+
+
+def progress(text):
+    # On stderr, which signoff keeps in the bench's log, so a long bench shows how far it has got.
+    print(f"{time.strftime('%H:%M:%S')} {text}", file=sys.stderr, flush=True)
 
 
 def cpu_minutes():
