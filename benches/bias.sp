@@ -18,6 +18,7 @@ cw3 icp_ref 0 {wire_cap}
 cw4 pumpref 0 {wire_cap}
 
 .control
+set num_threads=1
 * Every node starts at 0 V with the supply, and the kit models' operating
 * point at 0 V fails at ss and -40 C, so the run starts from that state.
 tran 20p 200n uic

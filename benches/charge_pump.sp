@@ -34,6 +34,7 @@ cw6 dn 0 {wire_cap}
 cw7 dnb 0 {wire_cap}
 
 .control
+set num_threads=1
 * The sweep covers the widest window (ff) and the figures keep only the part
 * inside this corner's window, because a dc sweep cannot take its end from vdd.
 

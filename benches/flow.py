@@ -2,11 +2,12 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
+
+import spicerun
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
@@ -14,6 +15,9 @@ DESIGN = "quadclock_logic"
 PLATFORM = "asap7"
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3, "s": 1e9}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Flow threads, at most
+FLOW_THREADS = 4
 
 # Power assumes lock. fb runs at the reference rate, and every data input makes
 # 0.1 transitions a reference cycle, from which the timer propagates activity
@@ -149,8 +153,11 @@ def run_flow(work):
         shutil.rmtree(work)
     os.makedirs(work)
     log_path = os.path.join(work, "flow.log")
+    threads = spicerun.worker_count(FLOW_THREADS)
+    print(f"flow: {threads} threads", file=sys.stderr)
     with open(log_path, "w") as log:
-        result = subprocess.run([os.path.join(FLOW, "run.sh"), work], stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run([os.path.join(FLOW, "run.sh"), work], stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, NUM_CORES=str(threads)))
     if result.returncode != 0:
         with open(log_path) as log:
             tail = "\n".join(log.read().splitlines()[-20:])
@@ -216,9 +223,7 @@ def main():
     say("area_um2", figures[1])
     say("power_uw", power)
     say("unconstrained_endpoints", len(unconstrained))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    say("cpu_min", (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60, 4)
+    say("cpu_min", spicerun.cpu_minutes(), 4)
     print(f"flow: wall {(time.time() - started) / 60:.2f} min", file=sys.stderr)
     if unconstrained:
         raise BenchError(f"unconstrained endpoints: {', '.join(sorted(unconstrained)[:10])}")

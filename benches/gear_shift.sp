@@ -68,9 +68,12 @@ cw23 vctrl_high 0 {wire_cap}
 cw24 vctrl_return 0 {wire_cap}
 
 .control
+set num_threads=1
 * vctrl's swing settles between C2 and C1 within a few R C2 (about 1 ns), so
 * the step is read 7.5 ns after the fall and the peak within those 8 ns.
-tran 1p 18n 0 2p
+* The edges set the step near them, so a 10 ps largest step reads the same
+* steps as 2 ps to within 0.1 uV at tt and ff, at a quarter of the CPU.
+tran 1p 18n 0 10p
 linearize vctrl_low vctrl_mid vctrl_high vctrl_return
 let first = floor(9e-9 / 1e-12 + 0.5)
 let fall = floor(10e-9 / 1e-12 + 0.5)

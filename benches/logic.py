@@ -4,7 +4,6 @@ import glob
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,8 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 sys.path.insert(0, ROOT)
+
+import spicerun  # noqa: E402
 
 # Cases in three groups of about equal length, one Icarus run each
 GROUPS = (
@@ -185,9 +186,7 @@ def main():
     if unknown:
         print(f"logic: unknown after reset: {reset_entry['reset_unknown']}", file=sys.stderr)
     say("reset_unknown", unknown)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    say("cpu_min", (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60, 4)
+    say("cpu_min", spicerun.cpu_minutes(), 4)
     say("wall_min", (time.time() - started) / 60, 4)
 
     problems = []

@@ -4,7 +4,6 @@
 import csv
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -49,11 +48,12 @@ HIGH_FRACTION = 7 / 8
 LOW_FRACTION = 1 / 8
 
 # Monitor sweeps, vcentre stepping 1 mV a strobe with the threshold half-way
-# between two strobes
+# between two strobes. The sweep reaches 6.5 mV either side, just past the
+# rows' 5 mV, because a trip outside it fails the bench and the row alike.
 QUIET_CYCLES = 4
 SETTLE_CYCLES = 2
-SPAN = 0.0125
-RAMP_CYCLES = 25
+SPAN = 0.0065
+RAMP_CYCLES = 13
 STROBE_DELAY = FIRST_CYCLE + CYCLE / 2
 
 
@@ -64,11 +64,14 @@ class Cycle:
         self.width, self.overlap, self.kind = width, overlap, kind
 
 
-def detector_cycles(up_leads):
+def detector_cycles(up_leads, sweep_only=False):
     sign = 1 if up_leads else -1
+    sweep = [Cycle(sign * width * 1e-12, OVERLAP, "sweep") for width in SWEEP_WIDTHS_PS]
+    if sweep_only:
+        return sweep
     cycles = [Cycle(0.0, OVERLAP, "false"), Cycle(0.0, RESET_OVERLAP, "false")]
     cycles += [Cycle(sign * width * 1e-12, RESET_OVERLAP, "false") for width in FALSE_WIDTHS_PS]
-    cycles += [Cycle(sign * width * 1e-12, OVERLAP, "sweep") for width in SWEEP_WIDTHS_PS]
+    cycles += sweep
     cycles += [Cycle(sign * width * 1e-12, OVERLAP, "missed") for width in MISSED_WIDTHS_PS]
     return cycles
 
@@ -327,7 +330,8 @@ def detector_steps():
 
 
 def run_detector(folder, up_leads, wire_cap=None):
-    cycles = detector_cycles(up_leads)
+    # Only the window is a row at the doubled load, so those runs carry the sweep alone.
+    cycles = detector_cycles(up_leads, sweep_only=wire_cap is not None)
     name = ("detector_up" if up_leads else "detector_dn") + ("" if wire_cap is None else "_wire2")
     waves = decks.run_with_retry(name, detector_deck(cycles, wire_cap), DETECTOR_PROBES, folder, detector_steps(),
                                  "monitors")
@@ -365,7 +369,7 @@ def window_figures(figures, suffix=""):
     return printed, notes
 
 
-def detector_results(detectors, vdd, writer, wire_cap):
+def detector_results(detectors, vdd, writer, wire_cap, with_current=True):
     """Figures and in-lock current for each polarity, with every cycle written to the CSV."""
     figures, currents = [], []
     for (cycles, waves), leading in zip(detectors, LEADING):
@@ -375,7 +379,8 @@ def detector_results(detectors, vdd, writer, wire_cap):
                              f"{cycle.overlap * 1e12:.0f}", f"{abs(width) * 1e12:.3f}", toggles])
         figures.append(detector_figures([cycle.kind for cycle in cycles], [width for width, _ in results],
                                         [toggles for _, toggles in results]))
-        currents.append(detector_current(waves, cycles))
+        if with_current:
+            currents.append(detector_current(waves, cycles))
     return figures, currents
 
 
@@ -389,7 +394,7 @@ def main():
     doubled = WIRE_FACTOR * corner["wire_cap"]
 
     # Detector runs first, as they are the longest
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(WORKERS)) as pool:
         detector_runs = [pool.submit(run_detector, folder, up_leads) for up_leads in (True, False)]
         doubled_runs = [pool.submit(run_detector, folder, up_leads, doubled) for up_leads in (True, False)]
         monitor_runs = [pool.submit(run_monitor, folder, high, vdd) for high in (True, False)]
@@ -402,7 +407,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["wire_ff", "leading", "kind", "set_width_ps", "overlap_ps", "width_ps", "toggles"])
         figures, currents = detector_results(detectors, vdd, writer, corner["wire_cap"])
-        doubled_figures, _ = detector_results(doubled_detectors, vdd, writer, doubled)
+        doubled_figures, _ = detector_results(doubled_detectors, vdd, writer, doubled, with_current=False)
 
     # vcentre monitor
     high_threshold, high_levels, high_waves = monitor_results[0]
@@ -424,8 +429,8 @@ def main():
             print(f"monitors: {note}", file=sys.stderr)
         for name, value in printed.items():
             say(name, value)
-        say(f"false_toggles{suffix}", sum(figure["false"] for figure in group))
-        say(f"missed_toggles{suffix}", sum(figure["missed"] for figure in group))
+    say("false_toggles", sum(figure["false"] for figure in figures))
+    say("missed_toggles", sum(figure["missed"] for figure in figures))
     say("high_threshold_v", high_threshold)
     say("high_rising_v", high_rising)
     say("high_falling_v", high_falling)
@@ -445,5 +450,4 @@ if __name__ == "__main__":
         print(f"monitors: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        say("cpu_min", (usage.ru_utime + usage.ru_stime) / 60, 4)
+        say("cpu_min", spicerun.cpu_minutes(), 4)

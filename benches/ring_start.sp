@@ -101,9 +101,30 @@ Cw_pre_out_b pre_out_b 0 {wire_cap}
 * and fallen through 10 % ten times each after the event, so a ring that stalls
 * or swings short fails its measurement.
 .control
-* A 1 ps largest step: at ff, -40 C with the delay pairs' and output pairs'
-* loads, a 3 ps step stalls 0.8 ns after the enable (timestep too small)
-tran 1p 14n 0 1p
+set num_threads=1
+
+* A 2 ps largest step. At ff a 3 ps step stalls about 1.2 ns after the enable
+* (timestep too small, with the enable inverter's output in the ring named as
+* the trouble node).
+* Both copies are steady by 5.3 ns at every corner, so we run 7 ns first and
+* count the crossings there. Only when a copy is short of eleven each is the
+* whole 12.2 ns run, which reads a ring that starts within the rows' 10 ns.
+* The crossings are counted without meas, because a failed meas voids the run.
+tran 1p 7n 0 2p
+let points = length(time)
+let high_a = (v(p0_a) gt high_level) * (time gt enabled)
+let low_a = (v(p0_a) lt low_level) * (time gt enabled)
+let high_b = (v(p0_b) gt high_level) * (time gt ramp_end)
+let low_b = (v(p0_b) lt low_level) * (time gt ramp_end)
+let rises_a = mean(high_a[1,points-1] gt high_a[0,points-2]) * (points - 1)
+let falls_a = mean(low_a[1,points-1] gt low_a[0,points-2]) * (points - 1)
+let rises_b = mean(high_b[1,points-1] gt high_b[0,points-2]) * (points - 1)
+let falls_b = mean(low_b[1,points-1] gt low_b[0,points-2]) * (points - 1)
+let ready = (rises_a ge 11) * (falls_a ge 11) * (rises_b ge 11) * (falls_b ge 11)
+if ready eq 0
+  tran 1p 12.2n 0 2p
+end
+
 meas tran a_high when v(p0_a)=$&high_level rise=10 td=$&enabled
 meas tran a_low when v(p0_a)=$&low_level fall=10 td=$&enabled
 meas tran b_high when v(p0_b)=$&high_level rise=10 td=$&ramp_end

@@ -149,13 +149,22 @@ Cw_vc_low vc_low 0 {wire_cap}
 * gets a path to ground. With the larger phase detector no operating point was
 * found, by gmin, source stepping or the transient fallback, so the run starts
 * from its initial state, the parked blocks at zero and the filter at 0.35 V.
-* Steps of 5 and 10 ps stopped a few ps in at ff and with the wire doubled (on
-* the kit inverters' extracted nets, node ref_in), and 2 ps ran at tt, ss and
-* ff, with the default tolerances.
+* The monitor's string is always on in the chip, so its taps start settled
+* (about 5 ns of charging otherwise).
 .options rshunt=1e12 klu
-.ic v(vctrl)=0.35 v(vcentre)=0.35
+.ic v(vctrl)=0.35 v(vcentre)=0.35 v(xtop.xmonitor.ref_high)={0.875*vdd} v(xtop.xmonitor.ref_low)={0.125*vdd}
 
-.tran 10p 40n 0 2p uic
-.meas tran supply_current avg i(Vdd) from=9.6n to=38.4n
+* A 5 ps largest step runs at tt, the row's only corner. At 10 ps the run
+* stops at the reference edge 6.4 ns in, and at 20 ps 28 ps in (timestep too
+* small, named at ref_in or at a kit inverter's drain, though neither more
+* capacitance on ref_in nor gear, KLU off or looser tolerances moved the
+* stop). Runs at ff with the wire doubled stopped at 5 ps before and need 2 ps.
+* Parked nets still drift on leakage, so the current falls by about 3 % a
+* reference cycle by the end. Power is read over the last cycle, and the one
+* before it is printed beside it to show the drift.
+.tran 10p 16n 0 5p uic
+.meas tran supply_current avg i(Vdd) from=12.8n to=16n
+.meas tran previous_current avg i(Vdd) from=9.6n to=12.8n
 .meas tran power_mw param='-supply_current*vdd*1000'
+.meas tran drift_pct param='100*(previous_current-supply_current)/supply_current'
 .end

@@ -96,7 +96,16 @@ def _job(job):
     return test(build_dir, folder, module, cases, env)
 
 
+def worker_count(wanted):
+    """wanted, but never more than the cores this process may run on."""
+    if wanted < 1:
+        raise RunError(f"workers must be at least 1, got {wanted}")
+    return min(wanted, len(os.sched_getaffinity(0)))
+
+
 def parallel(build_dir, jobs, workers=WORKERS):
-    """Run (folder, module, cases, env) jobs at most `workers` at a time; returns their outcomes in order."""
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+    """Run (folder, module, cases, env) jobs, at most `workers` and our cores at a time; returns their outcomes in order."""
+    if not jobs:
+        raise RunError("no job to run")
+    with ProcessPoolExecutor(max_workers=min(worker_count(workers), len(jobs))) as pool:
         return list(pool.map(_job, [(build_dir, *job) for job in jobs]))

@@ -192,3 +192,32 @@ def test_one_unconstrained_endpoint_fails_the_bench(monkeypatch, tmp_path, capsy
     out = capsys.readouterr().out
     assert "unconstrained_endpoints = 0" in out and "setup_slack_ns = 0.111673" in out
     assert calls.count("power_typical") == 2
+
+
+# Flow threads
+
+def test_flow_threads_follow_the_affinity(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(command, stdout, stderr, env):
+        seen.append(env["NUM_CORES"])
+        base = os.path.join(command[1], "{}", flow.PLATFORM, flow.DESIGN, "base")
+        for kind, name in (("results", "6_final.odb"), ("results", "6_final.spef"), ("logs", "5_2_route.log"),
+                           ("reports", "5_route_drc.rpt")):
+            os.makedirs(base.format(kind), exist_ok=True)
+            open(os.path.join(base.format(kind), name), "w").close()
+        return flow.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+    for cores, threads in ((range(2), "2"), (range(8), "4"), (range(1), "1")):
+        monkeypatch.setattr(flow.spicerun.os, "sched_getaffinity", lambda pid, cores=cores: set(cores))
+        flow.run_flow(str(tmp_path / "work"))
+        assert seen[-1] == threads
+
+
+def test_flow_without_its_results_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    monkeypatch.setattr(flow.subprocess, "run", lambda command, **kwargs: flow.subprocess.CompletedProcess(command, 0))
+    with pytest.raises(flow.BenchError):
+        flow.run_flow(str(tmp_path / "work"))

@@ -119,6 +119,23 @@ def test_outcomes_fail_without_a_result():
         run.outcomes(case_file("logic_results_garbled.jsonl"))
 
 
+# Workers
+
+def test_workers_never_exceed_the_cores(monkeypatch):
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert run.worker_count(3) == 2
+    assert run.worker_count(1) == 1
+    monkeypatch.setattr(run.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert run.worker_count(3) == 3
+    with pytest.raises(run.RunError):
+        run.worker_count(0)
+
+
+def test_parallel_refuses_an_empty_job_list():
+    with pytest.raises(run.RunError):
+        run.parallel("build", [])
+
+
 # Entry point for the model bench
 
 def test_coldlock_results_need_every_n(tmp_path):

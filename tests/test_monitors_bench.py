@@ -196,6 +196,27 @@ def test_detector_results_label_each_row_with_its_wire_load():
     assert currents == [pytest.approx(2e-6 * monitors.PULSE_CYCLE / monitors.CYCLE)] * 2
 
 
+def test_detector_results_of_sweep_only_runs_give_the_window_without_a_current():
+    cycles = [monitors.Cycle(20e-12), monitors.Cycle(30e-12)]
+    detectors = [(cycles, detector_waves(cycles, [monitors.cycle_start(1) + 80e-12]))] * 2
+    figures, currents = monitors.detector_results(detectors, VDD, csv.writer(io.StringIO()), 0.3e-15,
+                                                  with_current=False)
+    assert [figure["window"] for figure in figures] == [pytest.approx(25e-12)] * 2
+    assert currents == []
+    with pytest.raises(MeasureError):
+        monitors.detector_results(detectors, VDD, csv.writer(io.StringIO()), 0.3e-15)
+
+
+@pytest.mark.parametrize("up_leads", [True, False])
+def test_sweep_only_cycles_are_the_full_runs_sweep(up_leads):
+    full = monitors.detector_cycles(up_leads)
+    sweep = monitors.detector_cycles(up_leads, sweep_only=True)
+    assert {cycle.kind for cycle in sweep} == {"sweep"}
+    assert [(cycle.width, cycle.overlap) for cycle in sweep] == \
+        [(cycle.width, cycle.overlap) for cycle in full if cycle.kind == "sweep"]
+    assert len(sweep) == len(monitors.SWEEP_WIDTHS_PS)
+
+
 # Monitor
 
 def monitor_waves(levels, outputs, probe):
@@ -285,6 +306,14 @@ def test_sweep_levels_cross_the_threshold_out_and_back():
     assert levels[quiet + monitors.RAMP_CYCLES] == pytest.approx(0.6125 + monitors.SPAN)
     assert levels[-1] == pytest.approx(0.6125 - monitors.SPAN)
     assert monitors.sweep_levels(0.0875, VDD, upward_first=False)[quiet] == pytest.approx(0.0875 + monitors.SPAN)
+
+
+def test_sweep_steps_one_millivolt_past_the_rows_with_the_threshold_between_strobes():
+    quiet = monitors.QUIET_CYCLES + monitors.SETTLE_CYCLES
+    out = monitors.sweep_levels(0.6125, VDD, upward_first=True)[quiet:quiet + monitors.RAMP_CYCLES + 1]
+    assert np.diff(out) == pytest.approx(np.full(monitors.RAMP_CYCLES, 1e-3))
+    assert np.min(np.abs(out - 0.6125)) == pytest.approx(0.5e-3)
+    assert monitors.SPAN > 5e-3
 
 
 # Model parameters from the same blocks
