@@ -19,10 +19,13 @@ MIDDLE_BAND = 15
 WORKERS = 2
 
 # Ring runs, vcentre stepped at vctrl = vdd/2
+# The ring is at its frequency half a nanosecond after release and half a
+# nanosecond after a step of vcentre. Against a 1 ns settle and 2 ns windows,
+# these windows moved the frequency by at most 40 ppm at tt.
 GAIN_STEP = 0.025
-FIRST_LEVEL = decks.RING_RELEASE + 3.5e-9
-SETTLE = 1e-9
-DWELL = 3e-9
+FIRST_LEVEL = decks.RING_RELEASE + 0.5e-9
+SETTLE = 0.5e-9
+DWELL = 1.5e-9
 
 # Steps for 50 points a cycle at the fastest each band reaches (about 10, 6.6
 # and 5 GHz at ff with vcentre at its top). A run found coarser than
@@ -426,7 +429,7 @@ def main():
     # Ring against vcentre
     levels, extra = ring_levels(vdd, integrator["vcentre_low_v"], integrator["vcentre_high_v"])
     jobs = [ring_job(band, levels + (extra if band == MIDDLE_BAND else [])) for band in BANDS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(WORKERS)) as pool:
         results = list(pool.map(lambda job: run_ring(job, vdd), jobs))
     frequencies = dict(zip(BANDS, results))
 
@@ -465,6 +468,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {spicerun.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,19 @@
 """Phase detector decisions for shifted middle edges, at every select and swap."""
 
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
+import decks  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
+
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "detector_decisions.sp")
+CODES = ".param sel1=0 sel0=0 swap=0"
 
 PERIOD = 200e-12
 REFERENCE_PERIOD = 16 * PERIOD
@@ -16,9 +22,6 @@ REFERENCE_PERIOD = 16 * PERIOD
 # first window, since the one before it follows the power-up.
 FIRST_EDGE = 0.3e-9
 EDGE_TIME = 20e-12
-SOURCE_RESISTANCE = 100
-OUTPUT_LOAD = 20e-15
-DECISION_LOAD = 1e-15
 
 # Rising edge of out0 after the rising reference edge at the sources
 PHASE_OFFSET = 0.37 * PERIOD
@@ -34,38 +37,19 @@ STROBE_SEARCH = 0.5e-9
 READ_DELAY = 0.4e-9
 RAIL_MARGIN = 0.2
 
-PHASES = ("out0", "out90", "out180", "out270")
+# Largest steps, coarsest first
+# At 3 ps the comparator input moved by at most 0.1 mV at 1 ps of interval
+# difference and 0.4 mV at 2 ps, against 1.5 ps (3.5 to 15 mV at tt). At ff
+# the decks stop within the first nanosecond at 3 ps, and some at 2 ps, with
+# "timestep too small" on ref_in. Kit inverters in place of the buffers and a
+# reference held high from the start stopped alike. So a deck that stops is
+# repeated at the next step, which costs a few seconds.
+STEPS = ("3p", "2p", "1.5p")
+WORKERS = 2
+PROBES = ["v(decision)", "v(xdut.strobe)", "v(xdut.vp)", "v(xdut.vq)"]
 
-
-def edge_list(middle, shifts, stop):
-    """PWL points for the four phase sources; the middle pin and its pair partner carry the shifts."""
-    sources = []
-    for pin in range(4):
-        points = [(0.0, 0.0)]
-        nominal = FIRST_EDGE + PHASE_OFFSET + pin * PERIOD / 4 - PERIOD
-        while nominal < stop + PERIOD:
-            # A shift takes effect a quarter cycle before its window, while the
-            # integrators are precharged.
-            frame = int(np.floor((nominal - FIRST_EDGE - REFERENCE_PERIOD / 4) / REFERENCE_PERIOD))
-            frame = min(max(frame, 0), len(shifts) - 1)
-            # Each output follows its pair partner's input, as the delay pair's
-            # latch holds the two together, so the middle pin's partner moves too.
-            rise = nominal + (shifts[frame] if pin in (middle, (middle + 2) % 4) else 0.0)
-            fall = rise + PERIOD / 2
-            if rise - EDGE_TIME / 2 > points[-1][0]:
-                points += [
-                    (rise - EDGE_TIME / 2, 0.0),
-                    (rise + EDGE_TIME / 2, 1.0),
-                    (fall - EDGE_TIME / 2, 1.0),
-                    (fall + EDGE_TIME / 2, 0.0),
-                ]
-            nominal += PERIOD
-        sources.append(points)
-    return sources
-
-
-def pwl_text(points, vdd):
-    return " ".join(f"{time:.9e} {level * vdd:g}" for time, level in points)
+PULSE = re.compile(r"^Vphase(\d+)_f(\d+) \S+ \S+ pulse\(0 \{vdd\} \{(\S+) \+ shift(\d) \* move(\d)\} "
+                   r"20p 20p 80p 200p (\d+)\)$")
 
 
 def window_end(frame):
@@ -76,73 +60,74 @@ def stop_time(frames):
     return window_end(frames - 1) + STROBE_SEARCH + READ_DELAY + 0.1e-9
 
 
-def deck_body(middle, swap, shifts, vdd):
-    stop = stop_time(len(shifts))
-    sources = edge_list(middle, shifts, stop)
-    code = {"sel1": (middle >> 1) & 1, "sel0": middle & 1, "swap": swap}
-    lines = [
-        "* supply and codes",
-        "Vdd vdd 0 {vdd}",
-        "Ven en 0 {vdd}",
-    ]
-    lines += [f"V{name} {name} 0 {'{vdd}' if bit else 0}" for name, bit in code.items()]
+def deck_body(text, middle, swap):
+    """The deck without its title and .end, at the codes given and with the step marked."""
+    lines = text.splitlines()[1:]
+    if lines.count(CODES) != 1:
+        raise spicerun.SimulationError(f"{DECK}: expected the line {CODES!r} once")
+    transient = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(transient) != 1:
+        raise spicerun.SimulationError(f"{DECK}: expected one .tran line")
+    fields = lines[transient[0]].split()
+    if len(fields) != 6 or fields[5] != "uic":
+        raise spicerun.SimulationError(f"{DECK}: unexpected transient line {lines[transient[0]]!r}")
+    fields[4] = decks.STEP_MARK
+    lines[transient[0]] = " ".join(fields)
+    lines[lines.index(CODES)] = f".param sel1={middle >> 1} sel0={middle & 1} swap={swap}"
+    return "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
 
-    # reference clock
-    lines += [
-        "",
-        "* reference through a kit buffer",
-        f"Vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE_TIME / 2:.6e} {EDGE_TIME:.6e} "
-        f"{EDGE_TIME:.6e} {REFERENCE_PERIOD / 2 - EDGE_TIME:.6e} {REFERENCE_PERIOD:.6e})",
-        f"Rref ref_source ref_in {SOURCE_RESISTANCE}",
-        "xref_buffer 0 vdd ref_in ref BUFx2_ASAP7_75t_R",
-    ]
 
-    # phases, each through a kit buffer and the output pairs as in the chip
-    lines += ["", "* four phases through kit buffers and the output pairs"]
-    for pin, points in enumerate(sources):
-        name = f"phase{pin * 90}"
-        lines += [
-            f"V{name} {name}_source 0 pwl({pwl_text(points, vdd)})",
-            f"R{name} {name}_source {name}_in {SOURCE_RESISTANCE}",
-            f"x{name}_buffer 0 vdd {name}_in {name} BUFx2_ASAP7_75t_R",
-        ]
-    mid = " ".join(["vdd"] + ["0"] * 5)
-    lines += [
-        f"xpair0 vdd 0 vdd phase0 phase180 out0 out180 {mid} {mid} output_pair",
-        f"xpair90 vdd 0 vdd phase90 phase270 out90 out270 {mid} {mid} output_pair",
-    ]
-    lines += [f"C{phase} {phase} 0 {OUTPUT_LOAD:.3e}" for phase in PHASES]
-    wired = ["ref_in", "ref"] + [f"phase{pin * 90}{end}" for pin in range(4) for end in ("_in", "")] + list(PHASES)
-    lines += [f"Cwire_{net} {net} 0 {{wire_cap}}" for net in wired]
+def deck_stimulus(text):
+    """Shifts, stop time and the pulse trains (pin, frame, first start, count, shift, parity) of the deck."""
+    shifts = {}
+    for line in text.splitlines():
+        if line.startswith(".param shift0="):
+            for item in line.split()[1:]:
+                name, value = item.split("=")
+                shifts[int(name[len("shift"):])] = spicerun.parse_spice_number(value)
+    trains = []
+    for line in text.splitlines():
+        if line.startswith("Vphase"):
+            match = PULSE.match(line)
+            if not match:
+                raise MeasureError(f"{DECK}: unreadable phase source {line!r}")
+            pin, frame, start, shift, parity, count = match.groups()
+            trains.append((int(pin) // 90, int(frame), spicerun.parse_spice_number(start), int(count), int(shift),
+                           int(parity)))
+    stops = [line.split()[2] for line in text.splitlines() if line.startswith(".tran ")]
+    if len(stops) != 1 or not shifts or not trains:
+        raise MeasureError(f"{DECK}: no shifts, phase sources or transient line")
+    return [shifts[index] for index in sorted(shifts)], spicerun.parse_spice_number(stops[0]), trains
 
-    # detector
-    lines += [
-        "",
-        "* detector, loaded by a flip-flop input",
-        "xdut vdd 0 en ref out0 out90 out180 out270 sel1 sel0 swap decision phase_detector",
-        f"Cdecision decision 0 {DECISION_LOAD:.3e}",
-        "Cwire_decision decision 0 {wire_cap}",
-    ]
 
-    # The kit buffers' extracted nets hold micro-ohm resistors, which cost about
-    # fifteen Newton iterations a step at the default current tolerance, and
-    # three at 1 nA. The operating point does not converge with them at all, so
-    # the run starts from zero with the integrators full. Steps of 3 ps moved
-    # the integrated difference by 0.5 mV against 1 ps steps, 2 ps by 0.06 mV.
-    # With the 128-fin comparator pair at ff, the decks at k0 and k2 stopped
-    # at a strobe ("timestep too small") with a 2 ps largest step, as k2
-    # swapped did with gear, KLU, rshunt, gmin 1e-15, vntol 1e-5, trtol 1 or
-    # itl4 100, and k0 with reltol 1e-4 or the enable held low for 0.6 ns.
-    # At 1.5 ps all eight ran, for 15.1 s against 13.1 s for the first 3 ns
-    # of a deck.
-    lines += [
-        "",
-        "* analysis",
-        ".options abstol=1e-9",
-        ".ic v(xdut.vp)={vdd} v(xdut.vq)={vdd}",
-        f".tran 1p {stop:.6e} 0 1.5p uic",
-    ]
-    return "\n".join(lines) + "\n"
+def rising_edges(trains, shifts, sel0):
+    """Middle of every rising edge of each pin, as the deck's sources give them at sel0."""
+    edges = {}
+    for pin, frame, start, count, shift, parity in trains:
+        if shift != frame or parity != pin % 2:
+            raise MeasureError(f"pin {pin * 90}, frame {frame}: shifted by shift{shift} at parity {parity}")
+        moved = shifts[shift] if parity == sel0 else 0.0
+        first = start + EDGE_TIME / 2 + moved
+        edges.setdefault(pin, []).extend(first + PERIOD * np.arange(count))
+    return {pin: np.array(sorted(times)) for pin, times in edges.items()}
+
+
+def check_stimulus(text):
+    """The deck's shifts, stop time and frame boundaries against SHIFTS and the window timing."""
+    shifts, stop, trains = deck_stimulus(text)
+    if not np.allclose(shifts, SHIFTS, rtol=0, atol=1e-16):
+        raise MeasureError(f"{DECK}: shifts {shifts} differ from {SHIFTS}")
+    if abs(stop - stop_time(len(SHIFTS))) > 1e-13:
+        raise MeasureError(f"{DECK}: stops at {stop:.4g} s, the last decision needs {stop_time(len(SHIFTS)):.4g} s")
+    for sel0 in (0, 1):
+        for pin, times in rising_edges(trains, shifts, sel0).items():
+            nominal = FIRST_EDGE + PHASE_OFFSET + pin * PERIOD / 4 - PERIOD + PERIOD * np.arange(times.size)
+            frame = np.clip(np.floor((nominal - FIRST_EDGE - REFERENCE_PERIOD / 4) / REFERENCE_PERIOD), 0,
+                            len(SHIFTS) - 1).astype(int)
+            wanted = nominal + (np.array(SHIFTS)[frame] if pin % 2 == sel0 else 0.0)
+            if nominal[-1] < stop or not np.allclose(times, wanted, rtol=0, atol=1e-15):
+                raise MeasureError(f"{DECK}: pin {pin * 90} at sel0 = {sel0} is not shifted frame by frame")
+    return shifts
 
 
 def expected_high(shift, swap):
@@ -193,17 +178,19 @@ def offset_estimate(interval_differences, comparator_inputs):
 def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
-    runs = [(middle, swap, SHIFTS) for middle in range(4) for swap in (0, 1)]
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(DECK) as handle:
+        text = handle.read()
+    shifts = check_stimulus(text)
+    runs = [(middle, swap, shifts) for middle in range(4) for swap in (0, 1)]
 
-    jobs = [
-        {
-            "name": f"k{middle}_swap{swap}",
-            "body": deck_body(middle, swap, shifts, vdd),
-            "probes": ["v(decision)", "v(xdut.strobe)", "v(xdut.vp)", "v(xdut.vq)"],
-        }
-        for middle, swap, shifts in runs
-    ]
-    waves = spicerun.run_many(jobs, workers=2)
+    def run(job):
+        middle, swap, _ = job
+        return decks.run_with_retry(f"k{middle}_swap{swap}", deck_body(text, middle, swap), PROBES, folder, STEPS,
+                                    "detector")
+
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(WORKERS)) as pool:
+        waves = list(pool.map(run, runs))
 
     # decisions
     wrong = 0
@@ -234,6 +221,7 @@ def main():
     print(f"decisions = {counted}")
     print(f"wrong_decisions = {wrong}")
     print(f"offset_ps = {offset * 1e12:.4f}")
+    print(f"cpu_min = {spicerun.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

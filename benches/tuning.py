@@ -44,7 +44,7 @@ def run_band(job):
 
 
 def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(WORKERS)) as pool:
         return list(pool.map(run_band, jobs))
 
 
@@ -124,6 +124,7 @@ def main():
 
     for name, value in figures(levels, table).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_min = {spicerun.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

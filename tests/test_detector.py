@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import detector  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import Waves  # noqa: E402
+from spicerun import SimulationError, Waves  # noqa: E402
 
 VDD = 0.7
 
@@ -68,21 +68,49 @@ def test_offset_wrong_sign_or_short_input_fails():
         detector.offset_estimate(differences[:2], -3e9 * differences[:2])
 
 
-def test_stimulus_shifts_the_middle_pin_and_its_partner_alone():
-    shifts = (0.5e-12, -2e-12)
-    sources = detector.edge_list(2, shifts, detector.stop_time(len(shifts)))
-    rises = [np.array([time for (time, level), (_, before) in zip(points[1:], points) if level == 1.0 and before == 0.0])
-             for points in sources]
-    edge = detector.window_end(1) - detector.REFERENCE_PERIOD / 4
-    for pin, times in enumerate(rises):
-        spacing = np.diff(times)
-        if pin not in (0, 2):
-            assert np.allclose(spacing, detector.PERIOD, atol=1e-16)
-    reference = rises[1]
-    for pin, quarters in ((2, 1), (0, -1)):
-        moved = rises[pin]
-        count = min(moved.size, reference.size)
-        gap = moved[:count] - reference[:count]
-        gap -= np.round((gap - quarters * detector.PERIOD / 4) / detector.PERIOD) * detector.PERIOD
-        in_second = np.abs(reference[:count] + detector.EDGE_TIME / 2 - edge) < detector.PERIOD
-        assert np.allclose(gap[in_second], quarters * detector.PERIOD / 4 - 2e-12, atol=1e-16)
+def deck():
+    with open(detector.DECK) as handle:
+        return handle.read()
+
+
+def test_deck_stimulus_matches_the_shifts_and_windows():
+    assert detector.check_stimulus(deck()) == pytest.approx(detector.SHIFTS, abs=1e-18)
+
+
+def test_deck_moves_the_middle_pin_and_its_partner_alone():
+    shifts, _, trains = detector.deck_stimulus(deck())
+    for sel0 in (0, 1):
+        edges = detector.rising_edges(trains, shifts, sel0)
+        # the second frame's edges, from a quarter cycle before its window
+        second = detector.window_end(1) - 0.75 * detector.REFERENCE_PERIOD
+        for pin, times in edges.items():
+            nominal = detector.FIRST_EDGE + detector.PHASE_OFFSET + pin * detector.PERIOD / 4 - detector.PERIOD
+            offsets = times - nominal - detector.PERIOD * np.arange(times.size)
+            in_second = (times > second + detector.PERIOD) & (times < second + detector.REFERENCE_PERIOD - detector.PERIOD)
+            expected = shifts[1] if pin % 2 == sel0 else 0.0
+            assert np.allclose(offsets[in_second], expected, atol=1e-16)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("shift3=-1p", "shift3=-0.9p"),
+    ("80p 200p 16)", "80p 200p 15)"),
+    ("{4364e-12 + shift1", "{4364e-12 + shift2"),
+    (".tran 1p 20.5n", ".tran 1p 19n"),
+])
+def test_garbled_deck_stimulus_fails(old, new):
+    text = deck()
+    assert old in text
+    with pytest.raises(MeasureError):
+        detector.check_stimulus(text.replace(old, new, 1))
+
+
+def test_deck_body_sets_the_codes_and_marks_the_step():
+    body = detector.deck_body(deck(), 3, 1)
+    assert ".param sel1=1 sel0=1 swap=1" in body.splitlines()
+    assert f".tran 1p 20.5n 0 {detector.decks.STEP_MARK} uic" in body.splitlines()
+    assert ".end" not in body.splitlines() and "phase detector decisions" not in body
+
+
+def test_deck_body_without_the_codes_line_fails():
+    with pytest.raises(SimulationError):
+        detector.deck_body(deck().replace(detector.CODES, ".param sel1=0"), 0, 0)
