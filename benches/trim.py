@@ -1101,7 +1101,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
             helper_folder = os.path.join(folder, "second")
             os.makedirs(helper_folder, exist_ok=True)
             helper = Simulator(helper_folder, deck)
-            with ThreadPoolExecutor(max_workers=2) as pool:
+            with ThreadPoolExecutor(max_workers=spicerun.worker_count(2)) as pool:
                 first = pool.submit(run_check, simulator, "check_a", codes, duty_codes, (0, 1), thresholds, moves)
                 second = pool.submit(run_check, helper, "check_b", codes, duty_codes, (2, 3), thresholds, moves)
                 runs = [first.result(), second.result()]
@@ -1274,6 +1274,7 @@ def mismatch_run():
     workers = int(os.environ.get("TRIM_WORKERS", min(len(seeds), WORKERS)))
     if not 1 <= workers <= WORKERS:
         raise BenchError(f"TRIM_WORKERS must be 1 to {WORKERS}, got {workers}")
+    workers = spicerun.worker_count(workers)
     print(f"trim_mismatch: seeds {', '.join(map(str, seeds))} in {workers} workers", file=sys.stderr)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
