@@ -27,7 +27,7 @@ T_REF = decks.T_REF
 BANDS = 32
 
 # Every run of this module takes a slot, so threads can be used freely
-SIMULTANEOUS_RUNS = 2
+SIMULTANEOUS_RUNS = spicerun.worker_count(2)
 _slots = threading.BoundedSemaphore(SIMULTANEOUS_RUNS)
 
 SUPPLY_RANGE = (0.665, 0.735)
@@ -373,7 +373,7 @@ def band_tuning(bands, folder, vcentre=None, workers=2, periods=None, label="ban
         return np.array(decks.frequencies(waves, "v(p0)", windows, vdd))
 
     bands = list(dict.fromkeys(bands))
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(workers)) as pool:
         return dict(zip(bands, pool.map(one, bands)))
 
 
@@ -1295,7 +1295,9 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
     vdd = corner["vdd"]
     middle_n = ns[len(ns) // 2]
 
-    with ThreadPoolExecutor(max_workers=16) as pool:
+    # Tasks wait only on tasks submitted before them, so a pool of any size
+    # works through them in order
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(16)) as pool:
         locking = pool.submit(_lock_bands, folder, ns)
         filtering = pool.submit(filter_values, folder)
         pumping = pool.submit(cp_currents, range(1 << pump_bits()), folder)

@@ -83,7 +83,7 @@ def workers():
     text = os.environ.get("LOOP_WORKERS", str(WORKERS))
     if not text.isdigit() or int(text) < 1:
         raise ValueError(f"LOOP_WORKERS must be a positive whole number, got {text!r}")
-    return int(text)
+    return spicerun.worker_count(int(text))
 
 
 def steps_for(corner_name):
@@ -710,7 +710,7 @@ def align_top(band, code, n, starts, vcentre, folder, steps, suffix):
     """
     stop = REF_DELAY + (TOP["release_edge"] + 1) * T_REF + 0.5e-9
     names = [name + suffix for name in ("align_low", "align_high")]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(2)) as pool:
         aligns = [future.result() for future in
                   [pool.submit(transistor_run, name, TOP, band, code, n, start, vcentre, folder, steps, 0.0, stop)
                    for name, start in zip(names, starts)]]
@@ -724,7 +724,7 @@ def align_top(band, code, n, starts, vcentre, folder, steps, suffix):
 def lock_setup(corner, n, folder, steps):
     """Lock band, the top's lock point from two align runs, pump code, and the two cubic fits."""
     target = n * decks.F_REF
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.worker_count(2)) as pool:
         filter_values = pool.submit(characterise.filter_values, folder)
         band, levels, frequencies = choose_band(corner, n, folder)
         filter_values = filter_values.result()

@@ -382,7 +382,7 @@ def centring_figures(params, lock_points, figures):
     jobs = [("drift", params, n, case) for n in lock_points for case in cases]
     jobs += [("step", params, n, ((low, hot), (high, cold), TEMPERATURE_RAMP, TEMPERATURE_HOLD, tuning))
              for n in lock_points]
-    with ProcessPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=spicerun.worker_count(MODEL_WORKERS)) as pool:
         results = list(pool.map(_drift_job, jobs))
     drifts = [result for job, result in zip(jobs, results) if job[0] == "drift"]
     steps = {job[2]: result for job, result in zip(jobs, results) if job[0] == "step"}
@@ -580,7 +580,7 @@ def main():
     except (ImportError, spicerun.SimulationError, measure.MeasureError, ParameterError) as error:
         failures.append(f"jitter: {error}")
     spice_seconds = children_seconds()
-    say("cpu_min", spice_seconds / 60, 4)
+    say("spice_cpu_min", spice_seconds / 60, 4)
     ends = centring_figures(params, lock_points, figures) if centred else []
 
     # Relock over every case the model runs, and the logic's own exit
@@ -590,6 +590,7 @@ def main():
         say("relock_ns", max(model_relock, logic_relock) * 1e9)
     say("model_cpu_min", (own_seconds() + children_seconds() - spice_seconds) / 60, 4)
     say("wall_min", (time.time() - started) / 60, 4)
+    say("cpu_min", spicerun.cpu_minutes(), 4)
     if failures:
         raise BenchError("; ".join(failures))
 

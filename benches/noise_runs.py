@@ -980,7 +980,7 @@ def jitter(params, lock_points, folder, workers=2):
     ring_period = 1 / oscillator.frequency(ring_point["band"], ring_point["vctrl"])
 
     steps = [ring_period / STEPS_PER_CYCLE, ring_period / STEPS_PER_CYCLE / 2]
-    pool = ThreadPoolExecutor(max_workers=workers)
+    pool = ThreadPoolExecutor(max_workers=spicerun.worker_count(workers))
     try:
         free = pool.submit(free_ring, ring_point["band"], ring_point["vctrl"], steps, runs)
 

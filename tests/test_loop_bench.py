@@ -749,6 +749,7 @@ def test_steps_start_finer_at_ff():
 
 
 def test_workers_from_the_environment(monkeypatch):
+    monkeypatch.setattr(loop.spicerun.os, "sched_getaffinity", lambda pid: set(range(8)))
     monkeypatch.delenv("LOOP_WORKERS", raising=False)
     assert loop.workers() == 3
     monkeypatch.setenv("LOOP_WORKERS", "2")
@@ -758,6 +759,11 @@ def test_workers_from_the_environment(monkeypatch):
         with pytest.raises(ValueError):
             loop.workers()
 
+
+def test_workers_capped_by_the_affinity(monkeypatch):
+    monkeypatch.setattr(loop.spicerun.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.delenv("LOOP_WORKERS", raising=False)
+    assert loop.workers() == 2
 
 def test_read_stat_known_answer():
     line = "4242 (ngspice (x) y) R 4100 4242 4100 0 -1 4194304 1000 0 0 0 1234 56 0 0 20 0 1 0 99 0 0"
