@@ -149,3 +149,5 @@ if __name__ == "__main__":
     except (spicerun.SimulationError, measure.MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_min = {spicerun.cpu_minutes():.4g}")

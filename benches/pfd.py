@@ -292,4 +292,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print(f"cpu_min = {spicerun.cpu_minutes():.4g}")

@@ -7,7 +7,7 @@ found R1 to R12 and the plan was changed for each. A second reading of the
 changed plan found C1 to C3. After the first loop landed, the plan gained the
 centring path, the model's definition of agreement and the logic's lock and
 failure rules, and a review of that plan found R13 to R17. A review of the
-built design found R18 to R35. Each row names the test or run that covers it.
+built design found R18 to R35, and one after the margin work R36 to R41. Each row names the test or run that covers it.
 Where that test comes with a later part it says so, and the row stands in
 signoff/pending until it exists.
 
@@ -467,3 +467,65 @@ signoff/pending.
      - medium
      - A standby request lets the profile run to its top first.
      - Not built yet (signoff/pending).
+
+Review after the margin work
+----------------------------
+
+Once the fast gear, vcentre's keepers and the new centring stage had landed,
+the netlists, model, logic, benches and datasheet were read again against the
+measured figures, with cases worked by hand. R40 is worked on in part (CI's
+CPU time) and stays open in signoff/pending, and the rest are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - vcentre takes 0.59 to 1.3 µs from a rail to within 5 mV of vdd/2, but
+       the band search counts at cycle 40 (0.13 µs), so it can read the ring
+       three to five band steps slow.
+     - high
+     - A low-resistance start-up path asserted only in START, the
+       leakage-sized switch kept for holding.
+     - Not built yet (signoff/pending, centring_preset_start).
+   * - R37
+     - Relock rests on the fast gear, which no transistor run has shown, and
+       vctrl then leaves the tuning table's range.
+     - high
+     - Tuning table and behavioural ring to 0.05 V from each rail, and the
+       gear switch's charge in the model.
+     - Not built yet (signoff/pending, review_r21_relock_gear).
+   * - R38
+     - Trim codes are held while temperature moves, and a standby exit
+       raises ready on the old codes.
+     - medium
+     - A retrim before ready where the held codes miss.
+     - Not built yet (signoff/pending, review_r38_trim_temperature).
+   * - R39
+     - The output path's jitter is taken from .noise at the switching point
+       over the whole band, about a hundred times too high.
+     - medium
+     - A charge-kick run on one delay pair with its buffer, with .noise at
+       the cycle's bias points.
+     - Not built yet (signoff/pending, review_r39_output_jitter).
+   * - R40
+     - CI cannot land on a two-core machine: 649 CPU minutes for the clean
+       run of 9aeef0c.
+     - high
+     - At most 200 CPU minutes for the whole of CI, stalls fixed at their
+       cause, workers by the CPU affinity, rewritten benches as .sp decks.
+     - Each bench's CPU and wall time in the README, from the sampler that
+       CI runs beside the sign-off. The budget is not met yet
+       (signoff/pending, ci_cpu_budget).
+   * - R41
+     - The reference spur is read from a loop that is still pulling in (the
+       in-lock run's largest error is 16.6 to 22.4 ps).
+     - medium
+     - The in-lock run starts from the settled state and its spur is taken
+       only over cycles with every error under 5 ps.
+     - Not built yet (signoff/pending, review_r41_spur_window).

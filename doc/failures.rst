@@ -1025,3 +1025,46 @@ the filter's zero node on C1, which keeps the value set and still falls to
 zero where the initial state is dropped. The planted filter fault's patch
 carried C2's old line as context and now carries the new one (model bench on
 a patched copy at ff: bandwidth 34.8 MHz, which fails).
+
+The stalls that make CI slow have no cure in the deck
+-----------------------------------------------------
+
+Most of CI's time goes to runs that stall with "timestep too small" and are
+repeated at a finer step, or that run at a fine step from the start because
+they once stalled. We looked for the cause in every bench that does this, by
+hand on its own deck, and found none that a deck can remove. The node that
+ngspice names is the first failing one in its numbering, not the cause
+(ref_in in the loop, standby and detector decks, a kit inverter's drain such
+as xring.xenk.n_m0_d in the ring, tuning, centring and model decks). In the
+one case dumped, the drain of an on NMOS in a kit inverter sat within 30 µV of
+0 V while the step fell to about 1e-12 of the largest step after 14
+rejections. With gmin at 1e-15 the standby deck reported a singular matrix at
+a device's self-heating node. None of these moved the stall: 0.01 to 20 fF on
+the named node, a series resistor or pull-up on an enable, gear integration,
+KLU off or on, abstol, vntol, reltol, trtol, itl4, xmu, rshunt, supply ramps,
+our own transistors in place of the kit's reference inverters. The loop's
+whole top takes about 13 Newton iterations a point at 4 ps and about 4 at
+2 ps, so a nanosecond costs about the same CPU at either step. Starting the
+top at 2 ps, which saves the stalled 4 ps run (1.1 to 5.3 CPU minutes a run
+at tt), was tried at tt and not kept, because it was not run at ss and ff.
+
+ngspice's smallest step is 1e-11 of the largest (CKTdelmin in its transient
+set-up), and the stalls ended at steps of 1.25e-23 to 2.5e-23 s, so a run at
+1 or 2 ps gets through the same Newton trouble that ends a run at 4 ps. The
+likely cause is the kit cells' extracted nets (ohm-level resistors on
+attofarad capacitors) together with BSIM-CMG's behaviour near Vds = 0, which
+only a change of the cells or the model would reach. Trim runs with gear
+integration at 1.5 ps did not stall at tt but moved every code, and were not
+run at ss and ff, so they were not kept.
+
+Spinning OpenMP threads in the flow
+-----------------------------------
+
+Beside other runs, the flow's global placement cost ten times its CPU: idle
+OpenMP threads spin while the thread they wait for is descheduled, and the
+spin counts as CPU. A rerun of placement without IOs on the same input gave
+the same database in 64.2 CPU seconds with the default wait policy and in
+5.4 with OMP_WAIT_POLICY=PASSIVE, which flow/run.sh now sets. The flow also
+stops after its final report, since the GDS merge and the report's images
+are read by nothing. The flow bench went from 18.1 to 15.1 CPU minutes with
+the same routed layout; what is left is the detailed router's own work.

@@ -94,38 +94,51 @@ The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop g
 
 ## Benches and CPU time
 
-CI aims at 30 minutes on eight cores. The table gives each bench's own CPU minutes a corner, as the bench prints them (a deck bench and the block benches print none), and its wall minutes from the start of its first run to its last file, both from `bash .ci/run` on a clean clone of commit 3af8387 with nothing beside it, where signoff ran eight bench corners at a time on eight cores (a load of 12 to 16 for most of the spec part, so a bench's wall time is much more than its CPU time).
+CI's budget is 200 CPU minutes for the whole of `.ci/run`, which is 30 minutes on eight cores and at most 100 on two, because CI stops at 120 minutes on whatever machine runs it. The budget is not met yet. `bash .ci/run` on a clean clone of commit ccda301, with an empty HOME and nothing else on this machine's eight cores, used 658 CPU minutes of user and system time (558 in the bench runs of the spec part and 94 in the planted faults' reruns) and took 99 minutes, with SIGNOFF PASS, 65 of 65 rows met and all four planted faults caught. On two cores that is at least 329 minutes, beyond CI's limit, so `taskset -c 0,1 bash .ci/run` was not run, and the miss stands in signoff/pending (ci_cpu_budget).
 
-| Bench | Kind | CPU min a corner (tt, ss, ff) | Wall in the CI run, min (tt, ss, ff) |
+CI runs benches/cpu_usage.py beside the sign-off. It samples every process from /proc each half second, files it under the run folder it was started for (SIGNOFF_DIR where a command bench set it, else its working folder), and prints each bench run's CPU and wall time at the end, with the whole run's user and system time from the shell. A process's last half second is lost, and the command benches' own `cpu_min` lines agree with the sampler within about 2 %. The table is from that run. The load was 12 to 17 on eight cores for most of the spec part, so a bench's wall time is much more than its CPU time. The budget column shares the 200 minutes out among the benches.
+
+| Bench | Kind | Budget, CPU min a corner | CPU min (tt, ss, ff) | Wall min (tt, ss, ff) | Changed |
+|---|---|---|---|---|---|
+| loop | command: characterisation, two align runs, the settling run and the whole top twice | 15 | 64.1, 30.9, 59.9 | 54.5, 26.1, 46.2 | workers by the affinity |
+| trim | command: one transient a corner (steps, flip points, the logic's whole trim, final codes) | 7 | 33.2, 25.2, 36.0 | 52.8, 41.9, 54.5 | check workers by the affinity |
+| trim_mismatch | command: seeds 1 and 2 at tt as two workers | 14 for two seeds | 58.6 | 48.0 | seed workers by the affinity |
+| model | command: block characterisation, noise runs, then the model and the logic | 7 | 21.9, 14.3, 26.6 | 23.6, 18.1, 26.7 | workers by the affinity |
+| tuning | command: 32 band runs | 3 | 19.4, 14.5, 16.8 | 20.4, 15.3, 18.1 | workers by the affinity |
+| detector | command: eight select and swap decks | 3 | 14.5, 13.5, 22.2 | 11.9, 10.6, 17.1 | one plain deck with select and swap as parameters, 3 ps falling back to 2 and 1.5 ps |
+| centring | command: band plateaus, held leakage, integrator | 2.5 | 4.4, 3.5, 4.6 | 4.3, 3.5, 4.5 | plateaus settle 0.5 ns and are read over 1 ns |
+| divider | command: the divider chain and the counter | 1.5 | 7.3, 7.4, 7.8 | 6.2, 6.0, 6.2 | none |
+| pfd | command: error, range and held runs, and the doubled wire | 2 | 5.9, 5.7, 5.8 | 5.0, 4.6, 4.5 | none |
+| monitors | command: lock detector sweeps and the vcentre monitor | 1 | 1.8, 1.9, 2.8 | 1.2, 1.2, 1.6 | doubled-wire runs carry the sweep alone; the monitor sweep ±6.5 mV |
+| ring_start | deck | 1.5 | 1.4, 1.4, 1.7 | 2.1, 1.8, 2.2 | 2 ps step and a 7 ns first run |
+| standby | deck, tt only | 3 | 1.4 | 2.6 | monitor string from its settled taps, 16 ns at 5 ps |
+| gear_shift | deck | 0.5 | 0.5, 0.5, 0.7 | 0.6, 0.6, 0.9 | 10 ps step |
+| bias | deck | 0.5 | 0.3, 0.3, 0.3 | 0.4, 0.3, 0.4 | none |
+| charge_pump | deck | 0.5 | 0.2, 0.2, 0.2 | 0.3, 0.2, 0.2 | none |
+| flow | command, no corner: the OpenROAD flow, then timing and power | 7 | 16.6 | 11.4 | ends at the final report, passive OpenMP waits, threads by the affinity |
+| logic | command, no corner: Icarus runs around the model | 1.5 | 1.8 | 1.2 | Icarus workers by the affinity |
+| fault filter_resistor (model) | the row's bench at every corner, on a patched copy | as its bench | 21.6, 14.5, 25.1 | 12.2, 8.9, 14.2 | |
+| fault flow_period_ns (flow) | the row's bench at every corner, on a patched copy | as its bench | 23.9 | 10.8 | |
+| fault lock_detector_tap (monitors) | the row's bench at every corner, on a patched copy | as its bench | 1.9, 1.9, 3.1 | 1.4, 1.3, 1.6 | |
+| fault logic_neighbour (logic) | the row's bench at every corner, on a patched copy | as its bench | 1.8 | 1.0 | |
+
+Every bench that starts workers takes their number from the CPU affinity (`spicerun.worker_count`, as signoff does), and so do the flow's threads and the logic bench's Icarus runs, so a two-core machine runs at most two of each. Every simulation prints its start and end on the bench's log, which `make lock` follows while it runs.
+
+The cuts that landed are in the last column. Most of the time left is in runs that stall with "timestep too small" and are repeated at a finer step, or that run at a fine step because they once stalled. No deck change found so far removes those stalls, and the design failures ("The stalls that make CI slow have no cure in the deck") list what was tried. These were tried and not kept, because they were not run at every corner or broke one:
+
+| Bench | Tried | Measured | Why not kept |
 |---|---|---|---|
-| tuning | command, 32 band runs | not printed | 13.2, 10.8, 12.2 |
-| centring | command | not printed | 4.9, 3.4, 5.1 |
-| ring_start | deck, at a 1 ps step since commit 6b06dc3 | not printed; 4.4 and 4.2 at tt and ss (user time of `signoff sim` alone on 6b06dc3) | 5.0, 4.2, 4.6 |
-| charge_pump | deck | not printed | under 0.1 at each |
-| bias | deck | not printed | 0.2 at each |
-| pfd | command | not printed | 2.9 at each |
-| divider | command | not printed | 4.0, 4.5, 4.4 |
-| detector | command, at a 1.5 ps largest step since commit 533453d | not printed | 12.0, 10.8, 11.9 |
-| standby | deck, tt only, from its initial state at a 2 ps step since commit 3af8387 | not printed; the deck took 6.4 minutes by hand beside seven other runs | 12.5 |
-| monitors | command | 1.3, 1.4, 1.8 | 1.0 at each |
-| trim | command, one process: the spacing and duty steps, the sensors' flip points, the logic's whole trim and the final codes | 23.6, 17.6, 25.3 (budget 10) | 37.1, 29.2, 38.1 |
-| trim_mismatch | command, seeds 1 and 2 as two workers, tt only | 41.3 for the two (budget 40) | 33.1 |
-| model | command (ngspice, then the model and the logic) | 8.2, 6.0, 7.7 | 11.6, 8.0, 9.2 |
-| loop | command, three runs in parallel | 39.0, 21.0, 39.1 | 32.1, 17.0, 30.0 |
-| logic | command, no corner, three Icarus runs | 0.9 | 0.6 |
-| flow | command, no corner: the OpenROAD flow on four cores, then timing and power | 14.3 | 9.4 |
-| doubled wire (`make doubled`, outside CI) | every bench above but logic and flow at tt, ss and ff with 0.3 fF | not summed | about 150 for the whole run on commit 71bec78, beside the crossings (a load of 16 to 23) |
-| crossings (`make crossings`, outside CI) | ten block benches at each of four crossings | 91 for ss cold, 104 for ff hot at 0.665 V | 134 and 161, run beside each other and the doubled run |
-| gear_shift | deck, new with the fast gear: the filter released from each preset tap and gear dropped | 1.6, 1.6, 1.5 (user time of `signoff sim` alone on the working tree before 4d71a41, beside other runs) | 1.9, 1.8, 1.7 in those runs |
-| monitors, pfd, centring, model, logic and flow after 4d71a41's changes | the doubled-wire runs inside monitors and pfd, nine held vcentre copies in centring, the gear, both droops and the new relock and jitter runs in model, the new logic cases | monitors 1.9, 2.0, 3.0; pfd 3.7, 4.1, 4.0; centring 4.9, 4.3, 6.7; model 16.5, 10.3, 18.2 (ngspice and Python); logic 1.3; flow 14.9 (each run alone on the working tree beside other runs, a load of 6 to 10) | not measured in CI |
-| trim_decisions | command, two processes, outside CI (`make decisions`): the trim bench with the decisions one LSB either side of the codes found | 21.3 at tt on commit 6194200, with the figures of the earlier bench (1.627°, 0.249 %, 2 of 24 decisions against the search) | 16.7 at tt alone |
-| trim_mismatch, ten seeds | command, ten seeds in five workers, tt only, outside CI (`make mismatch`) | 219.2 for the ten on commit 533453d, 21.9 a seed (aim 15) | 53.6, beside the detector bench at three corners for its first 20 minutes |
+| loop | whole top at 2 ps from the start, divider released on reference edge 0 (align runs 5.3 ns, top runs 37.3 ns), decks in benches/ | 50.4 CPU min at tt against 55.6 at a load of 16 to 19, figures unchanged but agreement_pct not printed in that run | not run at ss and ff |
+| trim | gear integration at 1.5 ps with no stalls at tt, the sensors' loads in runs that read no sensor, flip points at 5 ps | 29.6 CPU min at tt against 32.1, every code moved (spacing 0.670°, duty 0.286 % at tt) | not run at ss and ff |
+| trim_mismatch | as trim | 57.4 for the two seeds against 57.0 | no saving |
+| pfd | fine steps only from 20 ps before to 220 ps after each input edge (a PWL grid), 20 ps elsewhere | 3.5 CPU min at tt against 7.0, figures within 0.1 ps | stalled at ss |
+| model | no plain-sweep fallback for divider edges | about 2.4 CPU min at tt | at ff it lost a measured divider edge in the jitter |
+| tuning | one settling period in place of two | kv_spread 7.64 % against 8.07 % at tt | the windows are that noisy, and ss has 1 % of margin |
+| flow | a denser die (CORE_UTILIZATION 50, PLACE_DENSITY 0.60), two router threads | detailed routing no faster | no saving |
 
-The spec part of the release run of 9e3968f took 123 minutes (7382 s) of wall time, with the doubled-wire run finishing and the crossings beside it for its first hour and a half (a load of 14 to 23), and its planted faults ran after it. The whole run of a480a3b took 110 minutes for its spec part and 20 for the faults, and the run before, of 646d25e, 85 minutes for its spec part with nothing beside it. All are far over the 30-minute aim, and the flow bench and its planted fault now add to it. CI on commit 1bff00d ran out of its 7200 s: the spec part took 5392 s and the planted faults had not ended (see the design failures). With the trim bench's final codes alone, the flow on four cores and the longest benches started first, `bash .ci/run` on a clean clone of commit 86bb925 took 4291 s with nothing beside it (spec 3429 s, faults 816 s), still more than twice the aim. The loop bench at ff is the longest (85.2 CPU minutes and 84 minutes wall in the release run, its transistor runs at 2 ps). Run alone at each corner on commit 1bff00d, with other runs beside it (a load of about 4 to 12), it took 40.2, 38.1 and 55.4 CPU minutes at tt, ss and ff, of which the early and in-lock runs of the whole top took 13.3 and 13.1, 12.5 and 12.3, and 18.9 and 18.2, the settling run 6.8, 6.8 and 10.1, and the two align runs 6.0, 5.6 and 7.4. The ten bench commands of the blocks (tuning, detector, divider, pfd, centring, ring_start, monitors, standby, bias and charge_pump) took 55 CPU minutes together at tt. One detector decision on the delay cells, buffers and detector takes about 45 CPU seconds, so the trim bench still costs 16 to 18 CPU minutes a corner alone and 17 to 20 in CI against its budget of 10, now that it takes its final decisions at the codes found alone, and the ten-seed mismatch run (about 200 CPU minutes against a budget of 40) runs outside CI. In the CI run of 86bb925 the model bench took 12 to 14 CPU minutes a corner against 10, the loop bench 48 minutes of wall time at ff against 25, the flow 16 minutes against 15, and the logic bench 1.6 CPU minutes against 3. CI on a clean clone of commit b6fad0f took 5879 s with nothing beside it (spec 5078 s, faults 762 s), with the trim bench at 30 to 43 CPU minutes a corner and the trim bench at ff ending the spec part after 65 minutes of wall time. CI on a clean clone of commit 3af8387, with the larger detector and the same benches otherwise, took 3664 s (spec 3079 s, faults 557 s), less than the 4291 s of 86bb925 before the seed workers were added, with every bench that prints its CPU time at 46 to 77 % of its figure in the run of b6fad0f at a similar load; the two runs differ more than their designs do, so a single run's time here is only good to some tens of percent. In the run of 3af8387 the trim benches started 12 to 13 minutes in and the trim bench at ff ended the spec part after 38 minutes of wall time, two minutes after the last block bench. The whole run used 434 CPU minutes against the aim of 240, so cutting CPU time remains open.
+### Running a deck by hand
 
-`bash .ci/run` on a clean clone of commit 6bb1933, with a few bench runs beside it at the start, took 4130 s for its spec part and 849 s for its planted faults, against 3079 and 557 s for 3af8387. The loop bench took 50.5, 27.3 and 48.4 CPU minutes at tt, ss and ff (46.4, 21.5 and 36.3 wall), because the whole top now stalls at a 4 ps step at tt as well, the model bench 19.3, 10.7 and 19.6 (20.9, 13.4 and 20.6 wall), the trim bench 29.1, 20.9 and 32.1, trim_mismatch 50.9, the monitors bench 2.0, 2.1 and 3.0, the flow 15.3 and the logic bench 1.4. That run failed on three things, all mended after it and rerun alone: the pfd bench and the gear_shift deck found no operating point at ff, the planted filter fault made the model bench stop instead of failing its bandwidth row, and (once the first was mended) the model bench's pump sweep at ff stopped at code 31 (see the design failures). Cutting CI's CPU time remains open.
-
-With the ring's new centring stage and C2 at 50 fF (commits d776a46 and 26c7099), each bench run alone with `signoff sim` beside other runs (a load of 8 to 20) printed: the loop bench 48.1 and 46.9 CPU minutes at tt and ff (23.4 and 20.1 wall) and 24.6 at ss in the stopped CI run of d776a46 (19.7 wall); the model bench 15.4, 10.3 and 18.7 CPU minutes of ngspice and Icarus at tt, ss and ff and 1.5 to 1.7 of Python. No full CI run of these commits has been timed.
+The deck benches (ring_start, standby, gear_shift, bias and charge_pump) and benches/detector_decisions.sp are plain ngspice decks. `signoff sim signoff/quadclock.toml BENCH --corner tt --out build/hand` leaves the corner's header (models, temperature and corner parameters) in build/hand/spec/BENCH/tt/header.spice and the cells in cells.spice beside it for a command bench, and the whole deck as run.sp for a deck bench. Add `.include` lines for header.spice and cells.spice after the title line of a copy of the deck, and run it with `SPICE_USERINIT_DIR=build/hand/spice ngspice DECK`, since signoff's .spiceinit there loads the kit's BSIM-CMG models.
 
 `make single` runs the whole lock at tt on transistors in one run, outside CI. Run once on the working tree of commit 8ae0be7 (schematic, band 8, pump code 8), it locked from 138.4 ps to 0.74 ps, under 5 ps after 89.6 ns, with count error 0, the first correction the right way (fb late, vctrl up 11.4 mV), −87.9 dBc of spur and 0.888 mW over its settled last ten cycles. It took 109 CPU minutes for the lock run and 115 in all, and 156 minutes wall on a machine running the whole run beside it. Its settling and static error (−0.72 ps against −1.24 ps in the settling run at tt) are a second check of the two-run form and of the model.
 
