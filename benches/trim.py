@@ -6,7 +6,6 @@ import csv
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -1202,12 +1201,6 @@ def write_rows(path, header, rows):
         writer.writerows(rows)
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 FIGURES = ("spacing_error_deg", "duty_error_pct", "lsb_ps", "range_ps", "duty_lsb_pct", "duty_range_pct", "passes",
            "search_cycles", "decision_disagreements", "sensor_disagreements", "saturated", "spacing_before_deg",
            "duty_before_pct", "comparator_offset_mv", "sensor_offset_mv")
@@ -1224,7 +1217,7 @@ def corner_run(decisions=False):
     print(f"trim: codes {figures['codes']}, duty codes {figures['duty_codes']}", file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4g}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {spicerun.cpu_minutes():.2f}")
 
 
 def seed_run(seed, vdd, folder, netlist):
@@ -1303,7 +1296,7 @@ def mismatch_run():
     print(f"disagreeing_seeds = {len(disagreeing)}")
     if disagreeing:
         print("seeds whose decisions disagree with the search: " + ", ".join(str(seed) for seed in disagreeing))
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {spicerun.cpu_minutes():.2f}")
 
 
 def main():
