@@ -27,12 +27,16 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Unit tests, then every sign-off configuration whole, then the open items
+# Unit tests, then every sign-off configuration whole, then the open items.
+# Each check starts an empty run cache outside the project, so every
+# simulation runs once, and a planted fault's copy reruns only the runs that
+# its patch reaches.
 check: test
-	@status=0; \
+	@status=0; cache=$$(mktemp -d /var/tmp/quadclock-run-cache.XXXXXX); \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	  QUADCLOCK_RUN_CACHE=$$cache $(SIGNOFF) run $$config || status=1; \
 	done; \
+	rm -rf $$cache; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

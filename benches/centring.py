@@ -191,6 +191,8 @@ def initial_state(name, enable, hold, preset, vdd):
     levels = {net: vdd if high else 0.0 for net, high in (
         ("enb", not enable), ("eni", enable), ("holdb", not hold), ("presetb", not preset), ("preseti", preset),
         ("con", connected), ("conb", not connected))}
+    # The preset switch's series node is left at vdd/2 by the last preset
+    levels["pseries"] = vdd / 2
     if enable:
         levels |= {net: level + vdd if level < 0 else level for net, level in BIAS_START.items()}
     else:

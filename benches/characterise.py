@@ -3,7 +3,6 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -68,20 +67,20 @@ def _table(name, body, control, columns, folder, scale, last=None, steady=False)
     deck, log, data = (os.path.join(run_folder, f"{name}.{suffix}") for suffix in ("sp", "log", "dat"))
     if os.path.exists(data):
         os.remove(data)
-    spicerun.write_deck(deck, name, body, columns, control)
+    header, netlist = (spicerun._environment(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    spicerun.write_deck(deck, name, body, columns, control, header, netlist)
     simulator = shutil.which("ngspice")
     if simulator is None:
         raise spicerun.SimulationError(f"{name}: ngspice is not on PATH")
-    with _slots, open(log, "w") as handle:
-        result = subprocess.run([simulator, "-b", f"{name}.sp"], cwd=run_folder, stdin=subprocess.DEVNULL,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    with _slots:
+        code = spicerun.simulate(name, deck, run_folder, header, netlist, simulator)
     with open(log, errors="replace") as handle:
         text = handle.read()
     spicerun.check_log(text, log)
     if steady and "Transient op started" in text:
         raise Unsteady(f"{log}: the operating point did not converge without a transient")
-    if result.returncode != 0:
-        raise spicerun.SimulationError(f"{log}: ngspice exited with code {result.returncode}")
+    if code != 0:
+        raise spicerun.SimulationError(f"{log}: ngspice exited with code {code}")
     table = read_table(data, scale, columns)
     if last is not None and not math.isclose(table[scale][-1], last, rel_tol=1e-6, abs_tol=1e-9):
         raise spicerun.SimulationError(f"{log}: the sweep ended at {table[scale][-1]:.6g}, not at {last:.6g}")
@@ -849,13 +848,30 @@ def divider_timing(ns, folder):
 # so each is solved alone and the currents add: together their operating
 # point fails over to a transient one, which leaves charging currents of
 # nanoamperes behind.
+# The dc sweep and the noise run of the integrator found no operating point at
+# ff and -40 C with 1 Tohm on the series node, and did with 100 Gohm. Either
+# way the node reaches vcentre only through the open n switch.
+SERIES_SHUNT = 1e12
+SERIES_SHUNT_OPEN = 1e11
+
+
+def series_shunt(instance, ohms=SERIES_SHUNT, noisy=True):
+    """A shunt on the centring block's preset series node.
+
+    That node sits between two off devices, and with only the 1e16 ohm shunt
+    the kit models' operating point is not found there. At most 0.3 pA flows
+    in 1 Tohm, and it moved vcentre's standby current at tt by under 0.1 pA.
+    """
+    return f"Rshunt_{instance} {instance}.pseries 0 {ohms:.3g}" + ("" if noisy else " noisy=0")
+
+
 def standby_groups():
     return {
         "pump": ["xbias vdd 0 vdd nbias pbias icp_ref bias",
                  "xpfd vdd 0 0 0 0 up upb dn dnb pfd",
                  pump_instance("xcp", "0", "up", "upb", "dn", "dnb", "icode", "vctrl")],
         "filter": [filter_instance()],
-        "centring": ["xcentring vdd 0 0 vdd 0 vctrl vcentre centring"],
+        "centring": ["xcentring vdd 0 0 vdd 0 vctrl vcentre centring", series_shunt("xcentring")],
         "ring": ["xring vdd 0 0 vctrl vcentre band4 band3 band2 band1 band0 p0 p45 p90 p135 p180 p225 p270 p315 ring"],
         "monitor": ["xmonitor vdd 0 0 0 vcentre vc_high vc_low vcentre_monitor"],
     }
@@ -877,18 +893,23 @@ def standby_deck(group, vctrl, band, icode, vcentre, temperature=None):
 
 
 # At ff and -40 C the kit models' operating point of the off blocks does not
-# converge, so such a group is solved again 20 C warmer, up to 25 C. Leakage
-# grows with temperature, so the droop then errs high. A short transient
-# operating point keeps each failed try to seconds.
-STANDBY_WARMER = 20.0
+# converge, so such a group is solved again 10 C warmer, up to 25 C. Leakage
+# grows with temperature, so the droop then errs high. Which temperatures
+# converge changes from one lock point to the next (the centring group at ff
+# failed at 20 C alone of 10 to 50 C), so the steps are short. A short
+# transient operating point keeps each failed try to seconds.
+STANDBY_WARMER = 10.0
 STANDBY_WARMEST = 25.0
 SHORT_TRANSIENT_OP = "optran 1 1 1 1n 2n 0"
 
 
 def standby_temperatures(corner_temp):
+    warmest = max(corner_temp, STANDBY_WARMEST)
     temperatures = [corner_temp]
-    while temperatures[-1] + STANDBY_WARMER <= max(corner_temp, STANDBY_WARMEST):
+    while temperatures[-1] + STANDBY_WARMER <= warmest:
         temperatures.append(temperatures[-1] + STANDBY_WARMER)
+    if temperatures[-1] < warmest:
+        temperatures.append(warmest)
     return temperatures
 
 
@@ -973,6 +994,8 @@ def integrator_deck():
         "Vheld held 0 {vdd/2}",
         "xheld vdd 0 vdd 0 0 vctrl held centring",
         "xfree vdd 0 vdd 0 0 vctrl free centring",
+        series_shunt("xheld", SERIES_SHUNT_OPEN),
+        series_shunt("xfree", SERIES_SHUNT_OPEN),
         _wire(["held", "free"]),
     ])
 
@@ -1014,6 +1037,64 @@ def centring_integrator(folder):
     capacitance = centring_capacitance(folder)
     return {"centring_gm": gm, "centring_current": limit, "centring_c": capacitance,
             "vcentre_low": float(min(ends)), "vcentre_high": float(max(ends))}
+
+
+# vcentre's preset from either rail, sampled for the model
+PRESET_RUN = 2e-6
+PRESET_SAMPLE = 5e-9
+PRESET_STILL = 1e-3
+
+
+def preset_deck(vdd):
+    """The centring block with en, hold and preset high from the start, as the sequencer drives them from its
+    first START cycle, and the parked ring's centring stage on vcentre; one copy from 0 V and one from vdd."""
+    import centring as centring_bench
+
+    lines = [f'.include "{spicerun.project_file("spice/ring.sp")}"', f".options rshunt={SHUNT:.3g}",
+             "Vdd vdd 0 {vdd}", "Von on 0 {vdd}", "Voff off 0 0", "Vctrl vctrl 0 {vdd/2}"]
+    for name in ("low", "high"):
+        node = f"vcentre_{name}"
+        lines += [f"xcentring_{name} vdd 0 on on on vctrl {node} centring",
+                  f"xring_{name} vdd 0 off vctrl {node} off on on on on p0_{name} p45_{name} p90_{name} "
+                  f"p135_{name} p180_{name} p225_{name} p270_{name} p315_{name} ring",
+                  f"Cw_{node} {node} 0 {{wire_cap}}",
+                  centring_bench.initial_state(f"centring_{name}", 1, 1, 1, vdd)]
+    lines += [f".ic v(vcentre_low)=0 v(vcentre_high)={vdd:.6g}",
+              f".tran 0.1n {PRESET_RUN:.6g} 0 {decks.STEP_MARK} uic"]
+    return "\n".join(lines)
+
+
+def preset_samples(time, low, high, sample=PRESET_SAMPLE, still=PRESET_STILL):
+    """(times, from_low, from_high) on a grid of sample, each path made monotonic toward its end.
+
+    Each path must have stopped moving (under still over its last tenth) and
+    the two must end on one level.
+    """
+    time, low, high = (np.asarray(values, dtype=float) for values in (time, low, high))
+    if time.size < 3 or not (time.shape == low.shape == high.shape) or not np.all(np.isfinite(low + high)):
+        raise measure.MeasureError("the preset run is short or holds a non-number")
+    grid = np.arange(0.0, time[-1] + sample / 2, sample)
+    paths = []
+    for name, values, toward in (("low", low, np.maximum), ("high", high, np.minimum)):
+        last = values[time >= time[-1] * 0.9]
+        if np.ptp(last) > still:
+            raise measure.MeasureError(f"vcentre from the {name} rail still moves {np.ptp(last) * 1e3:.3g} mV "
+                                       f"at the end of the preset run")
+        paths.append(toward.accumulate(np.interp(grid, time, values)))
+    if paths[0][-1] > paths[1][-1] + still:
+        raise measure.MeasureError(f"the preset from either rail ends on different levels "
+                                   f"({paths[0][-1]:.4f} and {paths[1][-1]:.4f} V)")
+    return [float(value) for value in grid], *([float(value) for value in path] for path in paths)
+
+
+def preset_trajectory(folder):
+    """The Parameters fields of vcentre's preset from either rail."""
+    spicerun.project_file("spice/centring.sp")
+    vdd = spicerun.corner()["vdd"]
+    waves = _transient("vcentre_preset", preset_deck(vdd), ["v(vcentre_low)", "v(vcentre_high)"], folder,
+                       ["1n", "0.2n"])
+    times, low, high = preset_samples(waves.time, waves["v(vcentre_low)"], waves["v(vcentre_high)"])
+    return {"preset_times": times, "preset_from_low": low, "preset_from_high": high}
 
 
 def centring_levels(low, high, vdd):
@@ -1303,6 +1384,7 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
         pumping = pool.submit(cp_currents, range(1 << pump_bits()), folder)
         dividing = pool.submit(divider_timing, ns, folder)
         integrating = pool.submit(centring_integrator, folder)
+        presetting = pool.submit(preset_trajectory, folder)
         windowing = pool.submit(lock_window, folder)
         monitoring = pool.submit(monitor_trips, folder)
 
@@ -1356,7 +1438,7 @@ def parameters(corner, folder, ns=range(12, 17), notes=None):
         provisional.lock_window = windowing.result()
 
         try:
-            integrator = integrating.result()
+            integrator = integrating.result() | presetting.result()
             points, table, surface = tabulating.result()
             trips = check_trips(monitoring.result(), integrator["vcentre_low"], integrator["vcentre_high"])
         except (spicerun.SimulationError, measure.MeasureError, ParameterError) as error:

@@ -151,11 +151,11 @@ def control_levels(vdd):
     return np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, POINTS)
 
 
-def band_deck(band, levels, period, vcentre="{vdd/2}"):
+def band_deck(band, levels, period, vcentre="{vdd/2}", settle_periods=SETTLE_PERIODS):
     """Deck body for one band, and the measurement windows along its vctrl staircase."""
-    first = RING_RELEASE + (START_UP_PERIODS - SETTLE_PERIODS) * period
-    dwell = (SETTLE_PERIODS + MEASURE_PERIODS) * period
-    source, windows, stop = staircase(levels, first, dwell, SETTLE_PERIODS * period)
+    first = RING_RELEASE + (START_UP_PERIODS - settle_periods) * period
+    dwell = (settle_periods + MEASURE_PERIODS) * period
+    source, windows, stop = staircase(levels, first, dwell, settle_periods * period)
     return ring_deck(band, source, stop, vcentre), windows, min(period / STEPS_PER_PERIOD, LARGEST_STEP)
 
 

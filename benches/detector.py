@@ -43,13 +43,22 @@ RAIL_MARGIN = 0.2
 # the decks stop within the first nanosecond at 3 ps, and some at 2 ps, with
 # "timestep too small" on ref_in. Kit inverters in place of the buffers and a
 # reference held high from the start stopped alike. So a deck that stops is
-# repeated at the next step, which costs a few seconds.
+# repeated at the next step.
 STEPS = ("3p", "2p", "1.5p")
+
+# First steps by corner and sel0 where the coarser ones always stop. At ff
+# all eight decks stopped at 3 ps, and the four at sel0 = 0 at 2 ps as well.
+FIRST_STEP = {("ff", 0): "1.5p", ("ff", 1): "2p"}
 WORKERS = 2
 PROBES = ["v(decision)", "v(xdut.strobe)", "v(xdut.vp)", "v(xdut.vq)"]
 
 PULSE = re.compile(r"^Vphase(\d+)_f(\d+) \S+ \S+ pulse\(0 \{vdd\} \{(\S+) \+ shift(\d) \* move(\d)\} "
                    r"20p 20p 80p 200p (\d+)\)$")
+
+
+def steps_for(corner_name, middle):
+    first = FIRST_STEP.get((corner_name, middle & 1), STEPS[0])
+    return STEPS[STEPS.index(first):]
 
 
 def window_end(frame):
@@ -186,8 +195,8 @@ def main():
 
     def run(job):
         middle, swap, _ = job
-        return decks.run_with_retry(f"k{middle}_swap{swap}", deck_body(text, middle, swap), PROBES, folder, STEPS,
-                                    "detector")
+        return decks.run_with_retry(f"k{middle}_swap{swap}", deck_body(text, middle, swap), PROBES, folder,
+                                    steps_for(corner["name"], middle), "detector")
 
     with ThreadPoolExecutor(max_workers=spicerun.worker_count(WORKERS)) as pool:
         waves = list(pool.map(run, runs))

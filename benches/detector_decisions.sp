@@ -95,7 +95,7 @@ Cwire_decision decision 0 {wire_cap}
 * fifteen Newton iterations a step at the default current tolerance, and
 * three at 1 nA. No operating point converges with them, so the run starts
 * from zero with the integrators full.
-.options abstol=1e-9
+.options klu abstol=1e-9
 .ic v(xdut.vp)={vdd} v(xdut.vq)={vdd}
 .tran 1p 20.5n 0 3p uic
 

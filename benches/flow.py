@@ -29,6 +29,14 @@ class BenchError(RuntimeError):
     pass
 
 
+class SetupUnreachable(BenchError):
+    """The flow stopped after CTS on a setup slack that no repair can close."""
+
+    def __init__(self, slack_ns):
+        super().__init__(f"the flow stopped after CTS: worst setup slack {slack_ns:.4f} ns is beyond repair")
+        self.slack_ns = slack_ns
+
+
 # Reports
 
 def time_scale_ns(report):
@@ -124,6 +132,17 @@ def total_power_uw(report):
     return total * 1e6
 
 
+def unreachable_setup_ns(text):
+    """Worst setup slack in ns from the file that the post-CTS hook leaves when it stops the flow."""
+    match = re.fullmatch(r"worst_setup_slack_s (" + NUMBER + r")\s*", text)
+    if not match:
+        raise BenchError("the flow's stop file gives no setup slack")
+    slack = float(match.group(1)) * 1e9
+    if not slack < 0:
+        raise BenchError(f"the flow stopped on a setup slack of {slack} ns, which is not negative")
+    return slack
+
+
 def cell_figures(report):
     """(cells, area in um2) from the cell lines that the timing script prints."""
     cells = re.findall(r"^logic_cells (\d+)$", report, flags=re.MULTILINE)
@@ -158,11 +177,15 @@ def run_flow(work):
     with open(log_path, "w") as log:
         result = subprocess.run([os.path.join(FLOW, "run.sh"), work], stdout=log, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, NUM_CORES=str(threads)))
+    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
     if result.returncode != 0:
+        stop = os.path.join(results, "4_setup_unreachable.txt")
+        if os.path.exists(stop):
+            with open(stop) as handle:
+                raise SetupUnreachable(unreachable_setup_ns(handle.read()))
         with open(log_path) as log:
             tail = "\n".join(log.read().splitlines()[-20:])
         raise BenchError(f"the flow failed (exit {result.returncode}):\n{tail}")
-    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
     logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
     reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
     for path in (os.path.join(results, "6_final.odb"), os.path.join(results, "6_final.spef"),
@@ -197,7 +220,16 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     work = os.path.join(folder, "orfs")
 
-    results, logs = run_flow(work)
+    # A flow stopped on a setup slack beyond repair reports that slack alone,
+    # which fails its row, and every other row fails for want of a figure. The
+    # exit stays 0 so that the slack is judged, not a crash.
+    try:
+        results, logs = run_flow(work)
+    except SetupUnreachable as stop:
+        say("setup_slack_ns", stop.slack_ns)
+        say("cpu_min", spicerun.cpu_minutes(), 4)
+        print(f"flow: {stop}", file=sys.stderr)
+        return
     with open(os.path.join(logs, "5_2_route.log")) as handle:
         violations = route_violations(handle.read())
 

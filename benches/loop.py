@@ -39,8 +39,13 @@ PRESET_SETTLE = 2e-6
 PRESET_STILL = 0.05e-3
 
 # Time steps, finest last. ff stalls at 4 ps in both long runs, so it starts at 2 ps.
-STEPS = ("4p", "2p", "1p")
+# The whole top stalls at 4 ps at tt as well, in the align, early and in-lock
+# runs alike, at a reference edge on the bench's reference inverters. At 3 ps
+# those runs go through at tt, for three quarters of the CPU time at 2 ps. At
+# ff the top stalls at 3 ps too, so it starts at 2 ps.
+STEPS = ("4p", "3p", "2p", "1p")
 FIRST_STEP = {"ff": "2p"}
+TOP_FIRST_STEP = {"tt": "3p", "ff": "2p"}
 
 # Reference rising edges at REF_DELAY + k T_REF
 REF_DELAY = 1.6e-9
@@ -86,8 +91,8 @@ def workers():
     return spicerun.worker_count(int(text))
 
 
-def steps_for(corner_name):
-    first = FIRST_STEP.get(corner_name, STEPS[0])
+def steps_for(corner_name, first_steps=FIRST_STEP):
+    first = first_steps.get(corner_name, STEPS[0])
     return STEPS[STEPS.index(first):]
 
 
@@ -784,7 +789,8 @@ def main(argv):
 
 
 def run_bench(argv, corner, folder, n, steps):
-    lock = lock_setup(corner, n, folder, steps)
+    top_steps = steps_for(corner["name"], TOP_FIRST_STEP)
+    lock = lock_setup(corner, n, folder, top_steps)
     band, icode, vctrl_lock, kv, start = lock["band"], lock["icode"], lock["vctrl_lock"], lock["kv"], lock["start"]
     vcentre = lock["vcentre"]
     say({"lock_n": n, "band": band, "icode": icode, "vctrl_lock_v": vctrl_lock, "vctrl_start_v": start,
@@ -792,7 +798,7 @@ def run_bench(argv, corner, folder, n, steps):
          "kv_ghz_per_v": kv / 1e9, "top_offset_mhz": lock["top_offset"] / 1e6, "landing_ps": lock["landing"] * 1e12})
 
     if "--single" in argv:
-        run = transistor_run("single", SETTLING, band, icode, n, start, vcentre, folder, steps)
+        run = transistor_run("single", SETTLING, band, icode, n, start, vcentre, folder, top_steps)
         say(settling_figures(run.waves, run.ring, corner, run.release))
         say(early_figures(run.waves, run.ring, corner, n, kv, run.release))
         say(in_lock_figures(run.waves, run.ring, corner, n, run.release))
@@ -810,8 +816,9 @@ def run_bench(argv, corner, folder, n, steps):
 
     pool = ThreadPoolExecutor(max_workers=workers())
     try:
-        early = pool.submit(transistor_run, "early", TOP, band, icode, n, start, vcentre, folder, steps, early_shift)
-        in_lock = pool.submit(transistor_run, "in_lock", TOP, band, icode, n, start, vcentre, folder, steps,
+        early = pool.submit(transistor_run, "early", TOP, band, icode, n, start, vcentre, folder, top_steps,
+                            early_shift)
+        in_lock = pool.submit(transistor_run, "in_lock", TOP, band, icode, n, start, vcentre, folder, top_steps,
                               lock_shift)
         settling = pool.submit(behavioural_run, SETTLING, lock["settling_fit"], icode, n, vctrl_lock, folder, steps)
         currents = pool.submit(characterise.cp_currents, [icode], folder)

@@ -333,23 +333,51 @@ def _drift_job(job):
 
 # Output
 
-def logic_times(coldlocks, relocks, failures):
-    """Print cold lock and the logic's relock by N and their worst; a run that never locked is a failure.
+def cold_lock_figures(entries, bands, failures):
+    """Print cold lock by vcentre's start and N, its worst, vcentre's distance from its preset level over the
+    first band-search count, and the band that cold lock ends on against bands[n], the search's pick with
+    vcentre at vdd/2.
 
-    Returns the logic's worst relock in seconds, or None.
+    A cold lock that never declared lock is printed as the length of its run,
+    which no limit passes, and named on stderr. A run with no count window is
+    a failure.
     """
-    found = None
-    for name, times, scale, unit in (("coldlock", coldlocks, 1e6, "us"), ("relock_logic", relocks, 1e9, "ns")):
-        missing = sorted(n for n, value in times.items() if value is None)
-        for n, value in sorted(times.items()):
-            if value is not None:
-                say(f"{name}_n{n}_{unit}", value * scale)
-        if missing:
-            failures.append(f"{name}: the logic never reached lock at N = {missing}")
+    times, errors, band_errors = {}, {}, {}
+    for (start, n), entry in sorted(entries.items()):
+        time = entry["coldlock"]
+        if time is None:
+            time = entry["run_length"]
+            print(f"model: cold lock from vcentre at the {start} did not lock at N = {n} within "
+                  f"{time * 1e6:.3g} us (band {entry['band']}, fail {entry['fail']})", file=sys.stderr)
+        times[start, n] = time
+        say(f"coldlock_{start}_n{n}_us", time * 1e6)
+        if entry["preset_error"] is None:
+            failures.append(f"cold lock from vcentre at the {start}, N = {n}: no band-search count")
         else:
-            say(f"{name}_{unit}", times[worst(times)] * scale)
-            found = times[worst(times)] if name == "relock_logic" else found
-    return found
+            errors[start, n] = entry["preset_error"]
+            say(f"preset_error_{start}_n{n}_mv", entry["preset_error"] * 1e3)
+        say(f"coldlock_band_{start}_n{n}", entry["band"])
+        band_errors[start, n] = abs(entry["band"] - bands[n])
+    say("coldlock_us", times[worst(times)] * 1e6)
+    say("coldlock_band_error", band_errors[worst(band_errors)])
+    if errors:
+        say("preset_error_mv", errors[worst(errors)] * 1e3)
+
+
+def relock_times(relocks, failures):
+    """Print the logic's relock by N and its worst; a run that never settled is a failure.
+
+    Returns the worst relock in seconds, or None.
+    """
+    missing = sorted(n for n, value in relocks.items() if value is None)
+    for n, value in sorted(relocks.items()):
+        if value is not None:
+            say(f"relock_logic_n{n}_ns", value * 1e9)
+    if missing:
+        failures.append(f"relock_logic: the logic never reached lock at N = {missing}")
+        return None
+    say("relock_logic_ns", relocks[worst(relocks)] * 1e9)
+    return relocks[worst(relocks)]
 
 
 def say(name, value, digits=6):
@@ -566,9 +594,10 @@ def main():
     parameter_file = os.path.join(folder, "parameters.json")
     logic_relock = None
     try:
-        coldlocks = coldlock.run(parameter_file, sorted(lock_points), logic_folder)
+        cold_lock_figures(coldlock.run(parameter_file, sorted(lock_points), logic_folder),
+                          {n: point["band"] for n, point in lock_points.items()}, failures)
         relocks = coldlock.relock(parameter_file, sorted(lock_points), logic_folder, standby_cycles=cycles)
-        logic_relock = logic_times(coldlocks, relocks, failures)
+        logic_relock = relock_times(relocks, failures)
     except coldlock.LockError as error:
         failures.append(f"logic around the model: {error}")
 

@@ -2,6 +2,7 @@
 """Lock detector window and toggles (also at twice the wire load), vcentre monitor trips, and each block's current."""
 
 import csv
+import json
 import math
 import os
 import sys
@@ -9,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -55,6 +57,25 @@ SETTLE_CYCLES = 2
 SPAN = 0.0065
 RAMP_CYCLES = 13
 STROBE_DELAY = FIRST_CYCLE + CYCLE / 2
+
+# Crossings in lock: the strobe as the logic drives it through a cold lock at
+# N = 14 (tb/test_strobe_trace.py), from the cycle before the loop closes,
+# with vcentre stepped 10 mV past each threshold for two cycles while locked.
+# The steps are twice the rows' 5 mV, so every one must be flagged.
+TRACE_N = 14
+LEAD_CYCLES = 1
+LOCKED_LEAD = 1
+CROSSING_CYCLES = 2
+GAP_CYCLES = 2
+LOCKED_CYCLES = LOCKED_LEAD + 2 * (CROSSING_CYCLES + GAP_CYCLES)
+CROSSING_MARGIN = 0.010
+VCENTRE_EDGE = 100e-12
+LOCK_WAIT, LOCKED = 4, 5
+
+# A 5 ps step stalls the strobe driver's input net at ff once the strobe
+# pulses every cycle, and the 2 ps retry costs twice the run.
+LOCKED_STEPS = {"ff": (4e-12, 2e-12)}
+LOCKED_STEPS_DEFAULT = (5e-12, 2e-12)
 
 
 class Cycle:
@@ -214,12 +235,15 @@ def detector_current(waves, cycles):
 
 # Monitor deck
 
-def strobe_source():
-    """The logic's strobe, rising on the reference's falling edge, through a source resistance and two kit inverters."""
-    high = CYCLE / 2 - EDGE
+def strobe_source(value=None):
+    """The logic's strobe through a source resistance and two kit inverters: by default one a cycle, rising on the
+    reference's falling edge, or the source value given."""
+    if value is None:
+        high = CYCLE / 2 - EDGE
+        value = (f"pulse(0 {{vdd}} {STROBE_DELAY - EDGE / 2:.6e} {EDGE:.3g} {EDGE:.3g} "
+                 f"{high:.6e} {CYCLE:.6e})")
     return "\n".join([
-        f"Vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_DELAY - EDGE / 2:.6e} {EDGE:.3g} {EDGE:.3g} "
-        f"{high:.6e} {CYCLE:.6e})",
+        f"Vstrobe strobe_source 0 {value}",
         f"Rstrobe strobe_source strobe_in {SOURCE_OHMS}",
         "xstrobe_first 0 vddb strobe_in strobe_mid INVx2_ASAP7_75t_R",
         "xstrobe_second 0 vddb strobe_mid strobe INVx2_ASAP7_75t_R",
@@ -322,6 +346,162 @@ def monitor_current(waves):
     return -measure.time_average(waves.time, waves["i(vdd)"], start, stop)
 
 
+# Crossings in lock
+
+def read_trace(path):
+    """The logic's strobe trace, checked: its edges in time order alternating between 0 and 1, its states and
+    centring enable by cycle."""
+    try:
+        with open(path) as handle:
+            trace = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise measure.MeasureError(f"strobe trace: {error}") from None
+    keys = ("period_ps", "cycle0_ps", "last_cycle", "states", "en_centre", "strobe_edges")
+    if not isinstance(trace, dict) or any(key not in trace for key in keys):
+        raise measure.MeasureError(f"strobe trace {path} lacks one of {', '.join(keys)}")
+    if trace["period_ps"] != round(CYCLE * 1e12):
+        raise measure.MeasureError(f"strobe trace at a {trace['period_ps']} ps reference, not {CYCLE * 1e12:.0f} ps")
+    level, at = "0", -math.inf
+    for time, value in trace["strobe_edges"]:
+        if value not in ("0", "1") or value == level or not time > at:
+            raise measure.MeasureError(f"strobe trace: an edge to {value!r} at {time} ps after {level!r} at {at} ps")
+        level, at = value, time
+    for name in ("states", "en_centre"):
+        cycles = [cycle for cycle, _ in trace[name]]
+        if not cycles or cycles != sorted(set(cycles)):
+            raise measure.MeasureError(f"strobe trace: {name} is not by cycle")
+    return trace
+
+
+def value_at(changes, cycle):
+    """The value of a (cycle, value) change list in cycle."""
+    found = [value for at, value in changes if at <= cycle]
+    if not found:
+        raise measure.MeasureError(f"no value before cycle {cycle}")
+    return found[-1]
+
+
+def crossing_window(trace):
+    """(first cycle, cycles, first locked cycle in the window) of the window: from LEAD_CYCLES before the loop
+    closes to LOCKED_CYCLES into lock."""
+    closing = next((cycle for cycle, state in trace["states"] if state == LOCK_WAIT), None)
+    locked = next((cycle for cycle, state in trace["states"] if state == LOCKED and closing is not None
+                   and cycle > closing), None)
+    if locked is None:
+        raise measure.MeasureError(f"the logic did not close and lock: states {trace['states']}")
+    first = closing - LEAD_CYCLES
+    cycles = locked - first + LOCKED_CYCLES
+    if trace["last_cycle"] < first + cycles:
+        raise measure.MeasureError(f"the trace ends at cycle {trace['last_cycle']}, before {first + cycles}")
+    if not all(value_at(trace["en_centre"], cycle) for cycle in range(first, first + cycles)):
+        raise measure.MeasureError("en_centre falls inside the window")
+    if any(value_at(trace["states"], cycle) != LOCKED for cycle in range(locked, first + cycles)):
+        raise measure.MeasureError("the logic leaves LOCKED inside the window")
+    return first, cycles, locked - first
+
+
+def trace_strobe(trace, first, cycles):
+    """PWL corners of the strobe source over the window, cycle first's rising edge placed at FIRST_CYCLE."""
+    start = trace["cycle0_ps"] + first * trace["period_ps"]
+    stop = start + cycles * trace["period_ps"]
+    before = [value for time, value in trace["strobe_edges"] if time < start]
+    level = before[-1] if before else "0"
+    source = {"0": "0", "1": "{vdd}"}
+    corners = [(0.0, source[level])]
+    for time, value in trace["strobe_edges"]:
+        if not start <= time < stop:
+            continue
+        at = FIRST_CYCLE + (time - start) * 1e-12
+        if at - EDGE / 2 <= corners[-1][0]:
+            raise measure.MeasureError(f"strobe edges closer than {EDGE * 1e12:.0f} ps at {time} ps")
+        corners += [(at - EDGE / 2, source[level]), (at + EDGE / 2, source[value])]
+        level = value
+    return corners
+
+
+def crossing_plan(cycles, locked):
+    """(vcentre side in each cycle of the window, the excursions as (first, last, side)): vdd/2, then past the
+    high threshold, back, past the low threshold and back, all while locked."""
+    if cycles - locked < LOCKED_CYCLES or locked < 1:
+        raise measure.MeasureError(f"{cycles} cycles with lock from {locked} hold no {LOCKED_CYCLES} locked cycles")
+    sides = ["middle"] * cycles
+    excursions = []
+    at = locked + LOCKED_LEAD
+    for side in ("high", "low"):
+        sides[at:at + CROSSING_CYCLES] = [side] * CROSSING_CYCLES
+        excursions.append((at, at + CROSSING_CYCLES - 1, side))
+        at += CROSSING_CYCLES + GAP_CYCLES
+    return sides, excursions
+
+
+def crossing_levels(sides, vdd):
+    levels = {"middle": vdd / 2, "high": HIGH_FRACTION * vdd + CROSSING_MARGIN,
+              "low": LOW_FRACTION * vdd - CROSSING_MARGIN}
+    return [levels[side] for side in sides]
+
+
+def cycle_source(levels):
+    """PWL that moves to each cycle's level over VCENTRE_EDGE from that cycle's rising edge."""
+    corners = [(0.0, f"{levels[0]:.6g}")]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = FIRST_CYCLE + index * CYCLE
+            corners += [(at, f"{levels[index - 1]:.6g}"), (at + VCENTRE_EDGE, f"{levels[index]:.6g}")]
+    return pwl(corners)
+
+
+def crossing_deck(strobe, levels):
+    """The monitor as the top wires it, with the logic's strobe and vcentre by cycle."""
+    stop = FIRST_CYCLE + len(levels) * CYCLE
+    return "\n".join([
+        f"Vdd vdd 0 {decks.RAMP}",
+        f"Vbench vddb 0 {decks.RAMP}",
+        f"Ven en_centre 0 {decks.RAMP}",
+        strobe_source(pwl(strobe)),
+        f"Vcentre vcentre 0 {cycle_source(levels)}",
+        "xmonitor vdd 0 en_centre strobe vcentre high low vcentre_monitor",
+        "xhigh_flop 0 vddb high high_load INVx1_ASAP7_75t_R",
+        "xlow_flop 0 vddb low low_load INVx1_ASAP7_75t_R",
+        *(f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("vcentre", "high", "low")),
+        f".ic v(xmonitor.ref_high)={{{HIGH_FRACTION:.6g}*vdd}} v(xmonitor.ref_low)={{{LOW_FRACTION:.6g}*vdd}}",
+        f".tran 1p {stop:.6e} 0 {decks.STEP_MARK}",
+    ])
+
+
+def cycle_outputs(waves, probe, cycles, vdd):
+    """The output at the end of each cycle, after that cycle's strobe has had 1.3 ns to decide."""
+    read = FIRST_CYCLE + (np.arange(cycles) + 1) * CYCLE - 0.1 * CYCLE
+    if read[-1] > waves.time[-1]:
+        raise measure.MeasureError(f"the run ends at {waves.time[-1]:.4g} s, before the read of cycle {cycles - 1}")
+    return np.interp(read, waves.time, waves[probe]) >= vdd / 2
+
+
+def strobe_rises(waves, first, last, vdd):
+    """Rises of the strobe at the monitor in cycles first to last."""
+    start, stop = FIRST_CYCLE + first * CYCLE, FIRST_CYCLE + (last + 1) * CYCLE
+    changes = level_changes(waves.time, waves["v(strobe)"], vdd / 2, start, stop)
+    return int(np.count_nonzero(np.interp(changes, waves.time, waves["v(strobe)"]) >= vdd / 2))
+
+
+def crossing_counts(high, low, excursions):
+    """(crossings flagged, crossings missed, false flags): a crossing is flagged when its side's output is high in
+    any of its cycles, and an output high in any other cycle is a false flag."""
+    outputs = {"high": np.asarray(high, dtype=bool), "low": np.asarray(low, dtype=bool)}
+    size = outputs["high"].size
+    if outputs["low"].size != size or not excursions:
+        raise measure.MeasureError(f"{size} high and {outputs['low'].size} low outputs for {len(excursions)} "
+                                   "crossings")
+    expected = {side: np.zeros(size, dtype=bool) for side in outputs}
+    flagged = 0
+    for first, last, side in excursions:
+        if side not in outputs or not 0 <= first <= last < size:
+            raise measure.MeasureError(f"a {side} crossing over cycles {first} to {last} of {size}")
+        flagged += bool(np.any(outputs[side][first:last + 1]))
+        expected[side][first:last + 1] = True
+    false = sum(int(np.count_nonzero(outputs[side] & ~expected[side])) for side in outputs)
+    return flagged, len(excursions) - flagged, false
+
+
 # Runs
 
 def detector_steps():
@@ -344,6 +524,53 @@ def run_monitor(folder, high, vdd):
     name = "monitor_high" if high else "monitor_low"
     waves = decks.run_with_retry(name, monitor_deck(levels), MONITOR_PROBES, folder, MONITOR_STEPS, "monitors")
     return threshold, levels, waves
+
+
+def logic_trace(folder):
+    """The strobe of the logic in rtl/ through a cold lock, run in Icarus around the model."""
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
+    import run as logic
+
+    path = os.path.join(folder, "strobe_trace")
+    trace = os.path.join(path, "trace.json")
+    if os.path.exists(trace):
+        os.remove(trace)
+    settings = {"STROBE_N": str(TRACE_N), "STROBE_LOCKED_CYCLES": str(LOCKED_CYCLES + 2), "STROBE_TRACE": trace}
+    try:
+        build = logic.build(path)
+        passed, failed = logic.test(build, os.path.join(path, "run"), "test_strobe_trace", ["strobe_trace"],
+                                    settings)
+    except logic.RunError as error:
+        raise measure.MeasureError(f"strobe trace: {error}") from None
+    if failed or passed != ["strobe_trace"]:
+        raise measure.MeasureError(f"strobe trace: the logic's run failed, see {path}")
+    return read_trace(trace)
+
+
+def run_crossings(folder, trace, vdd):
+    first, cycles, locked = crossing_window(trace)
+    sides, excursions = crossing_plan(cycles, locked)
+    deck = crossing_deck(trace_strobe(trace, first, cycles), crossing_levels(sides, vdd))
+    steps = LOCKED_STEPS.get(spicerun.process(), LOCKED_STEPS_DEFAULT)
+    waves = decks.run_with_retry("monitor_locked", deck, MONITOR_PROBES, folder, steps, "monitors")
+    return first, sides, locked, excursions, waves
+
+
+def crossing_figures(folder, crossings, vdd):
+    """Strobes and crossings in lock, with each cycle of the run written to crossings.csv."""
+    first, sides, locked, excursions, waves = crossings
+    high = cycle_outputs(waves, "v(high)", len(sides), vdd)
+    low = cycle_outputs(waves, "v(low)", len(sides), vdd)
+    with open(os.path.join(folder, "crossings.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["logic_cycle", "locked", "vcentre", "strobes", "high", "low"])
+        for index, side in enumerate(sides):
+            writer.writerow([first + index, int(index >= locked), side, strobe_rises(waves, index, index, vdd),
+                             int(high[index]), int(low[index])])
+    flagged, missed, false = crossing_counts(high, low, excursions)
+    return {"locked_strobes": strobe_rises(waves, locked, len(sides) - 1, vdd),
+            "locked_crossings": len(excursions), "locked_crossings_flagged": flagged,
+            "locked_crossings_missed": missed, "locked_false_flags": false}
 
 
 def say(name, value, digits=5):
@@ -392,15 +619,18 @@ def main():
         raise spicerun.SimulationError("SIGNOFF_DIR is not set")
 
     doubled = WIRE_FACTOR * corner["wire_cap"]
+    trace = logic_trace(folder)
 
     # Detector runs first, as they are the longest
     with ThreadPoolExecutor(max_workers=spicerun.worker_count(WORKERS)) as pool:
         detector_runs = [pool.submit(run_detector, folder, up_leads) for up_leads in (True, False)]
         doubled_runs = [pool.submit(run_detector, folder, up_leads, doubled) for up_leads in (True, False)]
         monitor_runs = [pool.submit(run_monitor, folder, high, vdd) for high in (True, False)]
+        crossing_run = pool.submit(run_crossings, folder, trace, vdd)
         detectors = [run.result() for run in detector_runs]
         doubled_detectors = [run.result() for run in doubled_runs]
         monitor_results = [run.result() for run in monitor_runs]
+        crossings = crossing_run.result()
 
     # Lock detector, at both wire loads
     with open(os.path.join(folder, "detector.csv"), "w", newline="") as handle:
@@ -420,6 +650,7 @@ def main():
     low_error, low_rising, low_falling = threshold_error(low_vcentre[sweep], low_outputs[sweep], low_threshold, False)
     if np.any(high_outputs[:QUIET_CYCLES]) or np.any(low_outputs[:QUIET_CYCLES]):
         raise measure.MeasureError("the monitor flagged vcentre at vdd/2")
+    crossing = crossing_figures(folder, crossings, vdd)
 
     # A window outside the sweep is a finding about the detector, not a failed run: the window is left
     # unprinted (so its row has no value and fails) and the other figures still stand.
@@ -440,6 +671,8 @@ def main():
     say("low_falling_v", low_falling)
     say("low_error_mv", low_error * 1e3)
     say("current_ua", np.mean([monitor_current(high_waves), monitor_current(low_waves)]) * 1e6)
+    for name, value in crossing.items():
+        say(name, value)
     say("detector_current_ua", np.mean(currents) * 1e6)
 
 

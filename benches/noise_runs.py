@@ -448,6 +448,7 @@ def centring_deck():
         "vctrl vctrl 0 {vdd/2}",
         "vhold vcentre 0 dc {vdd/2} ac 1",
         "xcentre vdd 0 en hold preset vctrl vcentre centring",
+        characterise.series_shunt("xcentre", characterise.SERIES_SHUNT_OPEN, noisy=False),
         "hread sense 0 vhold 1",
     ])
 

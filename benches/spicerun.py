@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import runcache
+
 REPO_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Matched with their case as ngspice prints them.
@@ -280,22 +282,12 @@ def run(name, body, probes, folder=None, control="", stop=None):
     simulator = shutil.which("ngspice")
     if simulator is None:
         raise SimulationError(f"{name}: ngspice is not on PATH")
-    started = time.time()
-    progress(f"{name} started")
-    with open(log, "w") as handle:
-        result = subprocess.run(
-            [simulator, "-b", f"{name}.sp"],
-            cwd=folder,
-            stdin=subprocess.DEVNULL,
-            stdout=handle,
-            stderr=subprocess.STDOUT,
-        )
-    progress(f"{name} ended after {(time.time() - started) / 60:.1f} min")
+    code = simulate(name, deck, folder, header, netlist, simulator)
     with open(log, errors="replace") as handle:
         text = handle.read()
     check_log(text, log)
-    if result.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with code {result.returncode}")
+    if code != 0:
+        raise SimulationError(f"{log}: ngspice exited with code {code}")
 
     # data
     if not os.path.isfile(data) or os.path.getsize(data) == 0:
@@ -310,6 +302,56 @@ def run(name, body, probes, folder=None, control="", stop=None):
     if last < stop * (1 - END_TOLERANCE):
         raise SimulationError(f"{log}: transient ended at {last:.6g} s, before its stop time {stop:.6g} s")
     return waves
+
+
+def simulate(name, deck, folder, header, netlist, simulator):
+    """ngspice's exit code for the deck, from the run cache where it holds the same run."""
+    cache = runcache.folder()
+    digest = None
+    if cache:
+        with open(deck) as handle:
+            text = handle.read()
+        try:
+            digest = runcache.key(text, header, netlist, REPO_ROOT, os.path.abspath(folder),
+                                  os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit"), simulator)
+        except runcache.Unresolved as error:
+            progress(f"{name} not cached: {error}")
+        if digest:
+            code = runcache.fetch(cache, digest, folder)
+            if code is not None:
+                progress(f"{name} reused from the run cache (deck, cells, models and simulator unchanged)")
+                return code
+
+    started = time.time()
+    progress(f"{name} started")
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        result = subprocess.run(
+            nice_prefix() + [simulator, "-b", os.path.basename(deck)],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+        )
+    progress(f"{name} ended after {(time.time() - started) / 60:.1f} min")
+
+    # Outputs are what the run wrote, the deck aside
+    if digest:
+        written = [entry.name for entry in os.scandir(folder) if entry.is_file() and entry.name != os.path.basename(deck)
+                   and entry.stat().st_mtime >= started - 1]
+        runcache.store(cache, digest, folder, written, result.returncode)
+    return result.returncode
+
+
+# Batch runs yield to the trim bench's interactive ngspice. That bench is one
+# chain of runs that each wait for the last, and it ends the whole sign-off,
+# while the batch runs are many and fill every core beside it.
+BATCH_NICENESS = 5
+
+
+def nice_prefix():
+    """The command words that start a batch run at the batch niceness, or none where nice is missing."""
+    nice = shutil.which("nice")
+    return [nice, "-n", str(BATCH_NICENESS)] if nice else []
 
 
 def progress(text):

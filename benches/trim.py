@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -91,6 +92,13 @@ SLOTS = 26
 LARGEST_STEP = "3p"
 FINE_STEP = "1.5p"
 STALL = "imestep too small"
+
+# The characterise run of the circuit without mismatch stalls at the larger
+# step at tt and ff (ref_in, 19.6 ns in at tt), and its schedule is fixed, so
+# there it starts at the finer step that the retry would take anyway. At ff the
+# refit run at the codes found stalls as well (6.7 ns in, inside the reference's
+# first inverter), and it ends the longest chain of the whole sign-off.
+FINE_START = {"tt": ("characterise",), "ff": ("characterise", "refit")}
 
 # Duty sensors, one a pair: output j is read by the sensor of pair j mod 2 on
 # side j div 2. Every run starts their averages at mid-supply, and the refit
@@ -357,13 +365,13 @@ class Simulator:
                 raise spicerun.SimulationError(f"{self.log_path}: ngspice exited with code {self.process.returncode}")
             time.sleep(0.5)
 
-    def transient(self, name, parameters, stop, thresholds=()):
-        """Set the schedule, reset and run; a stalled run is repeated once at a finer step.
+    def transient(self, name, parameters, stop, thresholds=(), steps=(LARGEST_STEP, FINE_STEP)):
+        """Set the schedule, reset and run; a run that stalls is repeated at the next finer step.
 
         thresholds holds (device, DELVTRAND) pairs that must read back after the reset.
         """
         commands = [f"alterparam {key}={value:.6g}" for key, value in parameters.items()]
-        for step in (LARGEST_STEP, FINE_STEP):
+        for step in steps:
             data = os.path.join(self.folder, f"{name}.dat")
             if os.path.exists(data):
                 os.remove(data)
@@ -372,8 +380,9 @@ class Simulator:
             check_thresholds(self.send("\n".join(f"print @{device}[delvtrand]" for device, _ in thresholds)),
                              thresholds, f"{self.log_path} ({name})")
             text = self.send("\n".join([f"tran 1p {stop:.6g} 0 {step} uic", f"wrdata {name}.dat {' '.join(PROBES)}"]))
-            if STALL in text and step != FINE_STEP:
-                print(f"trim: {name} stalled at a {step} step, repeated at {FINE_STEP}", file=sys.stderr)
+            if STALL in text and step != steps[-1]:
+                print(f"trim: {name} stalled at a {step} step, repeated at {steps[steps.index(step) + 1]}",
+                      file=sys.stderr)
                 continue
             spicerun.check_log(text, f"{self.log_path} ({name})")
             if not os.path.isfile(data):
@@ -783,14 +792,19 @@ def flip_bisection(decide, configurations, span=FLIP_SPAN, steps=FLIP_STEPS):
     return flips
 
 
-def sensor_flip_points(folder, vdd, cells=None, names=None):
-    """Flip points of both sensors at every side and swap, from the sensors alone with DC inputs."""
+def sensor_flip_points(folder, vdd, cells=None, names=None, cancel=None):
+    """Flip points of both sensors at every side and swap, from the sensors alone with DC inputs.
+
+    A set cancel event stops the bisection before its next run.
+    """
     sensor = (names or {}).get("duty_sensor", {})
     configurations = [(phase, side, swap) for phase in SENSORS for side in (0, 1) for swap in (0, 1)]
     strobe = FIRST_EDGE + (FLIP_STROBES - 1) * T_REF
     stop = strobe + SENSOR_READ + 0.1e-9
 
     def decide(levels):
+        if cancel is not None and cancel.is_set():
+            raise BenchError("sensor flip runs cancelled")
         decide.runs += 1
         lines = ["* sensors alone, each input at mid-supply plus its level"]
         if cells:
@@ -990,19 +1004,30 @@ def logic_search(folder, name, model, duty, comparator_offset, bracket, gain):
     return result, duty_model
 
 
-def run_check(simulator, name, codes, duty_codes, selects, thresholds, moves=CHECK_MOVES):
+def run_check(simulator, name, codes, duty_codes, selects, thresholds, moves=CHECK_MOVES,
+              steps=(LARGEST_STEP, FINE_STEP)):
     starts, states, checks = check_schedule(codes, selects, moves, duty_codes)
     stop = frame_stop(checks[-1][0])
-    return simulator.transient(name, schedule_parameters(starts, states, stop), stop, thresholds), checks
+    return simulator.transient(name, schedule_parameters(starts, states, stop), stop, thresholds, steps), checks
 
 
-def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False, moves=CHECK_MOVES):
+def transient_steps(name, corner, cells=None):
+    """Largest steps that a run tries in turn: the finer one alone where the run is known to stall."""
+    if not cells and name in FINE_START.get(corner, ()):
+        return (FINE_STEP,)
+    return (LARGEST_STEP, FINE_STEP)
+
+
+def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), split=False, moves=CHECK_MOVES,
+             corner="", parallel_flips=False):
     """Every figure of one circuit in one ngspice process, with the sensors' flip points from runs of their own.
 
     With split, a second process of the same circuit (no mismatch) takes half
     of the final decisions, to halve the wall time. moves are the code steps
     of the check frames around the codes found: one LSB either side for the
-    decisions run outside CI, the codes found alone otherwise.
+    decisions run outside CI, the codes found alone otherwise. With
+    parallel_flips, the flip point runs go on in a thread of their own from
+    the start, since nothing before the search needs them.
     """
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "trim.sp")
@@ -1011,13 +1036,19 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
     if split and cells:
         raise BenchError("a circuit with mismatch stays in one ngspice process")
 
-    simulator = Simulator(folder, deck)
+    flip_arguments = (os.path.join(folder, "sensors"), vdd, cells, names, threading.Event())
+    flip_pool = ThreadPoolExecutor(max_workers=1) if parallel_flips else None
+    pending_flips = flip_pool.submit(sensor_flip_points, *flip_arguments) if flip_pool else None
+    simulator = None
     helper = None
     try:
+        simulator = Simulator(folder, deck)
+
         # steps, detector offsets and the outputs at mid code
         starts, states, frames, offset_frames = characterise_schedule()
         stop = frame_stop(frames[-1])
-        waves = simulator.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds)
+        waves = simulator.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds,
+                                    transient_steps("characterise", corner, cells))
         edges = rising_edges(waves, vdd)
         falls = falling_edges(waves, vdd)
         windows = step_windows()
@@ -1059,7 +1090,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
             model = TrimModel(PERIOD, steps, offsets, detector_offsets)
 
         # sensors' flip points
-        flips = sensor_flip_points(os.path.join(folder, "sensors"), vdd, cells, names)
+        flips = pending_flips.result() if pending_flips else sensor_flip_points(*flip_arguments)
         sensor_pct = sensor_offsets_pct(flips, shape, vdd)
         print(f"{label}: sensor flip points (mV) " + ", ".join(f"{phase}/{side}/{swap} {flip * 1e3:+.2f}"
                                                                for (phase, side, swap), flip in flips.items()),
@@ -1077,7 +1108,8 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         # The models are linear about mid code, and the codes found may lie far from it. So the codes found are
         # taken on transistors, the models are fitted again there (edge offsets and duty errors at those codes,
         # detector with those frames added), and the search runs again from reset.
-        refit = run_check(simulator, "refit", first_codes, first_duty, range(CELLS), thresholds, SEED_MOVES)
+        refit = run_check(simulator, "refit", first_codes, first_duty, range(CELLS), thresholds, SEED_MOVES,
+                          transient_steps("refit", corner, cells))
         rows, phases = fit_rows(refit[0], [frame for frame, *_ in refit[1]],
                                 [(select, swap) for _, _, select, swap, _ in refit[1]], vdd)
         offset_rows += rows
@@ -1107,7 +1139,11 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         else:
             runs = [run_check(simulator, "check", codes, duty_codes, range(CELLS), thresholds, moves)]
     finally:
-        simulator.close()
+        flip_arguments[-1].set()
+        if flip_pool is not None:
+            flip_pool.shutdown(wait=True)
+        if simulator is not None:
+            simulator.close()
         if helper is not None:
             helper.close()
 
@@ -1213,14 +1249,15 @@ def corner_run(decisions=False):
     # The decisions one LSB either side of the codes found take 16 more
     # frames, about 6 CPU minutes a corner, so CI takes the codes found alone.
     figures = run_trim(os.path.join(folder, "trim"), corner["vdd"], split=decisions,
-                       moves=CHECK_MOVES if decisions else SEED_MOVES)
+                       moves=CHECK_MOVES if decisions else SEED_MOVES, corner=corner["name"],
+                       parallel_flips=spicerun.worker_count(2) == 2)
     print(f"trim: codes {figures['codes']}, duty codes {figures['duty_codes']}", file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4g}")
     print(f"cpu_min = {spicerun.cpu_minutes():.2f}")
 
 
-def seed_run(seed, vdd, folder, netlist):
+def seed_run(seed, vdd, folder, netlist, parallel_flips=False):
     record = []
     cells, names = mismatch_cells(netlist, seed, record)
     seed_folder = os.path.join(folder, f"seed{seed:02d}")
@@ -1233,7 +1270,7 @@ def seed_run(seed, vdd, folder, netlist):
         block = device.split(".")[0] + ("_kit" if device.count(".") > 1 else "")
         chosen.setdefault(block, (device_path(device), value))
     return run_trim(seed_folder, vdd, cells, names, label=f"seed {seed}", thresholds=list(chosen.values()),
-                    moves=SEED_MOVES)
+                    moves=SEED_MOVES, parallel_flips=parallel_flips)
 
 
 def device_path(name):
@@ -1268,10 +1305,12 @@ def mismatch_run():
     if not 1 <= workers <= WORKERS:
         raise BenchError(f"TRIM_WORKERS must be 1 to {WORKERS}, got {workers}")
     workers = spicerun.worker_count(workers)
-    print(f"trim_mismatch: seeds {', '.join(map(str, seeds))} in {workers} workers", file=sys.stderr)
+    parallel_flips = spicerun.worker_count(2 * workers) == 2 * workers
+    print(f"trim_mismatch: seeds {', '.join(map(str, seeds))} in {workers} workers"
+          + (", each with its flip point runs alongside" if parallel_flips else ""), file=sys.stderr)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {seed: pool.submit(seed_run, seed, corner["vdd"], folder, netlist) for seed in seeds}
+        futures = {seed: pool.submit(seed_run, seed, corner["vdd"], folder, netlist, parallel_flips) for seed in seeds}
         results = {}
         failures = []
         for seed, future in futures.items():

@@ -1,6 +1,7 @@
 """Ring tuning: frequency of every band across the control window, with the ring's real loads."""
 
 import csv
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,15 @@ WORKERS = 2
 # A run that stalls is repeated once with a finer step.
 RETRY_STEP_FACTOR = 0.6
 
+# Band runs at or above these steps stall in the kit inverters' extracted nets
+# at the corner, so they start at the retry step. At ff all 27 band runs from
+# 2.98 ps up stalled and none of the 5 below 2.95 ps. At tt 19 of the 26 from
+# 3.8 ps up stalled, and none of the 6 below 3.7 ps. Which of them stall
+# changes with the deck, and a band measured at 4 ps in place of 2.4 ps runs
+# up to 0.16 % slow, so starting all of them at the retry step also keeps
+# the figures from following the stalls.
+STALL_STEP = {"tt": 3.7e-12, "ff": 2.95e-12}
+
 # Probe runs of the fastest and slowest bands size the band runs' windows.
 # Their step suits 9 GHz and their window holds three cycles at 1.5 GHz.
 PROBE_BANDS = (0, BANDS - 1)
@@ -26,9 +36,27 @@ PROBE_WINDOW = 2.0e-9
 PROBE_STEP = 2.2e-12
 
 
+# Band staircase in periods of the band's slowest point. The first window
+# opens where decks.band_deck puts it. The ring follows a later vctrl step
+# within a period, so each later level settles for one period. Frequencies
+# measured 1 and 2 periods after a step differ by under 0.007 % rms at every
+# corner, about as much as ones measured 1.5 and 2 periods after it.
+SETTLE_PERIODS = 1
+
 control_levels = decks.control_levels
-band_deck = decks.band_deck
 POINTS = decks.POINTS
+
+
+def band_deck(band, levels, period):
+    """Deck body for one band, its measurement windows and its largest step."""
+    return decks.band_deck(band, levels, period, settle_periods=SETTLE_PERIODS)
+
+
+def band_steps(step, corner_name):
+    """The first step and its retry, one step finer where the first stalls at the corner."""
+    steps = [step * RETRY_STEP_FACTOR ** index for index in range(3)]
+    start = 1 if step >= STALL_STEP.get(corner_name, math.inf) else 0
+    return steps[start:start + 2]
 
 
 def probe_deck(band, levels):
@@ -39,8 +67,7 @@ def probe_deck(band, levels):
 
 def run_band(job):
     """One run in its own folder, repeated once with a finer step if it stalls."""
-    steps = [job["step"], job["step"] * RETRY_STEP_FACTOR]
-    return decks.run_with_retry(job["name"], job["body"], ["v(p0)"], os.environ["SIGNOFF_DIR"], steps, "tuning")
+    return decks.run_with_retry(job["name"], job["body"], ["v(p0)"], os.environ["SIGNOFF_DIR"], job["steps"], "tuning")
 
 
 def run_all(jobs):
@@ -97,7 +124,7 @@ def main():
     jobs, windows = [], []
     for band in PROBE_BANDS:
         body, window, step = probe_deck(band, levels)
-        jobs.append({"name": f"probe{band:02d}", "body": body, "step": step})
+        jobs.append({"name": f"probe{band:02d}", "body": body, "steps": [step, step * RETRY_STEP_FACTOR]})
         windows.append(window)
     results = run_all(jobs)
     fastest, slowest = (frequencies(waves, window, vdd)[0] for waves, window in zip(results, windows))
@@ -110,7 +137,7 @@ def main():
     jobs, windows = [], []
     for band in range(BANDS):
         body, window, step = band_deck(band, levels, period(band))
-        jobs.append({"name": f"band{band:02d}", "body": body, "step": step})
+        jobs.append({"name": f"band{band:02d}", "body": body, "steps": band_steps(step, corner["name"])})
         windows.append(window)
     results = run_all(jobs)
     table = np.array([frequencies(waves, window, vdd) for waves, window in zip(results, windows)])

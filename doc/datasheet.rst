@@ -72,11 +72,19 @@ the same starved branch as vctrl and carries most of its standing current at
 vdd/2, with a PMOS gated by vcentre feeding that NMOS's source from vdd; both
 stay in saturation over vcentre's range, so vctrl's gain holds with vcentre at
 the monitor's thresholds, and the PMOS lowers the ring's supply sensitivity. An OTA-C integrator
-(spice/centring.sp, 5 pF, about 0.35 µA) compares vctrl with vdd/2 from its
-own string and moves vcentre until vctrl sits at mid-window again. Its
-crossover is 30 to 50 kHz, under a hundredth of the main loop's bandwidth, so
-the main loop does not see it. During calibration vcentre is preset to vdd/2
-and held, and it is released once the loop has locked. In standby the OTA is
+(spice/centring.sp, 5 pF, about 0.5 µA) compares vctrl with vdd/2 from its
+own string and moves vcentre until vctrl sits at mid-window again. Its output
+mirrors are 8:1, so its crossover is 16 to 27 kHz, under a hundredth of the
+main loop's bandwidth, and the main loop does not see it. A faster integrator
+moves vcentre after a supply ramp has ended, and the main loop's error then
+grows (design failures, "The centring integrator's own ramp took the drift
+error past 5 ps"). During calibration vcentre is preset to vdd/2
+and held, and it is released once the loop has locked. The preset switch is an
+n device on vcentre's side in series with a p device, fed from a 2.5 kΩ
+divider. At either end of vcentre's range one of the two is off by half the
+supply, so when open it leaks only the n device's drain current, and when
+closed it brings vcentre from a rail to within 5 mV of its level in 0.21,
+0.31 and 0.14 µs at tt, ss and ff. In standby the OTA is
 off and vcentre holds on its capacitor. The centring input moves the ring by
 more than ±15 % at every corner (centring bench on commit d776a46: 16.7,
 20.0 and 15.0 % at tt, ss and ff), and the band step that the logic makes near
@@ -91,7 +99,11 @@ each of up and dn loads the PFD. While en is low the flop is cleared, so wide
 can toggle once as the PFD is disabled, when the logic has already opened the
 loop. The vcentre monitor (spice/vcentre_monitor.sp) holds two StrongARM
 comparators, an n-input one for the high threshold and a p-input one for the
-low, each followed by a latch that keeps its result until the next strobe.
+low. Each compares on the rise of the strobe and resets while the strobe is
+low, and a latch behind it keeps the result until the next rise, so a strobe
+held high gives one decision only. The logic raises the strobe on the
+reference's falling edge in every cycle in which the loop is closed in lock,
+and once in each refresh.
 Its thresholds sit at 1/8 and 7/8 of vdd on a 400 kΩ string of its own (about
 1.75 µA), which is 9 to 11 % of the centring range inside its ends at every
 corner. The string stays on in standby because a higher-value or switched
@@ -147,7 +159,7 @@ Ports of the top
      - duty sensors' side (0 for out0 and out90, 1 for out180 and out270) and swap
    * - mon_strobe
      - in
-     - vcentre monitor strobe, on the reference's falling edge
+     - vcentre monitor strobe, a pulse from a falling reference edge to the next rising edge; the monitor decides on each rise
    * - out0, out90, out180, out270
      - out
      - quadrature clocks, 20 fF load each
@@ -339,7 +351,7 @@ offset, which the loop runs show as the locked phase error.
      - −0.039
      -
 
-.. list-table:: Centring path (centring bench, `signoff sim` at each corner on the final circuit; ss repeated in the whole run)
+.. list-table:: Centring path (centring bench, `signoff sim` at each corner on the working tree of commit 00a5567 before its shunt on the integrator runs, which this bench does not use)
    :header-rows: 1
 
    * - Figure
@@ -348,49 +360,50 @@ offset, which the loop runs show as the locked phase error.
      - ff
      - Limit
    * - range up, down from vdd/2, worst of bands 0, 15, 31 (%)
-     - 22.6, 18.3
-     - 21.7, 16.6
-     - 23.1, 17.5
+     - 21.9, 16.8
+     - 21.6, 20.0
+     - 21.3, 15.0
      - each ≥ 13 (own)
    * - K_c, K_v at vdd/2, band 15 (GHz/V)
-     - 3.57, 1.74
-     - 2.79, 1.36
-     - 4.57, 2.22
+     - 4.44, 2.03
+     - 3.58, 1.63
+     - 5.34, 2.57
      -
    * - vcentre range (V)
      - 0.022 to 0.679
-     - 0.031 to 0.635
+     - 0.033 to 0.634
      - 0.018 to 0.717
      -
-   * - OTA gm (µS), current (µA)
-     - 0.564, 0.31
-     - 0.495, 0.36
-     - 0.729, 0.35
+   * - OTA gm (µS), block current (µA)
+     - 0.288, 0.46
+     - 0.255, 0.49
+     - 0.372, 0.56
      -
    * - crossover at band 15 (kHz)
-     - 36.4
-     - 29.1
-     - 52.1
+     - 19.8
+     - 16.0
+     - 26.9
      - ≤ f_c/100
    * - frequency shift and K_v change half-way down (%)
-     - −13.4, −11.7
-     - −11.7, −11.4
-     - −14.7, −17.8
+     - −15.3, +9.1
+     - −16.1, +9.9
+     - −14.5, +8.3
      -
    * - frequency shift and K_v change half-way up (%)
-     - +12.9, −9.8
-     - +13.1, −13.2
-     - +12.8, −8.3
+     - +16.6, −19.1
+     - +16.1, −25.0
+     - +16.2, −15.0
      -
    * - preset from a rail to 5 mV (ns), leakage while held (nA)
-     - 251, 0.006
-     - 349, 0.81
-     - 164, 0.007
+     - 210, 0.014
+     - 311, 0.017
+     - 135, 0.019
      -
 
 The vcentre range is where the OTA's output current, with vctrl at a window
-edge, has fallen to half. The preset divider draws about 35 µA, only while
-preset is asserted.
+edge, has fallen to half. The preset divider draws about 140 µA, only while
+preset is asserted. The preset and the held leakage of the present switch
+are in the table of loop margins below.
 
 .. list-table:: Loop on transistors (loop bench, N = 16 at tt and ss, 12 at ff, whole run of a480a3b)
    :header-rows: 1
@@ -520,15 +533,15 @@ twice the wire load.
      - 0.27
      - 0.45
      - ≤ 0.5 (own)
-   * - vcentre held leakage, worst of 1/8, 1/2 and 7/8 of vdd (nA)
-     - 0.015
-     - 0.025
-     - 0.023
+   * - vcentre held leakage, worst of 1/8, 1/2 and 7/8 of vdd (nA), series preset switch
+     - 0.014
+     - 0.017
+     - 0.019
      - ≤ 0.04 (own)
-   * - vcentre preset from a rail (µs)
-     - 0.96
-     - 1.30
-     - 0.59
+   * - vcentre preset from a rail to 5 mV (µs), series preset switch
+     - 0.21
+     - 0.31
+     - 0.14
      -
    * - centring range (%)
      - 18.3
@@ -558,8 +571,10 @@ twice the wire load.
 
 The vcentre limit keeps vcentre's effect on the ring, through the centring
 gain, under vctrl's own droop at ss (5.55 pF × 0.0158 mV/µs × 1.363/2.793 =
-43 pA). The keepers made the preset from a rail slower (1.3 µs at ss against
-0.35 µs), longer than the start's 32 cycles, which signoff/pending lists.
+43 pA). The two vcentre rows with the series preset switch are from the
+centring bench at each corner on commit 405021e; with the keepers and the
+parallel switches before it, the preset took 0.96, 1.30 and 0.59 µs and the
+held leakage was 0.015, 0.025 and 0.023 nA.
 With the gated fifth cell the PFD's static offset is +0.38 ps at tt and
 −0.33 ps at ff (pfd bench), where the ungated cell had moved it to −4.58 and
 −4.62 ps.
@@ -610,6 +625,19 @@ Lock detector, monitor and trim
      - 0.75
      - 0.98
      - ≤ 2 (own)
+   * - vcentre steps past a threshold in lock left unflagged (monitors bench on the working tree before commit)
+     - 0
+     - 0
+     - 0
+     - 0 (own)
+
+The crossing run drives the monitor with the strobe that the logic itself
+gives through a cold lock at N = 14 (Icarus around the model), from the cycle
+before the loop closes to nine cycles into lock, 31 reference cycles in all.
+vcentre is held at vdd/2 and, while locked, stepped 10 mV above the high
+threshold for two cycles and then 10 mV below the low threshold for two
+cycles. Both crossings are flagged in their first cycle at every corner, with
+no flag elsewhere.
 
 The window is the up-dn difference at which the detector starts to flag, from
 a sweep in 1 ps steps with up leading and with dn leading (both gave the same
@@ -908,8 +936,11 @@ chip loading the ring, so K_v's fall away from vcentre = vdd/2 is carried,
 and C2 includes the pump's output and the OTA's input. The pump's currents are
 swept from rail to rail at the lock code and at the fast gear's code. The pump
 code for each N is the one the K_v calibration picks from the counts at the
-0.31 and 0.69 presets. Bandwidth and phase margin come from the loop gain with
-the sampling delay e^(−sT/2) and the divider delay, in both gears. The refresh
+0.31 and 0.69 presets. Bandwidth and phase margin come from the open-loop gain
+with the sampling delay e^(−sT/2) and the divider delay, in both gears.
+Bandwidth is the open-loop unity-gain frequency f_c, where the phase margin is
+read. It is not the closed loop's −3 dB frequency, which is higher at these
+phase margins. The refresh
 period is the one in which the droop of vctrl and of vcentre, referred to the
 ring, reaches 2 mV of vctrl, capped at 64 µs, and a refresh must restore more
 charge to vcentre than a period loses. The lock detector's window and the
@@ -991,7 +1022,7 @@ from 1 to 100 MHz.
      - ss
      - ff
      - Limit
-   * - bandwidth, N nearest a limit (MHz)
+   * - bandwidth (open-loop unity-gain f_c), N nearest a limit (MHz)
      - 16.79
      - 17.18
      - 18.20
@@ -1036,45 +1067,45 @@ from 1 to 100 MHz.
      - 26.0
      - 44.8
      - 
-   * - relock, worst case with the gear (ns)
+   * - relock, worst case with the gear (ns), whole run of 0aa1b34
      - 128.0
-     - 140.8
+     - 144.0
      - 128.0
      - ≤ 150 (own), ≤ 200
-   * - relock through the logic's exit, with the gear (ns)
+   * - relock through the logic's exit, with the gear (ns), whole run of 0aa1b34
      - 121.6
-     - 150.4
+     - 153.6
      - 99.2
      - ≤ 200
-   * - cold lock through the logic, worst N (µs)
-     - 1.57
-     - 1.59
-     - 1.56
+   * - cold lock through the logic, worst start and N (µs), whole run of 0aa1b34
+     - 1.88
+     - 1.89
+     - 1.87
      - ≤ 3
-   * - drift cases, largest error (ps)
-     - 4.34
-     - 4.93
-     - 4.84
+   * - drift cases, largest error (ps), whole run of 0aa1b34
+     - 4.15
+     - 4.69
+     - 4.75
      - ≤ 5 (own)
-   * - drift cases, furthest vcentre from vdd/2 (V)
-     - 0.089
-     - 0.096
-     - 0.119
+   * - drift cases, furthest vcentre from vdd/2 (V), whole run of 0aa1b34
+     - 0.087
+     - 0.094
+     - 0.093
      - 
    * - drift cases, monitor trips
      - 0
      - 0
      - 0
      - 0 (own)
-   * - beyond the centring range, excursion (ps)
-     - 3.46
-     - 3.47
-     - 204.97
+   * - beyond the centring range, excursion (ps), whole run of 0aa1b34
+     - 2.88
+     - 3.30
+     - 358.49
      - 
-   * - beyond the centring range, back under 5 ps (ns)
+   * - beyond the centring range, back under 5 ps (ns), whole run of 0aa1b34
      - 0.0
      - 0.0
-     - 144.0
+     - 169.6
      - 
    * - beyond the centring range, cycle slips
      - 0
@@ -1206,9 +1237,13 @@ pump code, closes the loop, watches lock, keeps vctrl centred through the
 centring path, trims the phase spacing and the duty after lock and runs
 standby. Every control
 leaves through a flop on the rising edge. The PFD enable, the pump code and
-gear, the ripple counter's gate and clear and the vcentre monitor strobe pass
-through one more flop on the falling edge, so they act 1.6 ns away from the
-aligned edges. A pump code change disturbs the pump's currents for about a
+gear and the ripple counter's gate and clear pass through one more flop on the
+falling edge, so they act 1.6 ns away from the aligned edges. The vcentre
+monitor strobe is a pulse from a falling edge to the next rising edge, in each
+cycle that the sequencer asks for one. It is the XOR of a falling-edge flop
+that toggles in those cycles and a rising-edge copy of that flop. Only one
+input changes at each edge, so the pulse has no glitch, and the output is
+timed as a flop output like the others. A pump code change disturbs the pump's currents for about a
 nanosecond, which is why the code stays away from the PFD's pulses. The lock
 detector's toggle, the detector's and the duty sensors' decisions and the two
 monitor bits enter through two-flop synchronisers, and fb is counted by a Gray-coded counter clocked by fb
@@ -1227,7 +1262,10 @@ Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 After enable the bias starts at once and the ring 16 cycles later, with vctrl
-preset to 0.50 vdd and vcentre preset to vdd/2 and held. The band search then
+preset to 0.50 vdd and vcentre preset to vdd/2 and held. vcentre may start
+anywhere, because it floats in IDLE and FAILED, so START lasts 128 cycles
+(0.41 µs), long enough for the preset to settle from either rail at every
+corner before the first count. The band search then
 counts prescaler edges (the divider is held, so the prescaler divides by 2) in
 the ripple counter over 32 reference cycles after 8 settle cycles, and the
 target count is 16 N. The search is a successive approximation on the 5-bit band
@@ -1278,7 +1316,10 @@ When vcentre crosses a monitor threshold while locked, the band steps one code
 toward the centre (a higher vcentre asks for a faster band), that band's pump
 code is loaded, the integrator is left to unwind and phase-valid is cleared until
 16 clean cycles have passed again. A step past an end code is the centring
-failure.
+failure. The monitor is strobed in every cycle of LOCK_WAIT, LOCKED and STEP,
+so each cycle brings a fresh pair of monitor bits, which reach the sequencer
+through the two-flop synchronisers 1.5 cycles after the strobe. A trip is the
+rise of one bit while the other is low.
 
 Trim
 ~~~~
@@ -1314,7 +1355,8 @@ and the PFD disabled on a falling edge, then the ring, pump, divider, bias and
 centring OTA stop with the filter floating and every code kept. After each
 refresh period of floating (the REFRESH register, in reference cycles) a refresh
 of 64 cycles wakes bias, ring and centring path and closes the loop after two of
-them, with the outputs still parked. A monitor trip inside a refresh
+them, with the outputs still parked. The monitor is strobed once in a refresh,
+in its first cycle with the loop closed. A monitor trip inside a refresh
 steps the band there, and that refresh lasts until phase-valid returns (at most
 1024 cycles). On exit the same wake-up is followed by a normal lock, and the
 outputs return with phase-valid.
@@ -1340,7 +1382,7 @@ pump off), outputs parked, ring and bias off, vctrl preset to 0.50 vdd.
    * - 1
      - START
      - bias on, ring on after 16 cycles, vctrl and vcentre preset
-     - 32 cycles
+     - 128 cycles
    * - 2
      - CALIBRATE
      - band search, neighbour, K_v counts, pump code
@@ -1476,8 +1518,8 @@ Calibration time
 The cycle counts below are measured in the logic bench at tt, from the write
 that sets enable to the first cycle with phase-valid. Each count takes 8 settle
 cycles, the gated cycles and 3 more to read the stopped counter and decide, so a
-search step costs 43 cycles against the 40 of the budget. At N = 13 the last
-trial had already counted the slower neighbour, so the search made only 5
+search step costs 43 cycles against the 40 of the budget. At N = 12 to 14 the
+last trial had already counted the slower neighbour, so the search made only 5
 counts. The lock takes far less than its budget because the loop starts at
 mid-window in a band whose mid-window count is within half a band step of the
 target.
@@ -1493,24 +1535,24 @@ target.
      - 15
      - 16
    * - bias and ring start
-     - 32
-     - 35
-     - 35
-     - 35
-     - 35
-     - 35
+     - 128
+     - 131
+     - 131
+     - 131
+     - 131
+     - 131
    * - band search and neighbour
      - 240
-     - 256
      - 212
-     - 256
+     - 212
+     - 212
      - 256
      - 256
    * - K_v, two counts
      - 144
-     - 151
      - 153
-     - 151
+     - 153
+     - 153
      - 151
      - 151
    * - pump code and closing
@@ -1519,28 +1561,28 @@ target.
      - 16
      - 17
      - 17
-     - 16
+     - 17
    * - lock to phase-valid
      - ≤ 200
-     - 32
-     - 38
+     - 27
+     - 31
      - 21
-     - 44
-     - 46
+     - 34
+     - 35
    * - total (LOCK_CYCLES)
-     - 616
-     - 488
-     - 452
-     - 478
-     - 501
-     - 502
+     - 712
+     - 537
+     - 541
+     - 532
+     - 587
+     - 588
    * - cold lock (µs)
      - ≤ 2.0
-     - 1.568
-     - 1.453
-     - 1.536
-     - 1.610
-     - 1.613
+     - 1.725
+     - 1.738
+     - 1.709
+     - 1.885
+     - 1.888
 
 The trim took 1194 cycles in every trim case (800 for the spacing search's four
 passes, 392 for the duty searches straight and swapped, and 2 to start and end),
@@ -1556,7 +1598,12 @@ outputs of cycle j, and its ripple count, lock detector toggle, decision and
 monitor bits reach the logic half a cycle after the period ends, while its fb
 edges reach the logic exactly two periods late. The falling-edge controls act at
 the model's falling edge and a rise of rstb at the rising edge plus the release
-delay, as in the model. The parameters are those the model bench measured at tt.
+delay, as in the model. The plant takes new monitor bits only in a period in
+which the strobe rose, as the comparators do. The testbench top counts the
+strobe's rises, because a level read once a cycle cannot tell a strobe held
+high from one that pulses every cycle, and every case checks that the strobe
+rises in each cycle after one of LOCK_WAIT, LOCKED or STEP, and once a
+refresh. The parameters are those the model bench measured at tt.
 Each case counts its checks, and in every case the plant also checks that the
 PFD never runs with the divider held and that every release comes with the
 preload and the divider code of the case's N.
@@ -1569,7 +1616,7 @@ preload and the divider code of the case's N.
      - Result
    * - cold lock, N = 12 to 16
      - phase-valid within 3 µs, exactly 16 clean cycles before it with the error inside the 25 ps window, the band of the model's search, the K_v counts and pump code of the model's calibration, one closing, error under 5 ps, outputs on and centring released
-     - 60 of 60 checks pass; 1.45 to 1.61 µs
+     - 75 of 75 checks pass; 1.71 to 1.89 µs
    * - target at a band edge
      - target equal to band 12's mid-window count (N = 14): band 12, lock, vctrl inside the window
      - pass
@@ -1652,7 +1699,10 @@ Cold lock and relock at every corner
 
 The model bench runs the logic's own sequences around the model with that
 corner's measured parameters, for every N (tb/coldlock.py). Cold lock runs from
-the write that sets enable to the first phase-valid, band search included.
+the write that sets enable to the first phase-valid, band search included, and
+starts with vcentre at 0 V, at 7/8 vdd and at vdd, since vcentre floats in IDLE
+and FAILED. The model's vcentre follows the preset path measured on the
+schematic centring block with the parked ring on it, from the rail on its side.
 Relock locks and trims, holds standby for one refresh period with no refresh
 (the droop that the refresh period allows), and exits with the divider released
 0.5 ns early and 0.5 ns late. Its time runs from the exit write to the
@@ -1660,7 +1710,7 @@ reference edge of the first of 10 fb errors in a row under 5 ps, so it includes
 the two wake-up cycles before the release, and the worse of the two releases
 is given.
 
-.. list-table:: Cold lock and relock through the logic (model bench, model on measured blocks, whole run)
+.. list-table:: Cold lock and relock through the logic (model bench, model on measured blocks, whole run of 405021e)
    :header-rows: 1
 
    * - Figure
@@ -1668,56 +1718,71 @@ is given.
      - ss
      - ff
      - Limit
-   * - cold lock, N = 12 (µs)
-     - 1.571
-     - 1.402
-     - 1.491
+   * - cold lock, N = 12, worst start (µs)
+     - 1.850
+     - 1.734
+     - 1.760
      - ≤ 3
-   * - cold lock, N = 13 (µs)
-     - 1.453
-     - 1.402
-     - 1.421
+   * - cold lock, N = 13, worst start (µs)
+     - 1.728
+     - 1.728
+     - 1.846
      - ≤ 3
-   * - cold lock, N = 14 (µs)
-     - 1.536
-     - 1.456
-     - 1.466
+   * - cold lock, N = 14, worst start (µs)
+     - 1.702
+     - 1.750
+     - 1.731
      - ≤ 3
-   * - cold lock, N = 15 (µs)
-     - 1.610
-     - 1.494
-     - 1.546
+   * - cold lock, N = 15, worst start (µs)
+     - 1.875
+     - 1.747
+     - 1.843
      - ≤ 3
-   * - cold lock, N = 16 (µs)
-     - 1.616
-     - 1.603
-     - 1.587
+   * - cold lock, N = 16, worst start (µs)
+     - 1.882
+     - 1.891
+     - 1.862
      - ≤ 3
+   * - vcentre from its preset level over the first count, worst start and N (mV)
+     - 0.010
+     - 0.52
+     - 0.00
+     - ≤ 5 (own)
+   * - band against the search's pick, worst start and N (codes)
+     - 1
+     - 0
+     - 0
+     - ≤ 1 (own)
    * - relock, N = 12 (ns)
-     - 160.0
-     - 179.2
-     - 118.4
+     - 121.6
+     - 144.0
+     - 92.8
      - ≤ 200 (stretch 100)
    * - relock, N = 13 (ns)
-     - 160.0
-     - 182.4
-     - 128.0
+     - 121.6
+     - 147.2
+     - 99.2
      - ≤ 200 (stretch 100)
    * - relock, N = 14 (ns)
-     - 153.6
-     - 179.2
-     - 124.8
+     - 121.6
+     - 144.0
+     - 99.2
      - ≤ 200 (stretch 100)
    * - relock, N = 15 (ns)
-     - 163.2
-     - 198.4
-     - 128.0
+     - 124.8
+     - 153.6
+     - 99.2
      - ≤ 200 (stretch 100)
    * - relock, N = 16 (ns)
-     - 163.2
-     - 182.4
-     - 128.0
+     - 121.6
+     - 144.0
+     - 99.2
      - ≤ 200 (stretch 100)
+
+Cold lock took the same time from each start except at tt and N = 12, where it
+took 1.715 µs from 0 V and 1.850 µs from 7/8 vdd and from vdd. At tt and N = 16
+every start ended on band 8, one code from the search's pick of band 7 with
+vcentre exactly at vdd/2, where the preset holds vcentre 1.7 mV below vdd/2.
 
 Routed logic
 ~~~~~~~~~~~~
@@ -1771,8 +1836,8 @@ rate and 0.1 transitions a reference cycle on every data input.
      -
      -
 
-The worst setup path is the falling-edge flop of mon_strobe to its output
-against the 1280 ps output budget. The die is 43.4 µm square at 30 %
+The worst setup path in the table's run is the falling-edge flop of
+mon_strobe to its output against the 1280 ps output budget. The die is 43.4 µm square at 30 %
 utilisation, and the detailed router went from 864 violations to none in
 four passes. The flow and timing took 41 CPU minutes in the release run on
 two cores, most of it detailed routing, and 24 minutes of wall time in a run
@@ -1783,6 +1848,13 @@ Since the table's run the logic gained the duty searches, the shared search
 datapath and the ready status: `signoff sim` of the flow bench on commit
 19cd849 gave a worst setup slack of 0.109 ns and a worst hold slack of
 0.018 ns, no router violation, 4342 cells of 535.9 µm² and 369.7 µW in lock.
+With the monitor strobe as a pulse, `signoff sim` of the flow bench on the
+working tree before commit gave a worst setup slack of 0.044 ns at slow and a
+worst hold slack of 0.018 ns at fast, no router violation, no unconstrained
+endpoint, 4670 cells of 569 µm² and 375.4 µW in lock, in 34.5 CPU minutes. The
+worst setup path is now the strobe's falling-edge flop through its XOR to
+mon_strobe (43.9 ps of slack at slow), and the next is the pump code's
+falling-edge flop to icode[2] (92.3 ps).
 doc/logic_layout.png
 shows the routed logic (doc/plot_layout.py from the run's 6_final.gds).
 

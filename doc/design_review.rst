@@ -473,8 +473,9 @@ Review after the margin work
 
 Once the fast gear, vcentre's keepers and the new centring stage had landed,
 the netlists, model, logic, benches and datasheet were read again against the
-measured figures, with cases worked by hand. R40 is worked on in part (CI's
-CPU time) and stays open in signoff/pending, and the rest are not built yet.
+measured figures, with cases worked by hand. R36 and R42 are built, R40 is worked on
+in part (CI's CPU time) and stays open in signoff/pending, and the rest are
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -490,9 +491,10 @@ CPU time) and stays open in signoff/pending, and the rest are not built yet.
        the band search counts at cycle 40 (0.13 µs), so it can read the ring
        three to five band steps slow.
      - high
-     - A low-resistance start-up path asserted only in START, the
-       leakage-sized switch kept for holding.
-     - Not built yet (signoff/pending, centring_preset_start).
+     - The preset switch is an n and a p device in series on a 2.5 kΩ
+       divider (0.31 µs from a rail at ss), and START lasts 128 cycles.
+     - vcentre_preset_settled and cold_lock_band (model bench, from 0 V,
+       7/8 vdd and vdd, every N), vcentre_held_leakage.
    * - R37
      - Relock rests on the fast gear, which no transistor run has shown, and
        vctrl then leaves the tuning table's range.
@@ -529,3 +531,10 @@ CPU time) and stays open in signoff/pending, and the rest are not built yet.
      - The in-lock run starts from the settled state and its spur is taken
        only over cycles with every error under 5 ps.
      - Not built yet (signoff/pending, review_r41_spur_window).
+   * - R42
+     - mon_strobe was held high through lock, so the monitor decided once
+       and drift never stepped the band.
+     - high
+     - Strobe pulsed every cycle in lock, once a refresh.
+     - Row monitor_locked_crossings (monitors bench, the logic's strobe) and
+       the logic bench's strobe check.

@@ -1057,6 +1057,21 @@ only a change of the cells or the model would reach. Trim runs with gear
 integration at 1.5 ps did not stall at tt but moved every code, and were not
 run at ss and ff, so they were not kept.
 
+The stalls are repeatable, so the benches now start a run at the step that
+converges where the coarser one always stops. The trim bench's 3 ps check deck
+at tt stops at 5.5272e-10 s every time, and abstol, reltol, itl4, gmin, rshunt,
+trtol, chgtol and vntol leave that instant where it is (gear and xmu move it by
+a few picoseconds). At tt the whole top goes through at 3 ps (the in-lock run
+at 22.7 CPU minutes against 29.9 at 2 ps, alone on one core), while at 4 ps it
+stopped at ref_in 16.7 ns in. At ff it stops at 3 ps within 1.2 ns, with the
+kit inverters, with the source driving them directly, and with device-level
+inverters (at 9.7 ns, and at 2.5 ns with 2 fF on ref_mid), so ff stays at
+2 ps. Which tuning bands stall at 4 ps at tt changes with any change to the
+deck (bands 8, 11, 17 and 21 stalled in one run and not in the one before),
+and a band measured at 4 ps reads up to 0.16 % slower than at 2.4 ps. So the
+tuning figures at tt followed the stalls; the bands at or above the stalling
+step now start at the retry step at tt and ff.
+
 Spinning OpenMP threads in the flow
 -----------------------------------
 
@@ -1068,3 +1083,78 @@ the same database in 64.2 CPU seconds with the default wait policy and in
 stops after its final report, since the GDS merge and the report's images
 are read by nothing. The flow bench went from 18.1 to 15.1 CPU minutes with
 the same routed layout; what is left is the detailed router's own work.
+
+The flow's planted period fault counted as a crash
+--------------------------------------------------
+
+With a clock period written in ns, the flow now stops after CTS, since no
+repair can close a setup slack below minus the period. The bench first
+printed that slack and exited 1, and signoff then threw the figure away ("runs
+gave no value"), so the planted fault counted as a crash and not as a catch.
+A stopped flow now prints setup_slack_ns and exits 0. The row fails on its
+figure (-1.19 ns), and every other flow row fails for want of one.
+
+The band search counted while vcentre still moved
+-------------------------------------------------
+
+vcentre floats on its 5 pF in IDLE and FAILED, so a cold lock starts from
+wherever the last lock or failure left it. The preset switches were sized for
+held leakage (about 50 kΩ at ss) and took 0.96, 1.3 and 0.59 µs from vdd to
+within 5 mV of their level at tt, ss and ff, while the band search took its
+first count at cycle 43. The model set vcentre to vdd/2 in one step, so no
+cold lock it ran could show it. Once the model ran the preset path measured on
+the schematic and cold lock started from 0 V, 7/8 vdd and vdd (model bench at
+tt on 5b7434d), vcentre was 78, 156 and 195 mV from its level over the first
+count, and cold lock at N = 14 ended on band 16 where the search picks band 12.
+
+A bigger switch could not be both fast and tight. An n device onto vcentre
+leaks through its channel near the bottom of the range, where its gate is only
+vcentre below its source, and a p device does so near the top, while an off n
+device also leaks 5 to 9 pA a fin from its drain at 7/8 vdd. The preset
+switch is now an n device on vcentre's side in series with a p device, so at
+either end of the range one of them is off by half the supply and only the n
+device's two fins of drain leakage reach vcentre, on a 2.5 kΩ divider. From a
+rail it takes 0.21, 0.31 and 0.14 µs at tt, ss and ff (centring bench) and
+0.33 µs at ss and −40 °C in a run of the block alone, and the held leakage fell
+to 14.4, 17.2 and 19.1 pA. START now lasts 128 cycles, so the first count comes
+0.1 µs after the slowest of these. The series node between the two devices sits where only
+off devices hold it, so the standby operating point in the model bench needs
+a 1 TΩ shunt there, which moves vcentre's standby current by under 0.1 pA.
+
+The centring integrator's own ramp took the drift error past 5 ps
+-----------------------------------------------------------------
+
+With the series preset switch in place, the drift row read 5.05 ps at ss
+(limit 5), on the supply ramp from 0.735 to 0.665 V at N = 12, and 5.01 ps at
+N = 15. The error there was 2.3 ps while the supply moved and rose to its peak
+about 80 cycles after the ramp ended. vcentre keeps moving after the ramp, and
+each step of it is a frequency step that the main loop has to follow. Rerun
+from the same measured parameters with the OTA's gm and current scaled, the
+worst drift case at ss went to 5.18 to 5.52 ps with both doubled and to 4.68 ps
+with both halved, while ff did not move (4.71 ps) and tt fell from 4.37 to
+4.16 ps. The OTA's output mirrors are now 8:1 in place of 4:1, which halves
+gm and the output current and leaves the input pair's branches where they
+were. On the schematic at ss the worst drift case is 4.69 ps, relock in the
+model 144 ns (own limit 150) and the centring crossover half what it was.
+The band step beyond the centring range at ff costs more with the slower
+integrator: 358 ps of excursion and 170 ns back under 5 ps, against 205 ps and
+144 ns, still without a slip (whole run of 0aa1b34). No row bounds it.
+
+The vcentre monitor decided once per lock
+-----------------------------------------
+
+The logic raised mon_strobe when the loop closed and held it high through
+LOCK_WAIT, LOCKED and STEP. The monitor's comparators decide only on the
+strobe's rise and keep that result, so a drift in lock never stepped the band
+and a centring failure was never flagged. The benches hid it, because the
+monitors bench strobes the comparators every cycle, the model samples the bits
+every cycle, and the logic bench's plant followed the strobe's level. With the
+plant taking the bits on a rise only, the logic bench's band_step case made no
+step and centring_end_band stayed locked on band 31. A monitors-bench run that
+drives the monitor with the logic's own strobe through a cold lock left both
+of its crossings in lock unflagged at tt. The strobe is now a pulse from each
+falling edge to the next rising edge in every cycle of lock and once a
+refresh, built from a toggling falling-edge flop and a rising-edge copy of it.
+The crossings are flagged at tt, ss and ff, and the logic bench passes. The
+strobe's output path now has the least setup slack, 43.9 ps at the slow
+corner.

@@ -23,6 +23,13 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.50
 
+# Routing
+# A free site either side of each cell lets the router reach every pin on its
+# own. Abutted cells are solved a whole cluster of neighbouring pins at a time,
+# which took four times the CPU for pin access.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
 # Port budgets count from the built tree, so the SDC is read again after CTS
 # and timing is repaired there instead of in the stock CTS step.
 export SKIP_CTS_REPAIR_TIMING = 1

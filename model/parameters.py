@@ -37,6 +37,12 @@ class Parameters:
     vcentre_low: float = 0.0
     vcentre_high: float = 0.0
 
+    # vcentre with the preset on, from 0 V and from vdd, at preset_times after
+    # the preset is asserted. Where none is given the preset is immediate.
+    preset_times: list = field(default_factory=list)
+    preset_from_low: list = field(default_factory=list)
+    preset_from_high: list = field(default_factory=list)
+
     # Held-band drift, relative frequency change per volt of supply and per kelvin
     drift_supply: float = 0.0
     drift_temp: float = 0.0

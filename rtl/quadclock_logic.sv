@@ -1,7 +1,9 @@
 // Control logic of quadclock, clocked from the reference. Every control
-// leaves through a flop on the rising edge, and the PFD enable, the ripple
-// counter's gate and clear and the monitor strobe through one more on the
-// falling edge, so they act 1.6 ns away from the aligned edges. ready follows
+// leaves through a flop on the rising edge, and the PFD enable and the ripple
+// counter's gate and clear through one more on the falling edge, so they act
+// 1.6 ns away from the aligned edges. The monitor strobe is a pulse from a
+// falling edge to the next rising edge in each cycle that the sequencer asks
+// for one, as the monitor decides only on the strobe's rise. ready follows
 // phase-valid once the spacing and duty trims have both completed without
 // saturation since the last cold lock. For the first cycles of every loop
 // closing gear is high and the pump runs at twice its table current, code
@@ -148,6 +150,8 @@ module quadclock_logic (
   logic        gate_q;
   logic        clear_q;
   logic        strobe_q;
+  logic        strobe_fall;
+  logic        strobe_rise;
 
   reset_synchroniser reset_sync (
       .clk(clk),
@@ -418,15 +422,26 @@ module quadclock_logic (
       gear <= 1'b0;
       count_gate <= 1'b0;
       count_clear <= 1'b0;
-      mon_strobe <= 1'b0;
+      strobe_fall <= 1'b0;
     end else begin
       en_pfd <= pfd_run_q && rstb;
       icode <= icode_q;
       gear <= gear_q;
       count_gate <= gate_q;
       count_clear <= clear_q;
-      mon_strobe <= strobe_q;
+      if (strobe_q) strobe_fall <= !strobe_fall;
     end
   end
+
+  // Monitor strobe
+  // The falling-edge flop toggles to raise the strobe and the rising-edge copy
+  // lowers it half a cycle later. Only one input of the xor moves at a time, so
+  // the output is free of glitches and leaves no clock in a data path.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) strobe_rise <= 1'b0;
+    else strobe_rise <= strobe_fall;
+  end
+
+  assign mon_strobe = strobe_fall ^ strobe_rise;
 
 endmodule

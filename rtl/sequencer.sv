@@ -8,8 +8,10 @@
 // beginning at the next lock. A state that waits for phase-valid takes it only
 // once it has seen it low since the wait began, because the lock monitor's flag
 // clears a cycle late. Every closing raises the gear for gear_cycles cycles.
+// START is long enough for vcentre's preset to settle from a rail (0.33 us at
+// ss and -40 C) before the band search counts.
 module sequencer #(
-    parameter int START_CYCLES = 32,
+    parameter int START_CYCLES = 128,
     parameter int RING_DELAY = 16,
     parameter int CLOSE_CYCLES = 4,
     parameter int ARM_DELAY = 4,
@@ -186,7 +188,10 @@ module sequencer #(
     divider_run = en_cp;
     pfd_run = closed;
     en_out = state == LOCKED || state == STEP;
-    mon_strobe = closed;
+    // The monitor decides on each rise of its strobe, so it is asked for every
+    // cycle in lock and once a refresh, in the refresh's first closed cycle.
+    mon_strobe = state == LOCK_WAIT || state == LOCKED || state == STEP
+        || (state == REFRESH && timer == 16'(WAKE_CYCLES));
     phase_valid = state == LOCKED && lock_valid;
     lock_armed = (state == LOCK_WAIT && timer >= 16'(ARM_DELAY)) || state == LOCKED || (state == STEP && timer != 16'd0)
         || (state == REFRESH && timer >= 16'(WAKE_CYCLES + ARM_DELAY));

@@ -34,17 +34,19 @@ Nbiasd nb nb vss vss nmos_rvt l=40n nfin=2 nf=2                   $ diode, half 
 Nbiasoff nb enb vss vss nmos_rvt l=40n nfin=1 nf=1                $ holds the tail off in standby
 
 * input pair, vctrl against vref
-Ntail tail nb vss vss nmos_rvt l=40n nfin=2 nf=4                  $ twice the diode, sets gm at about 0.56 uS at tt
+Ntail tail nb vss vss nmos_rvt l=40n nfin=2 nf=4                  $ twice the diode
 Nina da vctrl tail vss nmos_lvt l=40n nfin=2 nf=4                 $ low threshold, keeps the tail saturated at ff
 Ninb db vref tail vss nmos_lvt l=40n nfin=2 nf=4                  $ matches the other input
 
 * loads and output mirrors
-* Each side's current reaches the output through a 4:1 mirror, which divides gm
-* by four while the branches stay well above the hot leakage. The output
-* devices saturate within a few Vt of the rails, so vcentre reaches 0.03 to
+* Each side's current reaches the output through an 8:1 mirror, which divides
+* gm by eight (about 0.28 uS at tt) while the branches stay well above the hot
+* leakage. A faster integrator moves vcentre enough during a supply ramp that
+* the loop's error grows, to 5.05 ps at ss with 4:1. The output devices
+* saturate within a few Vt of the rails, so vcentre reaches 0.03 to
 * vdd - 0.03 V.
-Npda da da vdd vdd pmos_rvt l=40n nfin=2 nf=4                     $ diode, four times the output
-Npdb db db vdd vdd pmos_rvt l=40n nfin=2 nf=4                     $ diode, four times the output
+Npda da da vdd vdd pmos_rvt l=40n nfin=2 nf=8                     $ diode, eight times the output
+Npdb db db vdd vdd pmos_rvt l=40n nfin=2 nf=8                     $ diode, eight times the output
 Npout ota da vdd vdd pmos_rvt l=40n nfin=2 nf=1                   $ sources a quarter of the vctrl side
 Npm nm db vdd vdd pmos_rvt l=40n nfin=2 nf=1                      $ a quarter of the vref side
 Nnm nm nm vss vss nmos_rvt l=40n nfin=2 nf=1                      $ diode, 1:1
@@ -72,25 +74,28 @@ Rokeepbottom ota okeep_bottom {10meg*res_factor}
 Nokeepn okeep_bottom conb vss vss nmos_rvt l=20n nfin=1 nf=1      $ minimum, against 10 M
 
 * preset to vdd/2
-* The divider draws about 35 uA, so it is powered only while preset is asserted.
-* Both switches pass vdd/2 with only half the supply on their gates, so their
-* on resistance and their leakage once open scale together. They are sized for
-* vcentre's held leakage, which sets the preset time (1.3 us from a rail at ss).
-* Toward the top of the range the p switch leaks through its channel and every
-* n switch from its drain to the substrate (3 to 4 pA a fin at any
-* temperature). Toward the bottom only the n switches leak.
-Nprep ptop presetb vdd vdd pmos_lvt l=20n nfin=2 nf=4             $ small against the divider
-Rpreset1 ptop ptap {10k*res_factor}
-Rpreset2 ptap pbottom {10k*res_factor}
-Npren pbottom preseti vss vss nmos_lvt l=20n nfin=2 nf=4          $ small against the divider
-Nprsn ptap preseti vcentre vss nmos_rvt l=80n nfin=2 nf=1         $ about 50 k at ss, 10 pA open at vdd/8
-Nprsp ptap presetb vcentre vdd pmos_sram l=80n nfin=1 nf=1        $ about 190 k at ss, 7 pA open at 7/8 vdd
+* The divider draws about 140 uA, so it is powered only while preset is
+* asserted. Its rvt switches leak little into the tap once open, where the
+* keeper holds it. The switch onto vcentre is an n and a p device in series,
+* the n on vcentre's side. Near the top of the range the n device is off by
+* about half the supply, since the series node stays well below vcentre, and
+* near the bottom the p device is, so neither end leaks through a channel that
+* is barely off. vcentre sees only the n device's drain leakage (7 to 9 pA a
+* fin at 7/8 vdd).
+* The two fins of the n device set the preset time (0.33 us from a rail at ss
+* and -40 C) against that leakage.
+Nprep ptop presetb vdd vdd pmos_rvt l=20n nfin=3 nf=10            $ about 4 % of the divider at ss, more fins than the n switch for a tap within 4 mV of vdd/2
+Rpreset1 ptop ptap {2.5k*res_factor}
+Rpreset2 ptap pbottom {2.5k*res_factor}
+Npren pbottom preseti vss vss nmos_rvt l=20n nfin=3 nf=8          $ about 4 % of the divider at ss
+Nprsn pseries preseti vcentre vss nmos_slvt l=20n nfin=2 nf=1     $ about 6.5 k at ss, 2 fins of drain leakage on vcentre
+Nprsp ptap presetb pseries vdd pmos_lvt l=20n nfin=3 nf=4         $ about 2.3 k at ss, lvt rather than slvt, which leaks 100 pA open at vdd/8
 
 * tap keeper
 * Without the divider the tap would float toward whichever of its off power
 * switches leaks more, so it is held at vdd/2 while preset is released.
 Nptkeepp pkeep_top preseti vdd vdd pmos_rvt l=20n nfin=1 nf=1     $ minimum, against 2 M
-Rptkeeptop pkeep_top ptap {2meg*res_factor}                       $ 1.2 M at ss against the off lvt switches' 20 nA, within 30 mV; 0.15 uA
+Rptkeeptop pkeep_top ptap {2meg*res_factor}                       $ 1.2 M at ss against the off rvt switches; 0.15 uA
 Rptkeepbottom ptap pkeep_bottom {2meg*res_factor}
 Nptkeepn pkeep_bottom presetb vss vss nmos_rvt l=20n nfin=1 nf=1  $ minimum, against 2 M
 
@@ -121,4 +126,5 @@ Cw23 okeep_top vss {wire_cap}
 Cw24 okeep_bottom vss {wire_cap}
 Cw25 pkeep_top vss {wire_cap}
 Cw26 pkeep_bottom vss {wire_cap}
+Cw27 pseries vss {wire_cap}
 .ends centring

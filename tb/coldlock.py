@@ -9,6 +9,10 @@ import run as runner  # noqa: E402
 
 RELEASE_SHIFT = 0.5e-9
 
+# Cold lock starts with vcentre where a disable or failure can leave it: at
+# ground after power-up, at the monitor's upper threshold and at the supply
+VCENTRE_STARTS = {"ground": 0.0, "threshold": 7 / 8, "supply": 1.0}
+
 
 class LockError(RuntimeError):
     pass
@@ -27,17 +31,18 @@ def _results(path, ns):
     return entries
 
 
-def _jobs(folder, params_path, ns, test, shifts, standby=0):
+def _jobs(folder, params_path, ns, test, settings):
+    """One Icarus run a setting, each a dict of COLDLOCK_ variables beyond the parameters, N and results."""
     build_dir = runner.build(folder)
     jobs = []
-    for index, shift in enumerate(shifts):
+    for index, setting in enumerate(settings):
         path = os.path.join(folder, f"{test}{index}")
         os.makedirs(path, exist_ok=True)
         results = os.path.join(path, "results.jsonl")
         if os.path.exists(results):
             os.remove(results)
         env = {"COLDLOCK_PARAMS": os.path.abspath(params_path), "COLDLOCK_NS": ",".join(str(n) for n in ns),
-               "COLDLOCK_RESULTS": results, "COLDLOCK_SHIFT": repr(shift), "COLDLOCK_STANDBY": str(standby)}
+               "COLDLOCK_RESULTS": results} | {f"COLDLOCK_{name.upper()}": str(value) for name, value in setting.items()}
         jobs.append((path, "test_coldlock", [test], env))
     outcomes = runner.parallel(build_dir, jobs)
     crashed = [name for _, failed in outcomes for name in failed]
@@ -46,11 +51,13 @@ def _jobs(folder, params_path, ns, test, shifts, standby=0):
     return [_results(os.path.join(path, "results.jsonl"), ns) for path, *_ in jobs]
 
 
-def run(params_path, ns, folder):
-    """{n: seconds from enable to phase-valid}; None where the logic never declared lock."""
+def run(params_path, ns, folder, starts=VCENTRE_STARTS):
+    """{(start, n): entry} for each named start of vcentre (a fraction of vdd). An entry holds coldlock, the
+    seconds from enable to phase-valid (None where the logic never declared lock within run_length seconds),
+    and preset_error, vcentre's largest distance from its preset level over the first band-search count (V)."""
     ns = [int(n) for n in ns]
-    (entries,) = _jobs(folder, params_path, ns, "cold_lock", [0.0])
-    return {n: entries[n][0]["coldlock"] for n in ns}
+    runs = _jobs(folder, params_path, ns, "cold_lock", [{"vcentre": repr(float(level))} for level in starts.values()])
+    return {(start, n): entries[n][0] for start, entries in zip(starts, runs) for n in ns}
 
 
 def relock(params_path, ns, folder, standby_cycles):
@@ -63,7 +70,8 @@ def relock(params_path, ns, folder, standby_cycles):
     standby_cycles = int(standby_cycles)
     if standby_cycles < 1:
         raise ValueError(f"standby of {standby_cycles} cycles")
-    sides = _jobs(folder, params_path, ns, "relock", [-RELEASE_SHIFT, RELEASE_SHIFT], standby_cycles)
+    sides = _jobs(folder, params_path, ns, "relock", [{"shift": repr(shift), "standby": standby_cycles}
+                                                       for shift in (-RELEASE_SHIFT, RELEASE_SHIFT)])
     times = {}
     for n in ns:
         found = [side[n][0]["relock"] for side in sides]

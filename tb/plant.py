@@ -33,6 +33,9 @@ FIELDS = (("en_bias", 1), ("en_ring", 1), ("en_cp", 1), ("en_pfd", 1), ("en_out"
           ("duty90", 6), ("duty180", 6), ("duty270", 6), ("ready", 1), ("gear", 1))
 SNAPSHOT_BITS = sum(width for _, width in FIELDS)
 
+# Width of the testbench top's count of mon_strobe rises
+STROBE_COUNT_BITS = 8
+
 # Register map
 (CONTROL, STATUS, CODES, TRIM_A, TRIM_B, COUNT_MID, COUNT_LOW, COUNT_HIGH, KV, REFRESH, LOCK_CYCLES, TRIM_CYCLES,
  DUTY_A, DUTY_B, GEAR) = range(15)
@@ -81,6 +84,29 @@ def divide_ratio(div_p, div_s):
     if div_p > 2:
         raise PlantError(f"div_p = {div_p} has no ratio")
     return 2 * (div_p + 6) + div_s
+
+
+def strobe_rises(before, now):
+    """Rises of mon_strobe between two reads of the testbench top's count."""
+    for value in (before, now):
+        if not isinstance(value, int) or not 0 <= value < 1 << STROBE_COUNT_BITS:
+            raise PlantError(f"strobe count {value!r} does not fit {STROBE_COUNT_BITS} bits")
+    return (now - before) % (1 << STROBE_COUNT_BITS)
+
+
+def monitor_bits(held, rtl, high, low):
+    """The vcentre monitor's (high, low) after a period whose outputs are rtl and whose comparators would decide
+    (high, low).
+
+    The comparators decide on a rise of the strobe and their latches keep the
+    result until the next rise, however long the strobe stays high.
+    """
+    rises = rtl.get("strobe_rises")
+    if not isinstance(rises, int) or rises < 0:
+        raise PlantError(f"no count of strobe rises in the outputs ({rises!r})")
+    if rises > 1:
+        raise PlantError(f"mon_strobe rose {rises} times in one cycle")
+    return (bool(high), bool(low)) if rises else held
 
 
 def status_flags(word):
@@ -246,6 +272,7 @@ class Plant:
         await Timer(snapshot_ps(cycle) - int(get_sim_time(unit="ps")), unit="ps")
         self.origin = cycle
         previous = None
+        strobe_count = None
         while self.running:
             now_ps = int(get_sim_time(unit="ps"))
             if now_ps != snapshot_ps(cycle):
@@ -253,6 +280,9 @@ class Plant:
             current = decode(self.dut.snapshot.value.to_unsigned())
             for name, handle in self.probes.items():
                 current[name] = int(handle.value)
+            count = self.dut.strobe_rises.value.to_unsigned()
+            current["strobe_rises"] = 0 if strobe_count is None else strobe_rises(strobe_count, count)
+            strobe_count = count
             self.cycle = cycle
             self._bus(current)
             if previous is not None:
@@ -288,8 +318,7 @@ class Plant:
         # Responses
         if outputs.wide:
             self.wide = not self.wide
-        if rtl["mon_strobe"]:
-            self.high, self.low = outputs.monitor_high, outputs.monitor_low
+        self.high, self.low = monitor_bits((self.high, self.low), rtl, outputs.monitor_high, outputs.monitor_low)
         forced = self.monitor_force(rtl) if self.monitor_force is not None else None
         if forced is not None:
             self.high, self.low = (bool(bit) for bit in forced)

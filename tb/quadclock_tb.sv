@@ -101,6 +101,11 @@ module quadclock_tb;
       .fail(fail)
   );
 
+  // The monitor decides on each rise of its strobe, which a level read once a
+  // cycle cannot tell from a strobe held high, so the plant reads this count.
+  logic [7:0]  strobe_rises = '0;
+  always @(posedge mon_strobe) strobe_rises = strobe_rises + 8'd1;
+
   // Every output in one word, least significant field first as in tb/plant.py
   wire [87:0] snapshot = {gear, ready, duty270, duty180, duty90, duty0, duty_swap, duty_sel, en_duty, fail, phase_valid,
                           mon_strobe, swap, sel, trim270, trim180, trim90, trim0, count_clear, count_gate, div_s,

@@ -24,18 +24,43 @@ def save(path, entry):
         handle.write(json.dumps(entry) + "\n")
 
 
+def preset_level(plant):
+    """Where the preset holds vcentre once settled."""
+    path = plant.loop.centring.preset_path
+    return plant.params.vdd / 2 if path is None else (path[1][-1] + path[2][-1]) / 2
+
+
+def first_count(records, start):
+    """The records of the first count window after start."""
+    window = []
+    for record in records:
+        if record.cycle < start:
+            continue
+        if record.rtl["count_gate"]:
+            window.append(record)
+        elif window:
+            break
+    return window
+
+
 @cocotb.test()
 async def cold_lock(dut):
-    """Enable to phase-valid at each N, from reset."""
+    """Enable to phase-valid at each N, from reset, with vcentre at COLDLOCK_VCENTRE times vdd."""
     params, ns, path = settings()
+    start = float(os.environ["COLDLOCK_VCENTRE"])
     for n in ns:
         plant = await bring_up(dut, params, n)
+        plant.loop.centring.vcentre = start * params.vdd
         enabled = await plant.write(CONTROL, n << 8 | 1)
         await plant.until(lambda record: record.rtl["phase_valid"] or record.rtl["fail"], LOCK_LIMIT)
         valid = first(plant.records, lambda record: record.rtl["phase_valid"], enabled)
-        save(path, {"n": n, "coldlock": None if valid is None else (valid.cycle - enabled) * T,
+        window = first_count(plant.records, enabled)
+        level = preset_level(plant)
+        save(path, {"n": n, "vcentre_start": start, "coldlock": None if valid is None else (valid.cycle - enabled) * T,
                     "band": plant.records[-1].rtl["band"], "icode": plant.records[-1].rtl["icode"],
-                    "fail": plant.records[-1].rtl["fail"]})
+                    "fail": plant.records[-1].rtl["fail"], "run_length": LOCK_LIMIT * T,
+                    "first_count": None if not window else (window[0].cycle - enabled) * T,
+                    "preset_error": None if not window else max(abs(record.vcentre - level) for record in window)})
         plant.stop()
         await Timer(2 * PERIOD_PS, unit="ps")
 

@@ -53,7 +53,7 @@ ENABLE_LATENCY = 4
 # Sequencer states (rtl/sequencer.sv) and the bounds on a visit's length in reference cycles
 State = enum.IntEnum("State", "IDLE START CALIBRATE CLOSE LOCK_WAIT LOCKED STEP OPEN ENTER STANDBY REFRESH EXIT "
                      "FAILED", start=0)
-START_CYCLES = 32
+START_CYCLES = 128
 CLOSE_CYCLES = 4
 LOCK_BUDGET = 200
 STEP_BUDGET = 1024
@@ -265,6 +265,23 @@ def order(plant, case):
     dwell_checks(plant, case)
     gear_faults = gear_checks(plant.records)
     case.check("gear and doubled code only in the first cycles of each closing", not gear_faults, gear_faults[:3])
+    strobes = strobe_faults(plant.records)
+    case.check("monitor strobed every cycle in lock and once a refresh", not strobes, strobes[:3])
+
+
+def strobe_faults(records):
+    """(cycle, state before, rises) wherever the monitor strobe's rises differ from the sequencer's request of the
+    cycle before: one a cycle in LOCK_WAIT, LOCKED and STEP, and one in a refresh's first closed cycle."""
+    faults = []
+    for before, record in zip(records, records[1:]):
+        if record.cycle != before.cycle + 1:
+            continue
+        state = before.rtl["state"]
+        asked = state in (State.LOCK_WAIT, State.LOCKED, State.STEP) or (
+            state == State.REFRESH and before.rtl["timer"] == WAKE_CYCLES)
+        if record.rtl["strobe_rises"] != int(asked):
+            faults.append((record.cycle, State(state).name, record.rtl["strobe_rises"]))
+    return faults
 
 
 # Sequencer states
@@ -1197,7 +1214,7 @@ async def registers(dut):
     # N while enabled
     await plant.write(STATUS, 1 << 10)
     await plant.write(CONTROL, 14 << 8 | 1)
-    await plant.cycles(40)
+    await plant.cycles(START_CYCLES + 8)
     await plant.write(CONTROL, 15 << 8 | 1)
     flags = status_flags(await plant.read(STATUS))
     case.check("N change while enabled refused", flags["error"] and await plant.read(CONTROL) == 14 << 8 | 1, "")
@@ -1346,7 +1363,8 @@ async def bounce_start(dut):
 @cocotb.test()
 async def bounce_calibrate(dut):
     """Disable 100 cycles after the enable, in the band search, and enable again at N = 16."""
-    await bounce_case(dut, State.CALIBRATE, 16, enabled_only, in_state(State.CALIBRATE, 99))
+    # the timer runs on from START, so this is 67 cycles into the calibration
+    await bounce_case(dut, State.CALIBRATE, 16, enabled_only, in_state(State.CALIBRATE, START_CYCLES + 67))
 
 
 @cocotb.test()

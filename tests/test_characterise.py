@@ -247,7 +247,8 @@ def test_first_edge_without_an_fb_edge_fails():
 # Standby droop
 
 def test_standby_temperatures_warm_to_room_temperature():
-    assert characterise.standby_temperatures(-40.0) == [-40.0, -20.0, 0.0, 20.0]
+    assert characterise.standby_temperatures(-40.0) == [-40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 25.0]
+    assert characterise.standby_temperatures(5.0) == [5.0, 15.0, 25.0]
     assert characterise.standby_temperatures(25.0) == [25.0]
     assert characterise.standby_temperatures(125.0) == [125.0]
 
@@ -410,3 +411,44 @@ def test_pump_sweeps_that_do_not_meet_fail(low_points):
     high = half_sweep([0.35, 0.5, 0.7], [1e-6] * 3, [1e-6] * 3)
     with pytest.raises(MeasureError):
         characterise.join_sweeps(low, high, [7])
+
+
+# vcentre's preset path
+
+def preset_record(tau=80e-9, level=0.346, stop=2e-6, step=1e-9):
+    time = np.arange(0.0, stop + step / 2, step)
+    fall = np.exp(-time / tau)
+    return time, level * (1 - fall), level + (0.7 - level) * fall
+
+
+def test_preset_samples_keep_each_path_on_the_grid():
+    times, low, high = characterise.preset_samples(*preset_record())
+    assert times[0] == 0.0 and times[1] == pytest.approx(5e-9) and len(times) == len(low) == len(high)
+    index = times.index(min(times, key=lambda value: abs(value - 160e-9)))
+    assert low[index] == pytest.approx(0.346 * (1 - math.exp(-2)), rel=1e-3)
+    assert high[index] == pytest.approx(0.346 + 0.354 * math.exp(-2), rel=1e-3)
+    assert low[-1] == pytest.approx(0.346, abs=1e-6) and high[-1] == pytest.approx(0.346, abs=1e-6)
+
+
+def test_preset_samples_swap_of_the_rails_fails():
+    time, low, high = preset_record()
+    with pytest.raises(MeasureError):
+        characterise.preset_samples(time, high, low + 0.1)
+
+
+def test_preset_samples_still_moving_fails():
+    with pytest.raises(MeasureError):
+        characterise.preset_samples(*preset_record(tau=600e-9))
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "ragged"])
+def test_preset_samples_garbled_record_fails(damage):
+    time, low, high = preset_record()
+    if damage == "short":
+        time, low, high = time[:2], low[:2], high[:2]
+    elif damage == "nan":
+        low[100] = float("nan")
+    else:
+        high = high[:-1]
+    with pytest.raises(MeasureError):
+        characterise.preset_samples(time, low, high)

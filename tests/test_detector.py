@@ -114,3 +114,15 @@ def test_deck_body_sets_the_codes_and_marks_the_step():
 def test_deck_body_without_the_codes_line_fails():
     with pytest.raises(SimulationError):
         detector.deck_body(deck().replace(detector.CODES, ".param sel1=0"), 0, 0)
+
+
+@pytest.mark.parametrize("corner, middle, wanted", [
+    ("tt", 0, ("3p", "2p", "1.5p")),
+    ("ss", 3, ("3p", "2p", "1.5p")),
+    ("ff", 0, ("1.5p",)),
+    ("ff", 2, ("1.5p",)),
+    ("ff", 1, ("2p", "1.5p")),
+    ("ff", 3, ("2p", "1.5p")),
+])
+def test_steps_start_where_the_coarser_ones_stop(corner, middle, wanted):
+    assert detector.steps_for(corner, middle) == wanted

@@ -221,3 +221,57 @@ def test_flow_without_its_results_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(flow.subprocess, "run", lambda command, **kwargs: flow.subprocess.CompletedProcess(command, 0))
     with pytest.raises(flow.BenchError):
         flow.run_flow(str(tmp_path / "work"))
+
+
+# Flow stopped after CTS
+
+def test_stop_file_reads_seconds_as_ns():
+    assert flow.unreachable_setup_ns("worst_setup_slack_s -1.397396e-09\n") == pytest.approx(-1.397396, abs=1e-6)
+    assert flow.unreachable_setup_ns("worst_setup_slack_s -2.5e-12") == pytest.approx(-0.0025, abs=1e-9)
+
+
+def test_garbled_or_non_negative_stop_file_fails():
+    for bad in ("", "worst_setup_slack_s", "worst_setup_slack_s --", "worst_setup_slack_ps -1397.4",
+                "worst_setup_slack_s 4.6e-11", "worst_setup_slack_s 0"):
+        with pytest.raises(flow.BenchError):
+            flow.unreachable_setup_ns(bad)
+
+
+def fake_stopped_flow(monkeypatch, tmp_path, stop_text):
+    def fake_run(command, stdout, stderr, env):
+        results = os.path.join(command[1], "results", flow.PLATFORM, flow.DESIGN, "base")
+        os.makedirs(results, exist_ok=True)
+        if stop_text is not None:
+            with open(os.path.join(results, "4_setup_unreachable.txt"), "w") as handle:
+                handle.write(stop_text)
+        return flow.subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+
+
+def test_stopped_flow_reports_its_setup_slack_and_fails(monkeypatch, tmp_path, capsys):
+    fake_stopped_flow(monkeypatch, tmp_path, "worst_setup_slack_s -1.397396e-09\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    flow.main()
+    out = capsys.readouterr().out
+    assert "setup_slack_ns = -1.3974" in out
+    for name in ("hold_slack_ns", "route_violations", "cells", "power_uw", "unconstrained_endpoints"):
+        assert name not in out
+
+
+def test_stop_file_with_a_met_slack_fails_the_bench(monkeypatch, tmp_path, capsys):
+    fake_stopped_flow(monkeypatch, tmp_path, "worst_setup_slack_s 4.676726e-11\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(flow.BenchError):
+        flow.main()
+    assert "setup_slack_ns" not in capsys.readouterr().out
+
+
+def test_failed_flow_without_stop_file_reports_nothing(monkeypatch, tmp_path, capsys):
+    fake_stopped_flow(monkeypatch, tmp_path, None)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(flow.BenchError) as failure:
+        flow.main()
+    assert not isinstance(failure.value, flow.SetupUnreachable)
+    assert "setup_slack_ns" not in capsys.readouterr().out

@@ -11,7 +11,8 @@ import decks  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
 from plant import (FB_LAG_PS, FIELDS, SNAPSHOT_BITS, PlantError, decode, divide_ratio, duty_decisions,  # noqa: E402
-                   encode, fb_waits, ideal_duty, ideal_trim, model_inputs, pack_inputs, scaled_pump, status_flags)
+                   encode, fb_waits, ideal_duty, ideal_trim, model_inputs, monitor_bits, pack_inputs, scaled_pump,
+                   status_flags, strobe_rises)
 
 T = 3.2e-9
 POINTS = [0.1 + 0.05 * k for k in range(11)]
@@ -95,6 +96,50 @@ def test_status_flags():
     assert not flags["fail_band"] and not flags["error"] and not flags["ready"]
     assert status_flags(1 << 14)["ready"] and not status_flags(1 << 14)["standby"]
     assert status_flags(1 << 15)["gear"] and not status_flags(1 << 14)["gear"]
+
+
+# Monitor strobe
+
+def test_strobe_rises_count_across_the_wrap():
+    assert strobe_rises(5, 6) == 1
+    assert strobe_rises(7, 7) == 0
+    assert strobe_rises(255, 0) == 1
+    assert strobe_rises(254, 1) == 3
+
+
+@pytest.mark.parametrize("before, now", [(0, 256), (-1, 0), (None, 3), (0, 1.0)])
+def test_strobe_rises_garbled_fail(before, now):
+    with pytest.raises(PlantError):
+        strobe_rises(before, now)
+
+
+def latched(rises, decided):
+    """The monitor bits after each period, from the periods' strobe rises and comparator decisions."""
+    held, seen = (False, False), []
+    for count, (high, low) in zip(rises, decided):
+        held = monitor_bits(held, outputs(mon_strobe=1, strobe_rises=count), high, low)
+        seen.append(held)
+    return seen
+
+
+def test_monitor_bits_change_only_on_a_rise_of_the_strobe():
+    decided = [(False, False), (True, False), (True, False), (False, True)]
+    # a strobe held high after one rise keeps its first decision
+    assert latched([1, 0, 0, 0], decided) == [(False, False)] * 4
+    # a rise every period follows each decision
+    assert latched([1, 1, 1, 1], decided) == decided
+    # a rise in the second and fourth periods only
+    assert latched([0, 1, 0, 1], decided) == [(False, False), (True, False), (True, False), (False, True)]
+    assert latched([0, 0, 1, 0], decided) == [(False, False), (False, False), (True, False), (True, False)]
+
+
+def test_monitor_bits_without_a_rise_count_or_with_two_rises_fail():
+    with pytest.raises(PlantError):
+        monitor_bits((False, False), outputs(mon_strobe=1), True, False)
+    with pytest.raises(PlantError):
+        monitor_bits((False, False), outputs(strobe_rises=2), True, False)
+    with pytest.raises(PlantError):
+        monitor_bits((False, False), outputs(strobe_rises=-1), True, False)
 
 
 # Mapping onto the model's inputs

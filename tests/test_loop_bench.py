@@ -744,8 +744,11 @@ def test_matched_fit_meets_the_frequency_and_slope():
 
 def test_steps_start_finer_at_ff():
     assert loop.steps_for("ff") == ("2p", "1p")
-    assert loop.steps_for("tt") == ("4p", "2p", "1p")
-    assert loop.steps_for("ss") == ("4p", "2p", "1p")
+    assert loop.steps_for("tt") == ("4p", "3p", "2p", "1p")
+    assert loop.steps_for("ss") == ("4p", "3p", "2p", "1p")
+    assert loop.steps_for("tt", loop.TOP_FIRST_STEP) == ("3p", "2p", "1p")
+    assert loop.steps_for("ff", loop.TOP_FIRST_STEP) == ("2p", "1p")
+    assert loop.steps_for("ss", loop.TOP_FIRST_STEP) == ("4p", "3p", "2p", "1p")
 
 
 def test_workers_from_the_environment(monkeypatch):

@@ -158,30 +158,66 @@ def test_pfd_skew_puts_the_model_lock_on_the_measured_offset(down_share):
     assert np.mean(errors[-20:]) == pytest.approx(offset, abs=0.05e-12)
 
 
-def test_logic_times_prints_each_n_and_the_worst(capsys):
+BANDS = {12: 12, 13: 12, 14: 12, 16: 12}
+
+
+def cold_entry(time, error=0.002, band=12, fail=0):
+    return {"coldlock": time, "preset_error": error, "band": band, "fail": fail, "run_length": 9.6e-6}
+
+
+def test_cold_lock_prints_each_start_and_n_and_the_worst(capsys):
     failures = []
-    worst = model_bench.logic_times({12: 1.5e-6, 16: 1.6e-6}, {12: 160e-9, 16: 141e-9}, failures)
+    model_bench.cold_lock_figures({("ground", 12): cold_entry(1.5e-6, 0.001), ("supply", 16): cold_entry(1.6e-6, 0.004)},
+                                  BANDS, failures)
     printed = capsys.readouterr().out
-    assert "coldlock_n12_us = 1.5\n" in printed and "coldlock_us = 1.6\n" in printed
-    assert "relock_logic_n16_ns = 141\n" in printed and "relock_logic_ns = 160\n" in printed
-    assert worst == pytest.approx(160e-9)
+    assert "coldlock_ground_n12_us = 1.5\n" in printed and "coldlock_us = 1.6\n" in printed
+    assert "coldlock_band_supply_n16 = 12\n" in printed and "coldlock_band_error = 0\n" in printed
+    assert "preset_error_supply_n16_mv = 4\n" in printed and "preset_error_mv = 4\n" in printed
     assert failures == []
 
 
-def test_logic_times_picks_the_worst_in_either_order(capsys):
-    model_bench.logic_times({12: 2.0e-6, 13: 1.0e-6}, {12: 100e-9, 13: 190e-9}, [])
+def test_cold_lock_picks_the_worst_in_either_order(capsys):
+    model_bench.cold_lock_figures({("ground", 12): cold_entry(2.0e-6, 0.003), ("ground", 13): cold_entry(1.0e-6, band=16)},
+                                  BANDS, [])
     first = capsys.readouterr().out
-    model_bench.logic_times({12: 1.0e-6, 13: 2.0e-6}, {12: 190e-9, 13: 100e-9}, [])
+    model_bench.cold_lock_figures({("ground", 12): cold_entry(1.0e-6, band=16),
+                                   ("ground", 13): cold_entry(2.0e-6, 0.003)}, BANDS, [])
     second = capsys.readouterr().out
     for printed in (first, second):
-        assert "coldlock_us = 2\n" in printed and "relock_logic_ns = 190\n" in printed
+        assert "coldlock_us = 2\n" in printed and "preset_error_mv = 3\n" in printed
+        assert "coldlock_band_error = 4\n" in printed
 
 
-def test_logic_times_fails_a_run_that_never_locked(capsys):
+def test_cold_lock_that_never_locked_counts_as_its_whole_run(capsys):
     failures = []
-    model_bench.logic_times({12: None, 13: 1.0e-6}, {12: 100e-9, 13: 120e-9}, failures)
+    model_bench.cold_lock_figures({("supply", 14): cold_entry(None, 0.16, band=17, fail=1),
+                                   ("ground", 14): cold_entry(1.0e-6)}, BANDS, failures)
+    captured = capsys.readouterr()
+    assert "coldlock_supply_n14_us = 9.6\n" in captured.out and "coldlock_us = 9.6\n" in captured.out
+    assert "coldlock_band_error = 5\n" in captured.out
+    assert "did not lock at N = 14" in captured.err and failures == []
+
+
+def test_cold_lock_without_a_count_window_fails(capsys):
+    failures = []
+    model_bench.cold_lock_figures({("ground", 12): cold_entry(1.0e-6, None)}, BANDS, failures)
+    assert "preset_error_mv" not in capsys.readouterr().out
+    assert len(failures) == 1 and "no band-search count" in failures[0]
+
+
+def test_relock_times_prints_each_n_and_the_worst(capsys):
+    failures = []
+    worst = model_bench.relock_times({12: 160e-9, 16: 141e-9}, failures)
     printed = capsys.readouterr().out
-    assert "coldlock_us" not in printed and "coldlock_n13_us = 1\n" in printed
+    assert "relock_logic_n16_ns = 141\n" in printed and "relock_logic_ns = 160\n" in printed
+    assert worst == pytest.approx(160e-9) and failures == []
+    assert model_bench.relock_times({12: 100e-9, 13: 190e-9}, []) == pytest.approx(190e-9)
+
+
+def test_relock_times_fails_a_run_that_never_settled(capsys):
+    failures = []
+    assert model_bench.relock_times({12: None, 13: 120e-9}, failures) is None
+    assert "relock_logic_ns" not in capsys.readouterr().out
     assert len(failures) == 1 and "N = [12]" in failures[0]
 
 

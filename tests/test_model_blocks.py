@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -308,6 +309,43 @@ def test_centring_hold_enable_and_preset():
     assert centring.vcentre == pytest.approx(0.35)
 
 
+def preset_parameters(tau=100e-9, level=0.345, **changes):
+    """An exponential preset path toward level from either rail, sampled every 10 ns over 2 us."""
+    times = np.arange(0.0, 2e-6, 10e-9)
+    fall = np.exp(-times / tau)
+    return centring_parameters(preset_times=list(times), preset_from_low=list(level * (1 - fall)),
+                               preset_from_high=list(level + (0.7 - level) * fall), **changes)
+
+
+@pytest.mark.parametrize("start, level", [(0.0, 0.0), (0.7, 0.7), (0.6125, 0.6125)])
+def test_preset_follows_the_path_from_where_vcentre_starts(start, level):
+    centring = Centring(preset_parameters(), vcentre=start)
+    for _ in range(100):
+        centring.step(0.35, 3.2e-9, 0.7, hold=True, preset=True)
+    target = 0.345 + (level - 0.345) * math.exp(-320e-9 / 100e-9)
+    assert centring.vcentre == pytest.approx(target, abs=2e-4)
+
+
+def test_preset_from_above_and_below_end_on_the_measured_level_not_vdd_half():
+    for start in (0.0, 0.7):
+        centring = Centring(preset_parameters(), vcentre=start)
+        centring.step(0.35, 3e-6, 0.7, preset=True)
+        assert centring.vcentre == pytest.approx(0.345)
+
+
+def test_preset_path_scales_with_the_supply():
+    centring = Centring(preset_parameters(), vcentre=0.735)
+    centring.step(0.35, 3e-6, 0.735, preset=True)
+    assert centring.vcentre == pytest.approx(0.345 * 1.05)
+
+
+@pytest.mark.parametrize("changes", [dict(preset_times=[0.0, 1e-9]), dict(preset_from_low=[0.0] * 199 + [float("nan")]),
+                                     dict(preset_from_high=list(np.linspace(0.3, 0.7, 200)))])
+def test_garbled_preset_path_fails(changes):
+    with pytest.raises(ParameterError):
+        Centring(dataclasses.replace(preset_parameters(), **changes))
+
+
 @pytest.mark.parametrize("changes", [dict(centring_gm=float("nan")), dict(centring_c=0.0),
                                      dict(centring_current=-1e-6), dict(vcentre_low=0.6, vcentre_high=0.1)])
 def test_centring_refuses_garbled_values(changes):
@@ -419,3 +457,14 @@ def test_centring_droops_only_with_the_ota_off(rate):
     assert centring.vcentre == pytest.approx(0.35 + rate * 2e-6)
     centring.step(0.35, 1.0, 0.7, enabled=False)
     assert centring.vcentre == (0.7 if rate > 0 else 0.0)
+
+
+@pytest.mark.parametrize("gap, fails", [(0.5e-3, False), (2e-3, True)])
+def test_preset_paths_may_end_a_hair_apart(gap, fails):
+    params = preset_parameters()
+    params.preset_from_low = [value + gap for value in params.preset_from_low]
+    if fails:
+        with pytest.raises(ParameterError):
+            Centring(params)
+    else:
+        Centring(params, vcentre=0.0).step(0.35, 3e-6, 0.7, preset=True)

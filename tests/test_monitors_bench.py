@@ -1,5 +1,6 @@
 import csv
 import io
+import json
 
 import numpy as np
 import pytest
@@ -336,3 +337,202 @@ def test_check_trips_against_the_centring_range():
         characterise.check_trips((0.6125, 0.0875), 0.02, 0.68)
     with pytest.raises(MeasureError):
         characterise.check_trips((np.nan, 0.6125), 0.02, 0.68)
+
+
+# Crossings in lock
+
+PERIOD_PS = 3200
+CYCLE0_PS = 1600
+STATES = [[0, 0], [9, 1], [137, 2], [516, 3], [520, 4], [541, 5]]
+
+
+def falling_ps(cycle):
+    return CYCLE0_PS + cycle * PERIOD_PS + PERIOD_PS // 2
+
+
+def trace(edges, states=STATES, last_cycle=560, en_centre=([0, 0], [10, 1])):
+    return {"n": 14, "period_ps": PERIOD_PS, "cycle0_ps": CYCLE0_PS, "enabled": 8, "last_cycle": last_cycle,
+            "states": [list(change) for change in states], "en_centre": [list(change) for change in en_centre],
+            "strobe_edges": [list(edge) for edge in edges]}
+
+
+def held_edges():
+    """The strobe held high from the first falling edge in LOCK_WAIT."""
+    return [[falling_ps(521), "1"]]
+
+
+def pulsed_edges(first=521, last=560):
+    """A strobe from each falling edge to the next rising edge."""
+    return [edge for cycle in range(first, last + 1)
+            for edge in ([falling_ps(cycle), "1"], [falling_ps(cycle) + PERIOD_PS // 2, "0"])]
+
+
+def write_trace(tmp_path, content):
+    path = tmp_path / "trace.json"
+    path.write_text(content if isinstance(content, str) else json.dumps(content))
+    return str(path)
+
+
+def test_read_trace_takes_a_whole_trace(tmp_path):
+    read = monitors.read_trace(write_trace(tmp_path, trace(pulsed_edges())))
+    assert read["strobe_edges"][:2] == [[falling_ps(521), "1"], [falling_ps(522) - 1600, "0"]]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda found: found.pop("strobe_edges"),
+    lambda found: found.update(period_ps=1600),
+    lambda found: found["strobe_edges"].__setitem__(0, [falling_ps(521), "x"]),
+    lambda found: found["strobe_edges"].__setitem__(1, [falling_ps(521), "0"]),
+    lambda found: found["strobe_edges"].insert(1, [falling_ps(521) + 10, "1"]),
+    lambda found: found.update(states=[[541, 5], [520, 4]]),
+    lambda found: found.update(en_centre=[]),
+])
+def test_read_trace_garbled_fails(tmp_path, garble):
+    found = trace(pulsed_edges())
+    garble(found)
+    with pytest.raises(MeasureError):
+        monitors.read_trace(write_trace(tmp_path, found))
+
+
+def test_read_trace_missing_or_not_json_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        monitors.read_trace(str(tmp_path / "none.json"))
+    with pytest.raises(MeasureError):
+        monitors.read_trace(write_trace(tmp_path, '{"period_ps": 3200,'))
+
+
+def test_crossing_window_runs_from_before_the_closing_into_lock():
+    first, cycles, locked = monitors.crossing_window(trace(held_edges()))
+    assert first == 520 - monitors.LEAD_CYCLES
+    assert locked == 541 - first
+    assert cycles == locked + monitors.LOCKED_CYCLES
+
+
+@pytest.mark.parametrize("changes", [
+    {"states": [[0, 0], [9, 1], [137, 2], [516, 3], [520, 4], [700, 12]]},
+    {"states": STATES + [[545, 6]]},
+    {"last_cycle": 545},
+    {"en_centre": [[0, 0], [10, 1], [530, 0]]},
+])
+def test_crossing_window_without_a_whole_lock_fails(changes):
+    with pytest.raises(MeasureError):
+        monitors.crossing_window(trace(held_edges()) | changes)
+
+
+def test_trace_strobe_places_each_edge_from_the_windows_first_rising_edge():
+    half = monitors.EDGE / 2
+    corners = monitors.trace_strobe(trace(pulsed_edges()), 519, 4)
+    rise = monitors.FIRST_CYCLE + 2.5 * monitors.CYCLE
+    fall = monitors.FIRST_CYCLE + 3 * monitors.CYCLE
+    assert corners[0] == (0.0, "0")
+    assert corners[1] == (pytest.approx(rise - half), "0") and corners[2] == (pytest.approx(rise + half), "{vdd}")
+    assert corners[3] == (pytest.approx(fall - half), "{vdd}") and corners[4] == (pytest.approx(fall + half), "0")
+    # a second pulse in cycle 522, whose fall lands on the window's end and is left out
+    assert len(corners) == 1 + 2 * 3
+    assert corners[-1] == (pytest.approx(rise + monitors.CYCLE + half), "{vdd}")
+
+
+def test_trace_strobe_starts_high_for_a_strobe_that_rose_before_the_window():
+    assert monitors.trace_strobe(trace(held_edges()), 530, 10) == [(0.0, "{vdd}")]
+    assert len(monitors.trace_strobe(trace(held_edges()), 519, 10)) == 3
+
+
+def test_trace_strobe_with_edges_closer_than_the_source_edge_fails():
+    edges = [[falling_ps(521), "1"], [falling_ps(521) + 10, "0"]]
+    with pytest.raises(MeasureError):
+        monitors.trace_strobe(trace(edges), 519, 4)
+
+
+def test_crossing_plan_steps_high_then_low_while_locked():
+    cycles, locked = 31, 22
+    sides, excursions = monitors.crossing_plan(cycles, locked)
+    high = locked + monitors.LOCKED_LEAD
+    low = high + monitors.CROSSING_CYCLES + monitors.GAP_CYCLES
+    assert excursions == [(high, high + monitors.CROSSING_CYCLES - 1, "high"),
+                          (low, low + monitors.CROSSING_CYCLES - 1, "low")]
+    assert sides[:high] == ["middle"] * high
+    assert sides.count("high") == sides.count("low") == monitors.CROSSING_CYCLES
+    assert low + monitors.CROSSING_CYCLES <= cycles
+    with pytest.raises(MeasureError):
+        monitors.crossing_plan(locked + monitors.LOCKED_CYCLES - 1, locked)
+
+
+def test_crossing_levels_step_past_each_threshold():
+    levels = monitors.crossing_levels(["middle", "high", "low"], VDD)
+    assert levels == [pytest.approx(0.35), pytest.approx(0.6225), pytest.approx(0.0775)]
+
+
+def test_cycle_source_moves_at_the_rising_edge_of_the_cycle():
+    source = monitors.cycle_source([0.35, 0.35, 0.6225, 0.35])
+    lines = [line.split() for line in source.splitlines()[1:]]
+    times = [float(line[1]) for line in lines]
+    values = [float(line[2].rstrip(")")) for line in lines]
+    edge = monitors.FIRST_CYCLE + 2 * monitors.CYCLE
+    assert times == pytest.approx([0.0, edge, edge + monitors.VCENTRE_EDGE, edge + monitors.CYCLE,
+                                   edge + monitors.CYCLE + monitors.VCENTRE_EDGE])
+    assert values == [0.35, 0.35, 0.6225, 0.6225, 0.35]
+
+
+def test_crossing_deck_wires_the_monitor_as_the_top():
+    deck = monitors.crossing_deck([(0.0, "0"), (2.6e-9, "0"), (2.62e-9, "{vdd}")], [0.35] * 4)
+    assert "xmonitor vdd 0 en_centre strobe vcentre high low vcentre_monitor" in deck
+    assert "xstrobe_second 0 vddb strobe_mid strobe INVx2_ASAP7_75t_R" in deck
+    assert f".tran 1p {monitors.FIRST_CYCLE + 4 * monitors.CYCLE:.6e}" in deck
+
+
+def crossing_waves(cycles, strobes, high_cycles, low_cycles):
+    """Strobes rising on the falling edge of the given cycles, and each output high from 100 ps after the strobe
+    of its cycles to the next cycle's strobe."""
+    time = np.arange(0.0, monitors.FIRST_CYCLE + cycles * monitors.CYCLE, 2e-12)
+    rises = [monitors.FIRST_CYCLE + (cycle + 0.5) * monitors.CYCLE for cycle in strobes]
+    strobe = level(time, rises, [at + monitors.CYCLE / 2 for at in rises])
+
+    def output(selected):
+        starts = [monitors.FIRST_CYCLE + (cycle + 0.5) * monitors.CYCLE + 100e-12 for cycle in selected]
+        return level(time, starts, [at + monitors.CYCLE for at in starts])
+
+    return Waves(time, {"v(strobe)": strobe, "v(high)": output(high_cycles), "v(low)": output(low_cycles)})
+
+
+def test_cycle_outputs_read_each_cycle_after_its_strobe():
+    waves = crossing_waves(8, range(8), [3, 4], [6])
+    assert list(monitors.cycle_outputs(waves, "v(high)", 8, VDD)) == [0, 0, 0, 1, 1, 0, 0, 0]
+    assert list(monitors.cycle_outputs(waves, "v(low)", 8, VDD)) == [0, 0, 0, 0, 0, 0, 1, 0]
+    with pytest.raises(MeasureError):
+        monitors.cycle_outputs(waves, "v(high)", 9, VDD)
+    with pytest.raises(SimulationError):
+        monitors.cycle_outputs(waves, "v(vcentre)", 8, VDD)
+
+
+def test_strobe_rises_count_the_rises_in_the_cycles():
+    waves = crossing_waves(8, [1, 3, 4, 5], [], [])
+    assert monitors.strobe_rises(waves, 0, 7, VDD) == 4
+    assert monitors.strobe_rises(waves, 4, 7, VDD) == 2
+    assert monitors.strobe_rises(waves, 2, 2, VDD) == 0
+    held = Waves(waves.time, {"v(strobe)": level(waves.time, [monitors.FIRST_CYCLE + 1.5 * monitors.CYCLE], [])})
+    assert monitors.strobe_rises(held, 0, 7, VDD) == 1
+
+
+def test_crossing_counts_flag_a_crossing_on_its_own_side_only():
+    excursions = [(2, 3, "high"), (6, 7, "low")]
+    nothing = np.zeros(9, bool)
+    high, low = nothing.copy(), nothing.copy()
+    high[3], low[6] = True, True
+    assert monitors.crossing_counts(high, low, excursions) == (2, 0, 0)
+    # a low flag in the high crossing does not count for it and is false
+    assert monitors.crossing_counts(nothing, high, excursions) == (0, 2, 1)
+    assert monitors.crossing_counts(nothing, nothing, excursions) == (0, 2, 0)
+    late = nothing.copy()
+    late[4] = True
+    assert monitors.crossing_counts(late, low, excursions) == (1, 1, 1)
+
+
+def test_crossing_counts_garbled_fail():
+    with pytest.raises(MeasureError):
+        monitors.crossing_counts(np.zeros(9, bool), np.zeros(8, bool), [(2, 3, "high")])
+    with pytest.raises(MeasureError):
+        monitors.crossing_counts(np.zeros(9, bool), np.zeros(9, bool), [])
+    with pytest.raises(MeasureError):
+        monitors.crossing_counts(np.zeros(9, bool), np.zeros(9, bool), [(7, 9, "high")])
+    with pytest.raises(MeasureError):
+        monitors.crossing_counts(np.zeros(9, bool), np.zeros(9, bool), [(2, 3, "middle")])

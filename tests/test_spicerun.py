@@ -51,6 +51,7 @@ def bench_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("QUADCLOCK_RUN_CACHE", raising=False)
     return tmp_path
 
 
@@ -320,3 +321,10 @@ def test_cpu_minutes_counts_a_child():
     before = spicerun.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
     assert spicerun.cpu_minutes() > before
+
+
+def test_batch_runs_start_niced(monkeypatch):
+    monkeypatch.setattr(spicerun.shutil, "which", lambda name: "/usr/bin/nice" if name == "nice" else None)
+    assert spicerun.nice_prefix() == ["/usr/bin/nice", "-n", "5"]
+    monkeypatch.setattr(spicerun.shutil, "which", lambda name: None)
+    assert spicerun.nice_prefix() == []

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import decks
 import tuning
 from measure import MeasureError
 from spicerun import SimulationError, Waves
@@ -187,3 +188,50 @@ def test_frequencies_bad_records_fail():
     waves["v(p0)"][1000] = np.nan
     with pytest.raises(MeasureError):
         tuning.frequencies(waves, windows, VDD)
+
+
+# band decks
+
+PERIOD = 0.3e-9
+
+
+def vctrl_corners(body):
+    line = next(line for line in body.splitlines() if line.startswith("vctrl "))
+    values = [float(value) for value in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_band_deck_windows_follow_the_staircase():
+    body, windows, step = tuning.band_deck(7, LEVELS, PERIOD)
+    release = decks.RING_RELEASE
+    assert windows[0] == pytest.approx((release + 2.5 * PERIOD, release + 4.5 * PERIOD), abs=1e-15)
+    for index, (start, stop) in enumerate(windows[1:], start=1):
+        level_start = release + (1.5 + 3 * index) * PERIOD
+        assert (start, stop) == pytest.approx((level_start + PERIOD, level_start + 3 * PERIOD), abs=1e-15)
+    assert f".tran 1p {release + 16.5 * PERIOD:.6g} 0 {decks.STEP_MARK}" in body
+    assert step == pytest.approx(decks.LARGEST_STEP)
+
+
+def test_band_deck_holds_each_level_over_its_window():
+    body, windows, _ = tuning.band_deck(7, LEVELS, PERIOD)
+    times, values = vctrl_corners(body)
+    for level, (start, stop) in zip(LEVELS, windows):
+        held = np.interp(np.linspace(start - PERIOD + 20e-12, stop - 20e-12, 9), times, values)
+        assert held == pytest.approx(np.full(9, level), abs=1e-6)
+
+
+def test_band_deck_step_follows_a_fast_band():
+    _, _, step = tuning.band_deck(0, LEVELS, 0.15e-9)
+    assert step == pytest.approx(0.15e-9 / decks.STEPS_PER_PERIOD, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, step, wanted", [
+    ("tt", 4e-12, (2.4e-12, 1.44e-12)),
+    ("tt", 3.6e-12, (3.6e-12, 2.16e-12)),
+    ("ff", 3.0e-12, (1.8e-12, 1.08e-12)),
+    ("ff", 2.9e-12, (2.9e-12, 1.74e-12)),
+    ("ss", 4e-12, (4e-12, 2.4e-12)),
+    ("xx", 4e-12, (4e-12, 2.4e-12)),
+])
+def test_band_steps_skip_a_step_that_stalls(corner, step, wanted):
+    assert tuning.band_steps(step, corner) == pytest.approx(wanted, rel=1e-12)

@@ -20,67 +20,80 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that missed then (relock and relock_model at ff, phase_margin_gear at ff) are met since commit d776a46 in the model bench's runs of its working tree at each corner (a new centring stage in the ring and C2 at 50 fF; design failures, "The ring's K_v collapsed with vcentre at the monitor's low threshold" and "The fast gear's phase margin at ff"); the verdict stays SIGNOFF OPEN while signoff/pending lists parts not built. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit 3af8387 with an empty HOME and nothing beside it on the machine's eight cores. It ended in SIGNOFF PASS: 790 unit tests passed, 55 of 55 rows met and all four planted faults caught, in 3664 s from the install to the verdict (spec 3079 s, faults 557 s, 434 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, whose circuits and benches 3af8387 keeps apart from the standby deck's start) both are met on every seed, as the status column says. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
+Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that missed then (relock and relock_model at ff, phase_margin_gear at ff) are met since commit d776a46 in the model bench's runs of its working tree at each corner (a new centring stage in the ring and C2 at 50 fF; design failures, "The ring's K_v collapsed with vcentre at the monitor's low threshold" and "The fast gear's phase margin at ff"); the verdict stays SIGNOFF OPEN while signoff/pending lists parts not built. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit f1c1549 with an empty HOME on the machine's eight cores. It ended in SIGNOFF PASS: 1043 unit tests passed, 68 of 68 spec items met and all four planted faults caught, in 7202 s from the install to the verdict (spec 6752 s, faults 383 s, 870 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, on the detector and trim circuits that f1c1549 still has) both are met on every seed, and the table gives the worst of seeds 1 and 2. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| coverage_low | at most 3.75 | 3.6177 | GHz | ff | met on the schematic |
-| coverage_high | at least 5 | 5.6242 | GHz | ss | met on the schematic |
-| band_overlap | at least 25 | 62.792 | % | ss | met on the schematic |
-| lock_typical | at most 5 | 1.5916 | ps | tt | met on the schematic |
-| lock_corners | at most 5 | 3.5537 | ps | ff | met on the schematic |
-| lock_start | at least 200 | 242.37 | ps | ff | met on the schematic |
+| coverage_low | at most 3.75 | 3.565 | GHz | ff | met on the schematic |
+| coverage_high | at least 5 | 5.7385 | GHz | ss | met on the schematic |
+| band_overlap | at least 25 | 69.026 | % | ss | met on the schematic |
+| lock_typical | at most 5 | 1.3524 | ps | tt | met on the schematic |
+| lock_corners | at most 5 | 3.867 | ps | ff | met on the schematic |
+| lock_start | at least 200 | 237.37 | ps | ff | met on the schematic |
 | lock_count | at most 0 | 0 |  | tt | met on the schematic |
 | lock_sign | at most 0 | 0 |  | tt | met on the schematic |
-| model_agreement | at most 20 | 12.122 | % | tt | met on the schematic |
-| reference_spur | at most -30 | -54.664 | dBc | ss | met on the schematic |
-| power_active | at most 20 | 0.90027 | mW | tt | met on the schematic |
-| power_standby | at most 2 | 0.031063 | mW | tt | met on the schematic |
-| bandwidth | at least 8, at most 24 | 17.923 | MHz | ff | met on the schematic |
-| phase_margin | at least 55 | 58.982 | deg | ff | met on the schematic |
-| relock | at most 200 | 195.2 | ns | ss | met on the schematic |
-| relock_stretch | at most 100 | 195.2 | ns | ss | missed on the schematic (stretch) |
-| cold_lock | at most 3 | 1.6064 | us | tt | met on the schematic |
-| jitter | at most 5 | 2.917 | ps | ss | met on the schematic |
-| jitter_stretch | at most 4 | 2.238 | ps | tt | met on the schematic (stretch) |
+| model_agreement | at most 20 | 15.256 | % | ff | met on the schematic |
+| reference_spur | at most -30 | -52.656 | dBc | ss | met on the schematic |
+| power_active | at most 20 | 0.96257 | mW | tt | met on the schematic |
+| power_standby | at most 2 | 0.031074 | mW | tt | met on the schematic |
+| bandwidth | at least 8, at most 24 | 18.196 | MHz | ff | met on the schematic |
+| phase_margin | at least 55 | 61.162 | deg | ff | met on the schematic |
+| relock | at most 200 | 153.6 | ns | ss | met on the schematic |
+| relock_stretch | at most 100 | 153.6 | ns | ss | missed on the schematic (stretch) |
+| cold_lock | at most 3 | 1.8912 | us | ss | met on the schematic |
+| jitter | at most 5 | 3.1878 | ps | ss | met on the schematic |
+| jitter_stretch | at most 4 | 2.5119 | ps | tt | met on the schematic (stretch) |
 | phase_spacing | at most 2 | 0.7722 | deg | ff | met on the schematic |
 | duty_cycle | at most 1 | 0.2555 | % | tt | met on the schematic |
-| phase_spacing_mismatch | at most 2 | 1.279 | deg | tt | met on the schematic at seeds 1 and 2, and over ten seeds in `make mismatch` (1.88) |
-| duty_cycle_mismatch | at most 1 | 0.2058 | % | tt | met on the schematic at seeds 1 and 2, and over ten seeds in `make mismatch` (0.55) |
+| phase_spacing_mismatch | at most 2 | 1.279 | deg | tt | met on the schematic |
+| duty_cycle_mismatch | at most 1 | 0.2058 | % | tt | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | met |
 | logic_reset | at most 0 | 0 |  | tt | met |
-| logic_setup | at least 0 | 0.10949 | ns | tt | met |
-| logic_hold | at least 0 | 0.01802 | ns | tt | met |
+| logic_setup | at least 0 | 0.045769 | ns | tt | met |
+| logic_hold | at least 0 | 0.019604 | ns | tt | met |
 | logic_routing | at most 0 | 0 |  | tt | met |
 | detector_decisions | at most 0 | 0 |  | tt | met on the schematic |
 | divider_count | at most 0 | 0 |  | tt | met on the schematic |
 | divider_first_edge | at most 0.5 | 0.0029 | UI | ss | met on the schematic |
 | counter_count | at most 0 | 0 |  | tt | met on the schematic |
-| centring_range | at least 13 | 16.633 | % | ss | met on the schematic |
-| kv_flatness | at most 15 | 13.953 | % | ss | met on the schematic |
-| band_step | at most 6 | 4.8519 | % | ss | met on the schematic |
-| band_span | at least 8 | 12.08 | % | ss | met on the schematic |
-| pfd_reset | at least 30, at most 60 | 33.064 | ps | ff | met on the schematic |
-| pfd_delta | at most 0.12 | 0.10927 | rad | ss | met on the schematic |
+| centring_range | at least 13 | 15.043 | % | ff | met on the schematic |
+| vcentre_held_leakage | at most 0.04 | 0.019137 | nA | ff | met on the schematic |
+| kv_flatness | at most 15 | 12.956 | % | ss | met on the schematic |
+| band_step | at most 6 | 4.8424 | % | ss | met on the schematic |
+| band_span | at least 8 | 14.341 | % | ss | met on the schematic |
+| pfd_reset | at least 30, at most 60 | 33.239 | ps | ff | met on the schematic |
+| pfd_delta | at most 0.12 | 0.10347 | rad | ss | met on the schematic |
+| pfd_reset_wire2 | at least 30, at most 60 | 56.597 | ps | ss | met on the schematic |
+| pfd_delta_wire2 | at most 0.12 | 0.11113 | rad | ss | met on the schematic |
 | pfd_dead_zone | at most 1 | 0 | ps | tt | met on the schematic |
-| pfd_range | at least 6.163 | 6.2012 | rad | ss | met on the schematic |
-| ring_start_parked | at most 10 | 3.3801 | ns | ss | met on the schematic |
-| ring_start_ramp | at most 10 | 3.4404 | ns | ss | met on the schematic |
-| cp_mismatch | at most 10 | 0.91404 | % | ss | met on the schematic |
+| pfd_range | at least 6.163 | 6.1862 | rad | ss | met on the schematic |
+| ring_start_parked | at most 10 | 3.3537 | ns | ss | met on the schematic |
+| ring_start_ramp | at most 10 | 3.244 | ns | ss | met on the schematic |
+| cp_mismatch | at most 10 | 0.74427 | % | ss | met on the schematic |
+| cp_mismatch_fast | at most 10 | 1.0579 | % | ss | met on the schematic |
+| gear_step | at most 0.5 | 0.45425 | mV | ff | met on the schematic |
 | bias_start | at most 100 | 0 | ns | tt | met on the schematic |
-| centring_crossover | at most 0.01 | 0.0031599 |  | ff | met on the schematic |
-| drift_error | at most 5 | 4.1702 | ps | ff | met on the schematic |
+| centring_crossover | at most 0.01 | 0.0018114 |  | ff | met on the schematic |
+| vcentre_preset_settled | at most 5 | 0.5243 | mV | ss | met on the schematic |
+| cold_lock_band | at most 1 | 1 |  | tt | met on the schematic |
+| phase_margin_gear | at least 55 | 55.297 | deg | ff | met on the schematic |
+| relock_model | at most 150 | 144 | ns | ss | met on the schematic |
+| jitter_kv_agreement | at least 0.7, at most 1.3 | 0.84632 |  | ss | met on the schematic |
+| drift_error | at most 5 | 4.7498 | ps | ff | met on the schematic |
 | drift_band_steps | at most 0 | 0 |  | tt | met on the schematic |
 | band_step_slips | at most 0 | 0 |  | tt | met on the schematic |
-| lock_window | at least 10, at most 40 | 33.538 | ps | ss | met on the schematic |
+| lock_window | at least 10, at most 40 | 31.599 | ps | ss | met on the schematic |
+| lock_window_wire2 | at least 10, at most 40 | 34.497 | ps | ss | met on the schematic |
 | lock_false_flags | at most 0 | 0 |  | tt | met on the schematic |
 | lock_missed_flags | at most 0 | 0 |  | tt | met on the schematic |
 | monitor_high_error | at least -5, at most 5 | 0 | mV | tt | met on the schematic |
 | monitor_low_error | at least -5, at most 5 | 0 | mV | tt | met on the schematic |
+| monitor_locked_crossings | at most 0 | 0 |  | tt | met on the schematic |
 | monitor_current | at most 5 | 3.4341 | uA | ff | met on the schematic |
-| lock_detector_current | at most 2 | 0.97807 | uA | ff | met on the schematic |
+| lock_detector_current | at most 2 | 1.4939 | uA | ff | met on the schematic |
 | logic_latches | at most 0 | 0 |  | tt | met |
 | logic_multi_driven | at most 0 | 0 |  | tt | met |
+| logic_unconstrained | at most 0 | 0 |  | tt | met |
 
 The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows over ten seeds (2.83° and 1.50 %). With the one-edge delay cells, the duty sensors and trim, the detector's front end inside the swap and its comparator and integrators enlarged, CI runs seeds 1 and 2 as two parallel workers, and `make mismatch` over ten seeds on commit 533453d meets both rows on every seed, 1.88° and 0.55 % worst (datasheet, "Mismatch"). The plan's trim step (at most 0.25 ps at ff) and range (±8 ps at ss) are not met either: 0.50 ps and 3.91 ps (signoff/pending, trim_lsb_range), though phase_spacing and duty_cycle are met at every corner. relock at ss (195.2 ns at N = 15, through the logic's own standby exit) has 4.8 ns of margin. The stretch row relock_stretch is missed. Standby power is the schematic in standby with the monitor's string on; with the refresh and the logic added as estimates it is at most 0.37 mW at tt.
 
@@ -88,7 +101,7 @@ The whole run of 86bb925 met 53 of the 55 rows and missed the two mismatch rows 
 
 `signoff run signoff/quadclock.toml --release` was last run on a clean clone of commit 9e3968f, where its spec check failed on the two mismatch rows (2.83° and 1.50 % worst of ten seeds), its lock check passed and every other row was met. With the present design CI meets both on seeds 1 and 2 and `make mismatch` meets both on all ten seeds; no release run of it has been made. In a separate `signoff run --only faults` on commit 6339794, the patched runs of lock_detector_tap and logic_neighbour failed their rows; filter_resistor and flow_period_ns had not finished. The flow fault was also run by `signoff sim` of the flow bench on a patched copy, where logic_setup failed at −1.198 ns (and logic_hold at −0.005 ns).
 
-The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, model agreement with the wire loads doubled at tt, the crossings (not run on the present ring; on the earlier ring, K_v flatness at ss cold and with ff devices and slow passives, two noise decks without an operating point), the divider's edges in the jitter estimate, the slower vcentre preset, the resistor-set tuning stage that was tried and not landed, and the spread-spectrum mode. The datasheet gives each with its figure.
+The project's own open items, outside the specification's rows, are in signoff/pending too: the plan's trim step and range, model agreement with the wire loads doubled at tt, the crossings (not run on the present ring; on the earlier ring, K_v flatness at ss cold and with ff devices and slow passives, two noise decks without an operating point), the divider's edges in the jitter estimate, the resistor-set tuning stage that was tried and not landed, and the spread-spectrum mode. The datasheet gives each with its figure.
 
 The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop gain for every N, cold lock and relock through the logic, the drift cases, the jitter by source, the trim and the logic's cases.
 
@@ -96,31 +109,35 @@ The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop g
 
 CI's budget is 200 CPU minutes for the whole of `.ci/run`, which is 30 minutes on eight cores and at most 100 on two, because CI stops at 120 minutes on whatever machine runs it. The budget is not met yet. `bash .ci/run` on a clean clone of commit ccda301, with an empty HOME and nothing else on this machine's eight cores, used 658 CPU minutes of user and system time (558 in the bench runs of the spec part and 94 in the planted faults' reruns) and took 99 minutes, with SIGNOFF PASS, 65 of 65 rows met and all four planted faults caught. On two cores that is at least 329 minutes, beyond CI's limit, so `taskset -c 0,1 bash .ci/run` was not run, and the miss stands in signoff/pending (ci_cpu_budget).
 
-CI runs benches/cpu_usage.py beside the sign-off. It samples every process from /proc each half second, files it under the run folder it was started for (SIGNOFF_DIR where a command bench set it, else its working folder), and prints each bench run's CPU and wall time at the end, with the whole run's user and system time from the shell. A process's last half second is lost, and the command benches' own `cpu_min` lines agree with the sampler within about 2 %. The table is from that run. The load was 12 to 17 on eight cores for most of the spec part, so a bench's wall time is much more than its CPU time. The budget column shares the 200 minutes out among the benches.
+The last whole run, `bash .ci/run` on a clean clone of commit f1c1549 with an empty HOME on this machine's eight cores, ended in SIGNOFF PASS with 68 of 68 spec items and all four planted faults caught, in 7202 s of wall time (spec check 6752 s, faults 383 s) and 870 CPU minutes of user and system time, 835.0 of them in the spec's bench runs and 28.2 in the faults' reruns. The run of 0aa1b34 before it took 8985 s and 1049 CPU minutes, 948.7 and 92.2. The cuts between them are each bench's own: the whole top at 3 ps at tt, the trim bench's flip points beside its main runs, one settling period a tuning level, runs started at the step that converges where the coarser one always stalls (tuning and detector at ff, tuning at tt, trim's characterise at tt and ff), KLU in the detector decks, the flow's pin access and global routing, a flow that stops after CTS on a setup slack beyond repair (the flow_period_ns fault, 3.1 CPU minutes against 44.7), and the characterisation's dc and ac tables through the run cache (filter_resistor, 15.0 against 33.6). The whole run still ended at CI's 7200 s, with the trim bench at ff as the last bench for its last 9 minutes. Since then the batch runs yield to the trim bench's chain (niceness 5 for every ngspice that benches/spicerun.py starts, 0 for the trim bench's interactive one) and its refit at ff starts at 1.5 ps, where the 3 ps run always stalled 6.7 ns in; neither changes a figure, and no whole run of them has been made.
+
+CI runs benches/cpu_usage.py beside the sign-off. It samples every process from /proc each half second, files it under the run folder it was started for (SIGNOFF_DIR where a command bench set it, else its working folder), and prints each bench run's CPU and wall time at the end, with the whole run's user and system time from the shell. A process's last half second is lost, and the command benches' own `cpu_min` lines agree with the sampler within about 2 %. The table is from the run of f1c1549. The load was 12 to 19 on eight cores for most of the spec part, so a bench's wall time is much more than its CPU time. The budget column shares the 200 minutes out among the benches.
 
 | Bench | Kind | Budget, CPU min a corner | CPU min (tt, ss, ff) | Wall min (tt, ss, ff) | Changed |
 |---|---|---|---|---|---|
-| loop | command: characterisation, two align runs, the settling run and the whole top twice | 15 | 64.1, 30.9, 59.9 | 54.5, 26.1, 46.2 | workers by the affinity |
-| trim | command: one transient a corner (steps, flip points, the logic's whole trim, final codes) | 7 | 33.2, 25.2, 36.0 | 52.8, 41.9, 54.5 | check workers by the affinity |
-| trim_mismatch | command: seeds 1 and 2 at tt as two workers | 14 for two seeds | 58.6 | 48.0 | seed workers by the affinity |
-| model | command: block characterisation, noise runs, then the model and the logic | 7 | 21.9, 14.3, 26.6 | 23.6, 18.1, 26.7 | workers by the affinity |
-| tuning | command: 32 band runs | 3 | 19.4, 14.5, 16.8 | 20.4, 15.3, 18.1 | workers by the affinity |
-| detector | command: eight select and swap decks | 3 | 14.5, 13.5, 22.2 | 11.9, 10.6, 17.1 | one plain deck with select and swap as parameters, 3 ps falling back to 2 and 1.5 ps |
-| centring | command: band plateaus, held leakage, integrator | 2.5 | 4.4, 3.5, 4.6 | 4.3, 3.5, 4.5 | plateaus settle 0.5 ns and are read over 1 ns |
-| divider | command: the divider chain and the counter | 1.5 | 7.3, 7.4, 7.8 | 6.2, 6.0, 6.2 | none |
-| pfd | command: error, range and held runs, and the doubled wire | 2 | 5.9, 5.7, 5.8 | 5.0, 4.6, 4.5 | none |
-| monitors | command: lock detector sweeps and the vcentre monitor | 1 | 1.8, 1.9, 2.8 | 1.2, 1.2, 1.6 | doubled-wire runs carry the sweep alone; the monitor sweep ±6.5 mV |
-| ring_start | deck | 1.5 | 1.4, 1.4, 1.7 | 2.1, 1.8, 2.2 | 2 ps step and a 7 ns first run |
-| standby | deck, tt only | 3 | 1.4 | 2.6 | monitor string from its settled taps, 16 ns at 5 ps |
-| gear_shift | deck | 0.5 | 0.5, 0.5, 0.7 | 0.6, 0.6, 0.9 | 10 ps step |
-| bias | deck | 0.5 | 0.3, 0.3, 0.3 | 0.4, 0.3, 0.4 | none |
-| charge_pump | deck | 0.5 | 0.2, 0.2, 0.2 | 0.3, 0.2, 0.2 | none |
-| flow | command, no corner: the OpenROAD flow, then timing and power | 7 | 16.6 | 11.4 | ends at the final report, passive OpenMP waits, threads by the affinity |
-| logic | command, no corner: Icarus runs around the model | 1.5 | 1.8 | 1.2 | Icarus workers by the affinity |
-| fault filter_resistor (model) | the row's bench at every corner, on a patched copy | as its bench | 21.6, 14.5, 25.1 | 12.2, 8.9, 14.2 | |
-| fault flow_period_ns (flow) | the row's bench at every corner, on a patched copy | as its bench | 23.9 | 10.8 | |
-| fault lock_detector_tap (monitors) | the row's bench at every corner, on a patched copy | as its bench | 1.9, 1.9, 3.1 | 1.4, 1.3, 1.6 | |
-| fault logic_neighbour (logic) | the row's bench at every corner, on a patched copy | as its bench | 1.8 | 1.0 | |
+| loop | command: characterisation, two align runs, the settling run and the whole top twice | 15 | 65.6, 51.2, 95.7 | 58.9, 44.4, 76.2 | whole top at 3 ps at tt |
+| trim | command: one transient a corner (steps, flip points, the logic's whole trim, final codes) | 7 | 48.3, 39.7, 54.0 | 75.3, 58.7, 75.0 | flip points beside the main runs, characterise at 1.5 ps at tt and ff |
+| trim_mismatch | command: seeds 1 and 2 at tt as two workers | 14 for two seeds | 90.2 | 64.3 | flip points beside the main runs where four cores are free |
+| model | command: block characterisation, noise runs, then the model and the logic | 7 | 41.2, 25.9, 47.2 | 46.2, 33.0, 50.4 | dc and ac tables through the run cache |
+| tuning | command: 32 band runs | 3 | 24.3, 20.7, 22.3 | 26.3, 22.0, 24.0 | one settling period a level, band runs from the converging step at tt and ff |
+| detector | command: eight select and swap decks | 3 | 22.2, 20.3, 31.1 | 17.8, 16.0, 24.7 | KLU, decks at ff from the converging step |
+| centring | command: band plateaus, held leakage, integrator | 2.5 | 6.2, 5.4, 7.7 | 6.4, 5.6, 7.6 | plateaus settle 0.5 ns and are read over 1 ns |
+| divider | command: the divider chain and the counter | 1.5 | 10.4, 10.2, 12.1 | 9.0, 8.8, 10.7 | none |
+| pfd | command: error, range and held runs, and the doubled wire | 2 | 10.0, 9.9, 9.4 | 8.4, 8.1, 7.1 | none |
+| monitors | command: lock detector sweeps and the vcentre monitor | 1 | 3.4, 3.4, 4.9 | 2.3, 2.2, 2.9 | doubled-wire runs carry the sweep alone; the monitor sweep ±6.5 mV |
+| ring_start | deck | 1.5 | 2.4, 1.9, 2.2 | 3.7, 2.6, 2.8 | 2 ps step and a 7 ns first run |
+| standby | deck, tt only | 3 | 2.5 | 4.5 | monitor string from its settled taps, 16 ns at 5 ps |
+| gear_shift | deck | 0.5 | 0.8, 0.7, 1.0 | 0.9, 0.8, 1.3 | 10 ps step |
+| bias | deck | 0.5 | 0.4, 0.5, 0.5 | 0.5, 0.5, 0.6 | none |
+| charge_pump | deck | 0.5 | 0.2, 0.2, 0.3 | 0.3, 0.3, 0.3 | none |
+| flow | command, no corner: the OpenROAD flow, then timing and power | 7 | 25.0 | 19.0 | a free site beside each cell, global routing off M2 and M3 |
+| logic | command, no corner: Icarus runs around the model | 1.5 | 3.2 | 2.6 | Icarus workers by the affinity |
+| fault filter_resistor (model) | the row's bench at every corner, on a patched copy | as its bench | 5.5, 4.6, 4.9 | 3.9, 3.2, 3.1 | dc and ac tables through the run cache |
+| fault flow_period_ns (flow) | the row's bench at every corner, on a patched copy | as its bench | 3.1 | 3.4 | the flow stops after CTS on a setup slack beyond repair |
+| fault lock_detector_tap (monitors) | the row's bench at every corner, on a patched copy | as its bench | 2.0, 2.0, 3.2 | 1.3, 1.4, 1.7 |  |
+| fault logic_neighbour (logic) | the row's bench at every corner, on a patched copy | as its bench | 2.9 | 1.5 |  |
+
+`make check` gives each sign-off run an empty run cache outside the project (benches/runcache.py), and removes it at the end. A transient run through benches/spicerun.py is filed under a hash of its deck, the corner's header, each subcircuit that the deck reaches in the cell netlist, each file that the deck names, signoff's .spiceinit and the ngspice binary, with the project's and the run folder's paths taken out. So a planted fault's patched copy simulates only the runs that its patch reaches and takes the rest from the clean run. On the filter_resistor patch at ss (model bench, runs of the working tree of 9d31802 with the cache) the copy simulated steps and steps_gear, reused 69 runs, missed the bandwidth row at 32.9 MHz, and took 9.6 CPU minutes against 24.3 for the clean run that filled the cache. The characterisation's dc and ac tables go through the same cache; the trim bench's interactive runs are not cached. Hand runs and `make lock` have no cache.
 
 Every bench that starts workers takes their number from the CPU affinity (`spicerun.worker_count`, as signoff does), and so do the flow's threads and the logic bench's Icarus runs, so a two-core machine runs at most two of each. Every simulation prints its start and end on the bench's log, which `make lock` follows while it runs.
 
@@ -133,7 +150,6 @@ The cuts that landed are in the last column. Most of the time left is in runs th
 | trim_mismatch | as trim | 57.4 for the two seeds against 57.0 | no saving |
 | pfd | fine steps only from 20 ps before to 220 ps after each input edge (a PWL grid), 20 ps elsewhere | 3.5 CPU min at tt against 7.0, figures within 0.1 ps | stalled at ss |
 | model | no plain-sweep fallback for divider edges | about 2.4 CPU min at tt | at ff it lost a measured divider edge in the jitter |
-| tuning | one settling period in place of two | kv_spread 7.64 % against 8.07 % at tt | the windows are that noisy, and ss has 1 % of margin |
 | flow | a denser die (CORE_UTILIZATION 50, PLACE_DENSITY 0.60), two router threads | detailed routing no faster | no saving |
 
 ### Running a deck by hand

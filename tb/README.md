@@ -4,18 +4,19 @@ The control logic (rtl/) runs in Icarus under cocotb, and a plant in Python clos
 
 | File | Contents |
 |---|---|
-| quadclock_tb.sv | testbench top: the 312.5 MHz reference, six fb pulse slots and one word that carries every output of the logic |
+| quadclock_tb.sv | testbench top: the 312.5 MHz reference, six fb pulse slots, one word that carries every output of the logic and a count of the monitor strobe's rises |
 | plant.py | the plant: the mapping between the logic's ports and the model's inputs and outputs, the bus, and waiting |
 | test_logic.py | the cases of the logic bench, each a cocotb test that writes its checks as one JSON line |
 | test_reset.py | reset test: outputs that are X or Z after an asynchronous reset |
 | test_coldlock.py, coldlock.py | cold lock and standby exit for the model bench |
+| test_strobe_trace.py | every edge of the monitor strobe through a cold lock, for the monitors bench |
 | run.py | builds the top in Icarus and runs test modules, three at a time at most |
 | trim_search.py | the trim alone (rtl/trim_control.sv, spacing then duty) against the trim and duty models, for the trim bench |
 | params_tt.json | loop parameters at tt |
 
 ## Timing between the logic and the model
 
-The plant steps the model one reference period behind the logic. Model period j runs with the logic's outputs of cycle j, sampled 1 ps after that cycle's falling edge, and is stepped at the next cycle's falling edge. Its ripple count, lock detector toggle, detector decision and monitor bits reach the logic half a cycle after the period ends, and its fb edges reach it exactly two periods late, so every fb count window still holds the edges of one reference edge. The duty sensors answer from the logic's outputs of three periods earlier (DUTY_LAG in plant.py), which stands in for the settling of their RC averages, and only while en_duty is high. With the two synchroniser flops this leaves one cycle to spare in the 8-cycle duty trial, so a DUTY_SETTLE under 7 shows up as wrong duty codes. The enables, codes and presets act at the model period's rising edge, and the PFD enable, the counter's gate and clear and the monitor strobe at its falling edge, as in the logic. A rise of rstb releases the divider at that period's rising edge plus the release delay.
+The plant steps the model one reference period behind the logic. Model period j runs with the logic's outputs of cycle j, sampled 1 ps after that cycle's falling edge, and is stepped at the next cycle's falling edge. Its ripple count, lock detector toggle, detector decision and monitor bits reach the logic half a cycle after the period ends, and its fb edges reach it exactly two periods late, so every fb count window still holds the edges of one reference edge. The duty sensors answer from the logic's outputs of three periods earlier (DUTY_LAG in plant.py), which stands in for the settling of their RC averages, and only while en_duty is high. With the two synchroniser flops this leaves one cycle to spare in the 8-cycle duty trial, so a DUTY_SETTLE under 7 shows up as wrong duty codes. The enables, codes and presets act at the model period's rising edge, and the PFD enable, the counter's gate and clear and the monitor strobe at its falling edge, as in the logic. The monitor's comparators decide only on a rise of the strobe and hold their result until the next one, so the plant takes new monitor bits only in a period in which the strobe rose. A level read once a cycle cannot tell a strobe held high from one that pulses every cycle, so the testbench top counts the strobe's rises and the plant reads the count with the outputs. A rise of rstb releases the divider at that period's rising edge plus the release delay.
 
 The logic's five-bit pump code and its gear output go to the model as they are, so the model runs with the doubled current and R/1.6 while gear is high. The model's divider takes the logic's N whenever it is held, as the program divider loads its ratio at release, so a case can disable, change N and enable again.
 
@@ -25,7 +26,7 @@ A case can also hold the vcentre monitor's bits at chosen values for a few perio
 
 ## Sequencer checks
 
-Every case checks each visit of a sequencer state against its length, from the state code that the plant records with the outputs. START lasts 32 cycles, CLOSE 4, OPEN and EXIT 2 and ENTER 1. CALIBRATE stays within the budget table's 384 count cycles plus 43 cycles of reads, decisions, the pump code's division and handshakes. LOCK_WAIT lasts at most 200 cycles and exactly 200 when it times out. STEP ends in LOCKED only after at least 17 cycles, since phase-valid must be seen low and then counted again, and a refresh lasts 64 cycles, or at least 80 and at most 1024 when a band step extends it. A visit cut short by a disable or a failure is held to its upper bound alone. Every case also checks that the PFD is off no later than the pump and the divider, and that gear is high for exactly the GEAR register's cycles from each closing, or until the loop opens if that comes first, with the pump code 2 (code + 1) - 1.
+Every case checks each visit of a sequencer state against its length, from the state code that the plant records with the outputs. START lasts 32 cycles, CLOSE 4, OPEN and EXIT 2 and ENTER 1. CALIBRATE stays within the budget table's 384 count cycles plus 43 cycles of reads, decisions, the pump code's division and handshakes. LOCK_WAIT lasts at most 200 cycles and exactly 200 when it times out. STEP ends in LOCKED only after at least 17 cycles, since phase-valid must be seen low and then counted again, and a refresh lasts 64 cycles, or at least 80 and at most 1024 when a band step extends it. A visit cut short by a disable or a failure is held to its upper bound alone. Every case also checks that the monitor strobe rises in every cycle of LOCK_WAIT, LOCKED and STEP and once a refresh, that the PFD is off no later than the pump and the divider, and that gear is high for exactly the GEAR register's cycles from each closing, or until the loop opens if that comes first, with the pump code 2 (code + 1) - 1.
 
 ## Parameters
 
