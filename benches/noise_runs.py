@@ -560,6 +560,8 @@ def _code_lines(prefix, value, width):
 
 def _inputs(swept, held, names):
     """The swept source, the held nodes, and every named input not among them at 0."""
+    if swept in held:
+        raise NoiseError(f"{swept} is both swept and held")
     lines = [f"vsweep {swept} 0 dc {{vdd/2}} ac 1"]
     lines += [f"vheld{index} {node} 0 {value}" for index, (node, value) in enumerate(held.items())]
     lines += [f"vlow_{name} {name} 0 0" for name in names if name != swept and name not in held]
@@ -574,11 +576,17 @@ SHUNT = "\n.options rshunt=1e16"
 PFD_STATIC = {"xpfd.enb": "0", "xpfd.eni": "{vdd}"}
 
 
+# The PFD's reset loop has a DC solution with every node of the loop near
+# mid-supply, which ngspice finds when the loop is free, so both state nodes
+# are held at their cleared level.
+PFD_IDLE = {"xpfd.uy": "{vdd}", "xpfd.dy": "{vdd}"}
+
+
 def divider_static(n):
     p1, p0, swallow = decks.DIVIDER[n]
-    return {"mc": "0", "xpfd.dx": "0", "xprescaler.hold": "0", "xdivider.hold": "0", "xdivider.p1b": "0" if p1 else "{vdd}",
-            "xdivider.p0b": "0" if p0 else "{vdd}", "xdivider.sb": "0" if swallow else "{vdd}",
-            "xdivider.preloadb": "{vdd}"}
+    return {"mc": "0", "xpfd.dx": "0", **PFD_IDLE, "xprescaler.hold": "0", "xdivider.hold": "0",
+            "xdivider.p1b": "0" if p1 else "{vdd}", "xdivider.p0b": "0" if p0 else "{vdd}",
+            "xdivider.sb": "0" if swallow else "{vdd}", "xdivider.preloadb": "{vdd}"}
 
 
 def pfd_chain_deck(swept, held, static=True):
@@ -600,6 +608,12 @@ def divider_chain_deck(swept, held, n):
     static = divider_static(n)
     if not prescaler:
         static = {node: value for node, value in static.items() if not node.startswith("xprescaler.") and node != "mc"}
+
+        # Without the prescaler nothing drives pre_out, and a gate-only node
+        # stops every solver at ff. It is held high, where it is once the
+        # clock edge has set q2.
+        if swept != "pre_out":
+            static["pre_out"] = "{vdd}"
     return "\n".join([
         "vsup vdd 0 {vdd}",
         *_inputs(swept, static | held, ("p0",) if swept == "p0" else ()),

@@ -311,3 +311,31 @@ def test_stand_ins_without_measured_edges_take_the_reference():
     largest = noise_runs.chain_noise(records, slopes, ["b"])[0]
     assert noise_runs.chain_noise(records, slopes, [], stand_ins=3, reference=["a", "b"])[0] == pytest.approx(
         3 * largest, rel=1e-9)
+
+
+def driven_nodes(deck):
+    return [line.split()[1] for line in deck.splitlines() if line.lower().startswith("v")]
+
+
+@pytest.mark.parametrize("name", [name for name, plan in noise_runs.CHAIN_EDGES.items() if plan[0] == "divider"])
+def test_divider_decks_drive_the_clock_once_and_hold_the_pfd_cleared(name):
+    deck, swept, _, held, _ = noise_runs.CHAIN_EDGES[name]
+    (body,) = noise_runs.chain_decks(deck, swept, held, 16)
+    driven = driven_nodes(body)
+    assert len(driven) == len(set(driven))
+    prescaler = any(line.startswith("xprescaler ") for line in body.splitlines())
+    assert driven.count("pre_out") == (0 if prescaler else 1)
+    for node in noise_runs.PFD_IDLE:
+        assert f"{node} 0 {{vdd}}" in body
+
+
+def test_divider_output_deck_holds_the_clock_high():
+    deck, swept, _, held, _ = noise_runs.CHAIN_EDGES["divider_output"]
+    (body,) = noise_runs.chain_decks(deck, swept, held, 16)
+    assert "pre_out 0 {vdd}" in body
+    assert "xprescaler" not in body
+
+
+def test_a_held_node_that_is_also_swept_fails():
+    with pytest.raises(noise_runs.NoiseError):
+        noise_runs.chain_decks("divider", "pre_out", {"pre_out": "{vdd}"}, 16)
