@@ -527,9 +527,11 @@ CHAIN_EDGES = {
 # switching point, even from a settled node set: the tap inverter and the
 # prescaler's stages, and the program divider's clock inverter and slave
 # latch, where the sweep of the clock flips every flip-flop's latches at
-# once. Each is counted at the largest white variance and flicker of the
-# divider's measured edges, and so is a divider edge whose run finds no
-# operating point at a corner. The bench prints how many were measured.
+# once. These were found with the PFD's reset loop free in the deck. Each is
+# counted at the largest white variance and flicker of the divider's
+# measured edges, the gate and output edges, and so is a divider edge whose
+# run finds no operating point at a corner. The bench prints how many were
+# measured.
 DIVIDER_STAND_INS = ("divider_tap", "prescaler_clock", "prescaler_state", "prescaler_buffer", "prescaler_output",
                      "divider_clock", "divider_pass", "divider_state")
 

@@ -1158,3 +1158,37 @@ refresh, built from a toggling falling-edge flop and a rising-edge copy of it.
 The crossings are flagged at tt, ss and ff, and the logic bench passes. The
 strobe's output path now has the least setup slack, 43.9 ps at the slow
 corner.
+
+The divider's gate and output edges found no operating point
+------------------------------------------------------------
+
+In the jitter estimate the program divider's last two edges, the fb gate (q2
+to fbb) and the output inverter (fbb to fb), found no operating point at ff,
+and the output edge none at tt, neither from the settled node set nor from
+the plain sweeps. They were then counted at the largest measured edge, and at
+ff, with no divider edge measured, at the largest PFD edge. The failing
+attempts took about 7 CPU minutes at ff and 3 at tt (scratch runs of the two
+edges on the files of 8f06514).
+
+Two parts of their deck had no defined DC level. With the prescaler left out
+nothing drives pre_out, which reaches only gates, so its level rests on gate
+leakage and the 10^16 Ω shunt. With the PFD taken out of the deck the operating
+point at ff still ended in NaN, and with pre_out held as well it converged. The
+PFD's reset loop, free in the deck, has a DC solution with the loop's nodes
+near mid-supply, which ngspice finds from scratch (the PFD alone at ff: uy
+and dy at 0.32 V, rstb at 0.38 V). With pre_out held and the loop free the
+operating point at ff still failed.
+
+The divider decks now hold pre_out high, where it is while the edge that set
+q2 passes on to fb, and the PFD's uy and dy at vdd, its cleared state.
+Neither node is on the path of the two edges. Both edges now find their
+operating point and pass the switching-point check at tt, ss and ff, in 0.1
+to 1 CPU minute each. At ss, where both were measured before, their noise
+spectra moved by at most 1.6e-5 of themselves. At tt the divider's share of
+the jitter fell from 0.259 to 0.251 ps and the total from 2.512 to 2.511 ps,
+because the gate edge, the noisier of the two, had stood in for the output
+edge. At ff the share rose from 0.158 to 0.170 ps and the total from 1.838 to
+1.840 ps, because the largest PFD edge, which had stood in for both, is
+quieter than the noisier of the two (model bench at tt and ff on the working tree of
+bf7e9d3, against the same runs with the edges that failed before counted as
+stand-ins).
