@@ -206,13 +206,13 @@ def top_includes():
     return "\n".join(f'.include "{spicerun.project_file(name)}"' for name in TOP_INCLUDES)
 
 
-def top_instance(codes):
+def top_instance(codes, cell="quadclock"):
     """The chip top with every code and enable port driven by a static or PWL source."""
     ports = ["vdd", "0"] + TOP_INPUTS + TOP_OUTPUTS
     if missing := [port for port in TOP_INPUTS if port != "ref" and port not in codes]:
         raise spicerun.SimulationError(f"top ports left undriven: {missing}")
 
-    lines = ["xtop " + " ".join(ports) + " quadclock"]
+    lines = ["xtop " + " ".join(ports) + " " + cell]
     for name, value in codes.items():
         lines.append(f"V{name} {name} 0 {value if isinstance(value, str) else level(value)}")
     for name in ("out0", "out90", "out180", "out270"):

@@ -15,6 +15,7 @@ sys.path.insert(0, BENCHES)
 sys.path.insert(1, os.path.dirname(BENCHES))
 import characterise  # noqa: E402
 import decks  # noqa: E402
+import idle_blocks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from model import runs  # noqa: E402
@@ -270,6 +271,24 @@ def held_vcentre(vcentre):
     return f".ic v(vcentre)={vcentre:.6g}"
 
 
+def top_includes():
+    """The chip top, with the blocks that these runs hold idle on their stand-ins (benches/idle_top.sp)."""
+    return decks.top_includes() + f'\n.include "{spicerun.project_file("benches/idle_top.sp")}"'
+
+
+def held_power(vcentre, folder):
+    """Supply power in mW of the devices that the stand-ins drop, with their blocks held as in the top's runs."""
+    with open(spicerun.project_file("spice/quadclock.sp")) as handle:
+        top = handle.read()
+    body, probes = idle_blocks.held_deck(top, decks.RAMP, vcentre, decks.STEP_MARK)
+    waves = decks.run_with_retry("held_power", body, probes, folder, ("10p", "2p"), "loop")
+    try:
+        currents = idle_blocks.held_current(waves, probes)
+        return idle_blocks.held_power_mw(currents, float(os.environ["SIGNOFF_VDD"]))
+    except idle_blocks.StandinError as error:
+        raise measure.MeasureError(f"held power: {error}") from None
+
+
 def transistor_run(name, plan, band, icode, n, vctrl_start, vcentre, folder, steps, shift=0.0, stop=None):
     release, pfd_enable, end = timing(plan, shift)
     stop = stop or end
@@ -284,8 +303,8 @@ def transistor_run(name, plan, band, icode, n, vctrl_start, vcentre, folder, ste
     # the .ic values). The run therefore starts with uic: every node at zero,
     # as the supply ramp wants, apart from the filter and vcentre.
     body = "\n".join([
-        decks.top_includes(), f"Vdd vdd 0 {decks.RAMP}", decks.reference_source(REF_DELAY, shift),
-        decks.top_instance(decks.static_codes(band, icode, n, enables)),
+        top_includes(), f"Vdd vdd 0 {decks.RAMP}", decks.reference_source(REF_DELAY, shift),
+        decks.top_instance(decks.static_codes(band, icode, n, enables), idle_blocks.STANDIN_TOP),
         f".ic v(vctrl)={vctrl_start:.6g} v(xtop.xfilter.zero)={vctrl_start:.6g}", held_vcentre(vcentre),
         f".tran {decks.STEP_MARK} {stop:.6g} 0 {decks.STEP_MARK} uic",
     ])
@@ -513,6 +532,16 @@ def in_lock_figures(waves, probe, corner, n, after=-math.inf):
         "power_mw": measure.average_power(waves.time, waves["i(vdd)"], corner["vdd"], tail[0], tail[-1]) * 1e3,
         "lock_error_ps": float(np.max(abs(errors[-TAIL_CYCLES:]))) * 1e12,
     }
+
+
+def with_held_power(figures, held_mw):
+    """The in-lock figures with the dropped devices' held power added to power_mw, and that power on its own line."""
+    if isinstance(held_mw, bool) or not isinstance(held_mw, (int, float, np.floating)) or not math.isfinite(held_mw) \
+            or held_mw < 0:
+        raise measure.MeasureError(f"the held power of the idle blocks is not a power: {held_mw!r}")
+    if "power_mw" not in figures:
+        raise measure.MeasureError("the in-lock figures hold no power_mw to add the held power to")
+    return {"held_power_mw": float(held_mw)} | figures | {"power_mw": figures["power_mw"] + held_mw}
 
 
 # Agreement with the model
@@ -801,7 +830,7 @@ def run_bench(argv, corner, folder, n, steps):
         run = transistor_run("single", SETTLING, band, icode, n, start, vcentre, folder, top_steps)
         say(settling_figures(run.waves, run.ring, corner, run.release))
         say(early_figures(run.waves, run.ring, corner, n, kv, run.release))
-        say(in_lock_figures(run.waves, run.ring, corner, n, run.release))
+        say(with_held_power(in_lock_figures(run.waves, run.ring, corner, n, run.release), held_power(vcentre, folder)))
         return
 
     if "--reference" in argv:
@@ -822,7 +851,9 @@ def run_bench(argv, corner, folder, n, steps):
                               lock_shift)
         settling = pool.submit(behavioural_run, SETTLING, lock["settling_fit"], icode, n, vctrl_lock, folder, steps)
         currents = pool.submit(characterise.cp_currents, [icode], folder)
+        held = pool.submit(held_power, vcentre, folder)
         settling, early, in_lock, currents = settling.result(), early.result(), in_lock.result(), currents.result()
+        held = held.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -830,7 +861,7 @@ def run_bench(argv, corner, folder, n, steps):
     say(early_figures(early.waves, early.ring, corner, n, kv, early.release))
     in_lock_start = edges(in_lock.waves, in_lock.ring, corner, in_lock.release)[1][0]
     say({"lock_start_error_ps": (in_lock_start - pfd["offset"]) * 1e12})
-    say(in_lock_figures(in_lock.waves, in_lock.ring, corner, n, in_lock.release))
+    say(with_held_power(in_lock_figures(in_lock.waves, in_lock.ring, corner, n, in_lock.release), held))
 
     filter_values = lock["filter"]
     params = model_parameters(corner, n, band, lock["levels"], lock["frequencies"], icode, vctrl_lock,

@@ -2663,3 +2663,73 @@ Its runs go in parallel, and each corner starts at the step it converges at
 (4 ps at tt and ss, 2 ps at ff). `make single` runs the whole lock on
 transistors in one run at tt, outside CI, and the README records what it gave.
 The README also gives the CPU and wall time of every bench.
+
+In the runs of the whole top (the two align runs, the run started early and
+the run started in lock) the phase detector, both duty sensors, the band
+counter and the vcentre monitor are held idle, with en_det, en_duty,
+count_gate and mon_strobe low. They still load ref, pre_out, the four outputs
+and vcentre, so the bench gives these runs a top whose idle instances are
+stand-ins (benches/idle_top.sp, written by benches/idle_blocks.py from the
+netlists in spice/, which stay as they are). A stand-in keeps every device
+with a terminal on a net that moves in these runs, and ties every other net
+of a kept device to the rail it rests at. We found the moving nets in a 20 ns
+run at tt of the four blocks alone, held as in the loop runs, with ref at
+312.5 MHz, the outputs at 5 GHz, pre_out at 1.25 GHz and vcentre at its
+preset. A net counts as moving when it swings by more than 100 mV after the
+first nanosecond or rests more than 50 mV from both rails. Every device on a
+moving net is kept, so no gate load needs a capacitor in its place. The same
+run at ss and ff found the same nets, apart from the detector's rt_x at ss
+(102 mV), which is kept at every corner because it adds no device. The top
+goes from 1767 devices to 1178.
+
+.. list-table:: Stand-ins of the idle blocks in the loop bench's whole-top runs
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Devices kept of
+     - What is kept
+   * - phase_detector
+     - 1
+     - 68 of 278
+     - the 48 input switches (all off), the reference clock's inverters, the retiming flop and the gates it drives
+   * - duty_sensor
+     - 2
+     - 18 of 61
+     - the RC averages, the side and swap switches and the comparator's input pair and tail behind them, the clock inverter and the strobe gate's clock inputs
+   * - ripple_counter
+     - 1
+     - 9 of 242
+     - the clock gate's devices on clk and its inverse
+   * - vcentre_monitor
+     - 1
+     - 6 of 66
+     - the threshold string and both comparators' input pairs with their tails
+
+A unit test checks that the file matches what the script writes, so a change
+to a block's netlist fails the tests until the stand-ins are written again
+(`python3 benches/idle_blocks.py`), and the script refuses a kept device that
+reaches a net it does not know as moving or held.
+
+The dropped devices still draw their leakage, and the duty sensors' reference
+dividers draw their current. The bench therefore runs every idle block and its
+stand-in side by side, each on its own supply, held as in the top's runs with
+ref, the outputs and pre_out low, for 3 ns from the supply ramp at the
+bench's corner. The difference in supply power over the last nanosecond is
+printed as held_power_mw and added to power_mw, so that power_mw stays the
+whole chip's.
+
+At tt held_power_mw is 0.0089 mW, most of it the phase detector's leakage
+(9.2 µA) and the two reference dividers (1.7 µA each). That is from a hand
+run of the loop bench at tt on three cores (`signoff sim`, working tree of
+commit 8f06514 with the stand-ins, schematic), made at the same time as one
+of the same bench without them on the same cores. Every figure it prints was
+the same or moved by at most 7 fs (landing, first error of the early run,
+lock start error), 0.01 dB (spur) or 0.003 % (K_v), except power_mw, which
+rose from 0.9626 to 0.9635 mW. Those 0.0010 mW are the held run's own error.
+The detector's dropped devices leak 9.2 µA 3 ns after the ramp, but 7.9 µA
+on average over the in-lock run's last ten cycles (8 to 40 ns), as a 40 ns
+run of the blocks and their stand-ins with ref, the outputs and pre_out
+switching showed. The bench took 36.5 CPU minutes against 46.5, and its four
+runs of the whole top 27.8 against 37.9. The stand-ins were not run at ss
+and ff.

@@ -139,6 +139,8 @@ CI runs benches/cpu_usage.py beside the sign-off. It samples every process from 
 
 `make check` gives each sign-off run an empty run cache outside the project (benches/runcache.py), and removes it at the end. A transient run through benches/spicerun.py is filed under a hash of its deck, the corner's header, each subcircuit that the deck reaches in the cell netlist, each file that the deck names, signoff's .spiceinit and the ngspice binary, with the project's and the run folder's paths taken out. So a planted fault's patched copy simulates only the runs that its patch reaches and takes the rest from the clean run. On the filter_resistor patch at ss (model bench, runs of the working tree of 9d31802 with the cache) the copy simulated steps and steps_gear, reused 69 runs, missed the bandwidth row at 32.9 MHz, and took 9.6 CPU minutes against 24.3 for the clean run that filled the cache. The characterisation's dc and ac tables go through the same cache; the trim bench's interactive runs are not cached. Hand runs and `make lock` have no cache.
 
+Since the run of f1c1549 the loop bench's four runs of the whole top hold the phase detector, both duty sensors, the band counter and the vcentre monitor on stand-ins, which keep the 119 of their 708 devices that reach a net moving in those runs. The held power of the devices dropped is measured beside them and added to power_mw (datasheet, "Loop runs and CPU time"). A hand run at tt on three cores (`signoff sim`, working tree of 8f06514 with the stand-ins) took 36.5 CPU minutes against 46.5 for the same bench without them, the two run at once on the same three cores so that both met the same load, and the four runs of the whole top took 27.8 against 37.9. Run one after the other under other work on the machine (the stand-ins then tied the detector's rt_x low), they took 33.2 and 40.2. Every figure was the same or moved by at most 7 fs, apart from power_mw (0.9635 mW against 0.9626). The stand-ins were not run at ss and ff.
+
 Every bench that starts workers takes their number from the CPU affinity (`spicerun.worker_count`, as signoff does), and so do the flow's threads and the logic bench's Icarus runs, so a two-core machine runs at most two of each. Every simulation prints its start and end on the bench's log, which `make lock` follows while it runs.
 
 The cuts that landed are in the last column. Most of the time left is in runs that stall with "timestep too small" and are repeated at a finer step, or that run at a fine step because they once stalled. No deck change found so far removes those stalls, and the design failures ("The stalls that make CI slow have no cure in the deck") list what was tried. These were tried and not kept, because they were not run at every corner or broke one:
