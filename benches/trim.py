@@ -97,8 +97,9 @@ STALL = "imestep too small"
 # step at tt and ff (ref_in, 19.6 ns in at tt), and its schedule is fixed, so
 # there it starts at the finer step that the retry would take anyway. At ff the
 # refit run at the codes found stalls as well (6.7 ns in, inside the reference's
-# first inverter), and it ends the longest chain of the whole sign-off.
-FINE_START = {"tt": ("characterise",), "ff": ("characterise", "refit")}
+# first inverter), and it ends the longest chain of the whole sign-off. At tt
+# the check run at the codes after the refit stops at ref_in 0.553 ns in.
+FINE_START = {"tt": ("characterise", "check"), "ff": ("characterise", "refit")}
 
 # Duty sensors, one a pair: output j is read by the sensor of pair j mod 2 on
 # side j div 2. Every run starts their averages at mid-supply, and the refit
@@ -379,7 +380,10 @@ class Simulator:
             spicerun.check_log(text, f"{self.log_path} ({name}, reset)")
             check_thresholds(self.send("\n".join(f"print @{device}[delvtrand]" for device, _ in thresholds)),
                              thresholds, f"{self.log_path} ({name})")
-            text = self.send("\n".join([f"tran 1p {stop:.6g} 0 {step} uic", f"wrdata {name}.dat {' '.join(PROBES)}"]))
+            # Only the probes are kept, and each run's plot is dropped once written: reset clears the save list,
+            # and ngspice otherwise holds every node of every run in memory (some 4 GB by the check at tt).
+            text = self.send("\n".join([f"save {' '.join(PROBES)}", f"tran 1p {stop:.6g} 0 {step} uic",
+                                        f"wrdata {name}.dat {' '.join(PROBES)}", "destroy all"]))
             if STALL in text and step != steps[-1]:
                 print(f"trim: {name} stalled at a {step} step, repeated at {steps[steps.index(step) + 1]}",
                       file=sys.stderr)
@@ -429,8 +433,11 @@ def window_end(frame):
     return FIRST_EDGE + (frame + 1) * T_REF
 
 
-def frame_stop(frame):
-    return window_end(frame) + max(STROBE_SEARCH + READ_DELAY, SENSOR_READ) + 0.1e-9
+def frame_stop(frame, sensors=True):
+    """End of a run whose last frame is frame: after the sensors' read, or after the detector's where no sensor
+    is read."""
+    read = max(STROBE_SEARCH + READ_DELAY, SENSOR_READ) if sensors else STROBE_SEARCH + READ_DELAY
+    return window_end(frame) + read + 0.1e-9
 
 
 def rising_edges(waves, vdd):
@@ -1046,7 +1053,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
 
         # steps, detector offsets and the outputs at mid code
         starts, states, frames, offset_frames = characterise_schedule()
-        stop = frame_stop(frames[-1])
+        stop = frame_stop(frames[-1], sensors=False)
         waves = simulator.transient("characterise", schedule_parameters(starts, states, stop), stop, thresholds,
                                     transient_steps("characterise", corner, cells))
         edges = rising_edges(waves, vdd)
@@ -1077,7 +1084,7 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
         for step in range(BISECTION_STEPS):
             target = bisection_target(bracket)
             select, swap, codes, predicted = bisection_frame(model, gain, intercepts, target)
-            stop = frame_stop(0)
+            stop = frame_stop(0, sensors=False)
             parameters = schedule_parameters([0.0], [state_levels(codes, select, swap)], stop)
             waves = simulator.transient(f"offset{step}", parameters, stop, thresholds)
             (row,), _ = fit_rows(waves, [0], [(select, swap)], vdd)
@@ -1137,7 +1144,8 @@ def run_trim(folder, vdd, cells=None, names=None, label="trim", thresholds=(), s
                 second = pool.submit(run_check, helper, "check_b", codes, duty_codes, (2, 3), thresholds, moves)
                 runs = [first.result(), second.result()]
         else:
-            runs = [run_check(simulator, "check", codes, duty_codes, range(CELLS), thresholds, moves)]
+            runs = [run_check(simulator, "check", codes, duty_codes, range(CELLS), thresholds, moves,
+                              transient_steps("check", corner, cells))]
     finally:
         flip_arguments[-1].set()
         if flip_pool is not None:

@@ -267,6 +267,19 @@ def test_frame_readings_give_decisions_and_comparator_inputs():
     assert np.allclose([value for value, _ in readings], [-2e-3, 3e-3, -1e-3])
 
 
+def test_run_without_sensor_reads_ends_after_the_detector_read():
+    assert trim.frame_stop(2, sensors=False) == pytest.approx(trim.window_end(2) + 1.0e-9)
+    assert trim.frame_stop(2) == pytest.approx(trim.window_end(2) + 1.6e-9)
+    waves = frame_waves([0.7, 0.0, 0.7], [-2e-3, 3e-3, -1e-3])
+    short = waves.time <= trim.frame_stop(2, sensors=False)
+    columns = {name: waves[name][short] for name in ("v(xdet.strobe)", "v(decision)", "v(xdet.vp)", "v(xdet.vq)")}
+    columns.update({f"v(duty_decision{phase})": np.full(short.sum(), 0.7) for phase in trim.SENSORS})
+    cut = Waves(waves.time[short], columns)
+    assert [high for _, high in trim.frame_readings(cut, [0, 1, 2], 0.7)] == [True, False, True]
+    with pytest.raises(MeasureError):
+        trim.sensor_readings(cut, [2], 0.7)
+
+
 def test_frame_readings_fail_on_a_mid_level_decision_or_a_missing_strobe():
     with pytest.raises(MeasureError):
         trim.frame_readings(frame_waves([0.7, 0.35], [0, 0]), [0, 1], 0.7)

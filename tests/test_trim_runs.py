@@ -41,7 +41,8 @@ def test_transient_steps_start_fine_only_where_known_to_stall():
     assert trim.transient_steps("characterise", "tt") == (trim.FINE_STEP,)
     assert trim.transient_steps("characterise", "ff") == (trim.FINE_STEP,)
     assert trim.transient_steps("characterise", "ss") == both
-    assert trim.transient_steps("check", "tt") == both
+    assert trim.transient_steps("check", "tt") == (trim.FINE_STEP,)
+    assert trim.transient_steps("check", "ss") == both
     assert trim.transient_steps("refit", "ff") == (trim.FINE_STEP,)
     assert trim.transient_steps("refit", "tt") == both
     assert trim.transient_steps("characterise", "tt", cells="* blocks with their mismatch") == both
