@@ -648,26 +648,30 @@ Phase spacing and duty trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim bench (`trim`) drives the two delay pairs, the two output pairs with
-20 fF on each output, both duty sensors and the phase detector with four
-5 GHz phases through 200 Ω and kit inverters, with the source edges 3.0, −2.0
-and 1.5 ps off at 90, 180 and 270. One ngspice process, fed through a pipe,
-keeps the circuit and changes codes by alterparam and reset. Its first run
-steps every bit of every spacing and duty code (a spacing code moves its own
-rise, and through the latch its partner's fall; a duty code moves its own
-fall), and takes the detector's gain, path intercepts and comparator offset
-at every select and swap and each output's duty at mid code, both at its
-mid-level crossings and as its mean level, which is what the sensor sees. Four
-runs of one frame each then halve the detector's comparator offset. The two
-sensors alone, with DC on their inputs, give their flip points at every side
-and swap by bisection (eight short runs). The logic's whole trim
-(rtl/trim_control.sv and rtl/trim_engine.sv in Icarus through
-tb/trim_search.py) then runs on the detector and duty models built from these
-figures. The codes found are taken on the transistors (eight frames, every
-select straight and swapped, and from the fifth frame on the sensors at every
-side and swap), the models' edge offsets, detector and duty errors are fitted
-again there, and the logic's trim runs again from reset. A last run takes the
-spacing and duty at the outputs, and the detector's and sensors' decisions,
-at the final codes; where the refit found the same codes, its frames serve.
+20 fF on each output, both duty sensors and the phase detector with four 5 GHz
+phases through 200 Ω and kit inverters, with the source edges 3.0, −2.0 and
+1.5 ps off at 90, 180 and 270. One ngspice process, fed through a pipe, keeps
+the circuit and changes codes by alterparam and reset, and it keeps only the
+ten probes of each run. Its first run steps every bit of every spacing and
+duty code (a spacing code moves its own rise, and through the latch its
+partner's fall; a duty code moves its own fall), and takes the detector's
+gain, path intercepts and comparator offset at every select and swap and each
+output's duty at mid code, both at its mid-level crossings and as its mean
+level, which is what the sensor sees. Four runs of one frame each then halve
+the detector's comparator offset. These five runs read no sensor, so they end
+1 ns after the reference edge that closes their last window, once the
+detector's decision is read, where the runs at the codes found end 1.6 ns
+after it for the sensors' decisions. The two sensors alone, with DC on their
+inputs, give their flip points at every side and swap by bisection (eight
+short runs). The logic's whole trim (rtl/trim_control.sv and
+rtl/trim_engine.sv in Icarus through tb/trim_search.py) then runs on the
+detector and duty models built from these figures. The codes found are taken
+on the transistors (eight frames, every select straight and swapped, and from
+the fifth frame on the sensors at every side and swap), the models' edge
+offsets, detector and duty errors are fitted again there, and the logic's trim
+runs again from reset. A last run takes the spacing and duty at the outputs,
+and the detector's and sensors' decisions, at the final codes; where the refit
+found the same codes, its frames serve.
 
 .. list-table:: Trim at 5 GHz (trim bench, schematic, CI run of commit 3af8387)
    :header-rows: 1

@@ -1059,18 +1059,34 @@ run at ss and ff, so they were not kept.
 
 The stalls are repeatable, so the benches now start a run at the step that
 converges where the coarser one always stops. The trim bench's 3 ps check deck
-at tt stops at 5.5272e-10 s every time, and abstol, reltol, itl4, gmin, rshunt,
-trtol, chgtol and vntol leave that instant where it is (gear and xmu move it by
-a few picoseconds). At tt the whole top goes through at 3 ps (the in-lock run
-at 22.7 CPU minutes against 29.9 at 2 ps, alone on one core), while at 4 ps it
-stopped at ref_in 16.7 ns in. At ff it stops at 3 ps within 1.2 ns, with the
-kit inverters, with the source driving them directly, and with device-level
-inverters (at 9.7 ns, and at 2.5 ns with 2 fF on ref_mid), so ff stays at
-2 ps. Which tuning bands stall at 4 ps at tt changes with any change to the
-deck (bands 8, 11, 17 and 21 stalled in one run and not in the one before),
-and a band measured at 4 ps reads up to 0.16 % slower than at 2.4 ps. So the
-tuning figures at tt followed the stalls; the bands at or above the stalling
-step now start at the retry step at tt and ff.
+at tt stops at 5.5272e-10 s every time, and abstol, reltol, itl4, gmin,
+rshunt, trtol, chgtol and vntol leave that instant where it is (gear and xmu
+move it by a few picoseconds). It stalled there again in a hand run on
+8f06514, so the check at tt now starts at 1.5 ps as well. At tt the whole top
+goes through at 3 ps (the in-lock run at 22.7 CPU minutes against 29.9 at 2
+ps, alone on one core), while at 4 ps it stopped at ref_in 16.7 ns in. At ff
+it stops at 3 ps within 1.2 ns, with the kit inverters, with the source
+driving them directly, and with device-level inverters (at 9.7 ns, and at 2.5
+ns with 2 fF on ref_mid), so ff stays at 2 ps. Which tuning bands stall at 4
+ps at tt changes with any change to the deck (bands 8, 11, 17 and 21 stalled
+in one run and not in the one before), and a band measured at 4 ps reads up to
+0.16 % slower than at 2.4 ps. So the tuning figures at tt followed the stalls;
+the bands at or above the stalling step now start at the retry step at tt and
+ff.
+
+The trim bench's ngspice held every node of every run
+-----------------------------------------------------
+
+The trim bench runs a whole corner in one interactive ngspice, and ngspice
+kept every node voltage and source current of the circuit at every point of
+every run until it quit, although the bench writes ten probes. By the check
+run at tt the process held 3.7 GB (hand run on 8f06514), and CI runs five such
+chains at once (three corners and two mismatch seeds) beside the other
+benches. Each run now saves the ten probes alone and drops its plot once they
+are written. The save list has to be given again after every reset, because
+reset clears it. The process stays near 35 MB, and the data files are the
+same as before. Runs of 2 and 3 ns of the same deck, with and without the
+save, took the same CPU within the machine's spread.
 
 Spinning OpenMP threads in the flow
 -----------------------------------
