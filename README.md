@@ -109,7 +109,7 @@ The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop g
 
 CI's budget is 200 CPU minutes for the whole of `.ci/run`, which is 30 minutes on eight cores and at most 100 on two, because CI stops at 120 minutes on whatever machine runs it. The budget is not met yet. `bash .ci/run` on a clean clone of commit ccda301, with an empty HOME and nothing else on this machine's eight cores, used 658 CPU minutes of user and system time (558 in the bench runs of the spec part and 94 in the planted faults' reruns) and took 99 minutes, with SIGNOFF PASS, 65 of 65 rows met and all four planted faults caught. On two cores that is at least 329 minutes, beyond CI's limit, so `taskset -c 0,1 bash .ci/run` was not run, and the miss stands in signoff/pending (ci_cpu_budget).
 
-The last whole run, `bash .ci/run` on a clean clone of commit f1c1549 with an empty HOME on this machine's eight cores, ended in SIGNOFF PASS with 68 of 68 spec items and all four planted faults caught, in 7202 s of wall time (spec check 6752 s, faults 383 s) and 870 CPU minutes of user and system time, 835.0 of them in the spec's bench runs and 28.2 in the faults' reruns. The run of 0aa1b34 before it took 8985 s and 1049 CPU minutes, 948.7 and 92.2. The cuts between them are each bench's own: the whole top at 3 ps at tt, the trim bench's flip points beside its main runs, one settling period a tuning level, runs started at the step that converges where the coarser one always stalls (tuning and detector at ff, tuning at tt, trim's characterise at tt and ff), KLU in the detector decks, the flow's pin access and global routing, a flow that stops after CTS on a setup slack beyond repair (the flow_period_ns fault, 3.1 CPU minutes against 44.7), and the characterisation's dc and ac tables through the run cache (filter_resistor, 15.0 against 33.6). The whole run still ended at CI's 7200 s, with the trim bench at ff as the last bench for its last 9 minutes. Since then the batch runs yield to the trim bench's chain (niceness 5 for every ngspice that benches/spicerun.py starts, 0 for the trim bench's interactive one) and its refit at ff starts at 1.5 ps, where the 3 ps run always stalled 6.7 ns in; neither changes a figure, and no whole run of them has been made. The trim bench has three more cuts on commit a200db9, none of which changes a figure: its characterise and offset runs, which read no sensor, end once the detector's decision is read (0.6 ns sooner), its check at tt starts at 1.5 ps, where the 3 ps run stalls 0.553 ns in, and its ngspice keeps only the ten probes and drops each run's plot once written. By hand at tt on cores 5 and 6 beside other work, the bench took 30.1 CPU minutes against 30.7 on 8f06514, with the same printed figures and the same data files up to each shortened run's new end. That gap is within the spread of these runs, since one stage of the same work took up to 20 % more or less CPU from one run to the other. The saving counted in timepoints is 2073 of the 95,592 in the main chain (39,882 in characterise, 4 × 3254 in the offset runs, 17,513 in the refit and 25,181 in the check before the cut) and the stalled 3 ps check, about 0.7 CPU minutes at tt. Of the 30.7 minutes before the cut, characterise took 9.6, the four offset runs 3.6, the refit 5.8, the stalled check 0.2, the check at 1.5 ps 7.8 and the flip points 3.6 beside them, and the bench's own Python and the logic's search less than 0.2. The chain's ngspice held 3.7 GB by the check before the cut and about 35 MB after it.
+The last whole run, `bash .ci/run` on a clean clone of commit f1c1549 with an empty HOME on this machine's eight cores, ended in SIGNOFF PASS with 68 of 68 spec items and all four planted faults caught, in 7202 s of wall time (spec check 6752 s, faults 383 s) and 870 CPU minutes of user and system time, 835.0 of them in the spec's bench runs and 28.2 in the faults' reruns. The run of 0aa1b34 before it took 8985 s and 1049 CPU minutes, 948.7 and 92.2. The cuts between them are each bench's own: the whole top at 3 ps at tt, the trim bench's flip points beside its main runs, one settling period a tuning level, runs started at the step that converges where the coarser one always stalls (tuning and detector at ff, tuning at tt, trim's characterise at tt and ff), KLU in the detector decks, the flow's pin access and global routing, a flow that stops after CTS on a setup slack beyond repair (the flow_period_ns fault, 3.1 CPU minutes against 44.7), and the characterisation's dc and ac tables through the run cache (filter_resistor, 15.0 against 33.6). The whole run still ended at CI's 7200 s, with the trim bench at ff as the last bench for its last 9 minutes. Since then the batch runs yield to the trim bench's chain (niceness 5 for every ngspice that benches/spicerun.py starts, 0 for the trim bench's interactive one) and its refit at ff starts at 1.5 ps, where the 3 ps run always stalled 6.7 ns in; neither changes a figure, and no whole run of them has been made. The trim bench has three more cuts on commit a200db9, none of which changes a figure: its characterise and offset runs, which read no sensor, end once the detector's decision is read (0.6 ns sooner), its check at tt starts at 1.5 ps, where the 3 ps run stalls 0.553 ns in, and its ngspice keeps only the ten probes and drops each run's plot once written. By hand at tt on cores 5 and 6 beside other work, the bench took 30.1 CPU minutes against 30.7 on 8f06514, with the same printed figures and the same data files up to each shortened run's new end. That gap is within the spread of these runs, since one stage of the same work took up to 20 % more or less CPU from one run to the other. The saving counted in timepoints is 2073 of the 95,592 in the main chain (39,882 in characterise, 4 × 3254 in the offset runs, 17,513 in the refit and 25,181 in the check before the cut) and the stalled 3 ps check, about 0.7 CPU minutes at tt. Of the 30.7 minutes before the cut, characterise took 9.6, the four offset runs 3.6, the refit 5.8, the stalled check 0.2, the check at 1.5 ps 7.8 and the flip points 3.6 beside them, and the bench's own Python and the logic's search less than 0.2. The chain's ngspice held 3.7 GB by the check before the cut and about 35 MB after it. At ff the same pair of hand runs gave 35.4 CPU minutes against 37.0 (the run after the cut shared the two cores with the run at tt for its first 25 minutes), again with the same figures and data files, and 2577 timepoints fewer.
 
 CI runs benches/cpu_usage.py beside the sign-off. It samples every process from /proc each half second, files it under the run folder it was started for (SIGNOFF_DIR where a command bench set it, else its working folder), and prints each bench run's CPU and wall time at the end, with the whole run's user and system time from the shell. A process's last half second is lost, and the command benches' own `cpu_min` lines agree with the sampler within about 2 %. The table is from the run of f1c1549. The load was 12 to 19 on eight cores for most of the spec part, so a bench's wall time is much more than its CPU time. The budget column shares the 200 minutes out among the benches.
 
