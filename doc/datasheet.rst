@@ -2735,6 +2735,6 @@ The detector's dropped devices leak 9.2 µA 3 ns after the ramp, but 7.9 µA
 on average over the in-lock run's last ten cycles (8 to 40 ns), as a 40 ns
 run of the blocks and their stand-ins with ref, the outputs and pre_out
 switching showed. The bench took 36.5 CPU minutes against 46.5, and its four
-runs of the whole top 27.8 against 37.9. The loop bench was not run with the
-stand-ins at ss and ff. Their held run alone, made by hand with those
-corners' headers, gives 0.0151 mW at ss and 0.0094 mW at ff.
+runs of the whole top 27.8 against 37.9. In the whole CI run of b057b8c the
+loop bench with the stand-ins met every loop row at tt, ss and ff, and its
+held run gave 0.0089, 0.0151 and 0.0094 mW there.

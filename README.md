@@ -20,7 +20,7 @@ quadclock is a quadrature clock generator for the quarter-rate transmitter of a 
 
 ## Results
 
-Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that missed then (relock and relock_model at ff, phase_margin_gear at ff) are met since commit d776a46 in the model bench's runs of its working tree at each corner (a new centring stage in the ring and C2 at 50 fF; design failures, "The ring's K_v collapsed with vcentre at the monitor's low threshold" and "The fast gear's phase margin at ff"); the verdict stays SIGNOFF OPEN while signoff/pending lists parts not built. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit f1c1549 with an empty HOME on the machine's eight cores. It ended in SIGNOFF PASS: 1043 unit tests passed, 68 of 68 spec items met and all four planted faults caught, in 7202 s from the install to the verdict (spec 6752 s, faults 383 s, 870 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, on the detector and trim circuits that f1c1549 still has) both are met on every seed, and the table gives the worst of seeds 1 and 2. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
+Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized against the wire and the repaired logic, with new rows (gear_step, cp_mismatch_fast, vcentre_held_leakage, pfd_reset_wire2, pfd_delta_wire2, lock_window_wire2, phase_margin_gear, relock_model, jitter_kv_agreement and logic_unconstrained) and relock over more cases. Their figures from bench runs on that commit's files are in the datasheet ("Fast gear, vcentre hold and timing chains" and "Loop model"), and the rows that missed then (relock and relock_model at ff, phase_margin_gear at ff) are met since commit d776a46 in the model bench's runs of its working tree at each corner (a new centring stage in the ring and C2 at 50 fF; design failures, "The ring's K_v collapsed with vcentre at the monitor's low threshold" and "The fast gear's phase margin at ff"); the verdict stays SIGNOFF OPEN while signoff/pending lists parts not built. The table gives the worst figure of each row over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R +20 %, C +10 %) and ff (0.735 V, −40 °C, R −20 %, C −10 %), in the form of signoff's spec table (doc/results_table.py turns that table into the one below), from `bash .ci/run` on a clean clone of commit b057b8c with an empty HOME on the machine's eight cores. It ended in SIGNOFF PASS: 1089 unit tests passed, 68 of 68 spec items met and all four planted faults caught, in 4293 s from the install to the verdict (spec 3967 s, 546 CPU minutes in all). The two mismatch rows take seeds 1 and 2 in CI; over ten seeds (`make mismatch` on commit 533453d, on the detector and trim circuits that b057b8c still has) both are met on every seed, and the table gives the worst of seeds 1 and 2. Figures of transistor benches are from hand-written SPICE with 0.15 fF on each local net. Nothing analog is drawn, and the datasheet gives every row again with the wire loads doubled, and at the crossings. Rows whose figure names the model bench are from the loop model with its parameters measured on the schematic at the same corner, and signoff calls them met on the schematic because that is the netlist they were measured on. Jitter is an estimate from .noise and the impulse sensitivity. The logic rows are from the RTL in Icarus around the model with the tt parameters, and from the routed logic of the OpenROAD flow timed at the slow and fast corners with a 5 % derate.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized a
 | lock_start | at least 200 | 237.37 | ps | ff | met on the schematic |
 | lock_count | at most 0 | 0 |  | tt | met on the schematic |
 | lock_sign | at most 0 | 0 |  | tt | met on the schematic |
-| model_agreement | at most 20 | 15.256 | % | ff | met on the schematic |
-| reference_spur | at most -30 | -52.656 | dBc | ss | met on the schematic |
-| power_active | at most 20 | 0.96257 | mW | tt | met on the schematic |
+| model_agreement | at most 20 | 15.259 | % | ff | met on the schematic |
+| reference_spur | at most -30 | -52.665 | dBc | ss | met on the schematic |
+| power_active | at most 20 | 0.96353 | mW | tt | met on the schematic |
 | power_standby | at most 2 | 0.031074 | mW | tt | met on the schematic |
 | bandwidth | at least 8, at most 24 | 18.196 | MHz | ff | met on the schematic |
 | phase_margin | at least 55 | 61.162 | deg | ff | met on the schematic |
@@ -42,7 +42,7 @@ Commit 4d71a41 added the fast gear, vcentre's keepers, the timing chains sized a
 | relock_stretch | at most 100 | 153.6 | ns | ss | missed on the schematic (stretch) |
 | cold_lock | at most 3 | 1.8912 | us | ss | met on the schematic |
 | jitter | at most 5 | 3.1878 | ps | ss | met on the schematic |
-| jitter_stretch | at most 4 | 2.5119 | ps | tt | met on the schematic (stretch) |
+| jitter_stretch | at most 4 | 2.5111 | ps | tt | met on the schematic (stretch) |
 | phase_spacing | at most 2 | 0.7722 | deg | ff | met on the schematic |
 | duty_cycle | at most 1 | 0.2555 | % | tt | met on the schematic |
 | phase_spacing_mismatch | at most 2 | 1.279 | deg | tt | met on the schematic |
@@ -107,43 +107,43 @@ The datasheet (doc/datasheet.rst) gives every figure at every corner, the loop g
 
 ## Benches and CPU time
 
-CI's budget is 200 CPU minutes for the whole of `.ci/run`, which is 30 minutes on eight cores and at most 100 on two, because CI stops at 120 minutes on whatever machine runs it. The budget is not met yet. `bash .ci/run` on a clean clone of commit ccda301, with an empty HOME and nothing else on this machine's eight cores, used 658 CPU minutes of user and system time (558 in the bench runs of the spec part and 94 in the planted faults' reruns) and took 99 minutes, with SIGNOFF PASS, 65 of 65 rows met and all four planted faults caught. On two cores that is at least 329 minutes, beyond CI's limit, so `taskset -c 0,1 bash .ci/run` was not run, and the miss stands in signoff/pending (ci_cpu_budget).
+CI's budget is 200 CPU minutes for the whole of `.ci/run`, which is 30 minutes on eight cores and at most 100 on two, because CI stops at 120 minutes on whatever machine runs it. The budget is not met yet. The last whole run used 546 CPU minutes, so on two cores it would take at least 273 minutes, beyond CI's limit. `taskset -c 0,1 bash .ci/run` was therefore not run, and the miss stands in signoff/pending (ci_cpu_budget).
 
-The last whole run, `bash .ci/run` on a clean clone of commit f1c1549 with an empty HOME on this machine's eight cores, ended in SIGNOFF PASS with 68 of 68 spec items and all four planted faults caught, in 7202 s of wall time (spec check 6752 s, faults 383 s) and 870 CPU minutes of user and system time, 835.0 of them in the spec's bench runs and 28.2 in the faults' reruns. The run of 0aa1b34 before it took 8985 s and 1049 CPU minutes, 948.7 and 92.2. The cuts between them are each bench's own: the whole top at 3 ps at tt, the trim bench's flip points beside its main runs, one settling period a tuning level, runs started at the step that converges where the coarser one always stalls (tuning and detector at ff, tuning at tt, trim's characterise at tt and ff), KLU in the detector decks, the flow's pin access and global routing, a flow that stops after CTS on a setup slack beyond repair (the flow_period_ns fault, 3.1 CPU minutes against 44.7), and the characterisation's dc and ac tables through the run cache (filter_resistor, 15.0 against 33.6). The whole run still ended at CI's 7200 s, with the trim bench at ff as the last bench for its last 9 minutes. Since then the batch runs yield to the trim bench's chain (niceness 5 for every ngspice that benches/spicerun.py starts, 0 for the trim bench's interactive one) and its refit at ff starts at 1.5 ps, where the 3 ps run always stalled 6.7 ns in; neither changes a figure, and no whole run of them has been made. The trim bench has three more cuts on commit a200db9, none of which changes a figure: its characterise and offset runs, which read no sensor, end once the detector's decision is read (0.6 ns sooner), its check at tt starts at 1.5 ps, where the 3 ps run stalls 0.553 ns in, and its ngspice keeps only the ten probes and drops each run's plot once written. By hand at tt on cores 5 and 6 beside other work, the bench took 30.1 CPU minutes against 30.7 on 8f06514, with the same printed figures and the same data files up to each shortened run's new end. That gap is within the spread of these runs, since one stage of the same work took up to 20 % more or less CPU from one run to the other. The saving counted in timepoints is 2073 of the 95,592 in the main chain (39,882 in characterise, 4 × 3254 in the offset runs, 17,513 in the refit and 25,181 in the check before the cut) and the stalled 3 ps check, about 0.7 CPU minutes at tt. Of the 30.7 minutes before the cut, characterise took 9.6, the four offset runs 3.6, the refit 5.8, the stalled check 0.2, the check at 1.5 ps 7.8 and the flip points 3.6 beside them, and the bench's own Python and the logic's search less than 0.2. The chain's ngspice held 3.7 GB by the check before the cut and about 35 MB after it. At ff the same pair of hand runs gave 35.4 CPU minutes against 37.0 (the run after the cut shared the two cores with the run at tt for its first 25 minutes), again with the same figures and data files, and 2577 timepoints fewer.
+The last whole run, `bash .ci/run` on a clean clone of commit b057b8c with an empty HOME on this machine's eight cores, ended in SIGNOFF PASS with 1089 unit tests passed, 68 of 68 spec items met and all four planted faults caught. It took 4293 s of wall time (spec check 3967 s) and 546 CPU minutes of user and system time (32487 s and 297 s), 520.6 of them in the spec's bench runs and 20.5 in the faults' reruns. The run of f1c1549 before it took 7202 s and 870 CPU minutes (835.0 and 28.2). The cuts between them are the loop bench's stand-ins for the blocks that its whole-top runs hold idle (below), the divider chain's noise decks with pre_out and the PFD's state held, so that the divider's gate and output edges find their operating point at every corner, where the output edge failed both attempts at tt and both edges at ff (design failures, "The divider's gate and output edges found no operating point"), the trim bench's shorter runs and its ngspice that keeps only the probes, the batch runs at niceness 5 beside the trim bench's interactive chain, and the trim refit at ff from 1.5 ps. Benches that did not change took less as well (pfd 6.4 against 10.0 CPU minutes at tt, tuning 17.2 against 24.3), so part of the fall is the machine's load and not the cuts. The loop, model and trim benches had all ended about 60 minutes in, and the trim bench at ff was no longer the last. The trim bench's cuts of a200db9 change no figure: its characterise and offset runs, which read no sensor, end once the detector's decision is read (0.6 ns sooner), its check at tt starts at 1.5 ps, where the 3 ps run stalls 0.553 ns in, and its ngspice keeps only the ten probes and drops each run's plot once written. By hand at tt on cores 5 and 6 beside other work, the bench took 30.1 CPU minutes against 30.7 on 8f06514, with the same printed figures and the same data files up to each shortened run's new end. That gap is within the spread of these runs, since one stage of the same work took up to 20 % more or less CPU from one run to the other. The saving counted in timepoints is 2073 of the 95,592 in the main chain (39,882 in characterise, 4 × 3254 in the offset runs, 17,513 in the refit and 25,181 in the check before the cut) and the stalled 3 ps check, about 0.7 CPU minutes at tt. Of the 30.7 minutes before the cut, characterise took 9.6, the four offset runs 3.6, the refit 5.8, the stalled check 0.2, the check at 1.5 ps 7.8 and the flip points 3.6 beside them, and the bench's own Python and the logic's search less than 0.2. The chain's ngspice held 3.7 GB by the check before the cut and about 35 MB after it. At ff the same pair of hand runs gave 35.4 CPU minutes against 37.0 (the run after the cut shared the two cores with the run at tt for its first 25 minutes), again with the same figures and data files, and 2577 timepoints fewer.
 
-CI runs benches/cpu_usage.py beside the sign-off. It samples every process from /proc each half second, files it under the run folder it was started for (SIGNOFF_DIR where a command bench set it, else its working folder), and prints each bench run's CPU and wall time at the end, with the whole run's user and system time from the shell. A process's last half second is lost, and the command benches' own `cpu_min` lines agree with the sampler within about 2 %. The table is from the run of f1c1549. The load was 12 to 19 on eight cores for most of the spec part, so a bench's wall time is much more than its CPU time. The budget column shares the 200 minutes out among the benches.
+CI runs benches/cpu_usage.py beside the sign-off. It samples every process from /proc each half second, files it under the run folder it was started for (SIGNOFF_DIR where a command bench set it, else its working folder), and prints each bench run's CPU and wall time at the end, with the whole run's user and system time from the shell. A process's last half second is lost, and the command benches' own `cpu_min` lines agree with the sampler within about 2 %. The table is from the run of b057b8c. The load was 14 to 19 on eight cores for most of the spec part, so a bench's wall time can be more than its CPU time. The budget column shares the 200 minutes out among the benches.
 
 | Bench | Kind | Budget, CPU min a corner | CPU min (tt, ss, ff) | Wall min (tt, ss, ff) | Changed |
 |---|---|---|---|---|---|
-| loop | command: characterisation, two align runs, the settling run and the whole top twice | 15 | 65.6, 51.2, 95.7 | 58.9, 44.4, 76.2 | whole top at 3 ps at tt |
-| trim | command: one transient a corner (steps, flip points, the logic's whole trim, final codes) | 7 | 48.3, 39.7, 54.0 | 75.3, 58.7, 75.0 | flip points beside the main runs, characterise at 1.5 ps at tt and ff; since a200db9 runs that read no sensor end at the detector's read, the check at tt starts at 1.5 ps, only the probes are kept |
-| trim_mismatch | command: seeds 1 and 2 at tt as two workers | 14 for two seeds | 90.2 | 64.3 | flip points beside the main runs where four cores are free |
-| model | command: block characterisation, noise runs, then the model and the logic | 7 | 41.2, 25.9, 47.2 | 46.2, 33.0, 50.4 | dc and ac tables through the run cache |
-| tuning | command: 32 band runs | 3 | 24.3, 20.7, 22.3 | 26.3, 22.0, 24.0 | one settling period a level, band runs from the converging step at tt and ff |
-| detector | command: eight select and swap decks | 3 | 22.2, 20.3, 31.1 | 17.8, 16.0, 24.7 | KLU, decks at ff from the converging step |
-| centring | command: band plateaus, held leakage, integrator | 2.5 | 6.2, 5.4, 7.7 | 6.4, 5.6, 7.6 | plateaus settle 0.5 ns and are read over 1 ns |
-| divider | command: the divider chain and the counter | 1.5 | 10.4, 10.2, 12.1 | 9.0, 8.8, 10.7 | none |
-| pfd | command: error, range and held runs, and the doubled wire | 2 | 10.0, 9.9, 9.4 | 8.4, 8.1, 7.1 | none |
-| monitors | command: lock detector sweeps and the vcentre monitor | 1 | 3.4, 3.4, 4.9 | 2.3, 2.2, 2.9 | doubled-wire runs carry the sweep alone; the monitor sweep ±6.5 mV |
-| ring_start | deck | 1.5 | 2.4, 1.9, 2.2 | 3.7, 2.6, 2.8 | 2 ps step and a 7 ns first run |
-| standby | deck, tt only | 3 | 2.5 | 4.5 | monitor string from its settled taps, 16 ns at 5 ps |
-| gear_shift | deck | 0.5 | 0.8, 0.7, 1.0 | 0.9, 0.8, 1.3 | 10 ps step |
-| bias | deck | 0.5 | 0.4, 0.5, 0.5 | 0.5, 0.5, 0.6 | none |
-| charge_pump | deck | 0.5 | 0.2, 0.2, 0.3 | 0.3, 0.3, 0.3 | none |
-| flow | command, no corner: the OpenROAD flow, then timing and power | 7 | 25.0 | 19.0 | a free site beside each cell, global routing off M2 and M3 |
-| logic | command, no corner: Icarus runs around the model | 1.5 | 3.2 | 2.6 | Icarus workers by the affinity |
-| fault filter_resistor (model) | the row's bench at every corner, on a patched copy | as its bench | 5.5, 4.6, 4.9 | 3.9, 3.2, 3.1 | dc and ac tables through the run cache |
-| fault flow_period_ns (flow) | the row's bench at every corner, on a patched copy | as its bench | 3.1 | 3.4 | the flow stops after CTS on a setup slack beyond repair |
-| fault lock_detector_tap (monitors) | the row's bench at every corner, on a patched copy | as its bench | 2.0, 2.0, 3.2 | 1.3, 1.4, 1.7 |  |
-| fault logic_neighbour (logic) | the row's bench at every corner, on a patched copy | as its bench | 2.9 | 1.5 |  |
+| loop | command: characterisation, two align runs, the settling run and the whole top twice | 15 | 34.9, 27.3, 51.8 | 39.2, 23.9, 52.1 | idle blocks on stand-ins in the whole-top runs |
+| trim | command: one transient a corner (steps, flip points, the logic's whole trim, final codes) | 7 | 31.9, 25.2, 35.5 | 30.9, 27.1, 34.7 | runs that read no sensor end at the detector's read, the check at tt from 1.5 ps, only the probes kept, the refit at ff from 1.5 ps |
+| trim_mismatch | command: seeds 1 and 2 at tt as two workers | 14 for two seeds | 62.3 | 31.3 | as trim |
+| model | command: block characterisation, noise runs, then the model and the logic | 7 | 22.6, 16.2, 24.3 | 28.7, 19.7, 38.2 | divider edges measured at every corner |
+| tuning | command: 32 band runs | 3 | 17.2, 14.1, 15.6 | 19.5, 15.8, 17.4 | none |
+| detector | command: eight select and swap decks | 3 | 15.7, 15.3, 20.9 | 19.2, 18.6, 19.4 | none |
+| centring | command: band plateaus, held leakage, integrator | 2.5 | 4.3, 3.7, 5.1 | 4.9, 4.1, 5.8 | none |
+| divider | command: the divider chain and the counter | 1.5 | 8.4, 8.1, 8.2 | 10.0, 9.0, 8.5 | none |
+| pfd | command: error, range and held runs, and the doubled wire | 2 | 6.4, 6.4, 6.1 | 6.2, 6.1, 5.3 | none |
+| monitors | command: lock detector sweeps and the vcentre monitor | 1 | 2.3, 2.3, 3.5 | 1.7, 1.8, 2.3 | none |
+| ring_start | deck | 1.5 | 1.5, 1.4, 1.5 | 1.5, 1.4, 1.5 | none |
+| standby | deck, tt only | 3 | 1.7 | 1.7 | none |
+| gear_shift | deck | 0.5 | 0.6, 0.6, 0.7 | 0.6, 0.6, 0.7 | none |
+| bias | deck | 0.5 | 0.3, 0.2, 0.3 | 0.3, 0.2, 0.3 | none |
+| charge_pump | deck | 0.5 | 0.1, 0.1, 0.2 | 0.1, 0.1, 0.2 | none |
+| flow | command, no corner: the OpenROAD flow, then timing and power | 7 | 14.1 | 8.5 | none |
+| logic | command, no corner: Icarus runs around the model | 1.5 | 2.0 | 1.1 | none |
+| fault filter_resistor (model) | the row's bench at every corner, on a patched copy | as its bench | 4.3, 3.1, 3.4 | 3.1, 2.1, 2.4 | divider edges measured at every corner |
+| fault flow_period_ns (flow) | the row's bench at every corner, on a patched copy | as its bench | 2.4 | 2.5 | none |
+| fault lock_detector_tap (monitors) | the row's bench at every corner, on a patched copy | as its bench | 1.4, 1.4, 2.5 | 1.0, 1.0, 1.3 | none |
+| fault logic_neighbour (logic) | the row's bench at every corner, on a patched copy | as its bench | 2.0 | 0.7 | none |
 
 `make check` gives each sign-off run an empty run cache outside the project (benches/runcache.py), and removes it at the end. A transient run through benches/spicerun.py is filed under a hash of its deck, the corner's header, each subcircuit that the deck reaches in the cell netlist, each file that the deck names, signoff's .spiceinit and the ngspice binary, with the project's and the run folder's paths taken out. So a planted fault's patched copy simulates only the runs that its patch reaches and takes the rest from the clean run. On the filter_resistor patch at ss (model bench, runs of the working tree of 9d31802 with the cache) the copy simulated steps and steps_gear, reused 69 runs, missed the bandwidth row at 32.9 MHz, and took 9.6 CPU minutes against 24.3 for the clean run that filled the cache. The characterisation's dc and ac tables go through the same cache; the trim bench's interactive runs are not cached. Hand runs and `make lock` have no cache.
 
-Since the run of f1c1549 the loop bench's four runs of the whole top hold the phase detector, both duty sensors, the band counter and the vcentre monitor on stand-ins, which keep the 119 of their 708 devices that reach a net moving in those runs. The held power of the devices dropped is measured beside them and added to power_mw (datasheet, "Loop runs and CPU time"). A hand run at tt on three cores (`signoff sim`, working tree of 8f06514 with the stand-ins) took 36.5 CPU minutes against 46.5 for the same bench without them, the two run at once on the same three cores so that both met the same load, and the four runs of the whole top took 27.8 against 37.9. Run one after the other under other work on the machine (the stand-ins then tied the detector's rt_x low), they took 33.2 and 40.2. Every figure was the same or moved by at most 7 fs, apart from power_mw (0.9635 mW against 0.9626). The stand-ins were not run at ss and ff.
+Since the run of f1c1549 the loop bench's four runs of the whole top hold the phase detector, both duty sensors, the band counter and the vcentre monitor on stand-ins, which keep the 119 of their 708 devices that reach a net moving in those runs. The held power of the devices dropped is measured beside them and added to power_mw (datasheet, "Loop runs and CPU time"). A hand run at tt on three cores (`signoff sim`, working tree of 8f06514 with the stand-ins) took 36.5 CPU minutes against 46.5 for the same bench without them, the two run at once on the same three cores so that both met the same load, and the four runs of the whole top took 27.8 against 37.9. Run one after the other under other work on the machine (the stand-ins then tied the detector's rt_x low), they took 33.2 and 40.2. Every figure was the same or moved by at most 7 fs, apart from power_mw (0.9635 mW against 0.9626). In the whole run of b057b8c the loop bench with the stand-ins met every loop row at tt, ss and ff, in 34.9, 27.3 and 51.8 CPU minutes.
 
 Every bench that starts workers takes their number from the CPU affinity (`spicerun.worker_count`, as signoff does), and so do the flow's threads and the logic bench's Icarus runs, so a two-core machine runs at most two of each. Every simulation prints its start and end on the bench's log, which `make lock` follows while it runs.
 
-The cuts that landed are in the last column. Most of the time left is in runs that stall with "timestep too small" and are repeated at a finer step, or that run at a fine step because they once stalled. No deck change found so far removes those stalls, and the design failures ("The stalls that make CI slow have no cure in the deck") list what was tried. These were tried and not kept, because they were not run at every corner or broke one:
+The last column of the table gives what changed since the run of f1c1549, and the design failures give the cuts before it. Most of the time left is in runs that stall with "timestep too small" and are repeated at a finer step, or that run at a fine step because they once stalled. No deck change found so far removes those stalls, and the design failures ("The stalls that make CI slow have no cure in the deck") list what was tried. These were tried and not kept, because they were not run at every corner or broke one:
 
 | Bench | Tried | Measured | Why not kept |
 |---|---|---|---|
